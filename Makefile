@@ -1,0 +1,34 @@
+# Labon: build, the transistor loop at typical, and the sign-off run
+JOBS ?= $(shell nproc)
+SIGNOFF ?= signoff
+
+.PHONY: all meas meas-test loop loop-behav test clean
+
+all: meas
+
+meas:
+	$(MAKE) -C meas all
+
+meas-test:
+	$(MAKE) -C meas test
+
+# the main job: the whole transistor loop at typical (lock and power)
+loop: meas
+	$(SIGNOFF) sim signoff/labon.toml loop --corner tt -j $(JOBS)
+
+# the same loop closed on behavioural blocks (ideal parts; never a sign-off figure)
+loop-behav:
+	mkdir -p build/behavioural
+	cd build/behavioural && ngspice -b ../../benches/loop/behavioural.sp > behavioural.log 2>&1
+	@echo "behavioural loop log in build/behavioural"
+
+# every test: the measurement tests, then sign-off on each configuration
+test: meas meas-test
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,154 @@
+#!/bin/bash
+# Transistor loop at one corner: find the band and vctrl for 700 and 800 MHz, close the loop at
+# N = 14 from that preset with a phase step, then a short locked run at N = 16 for power.
+set -euo pipefail
+
+root=$PWD
+dir=${SIGNOFF_DIR:?}
+header=${SIGNOFF_HEADER:?}
+netlist=${SIGNOFF_NETLIST:?}
+vdd=${SIGNOFF_VDD:?}
+measure=$root/build/meas/labon_measure
+loop_us=${LABON_LOOP_US:-2.5}
+[ -x "$measure" ] || { echo "loop: $measure is not built (make meas)" >&2; exit 1; }
+cd "$dir"
+start=$SECONDS
+
+fail() { echo "loop: $*" >&2; exit 1; }
+
+# run one deck; any ngspice error fails the bench
+simulate() {
+  local deck=$1
+  ngspice -b "$deck" > "${deck%.sp}.log" 2>&1 || fail "ngspice failed on $deck (see ${deck%.sp}.log)"
+  if grep -qiE '^(error|.*fatal)' "${deck%.sp}.log"; then fail "ngspice reported an error in $deck"; fi
+}
+
+# common deck head: corner models, cells, loop wiring
+deck_head() {
+  echo "$1"
+  echo ".include $header"
+  echo ".include $netlist"
+  echo ".include $root/spice/labon_pll.sp"
+  echo ".options method=trap"
+}
+
+# band sweep: ring with its bias and its four tap loads, vctrl forced
+cat > sweep.sp <<DECK
+$(deck_head "labon loop preset sweep")
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vctrl vctrl 0 0.85
+Vb0 b0 0 0
+Vb1 b1 0 0
+Vb2 b2 0 0
+xbias en ib_ring ib_cp ib_bufi ib_bufq ib_div ib_tap vdd 0 labon_bias
+Rcp ib_cp 0 50k
+xring vctrl b0 b1 b2 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd 0 labon_ring
+xbufi op0 on0 0 0 0 0 vdd ib_bufi clk_i vdd 0 labon_outbuf
+xbufq op2 on2 0 0 0 0 vdd ib_bufq clk_q vdd 0 labon_outbuf
+xdivbuf op1 on1 0 0 0 0 vdd ib_div ck vdd 0 labon_outbuf
+xtap op3 on3 ib_tap vdd 0 labon_tapload
+Cli clk_i 0 100f
+Clq clk_q 0 100f
+Cck ck 0 10f
+.control
+set num_threads=1
+let vsweep = vector(3)*0.4 + 0.45
+let k = 0
+while k < 8
+  alter vb0 dc = ( k % 2 ) * $vdd
+  alter vb1 dc = ( floor(k / 2) % 2 ) * $vdd
+  alter vb2 dc = floor(k / 4) * $vdd
+  let j = 0
+  while j < 3
+    alter vctrl dc = vsweep[j]
+    tran 20p 45n
+    meas tran tper trig v(op0,on0) val=0 rise=10 targ v(op0,on0) val=0 rise=20
+    let fmhz = 10 / tper / 1e6
+    echo "point $&k $&vsweep[$&j] $&fmhz"
+    let j = j + 1
+  end
+  let k = k + 1
+end
+.endc
+.end
+DECK
+sed -i "s/\\\$vdd/$vdd/g" sweep.sp
+simulate sweep.sp
+grep '^point ' sweep.log | awk '{print $2, $3, $4}' > sweep.txt
+[ "$(wc -l < sweep.txt)" -eq 24 ] || fail "band sweep gave $(wc -l < sweep.txt) of 24 points"
+
+# presets: band and vctrl that hold each target
+"$measure" preset sweep.txt --target 700 > preset700.txt || fail "no band holds 700 MHz"
+"$measure" preset sweep.txt --target 800 > preset800.txt || fail "no band holds 800 MHz"
+value() { awk -v k="$1" '$1 == k {print $3}' "$2"; }
+band14=$(value band preset700.txt); vctrl14=$(value vctrl preset700.txt); kvco14=$(value kvco_mhz_per_v preset700.txt)
+band16=$(value band preset800.txt); vctrl16=$(value vctrl preset800.txt)
+
+# loop deck: N, band, vctrl, first ref edge, length
+loop_deck() {
+  local name=$1 m4=$2 a1=$3 a0=$4 band=$5 vctrl=$6 ref_delay=$7 length=$8
+  local b0=$(( band & 1 )) b1=$(( (band >> 1) & 1 )) b2=$(( (band >> 2) & 1 ))
+  cat > $name.sp <<DECK
+$(deck_head "labon transistor loop $name")
+Vdd vdd 0 {vdd}
+Vref ref_src 0 pulse(0 {vdd} $ref_delay 200p 200p 9.8n 20n)
+Rref ref_src ref_in 50
+Cref ref_in 0 2p
+Ven en 0 {vdd}
+Vb0 b0 0 {$b0*vdd}
+Vb1 b1 0 {$b1*vdd}
+Vb2 b2 0 {$b2*vdd}
+Vm4 m4 0 {$m4*vdd}
+Va1 a1 0 {$a1*vdd}
+Va0 a0 0 {$a0*vdd}
+Vicp0 icp0 0 {vdd}
+Vicp1 icp1 0 {vdd}
+Vicp2 icp2 0 0
+Vhold hold 0 0
+Vhsel0 hsel0 0 {vdd}
+Vhsel1 hsel1 0 0
+Vdivrst div_rst 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+Vti ti4 0 {vdd}
+Vtq tq4 0 {vdd}
+xpll ref_in en b0 b1 b2 m4 a0 a1 icp0 icp1 icp2 hold hsel0 hsel1 div_rst
++ 0 0 0 0 ti4 0 0 0 0 tq4
++ clk_i clk_q ref fb win_up win_dn dhi_i dhi_q vdd 0 labon_pll
+Cli clk_i 0 100f
+Clq clk_q 0 100f
+.ic v(xpll.vcp)=$vctrl v(xpll.vctrl)=$vctrl v(xpll.xlpf.c2)=$vctrl
+.save v(ref) v(fb) v(xpll.ck) v(xpll.vctrl) v(xpll.vcp) i(vdd)
+.control
+set num_threads=1
+tran 25p $length
+set wr_singlescale
+set wr_vecnames
+wrdata $name.txt v(ref) v(fb) v(xpll.ck) v(xpll.vctrl) i(vdd)
+.endc
+.end
+DECK
+}
+
+# N = 14: first ref edge 3 ns after the first fb edge expected, so fb leads by about 3 ns
+ref_delay=$(awk -v f="$(value freq_mhz preset700.txt)" 'BEGIN {printf "%.4gn", 5.1 + 14e3 / f + 3}')
+loop_deck loop14 0 1 0 "$band14" "$vctrl14" "$ref_delay" "${loop_us}u"
+simulate loop14.sp
+"$measure" lock loop14.txt --ref 'v(ref)' --fb 'v(fb)' --vco 'v(xpll.ck)' --n 14 --vth "$(awk -v v=$vdd 'BEGIN{print v/2}')" \
+  --phase-out loop14.phase > lock14.txt || fail "lock measurement failed"
+cat lock14.txt
+tail_from=$(awk -v l="$loop_us" 'BEGIN {print (l - 0.4) * 1e-6}')
+"$measure" spur loop14.txt --sig 'v(xpll.vctrl)' --fref 50e6 --kvco "$(awk -v k=$kvco14 'BEGIN{print k*1e6}')" \
+  --from "$tail_from" --to "$(awk -v l=$loop_us 'BEGIN{print l*1e-6}')" || fail "spur measurement failed"
+
+# N = 16 at 800 MHz, started aligned, for power
+ref_delay=$(awk -v f="$(value freq_mhz preset800.txt)" 'BEGIN {printf "%.4gn", 5.1 + 16e3 / f}')
+loop_deck power16 1 0 0 "$band16" "$vctrl16" "$ref_delay" 600n
+simulate power16.sp
+"$measure" power power16.txt --current 'i(vdd)' --vdd "$vdd" --from 300e-9 --to 600e-9 || fail "power measurement failed"
+"$measure" lock power16.txt --ref 'v(ref)' --fb 'v(fb)' --vco 'v(xpll.ck)' --n 16 --vth "$(awk -v v=$vdd 'BEGIN{print v/2}')" \
+  | sed -n 's/^locked_cycles = /power_run_locked_cycles = /p'
+
+echo "preset_band_n14 = $band14"
+echo "preset_vctrl_n14 = $vctrl14"
+echo "kvco_mhz_per_v = $kvco14"
+echo "loop_wall_s = $(( SECONDS - start ))"

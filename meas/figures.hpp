@@ -1,0 +1,51 @@
+// Figures computed from waveforms: lock count, power, frequency, reference spur
+#pragma once
+
+#include "waveform.hpp"
+
+#include <optional>
+#include <string>
+#include <vector>
+
+namespace labon {
+
+struct PhasePoint {
+    double reference;
+    double error;
+};
+
+struct LockResult {
+    int locked_cycles = 0;
+    double last_phase_error = 0.0;
+    std::optional<double> static_phase;
+    std::vector<PhasePoint> phase;
+};
+
+struct SpurResult {
+    double ripple = 0.0;
+    double spur_dbc = 0.0;
+};
+
+LockResult measure_lock(const std::vector<double>& reference, const std::vector<double>& feedback,
+                        const std::vector<double>& oscillator, int ratio, double window, double data_end);
+
+double mean_power(const Signal& current, double vdd, double from, double to);
+double mean_frequency(const std::vector<double>& edges, double from, double to);
+SpurResult measure_spur(const Signal& control, double fref, double kvco, double from, double to);
+
+struct TuningPoint {
+    int band;
+    double vctrl;
+    double frequency;
+};
+
+struct Preset {
+    int band = 0;
+    double vctrl = 0.0;
+    double kvco = 0.0;
+};
+
+std::vector<TuningPoint> read_tuning(const std::string& path);
+Preset choose_preset(const std::vector<TuningPoint>& points, double target, double vmid);
+
+}  // namespace labon

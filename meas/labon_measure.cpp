@@ -1,0 +1,265 @@
+#include "figures.hpp"
+#include "waveform.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+using namespace labon;
+
+namespace {
+
+const char* usage_text =
+    "usage:\n"
+    "  labon_measure lock FILE --ref COL --fb COL --vco COL --n N --vth V\n"
+    "                [--window 0.5e-9] [--hyst V] [--edge rising|falling] [--phase-out FILE2]\n"
+    "  labon_measure power FILE --current COL --vdd V --from T0 --to T1\n"
+    "  labon_measure freq FILE --sig COL (--vth V | --diff COL2) [--from T0] [--to T1]\n"
+    "                [--hyst V] [--edge rising|falling]\n"
+    "  labon_measure spur FILE --sig COL --fref F --kvco HZ_PER_V --from T0 --to T1\n"
+    "  labon_measure preset TABLE --target MHZ [--vmid V]\n"
+    "FILE is ngspice wrdata output written with wr_singlescale and wr_vecnames.\n"
+    "Figures go to stdout as 'name = value' lines. Exit status 1 means a figure could\n"
+    "not be measured, 2 a command line error.\n";
+
+struct UsageError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+class Options {
+public:
+    Options(int argc, char** argv, const std::set<std::string>& known)
+    {
+        for (int i = 2; i < argc; ++i) {
+            std::string word = argv[i];
+            if (word.rfind("--", 0) != 0) {
+                if (!file_.empty())
+                    throw UsageError("more than one file given: '" + word + "'");
+                file_ = word;
+                continue;
+            }
+            std::string name = word.substr(2);
+            if (!known.count(name))
+                throw UsageError("unknown option " + word);
+            if (i + 1 >= argc)
+                throw UsageError("option " + word + " needs a value");
+            if (values_.count(name))
+                throw UsageError("option " + word + " given twice");
+            values_[name] = argv[++i];
+        }
+        if (file_.empty())
+            throw UsageError("no waveform file given");
+    }
+
+    const std::string& file() const { return file_; }
+    bool has(const std::string& name) const { return values_.count(name) > 0; }
+
+    std::string text(const std::string& name) const
+    {
+        auto found = values_.find(name);
+        if (found == values_.end())
+            throw UsageError("missing option --" + name);
+        return found->second;
+    }
+
+    double number(const std::string& name) const
+    {
+        std::string word = text(name);
+        char* end = nullptr;
+        double value = std::strtod(word.c_str(), &end);
+        if (end == word.c_str() || *end != '\0' || !std::isfinite(value))
+            throw UsageError("--" + name + " needs a number, got '" + word + "'");
+        return value;
+    }
+
+    double number(const std::string& name, double fallback) const
+    {
+        return has(name) ? number(name) : fallback;
+    }
+
+    int count(const std::string& name) const
+    {
+        double value = number(name);
+        if (value < 1 || value != std::floor(value) || value > 1e6)
+            throw UsageError("--" + name + " needs a positive whole number, got '" + text(name) + "'");
+        return static_cast<int>(value);
+    }
+
+    Direction edge() const
+    {
+        std::string word = has("edge") ? text("edge") : "rising";
+        if (word == "rising")
+            return Direction::rising;
+        if (word == "falling")
+            return Direction::falling;
+        throw UsageError("--edge must be rising or falling, got '" + word + "'");
+    }
+
+private:
+    std::string file_;
+    std::map<std::string, std::string> values_;
+};
+
+void print(const char* name, double value)
+{
+    std::printf("%s = %.6g\n", name, value);
+}
+
+std::vector<double> edges_of(const Signal& signal, const std::string& column, double threshold,
+                             const Options& options, std::size_t needed)
+{
+    std::vector<double> edges = crossings(signal, threshold, options.edge(), options.number("hyst", 0.0));
+    if (edges.size() < needed) {
+        char message[256];
+        std::snprintf(message, sizeof message, "%s has %zu %s crossings of %g V, %zu needed", column.c_str(),
+                      edges.size(), options.edge() == Direction::rising ? "rising" : "falling", threshold,
+                      needed);
+        throw MeasureError(message);
+    }
+    return edges;
+}
+
+int run_lock(const Options& options)
+{
+    std::string ref = options.text("ref");
+    std::string fb = options.text("fb");
+    std::string vco = options.text("vco");
+    int ratio = options.count("n");
+    double vth = options.number("vth");
+    double window = options.number("window", 0.5e-9);
+    if (!(window > 0.0))
+        throw UsageError("--window must be positive");
+
+    std::vector<Signal> signals = read_wrdata(options.file(), {ref, fb, vco});
+    std::vector<double> ref_edges = edges_of(signals[0], ref, vth, options, 2);
+    std::vector<double> fb_edges = edges_of(signals[1], fb, vth, options, 2);
+    std::vector<double> vco_edges = edges_of(signals[2], vco, vth, options, 2);
+
+    LockResult lock = measure_lock(ref_edges, fb_edges, vco_edges, ratio, window, signals[0].time.back());
+
+    if (options.has("phase-out")) {
+        std::string path = options.text("phase-out");
+        std::FILE* out = std::fopen(path.c_str(), "w");
+        if (!out)
+            throw MeasureError(path + ": cannot write");
+        for (const PhasePoint& point : lock.phase)
+            std::fprintf(out, "%.12e %.12e\n", point.reference, point.error);
+        if (std::fclose(out) != 0)
+            throw MeasureError(path + ": write failed");
+    }
+
+    std::printf("locked_cycles = %d\n", lock.locked_cycles);
+    print("phase_err_last_ps", lock.last_phase_error * 1e12);
+    if (lock.static_phase)
+        print("static_phase_ps", *lock.static_phase * 1e12);
+    else
+        std::fprintf(stderr, "labon_measure: no locked cycles, so static_phase_ps is not printed\n");
+    return 0;
+}
+
+int run_power(const Options& options)
+{
+    std::string column = options.text("current");
+    double vdd = options.number("vdd");
+    double from = options.number("from");
+    double to = options.number("to");
+
+    std::vector<Signal> signals = read_wrdata(options.file(), {column});
+    print("power_mw", mean_power(signals[0], vdd, from, to) * 1e3);
+    return 0;
+}
+
+int run_freq(const Options& options)
+{
+    std::string column = options.text("sig");
+    bool differential = options.has("diff");
+    if (differential == options.has("vth"))
+        throw UsageError("freq needs exactly one of --vth and --diff");
+
+    std::vector<std::string> columns = {column};
+    if (differential)
+        columns.push_back(options.text("diff"));
+    std::vector<Signal> signals = read_wrdata(options.file(), columns);
+
+    Signal signal = differential ? difference(signals[0], signals[1]) : signals[0];
+    double threshold = differential ? 0.0 : options.number("vth");
+    double from = options.number("from", signal.time.front());
+    double to = options.number("to", signal.time.back());
+    require_span(signal, from, to);
+
+    std::string name = differential ? column + " - " + columns[1] : column;
+    std::vector<double> edges = edges_of(signal, name, threshold, options, 2);
+    print("freq_mhz", mean_frequency(edges, from, to) * 1e-6);
+    return 0;
+}
+
+int run_spur(const Options& options)
+{
+    std::string column = options.text("sig");
+    double fref = options.number("fref");
+    double kvco = options.number("kvco");
+    double from = options.number("from");
+    double to = options.number("to");
+
+    std::vector<Signal> signals = read_wrdata(options.file(), {column});
+    SpurResult spur = measure_spur(signals[0], fref, kvco, from, to);
+    print("ripple_mv", spur.ripple * 1e3);
+    print("spur_dbc", spur.spur_dbc);
+    return 0;
+}
+
+int run_preset(const Options& options)
+{
+    double target = options.number("target");
+    Preset preset = choose_preset(read_tuning(options.file()), target, options.number("vmid", 0.85));
+    std::printf("band = %d\n", preset.band);
+    print("vctrl", preset.vctrl);
+    print("kvco_mhz_per_v", preset.kvco);
+    print("freq_mhz", target);
+    return 0;
+}
+
+int dispatch(int argc, char** argv)
+{
+    std::string command = argv[1];
+    if (command == "lock")
+        return run_lock(Options(argc, argv, {"ref", "fb", "vco", "n", "vth", "window", "hyst", "edge", "phase-out"}));
+    if (command == "power")
+        return run_power(Options(argc, argv, {"current", "vdd", "from", "to"}));
+    if (command == "freq")
+        return run_freq(Options(argc, argv, {"sig", "vth", "diff", "from", "to", "hyst", "edge"}));
+    if (command == "spur")
+        return run_spur(Options(argc, argv, {"sig", "fref", "kvco", "from", "to"}));
+    if (command == "preset")
+        return run_preset(Options(argc, argv, {"target", "vmid"}));
+    throw UsageError("unknown command '" + command + "'");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc < 2) {
+        std::fputs(usage_text, stderr);
+        return 2;
+    }
+    std::string first = argv[1];
+    if (first == "-h" || first == "--help") {
+        std::fputs(usage_text, stdout);
+        return 0;
+    }
+
+    try {
+        return dispatch(argc, argv);
+    } catch (const UsageError& error) {
+        std::fprintf(stderr, "labon_measure: %s\n%s", error.what(), usage_text);
+        return 2;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "labon_measure: error: %s\n", error.what());
+        return 1;
+    }
+}

@@ -1,0 +1,602 @@
+// Known-answer tests for labon_measure: usage is test_measure BIN CASES_DIR WORK_DIR
+#include "figures.hpp"
+#include "waveform.hpp"
+
+#include <sys/wait.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace labon;
+
+namespace {
+
+std::string binary;
+std::string cases;
+std::string work;
+
+int passed = 0;
+int failed = 0;
+
+void check(bool ok, const std::string& name, const std::string& detail = "")
+{
+    if (ok) {
+        ++passed;
+        std::printf("PASS %s\n", name.c_str());
+    } else {
+        ++failed;
+        std::printf("FAIL %s %s\n", name.c_str(), detail.c_str());
+    }
+}
+
+void check_near(double value, double expected, double tolerance, const std::string& name)
+{
+    char detail[160];
+    std::snprintf(detail, sizeof detail, "got %.9g, expected %.9g +- %.3g", value, expected, tolerance);
+    check(std::isfinite(value) && std::fabs(value - expected) <= tolerance, name, detail);
+}
+
+// Synthetic waveforms
+
+const double vdd = 1.8;
+const double rise = 100e-12;
+
+struct Transition {
+    double time;
+    bool up;
+};
+
+// Square wave from its rising edges, falling halfway to the next one
+std::vector<Transition> square(const std::vector<double>& rising)
+{
+    std::vector<Transition> transitions;
+    for (std::size_t i = 0; i < rising.size(); ++i) {
+        transitions.push_back({rising[i], true});
+        double next = i + 1 < rising.size() ? rising[i + 1] : rising[i] + 2 * (rising[i] - rising[i - 1]);
+        transitions.push_back({0.5 * (rising[i] + next), false});
+    }
+    return transitions;
+}
+
+// Logic level with linear edges of the given rise time centred on each transition
+double level(const std::vector<Transition>& transitions, double t)
+{
+    double value = 0.0;
+    for (const Transition& edge : transitions) {
+        double start = edge.time - rise / 2;
+        if (t < start)
+            break;
+        double target = edge.up ? vdd : 0.0;
+        double from = edge.up ? 0.0 : vdd;
+        value = t >= edge.time + rise / 2 ? target : from + (target - from) * (t - start) / rise;
+    }
+    return value;
+}
+
+std::vector<double> grid(double end, double step)
+{
+    std::vector<double> time;
+    for (long k = 0; k * step <= end * (1 + 1e-12); ++k)
+        time.push_back(k * step);
+    return time;
+}
+
+void write_table(const std::string& path, const std::vector<std::string>& names,
+                 const std::vector<double>& time, const std::vector<std::vector<double>>& columns)
+{
+    std::FILE* out = std::fopen(path.c_str(), "w");
+    std::fprintf(out, " %-15s", "time");
+    for (const std::string& name : names)
+        std::fprintf(out, " %-15s", name.c_str());
+    std::fprintf(out, "\n");
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        std::fprintf(out, " %.8e ", time[i]);
+        for (const std::vector<double>& column : columns)
+            std::fprintf(out, " %.8e ", column[i]);
+        std::fprintf(out, "\n");
+    }
+    std::fclose(out);
+}
+
+std::vector<double> sample(const std::vector<double>& time, const std::function<double(double)>& f)
+{
+    std::vector<double> values;
+    for (double t : time)
+        values.push_back(f(t));
+    return values;
+}
+
+// Running the tool
+
+struct Run {
+    int status = -1;
+    std::string out;
+    std::string err;
+    std::map<std::string, double> figures;
+
+    bool has(const std::string& name) const { return figures.count(name) > 0; }
+    double figure(const std::string& name) const { return has(name) ? figures.at(name) : NAN; }
+};
+
+std::string read_text(const std::string& path)
+{
+    std::ifstream file(path);
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+Run run(const std::vector<std::string>& arguments)
+{
+    std::string command = "'" + binary + "'";
+    for (const std::string& argument : arguments)
+        command += " '" + argument + "'";
+    std::string err_path = work + "/stderr.txt";
+    command += " 2>'" + err_path + "'";
+
+    Run result;
+    std::FILE* pipe = popen(command.c_str(), "r");
+    char buffer[512];
+    while (std::fgets(buffer, sizeof buffer, pipe))
+        result.out += buffer;
+    int status = pclose(pipe);
+    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    result.err = read_text(err_path);
+
+    std::istringstream lines(result.out);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::size_t equals = line.find(" = ");
+        if (equals != std::string::npos)
+            result.figures[line.substr(0, equals)] = std::strtod(line.c_str() + equals + 3, nullptr);
+    }
+    return result;
+}
+
+void check_refused(const std::vector<std::string>& arguments, const std::string& name)
+{
+    Run result = run(arguments);
+    check(result.status != 0, name + " exits non-zero");
+    check(result.out.empty() && !result.err.empty(), name + " prints only an error",
+          "stdout '" + result.out + "' stderr '" + result.err + "'");
+}
+
+// Lock
+
+const double ref_period = 20e-9;
+const double first_ref = 5e-9;
+
+struct LockCase {
+    int ratio = 14;
+    int cycles = 12;
+    double offset = 0.2e-9;
+    double last_offset = NAN;
+    int odd_cycle = -1;
+    int odd_count = 0;
+    double tail = 5e-9;
+    bool inverted = false;
+};
+
+std::vector<double> lock_reference(const LockCase& c)
+{
+    std::vector<double> edges;
+    for (int k = 0; k < c.cycles; ++k)
+        edges.push_back(first_ref + k * ref_period);
+    return edges;
+}
+
+std::vector<double> lock_feedback(const LockCase& c)
+{
+    std::vector<double> edges;
+    for (int k = 0; k < c.cycles; ++k) {
+        bool last = k == c.cycles - 1 && std::isfinite(c.last_offset);
+        edges.push_back(first_ref + k * ref_period + (last ? c.last_offset : c.offset));
+    }
+    return edges;
+}
+
+// Each fb edge follows a VCO edge by 0.3 ns, with the cycle's count spread evenly
+// over the fb period that ends there
+std::vector<double> lock_oscillator(const LockCase& c, const std::vector<double>& feedback)
+{
+    std::vector<double> edges;
+    for (int k = 0; k < c.cycles; ++k) {
+        int count = k == c.odd_cycle ? c.odd_count : c.ratio;
+        double period = k > 0 ? feedback[k] - feedback[k - 1] : ref_period;
+        for (int j = count - 1; j >= 0; --j)
+            edges.push_back(feedback[k] - 0.3e-9 - j * period / count);
+    }
+    return edges;
+}
+
+std::string write_lock_case(const std::string& name, const LockCase& c)
+{
+    std::vector<double> ref = lock_reference(c);
+    std::vector<double> fb = lock_feedback(c);
+    std::vector<double> vco = lock_oscillator(c, fb);
+
+    std::vector<double> time = grid(ref.back() + c.tail, 10e-12);
+    auto column = [&](const std::vector<double>& edges) {
+        std::vector<Transition> transitions = square(edges);
+        return sample(time, [&](double t) {
+            double v = level(transitions, t);
+            return c.inverted ? vdd - v : v;
+        });
+    };
+
+    std::string path = work + "/" + name + ".txt";
+    write_table(path, {"v(ref)", "v(fb)", "v(xpll.ck)"}, time, {column(ref), column(fb), column(vco)});
+    return path;
+}
+
+std::vector<std::string> lock_arguments(const std::string& path, int ratio)
+{
+    return {"lock", path, "--ref", "v(ref)", "--fb", "v(fb)", "--vco", "v(xpll.ck)",
+            "--n", std::to_string(ratio), "--vth", "0.9"};
+}
+
+void test_lock()
+{
+    // fb lags by 0.2 ns, one cycle with N+1 VCO edges
+    LockCase lag;
+    lag.odd_cycle = 4;
+    lag.odd_count = 15;
+    std::string lag_path = write_lock_case("lock_lag", lag);
+    std::vector<std::string> arguments = lock_arguments(lag_path, 14);
+    arguments.insert(arguments.end(), {"--phase-out", work + "/lock_lag_phase.txt"});
+    Run result = run(arguments);
+    check(result.status == 0, "lock lag runs", result.err);
+    check_near(result.figure("locked_cycles"), 7, 0, "lock lag counts cycles after the N+1 cycle");
+    check_near(result.figure("phase_err_last_ps"), 200, 0.5, "lock lag phase error is +200 ps");
+    check_near(result.figure("static_phase_ps"), 200, 0.5, "lock lag static phase is +200 ps");
+
+    std::ifstream phase(work + "/lock_lag_phase.txt");
+    std::vector<std::pair<double, double>> points;
+    double t_ref = 0.0;
+    double error = 0.0;
+    while (phase >> t_ref >> error)
+        points.push_back({t_ref, error});
+    check(points.size() == 12, "lock phase file has one line a ref edge",
+          "found " + std::to_string(points.size()));
+    bool all_lag = !points.empty();
+    for (std::size_t k = 0; k < points.size(); ++k)
+        all_lag = all_lag && std::fabs(points[k].first - (first_ref + k * ref_period)) < 1e-13 &&
+                  std::fabs(points[k].second - 0.2e-9) < 1e-13;
+    check(all_lag, "lock phase file holds ref times and +0.2 ns errors");
+
+    // Wrong ratio: no cycle holds 15 edges except the odd one
+    result = run(lock_arguments(lag_path, 15));
+    check_near(result.figure("locked_cycles"), 0, 0, "lock with the wrong N counts nothing");
+    check(result.status == 0 && !result.has("static_phase_ps"), "lock with nothing locked prints no static phase");
+
+    // fb leads by 0.2 ns, one cycle with N-1 VCO edges
+    LockCase lead;
+    lead.offset = -0.2e-9;
+    lead.odd_cycle = 6;
+    lead.odd_count = 13;
+    result = run(lock_arguments(write_lock_case("lock_lead", lead), 14));
+    check_near(result.figure("locked_cycles"), 5, 0, "lock lead counts cycles after the N-1 cycle");
+    check_near(result.figure("phase_err_last_ps"), -200, 0.5, "lock lead phase error is -200 ps");
+    check_near(result.figure("static_phase_ps"), -200, 0.5, "lock lead static phase is -200 ps");
+
+    // Last fb edge 0.7 ns late
+    LockCase late;
+    late.last_offset = 0.7e-9;
+    std::string late_path = write_lock_case("lock_last_late", late);
+    result = run(lock_arguments(late_path, 14));
+    check(result.status == 0, "lock last late runs", result.err);
+    check_near(result.figure("locked_cycles"), 0, 0, "lock last cycle out of window counts 0");
+    check_near(result.figure("phase_err_last_ps"), 700, 0.5, "lock last late phase error is +700 ps");
+    check(!result.has("static_phase_ps"), "lock last late prints no static phase");
+    check(result.err.find("no locked cycles") != std::string::npos, "lock last late says nothing is locked");
+
+    // Same file with a 1 ns window: every cycle but the first counts
+    arguments = lock_arguments(late_path, 14);
+    arguments.insert(arguments.end(), {"--window", "1e-9"});
+    result = run(arguments);
+    check_near(result.figure("locked_cycles"), 11, 0, "lock wide window counts all judged cycles");
+    check_near(result.figure("static_phase_ps"), (10 * 200.0 + 700.0) / 11, 0.5,
+               "lock static phase is the mean over locked cycles");
+
+    // Last fb edge 0.7 ns early
+    LockCase early;
+    early.last_offset = -0.7e-9;
+    result = run(lock_arguments(write_lock_case("lock_last_early", early), 14));
+    check_near(result.figure("locked_cycles"), 0, 0, "lock last early counts 0");
+    check_near(result.figure("phase_err_last_ps"), -700, 0.5, "lock last early phase error is -700 ps");
+
+    // Run ends 0.1 ns after the last ref edge: that edge cannot be judged yet
+    LockCase cut;
+    cut.tail = 0.1e-9;
+    result = run(lock_arguments(write_lock_case("lock_cut", cut), 14));
+    check_near(result.figure("locked_cycles"), 10, 0, "lock skips a ref edge too close to the end");
+    check_near(result.figure("phase_err_last_ps"), 200, 0.5, "lock cut phase error from the last judged edge");
+
+    // Falling edges of the inverted signals give the same answer
+    LockCase inverted = lag;
+    inverted.inverted = true;
+    arguments = lock_arguments(write_lock_case("lock_inverted", inverted), 14);
+    arguments.insert(arguments.end(), {"--edge", "falling"});
+    result = run(arguments);
+    check_near(result.figure("locked_cycles"), 7, 0, "lock on falling edges");
+    check_near(result.figure("phase_err_last_ps"), 200, 0.5, "lock on falling edges keeps the sign");
+
+    // Library level, both orders of the nearest fb edge
+    LockResult near_after = measure_lock({10, 20}, {9.0, 19.4, 20.3}, {10, 13, 16, 19}, 4, 0.5, 30);
+    check_near(near_after.last_phase_error, 0.3, 1e-12, "lock picks the nearer fb edge after ref");
+    LockResult near_before = measure_lock({10, 20}, {9.0, 19.7, 20.6}, {10, 13, 16, 19}, 4, 0.5, 30);
+    check_near(near_before.last_phase_error, -0.3, 1e-12, "lock picks the nearer fb edge before ref");
+    check_near(near_before.locked_cycles, 1, 0, "lock counts the period ending at the chosen fb edge");
+}
+
+// Power
+
+void test_power()
+{
+    std::string constant = cases + "/power_const.txt";
+    Run result = run({"power", constant, "--current", "i(vdd)", "--vdd", "1.8", "--from", "0", "--to", "1e-8"});
+    check(result.status == 0, "power constant runs", result.err);
+    check_near(result.figure("power_mw"), 3.6, 1e-6, "power constant -2 mA at 1.8 V is 3.6 mW");
+
+    result = run({"power", constant, "--current", "I(VDD)", "--vdd", "1.8", "--from", "2e-9", "--to", "3e-9"});
+    check_near(result.figure("power_mw"), 3.6, 1e-6, "power window across a repeated time point");
+
+    // Ramp from -1 mA to -3 mA on a grid that crowds toward the end, so a plain
+    // sample mean would be wrong
+    double span = 100e-9;
+    std::vector<double> time;
+    for (int k = 0; k <= 200; ++k)
+        time.push_back(span * std::sqrt(k / 200.0));
+    std::vector<double> current = sample(time, [&](double t) { return -(1e-3 + 2e-3 * t / span); });
+    std::string ramp = work + "/power_ramp.txt";
+    write_table(ramp, {"i(vdd)"}, time, {current});
+
+    result = run({"power", ramp, "--current", "i(vdd)", "--vdd", "1.8", "--from", "0", "--to", "1e-7"});
+    check_near(result.figure("power_mw"), 3.6, 1e-5, "power ramp mean 2 mA is 3.6 mW");
+    result = run({"power", ramp, "--current", "i(vdd)", "--vdd", "1.8", "--from", "25e-9", "--to", "50e-9"});
+    check_near(result.figure("power_mw"), 1.8 * 1.75, 1e-5, "power ramp part window mean 1.75 mA");
+
+    // A sinking supply gives negative power
+    std::string sink = work + "/power_sink.txt";
+    write_table(sink, {"i(vdd)"}, {0, 1e-9, 2e-9}, {{2e-3, 2e-3, 2e-3}});
+    result = run({"power", sink, "--current", "i(vdd)", "--vdd", "1.8", "--from", "0", "--to", "2e-9"});
+    check_near(result.figure("power_mw"), -3.6, 1e-6, "power keeps the sign of the current");
+
+    check_refused({"power", constant, "--current", "i(vdd)", "--vdd", "1.8", "--from", "0", "--to", "2e-8"},
+                  "power window past the data");
+    check_refused({"power", constant, "--current", "i(vdd)", "--vdd", "1.8", "--from", "-1e-9", "--to", "1e-9"},
+                  "power window before the data");
+    check_refused({"power", constant, "--current", "i(vdd)", "--vdd", "1.8", "--from", "5e-9", "--to", "2e-9"},
+                  "power reversed window");
+}
+
+// Frequency
+
+void test_freq()
+{
+    double period = 1.0 / 700e6;
+    std::vector<double> rising;
+    for (double t = 0.3e-9; t < 100e-9; t += period)
+        rising.push_back(t);
+    std::vector<Transition> clock = square(rising);
+    std::vector<double> time = grid(100e-9, 10e-12);
+    std::vector<double> single = sample(time, [&](double t) { return level(clock, t); });
+
+    std::string path = work + "/freq_700.txt";
+    write_table(path, {"v(out)"}, time, {single});
+    Run result = run({"freq", path, "--sig", "v(out)", "--vth", "0.9"});
+    check(result.status == 0, "freq runs", result.err);
+    check_near(result.figure("freq_mhz"), 700, 0.7, "freq 700 MHz square within 0.1 %");
+
+    // Differential pair around 0.6 V whose legs never reach 0.9 V
+    std::vector<double> plus = sample(time, [&](double t) { return 0.6 + 0.2 * (level(clock, t) / vdd - 0.5); });
+    std::vector<double> minus = sample(time, [&](double t) { return 0.6 - 0.2 * (level(clock, t) / vdd - 0.5); });
+    std::string pair = work + "/freq_pair.txt";
+    write_table(pair, {"v(outp)", "v(outn)"}, time, {plus, minus});
+    result = run({"freq", pair, "--sig", "v(outp)", "--diff", "v(outn)"});
+    check_near(result.figure("freq_mhz"), 700, 0.7, "freq differential 700 MHz within 0.1 %");
+    check_refused({"freq", pair, "--sig", "v(outp)", "--vth", "0.9"}, "freq legs below threshold");
+    check_refused({"freq", pair, "--sig", "v(outp)", "--diff", "v(outn)", "--vth", "0"}, "freq vth with diff");
+
+    // 600 MHz for 50 ns, then 700 MHz
+    std::vector<double> stepped;
+    for (double t = 0.3e-9; t < 50e-9; t += 1.0 / 600e6)
+        stepped.push_back(t);
+    for (double t = stepped.back() + period; t < 100e-9; t += period)
+        stepped.push_back(t);
+    std::vector<Transition> changing = square(stepped);
+    std::string step_path = work + "/freq_step.txt";
+    write_table(step_path, {"v(out)"}, time, {sample(time, [&](double t) { return level(changing, t); })});
+    result = run({"freq", step_path, "--sig", "v(out)", "--vth", "0.9", "--from", "50.5e-9"});
+    check_near(result.figure("freq_mhz"), 700, 0.7, "freq after --from sees only 700 MHz");
+    result = run({"freq", step_path, "--sig", "v(out)", "--vth", "0.9", "--to", "49e-9"});
+    check_near(result.figure("freq_mhz"), 600, 0.6, "freq before --to sees only 600 MHz");
+
+    result = run({"freq", path, "--sig", "v(out)", "--vth", "0.9", "--edge", "falling"});
+    check_near(result.figure("freq_mhz"), 700, 0.7, "freq on falling edges");
+}
+
+// Spur
+
+std::string write_ripple(const std::string& name, double amplitude)
+{
+    const double two_pi = 6.283185307179586;
+    std::vector<double> time = grid(400e-9, 10e-12);
+    std::vector<double> vctrl = sample(time, [&](double t) {
+        return 0.9 + amplitude * std::sin(two_pi * 50e6 * t + 0.7) + 0.5e-3 * std::sin(two_pi * 100e6 * t) +
+               2e-3 * std::sin(two_pi * 700e6 * t + 0.3);
+    });
+    std::string path = work + "/" + name + ".txt";
+    write_table(path, {"v(vctrl)"}, time, {vctrl});
+    return path;
+}
+
+void test_spur()
+{
+    double expected_dbc = 20 * std::log10(210e6 * 1e-3 / (2 * 50e6));
+
+    std::string one = write_ripple("spur_1mv", 1e-3);
+    Run result = run({"spur", one, "--sig", "v(vctrl)", "--fref", "50e6", "--kvco", "210e6", "--from", "100e-9",
+                      "--to", "300e-9"});
+    check(result.status == 0, "spur runs", result.err);
+    check_near(result.figure("ripple_mv"), 1.0, 0.002, "spur ripple of a 1 mV tone is 1 mV");
+    check_near(result.figure("spur_dbc"), expected_dbc, 0.02, "spur 1 mV with Kvco 210 MHz/V");
+
+    std::string two = write_ripple("spur_2mv", 2e-3);
+    Run doubled = run({"spur", two, "--sig", "v(vctrl)", "--fref", "50e6", "--kvco", "210e6", "--from", "100e-9",
+                       "--to", "300e-9"});
+    check_near(doubled.figure("ripple_mv"), 2.0, 0.004, "spur ripple of a 2 mV tone is 2 mV");
+    check_near(doubled.figure("spur_dbc") - result.figure("spur_dbc"), 20 * std::log10(2.0), 0.01,
+               "spur doubling the ripple adds 6.02 dB");
+
+    result = run({"spur", one, "--sig", "v(vctrl)", "--fref", "50e6", "--kvco", "210e6", "--from", "100e-9",
+                  "--to", "312e-9"});
+    check_near(result.figure("ripple_mv"), 1.0, 0.002, "spur window trimmed to whole periods");
+
+    check_refused({"spur", one, "--sig", "v(vctrl)", "--fref", "50e6", "--kvco", "210e6", "--from", "100e-9",
+                   "--to", "115e-9"},
+                  "spur window shorter than a period");
+    check_refused({"spur", one, "--sig", "v(vctrl)", "--fref", "50e6", "--kvco", "210e6", "--from", "300e-9",
+                   "--to", "500e-9"},
+                  "spur window past the data");
+}
+
+// Library pieces
+
+void test_library()
+{
+    Signal zigzag{{0, 1, 2, 3}, {0, 1, 0, 1}};
+    std::vector<double> up = crossings(zigzag, 0.5, Direction::rising);
+    check(up.size() == 2 && std::fabs(up[0] - 0.5) < 1e-12 && std::fabs(up[1] - 2.5) < 1e-12,
+          "crossings interpolate rising edges");
+    std::vector<double> down = crossings(zigzag, 0.25, Direction::falling);
+    check(down.size() == 1 && std::fabs(down[0] - 1.75) < 1e-12, "crossings interpolate falling edges");
+
+    Signal chatter{{0, 1, 2, 3, 4}, {0, 0.6, 0.45, 0.7, 1}};
+    check(crossings(chatter, 0.5, Direction::rising).size() == 2, "crossings without hysteresis see chatter");
+    check(crossings(chatter, 0.5, Direction::rising, 0.1).size() == 1, "crossings hysteresis rejects chatter");
+
+    Signal repeated{{0, 1, 1, 2}, {0, 0, 1, 1}};
+    std::vector<double> step = crossings(repeated, 0.5, Direction::rising);
+    check(step.size() == 1 && step[0] == 1.0, "crossings at a repeated time point");
+
+    check(nearest({1, 4}, 2) == 0, "nearest picks the earlier edge when it is closer");
+    check(nearest({1, 4}, 3) == 1, "nearest picks the later edge when it is closer");
+    check(nearest({0, 3}, 1.5) == 0, "nearest breaks a tie toward the earlier edge");
+    check(nearest({5, 6}, 1) == 0 && nearest({5, 6}, 9) == 1, "nearest beyond either end");
+
+    check(count_in({1, 2, 3}, 1, 3) == 2, "count_in excludes the start and includes the end");
+
+    Signal ramp{{0, 2}, {0, 2}};
+    check_near(integral(ramp, 0.5, 1.5), 1.0, 1e-12, "integral of a ramp over an inner window");
+    check_near(value_at(ramp, 0.25), 0.25, 1e-12, "value_at interpolates");
+}
+
+// Preset from a tuning table
+
+void write_text(const std::string& path, const std::string& text)
+{
+    std::FILE* out = std::fopen(path.c_str(), "w");
+    std::fputs(text.c_str(), out);
+    std::fclose(out);
+}
+
+void test_preset()
+{
+    // band 2 holds 700 MHz at 0.70 V, band 3 at 0.90 V (nearer vmid); slopes 200 and 250 MHz/V
+    std::string table = work + "/tuning.txt";
+    write_text(table, "2 0.45 650\n2 0.85 730\n2 1.25 810\n3 0.45 590\n3 0.85 690\n3 1.25 790\n");
+    Run near = run({"preset", table, "--target", "700"});
+    check(near.status == 0, "preset runs");
+    check_near(near.figures["band"], 3, 0, "preset keeps the band whose vctrl is nearer vmid");
+    check_near(near.figures["vctrl"], 0.89, 1e-9, "preset interpolates vctrl");
+    check_near(near.figures["kvco_mhz_per_v"], 250, 1e-9, "preset gives the segment's gain");
+
+    // the same bands listed the other way round, and vmid moved so band 2 wins
+    std::string swapped = work + "/tuning_swapped.txt";
+    write_text(swapped, "3 1.25 790\n3 0.85 690\n3 0.45 590\n2 1.25 810\n2 0.85 730\n2 0.45 650\n");
+    Run order = run({"preset", swapped, "--target", "700"});
+    check_near(order.figures["band"], 3, 0, "preset does not depend on the table's order");
+    Run low = run({"preset", swapped, "--target", "700", "--vmid", "0.6"});
+    check_near(low.figures["band"], 2, 0, "preset follows vmid");
+    check_near(low.figures["vctrl"], 0.7, 1e-9, "preset vctrl on the other band");
+
+    check_refused({"preset", table, "--target", "900"}, "preset with no band reaching the target");
+    check_refused({"preset", work + "/no_tuning.txt", "--target", "700"}, "preset of a missing table");
+    std::string garbled = work + "/tuning_garbled.txt";
+    write_text(garbled, "2 0.45 650\n2 0.85 abc\n");
+    check_refused({"preset", garbled, "--target", "700"}, "preset of a garbled table");
+}
+
+// Refusals
+
+void test_refusals()
+{
+    std::vector<std::string> power = {"--current", "i(vdd)", "--vdd", "1.8", "--from", "0", "--to", "1e-9"};
+    auto power_on = [&](const std::string& file) {
+        std::vector<std::string> arguments = {"power", cases + "/" + file};
+        arguments.insert(arguments.end(), power.begin(), power.end());
+        return arguments;
+    };
+
+    check_refused(power_on("does_not_exist.txt"), "missing file");
+    check_refused(power_on("garbled.txt"), "garbled row");
+    check_refused(power_on("short_row.txt"), "short row");
+    check_refused(power_on("nan_row.txt"), "NaN value");
+    check_refused(power_on("decreasing.txt"), "decreasing time");
+    check_refused(power_on("no_header.txt"), "file without header");
+    check_refused(power_on("two_time.txt"), "file with two time columns");
+    check_refused({"power", cases + "/power_const.txt", "--current", "i(vbogus)", "--vdd", "1.8", "--from", "0",
+                   "--to", "1e-9"},
+                  "missing column");
+
+    check_refused({"freq", cases + "/one_edge.txt", "--sig", "v(out)", "--vth", "0.9"}, "freq with one edge");
+    check_refused({"lock", cases + "/one_edge.txt", "--ref", "v(out)", "--fb", "v(out)", "--vco", "v(out)", "--n",
+                   "4", "--vth", "0.9"},
+                  "lock with one edge");
+
+    LockCase dead;
+    std::string path = write_lock_case("lock_dead_fb", dead);
+    check_refused({"lock", path, "--ref", "v(ref)", "--fb", "v(fb)", "--vco", "v(xpll.ck)", "--n", "14", "--vth",
+                   "2.5"},
+                  "lock with threshold above the swing");
+    check_refused({"lock", path, "--ref", "v(ref)", "--fb", "v(fb)", "--vco", "v(xpll.ck)", "--n", "0", "--vth",
+                   "0.9"},
+                  "lock with N of 0");
+
+    Run usage = run({"power", cases + "/power_const.txt", "--current", "i(vdd)", "--vdd", "1.8", "--from", "0"});
+    check(usage.status == 2 && usage.out.empty(), "missing option is a usage error");
+    usage = run({"jitter", cases + "/power_const.txt"});
+    check(usage.status == 2 && usage.out.empty(), "unknown command is a usage error");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc != 4) {
+        std::fprintf(stderr, "usage: test_measure BIN CASES_DIR WORK_DIR\n");
+        return 2;
+    }
+    binary = argv[1];
+    cases = argv[2];
+    work = argv[3];
+
+    test_library();
+    test_lock();
+    test_power();
+    test_freq();
+    test_spur();
+    test_preset();
+    test_refusals();
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}
