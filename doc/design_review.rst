@@ -87,3 +87,51 @@ First review of the plan
      - The fb side freezes its count and toggles done, read after a two-flop synchroniser;
        the window opens and closes on falling ref edges; the lock check accepts 32 +- 1.
      - Logic-bench cases sweeping the fb phase across the gate edges, pending with the logic.
+
+Second review of the plan
+-------------------------
+
+Three more cases were found by reading the plan and the specification. Each was checked with
+the shortest run that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 9
+     - The band is frozen after the search with only about 3 % of tuning left when the
+       target lands half a step plus one count from vmid. Calibrate cold, then let the die
+       warm to 125 C or the supply move 5 %, and the ring can drift past that, so vctrl
+       leaves the window and auto_relock interrupts the clock. Every corner row still
+       passes, because each corner calibrates at its own temperature and supply.
+     - Loses lock in the field while every row passes.
+     - A code chosen at any allowed temperature and supply must hold the target at all the
+       others, and that drift is budgeted in each band's span.
+     - Open. The osc bench shows each band's span at each corner (35 % at tt, 25 % at ss
+       for band 0), but the sweep with the code frozen across temperature and supply is not
+       built yet, so the case stands in ``signoff/pending``.
+   * - 10
+     - The end-code rule sets cal_fail on targets the end band can reach. At ff band 7 runs
+       near 614 MHz at vmid, so N = 12 counts 32.7 and reads 33 in most starts; code 7
+       "still counts above 32" and the search fails though the band covers 600 MHz.
+     - A healthy part can report cal_fail, depending on the start phase.
+     - At an end code, cal_fail is set only when the count is more than 2 away from 32;
+       otherwise that code is kept and the loop is closed. Both ends are tested over several
+       start phases.
+     - Not built yet. The rule is part of the logic's description in ``signoff/pending``
+       and its logic-bench cases come with the logic.
+   * - 11
+     - The search starts 640 ns after reset, but nothing bounds the bias settling. A bias
+       that needs 2 us leaves the ring 25 % slow during the first count, the search moves
+       the wrong way and a healthy part times out with cal_fail.
+     - A healthy part can report cal_fail.
+     - labon_bias has a settling limit of 500 ns from en to every output within 1 %, under
+       the sequencer's 32-cycle (640 ns) start wait.
+     - Bias bench row ``bias_settling`` at tt, ss and ff, each at -40 C and 125 C (worst
+       443 ns, schematic). The model's lock time with the start wait included comes with
+       the model.

@@ -37,10 +37,11 @@ cat > sweep.sp <<DECK
 $(deck_head "labon loop preset sweep")
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Vctrl vctrl 0 0.85
-Vb0 b0 0 0
-Vb1 b1 0 0
-Vb2 b2 0 0
+.param vc=0.85 bit0=0 bit1=0 bit2=0
+Vctrl vctrl 0 {vc}
+Vb0 b0 0 {bit0*vdd}
+Vb1 b1 0 {bit1*vdd}
+Vb2 b2 0 {bit2*vdd}
 xbias en ib_ring ib_cp ib_bufi ib_bufq ib_div ib_tap vdd 0 labon_bias
 Rcp ib_cp 0 50k
 xring vctrl b0 b1 b2 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd 0 labon_ring
@@ -51,21 +52,33 @@ xtap op3 on3 ib_tap vdd 0 labon_tapload
 Cli clk_i 0 100f
 Clq clk_q 0 100f
 Cck ck 0 10f
+* the ring's balanced DC point is a solution ngspice can sit on, so start from an offset
+.ic v(op0)={vdd-0.35} v(on0)={vdd-0.6}
 .control
 set num_threads=1
 let vsweep = vector(3)*0.4 + 0.45
 let k = 0
 while k < 8
-  alter vb0 dc = ( k % 2 ) * $vdd
-  alter vb1 dc = ( floor(k / 2) % 2 ) * $vdd
-  alter vb2 dc = floor(k / 4) * $vdd
+  let bb0 = k - 2 * floor(k / 2)
+  let bb1 = floor(k / 2) - 2 * floor(k / 4)
+  let bb2 = floor(k / 4)
+  alterparam bit0 = $&bb0
+  alterparam bit1 = $&bb1
+  alterparam bit2 = $&bb2
   let j = 0
   while j < 3
-    alter vctrl dc = vsweep[j]
-    tran 20p 45n
-    meas tran tper trig v(op0,on0) val=0 rise=10 targ v(op0,on0) val=0 rise=20
-    let fmhz = 10 / tper / 1e6
-    echo "point $&k $&vsweep[$&j] $&fmhz"
+    let vnow = vsweep[j]
+    alterparam vc = $&vnow
+    reset
+    tran 20p 36n 0 20p
+    let vdiff = v(op0) - v(on0)
+    meas tran tgo when vdiff=0.4 rise=1
+    let tfrom = tgo + 10e-9
+    meas tran tfirst when vdiff=0 rise=1 from=$&tfrom
+    meas tran tlast when vdiff=0 rise=6 from=$&tfrom
+    let fmhz = 5 / (tlast - tfirst) / 1e6
+    echo "point $&k $&vnow $&fmhz"
+    destroy all
     let j = j + 1
   end
   let k = k + 1
@@ -73,7 +86,6 @@ end
 .endc
 .end
 DECK
-sed -i "s/\\\$vdd/$vdd/g" sweep.sp
 simulate sweep.sp
 grep '^point ' sweep.log | awk '{print $2, $3, $4}' > sweep.txt
 [ "$(wc -l < sweep.txt)" -eq 24 ] || fail "band sweep gave $(wc -l < sweep.txt) of 24 points"
@@ -102,8 +114,8 @@ Vb2 b2 0 {$b2*vdd}
 Vm4 m4 0 {$m4*vdd}
 Va1 a1 0 {$a1*vdd}
 Va0 a0 0 {$a0*vdd}
-Vicp0 icp0 0 {vdd}
-Vicp1 icp1 0 {vdd}
+Vicp0 icp0 0 0
+Vicp1 icp1 0 0
 Vicp2 icp2 0 0
 Vhold hold 0 0
 Vhsel0 hsel0 0 {vdd}
@@ -116,7 +128,8 @@ xpll ref_in en b0 b1 b2 m4 a0 a1 icp0 icp1 icp2 hold hsel0 hsel1 div_rst
 + clk_i clk_q ref fb win_up win_dn dhi_i dhi_q vdd 0 labon_pll
 Cli clk_i 0 100f
 Clq clk_q 0 100f
-.ic v(xpll.vcp)=$vctrl v(xpll.vctrl)=$vctrl v(xpll.xlpf.c2)=$vctrl
+.ic v(xpll.vcp)=$vctrl v(xpll.vctrl)=$vctrl v(xpll.xlpf.c2top)=$vctrl
++ v(xpll.op0)={vdd-0.35} v(xpll.on0)={vdd-0.6}
 .save v(ref) v(fb) v(xpll.ck) v(xpll.vctrl) v(xpll.vcp) i(vdd)
 .control
 set num_threads=1

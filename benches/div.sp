@@ -1,0 +1,135 @@
+* div: pulse-swallow divider ratio for N = 12 to 16, prescaler at 1.3 GHz, power
+
+.param fck=800e6 fhi=1.3e9 hion=1
+.param m4v=0 a1v=0 a0v=0
+
+* supplies, the divider alone on vdiv for power
+Vdd vdd 0 {vdd}
+Vdiv vdiv 0 {vdd}
+Vhalf half 0 {vdd/2}
+
+* 800 MHz clock, 60 ps edges behind 200 ohm, then a kit inverter pair
+Vck ckraw 0 pulse(0 {vdd} 0.2n 60p 60p {0.5/fck-60p} {1/fck})
+Rck ckraw cks 200
+Xc1p ckn cks vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xc1n ckn cks 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc2p ck ckn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xc2n ck ckn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw_ck ck 0 5f
+
+* divide-ratio controls and reset, released at 10 ns
+Vm4 m4 0 {m4v*vdd}
+Va1 a1 0 {a1v*vdd}
+Va0 a0 0 {a0v*vdd}
+Vrst rst 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+
+* divider under test, fb into a 10 fF stand-in for the PFD and logic inputs
+Xpre ck mc pout vdiv 0 labon_presc45
+Xpc pout m4 rst fb vdiv 0 labon_pcount
+Xsc pout a0 a1 fb rst mc vdiv 0 labon_scount
+Cfb fb 0 10f
+
+* second prescaler at 1.3 GHz on its own clock, mc low to 40 ns and high after
+* It is measured in the first run and stopped in the others to save time.
+Vhi hiraw 0 pulse(0 {hion*vdd} 0.2n 50p 50p {0.5/fhi-50p} {1/fhi})
+Rhi hiraw his 200
+Xh1p hin his vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xh1n hin his 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xh2p ckhi hin vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xh2n ckhi hin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw_ckhi ckhi 0 5f
+Vmchi mchi 0 pwl(0 0 40n 0 40.1n {vdd})
+Xprehi ckhi mchi pouthi vdd 0 labon_presc45
+* pout stand-in: clock inputs of both counters, about 30 fF
+Cpouthi pouthi 0 30f
+
+.options method=trap
+.control
+set num_threads=1
+compose m4s values 0 0 0 0 1
+compose a1s values 0 0 1 1 0
+compose a0s values 0 1 0 1 0
+compose nn values 12 13 14 15 16
+let startok = 1
+let k = 0
+while k lt 5
+  let m = m4s[k]
+  let b1 = a1s[k]
+  let b0 = a0s[k]
+  let n = nn[k]
+  alterparam m4v = $&m
+  alterparam a1v = $&b1
+  alterparam a0v = $&b0
+  reset
+  tran 20p 110n
+  let th = v(half)[0]
+
+* ratio from three fb periods against 40 clock periods
+  let tck = -1
+  let tfb = -1
+  let tfirst = -1
+  let twide = -1
+  meas tran tck trig v(ck) val=$&th rise=20 targ v(ck) val=$&th rise=60
+  meas tran trst when v(rst)=$&th fall=1
+  meas tran tfirst when v(fb)=$&th rise=1
+  meas tran tfb trig v(fb) val=$&th rise=2 targ v(fb) val=$&th rise=5
+  meas tran twide trig v(fb) val=$&th rise=2 targ v(fb) val=$&th fall=2
+  if (tck gt 0) and (tfb gt 0)
+    let period = tck/40
+    let ratio = tfb/3/period
+    echo "n$&n = $&ratio"
+  else
+    echo "n$&n was not measured"
+  end
+  if (tck gt 0) and (twide gt 0) and (tfirst gt 0)
+    let width = twide/period
+    let first = (tfirst-trst)/period
+    echo "fb_width_ck_n$&n = $&width"
+    echo "fb_first_ck_n$&n = $&first"
+    if (first lt n-5) or (first gt n+0.5)
+      let startok = 0
+    end
+  else
+    echo "fb width and first edge for N = $&n were not measured"
+    let startok = 0
+  end
+
+* second prescaler, divide by 4 before 40 ns and by 5 after
+  if k eq 0
+    let thi4 = -1
+    let thi5 = -1
+    let tckhi = -1
+    meas tran thi4 trig v(pouthi) val=$&th rise=3 targ v(pouthi) val=$&th rise=7
+    meas tran thi5 trig v(pouthi) val=$&th rise=15 targ v(pouthi) val=$&th rise=19
+    meas tran tckhi trig v(ckhi) val=$&th rise=10 targ v(ckhi) val=$&th rise=50
+    if (thi4 gt 0) and (thi5 gt 0) and (tckhi gt 0)
+      let r4 = thi4/4/(tckhi/40)
+      let r5 = thi5/4/(tckhi/40)
+      echo "presc_hi_div4 = $&r4"
+      echo "presc_hi_div5 = $&r5"
+      let fmaxok = (abs(r4-4) lt 0.01) and (abs(r5-5) lt 0.01)
+    else
+      let fmaxok = 0
+    end
+    echo "presc_fmax_ok = $&fmaxok"
+    alterparam hion = 0
+  end
+
+* supply of the three divider blocks at N = 16
+  if k eq 4
+    let idiv = 1
+    meas tran idiv avg i(Vdiv) from=30n to=110n
+    if idiv lt 0
+      let pwr = -idiv*v(vdiv)[0]*1000
+      echo "power_mw = $&pwr"
+    else
+      echo "power_mw was not measured"
+    end
+  end
+  let k = k + 1
+end
+
+* first fb within one prescaler period before N clocks from release
+echo "fb_start_ok = $&startok"
+.endc
+.end

@@ -1,0 +1,170 @@
+labon_ring oscillator bench: band coverage and overlap
+
+.param vc=0.85 bit0=0 bit1=0 bit2=0
+
+Vdd vdd 0 {vdd}
+Vctrl vctrl 0 {vc}
+Vb0 b0 0 {bit0*vdd}
+Vb1 b1 0 {bit1*vdd}
+Vb2 b2 0 {bit2*vdd}
+
+* bias, with the pump's output parked on a resistor
+Ven en 0 {vdd}
+Xbias en ib_ring ib_cp ib_bufi ib_bufq ib_div ib_tap vdd 0 labon_bias
+Rcp ib_cp 0 50k
+
+Xring vctrl b0 b1 b2 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd 0 labon_ring
+
+* tap loads as in the loop, trim at mid code
+Xbufi op0 on0 0 0 0 0 vdd ib_bufi clk_i vdd 0 labon_outbuf
+Xbufq op2 on2 0 0 0 0 vdd ib_bufq clk_q vdd 0 labon_outbuf
+Xbufd op1 on1 0 0 0 0 vdd ib_div ck vdd 0 labon_outbuf
+Xtap op3 on3 ib_tap vdd 0 labon_tapload
+Cclki clk_i 0 100f
+Cclkq clk_q 0 100f
+Cck ck 0 10f
+
+.options method=trap
+
+* The balanced DC point is a solution that ngspice can sit on for good, so each run
+* starts from an operating point with tap 0 held apart.
+.ic v(op0)={vdd-0.35} v(on0)={vdd-0.6}
+
+.control
+set num_threads=1
+let vlist = vector(3)
+let vlist[0] = 0.45
+let vlist[1] = 0.85
+let vlist[2] = 1.25
+let fmhz = vector(24)
+let failed = 0
+
+let k = 0
+while k < 8
+  let bb0 = k - 2*floor(k/2)
+  let bb1 = floor(k/2) - 2*floor(k/4)
+  let bb2 = floor(k/4)
+  alterparam bit0 = $&bb0
+  alterparam bit1 = $&bb1
+  alterparam bit2 = $&bb2
+  let j = 0
+  while j < 3
+    let per = -1
+    let vrun = vlist[j]
+    alterparam vc = $&vrun
+    reset
+    tran 20p 36n 0 20p
+    let vd = v(op0) - v(on0)
+    let tgo = -1
+    let t1 = -1
+    let t6 = -1
+    meas tran tgo when vd=0.4 rise=1
+    if tgo > 0
+* the tail bias settles for about 10 ns after start-up, then time five periods
+      let tfrom = tgo + 10e-9
+      meas tran t1 when vd=0 rise=1 from=$&tfrom
+      meas tran t6 when vd=0 rise=6 from=$&tfrom
+    end
+    if t1 > 0
+      if t6 > t1
+        let per = (t6 - t1)/5
+      end
+    end
+    destroy all
+    if per > 0
+      let fmhz[3*k+j] = 1e-6/per
+    else
+      let failed = failed + 1
+      let vfail = vlist[j]
+      echo "no oscillation at code $&k vctrl $&vfail"
+    end
+    let j = j + 1
+  end
+  let k = k + 1
+end
+
+if failed > 0
+  echo "osc: $&failed runs did not oscillate, no figures"
+else
+  let cover_lo = fmhz[0]
+  let cover_hi = fmhz[0]
+  let overlap_min = 1e9
+  let k = 0
+  while k < 8
+    let flo = fmhz[3*k]
+    let fhi = fmhz[3*k+2]
+    if flo < cover_lo
+      let cover_lo = flo
+    end
+    if fhi > cover_hi
+      let cover_hi = fhi
+    end
+    if k < 7
+      let span_slow = fmhz[3*k+5] - fmhz[3*k+3]
+      let span_fast = fhi - flo
+      let narrow = span_slow
+      if span_fast < span_slow
+        let narrow = span_fast
+      end
+      let overlap = 100*(fmhz[3*k+5] - flo)/narrow
+      if overlap < overlap_min
+        let overlap_min = overlap
+      end
+    end
+    let k = k + 1
+  end
+  let f0_lo = fmhz[0]
+  echo "f0_lo_mhz = $&f0_lo"
+  let f0_mid = fmhz[1]
+  echo "f0_mid_mhz = $&f0_mid"
+  let f0_hi = fmhz[2]
+  echo "f0_hi_mhz = $&f0_hi"
+  let f1_lo = fmhz[3]
+  echo "f1_lo_mhz = $&f1_lo"
+  let f1_mid = fmhz[4]
+  echo "f1_mid_mhz = $&f1_mid"
+  let f1_hi = fmhz[5]
+  echo "f1_hi_mhz = $&f1_hi"
+  let f2_lo = fmhz[6]
+  echo "f2_lo_mhz = $&f2_lo"
+  let f2_mid = fmhz[7]
+  echo "f2_mid_mhz = $&f2_mid"
+  let f2_hi = fmhz[8]
+  echo "f2_hi_mhz = $&f2_hi"
+  let f3_lo = fmhz[9]
+  echo "f3_lo_mhz = $&f3_lo"
+  let f3_mid = fmhz[10]
+  echo "f3_mid_mhz = $&f3_mid"
+  let f3_hi = fmhz[11]
+  echo "f3_hi_mhz = $&f3_hi"
+  let f4_lo = fmhz[12]
+  echo "f4_lo_mhz = $&f4_lo"
+  let f4_mid = fmhz[13]
+  echo "f4_mid_mhz = $&f4_mid"
+  let f4_hi = fmhz[14]
+  echo "f4_hi_mhz = $&f4_hi"
+  let f5_lo = fmhz[15]
+  echo "f5_lo_mhz = $&f5_lo"
+  let f5_mid = fmhz[16]
+  echo "f5_mid_mhz = $&f5_mid"
+  let f5_hi = fmhz[17]
+  echo "f5_hi_mhz = $&f5_hi"
+  let f6_lo = fmhz[18]
+  echo "f6_lo_mhz = $&f6_lo"
+  let f6_mid = fmhz[19]
+  echo "f6_mid_mhz = $&f6_mid"
+  let f6_hi = fmhz[20]
+  echo "f6_hi_mhz = $&f6_hi"
+  let f7_lo = fmhz[21]
+  echo "f7_lo_mhz = $&f7_lo"
+  let f7_mid = fmhz[22]
+  echo "f7_mid_mhz = $&f7_mid"
+  let f7_hi = fmhz[23]
+  echo "f7_hi_mhz = $&f7_hi"
+  echo "cover_lo_mhz = $&cover_lo"
+  echo "cover_hi_mhz = $&cover_hi"
+  echo "overlap_min_pct = $&overlap_min"
+end
+.endc
+
+.end

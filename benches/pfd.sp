@@ -1,0 +1,161 @@
+labon_pfd and labon_refbuf bench
+.options method=trap
+Vdd vdd 0 {vdd}
+
+* clock driver: kit inverter behind 200 ohm
+.subckt clkdrv in out vdd
+Rs in g 200
+XN out g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP out g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw out 0 10f
+.ends
+
+* pump stand-in: W=2 switch pairs with 70 uA tails, both drains held at mid-rail
+.subckt pumpload up upb dn dnb vdd vcp vdum
+XP1 vcp upb sp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2 vdum up sp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN1 vcp dn sn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN2 vdum dnb sn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Iup vdd sp 70u
+Idn sn 0 70u
+Csp sp 0 20f
+Csn sn 0 20f
+.ends
+
+* one detector with fb edges at ref edges plus lead (lead > 0: ref leads)
+.subckt pfdcase vdd lead=0
+Vr sr 0 pulse({vdd} 0 5n 60p 60p 10n 20n)
+Vf sf 0 pulse({vdd} 0 {5n+lead} 60p 60p 6n 20n)
+Xr sr ref vdd clkdrv
+Xf sf fb vdd clkdrv
+Vm vddp vdd 0
+Xdut ref fb up upb dn dnb wu wd vddp 0 labon_pfd
+Xload up upb dn dnb vdd vcp vdum pumpload
+Vcp vcp 0 0.85
+Vdum vdum 0 0.85
+.ends
+
+Xlock vdd pfdcase lead=0
+Xr2 vdd pfdcase lead=2n
+Xf2 vdd pfdcase lead=-2n
+Xr03 vdd pfdcase lead=0.3n
+Xf03 vdd pfdcase lead=-0.3n
+Xr20p vdd pfdcase lead=20p
+Xr50p vdd pfdcase lead=50p
+Xr100p vdd pfdcase lead=100p
+
+* reference buffer, loaded by a detector's ref input and a logic clock inverter
+.subckt refcase vdd src
+Rs src in 50
+Vm vddb vdd 0
+Xdut in ref vddb 0 labon_refbuf
+Xpfd ref 0 up upb dn dnb wu wd vdd 0 labon_pfd
+XN lg ref 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP lg ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Clg lg 0 5f
+.ends
+
+Vsin ssin 0 sin(0 0.2 50meg 0 0 0)
+Xsin vdd ssin refcase
+Vsq ssq 0 pulse(0 {vdd} 2n 200p 200p 9.8n 20n)
+Xsq vdd ssq refcase
+
+.tran 5p 100n 0 10p
+
+.control
+set num_threads=1
+run
+let vh = v(vdd)[0]/2
+let n = length(time) - 1
+
+* overlap in lock, widths for 2 ns leads
+meas tran a1 when v(xlock.up)=$&vh rise=2
+meas tran a2 when v(xlock.up)=$&vh fall=2
+meas tran b1 when v(xr2.up)=$&vh rise=2
+meas tran b2 when v(xr2.up)=$&vh fall=2
+meas tran c1 when v(xf2.dn)=$&vh rise=2
+meas tran c2 when v(xf2.dn)=$&vh fall=2
+let reset_ps = (a2 - a1) * 1e12
+let up_ns = (b2 - b1) * 1e9
+let dn_ns = (c2 - c1) * 1e9
+
+* complement skew on the pump inputs, rising and falling UP and DN in lock
+meas tran s1 when v(xlock.upb)=$&vh fall=2
+meas tran s2 when v(xlock.upb)=$&vh rise=2
+meas tran s3 when v(xlock.dn)=$&vh rise=2
+meas tran s4 when v(xlock.dnb)=$&vh fall=2
+meas tran s5 when v(xlock.dn)=$&vh fall=2
+meas tran s6 when v(xlock.dnb)=$&vh rise=2
+let skew = vector(4)
+let skew[0] = s1 - a1
+let skew[1] = s2 - a2
+let skew[2] = s4 - s3
+let skew[3] = s6 - s5
+let skew_max_ps = vecmax(abs(skew)) * 1e12
+
+* window flags, read at the end
+let win_up_lock = v(xlock.wu)[n] gt vh
+let win_dn_lock = v(xlock.wd)[n] gt vh
+let win_up_ref2 = v(xr2.wu)[n] gt vh
+let win_dn_ref2 = v(xr2.wd)[n] gt vh
+let win_up_fb2 = v(xf2.wu)[n] gt vh
+let win_dn_fb2 = v(xf2.wd)[n] gt vh
+let win_up_ref03 = v(xr03.wu)[n] gt vh
+let win_dn_ref03 = v(xr03.wd)[n] gt vh
+let win_up_fb03 = v(xf03.wu)[n] gt vh
+let win_dn_fb03 = v(xf03.wd)[n] gt vh
+
+* net pump charge over one cycle as UP time minus DN time at 70 uA
+meas tran q0 integ i(v.xlock.vcp) from=24n to=44n
+meas tran q20 integ i(v.xr20p.vcp) from=24n to=44n
+meas tran q50 integ i(v.xr50p.vcp) from=24n to=44n
+meas tran q100 integ i(v.xr100p.vcp) from=24n to=44n
+let net_lock_ps = q0 / 70e-6 * 1e12
+let net_lead20_ps = q20 / 70e-6 * 1e12
+let net_lead50_ps = q50 / 70e-6 * 1e12
+let net_lead100_ps = q100 / 70e-6 * 1e12
+
+* detector supply in lock
+meas tran ipfd avg i(v.xlock.vm) from=24n to=84n
+let pfd_uw = -ipfd * v(vdd)[0] * 1e6
+
+* reference buffer: duty on the sine, delay on the square
+meas tran r1 when v(xsin.ref)=$&vh rise=1 td=60n
+meas tran r2 when v(xsin.ref)=$&vh fall=1 td=$&r1
+meas tran r3 when v(xsin.ref)=$&vh rise=1 td=$&r2
+let ref_duty_pct = (r2 - r1) / (r3 - r1) * 100
+meas tran d1 when v(xsq.ref)=$&vh rise=1 td=60n
+let t0 = d1 - 5n
+meas tran d0 when v(xsq.in)=$&vh rise=1 td=$&t0
+let ref_delay_ps = (d1 - d0) * 1e12
+meas tran d2 when v(xsq.ref)=$&vh fall=1 td=$&d1
+meas tran d3 when v(xsq.ref)=$&vh rise=1 td=$&d2
+let ref_duty_square_pct = (d2 - d1) / (d3 - d1) * 100
+meas tran ibuf avg i(v.xsin.vm) from=60n to=100n
+let refbuf_uw = -ibuf * v(vdd)[0] * 1e6
+
+echo "reset_ps = $&reset_ps"
+echo "up_ns = $&up_ns"
+echo "dn_ns = $&dn_ns"
+echo "skew_max_ps = $&skew_max_ps"
+echo "win_up_lock = $&win_up_lock"
+echo "win_dn_lock = $&win_dn_lock"
+echo "win_up_ref2 = $&win_up_ref2"
+echo "win_dn_ref2 = $&win_dn_ref2"
+echo "win_up_fb2 = $&win_up_fb2"
+echo "win_dn_fb2 = $&win_dn_fb2"
+echo "win_up_ref03 = $&win_up_ref03"
+echo "win_dn_ref03 = $&win_dn_ref03"
+echo "win_up_fb03 = $&win_up_fb03"
+echo "win_dn_fb03 = $&win_dn_fb03"
+echo "net_lock_ps = $&net_lock_ps"
+echo "net_lead20_ps = $&net_lead20_ps"
+echo "net_lead50_ps = $&net_lead50_ps"
+echo "net_lead100_ps = $&net_lead100_ps"
+echo "pfd_uw = $&pfd_uw"
+echo "ref_duty_pct = $&ref_duty_pct"
+echo "ref_duty_square_pct = $&ref_duty_square_pct"
+echo "ref_delay_ps = $&ref_delay_ps"
+echo "refbuf_uw = $&refbuf_uw"
+.endc
+.end

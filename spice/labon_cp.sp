@@ -1,0 +1,256 @@
+* labon_cp: current-steering charge pump with dummy-branch follower and hold tie
+.subckt labon_cp up upb dn dnb icp0 icp1 icp2 hold hsel0 hsel1 ibias vcp vdd vss
+
+* 10 uA units, long for output resistance over 0.45..1.25 V
+XMnd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ input diode, nmos unit
+XMnf pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ feeds pmos diode
+XMpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ pmos unit
+
+* sink bank: 4 units fixed, 1/2/4 by code
+XMn4 nsrc ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 m=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 40 uA base
+XMnc0 nsrc ng0 vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 m=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 10 uA
+XMnc1 nsrc ng1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 20 uA
+XMnc2 nsrc ng2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 m=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 40 uA
+
+* source bank
+XMp4 psrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 uA base
+XMpc0 psrc pg0 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 m=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA
+XMpc1 psrc pg1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA
+XMpc2 psrc pg2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 uA
+
+* code: switched units take the bias gate or park at the rail
+XMi0n icpb0 icp0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum
+XMi0p icpb0 icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMi1n icpb1 icp1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMi1p icpb1 icp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMi2n icpb2 icp2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMi2p icpb2 icp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg0n ibias icp0 ng0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg0p ibias icpb0 ng0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg0z ng0 icpb0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMg1n ibias icp1 ng1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg1p ibias icpb1 ng1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg1z ng1 icpb1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMg2n ibias icp2 ng2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg2p ibias icpb2 ng2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg2z ng2 icpb2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMh0n pbias icp0 pg0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMh0p pbias icpb0 pg0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMh0z pg0 icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMh1n pbias icp1 pg1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMh1p pbias icpb1 pg1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMh1z pg1 icp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMh2n pbias icp2 pg2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMh2p pbias icpb2 pg2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMh2z pg2 icp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* switch drive, hold steers both currents to the dummy
+* Each side has one NAND2 and one NOR2. The NAND pull-down stacks are as wide as the NOR
+* pull-up stacks, so the vcp switches of UP and DN turn on together (UP and DN charge of a
+* 200 ps pulse pair agree within 1 fC).
+XMhi1 holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMhi2 holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gup = nand(up, holdb)
+XMa1 gup up sa1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMa2 sa1 holdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMa3 gup up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMa4 gup holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gupd = nor(upb, hold)
+XMb1 gupd upb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMb2 gupd hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMb3 gupd upb sb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb4 sb1 hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gdn = nor(dnb, hold)
+XMc1 gdn dnb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMc2 gdn hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMc3 gdn dnb sc1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMc4 sc1 hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gdnd = nand(dn, holdb)
+XMd1 gdnd dn sd1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd2 sd1 holdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd3 gdnd dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd4 gdnd holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* steering switches
+XMsu vcp gup psrc vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drop small against source headroom
+XMsud dum gupd psrc vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMsn vcp gdn nsrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, still on at vcp 1.25 V
+XMsnd dum gdnd nsrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* dummy follower
+* Two symmetrical OTAs, nmos and pmos input, share the output so that the input range covers
+* 0.45..1.25 V at 1.71 V. In hold the follower buffers the ladder tap and drives vcp through the tie.
+* nmos half
+XMot1 ntail ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 10 uA tail
+XMon1 na1 inp ntail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, low vgs
+XMon2 na2 dum ntail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMol1 na1 na1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt load keeps the pair saturated
+XMol2 na2 na2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMof1 naf na2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMof2 naf naf vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMoo1 dum na1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x5, 50 uA peak per half
+XMoo2 dum naf vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pmos half
+XMot2 ptail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA tail
+XMop1 pb1 inp ptail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, low vsg
+XMop2 pb2 dum ptail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMpl1 pb1 pb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpl2 pb2 pb2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpf1 pf pb2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpf2 pf pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpo1 dum pb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpo2 dum pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCd dum vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, dominant pole, holds dum through pulses
+
+* follower input, vcp or the selected tap
+XMin1 vcp holdb inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load only
+XMin2 vcp hold inp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMin3 vref hold inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMin4 vref holdb inp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hold tie
+XMt1 vcp hold dum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few hundred ohms, below the follower
+XMt2 vcp holdb dum vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* tap select: 00 vlo, 01 and 11 vmid, 10 vhi
+XMs1 hsel0b hsel0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMs2 hsel0b hsel0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs3 hsel1b hsel1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMs4 hsel1b hsel1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sello = nor(hsel1, hsel0)
+XMs5 sello hsel1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMs6 sello hsel0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMs7 sello hsel1 ss1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs8 ss1 hsel0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs9 sellob sello vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMs10 sellob sello vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* selhi = nor(hsel1b, hsel0)
+XMs11 selhi hsel1b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMs12 selhi hsel0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMs13 selhi hsel1b ss2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs14 ss2 hsel0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs15 selhib selhi vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMs16 selhib selhi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMr1 vlo sello vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load only
+XMr2 vlo sellob vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMr3 vmid hsel0 vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMr4 vmid hsel0b vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMr5 vhi selhi vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMr6 vhi selhib vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reference ladder: 36 equal segments, taps at 13, 17 and 21 (13/36 = 0.361 of vdd), 2.8 uA
+XRl1 lad1 vss vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl2 lad2 lad1 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl3 lad3 lad2 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl4 lad4 lad3 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl5 lad5 lad4 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl6 lad6 lad5 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl7 lad7 lad6 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl8 lad8 lad7 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl9 lad9 lad8 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl10 lad10 lad9 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl11 lad11 lad10 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl12 lad12 lad11 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl13 vlo lad12 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl14 lad14 vlo vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl15 lad15 lad14 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl16 lad16 lad15 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl17 vmid lad16 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl18 lad18 vmid vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl19 lad19 lad18 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl20 lad20 lad19 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl21 vhi lad20 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl22 lad22 vhi vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl23 lad23 lad22 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl24 lad24 lad23 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl25 lad25 lad24 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl26 lad26 lad25 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl27 lad27 lad26 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl28 lad28 lad27 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl29 lad29 lad28 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl30 lad30 lad29 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl31 lad31 lad30 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl32 lad32 lad31 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl33 lad33 lad32 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl34 lad34 lad33 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl35 lad35 lad34 vss sky130_fd_pr__res_high_po w=0.35 l=17
+XRl36 vdd lad35 vss sky130_fd_pr__res_high_po w=0.35 l=17
+
+* wire loads
+Cw_vcp vcp vss 8f
+Cw_pbias pbias vss 6f
+Cw_nsrc nsrc vss 5f
+Cw_psrc psrc vss 5f
+Cw_ng0 ng0 vss 4f
+Cw_ng1 ng1 vss 4f
+Cw_ng2 ng2 vss 4f
+Cw_pg0 pg0 vss 4f
+Cw_pg1 pg1 vss 4f
+Cw_pg2 pg2 vss 4f
+Cw_icpb0 icpb0 vss 3f
+Cw_icpb1 icpb1 vss 3f
+Cw_icpb2 icpb2 vss 3f
+Cw_holdb holdb vss 6f
+Cw_sa1 sa1 vss 2f
+Cw_sb1 sb1 vss 2f
+Cw_sc1 sc1 vss 2f
+Cw_sd1 sd1 vss 2f
+Cw_gpv gup vss 3f
+Cw_gpd gupd vss 3f
+Cw_gnv gdn vss 3f
+Cw_gnd gdnd vss 3f
+Cw_dum dum vss 6f
+Cw_inp inp vss 4f
+Cw_ntail ntail vss 2.5f
+Cw_na1 na1 vss 3f
+Cw_na2 na2 vss 3f
+Cw_naf naf vss 3f
+Cw_ptail ptail vss 2.5f
+Cw_pb1 pb1 vss 3f
+Cw_pb2 pb2 vss 3f
+Cw_pf pf vss 3f
+Cw_hsel0b hsel0b vss 3f
+Cw_hsel1b hsel1b vss 3f
+Cw_ss1 ss1 vss 2f
+Cw_ss2 ss2 vss 2f
+Cw_sello sello vss 3f
+Cw_sellob sellob vss 3f
+Cw_selhi selhi vss 3f
+Cw_selhib selhib vss 3f
+Cw_vref vref vss 4f
+Cw_vlo vlo vss 3f
+Cw_vmid vmid vss 3f
+Cw_vhi vhi vss 3f
+Cw_lad1 lad1 vss 2.2f
+Cw_lad2 lad2 vss 2.2f
+Cw_lad3 lad3 vss 2.2f
+Cw_lad4 lad4 vss 2.2f
+Cw_lad5 lad5 vss 2.2f
+Cw_lad6 lad6 vss 2.2f
+Cw_lad7 lad7 vss 2.2f
+Cw_lad8 lad8 vss 2.2f
+Cw_lad9 lad9 vss 2.2f
+Cw_lad10 lad10 vss 2.2f
+Cw_lad11 lad11 vss 2.2f
+Cw_lad12 lad12 vss 2.2f
+Cw_lad14 lad14 vss 2.2f
+Cw_lad15 lad15 vss 2.2f
+Cw_lad16 lad16 vss 2.2f
+Cw_lad18 lad18 vss 2.2f
+Cw_lad19 lad19 vss 2.2f
+Cw_lad20 lad20 vss 2.2f
+Cw_lad22 lad22 vss 2.2f
+Cw_lad23 lad23 vss 2.2f
+Cw_lad24 lad24 vss 2.2f
+Cw_lad25 lad25 vss 2.2f
+Cw_lad26 lad26 vss 2.2f
+Cw_lad27 lad27 vss 2.2f
+Cw_lad28 lad28 vss 2.2f
+Cw_lad29 lad29 vss 2.2f
+Cw_lad30 lad30 vss 2.2f
+Cw_lad31 lad31 vss 2.2f
+Cw_lad32 lad32 vss 2.2f
+Cw_lad33 lad33 vss 2.2f
+Cw_lad34 lad34 vss 2.2f
+Cw_lad35 lad35 vss 2.2f
+.ends labon_cp

@@ -1,0 +1,56 @@
+* labon_dutydet: duty-cycle detector, RC average against vdd/2 and clocked comparator
+.subckt labon_dutydet clk in dhi vdd vss
+
+* averaging RC and matched reference; every resistor is one 171k unit, so the
+* two-unit divider halves vdd through the same Thevenin resistance as the signal side
+Xra in avg vss sky130_fd_pr__res_high_po w=0.35 l=172 $ 171k, with 5 pF corner 186 kHz
+Xrh1 vdd rh vss sky130_fd_pr__res_high_po w=0.35 l=172
+Xrh2 rh ref vss sky130_fd_pr__res_high_po w=0.35 l=172
+Xrl1 ref rl vss sky130_fd_pr__res_high_po w=0.35 l=172
+Xrl2 rl vss vss sky130_fd_pr__res_high_po w=0.35 l=172
+Xca avg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, also soaks up kickback
+Xcr ref vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* StrongARM latch, evaluates while clk is high
+Xmt ts clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch
+Xm1 x1 avg ts vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 um2 a side for low offset
+Xm2 x2 ref ts vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 um2 a side for low offset
+Xm3 op on x1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xm4 on op x2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xm5 op on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xm6 on op vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xp1 op clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ precharge
+Xp2 on clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xp3 x1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xp4 x2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* NAND SR latch, op low sets q
+Xna1 q op vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xna2 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xna3 q op na vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xna4 na qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xnb1 qb on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xnb2 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xnb3 qb on nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xnb4 nb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* output driver
+Xno dhi qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xpo dhi qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* estimated wire loads
+Cw_avg avg vss 4f
+Cw_ref ref vss 4f
+Cw_rh rh vss 3f
+Cw_rl rl vss 3f
+Cw_ts ts vss 2.5f
+Cw_x1 x1 vss 2.5f
+Cw_x2 x2 vss 2.5f
+Cw_op op vss 3f
+Cw_on on vss 3f
+Cw_q q vss 2.5f
+Cw_qb qb vss 2.5f
+Cw_na na vss 2f
+Cw_nb nb vss 2f
+Cw_dhi dhi vss 4f
+.ends labon_dutydet

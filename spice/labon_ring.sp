@@ -1,0 +1,72 @@
+* labon_ring: four-stage differential ring oscillator with 3-bit band bank
+
+* one delay stage
+.subckt labon_ring_stage inp inn outp outn nbias vctrl vdd vss
+* symmetric load, diode sets the low level and the swing
+XLP outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.6 to 0.8 V swing over the tail range
+XLN outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.6 to 0.8 V swing over the tail range
+XXP outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the diode, no latch
+XXN outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the diode, no latch
+
+* input pair
+XIP outn inp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt for speed, minimum L
+XIN outp inn tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt for speed, minimum L
+
+* tail: fixed part from ib plus the degenerated vctrl part
+XT tail nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 14 x ib, 0.28 mA, keeps it running at 0.45 V
+XV tail vctrl deg vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0 to 0.3 mA over the window
+XR deg vss vss sky130_fd_pr__res_high_po w=0.69 l=2.5 $ about 1.7 kohm, sets Kvco
+
+Cw_tail tail vss 3f
+Cw_deg deg vss 2.5f
+.ends labon_ring_stage
+
+* band capacitors on one output; a high bit adds its capacitor
+.subckt labon_ring_bank out b0 b1 b2 vss
+* weights 1 : 1.9 : 3.9 against the fixed load keep every step below 13 %
+XC0 out s0 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 $ 13 fF
+XC1 out s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 25 fF
+XC2 out s2 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 $ 51 fF
+XS0 s0 b0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ RC under 10 ps
+XS1 s1 b1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ RC under 10 ps
+XS2 s2 b2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ RC under 10 ps
+
+Cw_s0 s0 vss 2.2f
+Cw_s1 s1 vss 2.2f
+Cw_s2 s2 vss 2.2f
+.ends labon_ring_bank
+
+.subckt labon_ring vctrl b0 b1 b2 ib op0 on0 op1 on1 op2 on2 op3 on3 vdd vss
+XD ib ib vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes ib, 20 uA
+
+* ring, crossed at stage 0
+XS0 on3 op3 op0 on0 ib vctrl vdd vss labon_ring_stage
+XS1 op0 on0 op1 on1 ib vctrl vdd vss labon_ring_stage
+XS2 op1 on1 op2 on2 ib vctrl vdd vss labon_ring_stage
+XS3 op2 on2 op3 on3 ib vctrl vdd vss labon_ring_stage
+
+* band bank, the same on all eight outputs
+XBP0 op0 b0 b1 b2 vss labon_ring_bank
+XBN0 on0 b0 b1 b2 vss labon_ring_bank
+XBP1 op1 b0 b1 b2 vss labon_ring_bank
+XBN1 on1 b0 b1 b2 vss labon_ring_bank
+XBP2 op2 b0 b1 b2 vss labon_ring_bank
+XBN2 on2 b0 b1 b2 vss labon_ring_bank
+XBP3 op3 b0 b1 b2 vss labon_ring_bank
+XBN3 on3 b0 b1 b2 vss labon_ring_bank
+
+* wire loads, 60 um a tap
+Cw_op0 op0 vss 8f
+Cw_on0 on0 vss 8f
+Cw_op1 op1 vss 8f
+Cw_on1 on1 vss 8f
+Cw_op2 op2 vss 8f
+Cw_on2 on2 vss 8f
+Cw_op3 op3 vss 8f
+Cw_on3 on3 vss 8f
+Cw_ib ib vss 10f
+Cw_vctrl vctrl vss 10f
+Cw_b0 b0 vss 12f
+Cw_b1 b1 vss 12f
+Cw_b2 b2 vss 12f
+.ends labon_ring
