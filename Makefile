@@ -2,7 +2,7 @@
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
 
-.PHONY: all meas meas-test loop loop-behav test clean
+.PHONY: all meas meas-test loop loop-behav plots test clean
 
 all: meas
 
@@ -21,6 +21,10 @@ loop-behav:
 	mkdir -p build/behavioural
 	cd build/behavioural && ngspice -b ../../benches/loop/behavioural.sp > behavioural.log 2>&1
 	@echo "behavioural loop log in build/behavioural"
+
+# tuning curves and lock transient, from the last sign-off run
+plots:
+	python3 doc/plots/make_plots.py
 
 # every test: the measurement tests, then sign-off on each configuration
 test: meas meas-test

@@ -29,7 +29,8 @@ LockResult measure_lock(const std::vector<double>& reference, const std::vector<
         result.phase.push_back({t, feedback[nearest(feedback, t)] - t});
     result.last_phase_error = result.phase.back().error;
 
-    // Count back from the last reference edge
+    // Count back from the last reference edge; the static phase is the mean of the final
+    // settled cycles, so an early overshoot inside the window does not bias it
     double sum = 0.0;
     for (std::size_t k = judged.size(); k-- > 0;) {
         std::size_t j = nearest(feedback, judged[k]);
@@ -38,12 +39,13 @@ LockResult measure_lock(const std::vector<double>& reference, const std::vector<
         bool divided = j > 0 && count_in(oscillator, feedback[j - 1], feedback[j]) == static_cast<std::size_t>(ratio);
         if (!aligned || !divided)
             break;
+        if (result.locked_cycles < static_cycles)
+            sum += error;
         ++result.locked_cycles;
-        sum += error;
     }
 
     if (result.locked_cycles > 0)
-        result.static_phase = sum / result.locked_cycles;
+        result.static_phase = sum / std::min(result.locked_cycles, static_cycles);
     return result;
 }
 

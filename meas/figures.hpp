@@ -26,6 +26,9 @@ struct SpurResult {
     double spur_dbc = 0.0;
 };
 
+// cycles at the end of a locked run that the static phase error is taken over
+constexpr int static_cycles = 20;
+
 LockResult measure_lock(const std::vector<double>& reference, const std::vector<double>& feedback,
                         const std::vector<double>& oscillator, int ratio, double window, double data_end);
 

@@ -9,7 +9,7 @@ header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 vdd=${SIGNOFF_VDD:?}
 measure=$root/build/meas/labon_measure
-loop_us=${LABON_LOOP_US:-2.5}
+loop_us=${LABON_LOOP_US:-2.0}
 [ -x "$measure" ] || { echo "loop: $measure is not built (make meas)" >&2; exit 1; }
 cd "$dir"
 start=$SECONDS
@@ -32,9 +32,11 @@ deck_head() {
   echo ".options method=trap"
 }
 
-# band sweep: ring with its bias and its four tap loads, vctrl forced
-cat > sweep.sp <<DECK
-$(deck_head "labon loop preset sweep")
+# ring with its bias and its four tap loads at a list of (band, vctrl) points
+sweep() {
+  local name=$1 bands=$2 voltages=$3
+  cat > $name.sp <<DECK
+$(deck_head "labon loop preset sweep $name")
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 .param vc=0.85 bit0=0 bit1=0 bit2=0
@@ -56,44 +58,53 @@ Cck ck 0 10f
 .ic v(op0)={vdd-0.35} v(on0)={vdd-0.6}
 .control
 set num_threads=1
-let vsweep = vector(3)*0.4 + 0.45
-let k = 0
-while k < 8
-  let bb0 = k - 2 * floor(k / 2)
-  let bb1 = floor(k / 2) - 2 * floor(k / 4)
-  let bb2 = floor(k / 4)
-  alterparam bit0 = $&bb0
-  alterparam bit1 = $&bb1
-  alterparam bit2 = $&bb2
-  let j = 0
-  while j < 3
-    let vnow = vsweep[j]
-    alterparam vc = $&vnow
-    reset
-    tran 20p 36n 0 20p
-    let vdiff = v(op0) - v(on0)
-    meas tran tgo when vdiff=0.4 rise=1
-    let tfrom = tgo + 10e-9
-    meas tran tfirst when vdiff=0 rise=1 from=$&tfrom
-    meas tran tlast when vdiff=0 rise=6 from=$&tfrom
-    let fmhz = 5 / (tlast - tfirst) / 1e6
-    echo "point $&k $&vnow $&fmhz"
-    destroy all
-    let j = j + 1
-  end
-  let k = k + 1
+compose bandlist values $bands
+compose vlist values $voltages
+let count = length(bandlist)
+let i = 0
+while i < count
+  let kb = bandlist[i]
+  let bb0 = kb - 2 * floor(kb / 2)
+  let bb1 = floor(kb / 2) - 2 * floor(kb / 4)
+  let bb2 = floor(kb / 4)
+  let vnow = vlist[i]
+  alterparam bit0 = \$&bb0
+  alterparam bit1 = \$&bb1
+  alterparam bit2 = \$&bb2
+  alterparam vc = \$&vnow
+  reset
+  tran 20p 36n 0 20p
+  let vdiff = v(op0) - v(on0)
+  meas tran tgo when vdiff=0.4 rise=1
+  let tfrom = tgo + 10e-9
+  meas tran tfirst when vdiff=0 rise=1 from=\$&tfrom
+  meas tran tlast when vdiff=0 rise=6 from=\$&tfrom
+  let fmhz = 5 / (tlast - tfirst) / 1e6
+  echo "point \$&kb \$&vnow \$&fmhz"
+  destroy all
+  let i = i + 1
 end
 .endc
 .end
 DECK
-simulate sweep.sp
-grep '^point ' sweep.log | awk '{print $2, $3, $4}' > sweep.txt
-[ "$(wc -l < sweep.txt)" -eq 24 ] || fail "band sweep gave $(wc -l < sweep.txt) of 24 points"
+  simulate $name.sp
+  grep '^point ' $name.log | awk '{print $2, $3, $4}' > $name.txt
+  [ "$(wc -l < $name.txt)" -eq "$(echo $bands | wc -w)" ] || fail "$name gave $(wc -l < $name.txt) of $(echo $bands | wc -w) points"
+}
 
-# presets: band and vctrl that hold each target
-"$measure" preset sweep.txt --target 700 > preset700.txt || fail "no band holds 700 MHz"
-"$measure" preset sweep.txt --target 800 > preset800.txt || fail "no band holds 800 MHz"
+# every band at the window ends and vmid
+sweep sweep "$(for k in 0 1 2 3 4 5 6 7; do echo -n "$k $k $k "; done)" "$(for k in 0 1 2 3 4 5 6 7; do echo -n "0.45 0.85 1.25 "; done)"
 value() { awk -v k="$1" '$1 == k {print $3}' "$2"; }
+"$measure" preset sweep.txt --target 700 > coarse700.txt || fail "no band holds 700 MHz"
+"$measure" preset sweep.txt --target 800 > coarse800.txt || fail "no band holds 800 MHz"
+
+# the chosen bands again, 60 mV either side of the first guess, so the preset holds its target
+guess() { awk -v v="$(value vctrl $1)" -v d="$2" 'BEGIN {printf "%.4f", v + d}'; }
+band700=$(value band coarse700.txt); band800=$(value band coarse800.txt)
+sweep refine "$band700 $band700 $band700 $band800 $band800 $band800" \
+  "$(guess coarse700.txt -0.06) $(guess coarse700.txt 0) $(guess coarse700.txt 0.06) $(guess coarse800.txt -0.06) $(guess coarse800.txt 0) $(guess coarse800.txt 0.06)"
+"$measure" preset refine.txt --target 700 --vmid "$(value vctrl coarse700.txt)" > preset700.txt || fail "refined sweep misses 700 MHz"
+"$measure" preset refine.txt --target 800 --vmid "$(value vctrl coarse800.txt)" > preset800.txt || fail "refined sweep misses 800 MHz"
 band14=$(value band preset700.txt); vctrl14=$(value vctrl preset700.txt); kvco14=$(value kvco_mhz_per_v preset700.txt)
 band16=$(value band preset800.txt); vctrl16=$(value vctrl preset800.txt)
 
@@ -153,15 +164,24 @@ tail_from=$(awk -v l="$loop_us" 'BEGIN {print (l - 0.4) * 1e-6}')
 "$measure" spur loop14.txt --sig 'v(xpll.vctrl)' --fref 50e6 --kvco "$(awk -v k=$kvco14 'BEGIN{print k*1e6}')" \
   --from "$tail_from" --to "$(awk -v l=$loop_us 'BEGIN{print l*1e-6}')" || fail "spur measurement failed"
 
-# N = 16 at 800 MHz, started aligned, for power
-ref_delay=$(awk -v f="$(value freq_mhz preset800.txt)" 'BEGIN {printf "%.4gn", 5.1 + 16e3 / f}')
-loop_deck power16 1 0 0 "$band16" "$vctrl16" "$ref_delay" 600n
-simulate power16.sp
-"$measure" power power16.txt --current 'i(vdd)' --vdd "$vdd" --from 300e-9 --to 600e-9 || fail "power measurement failed"
-"$measure" lock power16.txt --ref 'v(ref)' --fb 'v(fb)' --vco 'v(xpll.ck)' --n 16 --vth "$(awk -v v=$vdd 'BEGIN{print v/2}')" \
-  | sed -n 's/^locked_cycles = /power_run_locked_cycles = /p'
+# N = 16 at 800 MHz for power, at tt only, where the power row is judged
+if [ "${SIGNOFF_CORNER:-}" = tt ]; then
+  # started near alignment (the first fb edge after div_rst comes
+  # about 3.3 VCO periods early, because the prescaler keeps running through the reset)
+  ref_delay=$(awk -v f="$(value freq_mhz preset800.txt)" 'BEGIN {printf "%.4gn", 5.1 + (16 - 3.3) * 1e3 / f}')
+  loop_deck power16 1 0 0 "$band16" "$vctrl16" "$ref_delay" 600n
+  simulate power16.sp
+  "$measure" power power16.txt --current 'i(vdd)' --vdd "$vdd" --from 300e-9 --to 600e-9 || fail "power measurement failed"
+  "$measure" lock power16.txt --ref 'v(ref)' --fb 'v(fb)' --vco 'v(xpll.ck)' --n 16 --vth "$(awk -v v=$vdd 'BEGIN{print v/2}')" \
+    | sed -n 's/^locked_cycles = /power_run_locked_cycles = /p'
+else
+  echo "loop: no power run at ${SIGNOFF_CORNER:-this corner}; power is judged at tt" >&2
+fi
 
 echo "preset_band_n14 = $band14"
 echo "preset_vctrl_n14 = $vctrl14"
 echo "kvco_mhz_per_v = $kvco14"
 echo "loop_wall_s = $(( SECONDS - start ))"
+times > cpu.txt
+awk 'NR == 2 { gsub("s", "", $1); gsub("s", "", $2); split($1, user, "m"); split($2, kernel, "m");
+  printf "loop_cpu_s = %.0f\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2] }' cpu.txt

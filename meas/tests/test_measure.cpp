@@ -178,6 +178,8 @@ struct LockCase {
     int cycles = 12;
     double offset = 0.2e-9;
     double last_offset = NAN;
+    int early_cycles = 0;
+    double early_offset = 0.0;
     int odd_cycle = -1;
     int odd_count = 0;
     double tail = 5e-9;
@@ -197,7 +199,8 @@ std::vector<double> lock_feedback(const LockCase& c)
     std::vector<double> edges;
     for (int k = 0; k < c.cycles; ++k) {
         bool last = k == c.cycles - 1 && std::isfinite(c.last_offset);
-        edges.push_back(first_ref + k * ref_period + (last ? c.last_offset : c.offset));
+        double offset = last ? c.last_offset : k < c.early_cycles ? c.early_offset : c.offset;
+        edges.push_back(first_ref + k * ref_period + offset);
     }
     return edges;
 }
@@ -304,6 +307,15 @@ void test_lock()
     check_near(result.figure("locked_cycles"), 11, 0, "lock wide window counts all judged cycles");
     check_near(result.figure("static_phase_ps"), (10 * 200.0 + 700.0) / 11, 0.5,
                "lock static phase is the mean over locked cycles");
+
+    // 0.4 ns for ten cycles, then 0.2 ns for twenty: the static phase is the final twenty's
+    LockCase settling;
+    settling.cycles = 30;
+    settling.early_cycles = 10;
+    settling.early_offset = 0.4e-9;
+    result = run(lock_arguments(write_lock_case("lock_settling", settling), 14));
+    check_near(result.figure("locked_cycles"), 29, 0, "lock settling counts every cycle after the first");
+    check_near(result.figure("static_phase_ps"), 200, 0.5, "lock static phase is the mean of the last 20 cycles");
 
     // Last fb edge 0.7 ns early
     LockCase early;
