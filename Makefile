@@ -17,10 +17,11 @@ loop: meas
 	$(SIGNOFF) sim signoff/labon.toml loop --corner tt -j $(JOBS)
 
 # the same loop closed on behavioural blocks (ideal parts; never a sign-off figure)
-loop-behav:
+loop-behav: meas
 	mkdir -p build/behavioural
 	cd build/behavioural && ngspice -b ../../benches/loop/behavioural.sp > behavioural.log 2>&1
-	@echo "behavioural loop log in build/behavioural"
+	build/meas/labon_measure lock build/behavioural/behavioural.txt --ref 'v(ref)' --fb 'v(fb)' \
+	  --vco 'v(ck)' --n 14 --vth 0.9
 
 # tuning curves and lock transient, from the last sign-off run
 plots:

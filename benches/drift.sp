@@ -32,8 +32,17 @@ Cck ck 0 10f
 * corner's process and passives, at the corner's own point first and then at the four ends of the ranges.
 .control
 set num_threads=1
-compose temps values 0 -40 125 -40 125
-compose supplies values 0 1.71 1.71 1.89 1.89
+* compose would read "0 -40" as one expression, so the lists are set element by element
+let temps = vector(5)
+let temps[1] = -40
+let temps[2] = 125
+let temps[3] = -40
+let temps[4] = 125
+let supplies = vector(5)
+let supplies[1] = 1.71
+let supplies[2] = 1.71
+let supplies[3] = 1.89
+let supplies[4] = 1.89
 let vlist = vector(3)
 let vlist[0] = 0.45
 let vlist[1] = 0.85

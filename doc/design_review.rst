@@ -115,7 +115,7 @@ the shortest run that shows it, where the part exists.
      - Still open. The drift bench (row ``band_drift``) chooses the band at each of the four
        ends of the temperature and supply ranges and at the corner's own point, freezes it,
        and measures the reach left at all the others for targets from 600 to 800 MHz. At tt
-       the least margin is -4.2 % (schematic), so the case holds and the row stands in
+       the least margin is -15.4 % (schematic), so the case holds and the row stands in
        ``signoff/pending``.
    * - 10
      - The end-code rule sets cal_fail on targets the end band can reach. At ff band 7 runs

@@ -16,6 +16,14 @@ start=$SECONDS
 
 fail() { echo "loop: $*" >&2; exit 1; }
 
+# CPU seconds of everything this script has waited for so far; times must run in this
+# shell, because a subshell starts its own count at zero
+record_cpu() { times > cpu.txt; }
+recorded_cpu() {
+  awk 'NR == 2 { gsub("s", "", $1); gsub("s", "", $2); split($1, user, "m"); split($2, kernel, "m");
+    printf "%.0f\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2] }' cpu.txt
+}
+
 # run one deck; any ngspice error fails the bench
 simulate() {
   local deck=$1
@@ -156,7 +164,9 @@ DECK
 # N = 14: first ref edge 3 ns after the first fb edge expected, so fb leads by about 3 ns
 ref_delay=$(awk -v f="$(value freq_mhz preset700.txt)" 'BEGIN {printf "%.4gn", 5.1 + 14e3 / f + 3}')
 loop_deck loop14 0 1 0 "$band14" "$vctrl14" "$ref_delay" "${loop_us}u"
+record_cpu; settle_start=$(recorded_cpu)
 simulate loop14.sp
+record_cpu; settle_cpu=$(( $(recorded_cpu) - settle_start ))
 "$measure" lock loop14.txt --ref 'v(ref)' --fb 'v(fb)' --vco 'v(xpll.ck)' --n 14 --vth "$(awk -v v=$vdd 'BEGIN{print v/2}')" \
   --phase-out loop14.phase > lock14.txt || fail "lock measurement failed"
 cat lock14.txt
@@ -169,9 +179,9 @@ if [ "${SIGNOFF_CORNER:-}" = tt ]; then
   # started near alignment (the first fb edge after div_rst comes
   # about 3.3 VCO periods early, because the prescaler keeps running through the reset)
   ref_delay=$(awk -v f="$(value freq_mhz preset800.txt)" 'BEGIN {printf "%.4gn", 5.1 + (16 - 3.3) * 1e3 / f}')
-  loop_deck power16 1 0 0 "$band16" "$vctrl16" "$ref_delay" 600n
+  loop_deck power16 1 0 0 "$band16" "$vctrl16" "$ref_delay" 1000n
   simulate power16.sp
-  "$measure" power power16.txt --current 'i(vdd)' --vdd "$vdd" --from 300e-9 --to 600e-9 || fail "power measurement failed"
+  "$measure" power power16.txt --current 'i(vdd)' --vdd "$vdd" --from 700e-9 --to 1000e-9 || fail "power measurement failed"
   "$measure" lock power16.txt --ref 'v(ref)' --fb 'v(fb)' --vco 'v(xpll.ck)' --n 16 --vth "$(awk -v v=$vdd 'BEGIN{print v/2}')" \
     | sed -n 's/^locked_cycles = /power_run_locked_cycles = /p'
 else
@@ -182,6 +192,5 @@ echo "preset_band_n14 = $band14"
 echo "preset_vctrl_n14 = $vctrl14"
 echo "kvco_mhz_per_v = $kvco14"
 echo "loop_wall_s = $(( SECONDS - start ))"
-times > cpu.txt
-awk 'NR == 2 { gsub("s", "", $1); gsub("s", "", $2); split($1, user, "m"); split($2, kernel, "m");
-  printf "loop_cpu_s = %.0f\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2] }' cpu.txt
+echo "settle_cpu_s = $settle_cpu"
+record_cpu; echo "loop_cpu_s = $(recorded_cpu)"

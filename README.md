@@ -21,7 +21,51 @@ ref_in --[refbuf]-- ref --+---------------------------+
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/labon.toml` as CI runs it, on the
+schematics with estimated wire loads (nothing is drawn yet, so no figure is from an extracted
+layout, and the model is not built yet, so none is from the model). The loop figures are from
+the transistor loop bench (`benches/loop/run.sh`): every analog block on transistors, N = 14
+(M = 3, A = 2, so both prescaler moduli act), started from a preset band and vctrl with fb
+about 5 ns ahead of the reference, and run for 2 us. Power is from a second run at N = 16,
+800 MHz, both outputs into 100 fF.
+
+| row | figure | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|---|
+| lock_typical, lock_corners | loop.locked_cycles | at least 20 | 73 | 86 | 72 | transistor loop, schematic |
+| power | loop.power_mw | at most 14 mW at tt | 5.41 | | | transistor loop at 800 MHz, schematic |
+| ref_spur | loop.spur_dbc | at most -35 dBc at ss | -75.5 | -83.6 | -76.3 | vctrl ripple in lock through the measured Kvco, schematic |
+| static_phase (stretch) | loop.static_phase_ps | at most 50 ps at ss | -37.9 | -47.1 | -8.3 | last 20 cycles of the loop run, schematic (not yet extracted) |
+| range_low | osc.cover_lo_mhz | at most 600 MHz | 454.8 | 391.1 | 589.9 | osc bench, schematic |
+| range_high | osc.cover_hi_mhz | at least 800 MHz | 1210.2 | 988.4 | 1559.5 | osc bench, schematic |
+| band_overlap | osc.overlap_min_pct | at least 10 % | 67.1 | 48.2 | 74.2 | osc bench, schematic |
+| quadrature, duty_after_trim | | | | | | pending: benches not built |
+| bandwidth, phase_margin, lock_time, jitter, model_agreement | | | | | | pending: the model is not built |
+| logic_bench, impossible_search, reset_known, flow rows | | | | | | pending: the logic is not built |
+
+The blocks' own benches add rows of the project's own (divider ratio for every N, pump current
+and match, Icp R2 over corners, bias settling, PFD reset overlap and window flags, trim range and
+step, tap-load match, band drift). All are met except four, which stand in `signoff/pending`
+with their figures: the ring bias current at the temperature ends, the trim's top end at ff and
+its step at ss, and the band drift with the band frozen. `build/signoff/labon/spec/table.md` has
+the whole table after a run.
+
+![Tuning curves](doc/plots/tuning.png)
+
+![Lock transient at tt](doc/plots/lock_tt.png)
+
+The plots are made by `make plots` (`doc/plots/make_plots.py`) from a sign-off run's folders.
+
+### Notes on the first loop
+
+The ring's gain came out at about 0.55 of f per volt (389 MHz/V at 700 MHz, tt), not the 0.3
+that the filter was planned for, so the loop runs at pump code 0 (40 uA), which brings the
+loop gain back to about 1.1 times nominal (R2 is 8.56 kohm, 7 % above plan). The first fb
+edge after div_rst comes a few VCO periods early because the prescaler runs through the
+reset, so the bench sends its first reference edge after that fb edge and the phase step is
+about 5 ns. The same loop closed on behavioural blocks (`make loop-behav`, ideal pump, XSPICE
+PFD and a phase-integrating VCO) locked with the same filter before the transistor blocks
+went in.
+
 
 ## Running it
 
@@ -39,7 +83,14 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/
 `make test` prints at the end. That list holds every row of the specification not yet met and
 every part not yet built.
 
-CPU_TIMES
+### Run times
+
+On this project's 8-core machine, CI (`.ci/run`, which prints both figures at its end) took
+CI_WALL of wall time and CI_CPU of CPU time in all. The transistor loop bench is the
+longest single job: at tt it took LOOP_TT of CPU (band sweep, the 2 us settling run and the 1 us
+run at 800 MHz), and LOOP_SS at ss and LOOP_FF at ff (no power run there), each on one core. No
+corner's loop takes over 30 minutes on its own core. On a 2-core machine CI needs about half its
+CPU time in wall time, inside its 120-minute limit.
 
 ## Layout of the repository
 
