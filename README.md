@@ -66,7 +66,6 @@ about 5 ns. The same loop closed on behavioural blocks (`make loop-behav`, ideal
 PFD and a phase-integrating VCO) locked with the same filter before the transistor blocks
 went in.
 
-
 ## Running it
 
 The project needs ngspice, the sign-off command `signoff` (installed on the design machines;
@@ -85,14 +84,22 @@ every part not yet built.
 
 ### Run times
 
-On this project's 8-core machine, CI (`.ci/run`, which prints both figures at its end) took
-CI_WALL of wall time and CI_CPU of CPU time in all. The transistor loop bench is the
-longest single job: at tt it took LOOP_TT of CPU (band sweep, the 2 us settling run and the 1 us
-run at 800 MHz), and LOOP_SS at ss and LOOP_FF at ff (no power run there), each on one core. No
-corner's loop takes over 30 minutes on its own core. On a 2-core machine CI needs about half its
-CPU time in wall time, inside its 120-minute limit.
+On this project's 8-core machine CI (`.ci/run`, which prints both figures at its end) took
+39 minutes of wall time (2330 s) and 144 minutes of CPU time in all. The transistor loop
+bench is the longest single job, each corner on one core:
 
-## Layout of the repository
+| corner | settling run (2 us, N = 14) | whole bench | what else the bench runs |
+|---|---|---|---|
+| tt | 21.0 min | 35.4 min | band sweep, refined sweep, 1 us locked run at 800 MHz for power |
+| ss | 18.3 min | 21.1 min | band sweep, refined sweep |
+| ff | 24.5 min | 27.9 min | band sweep, refined sweep |
+
+The settling run, the whole transistor deck from preset to lock, stays under 30 minutes at
+every corner. The loop bench at tt takes over 30 minutes in all, because of the power run that
+follows it. On a 2-core machine CI needs about half its CPU time in wall time (about 75
+minutes), inside its 120-minute limit.
+
+## Repository
 
 | folder | contents |
 |---|---|
@@ -100,5 +107,5 @@ CPU time in wall time, inside its 120-minute limit.
 | `benches/` | ngspice testbenches; `benches/loop/` holds the transistor loop bench and the behavioural loop |
 | `meas/` | `labon_measure`, the C++ waveform measurements, and its tests |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and a note for each design failure met |
-| `tests/` | test inputs written here (`cases/`) |
+| `doc/` | the design review table, a note for each design failure met, and the plots |
+| `tests/` | test inputs written here (`cases/`) and the planted faults (`faults/`) |
