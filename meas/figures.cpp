@@ -1,6 +1,7 @@
 #include "figures.hpp"
 
 #include <algorithm>
+#include <cstdio>
 #include <cmath>
 #include <fstream>
 #include <map>
@@ -29,9 +30,7 @@ LockResult measure_lock(const std::vector<double>& reference, const std::vector<
         result.phase.push_back({t, feedback[nearest(feedback, t)] - t});
     result.last_phase_error = result.phase.back().error;
 
-    // Count back from the last reference edge; the static phase is the mean of the final
-    // settled cycles, so an early overshoot inside the window does not bias it
-    double sum = 0.0;
+    // Count back from the last reference edge to the first cycle of the final locked run
     for (std::size_t k = judged.size(); k-- > 0;) {
         std::size_t j = nearest(feedback, judged[k]);
         double error = feedback[j] - judged[k];
@@ -39,19 +38,160 @@ LockResult measure_lock(const std::vector<double>& reference, const std::vector<
         bool divided = j > 0 && count_in(oscillator, feedback[j - 1], feedback[j]) == static_cast<std::size_t>(ratio);
         if (!aligned || !divided)
             break;
-        if (result.locked_cycles < static_cycles)
-            sum += error;
+        result.locked_from = judged[k];
         ++result.locked_cycles;
     }
 
-    if (result.locked_cycles > 0)
-        result.static_phase = sum / std::min(result.locked_cycles, static_cycles);
+    std::vector<PhasePoint> tail(result.phase.end() - result.locked_cycles, result.phase.end());
+    result.static_phase = static_phase_of(tail);
+    return result;
+}
+
+namespace {
+
+struct Line {
+    double offset = 0.0;
+    double slope = 0.0;
+};
+
+// Least squares of y = offset + slope x
+Line fit_line(const std::vector<double>& x, const std::vector<double>& y)
+{
+    double n = static_cast<double>(x.size());
+    double sx = 0.0, sy = 0.0, sxx = 0.0, sxy = 0.0;
+    for (std::size_t i = 0; i < x.size(); ++i) {
+        sx += x[i];
+        sy += y[i];
+        sxx += x[i] * x[i];
+        sxy += x[i] * y[i];
+    }
+    double det = n * sxx - sx * sx;
+    if (!(std::fabs(det) > 0.0))
+        return {sy / n, 0.0};
+    return {(sy * sxx - sx * sxy) / det, (n * sxy - sx * sy) / det};
+}
+
+struct ExponentialFit {
+    double asymptote = 0.0;
+    double tau = 0.0;
+    double rms = 0.0;
+};
+
+// e = a + b exp(-(t - t0) / tau), tau on a log grid from two cycles to twice the span; a fit
+// whose tau sits on either end of the grid is no exponential and gives nothing
+std::optional<ExponentialFit> fit_exponential(const std::vector<PhasePoint>& tail)
+{
+    if (tail.size() < 3)
+        return std::nullopt;
+    std::vector<double> x, y;
+    for (const PhasePoint& point : tail) {
+        x.push_back(point.reference - tail.front().reference);
+        y.push_back(point.error);
+    }
+    double period = x.back() / (x.size() - 1);
+    double tau_low = 2 * period;
+    double tau_high = 2 * x.back();
+    const int steps = 400;
+    double best_sse = INFINITY;
+    ExponentialFit best;
+    int best_step = -1;
+    for (int k = 0; k <= steps; ++k) {
+        double tau = tau_low * std::pow(tau_high / tau_low, static_cast<double>(k) / steps);
+        std::vector<double> decay;
+        for (double t : x)
+            decay.push_back(std::exp(-t / tau));
+        Line fit = fit_line(decay, y);
+        double sse = 0.0;
+        for (std::size_t i = 0; i < x.size(); ++i) {
+            double r = y[i] - fit.offset - fit.slope * decay[i];
+            sse += r * r;
+        }
+        if (sse < best_sse) {
+            best_sse = sse;
+            best = {fit.offset, tau, 0.0};
+            best_step = k;
+        }
+    }
+    if (best_step <= 0 || best_step >= steps)
+        return std::nullopt;
+    best.rms = std::sqrt(best_sse / x.size());
+    return best;
+}
+
+}  // namespace
+
+std::optional<StaticPhase> static_phase_of(const std::vector<PhasePoint>& tail)
+{
+    if (tail.size() < static_cycles)
+        return std::nullopt;
+
+    // Quiet window: the last static_cycles cycles, judged by their least-squares line
+    std::vector<double> time, error;
+    for (std::size_t i = tail.size() - static_cycles; i < tail.size(); ++i) {
+        time.push_back(tail[i].reference);
+        error.push_back(tail[i].error);
+    }
+    Line line = fit_line(time, error);
+    StaticPhase result;
+    result.window_move = line.slope * (time.back() - time.front());
+    if (std::fabs(result.window_move) < quiet_move) {
+        double sum = 0.0;
+        for (double e : error)
+            sum += e;
+        result.value = sum / error.size();
+        return result;
+    }
+
+    // Still moving: the asymptote of an exponential fitted to the whole locked tail, kept only
+    // where the fit explains the movement and the same fit without the last quarter of the
+    // tail lands within the quiet limit of it, so a tail made of more than one mode is refused
+    std::optional<ExponentialFit> whole = fit_exponential(tail);
+    std::vector<PhasePoint> early(tail.begin(), tail.end() - tail.size() / 4);
+    std::optional<ExponentialFit> shorter = fit_exponential(early);
+    if (!whole || !shorter)
+        return std::nullopt;
+    bool explains = whole->rms <= std::max(0.5e-12, 0.25 * std::fabs(result.window_move));
+    bool stable = std::fabs(whole->asymptote - shorter->asymptote) < quiet_move;
+    if (!explains || !stable)
+        return std::nullopt;
+
+    result.value = whole->asymptote;
+    result.fitted = true;
+    result.fit_tau = whole->tau;
+    result.fit_rms = whole->rms;
     return result;
 }
 
 double mean_power(const Signal& current, double vdd, double from, double to)
 {
     return -integral(current, from, to) / (to - from) * vdd;
+}
+
+// Supply power over the last whole reference cycles of a locked run, taken only while every
+// cycle of the window is locked and the oscillator runs at N fref within the tolerance
+LockedPower measure_locked_power(const Signal& current, double vdd, const LockResult& lock,
+                                 const std::vector<double>& oscillator, int ratio, double fref, int cycles,
+                                 double tolerance)
+{
+    if (cycles < 1 || !(fref > 0.0) || !(tolerance > 0.0))
+        throw MeasureError("power window needs cycles, fref and tolerance above zero");
+    if (lock.locked_cycles < cycles + 1)
+        throw MeasureError("only " + std::to_string(lock.locked_cycles) + " locked cycles at the end, " +
+                           std::to_string(cycles + 1) + " needed for the power window");
+
+    LockedPower result;
+    result.to = lock.phase.back().reference;
+    result.from = lock.phase[lock.phase.size() - 1 - cycles].reference;
+    result.frequency = mean_frequency(oscillator, result.from, result.to);
+    double error = result.frequency / (ratio * fref) - 1.0;
+    if (std::fabs(error) > tolerance) {
+        char message[160];
+        std::snprintf(message, sizeof message, "oscillator at %.6g MHz in the power window, %.4f %% from N fref",
+                      result.frequency * 1e-6, error * 100);
+        throw MeasureError(message);
+    }
+    result.power = mean_power(current, vdd, result.from, result.to);
+    return result;
 }
 
 double mean_frequency(const std::vector<double>& edges, double from, double to)

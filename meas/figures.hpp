@@ -14,11 +14,29 @@ struct PhasePoint {
     double error;
 };
 
+// Static phase error of a locked tail: the mean of a quiet window, or the asymptote of an
+// exponential fitted to a tail that still moves
+struct StaticPhase {
+    double value = 0.0;
+    double window_move = 0.0;
+    bool fitted = false;
+    double fit_tau = 0.0;
+    double fit_rms = 0.0;
+};
+
 struct LockResult {
     int locked_cycles = 0;
+    double locked_from = 0.0;
     double last_phase_error = 0.0;
-    std::optional<double> static_phase;
+    std::optional<StaticPhase> static_phase;
     std::vector<PhasePoint> phase;
+};
+
+struct LockedPower {
+    double power = 0.0;
+    double from = 0.0;
+    double to = 0.0;
+    double frequency = 0.0;
 };
 
 struct SpurResult {
@@ -29,10 +47,18 @@ struct SpurResult {
 // cycles at the end of a locked run that the static phase error is taken over
 constexpr int static_cycles = 20;
 
+// a window whose least-squares line moves more than this is still settling
+constexpr double quiet_move = 2e-12;
+
 LockResult measure_lock(const std::vector<double>& reference, const std::vector<double>& feedback,
                         const std::vector<double>& oscillator, int ratio, double window, double data_end);
 
+std::optional<StaticPhase> static_phase_of(const std::vector<PhasePoint>& tail);
+
 double mean_power(const Signal& current, double vdd, double from, double to);
+LockedPower measure_locked_power(const Signal& current, double vdd, const LockResult& lock,
+                                 const std::vector<double>& oscillator, int ratio, double fref, int cycles,
+                                 double tolerance);
 double mean_frequency(const std::vector<double>& edges, double from, double to);
 SpurResult measure_spur(const Signal& control, double fref, double kvco, double from, double to);
 

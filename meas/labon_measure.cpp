@@ -18,6 +18,8 @@ const char* usage_text =
     "  labon_measure lock FILE --ref COL --fb COL --vco COL --n N --vth V\n"
     "                [--window 0.5e-9] [--hyst V] [--edge rising|falling] [--phase-out FILE2]\n"
     "  labon_measure power FILE --current COL --vdd V --from T0 --to T1\n"
+    "  labon_measure locked-power FILE --current COL --vdd V --ref COL --fb COL --vco COL --n N\n"
+    "                --vth V --fref F --cycles K [--tolerance 1e-3] [--window 0.5e-9]\n"
     "  labon_measure freq FILE --sig COL (--vth V | --diff COL2) [--from T0] [--to T1]\n"
     "                [--hyst V] [--edge rising|falling]\n"
     "  labon_measure spur FILE --sig COL --fref F --kvco HZ_PER_V --from T0 --to T1\n"
@@ -154,10 +156,23 @@ int run_lock(const Options& options)
 
     std::printf("locked_cycles = %d\n", lock.locked_cycles);
     print("phase_err_last_ps", lock.last_phase_error * 1e12);
-    if (lock.static_phase)
-        print("static_phase_ps", *lock.static_phase * 1e12);
-    else
-        std::fprintf(stderr, "labon_measure: no locked cycles, so static_phase_ps is not printed\n");
+    if (lock.locked_cycles > 0)
+        print("locked_from_us", lock.locked_from * 1e6);
+    if (lock.static_phase) {
+        const StaticPhase& phase = *lock.static_phase;
+        print("static_phase_ps", phase.value * 1e12);
+        print("static_phase_window_move_ps", phase.window_move * 1e12);
+        std::printf("static_phase_fitted = %d\n", phase.fitted ? 1 : 0);
+        if (phase.fitted) {
+            print("static_phase_fit_tau_ns", phase.fit_tau * 1e9);
+            print("static_phase_fit_rms_ps", phase.fit_rms * 1e12);
+        }
+    } else {
+        std::fprintf(stderr,
+                     "labon_measure: the locked tail is shorter than %d cycles, or still moves and no "
+                     "exponential fits it, so static_phase_ps is not printed\n",
+                     static_cycles);
+    }
     return 0;
 }
 
@@ -170,6 +185,37 @@ int run_power(const Options& options)
 
     std::vector<Signal> signals = read_wrdata(options.file(), {column});
     print("power_mw", mean_power(signals[0], vdd, from, to) * 1e3);
+    return 0;
+}
+
+int run_locked_power(const Options& options)
+{
+    std::string current = options.text("current");
+    std::string ref = options.text("ref");
+    std::string fb = options.text("fb");
+    std::string vco = options.text("vco");
+    int ratio = options.count("n");
+    double vth = options.number("vth");
+    double vdd = options.number("vdd");
+    double fref = options.number("fref");
+    int cycles = options.count("cycles");
+    double tolerance = options.number("tolerance", 1e-3);
+    double window = options.number("window", 0.5e-9);
+    if (!(window > 0.0) || !(tolerance > 0.0) || !(fref > 0.0))
+        throw UsageError("--window, --tolerance and --fref must be positive");
+
+    std::vector<Signal> signals = read_wrdata(options.file(), {current, ref, fb, vco});
+    std::vector<double> ref_edges = edges_of(signals[1], ref, vth, options, 2);
+    std::vector<double> fb_edges = edges_of(signals[2], fb, vth, options, 2);
+    std::vector<double> vco_edges = edges_of(signals[3], vco, vth, options, 2);
+    LockResult lock = measure_lock(ref_edges, fb_edges, vco_edges, ratio, window, signals[1].time.back());
+    LockedPower power = measure_locked_power(signals[0], vdd, lock, vco_edges, ratio, fref, cycles, tolerance);
+
+    print("power_mw", power.power * 1e3);
+    print("power_from_us", power.from * 1e6);
+    print("power_to_us", power.to * 1e6);
+    print("power_vco_mhz", power.frequency * 1e-6);
+    std::printf("power_locked_cycles = %d\n", lock.locked_cycles);
     return 0;
 }
 
@@ -230,6 +276,9 @@ int dispatch(int argc, char** argv)
         return run_lock(Options(argc, argv, {"ref", "fb", "vco", "n", "vth", "window", "hyst", "edge", "phase-out"}));
     if (command == "power")
         return run_power(Options(argc, argv, {"current", "vdd", "from", "to"}));
+    if (command == "locked-power")
+        return run_locked_power(Options(argc, argv, {"current", "vdd", "ref", "fb", "vco", "n", "vth", "fref",
+                                                     "cycles", "tolerance", "window", "hyst", "edge"}));
     if (command == "freq")
         return run_freq(Options(argc, argv, {"sig", "vth", "diff", "from", "to", "hyst", "edge"}));
     if (command == "spur")

@@ -221,19 +221,36 @@ double tone_amplitude(const Signal& signal, double frequency, double from, int p
     for (std::size_t k = 0; k < count; ++k)
         samples[k] = value_at(signal, from + static_cast<double>(k) * step);
 
-    double mean = 0.0;
-    for (double x : samples)
-        mean += x;
-    mean /= static_cast<double>(count);
-
-    double in_phase = 0.0;
-    double quadrature = 0.0;
+    // Fit offset, slope and the tone together by least squares, because a control voltage
+    // that still drifts would otherwise put its ramp's sawtooth component into the bin, and
+    // removing the line alone would take part of the tone with it
+    double normal[4][5] = {};
     for (std::size_t k = 0; k < count; ++k) {
         double angle = two_pi * static_cast<double>(k % points_per_period) / points_per_period;
-        in_phase += (samples[k] - mean) * std::cos(angle);
-        quadrature += (samples[k] - mean) * std::sin(angle);
+        double basis[4] = {1.0, static_cast<double>(k) / static_cast<double>(count), std::cos(angle), std::sin(angle)};
+        for (int i = 0; i < 4; ++i) {
+            for (int j = 0; j < 4; ++j)
+                normal[i][j] += basis[i] * basis[j];
+            normal[i][4] += basis[i] * samples[k];
+        }
     }
-    return 2.0 * std::hypot(in_phase, quadrature) / static_cast<double>(count);
+    for (int i = 0; i < 4; ++i) {
+        int pivot = i;
+        for (int r = i + 1; r < 4; ++r)
+            if (std::fabs(normal[r][i]) > std::fabs(normal[pivot][i]))
+                pivot = r;
+        std::swap(normal[i], normal[pivot]);
+        for (int r = 0; r < 4; ++r) {
+            if (r == i)
+                continue;
+            double factor = normal[r][i] / normal[i][i];
+            for (int c = i; c < 5; ++c)
+                normal[r][c] -= factor * normal[i][c];
+        }
+    }
+    double in_phase = normal[2][4] / normal[2][2];
+    double quadrature = normal[3][4] / normal[3][3];
+    return std::hypot(in_phase, quadrature);
 }
 
 std::size_t nearest(const std::vector<double>& times, double t)

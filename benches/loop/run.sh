@@ -1,6 +1,6 @@
 #!/bin/bash
 # Transistor loop at one corner: find the band and vctrl for 700 and 800 MHz, close the loop at
-# N = 14 from that preset with a phase step, then a short locked run at N = 16 for power.
+# N = 14 from that preset with a phase step, then a short locked run at N = 16 for power
 set -euo pipefail
 
 root=$PWD
@@ -9,7 +9,7 @@ header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 vdd=${SIGNOFF_VDD:?}
 measure=$root/build/meas/labon_measure
-loop_us=${LABON_LOOP_US:-2.0}
+fref=50e6
 [ -x "$measure" ] || { echo "loop: $measure is not built (make meas)" >&2; exit 1; }
 cd "$dir"
 start=$SECONDS
@@ -24,11 +24,13 @@ recorded_cpu() {
     printf "%.0f\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2] }' cpu.txt
 }
 
-# run one deck; any ngspice error fails the bench
+# run one deck and print its CPU time; any ngspice error fails the bench
 simulate() {
-  local deck=$1
+  local deck=$1 before
+  record_cpu; before=$(recorded_cpu)
   ngspice -b "$deck" > "${deck%.sp}.log" 2>&1 || fail "ngspice failed on $deck (see ${deck%.sp}.log)"
   if grep -qiE '^(error|.*fatal)' "${deck%.sp}.log"; then fail "ngspice reported an error in $deck"; fi
+  record_cpu; echo "${deck%.sp}_cpu_s = $(( $(recorded_cpu) - before ))"
 }
 
 # common deck head: corner models, cells, loop wiring
@@ -133,9 +135,9 @@ Vb2 b2 0 {$b2*vdd}
 Vm4 m4 0 {$m4*vdd}
 Va1 a1 0 {$a1*vdd}
 Va0 a0 0 {$a0*vdd}
-Vicp0 icp0 0 0
-Vicp1 icp1 0 0
-Vicp2 icp2 0 0
+Vicp0 icp0 0 {$(( icp_code & 1 ))*vdd}
+Vicp1 icp1 0 {$(( (icp_code >> 1) & 1 ))*vdd}
+Vicp2 icp2 0 {$(( (icp_code >> 2) & 1 ))*vdd}
 Vhold hold 0 0
 Vhsel0 hsel0 0 {vdd}
 Vhsel1 hsel1 0 0
@@ -161,29 +163,54 @@ wrdata $name.txt v(ref) v(fb) v(xpll.ck) v(xpll.vctrl) i(vdd)
 DECK
 }
 
-# N = 14: first ref edge 3 ns after the first fb edge expected, so fb leads by about 3 ns
-ref_delay=$(awk -v f="$(value freq_mhz preset700.txt)" 'BEGIN {printf "%.4gn", 5.1 + 14e3 / f + 3}')
-loop_deck loop14 0 1 0 "$band14" "$vctrl14" "$ref_delay" "${loop_us}u"
-record_cpu; settle_start=$(recorded_cpu)
+# Run lengths in reference cycles. The crossover wc = Icp R2 Kvco / N comes from the measured
+# Kvco at the preset, with R2 and the pump code's current as designed. The step falls inside the
+# lock window after about 2 ln(step / window) / wc, and a window of 24 locked cycles follows it.
+icp_code=0
+icp_ua=40
+r2_kohm=8.56
+step_ns=3.3
+window_cycles=24
+settle_cycles=$(awk -v s="$step_ns" -v n=14 -v kvco="$kvco14" -v icp="$icp_ua" -v r2="$r2_kohm" -v f="$fref" -v w="$window_cycles" \
+  'BEGIN { wc = icp * 1e-6 * r2 * 1e3 * kvco * 1e6 / n; c = 2 * log(s / 0.5) / wc * f; printf "%d\n", int(c) + 1 + w }')
+echo "settle_run_cycles = $settle_cycles"
+
+# N = 14: the first fb edge after div_rst comes about 1.3 VCO periods early (1.26 at tt), so a
+# first ref edge 1.5 ns after the nominal fb time gives fb a lead of about the planned step
+ref_delay=$(awk -v f="$(value freq_mhz preset700.txt)" 'BEGIN {printf "%.4gn", 5.1 + 14e3 / f + 1.5}')
+settle_end=$(awk -v d="${ref_delay%n}" -v c="$settle_cycles" -v f="$fref" 'BEGIN {printf "%.4gn", d + c / f * 1e9 + 1}')
+loop_deck loop14 0 1 0 "$band14" "$vctrl14" "$ref_delay" "$settle_end"
 simulate loop14.sp
-record_cpu; settle_cpu=$(( $(recorded_cpu) - settle_start ))
 "$measure" lock loop14.txt --ref 'v(ref)' --fb 'v(fb)' --vco 'v(xpll.ck)' --n 14 --vth "$(awk -v v=$vdd 'BEGIN{print v/2}')" \
   --phase-out loop14.phase > lock14.txt || fail "lock measurement failed"
-cat lock14.txt
-tail_from=$(awk -v l="$loop_us" 'BEGIN {print (l - 0.4) * 1e-6}')
-"$measure" spur loop14.txt --sig 'v(xpll.vctrl)' --fref 50e6 --kvco "$(awk -v k=$kvco14 'BEGIN{print k*1e6}')" \
-  --from "$tail_from" --to "$(awk -v l=$loop_us 'BEGIN{print l*1e-6}')" || fail "spur measurement failed"
+echo "step_ps = $(head -1 loop14.phase | awk '{printf "%.1f", $2 * 1e12}')"
 
-# N = 16 at 800 MHz for power, at tt only, where the power row is judged
+# the row bounds the static phase error's size; its sign is printed beside it
+sed 's/^static_phase_ps = /static_phase_signed_ps = /' lock14.txt
+awk '$1 == "static_phase_ps" { v = $3; printf "static_phase_ps = %.6g\n", v < 0 ? -v : v }' lock14.txt
+
+# spur over the final locked window only
+last_ref=$(tail -1 loop14.phase | awk '{print $1}')
+locked_from=$(awk '$1 == "locked_from_us" {print $3 * 1e-6}' lock14.txt)
+[ -n "$locked_from" ] || fail "the N = 14 run never locks, so no spur is taken"
+spur_from=$(awk -v a="$locked_from" -v b="$last_ref" -v w="$window_cycles" -v f="$fref" 'BEGIN {s = b - w / f; print (s > a) ? s : a}')
+"$measure" spur loop14.txt --sig 'v(xpll.vctrl)' --fref "$fref" --kvco "$(awk -v k=$kvco14 'BEGIN{print k*1e6}')" \
+  --from "$spur_from" --to "$last_ref" || fail "spur measurement failed"
+
+# N = 16 at 800 MHz for power, at tt only, where the power row is judged; started near
+# alignment, and the figure is taken only over locked cycles at 800 MHz within 0.1 %
 if [ "${SIGNOFF_CORNER:-}" = tt ]; then
-  # started near alignment (the first fb edge after div_rst comes
-  # about 3.3 VCO periods early, because the prescaler keeps running through the reset)
-  ref_delay=$(awk -v f="$(value freq_mhz preset800.txt)" 'BEGIN {printf "%.4gn", 5.1 + (16 - 3.3) * 1e3 / f}')
-  loop_deck power16 1 0 0 "$band16" "$vctrl16" "$ref_delay" 1000n
+  # at N = 16 the first fb edge comes about 1.7 VCO periods early (measured at tt); six cycles
+  # take up what is left of the preset's error, then the ten-cycle window
+  power_cycles=17
+  echo "power_run_cycles = $power_cycles"
+  ref_delay=$(awk -v f="$(value freq_mhz preset800.txt)" 'BEGIN {printf "%.4gn", 5.1 + (16 - 1.7) * 1e3 / f}')
+  power_end=$(awk -v d="${ref_delay%n}" -v c="$power_cycles" -v f="$fref" 'BEGIN {printf "%.4gn", d + c / f * 1e9 + 1}')
+  loop_deck power16 1 0 0 "$band16" "$vctrl16" "$ref_delay" "$power_end"
   simulate power16.sp
-  "$measure" power power16.txt --current 'i(vdd)' --vdd "$vdd" --from 700e-9 --to 1000e-9 || fail "power measurement failed"
-  "$measure" lock power16.txt --ref 'v(ref)' --fb 'v(fb)' --vco 'v(xpll.ck)' --n 16 --vth "$(awk -v v=$vdd 'BEGIN{print v/2}')" \
-    | sed -n 's/^locked_cycles = /power_run_locked_cycles = /p'
+  "$measure" locked-power power16.txt --current 'i(vdd)' --vdd "$vdd" --ref 'v(ref)' --fb 'v(fb)' --vco 'v(xpll.ck)' \
+    --n 16 --vth "$(awk -v v=$vdd 'BEGIN{print v/2}')" --fref "$fref" --cycles 10 --tolerance 1e-3 \
+    || fail "no power figure: the N = 16 run is not locked at 800 MHz over its last 10 cycles"
 else
   echo "loop: no power run at ${SIGNOFF_CORNER:-this corner}; power is judged at tt" >&2
 fi
@@ -191,6 +218,6 @@ fi
 echo "preset_band_n14 = $band14"
 echo "preset_vctrl_n14 = $vctrl14"
 echo "kvco_mhz_per_v = $kvco14"
+echo "icp_code = $icp_code"
 echo "loop_wall_s = $(( SECONDS - start ))"
-echo "settle_cpu_s = $settle_cpu"
 record_cpu; echo "loop_cpu_s = $(recorded_cpu)"

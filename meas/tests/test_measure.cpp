@@ -184,6 +184,7 @@ struct LockCase {
     int odd_count = 0;
     double tail = 5e-9;
     bool inverted = false;
+    std::vector<double> offsets;
 };
 
 std::vector<double> lock_reference(const LockCase& c)
@@ -200,6 +201,8 @@ std::vector<double> lock_feedback(const LockCase& c)
     for (int k = 0; k < c.cycles; ++k) {
         bool last = k == c.cycles - 1 && std::isfinite(c.last_offset);
         double offset = last ? c.last_offset : k < c.early_cycles ? c.early_offset : c.offset;
+        if (!c.offsets.empty())
+            offset = c.offsets[k];
         edges.push_back(first_ref + k * ref_period + offset);
     }
     return edges;
@@ -219,7 +222,8 @@ std::vector<double> lock_oscillator(const LockCase& c, const std::vector<double>
     return edges;
 }
 
-std::string write_lock_case(const std::string& name, const LockCase& c)
+std::string write_lock_case(const std::string& name, const LockCase& c,
+                            const std::function<double(double)>& current = nullptr)
 {
     std::vector<double> ref = lock_reference(c);
     std::vector<double> fb = lock_feedback(c);
@@ -235,7 +239,11 @@ std::string write_lock_case(const std::string& name, const LockCase& c)
     };
 
     std::string path = work + "/" + name + ".txt";
-    write_table(path, {"v(ref)", "v(fb)", "v(xpll.ck)"}, time, {column(ref), column(fb), column(vco)});
+    if (current)
+        write_table(path, {"v(ref)", "v(fb)", "v(xpll.ck)", "i(vdd)"}, time,
+                    {column(ref), column(fb), column(vco), sample(time, current)});
+    else
+        write_table(path, {"v(ref)", "v(fb)", "v(xpll.ck)"}, time, {column(ref), column(fb), column(vco)});
     return path;
 }
 
@@ -258,7 +266,9 @@ void test_lock()
     check(result.status == 0, "lock lag runs", result.err);
     check_near(result.figure("locked_cycles"), 7, 0, "lock lag counts cycles after the N+1 cycle");
     check_near(result.figure("phase_err_last_ps"), 200, 0.5, "lock lag phase error is +200 ps");
-    check_near(result.figure("static_phase_ps"), 200, 0.5, "lock lag static phase is +200 ps");
+    check_near(result.figure("locked_from_us"), (first_ref + 5 * ref_period) * 1e6, 1e-9,
+               "lock lag locked run starts after the N+1 cycle");
+    check(!result.has("static_phase_ps"), "lock lag with 7 locked cycles prints no static phase");
 
     std::ifstream phase(work + "/lock_lag_phase.txt");
     std::vector<std::pair<double, double>> points;
@@ -287,7 +297,6 @@ void test_lock()
     result = run(lock_arguments(write_lock_case("lock_lead", lead), 14));
     check_near(result.figure("locked_cycles"), 5, 0, "lock lead counts cycles after the N-1 cycle");
     check_near(result.figure("phase_err_last_ps"), -200, 0.5, "lock lead phase error is -200 ps");
-    check_near(result.figure("static_phase_ps"), -200, 0.5, "lock lead static phase is -200 ps");
 
     // Last fb edge 0.7 ns late
     LockCase late;
@@ -298,15 +307,14 @@ void test_lock()
     check_near(result.figure("locked_cycles"), 0, 0, "lock last cycle out of window counts 0");
     check_near(result.figure("phase_err_last_ps"), 700, 0.5, "lock last late phase error is +700 ps");
     check(!result.has("static_phase_ps"), "lock last late prints no static phase");
-    check(result.err.find("no locked cycles") != std::string::npos, "lock last late says nothing is locked");
+    check(result.err.find("static_phase_ps is not printed") != std::string::npos,
+          "lock last late says why there is no static phase");
 
     // Same file with a 1 ns window: every cycle but the first counts
     arguments = lock_arguments(late_path, 14);
     arguments.insert(arguments.end(), {"--window", "1e-9"});
     result = run(arguments);
     check_near(result.figure("locked_cycles"), 11, 0, "lock wide window counts all judged cycles");
-    check_near(result.figure("static_phase_ps"), (10 * 200.0 + 700.0) / 11, 0.5,
-               "lock static phase is the mean over locked cycles");
 
     // 0.4 ns for ten cycles, then 0.2 ns for twenty: the static phase is the final twenty's
     LockCase settling;
@@ -316,6 +324,55 @@ void test_lock()
     result = run(lock_arguments(write_lock_case("lock_settling", settling), 14));
     check_near(result.figure("locked_cycles"), 29, 0, "lock settling counts every cycle after the first");
     check_near(result.figure("static_phase_ps"), 200, 0.5, "lock static phase is the mean of the last 20 cycles");
+    check_near(result.figure("static_phase_fitted"), 0, 0, "lock quiet tail is not fitted");
+    check_near(result.figure("static_phase_window_move_ps"), 0, 0.2, "lock quiet tail does not move");
+
+    // The same leading by 0.2 ns after 0.4 ns
+    LockCase settling_lead = settling;
+    settling_lead.offset = -0.2e-9;
+    settling_lead.early_offset = -0.4e-9;
+    result = run(lock_arguments(write_lock_case("lock_settling_lead", settling_lead), 14));
+    check_near(result.figure("static_phase_ps"), -200, 0.5, "lock static phase keeps a lead's sign");
+
+    // Exponential tails toward -60 ps and +60 ps (tau 15 cycles): the window still moves,
+    // so the figure is the fitted asymptote, not the window's mean
+    for (double sign : {-1.0, 1.0}) {
+        LockCase tail;
+        tail.cycles = 40;
+        for (int k = 0; k < tail.cycles; ++k)
+            tail.offsets.push_back(sign * (60e-12 - 300e-12 * std::exp(-k / 15.0)));
+        std::string label = sign < 0 ? "toward -60 ps" : "toward +60 ps";
+        result = run(lock_arguments(write_lock_case(sign < 0 ? "lock_tail_lead" : "lock_tail_lag", tail), 14));
+        check(result.status == 0, "lock tail " + label + " runs", result.err);
+        check_near(result.figure("static_phase_fitted"), 1, 0, "lock tail " + label + " is fitted");
+        check_near(result.figure("static_phase_ps"), sign * 60, 1.0, "lock tail " + label + " asymptote");
+        check_near(result.figure("static_phase_fit_tau_ns"), 15 * 20, 15, "lock tail " + label + " time constant");
+        check(std::fabs(result.figure("static_phase_window_move_ps")) > 2,
+              "lock tail " + label + " window moves more than 2 ps");
+    }
+
+    // Two modes (tau 4 and 25 cycles) toward -50 ps: one exponential extrapolates differently
+    // with and without the last quarter, so no figure
+    LockCase modes;
+    modes.cycles = 40;
+    for (int k = 0; k < modes.cycles; ++k)
+        modes.offsets.push_back(-50e-12 + 200e-12 * std::exp(-k / 4.0) + 150e-12 * std::exp(-k / 25.0));
+    result = run(lock_arguments(write_lock_case("lock_tail_modes", modes), 14));
+    check(result.status == 0 && !result.has("static_phase_ps"), "lock two-mode tail prints no static phase");
+
+    // A straight ramp of 0.5 ps a cycle fits no exponential inside the grid: no figure
+    LockCase ramp;
+    ramp.cycles = 40;
+    for (int k = 0; k < ramp.cycles; ++k)
+        ramp.offsets.push_back(-100e-12 + 0.5e-12 * k);
+    result = run(lock_arguments(write_lock_case("lock_tail_ramp", ramp), 14));
+    check(result.status == 0 && !result.has("static_phase_ps"), "lock ramp tail prints no static phase");
+
+    // Library level: too short a tail has no static phase
+    std::vector<PhasePoint> short_tail;
+    for (int k = 0; k < static_cycles - 1; ++k)
+        short_tail.push_back({k * ref_period, 1e-10});
+    check(!static_phase_of(short_tail).has_value(), "static phase needs a whole window");
 
     // Last fb edge 0.7 ns early
     LockCase early;
@@ -389,6 +446,55 @@ void test_power()
                   "power reversed window");
 }
 
+// Power over a locked window
+
+std::vector<std::string> locked_power_arguments(const std::string& path, int cycles, const std::string& fref)
+{
+    return {"locked-power", path, "--current", "i(vdd)", "--vdd", "1.8", "--ref", "v(ref)", "--fb", "v(fb)",
+            "--vco", "v(xpll.ck)", "--n", "16", "--vth", "0.9", "--fref", fref, "--cycles", std::to_string(cycles)};
+}
+
+void test_locked_power()
+{
+    // 30 cycles at N = 16, fb 0.1 ns late; -3 mA over the last 10 cycles, -1 mA before
+    LockCase locked;
+    locked.ratio = 16;
+    locked.cycles = 30;
+    locked.offset = 0.1e-9;
+    double last_ref = first_ref + 29 * ref_period;
+    double step = last_ref - 10 * ref_period;
+    std::string path = write_lock_case("locked_power", locked, [&](double t) { return t < step ? -1e-3 : -3e-3; });
+
+    Run result = run(locked_power_arguments(path, 10, "50e6"));
+    check(result.status == 0, "locked power runs", result.err);
+    check_near(result.figure("power_mw"), 5.4, 0.01, "locked power over the last 10 cycles is 5.4 mW");
+    check_near(result.figure("power_to_us"), last_ref * 1e6, 1e-9, "locked power window ends at the last ref edge");
+    check_near(result.figure("power_from_us"), step * 1e6, 1e-9, "locked power window spans 10 cycles");
+    check_near(result.figure("power_vco_mhz"), 800, 0.01, "locked power sees 800 MHz");
+
+    result = run(locked_power_arguments(path, 20, "50e6"));
+    check_near(result.figure("power_mw"), 3.6, 0.01, "locked power over 20 cycles averages 1 and 3 mA");
+
+    // The oscillator must be at N fref within 0.1 %: 0.08 % passes, 0.2 % either way does not
+    result = run(locked_power_arguments(path, 10, "50.04e6"));
+    check(result.status == 0 && result.has("power_mw"), "locked power 0.08 % from N fref passes", result.err);
+    check_refused(locked_power_arguments(path, 10, "50.1e6"), "locked power 0.2 % below N fref");
+    check_refused(locked_power_arguments(path, 10, "49.9e6"), "locked power 0.2 % above N fref");
+
+    // 29 locked cycles cannot give a 29-cycle window and its opening edge
+    check_refused(locked_power_arguments(path, 29, "50e6"), "locked power window longer than the lock");
+
+    // The last fb edge out of the window: nothing locked, no power
+    LockCase lost = locked;
+    lost.last_offset = 0.8e-9;
+    std::string lost_path = write_lock_case("locked_power_lost", lost, [](double) { return -2e-3; });
+    check_refused(locked_power_arguments(lost_path, 10, "50e6"), "locked power after the lock is lost");
+
+    // A file without the current column
+    check_refused(locked_power_arguments(write_lock_case("locked_power_no_current", locked), 10, "50e6"),
+                  "locked power without a current column");
+}
+
 // Frequency
 
 void test_freq()
@@ -437,13 +543,13 @@ void test_freq()
 
 // Spur
 
-std::string write_ripple(const std::string& name, double amplitude)
+std::string write_ripple(const std::string& name, double amplitude, double drift = 0.0)
 {
     const double two_pi = 6.283185307179586;
     std::vector<double> time = grid(400e-9, 10e-12);
     std::vector<double> vctrl = sample(time, [&](double t) {
         return 0.9 + amplitude * std::sin(two_pi * 50e6 * t + 0.7) + 0.5e-3 * std::sin(two_pi * 100e6 * t) +
-               2e-3 * std::sin(two_pi * 700e6 * t + 0.3);
+               2e-3 * std::sin(two_pi * 700e6 * t + 0.3) + drift * t / 400e-9;
     });
     std::string path = work + "/" + name + ".txt";
     write_table(path, {"v(vctrl)"}, time, {vctrl});
@@ -467,6 +573,14 @@ void test_spur()
     check_near(doubled.figure("ripple_mv"), 2.0, 0.004, "spur ripple of a 2 mV tone is 2 mV");
     check_near(doubled.figure("spur_dbc") - result.figure("spur_dbc"), 20 * std::log10(2.0), 0.01,
                "spur doubling the ripple adds 6.02 dB");
+
+    // vctrl still drifting 20 mV over the run, either way: the ramp is no spur
+    for (double drift : {20e-3, -20e-3}) {
+        Run drifting = run({"spur", write_ripple(drift > 0 ? "spur_up" : "spur_down", 1e-3, drift), "--sig",
+                            "v(vctrl)", "--fref", "50e6", "--kvco", "210e6", "--from", "100e-9", "--to", "300e-9"});
+        check_near(drifting.figure("ripple_mv"), 1.0, 0.002,
+                   drift > 0 ? "spur ignores a rising drift" : "spur ignores a falling drift");
+    }
 
     result = run({"spur", one, "--sig", "v(vctrl)", "--fref", "50e6", "--kvco", "210e6", "--from", "100e-9",
                   "--to", "312e-9"});
@@ -604,6 +718,7 @@ int main(int argc, char** argv)
     test_library();
     test_lock();
     test_power();
+    test_locked_power();
     test_freq();
     test_spur();
     test_preset();
