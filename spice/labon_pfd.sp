@@ -25,10 +25,10 @@ XMd7 nd xd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=
 * The loop yu, rst, xu, yu sets the UP and DN overlap, so no separate delay line is used. Its
 * corner spread was smaller than that of a longer chain or a poly-MIM RC, and the pull-up width trims it.
 * The pull-up is split into two stacks in opposite order so that neither input is the slow one.
-XMr1 rp yu vdd vdd sky130_fd_pr__pfet_01v8 w=1.47 l=0.15 ad=0.4263 as=0.4263 pd=3.52 ps=3.52 $ trims overlap to 210 ps at tt
-XMr2 rst yd rp vdd sky130_fd_pr__pfet_01v8 w=1.47 l=0.15 ad=0.4263 as=0.4263 pd=3.52 ps=3.52
-XMr3 rq yd vdd vdd sky130_fd_pr__pfet_01v8 w=1.47 l=0.15 ad=0.4263 as=0.4263 pd=3.52 ps=3.52
-XMr4 rst yu rq vdd sky130_fd_pr__pfet_01v8 w=1.47 l=0.15 ad=0.4263 as=0.4263 pd=3.52 ps=3.52
+XMr1 rp yu vdd vdd sky130_fd_pr__pfet_01v8 w=1.84 l=0.15 ad=0.5336 as=0.5336 pd=4.26 ps=4.26 $ sets the overlap, 200 ps at tt, centred between ss cold and ff
+XMr2 rst yd rp vdd sky130_fd_pr__pfet_01v8 w=1.84 l=0.15 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
+XMr3 rq yd vdd vdd sky130_fd_pr__pfet_01v8 w=1.84 l=0.15 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
+XMr4 rst yu rq vdd sky130_fd_pr__pfet_01v8 w=1.84 l=0.15 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
 XMr5 rst yu vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ release
 XMr6 rst yd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
