@@ -1,48 +1,46 @@
-Labon charge pump: currents, mismatch, code range, hold levels and charge per pulse
+Labon charge pump from labon_bias: code currents and match over the window, hold levels, start from en, charge per pulse
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vclamp clamp 0 {0.4722*vdd}
 
-* A 10 uA DC source into ibias stands in for the bias block on every pump.
+* en is high for the DC analyses and rises at 20 ns in the transient, where every bias starts from zero
+Ven ensrc 0 dc {vdd} pulse(0 {vdd} 20n 200p 200p 1 2)
+Ren ensrc en 300
 
-* up and down pumps, vcp clamped at vmid through probes
-Ibup vdd ibup 10u
-Vupu upu 0 {vdd}
-Vupbu upbu 0 0
-Vc0u c0u 0 {vdd}
-Vc1u c1u 0 {vdd}
-Vc2u c2u 0 0
+* Each pump has its own labon_bias, whose ib_cp feeds its ibias as in the loop.
+* code, shared by the up and down pumps
+Vc0 c0 0 {vdd}
+Vc1 c1 0 {vdd}
+Vc2 c2 0 0
+
+* up pump, vcp held through a probe
+xbiasup en ringup ibcpup bufiup bufqup divup tapup vdd vss labon_bias
+Vprobeib ibcpup ibup 0
 Vprobeup clamp vcpup 0
-Xup upu upbu vss vdd c0u c1u c2u vss vdd vss ibup vcpup vdd vss labon_cp
+xup vdd vss vss vdd c0 c1 c2 vss vss vss ibup vcpup vdd vss labon_cp
 
-Ibdn vdd ibdn 10u
-Vdnd dnd 0 {vdd}
-Vdnbd dnbd 0 0
-Vc0d c0d 0 {vdd}
-Vc1d c1d 0 {vdd}
-Vc2d c2d 0 0
+* down pump
+xbiasdn en ringdn ibdn bufidn bufqdn divdn tapdn vdd vss labon_bias
 Vprobedn clamp vcpdn 0
-Xdn vss vdd dnd dnbd c0d c1d c2d vss vdd vss ibdn vcpdn vdd vss labon_cp
+xdn vss vdd vdd vss c0 c1 c2 vss vss vss ibdn vcpdn vdd vss labon_cp
 
-* pump in hold, tied into the filter
-Ibhold vdd ibhold 10u
+* pump in hold into the filter, on its own supply for power
+Vddhold vddhold 0 {vdd}
+Vhold hold 0 {vdd}
 Vhsel0 hsel0 0 0
 Vhsel1 hsel1 0 0
-Xhold vss vdd vss vdd vdd vdd vss vdd hsel0 hsel1 ibhold vcphold vdd vss labon_cp
-Xholdf vcphold vctrlhold vss labon_lpf
+xbiashold en ringh ibhold bufih bufqh divh taph vdd vss labon_bias
+xhold vss vddhold vss vddhold vddhold vddhold vss hold hsel0 hsel1 ibhold vcphold vddhold vss labon_cp
+xholdf vcphold vctrlhold vss labon_lpf
+* cold start, filter empty
+.ic v(vcphold)=0 v(vctrlhold)=0 v(xholdf.r2m)=0 v(xholdf.c2top)=0
 
-* idle pump on its own supply, for power (the stand-in's 10 uA counts)
-Vddidle vddidle 0 {vdd}
-Ibidle vddidle ibidle 10u
-Vprobeidle clamp vcpidle 0
-Xidle vss vddidle vss vddidle vddidle vddidle vss vss vddidle vss ibidle vcpidle vddidle vss labon_cp
-
-* pulsed pump into the filter
+* pulsed pump into the filter, code 3, its bias on from the start
 * Tied at vmid until 50 ns, then one 10 ns UP pulse at 150 ns. up and upb each come through
 * a kit inverter from complementary 80 ps edges behind 300 ohm.
-Ibpulse vdd ibpulse 10u
-Vupa upa 0 pulse({vdd} 0 150n 80p 80p 10n 300n)
-Vupb upb 0 pulse(0 {vdd} 150n 80p 80p 10n 300n)
+xbiaspulse vdd ringp ibpulse bufip bufqp divp tapp vdd vss labon_bias
+Vupa upa 0 pulse({vdd} 0 150n 80p 80p 10n 10u)
+Vupb upb 0 pulse(0 {vdd} 150n 80p 80p 10n 10u)
 Rupa upa upa1 300
 Rupb upb upb1 300
 XMupn uppulse upa1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -50,28 +48,46 @@ XMupp uppulse upa1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 XMupbn upbpulse upb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMupbp upbpulse upb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vholdpulse holdpulse 0 pwl(0 {vdd} 50n {vdd} 51n 0)
-Xpulse uppulse upbpulse vss vdd vdd vdd vss holdpulse vdd vss ibpulse vcppulse vdd vss labon_cp
-Xpulsef vcppulse vctrlpulse vss labon_lpf
+xpulse uppulse upbpulse vss vdd vdd vdd vss holdpulse vdd vss ibpulse vcppulse vdd vss labon_cp
+xpulsef vcppulse vctrlpulse vss labon_lpf
+
+* the other bias outputs into diodes, as their consumers load them
+xdring ringup ringup vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xddring ringdn ringdn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdhring ringh ringh vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdpring ringp ringp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * filter alone, for its capacitance
 Vac vcpac 0 dc 0 ac 1
-Xacf vcpac vctrlac vss labon_lpf
+xacf vcpac vctrlac vss labon_lpf
+
+* R2 as labon_lpf draws it, two w = 1 l = 12 segments, read with 1 uA
+Ir2 vss r2 1u
+xr2a r2 r2m vss sky130_fd_pr__res_high_po w=1 l=12
+xr2b r2m vss vss sky130_fd_pr__res_high_po w=1 l=12
 
 .options method=trap
 .control
 set num_threads=1
 
-* code 3 at vmid, hold at vlo
+* code 3 at vmid, hold at vlo, power idle
 op
 let vd = v(vdd)
 set vdv = "$&vd"
+let r2 = v(r2)/1e-6
+set r2v = "$&r2"
 let iup = -i(vprobeup)*1e6
 let idn = i(vprobedn)*1e6
 echo icp_up_ua = $&iup
 echo icp_dn_ua = $&idn
-let pwr = -i(vddidle)*vd*1e3
-echo power_mw = $&pwr
+set icp3v = "$&iup"
+let icpr2 = iup*1e-6*r2
+echo icp_r2_v = $&icpr2
+let r2k = r2/1e3
+echo r2_kohm = $&r2k
 echo vlo_v = $&v(vcphold)
+let ibcp = i(vprobeib)*1e6
+echo ib_cp_ua = $&ibcp
 
 * hold at vmid and vhi
 alter vhsel0 = $vdv
@@ -82,35 +98,46 @@ alter vhsel1 = $vdv
 op
 echo vhi_v = $&v(vcphold)
 
-* worst mismatch over 0.45 to 1.25 V
-dc vclamp 0.45 1.25 0.02
-let upsweep = -i(vprobeup)
-let dnsweep = i(vprobedn)
-let mismatch = abs(upsweep - dnsweep)/((upsweep + dnsweep)/2)*100
-let worst = vecmax(mismatch)
-echo mismatch_pct = $&worst
+* pump power out of hold, its reference counted in labon_bias
+alter vhold = 0
+op
+let pwr = -i(vddhold)*$vdv*1e3
+echo power_mw = $&pwr
+alter vhold = $vdv
+alter vhsel0 = $vdv
+alter vhsel1 = 0
 
-* codes 0 and 7 at vmid
-alter vc0u = 0
-alter vc1u = 0
-alter vc0d = 0
-alter vc1d = 0
-op
-let up0 = -i(vprobeup)*1e6
-let dn0 = i(vprobedn)*1e6
-let imin = (up0 + dn0 - abs(up0 - dn0))/2
-echo icp_min_ua = $&imin
-alter vc0u = $vdv
-alter vc1u = $vdv
-alter vc2u = $vdv
-alter vc0d = $vdv
-alter vc1d = $vdv
-alter vc2d = $vdv
-op
-let up7 = -i(vprobeup)*1e6
-let dn7 = i(vprobedn)*1e6
-let imax = (up7 + dn7 + abs(up7 - dn7))/2
-echo icp_max_ua = $&imax
+* every code: current at vmid, and UP/DN mismatch over 0.45 to 1.25 V
+set worstv = 0
+set worstcode = 0
+foreach code 0 1 2 3 4 5 6 7
+  let k = $code
+  let lev0 = (k - 2*floor(k/2))*$vdv
+  let lev1 = (floor(k/2) - 2*floor(k/4))*$vdv
+  let lev2 = floor(k/4)*$vdv
+  alter vc0 = $&lev0
+  alter vc1 = $&lev1
+  alter vc2 = $&lev2
+  op
+  let upmid = -i(vprobeup)*1e6
+  let dnmid = i(vprobedn)*1e6
+  let ratio = upmid/$icp3v
+  echo icp_up_ua_c$code = $&upmid
+  echo icp_dn_ua_c$code = $&dnmid
+  echo icp_ratio_c$code = $&ratio
+  dc vclamp 0.45 1.25 0.1
+  let upsweep = -i(vprobeup)
+  let dnsweep = i(vprobedn)
+  let mismatch = abs(upsweep - dnsweep)/((upsweep + dnsweep)/2)*100
+  let worstk = vecmax(mismatch)
+  echo mismatch_pct_c$code = $&worstk
+  if worstk > $worstv
+    set worstv = "$&worstk"
+    set worstcode = $code
+  end
+end
+echo mismatch_pct = $worstv
+echo mismatch_worst_code = $worstcode
 
 * filter capacitance at 10 kHz
 ac lin 1 10k 10k
@@ -118,16 +145,55 @@ let cfilt = mag(i(vac))/(2*pi*10e3)*1e12
 set cfiltv = "$&cfilt"
 echo cfilt_pf = $&cfilt
 
-* vcp step of one pulse, against 70 uA x 10 ns on 62 pF, and as charge on the measured filter
-tran 0.2n 440n
+* start from en at code 7, hold at vmid from an empty filter; pulse pump alongside
+alter vc0 = $vdv
+alter vc1 = $vdv
+alter vc2 = $vdv
+tran 2n 1.5u
+let iup7 = -i(vprobeup)
+let idn7 = i(vprobedn)
+meas tran up7final find iup7 at=1.5u
+meas tran up7late find iup7 at=1u
+meas tran dn7final find idn7 at=1.5u
+meas tran dn7late find idn7 at=1u
+meas tran tiefinal find v(vcphold) at=1.5u
+meas tran tielate find v(vcphold) at=1u
+let errup = abs(iup7/up7final - 1)
+let errdn = abs(idn7/dn7final - 1)
+let errtie = abs(v(vcphold)/tiefinal - 1)
+meas tran tup when errup=0.01 cross=last
+meas tran tdn when errdn=0.01 cross=last
+meas tran ttie when errtie=0.01 cross=last
+
+* A settling time is printed only when its last 500 ns moved less than 0.1 %.
+let driftup = abs(up7late/up7final - 1)
+let driftdn = abs(dn7late/dn7final - 1)
+let drifttie = abs(tielate/tiefinal - 1)
+if driftup < 1e-3
+  let settleup = (tup - 20n)*1e9
+  echo settle_up7_ns = $&settleup
+else
+  echo cp: UP current at code 7 still moving at the end of the run
+end
+if driftdn < 1e-3
+  let settledn = (tdn - 20n)*1e9
+  echo settle_dn7_ns = $&settledn
+else
+  echo cp: DN current at code 7 still moving at the end of the run
+end
+if drifttie < 1e-3
+  let settletie = (ttie - 20n)*1e9
+  echo settle_tie_ns = $&settletie
+else
+  echo cp: hold tie still moving at the end of the run
+end
+
+* charge of one 10 ns UP pulse on the measured filter, against the code 3 current
 meas tran vbefore find v(vcppulse) at=140n
 meas tran vafter find v(vcppulse) at=440n
 let step = (vafter - vbefore)*1e3
-let stepnominal = 70e-6*10e-9/62e-12*1e3
-let steperror = (step/stepnominal - 1)*100
-let chargeerror = (step*1e-3*$cfiltv*1e-12/700e-15 - 1)*100
+let chargeerror = (step*1e-3*$cfiltv*1e-12/($icp3v*1e-6*10e-9) - 1)*100
 echo step_mv = $&step
-echo step_err_pct = $&steperror
 echo charge_err_pct = $&chargeerror
 .endc
 .end

@@ -1,38 +1,46 @@
 * labon_cp: current-steering charge pump with dummy-branch follower and hold tie
 .subckt labon_cp up upb dn dnb icp0 icp1 icp2 hold hsel0 hsel1 ibias vcp vdd vss
 
-* 10 uA units, long for output resistance over 0.45..1.25 V
-XMnd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ input diode, nmos unit
-XMnf pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ feeds pmos diode
-XMpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ pmos unit
+* reference side, light so the follower bias is up soon after ib_cp
+* The banks sit on their own diodes (nbank, pbias), fed at twice the reference, so their gate
+* area never loads ibias or pfol and the hold tie does not wait for them.
+XMnd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=2 m=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 2.5 uA unit
+XMnf pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=2 m=8 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 20 uA into the pmos bank diode
+XMnq pfol ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=2 m=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 10 uA into the light pmos diode
+XMpq pfol pfol vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 m=4 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 uA unit, as dense as the pmos bank
+XMpn nbank pfol vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 m=8 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 20 uA into the nmos bank diode
 
-* sink bank: 4 units fixed, 1/2/4 by code
-XMn4 nsrc ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 m=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 40 uA base
-XMnc0 nsrc ng0 vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 m=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 10 uA
-XMnc1 nsrc ng1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 20 uA
-XMnc2 nsrc ng2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 m=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 40 uA
+* bank diodes, 0.91 uA fingers, 22 of them for 20 uA
+XMnb nbank nbank vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=22 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for output resistance at vcp 0.45 V
+XMpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4 m=22 ad=0.522 as=0.522 pd=3.98 ps=3.98
+
+* sink bank: 22 fingers fixed, 6/12/24 by code, so code 3 is 40 fingers (3.6 x ib_cp)
+XMn4 nsrc nbank vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=22 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.55 of code 3
+XMnc0 nsrc ng0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.15 of code 3
+XMnc1 nsrc ng1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnc2 nsrc ng2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * source bank
-XMp4 psrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 uA base
-XMpc0 psrc pg0 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 m=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA
-XMpc1 psrc pg1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA
-XMpc2 psrc pg2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 uA
+XMp4 psrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4 m=22 ad=0.522 as=0.522 pd=3.98 ps=3.98 $ 0.55 of code 3
+XMpc0 psrc pg0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4 m=6 ad=0.522 as=0.522 pd=3.98 ps=3.98 $ 0.15 of code 3
+XMpc1 psrc pg1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4 m=12 ad=0.522 as=0.522 pd=3.98 ps=3.98
+XMpc2 psrc pg2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4 m=24 ad=0.522 as=0.522 pd=3.98 ps=3.98
 
-* code: switched units take the bias gate or park at the rail
+* code: switched units take the bank gate or park at the rail
 XMi0n icpb0 icp0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum
 XMi0p icpb0 icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMi1n icpb1 icp1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMi1p icpb1 icp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMi2n icpb2 icp2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMi2p icpb2 icp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg0n ibias icp0 ng0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg0p ibias icpb0 ng0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg0n nbank icp0 ng0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg0p nbank icpb0 ng0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMg0z ng0 icpb0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMg1n ibias icp1 ng1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg1p ibias icpb1 ng1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg1n nbank icp1 ng1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg1p nbank icpb1 ng1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMg1z ng1 icpb1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMg2n ibias icp2 ng2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg2p ibias icpb2 ng2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg2n nbank icp2 ng2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg2p nbank icpb2 ng2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMg2z ng2 icpb2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMh0n pbias icp0 pg0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMh0p pbias icpb0 pg0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -81,7 +89,7 @@ XMsnd dum gdnd nsrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 p
 * Two symmetrical OTAs, nmos and pmos input, share the output so that the input range covers
 * 0.45..1.25 V at 1.71 V. In hold the follower buffers the ladder tap and drives vcp through the tie.
 * nmos half
-XMot1 ntail ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 10 uA tail
+XMot1 ntail ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=2 m=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 10 uA tail
 XMon1 na1 inp ntail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, low vgs
 XMon2 na2 dum ntail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMol1 na1 na1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt load keeps the pair saturated
@@ -91,7 +99,7 @@ XMof2 naf naf vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4
 XMoo1 dum na1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x5, 50 uA peak per half
 XMoo2 dum naf vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pmos half
-XMot2 ptail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA tail
+XMot2 ptail pfol vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 m=4 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 10 uA tail
 XMop1 pb1 inp ptail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, low vsg
 XMop2 pb2 dum ptail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMpl1 pb1 pb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -108,8 +116,28 @@ XMin2 vcp hold inp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMin3 vref hold inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMin4 vref holdb inp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* hold driver, on only in hold
+* A two-stage amplifier forces vcp itself onto the tap. From a cold start R2 still carries tens of
+* uA into C2 a microsecond after en, which the follower and tie (about 800 ohm at ss) cannot hold
+* within 1 %; sensing vcp directly also takes the tie switch out of the error. The Miller cap
+* stays behind the output switch, so releasing hold does not kick vcp.
+XMta1 tg vref ttail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair, 0.62 V lowest tap at ss
+XMta2 tm vcp ttail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtl1 tg tm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, diode on the vcp side
+XMtl2 tm tm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtt ttail ibias tsw vss sky130_fd_pr__nfet_01v8 w=0.7 l=2 m=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 10 uA tail
+XMts tsw hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtu tg hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the output device off
+XMto tout tg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sources up to a few hundred uA
+XMtwn vcp hold tout vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ inside the loop, its drop costs nothing
+XMtwp vcp holdb tout vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMtk tout ibias ksw vss sky130_fd_pr__nfet_01v8 w=0.7 l=2 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 40 uA sink
+XMtks ksw hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCtc tz tout sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ 0.5 pF Miller
+XRtz tg tz vss sky130_fd_pr__res_high_po w=0.5 l=3 $ 2 kohm, about 1/gm of the output device
+
 * hold tie
-XMt1 vcp hold dum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few hundred ohms, below the follower
+XMt1 vcp hold dum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps dum at vcp for the release
 XMt2 vcp holdb dum vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * tap select: 00 vlo, 01 and 11 vmid, 10 vhi
@@ -178,6 +206,9 @@ XRl36 vdd lad35 vss sky130_fd_pr__res_high_po w=0.35 l=17
 
 * wire loads
 Cw_vcp vcp vss 8f
+Cw_ibias ibias vss 4f
+Cw_pfol pfol vss 4f
+Cw_nbank nbank vss 6f
 Cw_pbias pbias vss 6f
 Cw_nsrc nsrc vss 5f
 Cw_psrc psrc vss 5f
@@ -206,6 +237,13 @@ Cw_na1 na1 vss 3f
 Cw_na2 na2 vss 3f
 Cw_naf naf vss 3f
 Cw_ptail ptail vss 2.5f
+Cw_tg tg vss 3f
+Cw_tm tm vss 2f
+Cw_ttail ttail vss 2f
+Cw_tsw tsw vss 2f
+Cw_ksw ksw vss 2f
+Cw_tz tz vss 2f
+Cw_tout tout vss 3f
 Cw_pb1 pb1 vss 3f
 Cw_pb2 pb2 vss 3f
 Cw_pf pf vss 3f
