@@ -33,7 +33,7 @@ xbiashold en ringh ibhold bufih bufqh divh taph vdd vss labon_bias
 xhold vss vddhold vss vddhold vddhold vddhold vss hold hsel0 hsel1 ibhold vcphold vddhold vss labon_cp
 xholdf vcphold vctrlhold vss labon_lpf
 * cold start, filter empty
-.ic v(vcphold)=0 v(vctrlhold)=0 v(xholdf.r2m)=0 v(xholdf.c2top)=0
+.ic v(vcphold)=0 v(vctrlhold)=0 v(xholdf.r2m)=0 v(xholdf.c2top)=0 v(xhold.dum)=0 v(xhold.tout)=0
 
 * pulsed pump into the filter, code 3, its bias on from the start
 * Tied at vmid until 50 ns, then one 10 ns UP pulse at 150 ns. up and upb each come through
@@ -66,7 +66,8 @@ Ir2 vss r2 1u
 xr2a r2 r2m vss sky130_fd_pr__res_high_po w=1 l=12
 xr2b r2m vss vss sky130_fd_pr__res_high_po w=1 l=12
 
-.options method=trap
+* Plain trap leaves the probe currents alternating from point to point, so xmu damps it.
+.options method=trap xmu=0.4
 .control
 set num_threads=1
 

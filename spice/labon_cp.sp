@@ -128,6 +128,7 @@ XMtl2 tm tm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 XMtt ttail ibias tsw vss sky130_fd_pr__nfet_01v8 w=0.7 l=2 m=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 10 uA tail
 XMts tsw hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMtu tg hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the output device off
+XMtp tg ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while ibias is low, else leakage turns the output on
 XMto tout tg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sources up to a few hundred uA
 XMtwn vcp hold tout vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ inside the loop, its drop costs nothing
 XMtwp vcp holdb tout vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
