@@ -75,6 +75,8 @@ set num_threads=1
 op
 let vd = v(vdd)
 set vdv = "$&vd"
+let vmid = v(clamp)
+set vmidv = "$&vmid"
 let r2 = v(r2)/1e-6
 set r2v = "$&r2"
 let iup = -i(vprobeup)*1e6
@@ -108,7 +110,7 @@ alter vhold = $vdv
 alter vhsel0 = $vdv
 alter vhsel1 = 0
 
-* every code: current at vmid, and UP/DN mismatch over 0.45 to 1.25 V
+* every code: UP/DN mismatch over 0.45 to 1.25 V, and the current at vmid read off the same sweep
 set worstv = 0
 set worstcode = 0
 foreach code 0 1 2 3 4 5 6 7
@@ -119,16 +121,17 @@ foreach code 0 1 2 3 4 5 6 7
   alter vc0 = $&lev0
   alter vc1 = $&lev1
   alter vc2 = $&lev2
-  op
-  let upmid = -i(vprobeup)*1e6
-  let dnmid = i(vprobedn)*1e6
-  let ratio = upmid/$icp3v
-  echo icp_up_ua_c$code = $&upmid
-  echo icp_dn_ua_c$code = $&dnmid
-  echo icp_ratio_c$code = $&ratio
-  dc vclamp 0.45 1.25 0.1
+  dc vclamp 0.45 1.25 0.2
   let upsweep = -i(vprobeup)
   let dnsweep = i(vprobedn)
+  meas dc upmid find upsweep at=$vmidv
+  meas dc dnmid find dnsweep at=$vmidv
+  let upmidua = upmid*1e6
+  let dnmidua = dnmid*1e6
+  let ratio = upmidua/$icp3v
+  echo icp_up_ua_c$code = $&upmidua
+  echo icp_dn_ua_c$code = $&dnmidua
+  echo icp_ratio_c$code = $&ratio
   let mismatch = abs(upsweep - dnsweep)/((upsweep + dnsweep)/2)*100
   let worstk = vecmax(mismatch)
   echo mismatch_pct_c$code = $&worstk
