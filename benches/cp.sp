@@ -169,23 +169,23 @@ meas tran tup when errup=0.01 cross=last
 meas tran tdn when errdn=0.01 cross=last
 meas tran ttie when errtie=0.01 cross=last
 
-* A settling time is printed only when its last 500 ns moved less than 0.1 %.
+* A settling time is printed only when its last 500 ns moved less than a fifth of the 1 % band.
 let driftup = abs(up7late/up7final - 1)
 let driftdn = abs(dn7late/dn7final - 1)
 let drifttie = abs(tielate/tiefinal - 1)
-if driftup < 1e-3
+if driftup < 2e-3
   let settleup = (tup - 20n)*1e9
   echo settle_up7_ns = $&settleup
 else
   echo cp: UP current at code 7 still moving at the end of the run
 end
-if driftdn < 1e-3
+if driftdn < 2e-3
   let settledn = (tdn - 20n)*1e9
   echo settle_dn7_ns = $&settledn
 else
   echo cp: DN current at code 7 still moving at the end of the run
 end
-if drifttie < 1e-3
+if drifttie < 2e-3
   let settletie = (ttie - 20n)*1e9
   echo settle_tie_ns = $&settletie
 else

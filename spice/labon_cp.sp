@@ -53,14 +53,14 @@ XMh2p pbias icpb2 pg2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XMh2z pg2 icp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * switch drive, hold steers both currents to the dummy
-* Each side has one NAND2 and one NOR2. The NAND pull-down stacks are as wide as the NOR
-* pull-up stacks, so the vcp switches of UP and DN turn on together (UP and DN charge of a
-* 200 ps pulse pair agree within 1 fC).
+* Each side has one NAND2 and one NOR2. The UP NAND pull-down (1.2 um) and the DN switch width
+* (2 um) are set so that the net charge of a locked cycle behind labon_pfd stays within
+* +-0.45 fC at tt, ss and ff (vcp 0.92 V, code 3); with 2 um stacks and 4 um it was +1.4 fC at ss.
 XMhi1 holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMhi2 holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * gup = nand(up, holdb)
-XMa1 gup up sa1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMa2 sa1 holdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMa1 gup up sa1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMa2 sa1 holdb vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMa3 gup up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMa4 gup holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * gupd = nor(upb, hold)
@@ -82,8 +82,8 @@ XMd4 gdnd holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * steering switches
 XMsu vcp gup psrc vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drop small against source headroom
 XMsud dum gupd psrc vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMsn vcp gdn nsrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, still on at vcp 1.25 V
-XMsnd dum gdnd nsrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsn vcp gdn nsrc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, still on at vcp 1.25 V; narrow for less channel charge
+XMsnd dum gdnd nsrc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * dummy follower
 * Two symmetrical OTAs, nmos and pmos input, share the output so that the input range covers
