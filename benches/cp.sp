@@ -3,7 +3,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vclamp clamp 0 {0.4722*vdd}
 
-* en is high for the DC analyses and rises at 20 ns in the transient, where every bias starts from zero
+* en is high for the DC analyses and rises at 20 ns in the transient, where the biases on en start from zero
 Ven ensrc 0 dc {vdd} pulse(0 {vdd} 20n 200p 200p 1 2)
 Ren ensrc en 300
 
@@ -71,14 +71,13 @@ xr2b r2m vss vss sky130_fd_pr__res_high_po w=1 l=12
 .control
 set num_threads=1
 
-* code 3 at vmid, hold at vlo, power idle
+* code 3 at vmid, hold at vlo
 op
 let vd = v(vdd)
 set vdv = "$&vd"
 let vmid = v(clamp)
 set vmidv = "$&vmid"
 let r2 = v(r2)/1e-6
-set r2v = "$&r2"
 let iup = -i(vprobeup)*1e6
 let idn = i(vprobedn)*1e6
 echo icp_up_ua = $&iup
