@@ -166,8 +166,8 @@ DECK
 # Run lengths in reference cycles. The crossover wc = Icp R2 Kvco / N comes from the measured
 # Kvco at the preset, with R2 and the pump code's current as designed. The step falls inside the
 # lock window after about 2 ln(step / window) / wc, and a window of 24 locked cycles follows it.
-icp_code=0
-icp_ua=40
+icp_code=3
+icp_ua=36
 r2_kohm=8.56
 step_ns=3.3
 window_cycles=24
