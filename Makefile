@@ -2,9 +2,9 @@
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
 
-.PHONY: all meas meas-test loop loop-behav plots test clean
+.PHONY: all meas meas-test model model-test loop loop-behav plots test clean
 
-all: meas
+all: meas model
 
 meas:
 	$(MAKE) -C meas all
@@ -12,8 +12,15 @@ meas:
 meas-test:
 	$(MAKE) -C meas test
 
+# the loop model, with labon_ctrl Verilated from rtl/
+model:
+	$(MAKE) -C model all
+
+model-test:
+	$(MAKE) -C model test
+
 # the main job: the whole transistor loop at typical (lock and power)
-loop: meas
+loop: meas model
 	$(SIGNOFF) sim signoff/labon.toml loop --corner tt -j $(JOBS)
 
 # the same loop closed on behavioural blocks (ideal parts; never a sign-off figure)
@@ -27,8 +34,8 @@ loop-behav: meas
 plots:
 	python3 doc/plots/make_plots.py
 
-# every test: the measurement tests, then sign-off on each configuration
-test: meas meas-test
+# every test: the measurement and model tests, then sign-off on each configuration
+test: meas meas-test model model-test
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \

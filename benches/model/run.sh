@@ -1,0 +1,457 @@
+#!/bin/bash
+# Loop model at one corner: measure the blocks in small decks, write the model's parameter
+# file, then bandwidth and phase margin over every N and band, and the lock time from cold start.
+set -euo pipefail
+
+root=$PWD
+dir=${SIGNOFF_DIR:?}
+header=${SIGNOFF_HEADER:?}
+netlist=${SIGNOFF_NETLIST:?}
+vdd=${SIGNOFF_VDD:?}
+model=$root/build/model/labon_model
+[ -x "$model" ] || { echo "model: $model is not built (make model)" >&2; exit 1; }
+cd "$dir"
+
+fail() { echo "model: $*" >&2; exit 1; }
+
+record_cpu() { times > cpu.txt; }
+recorded_cpu() {
+  awk 'NR == 2 { gsub("s", "", $1); gsub("s", "", $2); split($1, user, "m"); split($2, kernel, "m");
+    printf "%.0f\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2] }' cpu.txt
+}
+
+# one ngspice run a deck; any error or failed measure fails the bench
+simulate() {
+  local deck=$1 log=${1%.sp}.log
+  ngspice -b "$deck" > "$log" 2>&1 || fail "ngspice failed on $deck (see $log)"
+  if grep -qiE '^(error|.*fatal)|measure.*failed|no such vector|simulation interrupted' "$log"; then
+    fail "ngspice reported an error in $deck (see $log)"
+  fi
+}
+
+deck_head() {
+  echo "$1"
+  echo ".include $header"
+  echo ".include $netlist"
+  echo ".options method=trap"
+}
+
+fref=50e6
+window_low=0.45
+window_mid=0.85
+window_high=1.25
+
+# ring f(vctrl): the loop bench's sweep, with its bias and four tap loads
+sweep() {
+  local name=$1 bands=$2 voltages=$3
+  cat > $name.sp <<DECK
+$(deck_head "labon model ring sweep $name")
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+.param vc=0.85 bit0=0 bit1=0 bit2=0
+Vctrl vctrl 0 {vc}
+Vb0 b0 0 {bit0*vdd}
+Vb1 b1 0 {bit1*vdd}
+Vb2 b2 0 {bit2*vdd}
+xbias en ib_ring ib_cp ib_bufi ib_bufq ib_div ib_tap vdd 0 labon_bias
+Rcp ib_cp 0 50k
+xring vctrl b0 b1 b2 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd 0 labon_ring
+xbufi op0 on0 0 0 0 0 vdd ib_bufi clk_i vdd 0 labon_outbuf
+xbufq op2 on2 0 0 0 0 vdd ib_bufq clk_q vdd 0 labon_outbuf
+xdivbuf op1 on1 0 0 0 0 vdd ib_div ck vdd 0 labon_outbuf
+xtap op3 on3 ib_tap vdd 0 labon_tapload
+Cli clk_i 0 100f
+Clq clk_q 0 100f
+Cck ck 0 10f
+* the ring's balanced DC point is a solution ngspice can sit on, so start from an offset
+.ic v(op0)={vdd-0.35} v(on0)={vdd-0.6}
+.control
+set num_threads=1
+compose bandlist values $bands
+compose vlist values $voltages
+let count = length(bandlist)
+let i = 0
+while i < count
+  let kb = bandlist[i]
+  let bb0 = kb - 2 * floor(kb / 2)
+  let bb1 = floor(kb / 2) - 2 * floor(kb / 4)
+  let bb2 = floor(kb / 4)
+  let vnow = vlist[i]
+  alterparam bit0 = \$&bb0
+  alterparam bit1 = \$&bb1
+  alterparam bit2 = \$&bb2
+  alterparam vc = \$&vnow
+  reset
+  tran 20p 26n 0 20p
+  let vdiff = v(op0) - v(on0)
+  meas tran tgo when vdiff=0.4 rise=1
+  let tfrom = tgo + 8e-9
+  meas tran tfirst when vdiff=0 rise=1 from=\$&tfrom
+  meas tran tlast when vdiff=0 rise=6 from=\$&tfrom
+  let fhz = 5 / (tlast - tfirst)
+  echo "point \$&kb \$&vnow \$&fhz"
+  destroy all
+  let i = i + 1
+end
+.endc
+.end
+DECK
+  simulate $name.sp
+  grep '^point ' $name.log | awk '{print $2, $3, $4}' > $name.txt
+  [ "$(wc -l < $name.txt)" -eq "$(echo $bands | wc -w)" ] || fail "$name gave $(wc -l < $name.txt) of $(echo $bands | wc -w) points"
+}
+
+# the pump and the hold tie each on a bias block of their own, the other outputs into diodes
+biased_pump() {
+  cat <<SUBCKT
+.subckt biased_pump up upb dn dnb c0 c1 c2 hold hsel0 hsel1 vcp vdd
+xbias vdd ib_ring ib_cp ib_bufi ib_bufq ib_div ib_tap vdd 0 labon_bias
+xdring ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdbufi ib_bufi ib_bufi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdbufq ib_bufq ib_bufq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xddiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdtap ib_tap ib_tap 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcp up upb dn dnb c0 c1 c2 hold hsel0 hsel1 ib_cp vcp vdd 0 labon_cp
+.ends
+SUBCKT
+}
+
+# UP and DN current against vcp for every code
+pump_deck() {
+  local control="" code bit
+  for code in 0 1 2 3 4 5 6 7; do
+    for bit in 0 1 2; do
+      if (( (code >> bit) & 1 )); then control+="alter vc$bit = \$vdv"$'\n'; else control+="alter vc$bit = 0"$'\n'; fi
+    done
+    control+="dc vclamp 0.3 1.5 0.1
+let up = -i(vprobeup)
+let down = i(vprobedn)
+wrdata pump$code.txt up down
+"
+  done
+  cat > pump.sp <<DECK
+$(deck_head "labon model pump currents")
+Vdd vdd 0 {vdd}
+Vclamp clamp 0 0.85
+Vc0 c0 0 0
+Vc1 c1 0 0
+Vc2 c2 0 0
+$(biased_pump)
+Vprobeup clamp vcpup 0
+Xup vdd 0 0 vdd c0 c1 c2 0 vdd 0 vcpup vdd biased_pump
+Vprobedn clamp vcpdn 0
+Xdn 0 vdd vdd 0 c0 c1 c2 0 vdd 0 vcpdn vdd biased_pump
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vd = v(vdd)
+set vdv = "\$&vd"
+$control
+.endc
+.end
+DECK
+}
+
+# hold levels and the tie's resistance, then the filter's admittances
+filter_deck() {
+  local control="" band frequency
+  for band in low:1k mid:10meg high:20meg; do
+    frequency=${band#*:}; band=${band%:*}
+    control+="ac lin 1 $frequency $frequency
+let f = real(frequency)
+let y = -i(vsc)
+let r = i(vshort)
+let h = v(vctrlop) / v(vcpop)
+let yre = real(y)
+let yim = imag(y)
+let rre = real(r)
+let rim = imag(r)
+let hre = real(h)
+let him = imag(h)
+echo \"filter f_${band}_hz \$&f\"
+echo \"filter y_${band}_re \$&yre\"
+echo \"filter y_${band}_im \$&yim\"
+echo \"filter r3_${band}_re \$&rre\"
+echo \"filter r3_${band}_im \$&rim\"
+echo \"filter h_${band}_re \$&hre\"
+echo \"filter h_${band}_im \$&him\"
+"
+  done
+  cat > filter.sp <<DECK
+$(deck_head "labon model hold tie and filter")
+Vdd vdd 0 {vdd}
+Vhs0 hs0 0 {vdd}
+Vhs1 hs1 0 0
+$(biased_pump)
+
+* hold tie into the filter; two more ties at vmid, one loaded with 10 uA, give its resistance
+Xhold 0 vdd 0 vdd 0 0 0 vdd hs0 hs1 vcphold vdd biased_pump
+Xholdf vcphold vctrlhold 0 labon_lpf
+Xtie 0 vdd 0 vdd 0 0 0 vdd vdd 0 vcptie vdd biased_pump
+Xtief vcptie vctrltie 0 labon_lpf
+Itie vcptie 0 10u
+Xfree 0 vdd 0 vdd 0 0 0 vdd vdd 0 vcpfree vdd biased_pump
+Xfreef vcpfree vctrlfree 0 labon_lpf
+
+* filter with vctrl held at AC ground: input admittance and the current through R3
+Vsc vcpsc 0 dc 0.85 ac 1
+Xlsc vcpsc vctrlsc 0 labon_lpf
+Vshort vctrlsc 0 dc 0.85
+
+* filter with the ring's vctrl input on it, for C3 as the loop sees it
+Vop vcpop 0 dc 0.85 ac 1
+Xlop vcpop vctrlop 0 labon_lpf
+xrbias vdd ib_ring rb_cp rb_bufi rb_bufq rb_div rb_tap vdd 0 labon_bias
+Rrcp rb_cp 0 50k
+Rrbufi rb_bufi 0 50k
+Rrbufq rb_bufq 0 50k
+Rrdiv rb_div 0 50k
+Rrtap rb_tap 0 50k
+xring vctrlop 0 vdd 0 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd 0 labon_ring
+
+.control
+set num_threads=1
+op
+let vd = v(vdd)
+set vdv = "\$&vd"
+let level = v(vcphold)
+echo "hold_mid_v \$&level"
+let tie = (v(vcpfree) - v(vcptie)) / 10u
+echo "hold_ohm \$&tie"
+alter vhs0 = 0
+op
+let level = v(vcphold)
+echo "hold_low_v \$&level"
+alter vhs1 = \$vdv
+op
+let level = v(vcphold)
+echo "hold_high_v \$&level"
+$control
+.endc
+.end
+DECK
+}
+
+# PFD: delays and reset overlap in lock, into its pump with vcp held at vmid
+pfd_clock_driver() {
+  cat <<SUBCKT
+.subckt clkdrv in out vdd
+Rs in g 200
+XN out g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP out g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw out 0 10f
+.ends
+SUBCKT
+}
+
+pfd_deck() {
+  cat > pfd.sp <<DECK
+$(deck_head "labon model phase detector in lock")
+Vdd vdd 0 {vdd}
+$(biased_pump)
+$(pfd_clock_driver)
+Vr sr 0 pulse({vdd} 0 5n 60p 60p 10n 20n)
+Vf sf 0 pulse({vdd} 0 5n 60p 60p 6n 20n)
+Xr sr ref vdd clkdrv
+Xf sf fb vdd clkdrv
+Xdut ref fb up upb dn dnb wu wd vdd 0 labon_pfd
+Xcp up upb dn dnb vdd vdd 0 0 vdd 0 vcp vdd biased_pump
+Vcp vcp 0 0.85
+.control
+set num_threads=1
+tran 5p 30n 0 10p
+let vh = v(vdd)[0] / 2
+meas tran tref when v(ref)=\$&vh rise=2
+meas tran tfb when v(fb)=\$&vh rise=2
+meas tran tup when v(up)=\$&vh rise=2
+meas tran tdn when v(dn)=\$&vh rise=2
+meas tran tupfall when v(up)=\$&vh fall=2
+meas tran tdnfall when v(dn)=\$&vh fall=2
+let refdelay = tup - tref
+let fbdelay = tdn - tfb
+let later = (tup + tdn + abs(tup - tdn)) / 2
+let reset = (tupfall + tdnfall) / 2 - later
+echo "pfd_ref_delay_s \$&refdelay"
+echo "pfd_fb_delay_s \$&fbdelay"
+echo "pfd_reset_s \$&reset"
+.endc
+.end
+DECK
+}
+
+# win_up against the fb lag behind ref, 0.3 to 1.9 ns in 0.2 ns steps; up and dn carry 10 fF
+# for the pump's gates, because a pump and bias in each run would cost a CPU-minute
+window_lags="0.3 0.5 0.7 0.9 1.1 1.3 1.5 1.7 1.9"
+window_deck() {
+  cat > window.sp <<DECK
+$(deck_head "labon model phase detector window flag")
+Vdd vdd 0 {vdd}
+$(pfd_clock_driver)
+.param lag=1n
+Vr sr 0 pulse({vdd} 0 5n 60p 60p 10n 20n)
+Vf sf 0 pulse({vdd} 0 {5n+lag} 60p 60p 6n 20n)
+Xr sr ref vdd clkdrv
+Xf sf fb vdd clkdrv
+Xdut ref fb up upb dn dnb wu wd vdd 0 labon_pfd
+Cup up 0 10f
+Cupb upb 0 10f
+Cdn dn 0 10f
+Cdnb dnb 0 10f
+.control
+set num_threads=1
+compose lags values $window_lags
+let count = length(lags)
+let k = 0
+while k < count
+  let lagnow = lags[k] * 1e-9
+  alterparam lag = \$&lagnow
+  reset
+  tran 5p 14n 0 10p
+  let vh = v(vdd)[0] / 2
+  let n = length(time) - 1
+  let flag = v(wu)[n] gt vh
+  echo "window \$&lagnow \$&flag"
+  destroy all
+  let k = k + 1
+end
+.endc
+.end
+DECK
+}
+
+# divider: ck periods from div_rst release to the first fb edge for every N, and the delay from
+# the last ck edge to that fb edge at N = 14; one divider, fb into a detector's fb input
+divider_deck() {
+  cat > divider.sp <<DECK
+$(deck_head "labon model divider")
+Vdd vdd 0 {vdd}
+.param fck=700e6 m4v=0 a1v=0 a0v=0
+Vck ckraw 0 pulse(0 {vdd} 0.2n 60p 60p {0.5/fck-60p} {1/fck})
+Rck ckraw cks 200
+Xc1p ckn cks vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xc1n ckn cks 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc2p ck ckn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xc2n ck ckn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw_ck ck 0 5f
+Vm4 m4 0 {m4v*vdd}
+Va1 a1 0 {a1v*vdd}
+Va0 a0 0 {a0v*vdd}
+Vrst rst 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
+Xpre ck mc pout vdd 0 labon_presc45
+Xpc pout m4 rst fb vdd 0 labon_pcount
+Xsc pout a0 a1 fb rst mc vdd 0 labon_scount
+Xpfd 0 fb up upb dn dnb wu wd vdd 0 labon_pfd
+Cfb fb 0 5f
+.control
+set num_threads=1
+compose ns values 12 13 14 15 16
+compose m4s values 0 0 0 0 1
+compose a1s values 0 0 1 1 0
+compose a0s values 0 1 0 1 0
+let k = 0
+while k < 5
+  let n = ns[k]
+  let f = n * 50e6
+  let m = m4s[k]
+  let b1 = a1s[k]
+  let b0 = a0s[k]
+  alterparam fck = \$&f
+  alterparam m4v = \$&m
+  alterparam a1v = \$&b1
+  alterparam a0v = \$&b0
+  reset
+  tran 20p 28n 0 20p
+  let vh = v(vdd)[0] / 2
+  meas tran tfb when v(fb)=\$&vh rise=1
+  let first = (tfb - 4.1n) * f
+  echo "divider_first \$&n \$&first"
+  if n eq 14
+    meas tran tck when v(ck)=\$&vh rise=last from=0 to=\$&tfb
+    let delay = tfb - tck
+    echo "divider_delay_s \$&delay"
+  end
+  destroy all
+  let k = k + 1
+end
+.endc
+.end
+DECK
+}
+
+# block decks beside the ring sweeps, two ngspice runs at a time
+(
+  pump_deck; simulate pump.sp
+  filter_deck; simulate filter.sp
+  pfd_deck; simulate pfd.sp
+  window_deck; simulate window.sp
+  divider_deck; simulate divider.sp
+) &
+blocks=$!
+
+# every band at the window ends and vmid, then more points on the bands that hold a target
+sweep coarse "$(for k in 0 1 2 3 4 5 6 7; do echo -n "$k $k $k "; done)" \
+  "$(for k in 0 1 2 3 4 5 6 7; do echo -n "$window_low $window_mid $window_high "; done)"
+holding=$(awk -v fref=$fref '{ lo[$1] = (($1 in lo) && lo[$1] < $3) ? lo[$1] : $3; hi[$1] = (($1 in hi) && hi[$1] > $3) ? hi[$1] : $3 }
+  END { for (b in lo) for (n = 12; n <= 16; n++) if (lo[b] <= n * fref && n * fref <= hi[b]) { print b; break } }' coarse.txt | sort -n)
+[ -n "$holding" ] || fail "no band holds any of 600 to 800 MHz inside $window_low to $window_high V"
+fine_bands=""; fine_voltages=""
+for band in $holding; do
+  for v in 0.55 0.70 1.00 1.15; do fine_bands+="$band "; fine_voltages+="$v "; done
+done
+sweep fine "$fine_bands" "$fine_voltages"
+
+wait $blocks || fail "a block deck failed"
+
+# parameter file
+value_of() { awk -v k="$1" '$1 == k { print $2; found = 1 } END { if (!found) exit 1 }' "$2" || fail "no $1 in $2"; }
+grep '^filter ' filter.log | sed 's/^filter //' > filter.txt
+window_lag=$(awk '$1 == "window" { if ($3 == 1 && !set) { set = 1; hi = $2 } else if ($3 == 0 && set) bad = 1; else if ($3 == 0) lo = $2 }
+  END { if (!set || lo == "" || bad) exit 1; printf "%.4g\n", (lo + hi) / 2 }' window.log) \
+  || fail "win_up does not switch once from clear to set over the lags $window_lags ns"
+ref_delay=$(value_of pfd_ref_delay_s pfd.log)
+fb_delay=$(value_of pfd_fb_delay_s pfd.log)
+reset=$(value_of pfd_reset_s pfd.log)
+{
+  echo "# labon model parameters at corner ${SIGNOFF_CORNER:-unknown}, written by benches/model/run.sh"
+  echo "fref_hz $fref"
+  echo "window_low_v $window_low"
+  echo "window_high_v $window_high"
+  "$model" filter filter.txt
+  echo "pfd_reset_s $reset"
+  echo "pfd_ref_delay_s $ref_delay"
+  echo "pfd_fb_delay_s $fb_delay"
+  # UP stays high for lag + fb delay - ref delay + reset at the lag that just sets the flag
+  echo "pfd_window_s $(awk -v l=$window_lag -v f=$fb_delay -v r=$ref_delay -v o=$reset 'BEGIN { printf "%.4g", l + f - r + o }')"
+  echo "divider_delay_s $(value_of divider_delay_s divider.log)"
+  for level in hold_low_v hold_mid_v hold_high_v hold_ohm; do echo "$level $(value_of $level filter.log)"; done
+  echo "table divider_first n ck_periods"
+  grep '^divider_first ' divider.log | awk '{ print $2, $3 }'
+  echo "end"
+  echo "table tuning band vctrl_v freq_hz"
+  cat coarse.txt fine.txt | sort -k1,1n -k2,2g
+  echo "end"
+  echo "table pump code vcp_v up_a down_a"
+  for code in 0 1 2 3 4 5 6 7; do awk -v c=$code 'NR > 1 { print c, $1, $2, $3 }' pump$code.txt; done
+  echo "end"
+} > params.txt
+
+record_cpu; echo "model_blocks_cpu_s = $(recorded_cpu)"
+
+# loop figures over every N and band at the code the logic would choose
+"$model" analyse params.txt > analyse.txt || fail "the linear analysis failed"
+cat analyse.txt
+
+# lock from cold start around the Verilated logic
+if "$model" lock params.txt > lock.txt 2> lock.err; then
+  cat lock.txt
+else
+  cat lock.err >&2
+  if grep -q 'this build has no logic' lock.err; then
+    echo "model: no lock_time_us, because the model was built without labon_ctrl" >&2
+  else
+    fail "the lock runs failed"
+  fi
+fi
+record_cpu; echo "model_cpu_s = $(recorded_cpu)"

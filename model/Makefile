@@ -1,0 +1,65 @@
+# labon_model and its tests; run from anywhere, e.g. make -C model test
+
+MODEL := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+ROOT := $(abspath $(MODEL)/..)
+BUILD := $(ROOT)/build/model
+
+CXX ?= g++
+CXXFLAGS ?= -O2 -Wall -Wextra -pedantic
+STD := -std=c++17
+EIGEN ?= /usr/include/eigen3
+VERILATOR ?= verilator
+
+LIB_SOURCES := parameters.cpp curves.cpp linear.cpp analysis.cpp extract.cpp loop.cpp step.cpp lock.cpp
+LIB_OBJECTS := $(LIB_SOURCES:%.cpp=$(BUILD)/obj/%.o)
+
+# The logic is Verilated when its sources are there; without them lock runs fail plainly
+RTL := $(wildcard $(ROOT)/rtl/*.sv)
+ifneq ($(wildcard $(ROOT)/rtl/labon_ctrl.sv),)
+VERILATED := $(BUILD)/verilated
+LOGIC_OBJECTS := $(BUILD)/obj/logic.o $(VERILATED)/Vlabon_ctrl__ALL.a $(VERILATED)/libverilated.a
+LOGIC_FLAGS := -I$(VERILATED) -I$(shell $(VERILATOR) --getenv VERILATOR_ROOT)/include
+else
+LOGIC_OBJECTS := $(BUILD)/obj/no_logic.o
+endif
+
+BIN := $(BUILD)/labon_model
+TEST_BIN := $(BUILD)/test_model
+CASES := $(ROOT)/tests/cases/model
+
+.PHONY: all test clean
+
+all: $(BIN)
+
+$(BIN): $(BUILD)/obj/labon_model.o $(LIB_OBJECTS) $(LOGIC_OBJECTS)
+	$(CXX) $(CXXFLAGS) $(STD) -o $@ $^ -lpthread
+
+$(TEST_BIN): $(BUILD)/obj/test_model.o $(LIB_OBJECTS) $(BUILD)/obj/no_logic.o
+	$(CXX) $(CXXFLAGS) $(STD) -o $@ $^
+
+$(BUILD)/obj/%.o: $(MODEL)/%.cpp
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $(STD) -I$(EIGEN) -MMD -MP -c -o $@ $<
+
+$(BUILD)/obj/test_model.o: $(MODEL)/tests/test_model.cpp
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $(STD) -I$(MODEL) -I$(EIGEN) -MMD -MP -c -o $@ $<
+
+$(VERILATED)/Vlabon_ctrl__ALL.a $(VERILATED)/libverilated.a: $(RTL)
+	@mkdir -p $(VERILATED)
+	$(VERILATOR) --cc --build -j 1 -O2 -Wno-fatal --top-module labon_ctrl --Mdir $(VERILATED) \
+	  -CFLAGS "-O2" $(RTL)
+
+$(BUILD)/obj/logic.o: $(MODEL)/logic.cpp $(VERILATED)/Vlabon_ctrl__ALL.a
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $(STD) $(LOGIC_FLAGS) -MMD -MP -c -o $@ $<
+
+test: $(BIN) $(TEST_BIN)
+	@rm -rf $(BUILD)/test_work
+	@mkdir -p $(BUILD)/test_work
+	$(TEST_BIN) $(BIN) $(CASES) $(BUILD)/test_work
+
+clean:
+	rm -rf $(BUILD)
+
+-include $(wildcard $(BUILD)/obj/*.d)

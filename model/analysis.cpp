@@ -1,0 +1,88 @@
+#include "analysis.hpp"
+
+#include "curves.hpp"
+
+#include <cmath>
+
+namespace labon {
+
+std::vector<Candidate> candidates(const Parameters& p)
+{
+    std::vector<Candidate> found;
+    for (int ratio = lowest_ratio; ratio <= highest_ratio; ++ratio) {
+        double target = ratio * p.fref;
+        for (const auto& [band, points] : p.tuning) {
+            TuningCurve curve(points);
+            auto vctrl = curve.solve(target, p.window_low, p.window_high);
+            if (!vctrl)
+                continue;
+            Candidate candidate;
+            candidate.ratio = ratio;
+            candidate.band = band;
+            candidate.vctrl = *vctrl;
+            candidate.kvco = curve.slope(*vctrl);
+            candidate.count = static_cast<int>(std::lround(search_cycles * curve.frequency(p.hold_mid) / target));
+            found.push_back(candidate);
+        }
+    }
+    return found;
+}
+
+OperatingPoint operate(const Parameters& p, const Candidate& candidate, int code)
+{
+    OperatingPoint point;
+    point.candidate = candidate;
+    point.code = code;
+    point.icp = PumpCurve(p.pump.at(code)).mean(candidate.vctrl);
+    point.gain = point.icp * p.filter.r2 * candidate.kvco / candidate.ratio / nominal_gain;
+
+    LoopPoint loop;
+    loop.filter = p.filter;
+    loop.icp = point.icp;
+    loop.kvco = candidate.kvco;
+    loop.ratio = candidate.ratio;
+    loop.fref = p.fref;
+    point.figures = analyse(loop);
+    return point;
+}
+
+int nearest_gain_code(const Parameters& p, const Candidate& candidate)
+{
+    int best = -1;
+    double distance = 0.0;
+    for (const auto& [code, points] : p.pump) {
+        double icp = PumpCurve(points).mean(candidate.vctrl);
+        double gain = icp * p.filter.r2 * candidate.kvco / candidate.ratio / nominal_gain;
+        double away = std::fabs(std::log(gain));
+        if (best < 0 || away < distance) {
+            best = code;
+            distance = away;
+        }
+    }
+    return best;
+}
+
+Worst worst_of(const std::vector<OperatingPoint>& points)
+{
+    if (points.empty())
+        throw ModelError("no band holds any N x fref inside the control window");
+    Worst worst;
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        const LoopFigures& f = points[i].figures;
+        if (i == 0 || f.bandwidth < worst.bandwidth_min) {
+            worst.bandwidth_min = f.bandwidth;
+            worst.at_bandwidth_min = i;
+        }
+        if (i == 0 || f.bandwidth > worst.bandwidth_max) {
+            worst.bandwidth_max = f.bandwidth;
+            worst.at_bandwidth_max = i;
+        }
+        if (i == 0 || f.phase_margin < worst.phase_margin_min) {
+            worst.phase_margin_min = f.phase_margin;
+            worst.at_phase_margin_min = i;
+        }
+    }
+    return worst;
+}
+
+}  // namespace labon

@@ -1,0 +1,56 @@
+// Operating points over every N and band that holds N x fref, with their loop figures
+#pragma once
+
+#include "linear.hpp"
+#include "parameters.hpp"
+
+#include <functional>
+#include <vector>
+
+namespace labon {
+
+constexpr int lowest_ratio = 12;
+constexpr int highest_ratio = 16;
+constexpr int search_cycles = 32;  // reference cycles the band search counts fb over
+
+// A band that holds the target inside the control window
+struct Candidate {
+    int ratio = 0;
+    int band = 0;
+    int count = 0;        // fb edges the search counts at the vmid tie
+    double vctrl = 0.0;   // where the band holds the target
+    double kvco = 0.0;    // Hz/V there
+};
+
+struct OperatingPoint {
+    Candidate candidate;
+    int code = 0;
+    double icp = 0.0;
+    double gain = 0.0;  // Icp R2 Kvco / N over the plan's nominal
+    LoopFigures figures;
+};
+
+using CodeRule = std::function<int(const Candidate&)>;
+
+// Loop gain Icp R2 Kvco / N against the plan's nominal parts: 70 uA, 8 kohm, 210 MHz/V, N = 14
+constexpr double nominal_gain = 70e-6 * 8e3 * 210e6 / 14;
+
+std::vector<Candidate> candidates(const Parameters& p);
+
+// The code whose gain is nearest nominal, in ratio
+int nearest_gain_code(const Parameters& p, const Candidate& candidate);
+
+OperatingPoint operate(const Parameters& p, const Candidate& candidate, int code);
+
+struct Worst {
+    double bandwidth_min = 0.0;
+    double bandwidth_max = 0.0;
+    double phase_margin_min = 0.0;
+    std::size_t at_bandwidth_min = 0;
+    std::size_t at_bandwidth_max = 0;
+    std::size_t at_phase_margin_min = 0;
+};
+
+Worst worst_of(const std::vector<OperatingPoint>& points);
+
+}  // namespace labon

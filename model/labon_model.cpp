@@ -1,0 +1,246 @@
+#include "analysis.hpp"
+#include "curves.hpp"
+#include "extract.hpp"
+#include "lock.hpp"
+#include "parameters.hpp"
+#include "step.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <map>
+#include <set>
+#include <string>
+
+using namespace labon;
+
+namespace {
+
+const char* usage_text =
+    "usage:\n"
+    "  labon_model filter MEASUREMENT\n"
+    "  labon_model analyse PARAMS\n"
+    "  labon_model point PARAMS --n N --band B --icp-code C\n"
+    "  labon_model step PARAMS --n N --band B --icp-code C --vctrl V --phase FILE [--release 5.1e-9]\n"
+    "  labon_model lock PARAMS [--phases 8] [--limit 40e-6]\n"
+    "PARAMS is the parameter file the model bench writes from its block benches; filter\n"
+    "prints that file's filter lines from the measured admittances.\n"
+    "Figures go to stdout as 'name = value' lines. Exit status 1 means a figure could\n"
+    "not be found, 2 a command line error.\n";
+
+struct UsageError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+class Options {
+public:
+    Options(int argc, char** argv, const std::set<std::string>& known)
+    {
+        for (int i = 2; i < argc; ++i) {
+            std::string word = argv[i];
+            if (word.rfind("--", 0) != 0) {
+                if (!file_.empty())
+                    throw UsageError("more than one input file given: '" + word + "'");
+                file_ = word;
+                continue;
+            }
+            std::string name = word.substr(2);
+            if (!known.count(name))
+                throw UsageError("unknown option " + word);
+            if (i + 1 >= argc)
+                throw UsageError("option " + word + " needs a value");
+            if (values_.count(name))
+                throw UsageError("option " + word + " given twice");
+            values_[name] = argv[++i];
+        }
+        if (file_.empty())
+            throw UsageError("no input file given");
+    }
+
+    const std::string& file() const { return file_; }
+    bool has(const std::string& name) const { return values_.count(name) > 0; }
+
+    std::string text(const std::string& name) const
+    {
+        auto found = values_.find(name);
+        if (found == values_.end())
+            throw UsageError("missing option --" + name);
+        return found->second;
+    }
+
+    double number(const std::string& name) const
+    {
+        std::string word = text(name);
+        char* end = nullptr;
+        double value = std::strtod(word.c_str(), &end);
+        if (end == word.c_str() || *end != '\0' || !std::isfinite(value))
+            throw UsageError("--" + name + " needs a number, got '" + word + "'");
+        return value;
+    }
+
+    double number(const std::string& name, double fallback) const
+    {
+        return has(name) ? number(name) : fallback;
+    }
+
+    int whole(const std::string& name, int low, int high) const
+    {
+        double value = number(name);
+        if (value < low || value > high || value != std::floor(value))
+            throw UsageError("--" + name + " needs a whole number from " + std::to_string(low) + " to " +
+                             std::to_string(high) + ", got '" + text(name) + "'");
+        return static_cast<int>(value);
+    }
+
+private:
+    std::string file_;
+    std::map<std::string, std::string> values_;
+};
+
+void print(const char* name, double value)
+{
+    std::printf("%s = %.6g\n", name, value);
+}
+
+void print_point(const OperatingPoint& point)
+{
+    const Candidate& c = point.candidate;
+    std::printf("%3d %5d %6d %5d %8.4f %9.1f %8.2f %6.3f %9.3f %8.2f %9.3f %7.2f\n", c.ratio, c.band, c.count,
+                point.code, c.vctrl, c.kvco * 1e-6, point.icp * 1e6, point.gain, point.figures.crossover * 1e-6,
+                point.figures.phase_margin, point.figures.bandwidth * 1e-6, point.figures.peaking);
+}
+
+void print_header()
+{
+    std::printf("  n  band  count  code  vctrl_v  kvco_mhz  icp_ua   gain    fc_mhz   pm_deg    bw_mhz  peak_db\n");
+}
+
+int run_filter(const Options& options)
+{
+    Filter f = extract_filter(read_filter_measurement(options.file()));
+    std::printf("c1_f %.6g\nr2_ohm %.6g\nc2_f %.6g\nr3_ohm %.6g\nc3_f %.6g\n", f.c1, f.r2, f.c2, f.r3, f.c3);
+    return 0;
+}
+
+int run_analyse(const Options& options)
+{
+    Parameters p = read_parameters(options.file());
+    print("filter_c1_pf", p.filter.c1 * 1e12);
+    print("filter_r2_kohm", p.filter.r2 * 1e-3);
+    print("filter_c2_pf", p.filter.c2 * 1e12);
+    print("filter_r3_kohm", p.filter.r3 * 1e-3);
+    print("filter_c3_pf", p.filter.c3 * 1e12);
+    print("pfd_reset_ps", p.pfd_reset * 1e12);
+
+    std::vector<OperatingPoint> points;
+    for (const Candidate& candidate : candidates(p))
+        points.push_back(operate(p, candidate, nearest_gain_code(p, candidate)));
+    Worst worst = worst_of(points);
+
+    print_header();
+    for (const OperatingPoint& point : points)
+        print_point(point);
+    print("bw_min_mhz", worst.bandwidth_min * 1e-6);
+    print("bw_max_mhz", worst.bandwidth_max * 1e-6);
+    print("pm_min_deg", worst.phase_margin_min);
+    return 0;
+}
+
+int run_point(const Options& options)
+{
+    Parameters p = read_parameters(options.file());
+    int ratio = options.whole("n", lowest_ratio, highest_ratio);
+    int band = options.whole("band", 0, 7);
+    int code = options.whole("icp-code", 0, 7);
+    for (const Candidate& candidate : candidates(p)) {
+        if (candidate.ratio != ratio || candidate.band != band)
+            continue;
+        OperatingPoint point = operate(p, candidate, code);
+        print_header();
+        print_point(point);
+        print("point_vctrl_v", candidate.vctrl);
+        print("point_kvco_mhz_per_v", candidate.kvco * 1e-6);
+        print("point_icp_ua", point.icp * 1e6);
+        print("point_fc_mhz", point.figures.crossover * 1e-6);
+        print("point_pm_deg", point.figures.phase_margin);
+        print("point_bw_mhz", point.figures.bandwidth * 1e-6);
+        return 0;
+    }
+    throw ModelError("band " + std::to_string(band) + " does not hold N = " + std::to_string(ratio) +
+                     " inside the control window");
+}
+
+int run_step(const Options& options)
+{
+    Parameters p = read_parameters(options.file());
+    StepRun run;
+    run.ratio = options.whole("n", lowest_ratio, highest_ratio);
+    run.band = options.whole("band", 0, 7);
+    run.code = options.whole("icp-code", 0, 7);
+    run.vctrl = options.number("vctrl");
+    run.release = options.number("release", 5.1e-9);
+    std::vector<PhaseRecord> transistor = read_phase(options.text("phase"));
+
+    StepComparison comparison = compare_step(p, run, transistor);
+    std::printf("# edge  reference_s  transistor_ps  model_ps\n");
+    for (std::size_t k = 0; k < transistor.size(); ++k)
+        std::printf("# %4zu %.6e %10.1f %10.1f\n", k, transistor[k].reference, transistor[k].error * 1e12,
+                    comparison.model[k] * 1e12);
+    print("step_mismatch_pct", comparison.mismatch_pct);
+    std::printf("step_mismatch_edge = %zu\n", comparison.worst_edge);
+    return 0;
+}
+
+int run_lock(const Options& options)
+{
+    Parameters p = read_parameters(options.file());
+    int phases = options.has("phases") ? options.whole("phases", 1, 64) : 8;
+    double limit = options.number("limit", 40e-6);
+    LockSummary summary = lock_over_ratios(p, phases, limit);
+    for (const LockRun& run : summary.runs)
+        std::printf("# lock n %d phase %d band %d code %d time_us %.3f\n", run.ratio, run.phase, run.band, run.code,
+                    run.time * 1e6);
+    print("lock_time_us", summary.worst * 1e6);
+    return 0;
+}
+
+int dispatch(int argc, char** argv)
+{
+    std::string command = argv[1];
+    if (command == "filter")
+        return run_filter(Options(argc, argv, {}));
+    if (command == "analyse")
+        return run_analyse(Options(argc, argv, {}));
+    if (command == "point")
+        return run_point(Options(argc, argv, {"n", "band", "icp-code"}));
+    if (command == "step")
+        return run_step(Options(argc, argv, {"n", "band", "icp-code", "vctrl", "phase", "release"}));
+    if (command == "lock")
+        return run_lock(Options(argc, argv, {"phases", "limit"}));
+    throw UsageError("unknown command '" + command + "'");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc < 2) {
+        std::fputs(usage_text, stderr);
+        return 2;
+    }
+    std::string first = argv[1];
+    if (first == "-h" || first == "--help") {
+        std::fputs(usage_text, stdout);
+        return 0;
+    }
+
+    try {
+        return dispatch(argc, argv);
+    } catch (const UsageError& error) {
+        std::fprintf(stderr, "labon_model: %s\n%s", error.what(), usage_text);
+        return 2;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "labon_model: error: %s\n", error.what());
+        return 1;
+    }
+}

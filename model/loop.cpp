@@ -1,0 +1,298 @@
+#include "loop.hpp"
+
+#include <unsupported/Eigen/MatrixFunctions>
+
+#include <algorithm>
+#include <cmath>
+
+namespace labon {
+
+namespace {
+
+// The VCO is linearised about vctrl at the start of each step, so steps stay short
+constexpr double longest_step = 2e-9;
+constexpr double same_time = 1e-15;
+
+// fb is high for one prescaler period of four VCO cycles
+constexpr double fb_width_cycles = 4.0;
+
+}  // namespace
+
+Loop::Loop(const Parameters& parameters, Controller& controller) : p_(parameters), controller_(controller)
+{
+    for (const auto& [band, points] : p_.tuning)
+        bands_.emplace_back(points);
+    for (const auto& [code, points] : p_.pump)
+        codes_.emplace_back(points);
+    period_ = 1.0 / p_.fref;
+    controls_ = controller_.outputs();
+}
+
+void Loop::start(double first_reference_edge, double reset_release)
+{
+    next_ref_rise_ = first_reference_edge;
+    next_ref_fall_ = first_reference_edge + 0.5 * period_;
+    reset_release_ = reset_release;
+    inputs_ = ControlInputs{};
+    inputs_.rst_n = reset_release <= time_;
+    drive_controller();
+}
+
+double Loop::frequency() const
+{
+    const TuningCurve& curve = bands_.at(controls_.band);
+    double floor = 0.1 * curve.frequency(p_.window_low);
+    return std::max(curve.frequency(state_.vctrl), floor);
+}
+
+double Loop::pump_current() const
+{
+    if (controls_.hold)
+        return 0.0;
+    const PumpCurve& pump = codes_.at(controls_.icp);
+    double current = 0.0;
+    if (up_)
+        current += pump.up(state_.vcp);
+    if (down_)
+        current -= pump.down(state_.vcp);
+    return current;
+}
+
+// State z = [vcp, c2top, vctrl, phase, 1]; between events dz/dt = M z with
+//   C1 dvcp/dt   = I + gt (Vt - vcp) - (vcp - c2top) / R2 - (vcp - vctrl) / R3
+//   C2 dc2top/dt = (vcp - c2top) / R2
+//   C3 dvctrl/dt = (vcp - vctrl) / R3
+//   dphase/dt    = f0 + Kvco (vctrl - v0)
+// where I is the pump current, gt and Vt the hold tie (zero when released), and f0 and Kvco
+// the band's curve at v0, vctrl at the start of the step.
+Loop::Matrix Loop::dynamics() const
+{
+    const Filter& f = p_.filter;
+    double tie_conductance = 0.0;
+    double tie_level = 0.0;
+    if (controls_.hold) {
+        tie_conductance = 1.0 / p_.hold_resistance;
+        tie_level = controls_.hsel == 0 ? p_.hold_low : controls_.hsel == 2 ? p_.hold_high : p_.hold_mid;
+    }
+
+    const TuningCurve& curve = bands_.at(controls_.band);
+    double v0 = state_.vctrl;
+    double f0 = frequency();
+    double kvco = f0 > curve.frequency(v0) ? 0.0 : curve.slope(v0);
+
+    Matrix m = Matrix::Zero();
+    m(0, 0) = -(1.0 / f.r2 + 1.0 / f.r3 + tie_conductance) / f.c1;
+    m(0, 1) = 1.0 / (f.r2 * f.c1);
+    m(0, 2) = 1.0 / (f.r3 * f.c1);
+    m(0, 4) = (pump_current() + tie_conductance * tie_level) / f.c1;
+    m(1, 0) = 1.0 / (f.r2 * f.c2);
+    m(1, 1) = -1.0 / (f.r2 * f.c2);
+    m(2, 0) = 1.0 / (f.r3 * f.c3);
+    m(2, 2) = -1.0 / (f.r3 * f.c3);
+    m(3, 2) = kvco;
+    m(3, 4) = f0 - kvco * v0;
+    return m;
+}
+
+Loop::Vector Loop::augmented() const
+{
+    Vector z;
+    z << state_.vcp, state_.c2top, state_.vctrl, state_.phase, 1.0;
+    return z;
+}
+
+void Loop::advance(double dt)
+{
+    if (dt <= 0.0)
+        return;
+    Vector z = (dynamics() * dt).exp() * augmented();
+    state_ = {z(0), z(1), z(2), z(3)};
+    time_ += dt;
+}
+
+// Advances to t, or stops early at the divider's next counted VCO edge
+void Loop::step_to(double t)
+{
+    double dt = std::min(t - time_, longest_step);
+    if (dt <= 0.0)
+        return;
+
+    Matrix m = dynamics();
+    Vector z0 = augmented();
+    Vector z = (m * dt).exp() * z0;
+    if (!divider_running_ || z(3) < next_count_) {
+        state_ = {z(0), z(1), z(2), z(3)};
+        time_ += dt;
+        return;
+    }
+
+    // counted edge inside the step: Newton on the exact solution, kept inside its bracket
+    double low = 0.0;
+    double high = dt;
+    double tau = std::clamp((next_count_ - z0(3)) / frequency(), 0.0, dt);
+    for (int i = 0; i < 40; ++i) {
+        Vector zt = (m * tau).exp() * z0;
+        double error = zt(3) - next_count_;
+        if (error < 0.0)
+            low = tau;
+        else
+            high = tau;
+        if (std::fabs(error) < 1e-9)
+            break;
+        double rate = (m * zt)(3);
+        double next = rate > 0.0 ? tau - error / rate : 0.5 * (low + high);
+        tau = next > low && next < high ? next : 0.5 * (low + high);
+    }
+    z = (m * tau).exp() * z0;
+    state_ = {z(0), z(1), z(2), z(3)};
+    time_ += tau;
+
+    pending_fb_.push_back(time_ + p_.divider_delay);
+    next_count_ += controls_.ratio;
+}
+
+double Loop::next_event() const
+{
+    double t = std::min({next_ref_rise_, next_ref_fall_, up_on_, down_on_, reset_at_, up_sample_, down_sample_,
+                         fb_fall_, controller_.next_change()});
+    if (!inputs_.rst_n)
+        t = std::min(t, reset_release_);
+    if (!pending_fb_.empty())
+        t = std::min(t, pending_fb_.front());
+    return t;
+}
+
+void Loop::drive_controller()
+{
+    controller_.drive(time_, inputs_);
+    apply_controls();
+}
+
+void Loop::apply_controls()
+{
+    ControlOutputs next = controller_.outputs();
+
+    if (next.div_rst && !controls_.div_rst) {
+        divider_running_ = false;
+        pending_fb_.clear();
+        fb_fall_ = inf;
+        inputs_.fb = false;
+    }
+    controls_ = next;
+    if (!next.div_rst && !divider_running_) {
+        // first fb edge after release, in VCO cycles, less the delay the fb edge carries
+        divider_running_ = true;
+        if (first_feedback_ > time_)
+            next_count_ = state_.phase + (first_feedback_ - p_.divider_delay - time_) * frequency();
+        else
+            next_count_ = state_.phase + p_.divider_first.at(next.ratio) - p_.divider_delay * frequency();
+    }
+
+    if (next.locked && lock_time_ < 0.0)
+        lock_time_ = time_ - reset_release_;
+}
+
+void Loop::handle_events()
+{
+    double now = time_ + same_time;
+
+    if (!inputs_.rst_n && reset_release_ <= now) {
+        inputs_.rst_n = true;
+        drive_controller();
+    }
+    if (controller_.next_change() <= now)
+        drive_controller();
+
+    if (next_ref_rise_ <= now) {
+        reference_edges_.push_back(next_ref_rise_);
+        up_on_ = std::min(up_on_, next_ref_rise_ + p_.pfd_ref_delay);
+        next_ref_rise_ += period_;
+        inputs_.clk_ref = true;
+        drive_controller();
+    }
+    if (next_ref_fall_ <= now) {
+        next_ref_fall_ += period_;
+        inputs_.clk_ref = false;
+        drive_controller();
+    }
+
+    if (!pending_fb_.empty() && pending_fb_.front() <= now) {
+        double edge = pending_fb_.front();
+        pending_fb_.erase(pending_fb_.begin());
+        feedback_edges_.push_back(edge);
+        down_on_ = std::min(down_on_, edge + p_.pfd_fb_delay);
+        fb_fall_ = edge + fb_width_cycles / frequency();
+        inputs_.fb = true;
+        drive_controller();
+    }
+    if (fb_fall_ <= now) {
+        fb_fall_ = inf;
+        inputs_.fb = false;
+        drive_controller();
+    }
+
+    // A set flop ignores further clock edges until the reset clears both
+    if (up_on_ <= now) {
+        up_on_ = inf;
+        if (!up_) {
+            up_ = true;
+            up_sample_ = time_ + p_.pfd_window;
+            if (down_)
+                reset_at_ = time_ + p_.pfd_reset;
+        }
+    }
+    if (down_on_ <= now) {
+        down_on_ = inf;
+        if (!down_) {
+            down_ = true;
+            down_sample_ = time_ + p_.pfd_window;
+            if (up_)
+                reset_at_ = time_ + p_.pfd_reset;
+        }
+    }
+    if (reset_at_ <= now) {
+        reset_at_ = inf;
+        up_ = down_ = false;
+    }
+
+    // window flags hold what they sampled until the next sample
+    if (up_sample_ <= now) {
+        up_sample_ = inf;
+        inputs_.win_up = up_;
+        drive_controller();
+    }
+    if (down_sample_ <= now) {
+        down_sample_ = inf;
+        inputs_.win_dn = down_;
+        drive_controller();
+    }
+}
+
+void Loop::run(double t_end, bool stop_at_lock)
+{
+    handle_events();
+    while (time_ < t_end) {
+        if (stop_at_lock && lock_time_ >= 0.0)
+            return;
+        double t = std::min(next_event(), t_end);
+        step_to(t);
+        handle_events();
+    }
+}
+
+std::vector<double> Loop::phase_errors() const
+{
+    std::vector<double> errors;
+    for (double t : reference_edges_) {
+        if (feedback_edges_.empty())
+            break;
+        auto after = std::lower_bound(feedback_edges_.begin(), feedback_edges_.end(), t);
+        double best = after == feedback_edges_.end() ? *(after - 1) : *after;
+        if (after != feedback_edges_.begin() && std::fabs(*(after - 1) - t) < std::fabs(best - t))
+            best = *(after - 1);
+        errors.push_back(best - t);
+    }
+    return errors;
+}
+
+}  // namespace labon

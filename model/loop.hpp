@@ -1,0 +1,105 @@
+// Event-driven loop: PFD, pump, exact filter and VCO phase between events, divider, controller
+#pragma once
+
+#include "controller.hpp"
+#include "curves.hpp"
+#include "parameters.hpp"
+
+#include <Eigen/Dense>
+
+#include <vector>
+
+namespace labon {
+
+struct LoopState {
+    double vcp = 0.0;    // C1
+    double c2top = 0.0;  // C2
+    double vctrl = 0.0;  // C3
+    double phase = 0.0;  // VCO cycles
+};
+
+class Loop {
+public:
+    Loop(const Parameters& parameters, Controller& controller);
+
+    void preset(const LoopState& state) { state_ = state; }
+
+    // Puts the first fb edge after div_rst at t rather than where the divider's own first count
+    // would; the VCO is taken to run free until then
+    void place_first_feedback(double t) { first_feedback_ = t; }
+
+    // Reference edges at the PFD input every period from the first; rst_n released at release
+    void start(double first_reference_edge, double reset_release);
+
+    // Runs until t_end, or until the controller reports lock when stop_at_lock is set
+    void run(double t_end, bool stop_at_lock = false);
+
+    double time() const { return time_; }
+    const LoopState& state() const { return state_; }
+    const ControlOutputs& controls() const { return controls_; }
+    double lock_time() const { return lock_time_; }  // negative until locked
+
+    const std::vector<double>& reference_edges() const { return reference_edges_; }
+    const std::vector<double>& feedback_edges() const { return feedback_edges_; }
+
+    // fb minus ref at each reference edge, fb taken as the nearest edge (the loop bench's rule)
+    std::vector<double> phase_errors() const;
+
+    // Frequency of the VCO now
+    double frequency() const;
+
+private:
+    using Matrix = Eigen::Matrix<double, 5, 5>;
+    using Vector = Eigen::Matrix<double, 5, 1>;
+
+    Matrix dynamics() const;
+    Vector augmented() const;
+    void advance(double dt);
+    void step_to(double t);
+    double next_event() const;
+    void handle_events();
+    void drive_controller();
+    void apply_controls();
+    double pump_current() const;
+
+    const Parameters& p_;
+    Controller& controller_;
+    std::vector<TuningCurve> bands_;
+    std::vector<PumpCurve> codes_;
+
+    LoopState state_;
+    double time_ = 0.0;
+    ControlInputs inputs_;
+    ControlOutputs controls_;
+
+    // reference
+    double period_ = 0.0;
+    double next_ref_rise_ = 0.0;
+    double next_ref_fall_ = 0.0;
+    double reset_release_ = 0.0;
+
+    // PFD
+    bool up_ = false;
+    bool down_ = false;
+    double up_on_ = inf;
+    double down_on_ = inf;
+    double reset_at_ = inf;
+    double up_sample_ = inf;
+    double down_sample_ = inf;
+
+    // divider
+    bool divider_running_ = false;
+    double next_count_ = 0.0;  // VCO phase of the next counted edge
+    std::vector<double> pending_fb_;
+    double first_feedback_ = -1.0;
+    double fb_fall_ = inf;
+
+    double lock_time_ = -1.0;
+
+    std::vector<double> reference_edges_;
+    std::vector<double> feedback_edges_;
+
+    static constexpr double inf = std::numeric_limits<double>::infinity();
+};
+
+}  // namespace labon

@@ -1,0 +1,233 @@
+#include "parameters.hpp"
+
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <set>
+#include <sstream>
+
+namespace labon {
+
+namespace {
+
+constexpr int bands = 8;
+constexpr int codes = 8;
+constexpr int lowest_ratio = 12;
+constexpr int highest_ratio = 16;
+
+class Reader {
+public:
+    Reader(const std::string& text, const std::string& name) : name_(name)
+    {
+        std::istringstream in(text);
+        std::string line;
+        while (std::getline(in, line)) {
+            auto hash = line.find('#');
+            if (hash != std::string::npos)
+                line.erase(hash);
+            std::istringstream split(line);
+            std::vector<std::string> words;
+            std::string word;
+            while (split >> word)
+                words.push_back(word);
+            lines_.push_back(words);
+        }
+    }
+
+    [[noreturn]] void fail(std::size_t line, const std::string& what) const
+    {
+        throw ModelError(name_ + ": line " + std::to_string(line + 1) + ": " + what);
+    }
+
+    [[noreturn]] void fail(const std::string& what) const { throw ModelError(name_ + ": " + what); }
+
+    double number(std::size_t line, const std::string& word) const
+    {
+        char* end = nullptr;
+        double value = std::strtod(word.c_str(), &end);
+        if (word.empty() || end != word.c_str() + word.size() || !std::isfinite(value))
+            fail(line, "'" + word + "' is not a number");
+        return value;
+    }
+
+    const std::vector<std::vector<std::string>>& lines() const { return lines_; }
+
+private:
+    std::string name_;
+    std::vector<std::vector<std::string>> lines_;
+};
+
+int index_in(const Reader& reader, std::size_t line, double value, int low, int high, const std::string& what)
+{
+    if (!(value >= low && value <= high) || value != std::floor(value))
+        reader.fail(line, what + " must be a whole number from " + std::to_string(low) + " to " + std::to_string(high));
+    return static_cast<int>(value);
+}
+
+struct Table {
+    std::vector<std::string> columns;
+    std::function<void(std::size_t, const std::vector<double>&)> row;
+    bool seen = false;
+};
+
+void check_positive(const Reader& reader, const std::string& what, double value)
+{
+    if (!(value > 0.0))
+        reader.fail(what + " must be positive");
+}
+
+}  // namespace
+
+Parameters parse_parameters(const std::string& text, const std::string& name)
+{
+    Reader reader(text, name);
+    Parameters p;
+
+    std::map<std::string, double*> scalars = {
+        {"fref_hz", &p.fref},
+        {"window_low_v", &p.window_low},
+        {"window_high_v", &p.window_high},
+        {"c1_f", &p.filter.c1},
+        {"r2_ohm", &p.filter.r2},
+        {"c2_f", &p.filter.c2},
+        {"r3_ohm", &p.filter.r3},
+        {"c3_f", &p.filter.c3},
+        {"pfd_reset_s", &p.pfd_reset},
+        {"pfd_ref_delay_s", &p.pfd_ref_delay},
+        {"pfd_fb_delay_s", &p.pfd_fb_delay},
+        {"pfd_window_s", &p.pfd_window},
+        {"divider_delay_s", &p.divider_delay},
+        {"hold_low_v", &p.hold_low},
+        {"hold_mid_v", &p.hold_mid},
+        {"hold_high_v", &p.hold_high},
+        {"hold_ohm", &p.hold_resistance},
+    };
+    std::set<std::string> given;
+
+    std::map<std::string, Table> tables;
+    tables["tuning"] = {{"band", "vctrl_v", "freq_hz"}, [&](std::size_t line, const std::vector<double>& v) {
+                            int band = index_in(reader, line, v[0], 0, bands - 1, "band");
+                            p.tuning[band].push_back({v[1], v[2]});
+                        }};
+    tables["pump"] = {{"code", "vcp_v", "up_a", "down_a"}, [&](std::size_t line, const std::vector<double>& v) {
+                          int code = index_in(reader, line, v[0], 0, codes - 1, "code");
+                          p.pump[code].push_back({v[1], v[2], v[3]});
+                      }};
+    tables["divider_first"] = {{"n", "ck_periods"}, [&](std::size_t line, const std::vector<double>& v) {
+                                   int ratio = index_in(reader, line, v[0], lowest_ratio, highest_ratio, "n");
+                                   if (p.divider_first.count(ratio))
+                                       reader.fail(line, "n " + std::to_string(ratio) + " given twice");
+                                   p.divider_first[ratio] = v[1];
+                               }};
+
+    const auto& lines = reader.lines();
+    for (std::size_t i = 0; i < lines.size(); ++i) {
+        const auto& words = lines[i];
+        if (words.empty())
+            continue;
+
+        if (words[0] == "table") {
+            if (words.size() < 2 || !tables.count(words[1]))
+                reader.fail(i, "unknown table");
+            Table& table = tables[words[1]];
+            if (table.seen)
+                reader.fail(i, "table " + words[1] + " given twice");
+            table.seen = true;
+            std::vector<std::string> header(words.begin() + 2, words.end());
+            if (header != table.columns) {
+                std::string expected;
+                for (const auto& column : table.columns)
+                    expected += " " + column;
+                reader.fail(i, "table " + words[1] + " needs the columns" + expected);
+            }
+            std::size_t j = i + 1;
+            for (; j < lines.size(); ++j) {
+                const auto& row = lines[j];
+                if (row.empty())
+                    continue;
+                if (row.size() == 1 && row[0] == "end")
+                    break;
+                if (row.size() != table.columns.size())
+                    reader.fail(j, "row of table " + words[1] + " needs " + std::to_string(table.columns.size()) +
+                                       " numbers");
+                std::vector<double> values;
+                for (const auto& word : row)
+                    values.push_back(reader.number(j, word));
+                table.row(j, values);
+            }
+            if (j == lines.size())
+                reader.fail(i, "table " + words[1] + " has no 'end'");
+            i = j;
+            continue;
+        }
+
+        auto found = scalars.find(words[0]);
+        if (found == scalars.end())
+            reader.fail(i, "unknown parameter '" + words[0] + "'");
+        if (words.size() != 2)
+            reader.fail(i, "'" + words[0] + "' needs exactly one value");
+        if (given.count(words[0]))
+            reader.fail(i, "'" + words[0] + "' given twice");
+        given.insert(words[0]);
+        *found->second = reader.number(i, words[1]);
+    }
+
+    for (const auto& [key, target] : scalars)
+        if (!given.count(key))
+            reader.fail("missing parameter '" + key + "'");
+    for (const auto& [key, table] : tables)
+        if (!table.seen)
+            reader.fail("missing table '" + key + "'");
+
+    // physical sense
+    for (const char* key : {"fref_hz", "c1_f", "r2_ohm", "c2_f", "r3_ohm", "c3_f", "pfd_reset_s", "pfd_window_s",
+                            "hold_ohm", "hold_low_v", "hold_mid_v", "hold_high_v"})
+        check_positive(reader, key, *scalars[key]);
+    for (const char* key : {"pfd_ref_delay_s", "pfd_fb_delay_s", "divider_delay_s"})
+        if (*scalars[key] < 0.0)
+            reader.fail(std::string(key) + " must not be negative");
+    if (!(p.window_low > 0.0 && p.window_high > p.window_low))
+        reader.fail("the control window must have 0 < window_low_v < window_high_v");
+    if (!(p.hold_low < p.hold_mid && p.hold_mid < p.hold_high))
+        reader.fail("hold levels must rise from low to mid to high");
+
+    for (int band = 0; band < bands; ++band) {
+        auto& curve = p.tuning[band];
+        if (curve.size() < 2)
+            reader.fail("band " + std::to_string(band) + " needs at least two tuning points");
+        for (std::size_t k = 0; k < curve.size(); ++k) {
+            if (!(curve[k].frequency > 0.0))
+                reader.fail("band " + std::to_string(band) + " has a frequency that is not positive");
+            if (k > 0 && !(curve[k].vctrl > curve[k - 1].vctrl))
+                reader.fail("band " + std::to_string(band) + " tuning points must rise in vctrl");
+        }
+    }
+    for (int code = 0; code < codes; ++code) {
+        auto& curve = p.pump[code];
+        if (curve.size() < 2)
+            reader.fail("code " + std::to_string(code) + " needs at least two pump points");
+        for (std::size_t k = 0; k < curve.size(); ++k) {
+            if (!(curve[k].up > 0.0) || !(curve[k].down > 0.0))
+                reader.fail("code " + std::to_string(code) + " has a pump current that is not positive");
+            if (k > 0 && !(curve[k].vcp > curve[k - 1].vcp))
+                reader.fail("code " + std::to_string(code) + " pump points must rise in vcp");
+        }
+    }
+    for (int ratio = lowest_ratio; ratio <= highest_ratio; ++ratio)
+        if (!p.divider_first.count(ratio))
+            reader.fail("divider_first has no row for n " + std::to_string(ratio));
+    return p;
+}
+
+Parameters read_parameters(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw ModelError(path + ": cannot read the parameter file");
+    std::stringstream text;
+    text << in.rdbuf();
+    return parse_parameters(text.str(), path);
+}
+
+}  // namespace labon

@@ -1,0 +1,64 @@
+// Loop parameters measured by the block benches at one corner
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace labon {
+
+struct ModelError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct Filter {
+    double c1 = 0.0;  // F, vcp to ground
+    double r2 = 0.0;  // ohm, in series with C2
+    double c2 = 0.0;  // F
+    double r3 = 0.0;  // ohm, vcp to vctrl
+    double c3 = 0.0;  // F, vctrl to ground, the ring's input included
+};
+
+struct TuningPoint {
+    double vctrl;
+    double frequency;  // Hz
+};
+
+struct PumpPoint {
+    double vcp;
+    double up;    // A, sourced into vcp
+    double down;  // A, sunk from vcp
+};
+
+struct Parameters {
+    double fref = 0.0;
+    double window_low = 0.0;
+    double window_high = 0.0;
+
+    Filter filter;
+
+    double pfd_reset = 0.0;      // s, UP and DN both high in lock
+    double pfd_ref_delay = 0.0;  // s, ref edge to UP
+    double pfd_fb_delay = 0.0;   // s, fb edge to DN
+    double pfd_window = 0.0;     // s, UP or DN still high this long after its edge sets a flag
+
+    double divider_delay = 0.0;                // s, counted ck edge to fb edge
+    std::map<int, double> divider_first;       // N to ck periods from div_rst release to first fb edge
+
+    double hold_low = 0.0;   // V, tie levels
+    double hold_mid = 0.0;
+    double hold_high = 0.0;
+    double hold_resistance = 0.0;  // ohm, the tie's output resistance
+
+    std::map<int, std::vector<TuningPoint>> tuning;  // band to f(vctrl), vctrl increasing
+    std::map<int, std::vector<PumpPoint>> pump;      // code to currents against vcp, vcp increasing
+};
+
+// Reads a parameter file. Any unknown, repeated, missing or unreadable entry throws ModelError.
+Parameters read_parameters(const std::string& path);
+
+// The same, from text; the name is used in messages
+Parameters parse_parameters(const std::string& text, const std::string& name);
+
+}  // namespace labon

@@ -1,0 +1,489 @@
+// Known-answer tests for the loop model: usage is test_model BIN CASES_DIR WORK_DIR
+#include "analysis.hpp"
+#include "curves.hpp"
+#include "extract.hpp"
+#include "linear.hpp"
+#include "loop.hpp"
+#include "parameters.hpp"
+#include "step.hpp"
+
+#include <sys/wait.h>
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace labon;
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+std::string binary;
+std::string cases;
+std::string work;
+
+int passed = 0;
+int failed = 0;
+
+void check(bool ok, const std::string& name, const std::string& detail = "")
+{
+    if (ok) {
+        ++passed;
+        std::printf("PASS %s\n", name.c_str());
+    } else {
+        ++failed;
+        std::printf("FAIL %s %s\n", name.c_str(), detail.c_str());
+    }
+}
+
+void check_near(double value, double expected, double tolerance, const std::string& name)
+{
+    char detail[160];
+    std::snprintf(detail, sizeof detail, "got %.9g, expected %.9g +- %.3g", value, expected, tolerance);
+    check(std::isfinite(value) && std::fabs(value - expected) <= tolerance, name, detail);
+}
+
+void check_throws(const std::function<void()>& action, const std::string& name)
+{
+    try {
+        action();
+        check(false, name, "no error raised");
+    } catch (const ModelError& error) {
+        check(true, name);
+        std::printf("     (%s)\n", error.what());
+    }
+}
+
+std::string slurp(const std::string& path)
+{
+    std::ifstream in(path);
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+void write(const std::string& path, const std::string& text)
+{
+    std::ofstream out(path);
+    out << text;
+}
+
+std::string replaced(std::string text, const std::string& from, const std::string& to)
+{
+    auto at = text.find(from);
+    if (at == std::string::npos)
+        throw std::runtime_error("test setup: '" + from + "' not in the text");
+    return text.replace(at, from.size(), to);
+}
+
+struct Result {
+    int status = -1;
+    std::string out;
+};
+
+Result run(const std::string& arguments)
+{
+    std::string command = binary + " " + arguments + " 2>" + work + "/stderr.txt";
+    Result result;
+    FILE* pipe = popen(command.c_str(), "r");
+    if (!pipe)
+        return result;
+    char buffer[4096];
+    while (std::fgets(buffer, sizeof buffer, pipe))
+        result.out += buffer;
+    int status = pclose(pipe);
+    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return result;
+}
+
+double figure(const Result& result, const std::string& name)
+{
+    std::istringstream lines(result.out);
+    std::string line;
+    while (std::getline(lines, line))
+        if (line.rfind(name + " = ", 0) == 0)
+            return std::stod(line.substr(name.size() + 3));
+    return std::nan("");
+}
+
+LoopPoint nominal_loop(double gain)
+{
+    LoopPoint loop;
+    loop.filter = {2e-12, 8e3, 60e-12, 15e3, 0.4e-12};
+    loop.icp = 70e-6 * gain;
+    loop.kvco = 210e6;
+    loop.ratio = 14;
+    loop.fref = 50e6;
+    return loop;
+}
+
+// Linear analysis
+
+void test_gain_sweep()
+{
+    // exact network with the sampling delay: the plan's figures at nominal
+    LoopFigures nominal = analyse(nominal_loop(1.0));
+    check_near(nominal.crossover * 1e-6, 1.308, 0.01, "nominal crossover 1.31 MHz");
+    check_near(nominal.phase_margin, 59.65, 0.2, "nominal phase margin 60 degrees");
+    check_near(nominal.bandwidth * 1e-6, 2.169, 0.02, "nominal bandwidth 2.2 MHz");
+    check_near(nominal.peaking, 1.66, 0.05, "nominal peaking 1.7 dB");
+
+    // The plan rounds the low end to 1.3 MHz; the exact network gives 1.278 MHz at 0.6 times
+    LoopFigures low = analyse(nominal_loop(0.6));
+    LoopFigures high = analyse(nominal_loop(1.45));
+    check_near(low.bandwidth * 1e-6, 1.278, 0.01, "0.6 times gain: bandwidth 1.28 MHz");
+    check_near(low.phase_margin, 57.92, 0.2, "0.6 times gain: 57.9 degrees");
+    check_near(high.bandwidth * 1e-6, 3.356, 0.02, "1.45 times gain: bandwidth 3.36 MHz");
+    check_near(high.phase_margin, 57.18, 0.2, "1.45 times gain: 57.2 degrees");
+
+    bool inside = true;
+    for (double gain = 0.6; gain <= 1.4501; gain += 0.05) {
+        LoopFigures f = analyse(nominal_loop(gain));
+        inside = inside && f.phase_margin >= 57.0 && f.bandwidth >= 1.27e6 && f.bandwidth <= 3.4e6;
+    }
+    check(inside, "gain 0.6 to 1.45: at least 57 degrees, 1.27 to 3.4 MHz");
+
+    // C3 at 1.5 pF, as first planned, costs about 10 degrees
+    LoopPoint loaded = nominal_loop(1.0);
+    loaded.filter.c3 = 1.5e-12;
+    check_near(analyse(loaded).phase_margin, 49.45, 0.3, "C3 1.5 pF: 49.5 degrees");
+}
+
+// With C3 negligible the network is C1 beside R2 + C2, whose margin has a closed form:
+//   PM = atan(wc / wz) - atan(wc / wp) - wc T / 2,  wz = 1 / R2 C2,  wp = (C1 + C2) / (R2 C1 C2)
+void test_margin_closed_form()
+{
+    LoopPoint loop = nominal_loop(1.0);
+    loop.filter.c3 = 1e-19;
+    loop.filter.r3 = 1.0;
+    const Filter& f = loop.filter;
+    double wz = 1.0 / (f.r2 * f.c2);
+    double wp = (f.c1 + f.c2) / (f.r2 * f.c1 * f.c2);
+    auto magnitude = [&](double w) {
+        double zero = std::hypot(1.0, w / wz);
+        double pole = std::hypot(1.0, w / wp);
+        return loop.icp * loop.kvco / loop.ratio / (w * w * (f.c1 + f.c2)) * zero / pole;
+    };
+    double low = 2 * pi * 1e5, high = 2 * pi * 1e8;
+    for (int i = 0; i < 200; ++i) {
+        double middle = std::sqrt(low * high);
+        (magnitude(middle) > 1.0 ? low : high) = middle;
+    }
+    double wc = std::sqrt(low * high);
+    double margin = (std::atan(wc / wz) - std::atan(wc / wp) - wc * 0.5 / loop.fref) * 180.0 / pi;
+
+    LoopFigures figures = analyse(loop);
+    check_near(figures.crossover, wc / (2 * pi), 1e-4 * wc, "crossover against the closed form");
+    check_near(figures.phase_margin, margin, 0.01, "phase margin against the closed form");
+
+    // half the reference frequency doubles the sampling delay and leaves the crossover alone
+    LoopPoint slower = loop;
+    slower.fref = 25e6;
+    check_near(analyse(slower).phase_margin, margin - wc * 0.5 / loop.fref * 180.0 / pi, 0.01,
+               "half the reference doubles the sampling delay's cost");
+}
+
+// Curves and the filter measurement
+
+void test_curves()
+{
+    TuningCurve line({{0.45, 600e6}, {0.85, 680e6}, {1.25, 760e6}});
+    check_near(line.slope(0.7) * 1e-6, 200.0, 1e-6, "straight tuning line keeps its slope");
+    check_near(*line.solve(700e6, 0.45, 1.25), 0.95, 1e-9, "straight tuning line solved for 700 MHz");
+    check(!line.solve(800e6, 0.45, 1.25), "800 MHz is outside the straight line's window");
+
+    TuningCurve bend({{0.45, 600e6}, {0.55, 610e6}, {0.85, 700e6}, {1.15, 790e6}, {1.25, 800e6}});
+    bool rising = true;
+    for (double v = 0.45; v < 1.25; v += 0.01)
+        rising = rising && bend.frequency(v + 0.01) > bend.frequency(v) && bend.slope(v) >= 0.0;
+    check(rising, "S-shaped curve stays monotone");
+    check(bend.slope(0.47) < 0.5 * bend.slope(0.85), "S-shaped curve is flatter at the window end");
+
+    PumpCurve pump({{0.4, 60e-6, 80e-6}, {1.2, 40e-6, 80e-6}});
+    check_near(pump.up(0.8) * 1e6, 50.0, 1e-9, "pump UP interpolated");
+    check_near(pump.mean(0.8) * 1e6, 65.0, 1e-9, "pump mean of UP and DN");
+    check_near(pump.up(2.0) * 1e6, 40.0, 1e-9, "pump held at its end value");
+}
+
+void test_filter_extraction()
+{
+    for (double r2 : {8e3, 800.0}) {
+        Filter f{2.1e-12, r2, 61e-12, 14.5e3, 0.38e-12};
+        FilterMeasurement m{ideal_sample(f, 1e3), ideal_sample(f, 10e6), ideal_sample(f, 20e6)};
+        Filter got = extract_filter(m);
+        std::string tag = r2 == 800.0 ? " (R2 800 ohm)" : "";
+        check_near(got.c1 / f.c1, 1.0, 1e-4, "C1 from the admittances" + tag);
+        check_near(got.r2 / f.r2, 1.0, 1e-4, "R2 from the admittances" + tag);
+        check_near(got.c2 / f.c2, 1.0, 1e-4, "C2 from the admittances" + tag);
+        check_near(got.r3 / f.r3, 1.0, 1e-6, "R3 from the admittances" + tag);
+        check_near(got.c3 / f.c3, 1.0, 1e-6, "C3 from the transfer" + tag);
+    }
+    write(work + "/filter_short.txt", "f_low_hz 1e3\ny_low_re 1e-4\n");
+    check_throws([] { read_filter_measurement(work + "/filter_short.txt"); }, "filter measurement with entries missing");
+}
+
+// Parameter files
+
+void test_parameter_files()
+{
+    Parameters p = read_parameters(cases + "/nominal.txt");
+    check_near(p.filter.r2, 8e3, 1e-9, "nominal parameter file: R2");
+    check(p.tuning.size() == 8 && p.pump.size() == 8, "nominal parameter file: eight bands and codes");
+
+    check_throws([] { read_parameters(cases + "/garbled.txt"); }, "garbled parameter file fails");
+    check_throws([] { read_parameters(work + "/no_such_file.txt"); }, "missing parameter file fails");
+
+    std::string text = slurp(cases + "/nominal.txt");
+    check_throws([&] { parse_parameters(replaced(text, "r2_ohm 8e3\n", ""), "cut"); }, "missing R2 fails");
+    check_throws([&] { parse_parameters(text + "r2_ohm 9e3\n", "twice"); }, "repeated R2 fails");
+    check_throws([&] { parse_parameters(text + "r4_ohm 9e3\n", "unknown"); }, "unknown parameter fails");
+    check_throws([&] { parse_parameters(replaced(text, "c2_f 60e-12", "c2_f -60e-12"), "negative"); },
+                 "negative C2 fails");
+    check_throws([&] { parse_parameters(replaced(text, "16 14\nend", "16 14\n"), "open"); }, "table without end fails");
+    check_throws([&] { parse_parameters(replaced(text, "7 0.3", "8 0.3"), "code"); }, "pump code 8 fails");
+    check_throws([&] { parse_parameters(replaced(text, "0 0.85 ", "0 0.15 "), "order"); },
+                 "tuning points out of order fail");
+
+    Result garbled = run("analyse " + cases + "/garbled.txt");
+    check(garbled.status == 1 && garbled.out.find("pm_min_deg") == std::string::npos,
+          "labon_model analyse on a garbled file exits 1 and prints no figure");
+    Result missing = run("analyse " + work + "/no_such_file.txt");
+    check(missing.status == 1, "labon_model analyse on a missing file exits 1");
+}
+
+// Operating points and worst cases
+
+OperatingPoint made(double bandwidth, double margin)
+{
+    OperatingPoint point;
+    point.figures.bandwidth = bandwidth;
+    point.figures.phase_margin = margin;
+    return point;
+}
+
+void test_worst()
+{
+    std::vector<OperatingPoint> forward = {made(1.5e6, 52.0), made(3.5e6, 61.0)};
+    std::vector<OperatingPoint> backward = {made(3.5e6, 61.0), made(1.5e6, 52.0)};
+    for (const auto& [points, order] : {std::pair{forward, "first"}, std::pair{backward, "second"}}) {
+        Worst worst = worst_of(points);
+        std::string tag = std::string(" (lowest ") + order + ")";
+        check_near(worst.bandwidth_min, 1.5e6, 1e-3, "least bandwidth" + tag);
+        check_near(worst.bandwidth_max, 3.5e6, 1e-3, "greatest bandwidth" + tag);
+        check_near(worst.phase_margin_min, 52.0, 1e-9, "least phase margin" + tag);
+    }
+    std::vector<OperatingPoint> crossed = {made(1.5e6, 61.0), made(3.5e6, 52.0)};
+    Worst worst = worst_of(crossed);
+    check(worst.at_bandwidth_min == 0 && worst.at_phase_margin_min == 1, "least bandwidth and margin from different points");
+    check_throws([] { worst_of({}); }, "no operating point fails");
+
+    Parameters p = read_parameters(cases + "/nominal.txt");
+    std::vector<Candidate> found = candidates(p);
+    int held = 0;
+    for (const Candidate& c : found)
+        if (c.ratio == 14) {
+            ++held;
+            if (c.band == 3) {
+                check_near(c.vctrl, 0.85, 1e-6, "band 3 holds 700 MHz at 0.85 V");
+                check_near(c.kvco * 1e-6, 210.0, 1e-6, "band 3 Kvco at its lock point");
+                check(c.count == 32, "band 3 counts 32 at vmid");
+                check(nearest_gain_code(p, c) == 3, "nominal gain needs code 3");
+            }
+        }
+    check(held == 3, "three bands hold 700 MHz inside 0.45 to 1.25 V", std::to_string(held) + " found");
+
+    Result analysed = run("analyse " + cases + "/nominal.txt");
+    check(analysed.status == 0, "labon_model analyse on the nominal file");
+    check(figure(analysed, "pm_min_deg") < 59.7 && figure(analysed, "pm_min_deg") > 55.0,
+          "nominal file: least margin no better than nominal's");
+}
+
+// Event model
+
+struct Quiet : Controller {
+    ControlOutputs out;
+    void drive(double, const ControlInputs&) override {}
+    ControlOutputs outputs() const override { return out; }
+};
+
+// No reference edge for a second, so only the filter moves
+void test_filter_solution()
+{
+    Parameters p = read_parameters(cases + "/nominal.txt");
+    p.filter = {1e-3, 8e3, 1e-15, 15e3, 0.4e-12};
+    Quiet quiet;
+    quiet.out.band = 3;
+    quiet.out.div_rst = true;
+    {
+        Loop loop(p, quiet);
+        loop.preset({1.0, 1.0, 0.0, 0.0});
+        loop.start(1.0, 0.0);
+        double tau = 15e3 * 0.4e-12;
+        loop.run(tau);
+        check_near(loop.state().vctrl, 1.0 - std::exp(-1.0), 1e-5, "R3 C3 charges to 1 - 1/e in one time constant");
+        loop.run(3 * tau);
+        check_near(loop.state().vctrl, 1.0 - std::exp(-3.0), 1e-5, "R3 C3 charges to 1 - 1/e^3 in three");
+        double f = 700e6 + 210e6 * (loop.state().vctrl - 0.85);
+        check(loop.frequency() > 0.0 && std::fabs(loop.frequency() - f) < 1e3, "VCO follows vctrl on band 3");
+    }
+
+    // the hold tie charges C1 alone through its resistance
+    p.filter = {2e-12, 8e3, 1e-18, 1e9, 1e-18};
+    quiet.out.hold = true;
+    quiet.out.hsel = 1;
+    Loop loop(p, quiet);
+    loop.preset({0.0, 0.0, 0.0, 0.0});
+    loop.start(1.0, 0.0);
+    double tau = p.hold_resistance * 2e-12;
+    loop.run(2 * tau);
+    check_near(loop.state().vcp, 0.85 * (1.0 - std::exp(-2.0)), 1e-4, "hold tie charges C1 toward vmid");
+
+    // the VCO's phase at a fixed vctrl
+    quiet.out.hold = false;
+    p.filter = {1e-3, 8e3, 1e-3, 15e3, 1e-3};
+    Loop steady(p, quiet);
+    steady.preset({0.85, 0.85, 0.85, 0.0});
+    steady.start(1.0, 0.0);
+    steady.run(1e-6);
+    check_near(steady.state().phase, 700.0, 1e-6, "700 MHz for 1 us is 700 cycles");
+}
+
+// With C1 and C3 small against C2 and the bandwidth far below fref the loop is second order:
+//   wn^2 = Icp Kvco / (N C2),  2 zeta wn = Icp Kvco R2 / N
+// and from equilibrium a phase step e0 decays as
+//   e(t) = e0 exp(-zeta wn t) (cos wd t - zeta wn / wd sin wd t)
+Parameters second_order(double icp, double wn, double zeta)
+{
+    Parameters p = read_parameters(cases + "/nominal.txt");
+    double kvco = 210e6;
+    int ratio = 14;
+    p.filter.c2 = icp * kvco / (ratio * wn * wn);
+    p.filter.r2 = 2 * zeta * wn * ratio / (icp * kvco);
+    p.filter.c1 = p.filter.c2 / 2000;
+    p.filter.r3 = 100.0;
+    p.filter.c3 = 1e-13;
+    for (auto& [code, points] : p.pump)
+        for (auto& point : points)
+            point.up = point.down = icp;
+    return p;
+}
+
+void test_second_order_step()
+{
+    double wn = 2 * pi * 200e3;
+    double zeta = 0.7;
+    double icp = 70e-6;
+    Parameters p = second_order(icp, wn, zeta);
+
+    StepRun run;
+    run.ratio = 14;
+    run.band = 3;
+    run.code = 3;
+    run.vctrl = 0.85;
+    run.release = 5.1e-9;
+    double e0 = -2e-9;
+    double first = 40e-9;
+    std::vector<PhaseRecord> closed;
+    double wd = wn * std::sqrt(1 - zeta * zeta);
+    for (int k = 0; k < 300; ++k) {
+        double t = k * 20e-9;
+        double e = e0 * std::exp(-zeta * wn * t) * (std::cos(wd * t) - zeta * wn / wd * std::sin(wd * t));
+        closed.push_back({first + t, e});
+    }
+    StepComparison comparison = compare_step(p, run, closed);
+    check(comparison.mismatch_pct < 3.0, "second-order step follows its closed form within 3 % of the step",
+          "largest gap " + std::to_string(comparison.mismatch_pct) + " % at edge " +
+              std::to_string(comparison.worst_edge));
+
+    // half the pump current is a different loop, and the step of the other sign is far off
+    Parameters weak = p;
+    for (auto& [code, points] : weak.pump)
+        for (auto& point : points)
+            point.up = point.down = icp / 2;
+    check(compare_step(weak, run, closed).mismatch_pct > 10.0, "half the pump current misses the closed form by 10 %");
+
+    std::vector<PhaseRecord> flipped = closed;
+    for (std::size_t k = 1; k < flipped.size(); ++k)
+        flipped[k].error = -flipped[k].error;
+    check(compare_step(p, run, flipped).mismatch_pct > 150.0, "a response of the wrong sign is far from the model's");
+}
+
+Result run_command_step(const std::string& phase, const std::string& arguments)
+{
+    return run("step " + cases + "/nominal.txt" + arguments + phase);
+}
+
+// The step command against a phase file made by the model itself, then one with a known gap
+void test_step_command()
+{
+    Parameters p = read_parameters(cases + "/nominal.txt");
+    StepRun run;
+    run.ratio = 14;
+    run.band = 3;
+    run.code = 3;
+    run.vctrl = 0.85;
+    run.release = 5.1e-9;
+
+    std::vector<PhaseRecord> seed;
+    for (int k = 0; k < 100; ++k)
+        seed.push_back({40e-9 + k * 20e-9, k == 0 ? -3e-9 : 0.0});
+    StepComparison own = compare_step(p, run, seed);
+
+    auto write_phase = [&](const std::string& name, const std::vector<double>& errors) {
+        std::ostringstream text;
+        text.precision(12);
+        for (std::size_t k = 0; k < seed.size(); ++k)
+            text << seed[k].reference << "  " << errors[k] << "\n";
+        write(work + "/" + name, text.str());
+        return work + "/" + name;
+    };
+    std::string arguments = " --n 14 --band 3 --icp-code 3 --vctrl 0.85 --phase ";
+
+    std::string same = write_phase("same.phase", own.model);
+    Result agree = run_command_step(same, arguments);
+    check_near(figure(agree, "step_mismatch_pct"), 0.0, 0.01, "step against its own phase file: 0 %");
+
+    std::vector<double> moved = own.model;
+    moved[20] += 0.25 * std::fabs(own.model[0]);
+    std::string gap = write_phase("gap.phase", moved);
+    Result off = run_command_step(gap, arguments);
+    check_near(figure(off, "step_mismatch_pct"), 25.0, 0.01, "a 25 % gap at one edge gives 25 %");
+    check(figure(off, "step_mismatch_edge") == 20.0, "the gap is found at edge 20");
+
+    write(work + "/garbled.phase", "4e-08 -3e-09\n6e-08 oops\n");
+    Result garbled = run_command_step(work + "/garbled.phase", arguments);
+    check(garbled.status == 1 && std::isnan(figure(garbled, "step_mismatch_pct")), "garbled phase file fails");
+    Result missing = run_command_step(work + "/no_such.phase", arguments);
+    check(missing.status == 1, "missing phase file fails");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc != 4) {
+        std::fprintf(stderr, "usage: test_model BIN CASES_DIR WORK_DIR\n");
+        return 2;
+    }
+    binary = argv[1];
+    cases = argv[2];
+    work = argv[3];
+
+    test_gain_sweep();
+    test_margin_closed_form();
+    test_curves();
+    test_filter_extraction();
+    test_parameter_files();
+    test_worst();
+    test_filter_solution();
+    test_second_order_step();
+    test_step_command();
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}
