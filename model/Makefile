@@ -17,8 +17,11 @@ LIB_OBJECTS := $(LIB_SOURCES:%.cpp=$(BUILD)/obj/%.o)
 RTL := $(wildcard $(ROOT)/rtl/*.sv)
 ifneq ($(wildcard $(ROOT)/rtl/labon_ctrl.sv),)
 VERILATED := $(BUILD)/verilated
-LOGIC_OBJECTS := $(BUILD)/obj/logic.o $(VERILATED)/Vlabon_ctrl__ALL.a $(VERILATED)/libverilated.a
-LOGIC_FLAGS := -I$(VERILATED) -I$(shell $(VERILATOR) --getenv VERILATOR_ROOT)/include
+TABLE := $(BUILD)/verilated_table
+LOGIC_OBJECTS := $(BUILD)/obj/logic.o $(VERILATED)/libVlabon_ctrl.a $(TABLE)/libVlabon_icp_table.a \
+  $(VERILATED)/libverilated.a
+VERILATOR_ROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
+LOGIC_FLAGS := -isystem $(VERILATED) -isystem $(TABLE) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
 else
 LOGIC_OBJECTS := $(BUILD)/obj/no_logic.o
 endif
@@ -34,8 +37,8 @@ all: $(BIN)
 $(BIN): $(BUILD)/obj/labon_model.o $(LIB_OBJECTS) $(LOGIC_OBJECTS)
 	$(CXX) $(CXXFLAGS) $(STD) -o $@ $^ -lpthread
 
-$(TEST_BIN): $(BUILD)/obj/test_model.o $(LIB_OBJECTS) $(BUILD)/obj/no_logic.o
-	$(CXX) $(CXXFLAGS) $(STD) -o $@ $^
+$(TEST_BIN): $(BUILD)/obj/test_model.o $(LIB_OBJECTS) $(LOGIC_OBJECTS)
+	$(CXX) $(CXXFLAGS) $(STD) -o $@ $^ -lpthread
 
 $(BUILD)/obj/%.o: $(MODEL)/%.cpp
 	@mkdir -p $(dir $@)
@@ -45,12 +48,17 @@ $(BUILD)/obj/test_model.o: $(MODEL)/tests/test_model.cpp
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $(STD) -I$(MODEL) -I$(EIGEN) -MMD -MP -c -o $@ $<
 
-$(VERILATED)/Vlabon_ctrl__ALL.a $(VERILATED)/libverilated.a: $(RTL)
+$(VERILATED)/libVlabon_ctrl.a $(VERILATED)/libverilated.a: $(RTL)
 	@mkdir -p $(VERILATED)
 	$(VERILATOR) --cc --build -j 1 -O2 -Wno-fatal --top-module labon_ctrl --Mdir $(VERILATED) \
 	  -CFLAGS "-O2" $(RTL)
 
-$(BUILD)/obj/logic.o: $(MODEL)/logic.cpp $(VERILATED)/Vlabon_ctrl__ALL.a
+$(TABLE)/libVlabon_icp_table.a: $(ROOT)/rtl/labon_icp_table.sv
+	@mkdir -p $(TABLE)
+	$(VERILATOR) --cc --build -j 1 -O2 -Wno-fatal --top-module labon_icp_table --Mdir $(TABLE) \
+	  -CFLAGS "-O2" $<
+
+$(BUILD)/obj/logic.o: $(MODEL)/logic.cpp $(VERILATED)/libVlabon_ctrl.a $(TABLE)/libVlabon_icp_table.a
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $(STD) $(LOGIC_FLAGS) -MMD -MP -c -o $@ $<
 

@@ -20,6 +20,7 @@ const char* usage_text =
     "usage:\n"
     "  labon_model filter MEASUREMENT\n"
     "  labon_model analyse PARAMS\n"
+    "  labon_model table PARAMS\n"
     "  labon_model point PARAMS --n N --band B --icp-code C\n"
     "  labon_model step PARAMS --n N --band B --icp-code C --vctrl V --phase FILE [--release 5.1e-9]\n"
     "  labon_model lock PARAMS [--phases 8] [--limit 40e-6]\n"
@@ -132,9 +133,14 @@ int run_analyse(const Options& options)
     print("filter_c3_pf", p.filter.c3 * 1e12);
     print("pfd_reset_ps", p.pfd_reset * 1e12);
 
+    // the code the logic would choose, from its own table where the build has the logic
+    bool logic = logic_built();
+    std::printf("# pump codes from %s\n", logic ? "labon_icp_table" : "the gain nearest nominal (no logic in this build)");
     std::vector<OperatingPoint> points;
-    for (const Candidate& candidate : candidates(p))
-        points.push_back(operate(p, candidate, nearest_gain_code(p, candidate)));
+    for (const Candidate& candidate : candidates(p)) {
+        int code = logic ? logic_code(candidate.band, candidate.count) : nearest_gain_code(p, candidate);
+        points.push_back(operate(p, candidate, code));
+    }
     Worst worst = worst_of(points);
 
     print_header();
@@ -143,6 +149,35 @@ int run_analyse(const Options& options)
     print("bw_min_mhz", worst.bandwidth_min * 1e-6);
     print("bw_max_mhz", worst.bandwidth_max * 1e-6);
     print("pm_min_deg", worst.phase_margin_min);
+    return 0;
+}
+
+// For each band and count bin, the code whose gain is nearest nominal where that count puts
+// the lock point; '-' where that lock point lies outside the window
+int run_table(const Options& options)
+{
+    Parameters p = read_parameters(options.file());
+    std::printf("# band: codes for counts 28 (and below) to 35 (and above)\n");
+    for (const auto& [band, points] : p.tuning) {
+        TuningCurve curve(points);
+        std::printf("table_band_%d", band);
+        for (int count = 28; count <= 35; ++count) {
+            Candidate candidate;
+            candidate.band = band;
+            candidate.count = count;
+            double target = curve.frequency(p.hold_mid) * search_cycles / count;
+            auto vctrl = curve.solve(target, p.window_low, p.window_high);
+            if (!vctrl) {
+                std::printf(" -");
+                continue;
+            }
+            candidate.vctrl = *vctrl;
+            candidate.kvco = curve.slope(*vctrl);
+            candidate.ratio = static_cast<int>(std::lround(target / p.fref));
+            std::printf(" %d", nearest_gain_code(p, candidate));
+        }
+        std::printf("\n");
+    }
     return 0;
 }
 
@@ -211,6 +246,8 @@ int dispatch(int argc, char** argv)
         return run_filter(Options(argc, argv, {}));
     if (command == "analyse")
         return run_analyse(Options(argc, argv, {}));
+    if (command == "table")
+        return run_table(Options(argc, argv, {}));
     if (command == "point")
         return run_point(Options(argc, argv, {"n", "band", "icp-code"}));
     if (command == "step")

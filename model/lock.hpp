@@ -12,6 +12,11 @@ namespace labon {
 // labon_ctrl set to divide by N; throws ModelError when the model was built without the logic
 std::unique_ptr<Controller> make_logic(int ratio);
 
+// The pump code labon_icp_table gives for a band and the search's final count
+int logic_code(int band, int count);
+
+bool logic_built();
+
 struct LockRun {
     int ratio = 0;
     int phase = 0;

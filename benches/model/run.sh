@@ -380,15 +380,12 @@ end
 DECK
 }
 
-# block decks beside the ring sweeps, two ngspice runs at a time
-(
-  pump_deck; simulate pump.sp
-  filter_deck; simulate filter.sp
-  pfd_deck; simulate pfd.sp
-  window_deck; simulate window.sp
-  divider_deck; simulate divider.sp
-) &
-blocks=$!
+# block decks
+pump_deck; simulate pump.sp
+filter_deck; simulate filter.sp
+pfd_deck; simulate pfd.sp
+window_deck; simulate window.sp
+divider_deck; simulate divider.sp
 
 # every band at the window ends and vmid, then more points on the bands that hold a target
 sweep coarse "$(for k in 0 1 2 3 4 5 6 7; do echo -n "$k $k $k "; done)" \
@@ -401,8 +398,6 @@ for band in $holding; do
   for v in 0.55 0.70 1.00 1.15; do fine_bands+="$band "; fine_voltages+="$v "; done
 done
 sweep fine "$fine_bands" "$fine_voltages"
-
-wait $blocks || fail "a block deck failed"
 
 # parameter file
 value_of() { awk -v k="$1" '$1 == k { print $2; found = 1 } END { if (!found) exit 1 }' "$2" || fail "no $1 in $2"; }

@@ -462,6 +462,44 @@ void test_step_command()
     check(missing.status == 1, "missing phase file fails");
 }
 
+// Cold start around the Verilated labon_ctrl: the close waits PUMP_WAIT (248 cycles), then
+// acquire and 32 quiet cycles, so every lock lies between 5.6 and 7.5 us on the nominal file
+void test_lock()
+{
+    Result locked = run("lock " + cases + "/nominal.txt --phases 2");
+    double time = figure(locked, "lock_time_us");
+    check(locked.status == 0 && time > 5.6 && time < 7.5, "nominal file locks from cold start in 5.6 to 7.5 us",
+          "status " + std::to_string(locked.status) + ", " + std::to_string(time) + " us");
+    check(locked.out.find("lock n 14 phase 0 band 3 ") != std::string::npos, "N = 14 ends on band 3");
+    check(locked.out.find("lock n 12 phase 0 band 5 ") != std::string::npos, "N = 12 ends on band 5");
+
+    // every band far too slow: the search ends on band 0 below target, cal_fail, no figure
+    std::string text = slurp(cases + "/nominal.txt");
+    std::string slow;
+    std::istringstream lines(text);
+    std::string line;
+    bool tuning = false;
+    while (std::getline(lines, line)) {
+        if (line.rfind("table tuning", 0) == 0)
+            tuning = true;
+        else if (line == "end")
+            tuning = false;
+        else if (tuning) {
+            std::istringstream words(line);
+            double band, vctrl, frequency;
+            words >> band >> vctrl >> frequency;
+            std::ostringstream row;
+            row << band << " " << vctrl << " " << frequency / 3;
+            line = row.str();
+        }
+        slow += line + "\n";
+    }
+    write(work + "/slow.txt", slow);
+    Result impossible = run("lock " + work + "/slow.txt --phases 1");
+    check(impossible.status == 1 && std::isnan(figure(impossible, "lock_time_us")),
+          "no band reaches the target: no lock time and exit 1");
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -483,6 +521,7 @@ int main(int argc, char** argv)
     test_filter_solution();
     test_second_order_step();
     test_step_command();
+    test_lock();
 
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;

@@ -1,0 +1,71 @@
+# Loop model
+
+`labon_model` is the loop simulator behind the model rows (bandwidth, phase margin, lock time)
+and the comparison with the transistor loop's phase step. It takes every parameter from block
+decks that the model bench runs at the same corner, so a change to a block moves the model at
+the next run. Nothing in it is the plan's nominal value.
+
+## What the bench measures
+
+`benches/model/run.sh` runs these decks through the corner's header and netlist, one ngspice
+run each, and writes `params.txt` in the bench folder:
+
+| deck | what it gives the model |
+|---|---|
+| pump | UP and DN current against vcp (0.3 to 1.5 V) for every code, each pump fed from its own labon_bias |
+| filter | the hold levels (vlo, vmid, vhi) and the tie's resistance at vmid; labon_lpf's admittances at 1 kHz and 10 MHz with vctrl at AC ground, and its transfer to vctrl at 20 MHz with the ring's input on vctrl |
+| pfd | ref to UP and fb to DN delays and the UP and DN overlap in lock, the detector into its pump |
+| window | the fb lag behind ref that sets win_up |
+| divider | ck periods from div_rst release to the first fb edge for every N, and the ck to fb delay |
+| coarse, fine | the ring's f(vctrl) with its bias and four tap loads, every band at 0.45, 0.85 and 1.25 V, then 0.55, 0.70, 1.00 and 1.15 V on each band that holds a target |
+
+The filter values are solved from the admittances (`labon_model filter`): R3 from the current
+into the AC short, C1 + C2 from the low frequency, R2 and C1 from the middle one, and C3 from
+the transfer. C3 therefore includes the ring's vctrl input and the wire loads on vctrl.
+
+## Linear analysis
+
+For every N from 12 to 16 and every band that reaches N x 50 MHz inside 0.45 to 1.25 V, the
+model finds the lock point on the measured curve (monotone cubic through the points) and takes
+Kvco as the curve's slope there. The pump current is the mean of UP and DN at that vcp, at the
+code `labon_icp_table` gives for that band and the count the search would make at the vmid tie.
+The open-loop gain is
+
+    G(jw) = Icp / 2 pi * Z(jw) * 2 pi Kvco / jw / N * exp(-jw T / 2)
+
+with Z the exact transimpedance of C1, R2 + C2 and R3 into C3, and T the reference period. The
+phase margin is taken where |G| = 1, and the bandwidth where |G / (1 + G)| first falls 3 dB below
+its value at DC. With the plan's nominal parts (Kvco 210 MHz/V, Icp 70 uA, R2 8 kohm, C2 60 pF,
+C1 2 pF, R3 15 kohm, C3 0.4 pF, N = 14) this gives 1.31 MHz crossover, 59.6 degrees, 2.17 MHz
+and 1.7 dB of peaking.
+
+## Event model
+
+Between events the pump current is constant, and the filter voltages and the VCO phase follow
+
+    C1 dvcp/dt   = I + gt (Vt - vcp) - (vcp - c2top) / R2 - (vcp - vctrl) / R3
+    C2 dc2top/dt = (vcp - c2top) / R2
+    C3 dvctrl/dt = (vcp - vctrl) / R3
+    dphase/dt    = f0 + Kvco (vctrl - v0)
+
+solved exactly with the matrix exponential, where gt and Vt are the hold tie while hold is
+asserted. The VCO is linearised about vctrl at the start of each step and steps are at most
+2 ns. Events are the reference edges, the divider's counted VCO edges (found by Newton on the
+exact solution), fb edges after the divider delay, the PFD's UP and DN edges after their
+delays, its reset, and the window flags' samples. The Verilated labon_ctrl sees every clk_ref
+and fb edge and every flag change, and its band, code, hold, div_rst and N act at once.
+
+## Commands
+
+| command | prints |
+|---|---|
+| `labon_model analyse PARAMS` | a row for each N and band, then bw_min_mhz, bw_max_mhz, pm_min_deg |
+| `labon_model lock PARAMS [--phases 8]` | lock_time_us, the worst over every N and reference phase from cold start |
+| `labon_model step PARAMS --n 14 --band B --icp-code C --vctrl V --phase FILE` | step_mismatch_pct against a transistor run |
+| `labon_model point PARAMS --n N --band B --icp-code C` | the linear figures at one point and code |
+| `labon_model table PARAMS` | for each band and count, the code whose gain is nearest nominal |
+
+The step command starts from the same preset as the transistor deck (vcp, c2top and vctrl at
+the preset vctrl, hold off, div_rst released at 5.1 ns) and places its first fb edge where the
+transistor run had it, so both answer the same step. Its figure is the largest gap between the
+two phase errors at the transistor run's reference edges, over the first one.
