@@ -280,19 +280,4 @@ void Loop::run(double t_end, bool stop_at_lock)
     }
 }
 
-std::vector<double> Loop::phase_errors() const
-{
-    std::vector<double> errors;
-    for (double t : reference_edges_) {
-        if (feedback_edges_.empty())
-            break;
-        auto after = std::lower_bound(feedback_edges_.begin(), feedback_edges_.end(), t);
-        double best = after == feedback_edges_.end() ? *(after - 1) : *after;
-        if (after != feedback_edges_.begin() && std::fabs(*(after - 1) - t) < std::fabs(best - t))
-            best = *(after - 1);
-        errors.push_back(best - t);
-    }
-    return errors;
-}
-
 }  // namespace labon

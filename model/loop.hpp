@@ -42,9 +42,6 @@ public:
     const std::vector<double>& reference_edges() const { return reference_edges_; }
     const std::vector<double>& feedback_edges() const { return feedback_edges_; }
 
-    // fb minus ref at each reference edge, fb taken as the nearest edge (the loop bench's rule)
-    std::vector<double> phase_errors() const;
-
     // Frequency of the VCO now
     double frequency() const;
 

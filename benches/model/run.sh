@@ -1,7 +1,12 @@
 #!/bin/bash
 # Loop model at one corner: measure the blocks in small decks, write the model's parameter
 # file, then bandwidth and phase margin over every N and band, and the lock time from cold start.
+# With the argument "params" it stops once params.txt is written, for a bench that runs the model
+# on its own transistor run.
 set -euo pipefail
+
+mode=${1:-all}
+[ "$mode" = all ] || [ "$mode" = params ] || { echo "model: unknown mode '$mode' (all or params)" >&2; exit 2; }
 
 root=$PWD
 dir=${SIGNOFF_DIR:?}
@@ -390,8 +395,8 @@ divider_deck; simulate divider.sp
 # every band at the window ends and vmid, then more points on the bands that hold a target
 sweep coarse "$(for k in 0 1 2 3 4 5 6 7; do echo -n "$k $k $k "; done)" \
   "$(for k in 0 1 2 3 4 5 6 7; do echo -n "$window_low $window_mid $window_high "; done)"
-holding=$(awk -v fref=$fref '{ lo[$1] = (($1 in lo) && lo[$1] < $3) ? lo[$1] : $3; hi[$1] = (($1 in hi) && hi[$1] > $3) ? hi[$1] : $3 }
-  END { for (b in lo) for (n = 12; n <= 16; n++) if (lo[b] <= n * fref && n * fref <= hi[b]) { print b; break } }' coarse.txt | sort -n)
+holding=$(awk -v fref=$fref '{ f = $3 + 0; if (!($1 in seen) || f < lo[$1]) lo[$1] = f; if (!($1 in seen) || f > hi[$1]) hi[$1] = f; seen[$1] = 1 }
+  END { for (b in seen) for (n = 12; n <= 16; n++) if (lo[b] <= n * fref && n * fref <= hi[b]) { print b; break } }' coarse.txt | sort -n)
 [ -n "$holding" ] || fail "no band holds any of 600 to 800 MHz inside $window_low to $window_high V"
 fine_bands=""; fine_voltages=""
 for band in $holding; do
@@ -433,6 +438,7 @@ reset=$(value_of pfd_reset_s pfd.log)
 } > params.txt
 
 record_cpu; echo "model_blocks_cpu_s = $(recorded_cpu)"
+[ "$mode" = params ] && exit 0
 
 # loop figures over every N and band at the code the logic would choose
 "$model" analyse params.txt > analyse.txt || fail "the linear analysis failed"
