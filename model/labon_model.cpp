@@ -27,9 +27,13 @@ const char* usage_text =
     "PARAMS is the parameter file the model bench writes from its block benches; filter\n"
     "prints that file's filter lines from the measured admittances.\n"
     "Figures go to stdout as 'name = value' lines. Exit status 1 means a figure could\n"
-    "not be found, 2 a command line error.\n";
+    "not be found, 2 a command line error, 3 a lock run that did not lock.\n";
 
 struct UsageError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct NoLock : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
@@ -232,10 +236,20 @@ int run_lock(const Options& options)
     int phases = options.has("phases") ? options.whole("phases", 1, 64) : 8;
     double limit = options.number("limit", 40e-6);
     LockSummary summary = lock_over_ratios(p, phases, limit);
-    for (const LockRun& run : summary.runs)
-        std::printf("# lock n %d phase %d band %d code %d time_us %.3f\n", run.ratio, run.phase, run.band, run.code,
-                    run.time * 1e6);
+    for (const LockRun& run : summary.runs) {
+        if (run.locked)
+            std::printf("# lock n %d phase %d band %d code %d time_us %.3f first_error_ns %.3f\n", run.ratio,
+                        run.phase, run.band, run.code, run.time * 1e6, run.first_error * 1e9);
+        else
+            std::printf("# lock n %d phase %d band %d code %d no lock: %s\n", run.ratio, run.phase, run.band,
+                        run.code, run.failure.c_str());
+    }
+
+    // A run that never locks has no lock time, so the worst is unknown and nothing is printed
+    if (!summary.all_locked)
+        throw NoLock("at least one run did not lock, so lock_time_us is not printed");
     print("lock_time_us", summary.worst * 1e6);
+    print("close_error_max_ns", summary.first_error_worst * 1e9);
     return 0;
 }
 
@@ -273,6 +287,9 @@ int main(int argc, char** argv)
 
     try {
         return dispatch(argc, argv);
+    } catch (const NoLock& error) {
+        std::fprintf(stderr, "labon_model: no lock: %s\n", error.what());
+        return 3;
     } catch (const UsageError& error) {
         std::fprintf(stderr, "labon_model: %s\n%s", error.what(), usage_text);
         return 2;

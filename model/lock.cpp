@@ -4,6 +4,7 @@
 #include "loop.hpp"
 
 #include <algorithm>
+#include <cmath>
 
 namespace labon {
 
@@ -18,12 +19,20 @@ LockRun lock_from_cold(const Parameters& p, Controller& logic, int ratio, double
     run.ratio = ratio;
     run.band = loop.controls().band;
     run.code = loop.controls().icp;
-    if (loop.controls().cal_fail)
-        throw ModelError("N = " + std::to_string(ratio) + ": the logic set cal_fail");
-    if (loop.lock_time() < 0.0)
-        throw ModelError("N = " + std::to_string(ratio) + ": no lock flag within " +
-                         std::to_string(limit * 1e6) + " us");
+    if (loop.controls().cal_fail) {
+        run.failure = "the logic set cal_fail";
+        return run;
+    }
+    if (loop.lock_time() < 0.0) {
+        run.failure = "no lock flag within " + std::to_string(limit * 1e6) + " us";
+        return run;
+    }
+    run.locked = true;
     run.time = loop.lock_time();
+    auto first = loop.first_error_after_close();
+    if (!first)
+        throw ModelError("N = " + std::to_string(ratio) + ": locked without a close");
+    run.first_error = *first;
     return run;
 }
 
@@ -36,7 +45,13 @@ LockSummary lock_over_ratios(const Parameters& p, int phases, double limit)
             LockRun run = lock_from_cold(p, *logic, ratio, static_cast<double>(k) / phases, limit);
             run.phase = k;
             summary.runs.push_back(run);
+            if (!run.locked) {
+                summary.all_locked = false;
+                continue;
+            }
             summary.worst = std::max(summary.worst, run.time);
+            if (std::fabs(run.first_error) > std::fabs(summary.first_error_worst))
+                summary.first_error_worst = run.first_error;
         }
     }
     return summary;

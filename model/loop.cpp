@@ -178,6 +178,8 @@ void Loop::apply_controls()
         fb_fall_ = inf;
         inputs_.fb = false;
     }
+    if (controls_.hold && !next.hold && hold_release_ < 0.0)
+        hold_release_ = time_;
     controls_ = next;
     if (!next.div_rst && !divider_running_) {
         // first fb edge after release, in VCO cycles, less the delay the fb edge carries
@@ -278,6 +280,21 @@ void Loop::run(double t_end, bool stop_at_lock)
         step_to(t);
         handle_events();
     }
+}
+
+std::optional<double> Loop::first_error_after_close() const
+{
+    if (hold_release_ < 0.0 || feedback_edges_.empty())
+        return std::nullopt;
+    auto edge = std::lower_bound(reference_edges_.begin(), reference_edges_.end(), hold_release_ - same_time);
+    if (edge == reference_edges_.end())
+        return std::nullopt;
+    double t = *edge;
+    double best = feedback_edges_.front();
+    for (double fb : feedback_edges_)
+        if (std::fabs(fb - t) < std::fabs(best - t))
+            best = fb;
+    return best - t;
 }
 
 }  // namespace labon

@@ -7,6 +7,7 @@
 
 #include <Eigen/Dense>
 
+#include <optional>
 #include <vector>
 
 namespace labon {
@@ -38,6 +39,9 @@ public:
     const LoopState& state() const { return state_; }
     const ControlOutputs& controls() const { return controls_; }
     double lock_time() const { return lock_time_; }  // negative until locked
+
+    // fb minus ref at the first reference edge once hold is released after a close
+    std::optional<double> first_error_after_close() const;
 
     const std::vector<double>& reference_edges() const { return reference_edges_; }
     const std::vector<double>& feedback_edges() const { return feedback_edges_; }
@@ -92,6 +96,7 @@ private:
     double fb_fall_ = inf;
 
     double lock_time_ = -1.0;
+    double hold_release_ = -1.0;
 
     std::vector<double> reference_edges_;
     std::vector<double> feedback_edges_;

@@ -444,15 +444,17 @@ record_cpu; echo "model_blocks_cpu_s = $(recorded_cpu)"
 "$model" analyse params.txt > analyse.txt || fail "the linear analysis failed"
 cat analyse.txt
 
-# lock from cold start around the Verilated logic
-if "$model" lock params.txt > lock.txt 2> lock.err; then
-  cat lock.txt
-else
-  cat lock.err >&2
-  if grep -q 'this build has no logic' lock.err; then
-    echo "model: no lock_time_us, because the model was built without labon_ctrl" >&2
-  else
-    fail "the lock runs failed"
-  fi
-fi
+# lock from cold start around the Verilated logic; a run that never locks leaves no lock time,
+# so that row fails while the others keep their figures
+status=0
+"$model" lock params.txt > lock.txt 2> lock.err || status=$?
+cat lock.txt
+case $status in
+  0) ;;
+  3) cat lock.err >&2; echo "model: a cold start did not lock, so no lock_time_us (see lock.txt)" >&2 ;;
+  *)
+    cat lock.err >&2
+    grep -q 'this build has no logic' lock.err || fail "the lock runs failed"
+    echo "model: no lock_time_us, because the model was built without labon_ctrl" >&2 ;;
+esac
 record_cpu; echo "model_cpu_s = $(recorded_cpu)"

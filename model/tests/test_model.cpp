@@ -473,6 +473,9 @@ void test_lock()
     check(locked.out.find("lock n 14 phase 0 band 3 ") != std::string::npos, "N = 14 ends on band 3");
     check(locked.out.find("lock n 12 phase 0 band 5 ") != std::string::npos, "N = 12 ends on band 5");
 
+    // the file's divider gives its first fb edge two VCO periods early, 3.33 ns at 600 MHz
+    check_near(figure(locked, "close_error_max_ns"), -2.0 / 0.6, 0.3, "fb two periods early at close, N = 12");
+
     // every band far too slow: the search ends on band 0 below target, cal_fail, no figure
     std::string text = slurp(cases + "/nominal.txt");
     std::string slow;
@@ -496,8 +499,9 @@ void test_lock()
     }
     write(work + "/slow.txt", slow);
     Result impossible = run("lock " + work + "/slow.txt --phases 1");
-    check(impossible.status == 1 && std::isnan(figure(impossible, "lock_time_us")),
-          "no band reaches the target: no lock time and exit 1");
+    check(impossible.status == 3 && std::isnan(figure(impossible, "lock_time_us")) &&
+              impossible.out.find("no lock: the logic set cal_fail") != std::string::npos,
+          "no band reaches the target: cal_fail, no lock time and exit 3");
 }
 
 }  // namespace
