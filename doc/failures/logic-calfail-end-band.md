@@ -1,0 +1,7 @@
+# Cold start at ff ends in cal_fail for N = 12 and 13, though band 7 holds both targets
+
+At ff the model's cold starts for N = 12 and N = 13 end in cal_fail on band 7, at every reference phase, so the lock time row gets no figure there. Band 7 does hold both targets inside the control window: 600 MHz at 0.58 V and 650 MHz at 0.73 V. At the vmid tie it runs at about 730 MHz, so the search counts 39 and 36 for the two targets.
+
+The cal_fail rule takes an end band whose count is more than 2 away from 32 as a band that cannot reach the target. Two counts are 6 %, while a band of the ring reaches 20 to 25 % either side of vmid, so the rule refuses cases the band can lock. The ring's band 7 also sits higher at ff than the band plan wants (it reaches down to about 590 MHz at 0.45 V against the planned 540 MHz), which puts the 600 MHz target near the bottom of its reach.
+
+Two fixes are needed together. The cal_fail threshold must follow the band's measured reach (at ff band 7 reaches 600 MHz from a vmid count of up to about 40), or the loop should close on the end band and let the acquire time-out decide. The ring's lowest band must come down to the band plan's 540 MHz at ff, so 600 MHz is held nearer vmid.
