@@ -41,6 +41,10 @@ and 1.7 dB of peaking.
 
 ## Event model
 
+The model runs around labon_ctrl Verilated from `rtl/*.sv` and takes the pump codes from
+`labon_icp_table` Verilated on its own. Without the RTL it still builds, but every lock run fails
+with a message and the codes in the analysis are those whose gain is nearest nominal.
+
 Between events the pump current is constant, and the filter voltages and the VCO phase follow
 
     C1 dvcp/dt   = I + gt (Vt - vcp) - (vcp - c2top) / R2 - (vcp - vctrl) / R3
@@ -60,10 +64,13 @@ and fb edge and every flag change, and its band, code, hold, div_rst and N act a
 | command | prints |
 |---|---|
 | `labon_model analyse PARAMS` | a row for each N and band, then bw_min_mhz, bw_max_mhz, pm_min_deg |
-| `labon_model lock PARAMS [--phases 8]` | lock_time_us, the worst over every N and reference phase from cold start |
+| `labon_model lock PARAMS [--phases 8]` | lock_time_us, the worst over every N and reference phase from cold start, and close_error_max_ns, fb minus ref at the first edge after hold is released; a run that never locks is listed with its reason, no lock_time_us is printed and the exit status is 3 |
 | `labon_model step PARAMS --n 14 --band B --icp-code C --vctrl V --phase FILE` | step_mismatch_pct against a transistor run |
 | `labon_model point PARAMS --n N --band B --icp-code C` | the linear figures at one point and code |
 | `labon_model table PARAMS` | for each band and count, the code whose gain is nearest nominal |
+
+`benches/model/run.sh params` stops once `params.txt` is written, so a bench with its own
+transistor run can take the model's parameters from the same corner.
 
 The step command starts from the same preset as the transistor deck (vcp, c2top and vctrl at
 the preset vctrl, hold off, div_rst released at 5.1 ns) and places its first fb edge where the
