@@ -1,0 +1,400 @@
+// Labon control logic.
+// After reset the sequencer waits for the bias, ring and divider to settle, searches the band
+// with the pump held at vmid, sets the pump code, closes the loop and waits for lock; once
+// locked it trims the duty of both outputs and keeps checking the lock. A watchdog clocked by
+// fb takes over the outputs that matter when the reference stops.
+module labon_ctrl #(
+  parameter int START_WAIT  = 64,
+  parameter int PUMP_WAIT   = 248,
+  parameter int DECIDE_TIME = 25
+) (
+  input  logic       clk_ref,
+  input  logic       rst_n,
+  input  logic       fb,
+  input  logic       win_up,
+  input  logic       win_dn,
+  input  logic       dhi_i,
+  input  logic       dhi_q,
+  input  logic       reg_we,
+  input  logic [3:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  output logic [7:0] reg_rdata,
+  output logic [2:0] band,
+  output logic       m4,
+  output logic [1:0] a,
+  output logic [2:0] icp,
+  output logic       hold,
+  output logic [1:0] hsel,
+  output logic       div_rst,
+  output logic [5:0] trim_i,
+  output logic [5:0] trim_q,
+  output logic       track,
+  output logic       locked,
+  output logic       lol,
+  output logic       cal_fail,
+  output logic       ref_lost,
+  output logic       ready
+);
+
+  // tie levels of the pump's hold: 00 vlo, 01 vmid, 10 vhi (11 is vmid too)
+  localparam logic [1:0] HSEL_VMID     = 2'b01;
+  localparam int         ACQUIRE_LIMIT = 300;
+  localparam logic [6:0] TARGET        = 7'd32;
+
+  typedef enum logic [3:0] {
+    IDLE,
+    START,
+    SEARCH,
+    ICP,
+    CLOSE_RESET,
+    CLOSE_RELEASE,
+    ACQUIRE,
+    LOCKED,
+    HALT,
+    FAIL
+  } state_t;
+
+  state_t     state;
+  state_t     next;
+  logic       launch;
+  logic [8:0] timer;
+  logic [8:0] age;
+  logic       age_done;
+
+  logic       rst_ref_n;
+  logic       rst_fb_n;
+  logic       win_up_sync;
+  logic       win_dn_sync;
+  logic       dhi_i_sync;
+  logic       dhi_q_sync;
+  logic       lost_fb;
+  logic       lost_sync;
+  logic       tick;
+
+  logic       enable;
+  logic       restart;
+  logic       auto_relock;
+  logic       band_ovr;
+  logic       icp_ovr;
+  logic       trim_ovr;
+  logic [2:0] band_value;
+  logic [2:0] icp_value;
+  logic [5:0] trim_i_value;
+  logic [5:0] trim_q_value;
+  logic       div_written;
+  logic       lol_flag;
+  logic       ref_lost_flag;
+
+  logic       search_begin;
+  logic       search_start;
+  logic [2:0] search_band;
+  logic [6:0] search_count;
+  logic       search_finished;
+  logic       search_fail;
+
+  logic       count_start;
+  logic       count_busy;
+  logic       count_valid;
+  logic [6:0] count;
+  logic [6:0] count_last;
+  logic       check_start;
+  logic       check_running;
+  logic       check_valid;
+
+  logic       lock_found;
+  logic       lock_lost;
+
+  logic [2:0] table_band;
+  logic [6:0] table_count;
+  logic [2:0] table_icp;
+  logic [2:0] icp_code;
+
+  logic       trim_start;
+  logic       trim_active;
+  logic       decide;
+  logic [4:0] decide_timer;
+  logic [5:0] code_i;
+  logic [5:0] code_q;
+  logic       done_i;
+  logic       done_q;
+
+  logic       hold_q;
+  logic       div_rst_q;
+  logic       locked_q;
+  logic       cal_fail_q;
+  logic       ready_q;
+
+  // resets and synchronisers
+  labon_reset_sync ref_reset (
+    .clk        (clk_ref),
+    .rst_n      (rst_n),
+    .rst_sync_n (rst_ref_n)
+  );
+
+  labon_reset_sync fb_reset (
+    .clk        (fb),
+    .rst_n      (rst_n),
+    .rst_sync_n (rst_fb_n)
+  );
+
+  labon_sync #(.WIDTH(5)) input_sync (
+    .clk   (clk_ref),
+    .rst_n (rst_ref_n),
+    .d     ({lost_fb, dhi_q, dhi_i, win_dn, win_up}),
+    .q     ({lost_sync, dhi_q_sync, dhi_i_sync, win_dn_sync, win_up_sync})
+  );
+
+  // reference watchdog
+  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+    if (!rst_ref_n)
+      tick <= 1'b0;
+    else
+      tick <= ~tick;
+  end
+
+  labon_watchdog watchdog (
+    .fb       (fb),
+    .rst_fb_n (rst_fb_n),
+    .tick     (tick),
+    .ack      (lost_sync),
+    .lost     (lost_fb)
+  );
+
+  // registers
+  labon_regs regs (
+    .clk          (clk_ref),
+    .rst_n        (rst_ref_n),
+    .we           (reg_we),
+    .addr         (reg_addr),
+    .wdata        (reg_wdata),
+    .rdata        (reg_rdata),
+    .band_now     (band),
+    .icp_now      (icp),
+    .trim_i_now   (trim_i),
+    .trim_q_now   (trim_q),
+    .count_now    (count_last),
+    .locked       (locked_q),
+    .cal_fail     (cal_fail_q),
+    .ready        (ready_q),
+    .set_lol      ((state == LOCKED && lock_lost) || lost_sync),
+    .set_ref_lost (lost_sync),
+    .enable       (enable),
+    .restart      (restart),
+    .auto_relock  (auto_relock),
+    .band_ovr     (band_ovr),
+    .icp_ovr      (icp_ovr),
+    .trim_ovr     (trim_ovr),
+    .band_value   (band_value),
+    .icp_value    (icp_value),
+    .trim_i_value (trim_i_value),
+    .trim_q_value (trim_q_value),
+    .m4           (m4),
+    .a            (a),
+    .div_written  (div_written),
+    .lol          (lol_flag),
+    .ref_lost     (ref_lost_flag)
+  );
+
+  // sequence
+  always_comb begin
+    next   = state;
+    launch = 1'b0;
+
+    case (state)
+      IDLE:          next = START;
+      START:         if (timer == 9'(START_WAIT - 1)) launch = 1'b1;
+      SEARCH:
+        if (search_finished && search_fail)
+          next = FAIL;
+        else if (search_finished)
+          next = ICP;
+      ICP:           if (age_done) next = CLOSE_RESET;
+      CLOSE_RESET:   next = CLOSE_RELEASE;
+      CLOSE_RELEASE: next = ACQUIRE;
+      ACQUIRE:
+        if (lock_found)
+          next = LOCKED;
+        else if (timer == 9'(ACQUIRE_LIMIT - 1))
+          next = FAIL;
+      LOCKED:
+        if (lock_lost) begin
+          if (auto_relock)
+            launch = 1'b1;
+          else
+            next = HALT;
+        end
+      default: ;
+    endcase
+
+    // a restart or a new divide ratio searches again; the start wait is only for a cold start
+    if ((restart || div_written) && state != IDLE && state != START)
+      launch = 1'b1;
+    if (launch && band_ovr)
+      next = ICP;
+    else if (launch)
+      next = SEARCH;
+    if (lost_sync)
+      next = START;
+    if (!enable)
+      next = IDLE;
+  end
+
+  assign search_begin = launch && next == SEARCH;
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      state      <= IDLE;
+      timer      <= '0;
+      age        <= '0;
+      hold_q     <= 1'b1;
+      div_rst_q  <= 1'b1;
+      locked_q   <= 1'b0;
+      cal_fail_q <= 1'b0;
+      ready_q    <= 1'b0;
+      icp_code   <= 3'd3;
+      count_last <= '0;
+    end else begin
+      state <= next;
+
+      if (next != state || launch || lost_sync)
+        timer <= '0;
+      else if (timer != '1)
+        timer <= timer + 9'd1;
+
+      // the pump's switching current settles this long after a cold start, before any close
+      if (state == IDLE || lost_sync)
+        age <= '0;
+      else if (!age_done)
+        age <= age + 9'd1;
+
+      hold_q     <= !(next == ACQUIRE || next == LOCKED || next == HALT);
+      div_rst_q  <= next == IDLE || next == CLOSE_RESET;
+      locked_q   <= next == LOCKED;
+      cal_fail_q <= next == FAIL;
+      ready_q    <= next == LOCKED && (trim_ovr || (done_i && done_q));
+
+      if (state == ICP)
+        icp_code <= table_icp;
+      if (count_valid)
+        count_last <= count;
+    end
+  end
+
+  assign age_done = age >= 9'(PUMP_WAIT);
+
+  // band search and frequency counter
+  labon_search search (
+    .clk          (clk_ref),
+    .rst_n        (rst_ref_n),
+    .begin_search (search_begin),
+    .run          (state == SEARCH),
+    .count_valid  (count_valid),
+    .count        (count),
+    .count_start  (search_start),
+    .band         (search_band),
+    .final_count  (search_count),
+    .finished     (search_finished),
+    .fail         (search_fail)
+  );
+
+  // lock checks run back to back while locked
+  assign check_start = state == LOCKED && !count_busy;
+  assign count_start = search_start || check_start;
+  assign check_valid = check_running && count_valid;
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+    if (!rst_ref_n)
+      check_running <= 1'b0;
+    else if (state != LOCKED)
+      check_running <= 1'b0;
+    else if (check_start)
+      check_running <= 1'b1;
+  end
+
+  labon_freq_count counter (
+    .clk_ref   (clk_ref),
+    .rst_ref_n (rst_ref_n),
+    .fb        (fb),
+    .rst_fb_n  (rst_fb_n),
+    .start     (count_start),
+    .busy      (count_busy),
+    .valid     (count_valid),
+    .count     (count)
+  );
+
+  // pump code
+  assign table_band  = band_ovr ? band_value : search_band;
+  assign table_count = band_ovr ? TARGET : search_count;
+
+  labon_icp_table icp_table (
+    .band  (table_band),
+    .count (table_count),
+    .icp   (table_icp)
+  );
+
+  // lock
+  labon_lock_detect lock_detect (
+    .clk         (clk_ref),
+    .rst_n       (rst_ref_n),
+    .acquiring   (state == ACQUIRE),
+    .locked      (state == LOCKED),
+    .win_up      (win_up_sync),
+    .win_dn      (win_dn_sync),
+    .check_valid (check_valid),
+    .check_count (count),
+    .lock_found  (lock_found),
+    .lock_lost   (lock_lost)
+  );
+
+  // duty trim, one decision every DECIDE_TIME cycles from lock
+  assign trim_start  = next == LOCKED && state != LOCKED;
+  assign trim_active = state == LOCKED && !trim_ovr;
+  assign decide      = trim_active && decide_timer == 5'(DECIDE_TIME - 1);
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+    if (!rst_ref_n)
+      decide_timer <= '0;
+    else if (trim_start || decide)
+      decide_timer <= '0;
+    else if (trim_active)
+      decide_timer <= decide_timer + 5'd1;
+  end
+
+  labon_trim trim_i_search (
+    .clk    (clk_ref),
+    .rst_n  (rst_ref_n),
+    .start  (trim_start),
+    .active (trim_active),
+    .decide (decide),
+    .dhi    (dhi_i_sync),
+    .code   (code_i),
+    .done   (done_i)
+  );
+
+  labon_trim trim_q_search (
+    .clk    (clk_ref),
+    .rst_n  (rst_ref_n),
+    .start  (trim_start),
+    .active (trim_active),
+    .decide (decide),
+    .dhi    (dhi_q_sync),
+    .code   (code_q),
+    .done   (done_q)
+  );
+
+  // outputs; the watchdog acts on them directly because the ref domain stops with the reference
+  assign band     = band_ovr ? band_value : search_band;
+  assign icp      = icp_ovr ? icp_value : icp_code;
+  assign trim_i   = trim_ovr ? trim_i_value : code_i;
+  assign trim_q   = trim_ovr ? trim_q_value : code_q;
+  assign hold     = hold_q | lost_fb;
+  assign hsel     = HSEL_VMID;
+  assign div_rst  = div_rst_q;
+  assign locked   = locked_q & ~lost_fb;
+  assign track    = locked;
+  assign lol      = lol_flag | lost_fb;
+  assign cal_fail = cal_fail_q;
+  assign ref_lost = ref_lost_flag | lost_fb;
+  assign ready    = ready_q & ~lost_fb;
+
+endmodule

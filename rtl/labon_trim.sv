@@ -1,0 +1,68 @@
+// Duty trim of one output.
+// A 6-bit SAR from mid code 32 takes one bit a detector decision; a high dhi (duty above 50 %)
+// clears the bit on trial. Once done it tracks while active, one LSB toward the detector's side
+// after two decisions in a row agree, so the duty holds as the die warms.
+module labon_trim (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic       active,
+  input  logic       decide,
+  input  logic       dhi,
+  output logic [5:0] code,
+  output logic       done
+);
+
+  localparam logic [5:0] MID = 6'd32;
+
+  logic       searching;
+  logic [2:0] bit_index;
+  logic       last_dhi;
+  logic       last_valid;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code       <= MID;
+      done       <= 1'b0;
+      searching  <= 1'b0;
+      bit_index  <= 3'd5;
+      last_dhi   <= 1'b0;
+      last_valid <= 1'b0;
+    end else if (start) begin
+      code       <= MID;
+      done       <= 1'b0;
+      searching  <= 1'b1;
+      bit_index  <= 3'd5;
+      last_valid <= 1'b0;
+    end else if (!active) begin
+      done      <= 1'b0;
+      searching <= 1'b0;
+    end else if (decide) begin
+      if (searching) begin
+        // binary search
+        if (dhi)
+          code[bit_index] <= 1'b0;
+        if (bit_index == 3'd0) begin
+          searching <= 1'b0;
+          done      <= 1'b1;
+        end else begin
+          code[bit_index - 3'd1] <= 1'b1;
+          bit_index              <= bit_index - 3'd1;
+        end
+      end else if (done) begin
+        // tracking
+        if (last_valid && last_dhi == dhi) begin
+          last_valid <= 1'b0;
+          if (dhi && code != 6'd0)
+            code <= code - 6'd1;
+          else if (!dhi && code != 6'd63)
+            code <= code + 6'd1;
+        end else begin
+          last_dhi   <= dhi;
+          last_valid <= 1'b1;
+        end
+      end
+    end
+  end
+
+endmodule
