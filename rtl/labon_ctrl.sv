@@ -69,7 +69,8 @@ module labon_ctrl #(
   logic       dhi_q_sync;
   logic       lost_fb;
   logic       lost_sync;
-  logic       tick;
+  logic [2:0] tick;
+  logic [2:0] tick_count;
 
   logic       enable;
   logic       restart;
@@ -93,6 +94,7 @@ module labon_ctrl #(
   logic       search_fail;
 
   logic       count_start;
+  logic       count_abort;
   logic       count_busy;
   logic       count_valid;
   logic [6:0] count;
@@ -144,12 +146,15 @@ module labon_ctrl #(
     .q     ({lost_sync, dhi_q_sync, dhi_i_sync, win_dn_sync, win_up_sync})
   );
 
-  // reference watchdog
+  // reference watchdog; a single toggle would alias when fb runs below half the reference
   always_ff @(posedge clk_ref or negedge rst_ref_n) begin
-    if (!rst_ref_n)
-      tick <= 1'b0;
-    else
-      tick <= ~tick;
+    if (!rst_ref_n) begin
+      tick_count <= '0;
+      tick       <= '0;
+    end else begin
+      tick_count <= tick_count + 3'd1;
+      tick       <= (tick_count + 3'd1) ^ ((tick_count + 3'd1) >> 1);
+    end
   end
 
   labon_watchdog watchdog (
@@ -300,6 +305,7 @@ module labon_ctrl #(
   // lock checks run back to back while locked
   assign check_start = state == LOCKED && !count_busy;
   assign count_start = search_start || check_start;
+  assign count_abort = search_begin || (state == LOCKED && next != LOCKED);
   assign check_valid = check_running && count_valid;
 
   always_ff @(posedge clk_ref or negedge rst_ref_n) begin
@@ -317,6 +323,7 @@ module labon_ctrl #(
     .fb        (fb),
     .rst_fb_n  (rst_fb_n),
     .start     (count_start),
+    .abort     (count_abort),
     .busy      (count_busy),
     .valid     (count_valid),
     .count     (count)

@@ -9,6 +9,7 @@ module labon_freq_count (
   input  logic       fb,
   input  logic       rst_fb_n,
   input  logic       start,
+  input  logic       abort,
   output logic       busy,
   output logic       valid,
   output logic [6:0] count
@@ -81,7 +82,11 @@ module labon_freq_count (
       captured  <= '0;
     end else begin
       done_seen <= done_sync;
-      if (!busy) begin
+      if (abort) begin
+        busy     <= 1'b0;
+        gate_req <= 1'b0;
+        got      <= 1'b0;
+      end else if (!busy) begin
         if (start) begin
           busy     <= 1'b1;
           timer    <= '0;
