@@ -2,7 +2,7 @@
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
 
-.PHONY: all meas meas-test loop loop-behav plots test clean
+.PHONY: all meas meas-test loop loop-behav logic plots test clean
 
 all: meas
 
@@ -22,6 +22,11 @@ loop-behav: meas
 	cd build/behavioural && ngspice -b ../../benches/loop/behavioural.sp > behavioural.log 2>&1
 	build/meas/labon_measure lock build/behavioural/behavioural.txt --ref 'v(ref)' --fb 'v(fb)' \
 	  --vco 'v(ck)' --n 14 --vth 0.9
+
+# the logic bench outside sign-off, in a scratch folder under build
+logic:
+	mkdir -p build
+	dir=$$(mktemp -d $(CURDIR)/build/logic.XXXXXX) && SIGNOFF_DIR=$$dir bash benches/logic/run.sh
 
 # tuning curves and lock transient, from the last sign-off run
 plots:

@@ -1,0 +1,90 @@
+#!/bin/bash
+# Logic bench: Icarus reset test, lint, Yosys synthesis for sky130_fd_sc_hd, and the unit testbench
+set -euo pipefail
+
+root=$PWD
+dir=${SIGNOFF_DIR:?}
+bench=$root/benches/logic
+rtl=("$root"/rtl/*.sv)
+
+fail() { echo "logic: $*" >&2; exit 1; }
+
+for tool in iverilog vvp verilator yosys; do
+  command -v $tool > /dev/null || fail "$tool is not installed on this machine"
+done
+[ -f "${rtl[0]}" ] || fail "no RTL in $root/rtl"
+liberty=${PDK_ROOT:?}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+[ -f "$liberty" ] || fail "no Liberty at $liberty"
+cd "$dir"
+
+# one figure from a log, or fail: exactly one line "name = integer"
+figure() {
+  local name=$1 log=$2 value
+  value=$(awk -v name="$name" '$1 == name && $2 == "=" && $3 ~ /^[0-9]+$/ && NF == 3 { print $3 }' "$log")
+  [ "$(echo "$value" | wc -w)" = 1 ] || fail "$log gives no single $name"
+  echo "$value"
+}
+
+# reset test
+iverilog -g2012 -o reset.vvp "${rtl[@]}" "$bench/reset_tb.sv" > reset.log 2>&1 \
+  || fail "the reset test does not compile (see $dir/reset.log)"
+vvp -n reset.vvp >> reset.log 2>&1 || fail "the reset test failed to run (see $dir/reset.log)"
+reset_x=$(figure reset_x_outputs reset.log)
+echo "reset_x_outputs = $reset_x"
+
+# lint, as Verilator reads the RTL for the loop model
+status=0
+verilator --lint-only -Wall --top-module labon_ctrl "${rtl[@]}" > lint.log 2>&1 || status=$?
+lint=$(grep -c "^%Warning" lint.log || true)
+if grep "^%Error" lint.log | grep -qv "^%Error: Exiting due to [0-9]* warning"; then
+  fail "Verilator reports errors (see $dir/lint.log)"
+fi
+[ "$status" = 0 ] || [ "$lint" -gt 0 ] || fail "Verilator failed (see $dir/lint.log)"
+echo "lint_warnings = $lint"
+
+# synthesis
+# The ABC script is the default one for Liberty mapping without scorr and dretime: Yosys hands ABC
+# only combinational logic, on which those two do nothing but warn.
+printf '%s\n' strash '&get -n' '&fraig -x' '&put' dc2 strash '&get -n' '&dch -f' '&nf' '&put' > abc.script
+cat > synth.ys <<SCRIPT
+read_liberty -lib $liberty
+read_slang ${rtl[*]} --top labon_ctrl
+hierarchy -check -top labon_ctrl
+synth -top labon_ctrl -flatten -noabc
+dfflibmap -liberty $liberty -dont_use *lpflow*
+abc -liberty $liberty -dont_use *lpflow* -dont_use *__fa* -dont_use *__ha_* -script abc.script
+opt_clean
+check
+tee -o cells.txt stat -liberty $liberty
+SCRIPT
+yosys -q -l synth.log -s synth.ys > /dev/null 2>&1 || fail "Yosys failed (see $dir/synth.log)"
+grep -q "^End of script" synth.log || fail "Yosys log has no end (see $dir/synth.log)"
+slang=$(sed -n 's/^Build succeeded: \([0-9]*\) errors, \([0-9]*\) warnings$/\2/p' synth.log)
+[ -n "$slang" ] || fail "Yosys log has no read_slang summary"
+cells=$(awk '$NF == "cells" && $1 ~ /^[0-9]+$/ { n = $1 } END { print n }' cells.txt)
+area=$(awk '/Chip area for module/ { a = $NF } END { print a }' cells.txt)
+[ -n "$cells" ] && [ -n "$area" ] || fail "Yosys statistics unreadable (see $dir/cells.txt)"
+
+# a latch is a latch cell, or a logic loop, which is how read_slang gives an incomplete always_comb
+latch_cells=$(awk '$NF ~ /^(sky130_fd_sc_hd__(dl[rx]|dlclkp|sdlclkp|lpflow_inputisolatch)|\$_DLATCH|\$dlatch)/ { n += $1 }
+  END { print n + 0 }' cells.txt)
+loops=$(grep -c "found logic loop" synth.log || true)
+warnings=$(grep -c -E "^Warning:|^ABC: Warning" synth.log || true)
+echo "synth_latches = $((latch_cells + loops))"
+echo "synth_warnings = $((warnings + slang))"
+echo "synth_cells = $cells"
+echo "synth_area_um2 = $area"
+
+# unit testbench
+iverilog -g2012 -o unit.vvp "${rtl[@]}" "$bench/unit_tb.sv" > unit.log 2>&1 \
+  || fail "the unit testbench does not compile (see $dir/unit.log)"
+vvp -n unit.vvp >> unit.log 2>&1 || fail "the unit testbench failed to run (see $dir/unit.log)"
+grep -E "^(PASS|FAIL) " unit.log
+unit_cases=$(figure unit_cases unit.log)
+unit_failures=$(figure unit_failures unit.log)
+echo "unit_cases = $unit_cases"
+echo "unit_failures = $unit_failures"
+
+# times must run in this shell; a subshell starts its own count
+times > cpu.txt
+awk 'NR == 2 { print "logic: CPU time of the tools " $1 " user, " $2 " system" }' cpu.txt
