@@ -459,18 +459,63 @@ module labon_ctrl_unit_tb;
       end_case();
     end
 
-    begin_case("count_slowest_fb_30_mhz");
-    period_override = 33.0;
+    for (int phase = 0; phase < 3; phase++) begin
+      begin_case($sformatf("count_slowest_fb_30_mhz_phase_%0d", phase));
+      period_override = 33.0;
+      start_phase     = 16.5 * phase;
+      reset_dut();
+      `WAIT_UNTIL(counts.size() >= 1, 400, ok)
+      check(ok && counts[0] >= 19 && counts[0] <= 20, $sformatf("count %0d, expected 19..20", ok ? counts[0] : -1));
+      end_case();
+    end
+
+    for (int phase = 0; phase < 3; phase++) begin
+      begin_case($sformatf("count_fastest_fb_120_mhz_phase_%0d", phase));
+      period_override = 8.333;
+      start_phase     = 4.1665 * phase;
+      reset_dut();
+      `WAIT_UNTIL(counts.size() >= 1, 400, ok)
+      check(ok && counts[0] >= 76 && counts[0] <= 77, $sformatf("count %0d, expected 76..77", ok ? counts[0] : -1));
+      end_case();
+    end
+    plant_defaults();
+
+    // restarts before lock
+    begin_case("div_write_in_start_wait_no_restart");
     reset_dut();
-    `WAIT_UNTIL(counts.size() >= 1, 400, ok)
-    check(ok && counts[0] >= 19 && counts[0] <= 20, $sformatf("count %0d, expected 19..20", ok ? counts[0] : -1));
+    cycles(5);
+    reg_write(DIV, 8'h01);
+    `WAIT_UNTIL(locked, 1000, ok)
+    check(ok, "no lock");
+    check(m4 == 1'b0 && a == 2'd1, "DIV not written");
+    check(counts.size() == 4, $sformatf("%0d counts, expected 4", counts.size()));
+    check(locked_rise_cycle - release_cycle <= 433 + 6,
+          $sformatf("lock %0d cycles after release", locked_rise_cycle - release_cycle));
     end_case();
 
-    begin_case("count_fastest_fb_120_mhz");
-    period_override = 8.333;
+    begin_case("div_write_in_search_restarts");
+    reset_dut();
+    `WAIT_UNTIL(counts.size() >= 2, 400, ok)
+    reg_write(DIV, 8'h03);
+    `WAIT_UNTIL(locked, 1000, ok)
+    check(ok, "no lock");
+    check(counts.size() == 6, $sformatf("%0d counts, expected 2 + 4", counts.size()));
+    check(count_bands.size() > 2 && count_bands[2] == 4, "search did not start again from band 4");
+    check(band == 3'd4, $sformatf("band %0d, expected 4", band));
+    end_case();
+
+    begin_case("reference_lost_in_search");
     reset_dut();
     `WAIT_UNTIL(counts.size() >= 1, 400, ok)
-    check(ok && counts[0] >= 76 && counts[0] <= 77, $sformatf("count %0d, expected 76..77", ok ? counts[0] : -1));
+    #3 ref_run = 1'b0;
+    #1000;
+    check(lol && ref_lost && hold && !locked, "watchdog did not act");
+    ref_run = 1'b1;
+    first = cycle;
+    `WAIT_UNTIL(locked, 1000, ok)
+    check(ok, "no lock after the reference came back");
+    check(band == 3'd4 && !cal_fail, $sformatf("band %0d cal_fail %0d", band, cal_fail));
+    check(locked_rise_cycle - first >= 64 + 4 * 46, "no start wait and whole search after the reference came back");
     end_case();
     plant_defaults();
 

@@ -1,0 +1,123 @@
+# Control logic
+
+`labon_ctrl` (in `rtl/`) runs the PLL from the reference clock. After reset it waits for the
+bias, ring and divider to settle, finds the band with the pump held at vmid, picks the pump
+code, closes the loop and waits for lock. Once locked it trims the duty of both outputs and
+keeps watching the lock. A small part clocked by fb watches the reference itself.
+
+| module | role |
+|---|---|
+| labon_ctrl | top: sequencer, output muxes, synchronisers |
+| labon_regs | register block |
+| labon_search | band search decisions and settling |
+| labon_freq_count | reference-gated frequency counter (ref and fb sides) |
+| labon_icp_table | pump code from band and count |
+| labon_lock_detect | lock and loss of lock |
+| labon_trim | duty SAR and tracking of one output (two instances) |
+| labon_watchdog | reference watchdog on fb |
+| labon_sync, labon_reset_sync | two-flop synchroniser, reset release |
+
+## Ports
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| clk_ref | in | 1 | reference, 50 MHz |
+| rst_n | in | 1 | asynchronous reset, released through two flops in each clock domain |
+| fb | in | 1 | divider output |
+| win_up, win_dn | in | 1 | PFD window flags, synchronised here |
+| dhi_i, dhi_q | in | 1 | duty comparators, 1 when the duty is above 50 %, synchronised here |
+| reg_we, reg_addr, reg_wdata | in | 1, 4, 8 | register write, sampled on clk_ref |
+| reg_rdata | out | 8 | read data, one cycle after reg_addr |
+| band | out | 3 | band, code 0 fastest |
+| m4, a | out | 1, 2 | N = 4 (3 + m4) + a |
+| icp | out | 3 | pump code |
+| hold, hsel | out | 1, 2 | pump hold and its tie level: 00 vlo, 01 vmid, 10 vhi (11 also gives vmid in labon_cp); the logic only drives 01 |
+| div_rst | out | 1 | divider reset |
+| trim_i, trim_q | out | 6 | duty trim, offset binary, mid code 32 |
+| track | out | 1 | enables the ring's slow centering path; equal to locked |
+| locked, lol, cal_fail, ref_lost, ready | out | 1 | status, as in STATUS |
+
+| parameter | default | meaning |
+|---|---|---|
+| START_WAIT | 64 | cycles from a cold start to the first band setting (at most 64) |
+| PUMP_WAIT | 248 | earliest close after a cold start; the pump's switching current must have settled by then |
+| DECIDE_TIME | 25 | cycles per duty detector decision |
+
+A cold start is the release of reset, CTRL.enable going to 1, or the reference coming back.
+
+## Registers
+
+| addr | name | bits | reset |
+|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 restart (reads 0), 2 auto_relock, 3 band_ovr, 4 icp_ovr, 5 trim_ovr | 0x05 |
+| 1 | DIV | 1:0 a, 2 m4 | 0x02 (N = 14) |
+| 2 | BAND | 2:0 override value; reads the band in use | 4 |
+| 3 | ICP | 2:0 override value; reads the code in use | 3 |
+| 4 | TRIM_I | 5:0 override value; reads the code in use | 32 |
+| 5 | TRIM_Q | 5:0 override value; reads the code in use | 32 |
+| 6 | STATUS | 0 locked, 1 lol, 2 cal_fail, 3 ref_lost, 4 ready, 5 err | 0 |
+| 7 | COUNT | 6:0 last count of the frequency counter | 0 |
+
+lol, ref_lost and err are sticky and cleared by writing 1. A DIV write with m4 = 1 and a other
+than 0 (N above 16) is refused and sets err. An accepted DIV write, or a restart, searches the
+band again without the start wait; during the start wait a DIV write just sets N for the search
+to come.
+
+## Sequence
+
+| step | what the logic does | cycles |
+|---|---|---|
+| start | hold at vmid, divider running, band 4 | START_WAIT |
+| band search | up to four counts: 8 cycles to settle, a 32-cycle gate, 6 cycles of hand-over | 4 x 46 |
+| icp | code from `labon_icp_table` at the kept band and its count | 1, or until PUMP_WAIT |
+| close | div_rst high for one cycle, released on a rising ref edge; hold released one cycle later | 3 |
+| acquire | lock after 32 cycles in a row with neither window flag; 300 cycles without lock set cal_fail | up to 300 |
+| locked | locked and track high; count checks back to back | |
+| trim | six SAR decisions, then ready; then one LSB after two agreeing decisions | 6 x DECIDE_TIME |
+
+The search is binary from code 4 and keeps a bit while the trial counts 32 or more (fb at or
+above the reference). It then counts the neighbour of the last trial across the target (one code
+slower if the last trial counted 32 or more, one faster otherwise) and keeps whichever count is
+nearer 32, the lower code on a tie. For example, with band k counting 44 - 3k the trials are
+4 (32), 6 (26), 5 (29) and the neighbour 4 (32), and band 4 is kept. cal_fail is set when the
+kept band is 0 and counts below 30, or 7 and counts above 34; hold then stays at vmid and lock
+is never reported. A search whose last three trials end on code 7 still fast takes three counts.
+
+While locked, lol is set on two flagged cycles out of the last four, or on a count outside
+31 to 33. With auto_relock the band is searched again; without it the loop stays closed and
+unlocked until a restart.
+
+The pump code table holds code 3 in every entry until the loop model gives its values. It is
+indexed by band and by the count of the kept band, binned as count - 32 clamped to -4..+3; a
+band override reads it at count 32.
+
+## Clock domains
+
+clk_ref and fb are unrelated clocks, and timing must treat them as asynchronous groups. Every
+crossing is listed here.
+
+| from | to | signal | scheme |
+|---|---|---|---|
+| ref (falling edge) | fb | counter gate | one flop; the gate moves half a reference period from fb edges in lock, and a late sample only moves a search count by one |
+| fb | ref | counter done | toggle through two flops |
+| fb | ref | count (7 bits) | read only after done has crossed, while it stands still |
+| ref | fb | watchdog count | 3-bit Gray code through two flops |
+| ref | fb | watchdog acknowledge | two flops |
+| fb | ref | lost | two flops into the sequencer |
+| fb | outputs | lost | directly into hold, locked, ready, lol and ref_lost, because the ref domain stops with the reference |
+| PFD, detectors | ref | win_up, win_dn, dhi_i, dhi_q | two flops |
+
+The counter takes a count only if done returns within the hand-over, which holds for fb down to
+about 29 MHz; a slower or silent fb counts 0, which the search reads as too slow.
+
+## Verification
+
+`benches/logic/run.sh` is the bench `logic` of the sign-off configuration. It runs the Icarus
+reset test (every input unknown in reset, random with a fixed seed after it, every output
+checked for X or Z over 1000 cycles), Verilator's lint, Yosys with read_slang mapped to
+sky130_fd_sc_hd at tt (latch cells, logic loops and warnings counted), and the unit testbench.
+The unit testbench drives the logic from a behavioural stand-in for the loop (a fixed fb count
+per band while the pump is held, fb locked to ref or never locking once the loop is closed), so
+it checks the logic's own sequences and not the loop; the logic bench around the loop model is
+a separate part. Each case prints PASS or FAIL with its name. `make logic` runs the same script
+in a scratch folder under build.
