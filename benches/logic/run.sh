@@ -51,6 +51,7 @@ read_liberty -lib $liberty
 read_slang ${rtl[*]} --top labon_ctrl
 hierarchy -check -top labon_ctrl
 synth -top labon_ctrl -flatten -noabc
+tee -o loops.txt check
 dfflibmap -liberty $liberty -dont_use *lpflow*
 abc -liberty $liberty -dont_use *lpflow* -dont_use *__fa* -dont_use *__ha_* -script abc.script
 opt_clean
@@ -65,10 +66,12 @@ cells=$(awk '$NF == "cells" && $1 ~ /^[0-9]+$/ { n = $1 } END { print n }' cells
 area=$(awk '/Chip area for module/ { a = $NF } END { print a }' cells.txt)
 [ -n "$cells" ] && [ -n "$area" ] || fail "Yosys statistics unreadable (see $dir/cells.txt)"
 
-# a latch is a latch cell, or a logic loop, which is how read_slang gives an incomplete always_comb
+# a latch is a latch cell, or a logic loop before mapping, which is how read_slang gives an
+# incomplete always_comb
 latch_cells=$(awk '$NF ~ /^(sky130_fd_sc_hd__(dl[rx]|dlclkp|sdlclkp|lpflow_inputisolatch)|\$_DLATCH|\$dlatch)/ { n += $1 }
   END { print n + 0 }' cells.txt)
-loops=$(grep -c "found logic loop" synth.log || true)
+grep -q "Found and reported" loops.txt || fail "Yosys check unreadable (see $dir/loops.txt)"
+loops=$(grep -c "found logic loop" loops.txt || true)
 warnings=$(grep -c -E "^Warning:|^ABC: Warning" synth.log || true)
 echo "synth_latches = $((latch_cells + loops))"
 echo "synth_warnings = $((warnings + slang))"
