@@ -2,7 +2,7 @@
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
 
-.PHONY: all meas meas-test loop loop-behav logic plots test clean
+.PHONY: all meas meas-test loop loop-behav logic logic-test plots test clean
 
 all: meas
 
@@ -27,6 +27,10 @@ loop-behav: meas
 logic:
 	mkdir -p build
 	dir=$$(mktemp -d $(CURDIR)/build/logic.XXXXXX) && SIGNOFF_DIR=$$dir bash benches/logic/run.sh
+
+# planted slips in copies must move the logic bench's figures
+logic-test:
+	bash benches/logic/test.sh
 
 # tuning curves and lock transient, from the last sign-off run
 plots:

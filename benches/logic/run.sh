@@ -60,7 +60,7 @@ tee -o cells.txt stat -liberty $liberty
 SCRIPT
 yosys -q -l synth.log -s synth.ys > /dev/null 2>&1 || fail "Yosys failed (see $dir/synth.log)"
 grep -q "^End of script" synth.log || fail "Yosys log has no end (see $dir/synth.log)"
-slang=$(sed -n 's/^Build succeeded: \([0-9]*\) errors, \([0-9]*\) warnings$/\2/p' synth.log)
+slang=$(sed -n 's/^Build succeeded: [0-9]* errors\?, \([0-9]*\) warnings\?$/\1/p' synth.log)
 [ -n "$slang" ] || fail "Yosys log has no read_slang summary"
 cells=$(awk '$NF == "cells" && $1 ~ /^[0-9]+$/ { n = $1 } END { print n }' cells.txt)
 area=$(awk '/Chip area for module/ { a = $NF } END { print a }' cells.txt)

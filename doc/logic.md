@@ -120,4 +120,6 @@ The unit testbench drives the logic from a behavioural stand-in for the loop (a 
 per band while the pump is held, fb locked to ref or never locking once the loop is closed), so
 it checks the logic's own sequences and not the loop; the logic bench around the loop model is
 a separate part. Each case prints PASS or FAIL with its name. `make logic` runs the same script
-in a scratch folder under build.
+in a scratch folder under build, and `make logic-test` runs it on copies with planted slips
+(a latch, an incomplete always_comb, a register without reset, the search stepping the wrong
+way, a syntax error), each of which must move its figure or fail the bench.
