@@ -1,6 +1,6 @@
 // Labon control logic.
 // After reset the sequencer waits for the bias, ring and divider to settle, searches the band
-// with the pump held at vmid, sets the pump code, closes the loop and waits for lock; once
+// with the pump held at vmid, sets the pump code, closes the loop and waits for lock. Once
 // locked it trims the duty of both outputs and keeps checking the lock. A watchdog clocked by
 // fb takes over the outputs that matter when the reference stops.
 module labon_ctrl #(
@@ -146,7 +146,8 @@ module labon_ctrl #(
     .q     ({lost_sync, dhi_q_sync, dhi_i_sync, win_dn_sync, win_up_sync})
   );
 
-  // reference watchdog; a single toggle would alias when fb runs below half the reference
+  // Reference watchdog count. It is a Gray count, because a single toggle would alias when fb
+  // runs below half the reference.
   always_ff @(posedge clk_ref or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
       tick_count <= '0;
@@ -231,7 +232,7 @@ module labon_ctrl #(
       default: ;
     endcase
 
-    // a restart or a new divide ratio searches again; the start wait is only for a cold start
+    // A restart or a new divide ratio searches again. Only a cold start waits first.
     if ((restart || div_written) && state != IDLE && state != START)
       launch = 1'b1;
     if (launch && band_ovr)
@@ -389,7 +390,7 @@ module labon_ctrl #(
     .done   (done_q)
   );
 
-  // outputs; the watchdog acts on them directly because the ref domain stops with the reference
+  // Outputs. The watchdog acts on them directly, because the ref domain stops with the reference.
   assign band     = band_ovr ? band_value : search_band;
   assign icp      = icp_ovr ? icp_value : icp_code;
   assign trim_i   = trim_ovr ? trim_i_value : code_i;

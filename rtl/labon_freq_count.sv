@@ -1,7 +1,7 @@
 // Reference-gated frequency counter.
 // The ref side opens a gate for 32 reference periods, from one falling ref edge to another, and
 // the fb side counts the fb edges that see the gate open. When the gate has closed, the fb side
-// leaves its count frozen and toggles done; the ref side takes the count only once done has
+// leaves its count frozen and toggles done. The ref side takes the count only once done has
 // passed a two-flop synchroniser, and gives 0 if done has not come back 6 cycles after the close.
 module labon_freq_count (
   input  logic       clk_ref,
@@ -97,7 +97,7 @@ module labon_freq_count (
         timer <= timer + 6'd1;
         if (timer == 6'(WINDOW - 1))
           gate_req <= 1'b0;
-        // the count bus is steady here: done has crossed after the fb side stopped counting
+        // The count bus stands still here, because done only moves after the last count.
         if (fresh && !gate_req && !got) begin
           captured <= fb_count;
           got      <= 1'b1;

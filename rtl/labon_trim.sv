@@ -1,7 +1,7 @@
 // Duty trim of one output.
-// A 6-bit SAR from mid code 32 takes one bit a detector decision; a high dhi (duty above 50 %)
-// clears the bit on trial. Once done it tracks while active, one LSB toward the detector's side
-// after two decisions in a row agree, so the duty holds as the die warms.
+// A 6-bit SAR from mid code 32 takes one bit a detector decision, and a high dhi (duty above
+// 50 %) clears the bit on trial. Once done it tracks while active, one LSB toward the
+// detector's side after two decisions in a row agree, so the duty holds as the die warms.
 module labon_trim (
   input  logic       clk,
   input  logic       rst_n,

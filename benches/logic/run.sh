@@ -88,6 +88,6 @@ unit_failures=$(figure unit_failures unit.log)
 echo "unit_cases = $unit_cases"
 echo "unit_failures = $unit_failures"
 
-# times must run in this shell; a subshell starts its own count
+# times must run in this shell, because a subshell starts its own count
 times > cpu.txt
 awk 'NR == 2 { print "logic: CPU time of the tools " $1 " user, " $2 " system" }' cpu.txt

@@ -7,7 +7,7 @@ mkdir -p "$root/build"
 work=$(mktemp -d "$root/build/logic-test.XXXXXX")
 failed=0
 
-# the bench on a copy of rtl and benches, with an optional patch; its output in bench.txt
+# the bench on a copy of rtl and benches, with an optional patch, output in bench.txt
 run_copy() {
   local name=$1 patch=${2:-} copy=$work/$1
   mkdir -p "$copy/out"

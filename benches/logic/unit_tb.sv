@@ -110,8 +110,8 @@ module labon_ctrl_unit_tb;
   always @(posedge hold) aligned = 1'b0;
   always @(posedge div_rst) div_rst_rise_time = $realtime;
 
-  // fb: one short pulse a period; a divider reset stops it, and a short reset (the close step)
-  // restarts it one reference period later so it starts aligned
+  // fb, one short pulse a period. A divider reset stops it, and after a short reset (the close
+  // step) it restarts one reference period later, aligned.
   always @(posedge div_rst) disable fb_run;
 
   initial begin
@@ -300,7 +300,7 @@ module labon_ctrl_unit_tb;
     `WAIT_UNTIL(ready, 1200, ok)
   endtask
 
-  // fb phases against the rising ref edge; the gate moves at 10 ns
+  // fb phases against the rising ref edge, around the gate's move at 10 ns
   function automatic real gate_phase(input int index);
     case (index)
       0:       return 0.0;
