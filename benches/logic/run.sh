@@ -1,5 +1,6 @@
 #!/bin/bash
-# Logic bench: Icarus reset test, lint, Yosys synthesis for sky130_fd_sc_hd, and the unit testbench
+# Logic bench: Icarus reset test, lint, Yosys synthesis for sky130_fd_sc_hd and the reset test
+# on its netlist, and the unit testbench
 set -euo pipefail
 
 root=$PWD
@@ -57,6 +58,7 @@ abc -liberty $liberty -dont_use *lpflow* -dont_use *__fa* -dont_use *__ha_* -scr
 opt_clean
 check
 tee -o cells.txt stat -liberty $liberty
+write_verilog -noattr -noexpr netlist.v
 SCRIPT
 yosys -q -l synth.log -s synth.ys > /dev/null 2>&1 || fail "Yosys failed (see $dir/synth.log)"
 grep -q "^End of script" synth.log || fail "Yosys log has no end (see $dir/synth.log)"
@@ -77,6 +79,16 @@ echo "synth_latches = $((latch_cells + loops))"
 echo "synth_warnings = $((warnings + slang))"
 echo "synth_cells = $cells"
 echo "synth_area_um2 = $area"
+
+# the reset test again on the synthesised netlist, with the kit's cell models
+models=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o reset_gates.vvp "$models/primitives.v" \
+  "$models/sky130_fd_sc_hd.v" netlist.v "$bench/reset_tb.sv" > reset_gates.log 2>&1 \
+  || fail "the reset test does not compile on the netlist (see $dir/reset_gates.log)"
+vvp -n reset_gates.vvp >> reset_gates.log 2>&1 \
+  || fail "the reset test failed to run on the netlist (see $dir/reset_gates.log)"
+reset_gates=$(figure reset_x_outputs reset_gates.log)
+echo "reset_x_outputs_gates = $reset_gates"
 
 # unit testbench
 iverilog -g2012 -o unit.vvp "${rtl[@]}" "$bench/unit_tb.sv" > unit.log 2>&1 \

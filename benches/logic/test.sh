@@ -44,7 +44,7 @@ expect() {
 }
 
 run_copy clean
-for figure in reset_x_outputs lint_warnings synth_latches synth_warnings unit_failures; do
+for figure in reset_x_outputs reset_x_outputs_gates lint_warnings synth_latches synth_warnings unit_failures; do
   expect clean $figure max 0
 done
 
@@ -57,6 +57,7 @@ expect comb_loop synth_warnings min 1
 
 run_copy no_reset tests/faults/logic_no_reset.patch
 expect no_reset reset_x_outputs min 1
+expect no_reset reset_x_outputs_gates min 1
 
 run_copy search_direction tests/faults/search_direction.patch
 expect search_direction unit_failures min 1
