@@ -1,6 +1,6 @@
 #!/bin/bash
-# Logic bench: Icarus reset test, lint, Yosys synthesis for sky130_fd_sc_hd and the reset test
-# on its netlist, and the unit testbench
+# Logic bench: lint, Yosys synthesis for sky130_fd_sc_hd, and the Icarus reset test and unit
+# testbench, each on the RTL and on the netlist
 set -euo pipefail
 
 root=$PWD
@@ -47,33 +47,40 @@ echo "lint_warnings = $lint"
 # The ABC script is the default one for Liberty mapping without scorr and dretime: Yosys hands ABC
 # only combinational logic, on which those two do nothing but warn.
 printf '%s\n' strash '&get -n' '&fraig -x' '&put' dc2 strash '&get -n' '&dch -f' '&nf' '&put' > abc.script
-cat > synth.ys <<SCRIPT
+# the netlist for figures, and a second one that keeps the nets the unit testbench watches
+synth_script() {
+  cat <<SCRIPT
 read_liberty -lib $liberty
 read_slang ${rtl[*]} --top labon_ctrl
 hierarchy -check -top labon_ctrl
+$1
 synth -top labon_ctrl -flatten -noabc
-tee -o loops.txt check
+tee -o $2.loops.txt check
 dfflibmap -liberty $liberty -dont_use *lpflow*
 abc -liberty $liberty -dont_use *lpflow* -dont_use *__fa* -dont_use *__ha_* -script abc.script
 opt_clean
 check
-tee -o cells.txt stat -liberty $liberty
-write_verilog -noattr -noexpr netlist.v
+tee -o $2.cells.txt stat -liberty $liberty
+write_verilog -noattr -noexpr $2.v
 SCRIPT
+}
+synth_script "" netlist > synth.ys
+synth_script "setattr -set keep 1 labon_ctrl/w:count_valid labon_ctrl/w:count labon_ctrl/w:check_running" \
+  probe > synth_probe.ys
 yosys -q -l synth.log -s synth.ys > /dev/null 2>&1 || fail "Yosys failed (see $dir/synth.log)"
 grep -q "^End of script" synth.log || fail "Yosys log has no end (see $dir/synth.log)"
 slang=$(sed -n 's/^Build succeeded: [0-9]* errors\?, \([0-9]*\) warnings\?$/\1/p' synth.log)
 [ -n "$slang" ] || fail "Yosys log has no read_slang summary"
-cells=$(awk '$NF == "cells" && $1 ~ /^[0-9]+$/ { n = $1 } END { print n }' cells.txt)
-area=$(awk '/Chip area for module/ { a = $NF } END { print a }' cells.txt)
-[ -n "$cells" ] && [ -n "$area" ] || fail "Yosys statistics unreadable (see $dir/cells.txt)"
+cells=$(awk '$NF == "cells" && $1 ~ /^[0-9]+$/ { n = $1 } END { print n }' netlist.cells.txt)
+area=$(awk '/Chip area for module/ { a = $NF } END { print a }' netlist.cells.txt)
+[ -n "$cells" ] && [ -n "$area" ] || fail "Yosys statistics unreadable (see $dir/netlist.cells.txt)"
 
 # a latch is a latch cell, or a logic loop before mapping, which is how read_slang gives an
 # incomplete always_comb
 latch_cells=$(awk '$NF ~ /^(sky130_fd_sc_hd__(dl[rx]|dlclkp|sdlclkp|lpflow_inputisolatch)|\$_DLATCH|\$dlatch)/ { n += $1 }
-  END { print n + 0 }' cells.txt)
-grep -q "Found and reported" loops.txt || fail "Yosys check unreadable (see $dir/loops.txt)"
-loops=$(grep -c "found logic loop" loops.txt || true)
+  END { print n + 0 }' netlist.cells.txt)
+grep -q "Found and reported" netlist.loops.txt || fail "Yosys check unreadable (see $dir/netlist.loops.txt)"
+loops=$(grep -c "found logic loop" netlist.loops.txt || true)
 warnings=$(grep -c -E "^Warning:|^ABC: Warning" synth.log || true)
 echo "synth_latches = $((latch_cells + loops))"
 echo "synth_warnings = $((warnings + slang))"
@@ -90,7 +97,7 @@ vvp -n reset_gates.vvp >> reset_gates.log 2>&1 \
 reset_gates=$(figure reset_x_outputs reset_gates.log)
 echo "reset_x_outputs_gates = $reset_gates"
 
-# unit testbench
+# unit testbench, on the RTL and on the netlist
 iverilog -g2012 -o unit.vvp "${rtl[@]}" "$bench/unit_tb.sv" > unit.log 2>&1 \
   || fail "the unit testbench does not compile (see $dir/unit.log)"
 vvp -n unit.vvp >> unit.log 2>&1 || fail "the unit testbench failed to run (see $dir/unit.log)"
@@ -99,6 +106,18 @@ unit_cases=$(figure unit_cases unit.log)
 unit_failures=$(figure unit_failures unit.log)
 echo "unit_cases = $unit_cases"
 echo "unit_failures = $unit_failures"
+
+yosys -q -l synth_probe.log -s synth_probe.ys > /dev/null 2>&1 \
+  || fail "Yosys failed on the probed netlist (see $dir/synth_probe.log)"
+iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o unit_gates.vvp "$models/primitives.v" \
+  "$models/sky130_fd_sc_hd.v" probe.v "$bench/unit_tb.sv" > unit_gates.log 2>&1 \
+  || fail "the unit testbench does not compile on the netlist (see $dir/unit_gates.log)"
+vvp -n unit_gates.vvp >> unit_gates.log 2>&1 \
+  || fail "the unit testbench failed to run on the netlist (see $dir/unit_gates.log)"
+grep -E "^FAIL " unit_gates.log | sed 's/^FAIL /FAIL gates /' || true
+[ "$(figure unit_cases unit_gates.log)" = "$unit_cases" ] || fail "the netlist ran another number of unit cases"
+unit_gates=$(figure unit_failures unit_gates.log)
+echo "unit_failures_gates = $unit_gates"
 
 # times must run in this shell, because a subshell starts its own count
 times > cpu.txt

@@ -44,7 +44,8 @@ expect() {
 }
 
 run_copy clean
-for figure in reset_x_outputs reset_x_outputs_gates lint_warnings synth_latches synth_warnings unit_failures; do
+for figure in reset_x_outputs reset_x_outputs_gates lint_warnings synth_latches synth_warnings unit_failures \
+  unit_failures_gates; do
   expect clean $figure max 0
 done
 
@@ -61,6 +62,7 @@ expect no_reset reset_x_outputs_gates min 1
 
 run_copy search_direction tests/faults/search_direction.patch
 expect search_direction unit_failures min 1
+expect search_direction unit_failures_gates min 1
 
 run_copy syntax tests/faults/logic_syntax.patch
 if [ "$status" != 0 ] && ! grep -q " = " "$work/syntax/bench.txt"; then

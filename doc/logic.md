@@ -115,8 +115,10 @@ about 29 MHz; a slower or silent fb counts 0, which the search reads as too slow
 `benches/logic/run.sh` is the bench `logic` of the sign-off configuration. It runs the Icarus
 reset test (every input unknown in reset, random with a fixed seed after it, every output
 checked for X or Z over 1000 cycles), Verilator's lint, Yosys with read_slang mapped to
-sky130_fd_sc_hd at tt (latch cells, logic loops and warnings counted), the same reset test on
-the synthesised netlist with the kit's cell models, and the unit testbench.
+sky130_fd_sc_hd at tt (latch cells, logic loops and warnings counted), and the unit testbench.
+The reset test and the unit testbench run once more on the synthesised netlist with the kit's
+cell models. For the unit testbench that netlist keeps the three nets it watches (count_valid,
+count, check_running), which costs a few cells against the netlist whose figures are printed.
 The unit testbench drives the logic from a behavioural stand-in for the loop (a fixed fb count
 per band while the pump is held, fb locked to ref or never locking once the loop is closed), so
 it checks the logic's own sequences and not the loop; the logic bench around the loop model is
