@@ -2,7 +2,7 @@
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
 
-.PHONY: all meas meas-test model model-test loop loop-behav plots test clean
+.PHONY: all meas meas-test model model-test loop loop-behav logic logic-test plots test clean
 
 all: meas model
 
@@ -29,6 +29,15 @@ loop-behav: meas
 	cd build/behavioural && ngspice -b ../../benches/loop/behavioural.sp > behavioural.log 2>&1
 	build/meas/labon_measure lock build/behavioural/behavioural.txt --ref 'v(ref)' --fb 'v(fb)' \
 	  --vco 'v(ck)' --n 14 --vth 0.9
+
+# the logic bench outside sign-off, in a scratch folder under build
+logic:
+	mkdir -p build
+	dir=$$(mktemp -d $(CURDIR)/build/logic.XXXXXX) && SIGNOFF_DIR=$$dir bash benches/logic/run.sh
+
+# planted slips in copies must move the logic bench's figures
+logic-test:
+	bash benches/logic/test.sh
 
 # tuning curves and lock transient, from the last sign-off run
 plots:
