@@ -9,8 +9,10 @@ header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 vdd=${SIGNOFF_VDD:?}
 measure=$root/build/meas/labon_measure
+model=$root/build/model/labon_model
 fref=50e6
 [ -x "$measure" ] || { echo "loop: $measure is not built (make meas)" >&2; exit 1; }
+[ -x "$model" ] || { echo "loop: $model is not built (make model)" >&2; exit 1; }
 cd "$dir"
 start=$SECONDS
 
@@ -188,6 +190,14 @@ echo "step_ps = $(head -1 loop14.phase | awk '{printf "%.1f", $2 * 1e12}')"
 # the row bounds the static phase error's size; its sign is printed beside it
 sed 's/^static_phase_ps = /static_phase_signed_ps = /' lock14.txt
 awk '$1 == "static_phase_ps" { v = $3; printf "static_phase_ps = %.6g\n", v < 0 ? -v : v }' lock14.txt
+
+# the model re-runs the same step from the same preset with the blocks measured at this corner
+mkdir -p model
+(cd "$root" && SIGNOFF_DIR="$dir/model" bash benches/model/run.sh params) > model/params.out \
+  || fail "the model's block measurements failed (see model/)"
+grep '_cpu_s = ' model/params.out
+"$model" step model/params.txt --n 14 --band "$band14" --icp-code "$icp_code" --vctrl "$vctrl14" --phase loop14.phase \
+  || fail "the model's step run failed"
 
 # spur over the final locked window only
 last_ref=$(tail -1 loop14.phase | awk '{print $1}')
