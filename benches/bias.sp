@@ -1,78 +1,185 @@
-* labon_bias testbench: en step with vdd up, outputs into consumer diodes
+* labon_bias testbench: en step with vdd up, outputs into their own consumers
 Vdd vdd 0 {vdd}
-Ven en 0 pwl(0 0 200n 0 200.1n {vdd})
-xbias en ring cp bufi bufq div tap vdd 0 labon_bias
+Ven en 0 pwl(0 0 20n 0 20.1n {vdd})
+Vsupbias vdd vddbias 0
+xbias en ring cp bufi bufq div tap vddbias 0 labon_bias
 
-* consumer diodes, each behind a 0 V current probe
+* each output behind a 0 V current probe
 Vring ring dring 0
 Vcp cp dcp 0
 Vbufi bufi dbufi 0
 Vbufq bufq dbufq 0
 Vdiv div ddiv 0
 Vtap tap dtap 0
-xdring dring dring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pump input as a diode; the pump's own bench takes ib_cp into the pump
 xdcp dcp dcp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdbufi dbufi dbufi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdbufq dbufq dbufq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xddiv ddiv ddiv 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdtap dtap dtap 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ring in its slowest band at the bottom of the window, where its fixed tail carries most of the current
+Vctrl vctrl 0 0.45
+Vsupring vdd vddring 0
+Xring vctrl vdd vdd vdd dring op0 on0 op1 on1 op2 on2 op3 on3 vddring 0 labon_ring
+
+* A real ring starts from its own noise; a 100 ps kick after en stands in for it.
+Ikick 0 op0 pulse(0 20u 70n 20p 20p 100p 1)
+
+* tap loads as in the loop, trim at mid code
+Xbufi op0 on0 0 0 0 0 vdd dbufi clk_i vdd 0 labon_outbuf
+Xbufq op2 on2 0 0 0 0 vdd dbufq clk_q vdd 0 labon_outbuf
+Xbufd op1 on1 0 0 0 0 vdd ddiv ck vdd 0 labon_outbuf
+Xtap op3 on3 dtap vdd 0 labon_tapload
+Cclki clk_i 0 100f
+Cclkq clk_q 0 100f
+Cck ck 0 10f
+
+* every output and the ring's supply through two 2 ns RC sections, to drop the cycle ripple
+Fring 0 fring1 Vsupring 1
+Rring1 fring1 0 1k
+Cring1 fring1 0 2p
+Bring2 0 fring2 i=v(fring1)/1k
+Rring2 fring2 0 1k
+Cring2 fring2 0 2p
+Foring 0 foring1 Vring 1
+Roring1 foring1 0 1k
+Coring1 foring1 0 2p
+Boring2 0 foring2 i=v(foring1)/1k
+Roring2 foring2 0 1k
+Coring2 foring2 0 2p
+Focp 0 focp1 Vcp 1
+Rocp1 focp1 0 1k
+Cocp1 focp1 0 2p
+Bocp2 0 focp2 i=v(focp1)/1k
+Rocp2 focp2 0 1k
+Cocp2 focp2 0 2p
+Fobufi 0 fobufi1 Vbufi 1
+Robufi1 fobufi1 0 1k
+Cobufi1 fobufi1 0 2p
+Bobufi2 0 fobufi2 i=v(fobufi1)/1k
+Robufi2 fobufi2 0 1k
+Cobufi2 fobufi2 0 2p
+Fobufq 0 fobufq1 Vbufq 1
+Robufq1 fobufq1 0 1k
+Cobufq1 fobufq1 0 2p
+Bobufq2 0 fobufq2 i=v(fobufq1)/1k
+Robufq2 fobufq2 0 1k
+Cobufq2 fobufq2 0 2p
+Fodiv 0 fodiv1 Vdiv 1
+Rodiv1 fodiv1 0 1k
+Codiv1 fodiv1 0 2p
+Bodiv2 0 fodiv2 i=v(fodiv1)/1k
+Rodiv2 fodiv2 0 1k
+Codiv2 fodiv2 0 2p
+Fotap 0 fotap1 Vtap 1
+Rotap1 fotap1 0 1k
+Cotap1 fotap1 0 2p
+Botap2 0 fotap2 i=v(fotap1)/1k
+Rotap2 fotap2 0 1k
+Cotap2 fotap2 0 2p
 
 * loop-filter resistor R2 as the pump sees it, read with 1 uA
 Ir2 0 r2 1u
 xr2 r2 0 0 sky130_fd_pr__res_high_po w=1.0 l=24
 
 * Plain trap leaves the probe currents alternating from point to point, so xmu damps it.
-.options method=trap xmu=0.4
-.tran 1n 3u 0 2n
+* The ring runs through the whole transient; reltol 0.003 and 100 ps steps halve its cost and
+* moved no settling time by more than 1 ns against 25 ps steps at the default tolerance.
+.options method=trap xmu=0.4 reltol=0.003
+.tran 100p 1.25u
 
 .control
 run
-let ring = i(vring)
-let cp = i(vcp)
-let bufi = i(vbufi)
-let bufq = i(vbufq)
-let div = i(vdiv)
-let tap = i(vtap)
-let r2 = v(r2) / 1u
-meas tran iring find ring at=3u
-meas tran icp find cp at=3u
-meas tran ibufi find bufi at=3u
-meas tran ibufq find bufq at=3u
-meas tran idiv find div at=3u
-meas tran itap find tap at=3u
-meas tran rr2 find r2 at=3u
+meas tran rr2 find v(r2) at=1.25u
 
-* settling: last time each output leaves a 1 % band around its final value
-let ering = abs(ring / iring - 1)
-let ecp = abs(cp / icp - 1)
-let ebufi = abs(bufi / ibufi - 1)
-let ebufq = abs(bufq / ibufq - 1)
-let ediv = abs(div / idiv - 1)
-let etap = abs(tap / itap - 1)
-let eall = max(max(max(ering, ecp), max(ebufi, ebufq)), max(ediv, etap))
+* final values over the last 100 ns, which must not differ from the 100 ns before by 0.2 %
+let still = 0
+meas tran end_oring avg v(foring2) from=1.15u to=1.25u
+meas tran early_oring avg v(foring2) from=1.05u to=1.15u
+if abs(early_oring / end_oring - 1) > 0.002
+  let still = still + 1
+end
+meas tran end_ocp avg v(focp2) from=1.15u to=1.25u
+meas tran early_ocp avg v(focp2) from=1.05u to=1.15u
+if abs(early_ocp / end_ocp - 1) > 0.002
+  let still = still + 1
+end
+meas tran end_obufi avg v(fobufi2) from=1.15u to=1.25u
+meas tran early_obufi avg v(fobufi2) from=1.05u to=1.15u
+if abs(early_obufi / end_obufi - 1) > 0.002
+  let still = still + 1
+end
+meas tran end_obufq avg v(fobufq2) from=1.15u to=1.25u
+meas tran early_obufq avg v(fobufq2) from=1.05u to=1.15u
+if abs(early_obufq / end_obufq - 1) > 0.002
+  let still = still + 1
+end
+meas tran end_odiv avg v(fodiv2) from=1.15u to=1.25u
+meas tran early_odiv avg v(fodiv2) from=1.05u to=1.15u
+if abs(early_odiv / end_odiv - 1) > 0.002
+  let still = still + 1
+end
+meas tran end_otap avg v(fotap2) from=1.15u to=1.25u
+meas tran early_otap avg v(fotap2) from=1.05u to=1.15u
+if abs(early_otap / end_otap - 1) > 0.002
+  let still = still + 1
+end
+meas tran end_ring avg v(fring2) from=1.15u to=1.25u
+meas tran early_ring avg v(fring2) from=1.05u to=1.15u
+if abs(early_ring / end_ring - 1) > 0.002
+  let still = still + 1
+end
+
+* settling at the bias outputs: last time each leaves a 1 % band around its final value
+let eoring = abs(v(foring2) / end_oring - 1)
+let eocp = abs(v(focp2) / end_ocp - 1)
+let eobufi = abs(v(fobufi2) / end_obufi - 1)
+let eobufq = abs(v(fobufq2) / end_obufq - 1)
+let eodiv = abs(v(fodiv2) / end_odiv - 1)
+let eotap = abs(v(fotap2) / end_otap - 1)
+let ering = abs(v(fring2) / end_ring - 1)
+let eall = max(max(max(eoring, eocp), max(eobufi, eobufq)), max(eodiv, eotap))
 meas tran tsettle when eall=0.01 cross=last
 
-let ivdd = -i(vdd)
-meas tran ivdd_avg avg ivdd from=2.5u to=3u
-meas tran vsup find v(vdd) at=3u
+* settling in the consumers: the ring's tail current and the divider buffer's bias input
+meas tran tring when ering=0.01 cross=last
+meas tran tdiv when eodiv=0.01 cross=last
 
-let i_ring_ua = iring * 1e6
-let i_cp_ua = icp * 1e6
-let i_bufi_ua = ibufi * 1e6
-let i_bufq_ua = ibufq * 1e6
-let i_div_ua = idiv * 1e6
-let i_tap_ua = itap * 1e6
-let icp_r2_v = icp * rr2 * 7
-let settle_ns = (tsettle - 200n) * 1e9
-let power_mw = ivdd_avg * vsup * 1e3
-echo "i_ring_ua = $&i_ring_ua"
-echo "i_cp_ua = $&i_cp_ua"
-echo "i_bufi_ua = $&i_bufi_ua"
-echo "i_bufq_ua = $&i_bufq_ua"
-echo "i_div_ua = $&i_div_ua"
-echo "i_tap_ua = $&i_tap_ua"
-echo "icp_r2_v = $&icp_r2_v"
-echo "settle_ns = $&settle_ns"
-echo "power_mw = $&power_mw"
+* the ring must be running at the end
+let vd = v(op0) - v(on0)
+meas tran vdmax max vd from=1.15u to=1.25u
+
+meas tran ibias avg i(vsupbias) from=1.15u to=1.25u
+meas tran vsup find v(vdd) at=1.25u
+
+* each filter section has a unit gain at DC, 1 uA reads as 1 mV
+let i_ring_ua = end_oring * 1e3
+let i_cp_ua = end_ocp * 1e3
+let i_bufi_ua = end_obufi * 1e3
+let i_bufq_ua = end_obufq * 1e3
+let i_div_ua = end_odiv * 1e3
+let i_tap_ua = end_otap * 1e3
+let icp_r2_v = end_ocp / 1k * rr2 / 1u * 7
+let settle_ns = (tsettle - 20n) * 1e9
+let ring_settle_ns = (tring - 20n) * 1e9
+let div_settle_ns = (tdiv - 20n) * 1e9
+let power_mw = ibias * vsup * 1e3
+if still > 0
+  echo "bias: $&still outputs still move over the last 200 ns, no figures"
+else
+  echo "i_ring_ua = $&i_ring_ua"
+  echo "i_cp_ua = $&i_cp_ua"
+  echo "i_bufi_ua = $&i_bufi_ua"
+  echo "i_bufq_ua = $&i_bufq_ua"
+  echo "i_div_ua = $&i_div_ua"
+  echo "i_tap_ua = $&i_tap_ua"
+  echo "icp_r2_v = $&icp_r2_v"
+  echo "settle_ns = $&settle_ns"
+  if vdmax > 0.3
+    echo "ring_settle_ns = $&ring_settle_ns"
+  else
+    echo "bias: the ring is not oscillating at the end of the run, no ring settling figure"
+  end
+  echo "div_settle_ns = $&div_settle_ns"
+  echo "power_mw = $&power_mw"
+end
 .endc
 .end

@@ -25,11 +25,23 @@ xmds start enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 
 * outputs, 20 uA each
 * Each output is its own mirror of mp2, so one consumer cannot steal another's current.
-xmoring ib_ring biasp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 x mp2, L=2 for compliance
+xmoring ib_ring biasp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 m=2 ad=0.93 as=0.93 pd=7.78 ps=7.78 $ 1.6 x mp2, 8 uA that rises with temperature
+xmorc ib_ring rgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=2 m=2 ad=1.39 as=1.39 pd=10.18 ps=10.18 $ 2.4 x mrp, 12 uA that falls with temperature
 xmobufi ib_bufi biasp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 x mp2, L=2 for compliance
 xmobufq ib_bufq biasp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 x mp2, L=2 for compliance
 xmodiv ib_div biasp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 x mp2, L=2 for compliance
 xmotap ib_tap biasp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 x mp2, L=2 for compliance
+
+* ring reference, a threshold-referenced 5 uA that falls with temperature
+* Mixed 3 : 2 with the core's current, it cancels the ring's own rise with temperature at fixed tail current.
+xmr1 rdrive rsense vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ wide, near weak inversion for a steep Vgs tempco
+xmr2 rgate rdrive rsense vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower, low Vgs for headroom at 1.71 V
+xrr rsense vss vss sky130_fd_pr__res_high_po w=0.35 l=115 $ Vgs over about 115 kohm
+xmrp rgate rgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as the core mirror
+xmrb rdrive rgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 into mr1
+xmrs rdrive biasp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ start-up trickle from the core, about 0.1 uA
+xmrdp rgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xmrdn rdrive enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 
 * vdd divider for the pump reference
 xrd1 vdd half vss sky130_fd_pr__res_high_po w=0.35 l=700 $ 0.7 Mohm, 1.3 uA
@@ -148,6 +160,9 @@ Cw_seg38 seg38 vss 2.5f
 Cw_seg39 seg39 vss 2.5f
 Cw_seg40 seg40 vss 2.5f
 Cw_seg41 seg41 vss 2.5f
+Cw_rdrive rdrive vss 3f
+Cw_rsense rsense vss 4f
+Cw_rgate rgate vss 4f
 Cw_ib_ring ib_ring vss 32f
 Cw_ib_cp ib_cp vss 32f
 Cw_ib_bufi ib_bufi vss 32f

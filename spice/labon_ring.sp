@@ -13,9 +13,9 @@ XIP outn inp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 ad=2.9 as=2.9 pd=2
 XIN outp inn tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt for speed, minimum L
 
 * tail: fixed part from ib plus the degenerated vctrl part
-XT tail nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 14 x ib, 0.28 mA, keeps it running at 0.45 V
-XV tail vctrl deg vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0 to 0.3 mA over the window
-XR deg vss vss sky130_fd_pr__res_high_po w=0.69 l=2.5 $ about 1.7 kohm, sets Kvco
+XT tail nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 12 x ib, 0.24 mA, keeps it running at 0.45 V
+XV tail vctrl deg vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0 to 0.3 mA over the window
+XR deg vss vss sky130_fd_pr__res_high_po w=0.69 l=1.25 $ about 0.9 kohm, sets Kvco; more would eat the tail's headroom at 1.25 V
 
 Cw_tail tail vss 3f
 Cw_deg deg vss 2.5f
