@@ -104,7 +104,7 @@ while pass < 2
     meas tran tgo when vd=0.4 rise=1
     if tgo > 0
 * Four periods are timed from 5 ns after the swing first reaches 0.4 V. The slowest band at ss
-* and -40 C read 0.3 % faster from there than from 20 ns, and 24 ns covers its four periods.
+* and -40 C read at most 0.45 % slower from there than from 20 ns, and 24 ns covers its four periods.
       let tfrom = tgo + 5e-9
       meas tran t1 when vd=0 rise=1 from=$&tfrom
       meas tran t5 when vd=0 rise=5 from=$&tfrom
