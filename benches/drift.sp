@@ -174,6 +174,8 @@ if failed > 0
 else
 * the ring's own drift at vmid against 27 C and 1.8 V, every band
   let ring_drift = 0
+  let drift_band = 0
+  let drift_at = 0
   let k = 0
   while k < 8
     let c = 0
@@ -181,6 +183,8 @@ else
       let dev = 100*abs(fmhz[24*c+3*k+1]/fmhz[96+3*k+1] - 1)
       if dev > ring_drift
         let ring_drift = dev
+        let drift_band = k
+        let drift_at = c
       end
       let c = c + 1
     end
@@ -233,6 +237,9 @@ else
   let to_temp = temps[at_to]
   let to_vdd = supplies[at_to]
   echo "drift: least margin at $&at_target MHz in band $&at_band, chosen at $&from_temp C and $&from_vdd V, vctrl $&at_end V at $&to_temp C and $&to_vdd V"
+  let drift_temp = temps[drift_at]
+  let drift_vdd = supplies[drift_at]
+  echo "drift: the ring's own drift is largest in band $&drift_band at $&drift_temp C and $&drift_vdd V"
   echo "ring_drift_pct = $&ring_drift"
   echo "drift_margin_pct = $&worst"
 end
