@@ -76,10 +76,6 @@ Botap2 0 fotap2 i=v(fotap1)/1k
 Rotap2 fotap2 0 1k
 Cotap2 fotap2 0 2p
 
-* loop-filter resistor R2 as the pump sees it, read with 1 uA
-Ir2 0 r2 1u
-xr2 r2 0 0 sky130_fd_pr__res_high_po w=1.0 l=24
-
 * Plain trap leaves the probe currents alternating from point to point, so xmu damps it.
 * The ring runs through the whole transient; reltol 0.003 and 100 ps steps halve its cost and
 * moved no settling time by more than 1 ns against 25 ps steps at the default tolerance.
@@ -88,7 +84,6 @@ xr2 r2 0 0 sky130_fd_pr__res_high_po w=1.0 l=24
 
 .control
 run
-meas tran rr2 find v(r2) at=1.25u
 
 * final values over the last 100 ns, which must not differ from the 100 ns before by 0.2 %
 let still = 0
@@ -157,7 +152,6 @@ let i_bufi_ua = end_obufi * 1e3
 let i_bufq_ua = end_obufq * 1e3
 let i_div_ua = end_odiv * 1e3
 let i_tap_ua = end_otap * 1e3
-let icp_r2_v = end_ocp / 1k * rr2 / 1u * 7
 let settle_ns = (tsettle - 20n) * 1e9
 let ring_settle_ns = (tring - 20n) * 1e9
 let div_settle_ns = (tdiv - 20n) * 1e9
@@ -171,7 +165,6 @@ else
   echo "i_bufq_ua = $&i_bufq_ua"
   echo "i_div_ua = $&i_div_ua"
   echo "i_tap_ua = $&i_tap_ua"
-  echo "icp_r2_v = $&icp_r2_v"
   echo "settle_ns = $&settle_ns"
   if vdmax > 0.3
     echo "ring_settle_ns = $&ring_settle_ns"
