@@ -137,3 +137,156 @@ the shortest run that shows it, where the part exists.
      - Bias bench row ``bias_settling`` at tt, ss and ff, each at -40 C and 125 C (worst
        443 ns, schematic). The model's lock time with the start wait included comes with
        the model.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed by reading every netlist, bench and measurement, by
+short runs of single blocks at single corners and crossings, and by reading the loop's
+waveforms from a whole CI run. The plan was revised where a finding touched it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 12
+     - RING_12_CASE
+     - Loses lock in the field while every corner row passes.
+     - RING_12_FIX
+     - RING_12_TEST
+   * - 13
+     - The ring measured 0.55 of f per volt, not 0.3, so the first loop ran at the pump's
+       lowest code (40 uA) at 1.1 times nominal gain with no code below it.
+     - Blocks phase_margin and bandwidth_high at some band.
+     - PUMP_13_FIX
+     - PUMP_13_TEST
+   * - 14
+     - Bias settling was judged at the bias output into a small diode. With the pump on ib_cp
+       at ss and 125 C its UP current settled in 682 ns at code 0 and 1566 ns at code 7,
+       against a 640 ns start wait.
+     - A healthy part can mis-search (finding 11).
+     - PUMP_14_FIX
+     - PUMP_14_TEST
+   * - 15
+     - PFD reset overlap was 306 ps at ss and -40 C against 150 to 300 ps. CI ran ss only at
+       125 C (267 ps), so the miss was never seen.
+     - Fails a row at an allowed crossing.
+     - The reset NOR's pull-up is 1.84 um instead of 1.47 um, which centres the overlap:
+       199 ps at tt, 156 to 287 ps over tt, ss and ff at -40 and 125 C (schematic).
+     - Rows ``pfd_reset``, ``pfd_window_lead`` and ``pfd_window_quiet`` run at -40 and
+       125 C at every corner. The reference buffer's duty moved to its own short bench
+       (``refbuf``), so the temperature runs stay cheap.
+   * - 16
+     - DUTY_16_CASE
+     - Blocks duty_after_trim.
+     - DUTY_16_FIX
+     - DUTY_16_TEST
+   * - 17
+     - The buffer bench drove a fixed 1.3 V common mode, above the ring's own. Driven by the
+       ring at ss and -40 C the buffer sat at 53.9 % at mid code and code 0 reached only
+       46.8 %.
+     - Blocks duty_after_trim at a crossing.
+     - DUTY_17_FIX
+     - DUTY_17_TEST
+   * - 18
+     - The detector rows only showed +-2 % decisions from mid-rail without mismatch, and the
+       detector's RC settled in 0.86 us against the planned 320 ns a bit.
+     - Blocks duty_after_trim.
+     - DUTY_18_FIX
+     - DUTY_18_TEST
+   * - 19
+     - On a second machine the loop bench's settling runs took 37 to 45 CPU-minutes a corner,
+       and the tt bench with its 800 MHz power run passed its 60-minute time-out: SIGNOFF
+       FAIL, CI red.
+     - CI fails on another machine.
+     - Every run of the loop bench is sized in reference cycles. The settling run at N = 14
+       takes 2 ln(step / 0.5 ns) / wc for the step, with wc from the measured Kvco at the
+       preset, plus 24 locked cycles (44 cycles at tt for a 3.3 ns step, instead of 100).
+       The power run starts aligned and takes 17 cycles instead of 50. Each run prints its
+       CPU time.
+     - The loop bench at tt, ss and ff in CI, with ``loop14_cpu_s``, ``power16_cpu_s`` and
+       ``loop_cpu_s`` printed. LOOP_19_TIMES
+   * - 20
+     - ``static_phase_ps`` averaged the last 20 cycles of a tail still moving about 1 ps a
+       cycle, so the stretch row's -47 ps at ss was an artefact of the run's length.
+     - A figure that is untrue.
+     - ``labon_measure lock`` prints the static phase only from a window of 20 locked cycles
+       whose least-squares line moves less than 2 ps, or as the asymptote of an exponential
+       fitted to the whole locked tail (``static_phase_fitted = 1``), kept only where the fit
+       without the tail's last quarter lands within 2 ps of it. The loop bench prints the
+       size of the error as ``static_phase_ps`` and its sign beside it.
+     - Measurement tests with a quiet tail, exponential tails of both signs, a two-mode tail
+       and a ramp. In the shortened transistor runs the tail still moves (the slow mode of
+       R2 C2 after the step), so no static phase is printed and the stretch row stays open.
+   * - 21
+     - ``power_mw`` was averaged over 700 to 1000 ns of the N = 16 run with no check that the
+       loop was locked there or at 800 MHz, and the run's start assumed the first fb edge
+       comes 3.3 VCO periods early.
+     - A figure that can pass while the loop is off frequency.
+     - ``labon_measure locked-power`` takes the supply current only over the last 10 whole
+       reference cycles, all locked, with ck at N fref within 0.1 %, and fails otherwise. The
+       run starts from the measured early fb edge (1.7 VCO periods at N = 16, 1.26 at
+       N = 14 at tt).
+     - Measurement tests (the window's place and length, 0.08 % passing and 0.2 % either
+       way refused, too short a lock, a lost lock, a missing column). At tt the power run
+       locks within two cycles and measures 799.7 MHz.
+   * - 22
+     - PUMP_22_CASE
+     - Static phase and model_agreement.
+     - PUMP_22_FIX
+     - PUMP_22_TEST
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 23
+     - The drift budget took 22 % of reach from the vmid slope times 0.4 V, but the measured
+       f(vctrl) is S-shaped, so the bands serving 600 to 800 MHz reach only 14 % down at tt
+       and 10.5 to 12.4 % at ss; after the search's 9.5 % residual, 1 to 3 % is left at ss.
+     - band_drift fails at ss with no drift at all.
+     - RING_23_FIX
+     - RING_23_TEST
+   * - 24
+     - A pump code chosen from N alone cannot hold the gain window: at code 3 near vmid the
+       gain is 1.0 at tt, 0.69 at ss and 1.34 at ff, and 0.45 where a band holds its target
+       only near the window top.
+     - bandwidth_low and phase_margin at ss.
+     - MODEL_24_FIX
+     - MODEL_24_TEST
+   * - 25
+     - With the detector waiting out its 0.86 us RC, one trim search costs 21 to 25
+       CPU-minutes, and the row needs 30 searches.
+     - duty_after_trim cannot run in CI.
+     - DUTY_25_FIX
+     - DUTY_25_TEST
+   * - 26
+     - The duty budget used 1.9 of its 2 %, and five bits of the first DAC reached only about
+       6.8 % at ff against 8 % of offset plus 1.1 % of shift; the code is frozen while the
+       die warms.
+     - duty_after_trim, and duty drift in the field.
+     - DUTY_26_FIX The logic tracks one LSB toward the detector's side after two agreeing
+       decisions while locked.
+     - DUTY_26_TEST The logic's unit cases ``duty_tracks_while_locked`` and
+       ``duty_step_needs_two_decisions`` (stand-in fb, not the model).
+   * - 27
+     - The start wait was to be the pump's settling at its largest code plus 20 %, 94 cycles,
+       against its own cap of 64, and with 94 cycles the lock path took 14.94 us against 15.
+     - lock_time.
+     - The start wait (64 cycles, ``START_WAIT``) covers only what the search uses: the ring,
+       the divider and the pump's vmid tie. The close never comes earlier than 248 cycles
+       after release (``PUMP_WAIT``), when the pump's switching current must have settled.
+     - PUMP_27_TEST

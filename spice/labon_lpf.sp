@@ -19,7 +19,7 @@ XR3e r3d r3e vss sky130_fd_pr__res_high_po w=1 l=12 m=2
 XR3f r3e r3f vss sky130_fd_pr__res_high_po w=1 l=12 m=2
 XR3g r3f vctrl vss sky130_fd_pr__res_high_po w=1 l=12 m=2
 
-* C3 0.3 pF; the ring's vctrl input adds about 41 fF at 0.85 V, so C3 is 0.34 pF in all
+* C3 0.3 pF; the ring's vctrl input adds about 29 fF at 0.85 V, so C3 is 0.33 pF in all
 XC3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 
 * wire loads
