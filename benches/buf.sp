@@ -1,140 +1,147 @@
-labon output buffer, tap load and duty detector bench
+labon output buffer and tap load bench
 
-* ring-like differential drive, 800 MHz, 0.3 V a side around 1.3 V, 2 kohm source
+* Tap 0 as labon_ring drives it at 800 MHz, behind 1 kohm, as in the duty bench: a fundamental
+* and a third harmonic with the ring's common mode, differential peak and crossing slope.
+.param cm=1.268 a1=0.390 a3=0.035
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
-Vp sp 0 sin(1.3 0.3 800e6 0 0 0)
-Vn sn 0 sin(1.3 0.3 800e6 0 0 180)
-Rp sp inp 2k
-Rn sn inn 2k
+Vp1 p1 0 sin({cm} {a1} 800e6 0 0 0)
+Vp3 sp p1 sin(0 {a3} 2.4e9 0 0 0)
+Vn1 n1 0 sin({cm} {a1} 800e6 0 0 180)
+Vn3 sn n1 sin(0 {a3} 2.4e9 0 0 180)
+Rp sp inp 1k
+Rn sn inn 1k
+Cp inp 0 8f
+Cn inn 0 8f
+Btemp temp 0 v=temper
 Iib vddb ib 20u
 Vt0 t0 0 0
 Vt1 t1 0 0
 Vt2 t2 0 0
 Vt3 t3 0 0
-Vt4 t4 0 {vdd}
-Xbuf inp inn t0 t1 t2 t3 t4 ib out vddb 0 labon_outbuf
+Vt4 t4 0 0
+Vt5 t5 0 {vdd}
+Xbuf inp inn t0 t1 t2 t3 t4 t5 ib out vddb 0 labon_outbuf
 Cload out 0 100f
 
-* input capacitance: both cells biased at the drive's common mode, ac on one input
-Vcm cm 0 1.3
+* input capacitance: both cells biased at the drive's common mode and at mid code, ac on one input
+Vcm cm 0 {cm}
 Vacb inb cm dc 0 ac 1
 Vacbn inbn cm dc 0 ac 1
 Vact inl cm dc 0 ac 1
 Iibb vdd ibb 20u
 Iibn vdd ibn 20u
 Iibt vdd ibt 20u
-Xbufac inb cm vdd 0 0 0 vdd ibb outac vdd 0 labon_outbuf
-Xbufacn cm inbn vdd 0 0 0 vdd ibn outacn vdd 0 labon_outbuf
+Xbufac inb cm 0 0 0 0 0 vdd ibb outac vdd 0 labon_outbuf
+Xbufacn cm inbn 0 0 0 0 0 vdd ibn outacn vdd 0 labon_outbuf
 Xtap inl cm ibt vdd 0 labon_tapload
 Cloadac outac 0 100f
 Cloadacn outacn 0 100f
 
-* duty detector: rail-to-rail 100 MHz pulse behind 200 ohm, 50 MHz clock through an inverter
-Vdin dsrc 0 pulse(0 {vdd} 0 60p 60p 5.14n 10n)
-Rdin dsrc din 200
-Cdin din 0 100f
-Vck cks 0 pulse({vdd} 0 0 100p 100p 10n 20n)
-Xcki ck cks 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xckp ck cks vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-Xdet ck din dhi vdd 0 labon_dutydet
-Cdhi dhi 0 5f
-
-* The average starts at mid-rail rather than at the operating point of the pulse
-* source (0 V), which would cost 5 us of settling for every detector run.
-.ic v(xdet.avg)={vdd/2}
-
 .options method=trap
 .control
-set noaskquit
-let vh = @vdd[dc]
-let half = vh/2
-let tstop = 12*1.25e-9
-set smax = 0
-set prev = -1
-set nfail = 0
-set dlys = failed
-set pws = failed
+set num_threads=1
 
-* duty over trim codes; every carry boundary, both ends and mid are covered
-alter vdin dc = 0
-foreach code 0 1 2 3 4 7 8 15 16 17 23 24 30 31
-  let c = $code
-  let v0 = (c - 2*floor(c/2))*vh
-  let v1 = (floor(c/2) - 2*floor(c/4))*vh
-  let v2 = (floor(c/4) - 2*floor(c/8))*vh
-  let v3 = (floor(c/8) - 2*floor(c/16))*vh
-  let v4 = floor(c/16)*vh
-  alter vt0 dc = v0
-  alter vt1 dc = v1
-  alter vt2 dc = v2
-  alter vt3 dc = v3
-  alter vt4 dc = v4
-  tran 2p $&tstop
-  let tr1 = 0
-  let tr2 = 0
-  let tf1 = 0
-  let tf2 = 0
-  meas tran tr1 when v(out)=$&half rise=8
-  meas tran tr2 when v(out)=$&half rise=9
-  meas tran tf1 when v(out)=$&half fall=8
-  meas tran tf2 when v(out)=$&half fall=9
-  let tp = tr2 - tr1
-  let d = -1
-  if tp > 0
-    let d = (tf1 - tr1)/tp
-    if d < 0
-      let d = (tf2 - tr1)/tp
-    end
-    let d = 100*d
-  else
-    set nfail = "$nfail + 1"
+* drive at -40 and 125 C for each corner (tt also at 27 C): common mode, fundamental and third
+* harmonic, from the ring's tap 0 as described above; a supply that is no corner's has no drive
+op
+let vh = v(vdd)
+let tc = v(temp)
+let known = 0
+if abs(vh - 1.8) < 0.01
+  compose temps values -40 27 125
+  compose cms values 1.221 1.268 1.321
+  compose a1s values 0.3743 0.3897 0.3787
+  compose a3s values 0.0308 0.0352 0.0332
+  let known = 1
+end
+if abs(vh - 1.71) < 0.01
+  compose temps values -40 42.5 125
+  compose cms values 1.046 1.1155 1.185
+  compose a1s values 0.3215 0.33965 0.3578
+  compose a3s values 0.0230 0.02415 0.0253
+  let known = 1
+end
+if abs(vh - 1.89) < 0.01
+  compose temps values -40 42.5 125
+  compose cms values 1.375 1.4065 1.438
+  compose a1s values 0.4169 0.40885 0.4008
+  compose a3s values 0.0474 0.0441 0.0408
+  let known = 1
+end
+if known = 0
+  echo "buf: no drive for vdd $&vh"
+  quit 1
+end
+let seg = 0
+if tc > temps[1]
+  let seg = 1
+end
+let w = (tc - temps[seg])/(temps[seg+1] - temps[seg])
+let dcm = cms[seg] + w*(cms[seg+1] - cms[seg])
+let da1 = a1s[seg] + w*(a1s[seg+1] - a1s[seg])
+let da3 = a3s[seg] + w*(a3s[seg+1] - a3s[seg])
+echo "drive cm $&dcm a1 $&da1 a3 $&da3 at $&tc C"
+alterparam cm = $&dcm
+alterparam a1 = $&da1
+alterparam a3 = $&da3
+reset
+
+
+* duty over trim codes: both ends, mid and every carry, each with its lower neighbour
+set vhs = "$&vh"
+set cms = "$&dcm"
+setplot const
+let vh = $vhs
+compose codes values 0 1 2 3 4 7 8 15 16 31 32 47 48 62 63
+let ncodes = length(codes)
+let duty = vector(ncodes)
+let i = 0
+while i < ncodes
+  let c = codes[i]
+  let j = 0
+  while j < 6
+    let bit = vh*(floor(c/2^j) - 2*floor(c/2^(j+1)))
+    alter vt$&j dc = $&bit
+    let j = j + 1
   end
-  if $code = 0
-    echo "duty_lo_pct = $&d"
-  end
-  if $code = 31
-    echo "duty_hi_pct = $&d"
-  end
-  if $code = 16
-    echo "duty_mid_pct = $&d"
-    let xr = 0
-    let xf = 0
-    let ibv = 0
-    let orr = 0
-    let off = 0
-    meas tran xr when v(inp)=v(inn) rise=8
-    meas tran xf when v(inp)=v(inn) fall=8
-    meas tran orr when v(out)=$&half rise=1 from=$&xr
-    meas tran off when v(out)=$&half fall=1 from=$&xf
-    let dly = 0.5*((orr - xr) + (off - xf))*1e12
-    meas tran ibv avg i(vddb) from=$&tr1 to=$&tr2
+  tran 10p 12n 0 10p
+  meas tran tr1 when v(out)=$&vh/2 rise=4
+  meas tran tf1 when v(out)=$&vh/2 fall=1 from=tr1
+  meas tran tr2 when v(out)=$&vh/2 rise=8
+  let d = 100*(tf1 - tr1)/((tr2 - tr1)/4)
+  echo "code $&c duty $&d"
+  let duty[i] = d
+  if c = 32
+    meas tran xr when v(inp)=v(inn) rise=4
+    meas tran orr when v(out)=$&vh/2 rise=1 from=xr
+    meas tran ibv avg i(vddb) from=tr1 to=tr2
+    let dly = (orr - xr)*1e12
     let pw = -ibv*vh*1e3
-    set dlys = "$&dly"
-    set pws = "$&pw"
+    echo "delay_ps = $&dly"
+    echo "power_mw = $&pw"
+    echo "duty_mid_pct = $&d"
   end
-  let prev = $prev
-  let smax = $smax
-  if prev >= 0
-    let s = abs(d - prev)
+  destroy all
+  setplot const
+  let i = i + 1
+end
+let dlo = duty[0]
+let dhi = duty[ncodes - 1]
+echo "duty_lo_pct = $&dlo"
+echo "duty_hi_pct = $&dhi"
+let smax = 0
+let i = 1
+while i < ncodes
+  if codes[i] - codes[i - 1] = 1
+    let s = abs(duty[i] - duty[i - 1])
     if s > smax
       let smax = s
     end
   end
-  let prev = d
-  let brk = ($code = 4) + ($code = 8) + ($code = 17) + ($code = 24)
-  if brk > 0
-    let prev = -1
-  end
-  set prev = "$&prev"
-  set smax = "$&smax"
-  echo "code $code duty $&d"
+  let i = i + 1
 end
-let nf = $nfail
-echo "step_max_pct = $smax"
-echo "delay_ps = $dlys"
-echo "power_mw = $pws"
-echo "duty_fail_count = $&nf"
+echo "step_max_pct = $&smax"
 
 * input capacitance at 800 MHz
 ac lin 1 800e6 800e6
@@ -148,28 +155,5 @@ echo "cin_outbuf_inn_ff = $&cbnf"
 echo "cin_inn_over_inp = $&cpn"
 echo "cin_tapload_ff = $&ctf"
 echo "cin_ratio = $&cratio"
-
-* detector, with the buffer drive stopped
-alter @vp[sin] = [ 1.3 0 800e6 0 0 0 ]
-alter @vn[sin] = [ 1.3 0 800e6 0 0 180 ]
-foreach pct 52 48
-  let pw = $pct*10e-9/100 - 60e-12
-  alter @vdin[pulse] = [ 0 $&vh 0 60p 60p $&pw 10e-9 ]
-  tran 1n 1.5u
-  let r1 = 0
-  let r2 = 0
-  let f1 = 0
-  meas tran r1 when v(din)=$&half rise=140
-  meas tran f1 when v(din)=$&half fall=140
-  meas tran r2 when v(din)=$&half rise=141
-  let dd = 100*(f1 - r1)/(r2 - r1)
-  let q = v(dhi)[length(v(dhi))-1]
-  let bit = 0
-  if q > half
-    let bit = 1
-  end
-  echo "din_duty_$pct = $&dd"
-  echo "dhi_$pct = $&bit"
-end
 .endc
 .end

@@ -1,20 +1,26 @@
 * labon_dutydet: duty-cycle detector, RC average against vdd/2 and clocked comparator
 .subckt labon_dutydet clk in dhi vdd vss
 
-* averaging RC and matched reference; every resistor is one 171k unit, so the
-* two-unit divider halves vdd through the same Thevenin resistance as the signal side
-Xra in avg vss sky130_fd_pr__res_high_po w=0.35 l=172 $ 171k, with 5 pF corner 186 kHz
-Xrh1 vdd rh vss sky130_fd_pr__res_high_po w=0.35 l=172
-Xrh2 rh ref vss sky130_fd_pr__res_high_po w=0.35 l=172
-Xrl1 ref rl vss sky130_fd_pr__res_high_po w=0.35 l=172
-Xrl2 rl vss vss sky130_fd_pr__res_high_po w=0.35 l=172
-Xca avg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, also soaks up kickback
-Xcr ref vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* two-pole average, 6 ns then 25 ns: a step of 16 trim codes settles to 0.05 % of duty in
+* about 135 ns, and the 800 MHz ripple left at the comparator is under 1 mV
+Xr1 in m1 vss sky130_fd_pr__res_high_po w=1 l=74 $ 24k
+Xc1 m1 vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.25 pF
+Xr2 m1 avg vss sky130_fd_pr__res_high_po w=1 l=77 $ 25k
+Xc2 avg vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, also soaks up kickback
+
+* mid-rail reference, a replica of the average: 48k from each rail gives the 24k of the first
+* resistor, so kickback recovers alike on both inputs; 148 squares each hold mid-rail to
+* 0.06 % of vdd (one sigma)
+Xrh vdd mr vss sky130_fd_pr__res_high_po w=1 l=148 $ 48k
+Xrl mr vss vss sky130_fd_pr__res_high_po w=1 l=148 $ 48k
+Xcm mr vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+Xrr mr ref vss sky130_fd_pr__res_high_po w=1 l=77 $ 25k
+Xcr ref vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * StrongARM latch, evaluates while clk is high
 Xmt ts clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch
-Xm1 x1 avg ts vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 um2 a side for low offset
-Xm2 x2 ref ts vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 um2 a side for low offset
+Xm1 x1 avg ts vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 um2 a side for low offset
+Xm2 x2 ref ts vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 um2 a side for low offset
 Xm3 op on x1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xm4 on op x2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xm5 op on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -41,8 +47,8 @@ Xpo dhi qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26
 * estimated wire loads
 Cw_avg avg vss 4f
 Cw_ref ref vss 4f
-Cw_rh rh vss 3f
-Cw_rl rl vss 3f
+Cw_m1 m1 vss 3f
+Cw_mr mr vss 3f
 Cw_ts ts vss 2.5f
 Cw_x1 x1 vss 2.5f
 Cw_x2 x2 vss 2.5f

@@ -1,0 +1,155 @@
+labon duty after the detector-driven trim search, I and Q outputs
+
+* Tap 0 as labon_ring drives it at 800 MHz, behind 1 kohm: a fundamental and a third harmonic
+* that give the ring's common mode, its differential peak and its slope at the crossing, as
+* measured on labon_ring at vmid, band 1, with its four tap loads, forced to 800 MHz (table in
+* the control section). The Q output is the same circuit with its own mismatch; one output a
+* sample keeps the search near a CPU-minute.
+.param cm=1.268 a1=0.390 a3=0.035
+Vdd vdd 0 {vdd}
+Vp1 p1 0 sin({cm} {a1} 800e6 0 0 0)
+Vp3 pi p1 sin(0 {a3} 2.4e9 0 0 0)
+Vn1 n1 0 sin({cm} {a1} 800e6 0 0 180)
+Vn3 ni n1 sin(0 {a3} 2.4e9 0 0 180)
+Rpi pi op0 1k
+Rni ni on0 1k
+Cpi op0 0 8f
+Cni on0 0 8f
+
+* temperature, to pick the drive
+Btemp temp 0 v=temper
+
+* bias, as in the loop
+Ven en 0 {vdd}
+Xbias en ib_ring ib_cp ib_bufi ib_bufq ib_div ib_tap vdd 0 labon_bias
+Rring ib_ring 0 20k
+Rcp ib_cp 0 50k
+Rdiv ib_div 0 20k
+Rtap ib_tap 0 20k
+
+* buffer under test; the SAR alters these bits
+Vti0 ti0 0 0
+Vti1 ti1 0 0
+Vti2 ti2 0 0
+Vti3 ti3 0 0
+Vti4 ti4 0 0
+Vti5 ti5 0 {vdd}
+Xbufi op0 on0 ti0 ti1 ti2 ti3 ti4 ti5 ib_bufi clk_i vdd 0 labon_outbuf
+Cli clk_i 0 100f
+
+* detector on the 50 MHz reference, through an inverter as from the reference buffer
+Vck cks 0 pulse({vdd} 0 0 200p 200p 9.8n 20n)
+Rck cks ckr 50
+Xckn ck ckr 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xckp ck ckr vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+Xdeti ck clk_i dhi_i vdd 0 labon_dutydet
+Cdi dhi_i 0 5f
+
+* The trim starts with the averages settled at mid code; a start at mid-rail is within 0.5 %
+* of that and saves the settling from the operating point.
+.ic v(xdeti.avg)={vdd/2} v(xdeti.m1)={vdd/2}
+
+.options method=trap
+.control
+set num_threads=1
+
+* drive at -40 and 125 C for each corner (tt also at 27 C): common mode, fundamental and third
+* harmonic, from the ring's tap 0 as described above; a supply that is no corner's has no drive
+op
+let vh = v(vdd)
+let tc = v(temp)
+let known = 0
+if abs(vh - 1.8) < 0.01
+  compose temps values -40 27 125
+  compose cms values 1.221 1.268 1.321
+  compose a1s values 0.3743 0.3897 0.3787
+  compose a3s values 0.0308 0.0352 0.0332
+  let known = 1
+end
+if abs(vh - 1.71) < 0.01
+  compose temps values -40 42.5 125
+  compose cms values 1.046 1.1155 1.185
+  compose a1s values 0.3215 0.33965 0.3578
+  compose a3s values 0.0230 0.02415 0.0253
+  let known = 1
+end
+if abs(vh - 1.89) < 0.01
+  compose temps values -40 42.5 125
+  compose cms values 1.375 1.4065 1.438
+  compose a1s values 0.4169 0.40885 0.4008
+  compose a3s values 0.0474 0.0441 0.0408
+  let known = 1
+end
+if known = 0
+  echo "duty: no drive for vdd $&vh"
+  quit 1
+end
+let seg = 0
+if tc > temps[1]
+  let seg = 1
+end
+let w = (tc - temps[seg])/(temps[seg+1] - temps[seg])
+let dcm = cms[seg] + w*(cms[seg+1] - cms[seg])
+let da1 = a1s[seg] + w*(a1s[seg+1] - a1s[seg])
+let da3 = a3s[seg] + w*(a3s[seg+1] - a3s[seg])
+echo "drive cm $&dcm a1 $&da1 a3 $&da3 at $&tc C"
+alterparam cm = $&dcm
+alterparam a1 = $&da1
+alterparam a3 = $&da3
+reset
+
+* SAR, most significant bit first, in one transient: at each step the bits are altered and
+* the run resumes, so the average starts from the last code as in the part. A high dhi
+* means duty above 50 %, so that bit is cleared again. One decision 7 reference cycles
+* after each step is the detector's decision time; the logic waits 25.
+stop when time > 140n
+tran 20p 900n 0 20p
+let bitlen = 140e-9
+let tend = bitlen
+let vh = v(vdd)[0]
+let code = 0
+let k = 5
+while k >= 0
+  let n = length(v(dhi_i))
+  let q = v(dhi_i)[n-1]
+  if k = 5
+    let t0 = tend - 30e-9
+    meas tran r1 when v(clk_i)=$&vh/2 rise=1 from=$&t0
+    meas tran f1 when v(clk_i)=$&vh/2 fall=1 from=$&r1
+    meas tran r5 when v(clk_i)=$&vh/2 rise=5 from=$&t0
+    let untrimmed = 100*(f1 - r1)/((r5 - r1)/4)
+  end
+  if q < vh/2
+    let code = code + 2^k
+  end
+  echo "bit $&k dhi $&q code $&code"
+  let k = k - 1
+  let trial = code
+  if k >= 0
+    let trial = code + 2^k
+    let tend = tend + bitlen
+  else
+    let tend = tend + 30e-9
+  end
+  let j = 0
+  while j < 6
+    let bit = vh*(floor(trial/2^j) - 2*floor(trial/2^(j+1)))
+    alter vti$&j dc = $&bit
+    let j = j + 1
+  end
+  delete all
+  stop when time > $&tend
+  resume
+end
+
+* duty over the last four periods at the code found
+let t0 = tend - 8e-9
+meas tran r1 when v(clk_i)=$&vh/2 rise=1 from=$&t0
+meas tran f1 when v(clk_i)=$&vh/2 fall=1 from=$&r1
+meas tran r5 when v(clk_i)=$&vh/2 rise=5 from=$&t0
+let trimmed = 100*(f1 - r1)/((r5 - r1)/4)
+echo "code $&code"
+echo "duty_pct = $&trimmed"
+echo "duty_untrimmed_pct = $&untrimmed"
+.endc
+.end
