@@ -21,47 +21,62 @@ Xrn8 n8 vss vss sky130_fd_pr__res_high_po w=0.69 l=3.18 $ 1.5 kohm
 
 * trim DAC: a bit at 1 steers its current into d1 (longer high time), at 0 into d2.
 * The switch gates swing only to vcas, so the switches work as cascodes and d1, d2
-* see the same capacitance at every code.
+* see the same capacitance at every code. The gate drivers run from vcas, so their PMOS
+* and the second NMOS are lvt, or they stall in subthreshold at ss and -40 C.
 Xmb0 t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xpb0 t0b t0 vcas vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpb0 t0b t0 vcas vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.16 as=0.16 pd=1.68 ps=1.68
 Xmb1 t1b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xpb1 t1b t1 vcas vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpb1 t1b t1 vcas vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.16 as=0.16 pd=1.68 ps=1.68
 Xmb2 t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xpb2 t2b t2 vcas vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpb2 t2b t2 vcas vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.16 as=0.16 pd=1.68 ps=1.68
 Xmb3 t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xpb3 t3b t3 vcas vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpb3 t3b t3 vcas vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.16 as=0.16 pd=1.68 ps=1.68
 Xmb4 t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xpb4 t4b t4 vcas vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpb4 t4b t4 vcas vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.16 as=0.16 pd=1.68 ps=1.68
 Xmb5 t5b t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xpb5 t5b t5 vcas vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xmg0 g0 t0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xpg0 g0 t0b vcas vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xmg1 g1 t1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xpg1 g1 t1b vcas vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xmg2 g2 t2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xpg2 g2 t2b vcas vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xmg3 g3 t3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xpg3 g3 t3b vcas vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xmg4 g4 t4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xpg4 g4 t4b vcas vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xmg5 g5 t5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xpg5 g5 t5b vcas vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpb5 t5b t5 vcas vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.16 as=0.16 pd=1.68 ps=1.68
+Xmg0 g0 t0b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpg0 g0 t0b vcas vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.16 as=0.16 pd=1.68 ps=1.68
+Xmg1 g1 t1b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpg1 g1 t1b vcas vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.16 as=0.16 pd=1.68 ps=1.68
+Xmg2 g2 t2b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpg2 g2 t2b vcas vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.16 as=0.16 pd=1.68 ps=1.68
+Xmg3 g3 t3b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpg3 g3 t3b vcas vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.16 as=0.16 pd=1.68 ps=1.68
+Xmg4 g4 t4b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpg4 g4 t4b vcas vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.16 as=0.16 pd=1.68 ps=1.68
+Xmg5 g5 t5b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpg5 g5 t5b vcas vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
 * cascode level
 Xrc1 vdd vcas vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k, 9 uA divider
 Xrc2 vcas vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * sinks
-Xms0 s0 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 4.5 sets the trim step
-Xms1 s1 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4.5 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 units
-Xms2 s2 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 units
-Xms3 s3 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4.5 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 units
-Xms4 s4 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4.5 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 units
-Xms5 s5 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4.5 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 32 units
-Xmsf sf ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4.5 m=31 mult=31 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit centres code 32, 30 cancel the mirrors' own +3 % at tt
+Xms0a s0 ib s0_1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three L 1 devices in series make a unit of about 0.4 uA that tracks the L 1 tail
+Xms0b s0_1 ib s0_2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xms0c s0_2 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xms1a s1 ib s1_1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 units
+Xms1b s1_1 ib s1_2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xms1c s1_2 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xms2a s2 ib s2_1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 units
+Xms2b s2_1 ib s2_2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xms2c s2_2 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xms3a s3 ib s3_1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 units
+Xms3b s3_1 ib s3_2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xms3c s3_2 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xms4a s4 ib s4_1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 units
+Xms4b s4_1 ib s4_2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xms4c s4_2 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xms5a s5 ib s5_1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 32 units
+Xms5b s5_1 ib s5_2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xms5c s5_2 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmsfa sf ib sf_1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=47 mult=47 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit centres code 32, 46 pull the mid-code duty down toward 50 %
+Xmsfb sf_1 ib sf_2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=47 mult=47 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmsfc sf_2 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=47 mult=47 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * steering switches, m equal to the bit weight so every switch runs at the same density
-Xsf d2 vcas sf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=31 mult=31 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always on
+Xsf d2 vcas sf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=47 mult=47 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always on
 Xsa0 d1 g0 s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xsb0 d2 t0b s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xsa1 d1 g1 s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
