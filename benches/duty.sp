@@ -1,4 +1,4 @@
-labon duty after the detector-driven trim search, I and Q outputs
+labon duty after the detector-driven trim search
 
 * Tap 0 as labon_ring drives it at 800 MHz, behind 1 kohm: a fundamental and a third harmonic
 * that give the ring's common mode, its differential peak and its slope at the crossing, as
@@ -45,8 +45,9 @@ Xckp ck ckr vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.9
 Xdeti ck clk_i dhi_i vdd 0 labon_dutydet
 Cdi dhi_i 0 5f
 
-* The trim starts with the averages settled at mid code; a start at mid-rail is within 0.5 %
-* of that and saves the settling from the operating point.
+* The averages start at mid-rail rather than at the operating point, which saves their settling.
+* In the part they have settled at mid code before the search; from mid-rail they move toward the
+* same answer, so the first decision has the same sign.
 .ic v(xdeti.avg)={vdd/2} v(xdeti.m1)={vdd/2}
 
 .options method=trap
