@@ -1,20 +1,20 @@
 * labon_dutydet: duty-cycle detector, RC average against vdd/2 and clocked comparator
 .subckt labon_dutydet clk in dhi vdd vss
 
-* two-pole average, 6 ns then 25 ns: a step of 16 trim codes settles to 0.05 % of duty in
-* about 135 ns, and the 800 MHz ripple left at the comparator is under 1 mV
-Xr1 in m1 vss sky130_fd_pr__res_high_po w=1 l=74 $ 24k
+* two-pole average, 3.5 ns then 14 ns: a step of 16 trim codes settles to 0.05 % of duty in
+* about 80 ns, and the 800 MHz ripple left at the comparator is about 2 mV peak to peak
+Xr1 in m1 vss sky130_fd_pr__res_high_po w=1 l=43 $ 14k
 Xc1 m1 vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.25 pF
-Xr2 m1 avg vss sky130_fd_pr__res_high_po w=1 l=77 $ 25k
+Xr2 m1 avg vss sky130_fd_pr__res_high_po w=1 l=43 $ 14k
 Xc2 avg vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, also soaks up kickback
 
-* mid-rail reference, a replica of the average: 48k from each rail gives the 24k of the first
-* resistor, so kickback recovers alike on both inputs; 148 squares each hold mid-rail to
-* 0.06 % of vdd (one sigma)
-Xrh vdd mr vss sky130_fd_pr__res_high_po w=1 l=148 $ 48k
-Xrl mr vss vss sky130_fd_pr__res_high_po w=1 l=148 $ 48k
+* mid-rail reference, a replica of the average: 28k from each rail gives the 14k of the first
+* resistor, so kickback recovers alike on both inputs; resistors of 344 um2 each hold mid-rail
+* to about 0.06 % of vdd (one sigma)
+Xrh vdd mr vss sky130_fd_pr__res_high_po w=2 l=172 $ 28k
+Xrl mr vss vss sky130_fd_pr__res_high_po w=2 l=172 $ 28k
 Xcm mr vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-Xrr mr ref vss sky130_fd_pr__res_high_po w=1 l=77 $ 25k
+Xrr mr ref vss sky130_fd_pr__res_high_po w=1 l=43 $ 14k
 Xcr ref vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * StrongARM latch, evaluates while clk is high
