@@ -24,9 +24,9 @@ Xring vctrl vdd vdd vdd dring op0 on0 op1 on1 op2 on2 op3 on3 vddring 0 labon_ri
 Ikick 0 op0 pulse(0 20u 70n 20p 20p 100p 1)
 
 * tap loads as in the loop, trim at mid code
-Xbufi op0 on0 0 0 0 0 vdd dbufi clk_i vdd 0 labon_outbuf
-Xbufq op2 on2 0 0 0 0 vdd dbufq clk_q vdd 0 labon_outbuf
-Xbufd op1 on1 0 0 0 0 vdd ddiv ck vdd 0 labon_outbuf
+Xbufi op0 on0 0 0 0 0 0 vdd dbufi clk_i vdd 0 labon_outbuf
+Xbufq op2 on2 0 0 0 0 0 vdd dbufq clk_q vdd 0 labon_outbuf
+Xbufd op1 on1 0 0 0 0 0 vdd ddiv ck vdd 0 labon_outbuf
 Xtap op3 on3 dtap vdd 0 labon_tapload
 Cclki clk_i 0 100f
 Cclkq clk_q 0 100f

@@ -16,9 +16,9 @@ Rcp ib_cp 0 50k
 Xring vctrl b0 b1 b2 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd 0 labon_ring
 
 * tap loads as in the loop, trim at mid code
-Xbufi op0 on0 0 0 0 0 vdd ib_bufi clk_i vdd 0 labon_outbuf
-Xbufq op2 on2 0 0 0 0 vdd ib_bufq clk_q vdd 0 labon_outbuf
-Xbufd op1 on1 0 0 0 0 vdd ib_div ck vdd 0 labon_outbuf
+Xbufi op0 on0 0 0 0 0 0 vdd ib_bufi clk_i vdd 0 labon_outbuf
+Xbufq op2 on2 0 0 0 0 0 vdd ib_bufq clk_q vdd 0 labon_outbuf
+Xbufd op1 on1 0 0 0 0 0 vdd ib_div ck vdd 0 labon_outbuf
 Xtap op3 on3 ib_tap vdd 0 labon_tapload
 Cclki clk_i 0 100f
 Cclkq clk_q 0 100f

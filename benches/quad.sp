@@ -16,13 +16,13 @@ Rcp ib_cp 0 50k
 Xring vctrl b0 b1 b2 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd 0 labon_ring
 
 * I and Q buffers at mid trim code, each into 100 fF
-Xbufi op0 on0 0 0 0 0 vdd ib_bufi clk_i vdd 0 labon_outbuf
-Xbufq op2 on2 0 0 0 0 vdd ib_bufq clk_q vdd 0 labon_outbuf
+Xbufi op0 on0 0 0 0 0 0 vdd ib_bufi clk_i vdd 0 labon_outbuf
+Xbufq op2 on2 0 0 0 0 0 vdd ib_bufq clk_q vdd 0 labon_outbuf
 Cclki clk_i 0 100f
 Cclkq clk_q 0 100f
 
 * divider buffer into the prescaler, dividing by 4; pout carries the two counters' clock inputs
-Xbufd op1 on1 0 0 0 0 vdd ib_div ck vdd 0 labon_outbuf
+Xbufd op1 on1 0 0 0 0 0 vdd ib_div ck vdd 0 labon_outbuf
 Xpresc ck 0 pout vdd 0 labon_presc45
 Cpout pout 0 15f
 

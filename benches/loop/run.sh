@@ -59,9 +59,9 @@ Vb2 b2 0 {bit2*vdd}
 xbias en ib_ring ib_cp ib_bufi ib_bufq ib_div ib_tap vdd 0 labon_bias
 Rcp ib_cp 0 50k
 xring vctrl b0 b1 b2 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd 0 labon_ring
-xbufi op0 on0 0 0 0 0 vdd ib_bufi clk_i vdd 0 labon_outbuf
-xbufq op2 on2 0 0 0 0 vdd ib_bufq clk_q vdd 0 labon_outbuf
-xdivbuf op1 on1 0 0 0 0 vdd ib_div ck vdd 0 labon_outbuf
+xbufi op0 on0 0 0 0 0 0 vdd ib_bufi clk_i vdd 0 labon_outbuf
+xbufq op2 on2 0 0 0 0 0 vdd ib_bufq clk_q vdd 0 labon_outbuf
+xdivbuf op1 on1 0 0 0 0 0 vdd ib_div ck vdd 0 labon_outbuf
 xtap op3 on3 ib_tap vdd 0 labon_tapload
 Cli clk_i 0 100f
 Clq clk_q 0 100f
@@ -144,10 +144,10 @@ Vhold hold 0 0
 Vhsel0 hsel0 0 {vdd}
 Vhsel1 hsel1 0 0
 Vdivrst div_rst 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
-Vti ti4 0 {vdd}
-Vtq tq4 0 {vdd}
+Vti ti5 0 {vdd}
+Vtq tq5 0 {vdd}
 xpll ref_in en b0 b1 b2 m4 a0 a1 icp0 icp1 icp2 hold hsel0 hsel1 div_rst
-+ 0 0 0 0 ti4 0 0 0 0 tq4
++ 0 0 0 0 0 ti5 0 0 0 0 0 tq5
 + clk_i clk_q ref fb win_up win_dn dhi_i dhi_q vdd 0 labon_pll
 Cli clk_i 0 100f
 Clq clk_q 0 100f

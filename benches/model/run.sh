@@ -61,9 +61,9 @@ Vb2 b2 0 {bit2*vdd}
 xbias en ib_ring ib_cp ib_bufi ib_bufq ib_div ib_tap vdd 0 labon_bias
 Rcp ib_cp 0 50k
 xring vctrl b0 b1 b2 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd 0 labon_ring
-xbufi op0 on0 0 0 0 0 vdd ib_bufi clk_i vdd 0 labon_outbuf
-xbufq op2 on2 0 0 0 0 vdd ib_bufq clk_q vdd 0 labon_outbuf
-xdivbuf op1 on1 0 0 0 0 vdd ib_div ck vdd 0 labon_outbuf
+xbufi op0 on0 0 0 0 0 0 vdd ib_bufi clk_i vdd 0 labon_outbuf
+xbufq op2 on2 0 0 0 0 0 vdd ib_bufq clk_q vdd 0 labon_outbuf
+xdivbuf op1 on1 0 0 0 0 0 vdd ib_div ck vdd 0 labon_outbuf
 xtap op3 on3 ib_tap vdd 0 labon_tapload
 Cli clk_i 0 100f
 Clq clk_q 0 100f
