@@ -87,7 +87,8 @@ while i < count
   alterparam bit2 = \$&bb2
   alterparam vc = \$&vnow
   reset
-  tran 20p 26n 0 20p
+  * long enough for five periods of the slowest band at ss (about 300 MHz) after the start
+  tran 20p 34n 0 20p
   let vdiff = v(op0) - v(on0)
   meas tran tgo when vdiff=0.4 rise=1
   let tfrom = tgo + 8e-9
