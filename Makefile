@@ -2,7 +2,7 @@
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
 
-.PHONY: all meas meas-test model model-test loop loop-behav logic logic-test plots test clean
+.PHONY: all meas meas-test model model-test loop loop-behav logic logic-test logic-tables plots test clean
 
 all: meas model
 
@@ -38,6 +38,11 @@ logic:
 # planted slips in copies must move the logic bench's figures
 logic-test:
 	bash benches/logic/test.sh
+
+# the logic bench's parameter files at tt, ss, ff and ff at 125 C, from the model bench's block
+# decks (ngspice, about ten CPU-minutes a corner); the files are committed under tests/cases/logic
+logic-tables: model
+	bash benches/logic/tables.sh
 
 # tuning curves and lock transient, from the last sign-off run
 plots:

@@ -1,6 +1,6 @@
 #!/bin/bash
-# Logic bench: lint, Yosys synthesis for sky130_fd_sc_hd, and the Icarus reset test and unit
-# testbench, each on the RTL and on the netlist
+# Logic bench: lint, Yosys synthesis for sky130_fd_sc_hd, the Icarus reset test and unit testbench,
+# each on the RTL and on the netlist, then the logic closing the loop model
 set -euo pipefail
 
 root=$PWD
@@ -10,7 +10,7 @@ rtl=("$root"/rtl/*.sv)
 
 fail() { echo "logic: $*" >&2; exit 1; }
 
-for tool in iverilog vvp verilator yosys; do
+for tool in iverilog vvp verilator yosys make g++; do
   command -v $tool > /dev/null || fail "$tool is not installed on this machine"
 done
 [ -f "${rtl[0]}" ] || fail "no RTL in $root/rtl"
@@ -118,6 +118,25 @@ grep -E "^FAIL " unit_gates.log | sed 's/^FAIL /FAIL gates /' || true
 [ "$(figure unit_cases unit_gates.log)" = "$unit_cases" ] || fail "the netlist ran another number of unit cases"
 unit_gates=$(figure unit_failures unit_gates.log)
 echo "unit_failures_gates = $unit_gates"
+
+# the logic around the loop model, from the parameter files of tt, ss and ff
+make -s -C "$root/model" all > model_build.log 2>&1 || fail "the loop model does not build (see $dir/model_build.log)"
+model=$root/build/model
+verilator_root=$(verilator --getenv VERILATOR_ROOT)
+g++ -O2 -Wall -Wextra -pedantic -std=c++17 -I"$root/model" -I"${EIGEN:-/usr/include/eigen3}" \
+  -isystem "$model/verilated" -isystem "$verilator_root/include" -isystem "$verilator_root/include/vltstd" \
+  -o loop_bench "$bench/loop_bench.cpp" "$bench/harness.cpp" "$model"/obj/{parameters,curves,loop}.o \
+  "$model/verilated/libVlabon_ctrl.a" "$model/verilated/libverilated.a" -lpthread > loop_build.log 2>&1 \
+  || fail "the loop bench does not build (see $dir/loop_build.log)"
+./loop_bench "$root/tests/cases/logic" > loop.log 2>&1 || fail "the loop bench failed to run (see $dir/loop.log)"
+grep -E "^(PASS|FAIL) " loop.log
+loop_cases=$(figure logic_bench_cases loop.log)
+[ "$(grep -c -E "^(PASS|FAIL) " loop.log)" = "$loop_cases" ] || fail "the loop bench printed another number of cases"
+failures=$(figure failures loop.log)
+flagged=$(figure impossible_search_flagged loop.log)
+echo "logic_bench_cases = $loop_cases"
+echo "failures = $failures"
+echo "impossible_search_flagged = $flagged"
 
 # times must run in this shell, because a subshell starts its own count
 times > cpu.txt

@@ -7,12 +7,15 @@ mkdir -p "$root/build"
 work=$(mktemp -d "$root/build/logic-test.XXXXXX")
 failed=0
 
-# the bench on a copy of rtl and benches, with an optional patch, output in bench.txt
+# the bench on a copy of the sources and the built model, with an optional patch and an optional
+# file removed, output in bench.txt
 run_copy() {
-  local name=$1 patch=${2:-} copy=$work/$1
-  mkdir -p "$copy/out"
-  cp -r "$root/rtl" "$root/benches" "$copy/"
+  local name=$1 patch=${2:-} removed=${3:-} copy=$work/$1
+  mkdir -p "$copy/out" "$copy/build"
+  cp -rp "$root/rtl" "$root/benches" "$root/model" "$root/tests" "$copy/"
+  cp -rp "$root/build/model" "$copy/build/"
   [ -z "$patch" ] || (cd "$copy" && patch -s -p1 < "$root/$patch")
+  [ -z "$removed" ] || rm "$copy/$removed"
   status=0
   (cd "$copy" && SIGNOFF_DIR=$copy/out bash benches/logic/run.sh) > "$copy/bench.txt" 2>&1 || status=$?
 }
@@ -48,6 +51,8 @@ for figure in reset_x_outputs reset_x_outputs_gates lint_warnings synth_latches 
   unit_failures_gates; do
   expect clean $figure max 0
 done
+expect clean impossible_search_flagged min 1
+clean_failures=$(value failures clean)
 
 run_copy latch tests/faults/logic_latch.patch
 expect latch synth_latches min 1
@@ -63,6 +68,14 @@ expect no_reset reset_x_outputs_gates min 1
 run_copy search_direction tests/faults/search_direction.patch
 expect search_direction unit_failures min 1
 expect search_direction unit_failures_gates min 1
+expect search_direction failures min $((${clean_failures:-0} + 1))
+
+run_copy no_table "" tests/cases/logic/params_ss.txt
+if [ "$status" != 0 ] && ! grep -q "^failures = " "$work/no_table/bench.txt"; then
+  verdict "no_table fails with no loop figure" ok
+else
+  verdict "no_table fails with no loop figure" "exit $status"
+fi
 
 run_copy syntax tests/faults/logic_syntax.patch
 if [ "$status" != 0 ] && ! grep -q " = " "$work/syntax/bench.txt"; then
