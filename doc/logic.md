@@ -121,8 +121,49 @@ cell models. For the unit testbench that netlist keeps the three nets it watches
 count, check_running), which costs a few cells against the netlist whose figures are printed.
 The unit testbench drives the logic from a behavioural stand-in for the loop (a fixed fb count
 per band while the pump is held, fb locked to ref or never locking once the loop is closed), so
-it checks the logic's own sequences and not the loop; the logic bench around the loop model is
-a separate part. Each case prints PASS or FAIL with its name. `make logic` runs the same script
+it checks the logic's own sequences and not the loop. Each case prints PASS or FAIL with its name. `make logic` runs the same script
 in a scratch folder under build, and `make logic-test` runs it on copies with planted slips
 (a latch, an incomplete always_comb, a register without reset, the search stepping the wrong
 way, a syntax error), each of which must move its figure or fail the bench.
+
+## The logic around the loop model
+
+The bench's last part closes the loop: the Verilated labon_ctrl drives the loop model and the
+model drives it back, edge by edge (`benches/logic/loop_bench.cpp`, with the register bus, reset
+pulse, clock skew and duty model in `harness.cpp`). The model runs from the parameter files that
+the model bench's block decks give at tt, ss and ff, plus ff at 125 C for the warming case. They
+are generated files in `tests/cases/logic`, each naming its command on its first line, and
+`make logic-tables` writes them again through `signoff sim ... model` at each corner. That takes
+ngspice about ten CPU-minutes a corner, so CI reads the committed files and the bench needs no
+corner of its own. After a change to the ring, pump, filter, detector or divider the files must
+be generated again.
+
+Every case prints PASS or FAIL with its name, and a failed case lists what it missed. The bench
+prints `failures` (failed cases) and `impossible_search_flagged` (impossible searches that ended
+with cal_fail and never reported lock). It fails and prints neither when it cannot build, cannot
+read a parameter file or does not finish.
+
+Most cases end in the same lock check. The lock flag must come within 15 us of the start, with no
+cal_fail, on a band that holds the target between 0.45 and 1.25 V. Over the last microsecond fb
+must give as many edges as the reference and its mean period must be within 0.1 % of it, and
+vctrl must be inside the window.
+
+| case | what it does | passes when |
+|---|---|---|
+| band_gap_C_K_K+1 | target halfway (geometric) between the vmid frequencies of bands K and K+1, reference set to target / N with N nearest 50 MHz | lock check, band K or K+1 kept |
+| impossible_search_C_slow_ring, _fast_ring | every tuning curve scaled so band 0 at 1.25 V reaches only 0.85 x 800 MHz (N = 16), or band 7 at 0.45 V is still 1.15 x 600 MHz (N = 12) | cal_fail, never locked, the end band kept, hold stays set |
+| acquire_timeout_tt | pump currents scaled by 0.001, so the loop closes and cannot pull in | cal_fail 299 to 305 cycles after hold released, never locked, hold set again |
+| end_code_0_C, end_code_7_C | target where band 0 counts 30.5 (band 7 counts 33.5) at vmid, eight start phases of the reference and of the divider's first edge | lock check on the end band at every phase |
+| count_window_slowest_fb_ss, count_window_fastest_fb_ff | N = 16 at ss and N = 12 at ff; the divider's first edge moved in eighths of an fb period and the logic's clock skewed by 0 to 0.75 of a period against the PFD's reference, across the gate's edges | every count equals the fb edges inside its gate (one more or less only where an fb edge is within 0.1 ns of a gate edge), lock check, no lol and no drop once locked |
+| div_write_locked_tt | locked at N = 14, DIV written to N = 16 | N changes and lock drops at once, lock check within 15 us of the write |
+| div_write_refused_tt | locked at N = 14, DIV written with N = 17 | STATUS.err set by the write and not before, N stays 14, lock kept, no lol |
+| reset_mid_search_tt | rst_n low for 3 cycles during the second count, N = 16 written again after it | outputs in their reset state, lock check from the release |
+| close_step_C | every N from cold start | lock check, first fb edge after the close within 1 ns of its reference edge |
+| duty_moving_tt | duty before trim 52 % (I) and 48.6 % (Q), trim step 0.4 %; one microsecond after ready both move 1.2 % apart over 4 us | within 1.5 steps of 50 % at ready and 6 us after the move, codes moved, lock and ready kept |
+| reference_stop_tt | reference stopped for 2 us while locked, then restored | 0.3 us into the stop locked and ready low, lol, ref_lost and hold set; vctrl within 0.1 V of vmid at the end of the stop; lock check after the restore, ref_lost still set |
+| bias_late_C | ring frequency ramps linearly from zero to its final value over the first 2 us, every N | lock check |
+| warming_ff_-40_to_125 | locked at ff (-40 C), then the ring's frequency moved over 20 us by the ratio of its ff curves at 125 C and -40 C at the kept band and vctrl, every N | no lol or lock drop, band unchanged, lock check at the end |
+
+The drift in the warming case comes from the model bench's ring deck at ff, run once at the
+corner's -40 C and once at 125 C, the same crossing the drift bench takes. The bench prints the
+drift it applied for each N.
