@@ -129,7 +129,7 @@ g++ -O2 -Wall -Wextra -pedantic -std=c++17 -I"$root/model" -I"${EIGEN:-/usr/incl
   "$model/verilated/libVlabon_ctrl.a" "$model/verilated/libverilated.a" -lpthread > loop_build.log 2>&1 \
   || fail "the loop bench does not build (see $dir/loop_build.log)"
 ./loop_bench "$root/tests/cases/logic" > loop.log 2>&1 || fail "the loop bench failed to run (see $dir/loop.log)"
-grep -E "^(PASS|FAIL) " loop.log
+grep -E "^(PASS|FAIL|#) " loop.log
 loop_cases=$(figure logic_bench_cases loop.log)
 [ "$(grep -c -E "^(PASS|FAIL) " loop.log)" = "$loop_cases" ] || fail "the loop bench printed another number of cases"
 failures=$(figure failures loop.log)
