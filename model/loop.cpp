@@ -178,6 +178,8 @@ void Loop::apply_controls()
         fb_fall_ = inf;
         inputs_.fb = false;
     }
+    if (controls_.hold && !next.hold && hold_release_ < 0.0)
+        hold_release_ = time_;
     controls_ = next;
     if (!next.div_rst && !divider_running_) {
         // first fb edge after release, in VCO cycles, less the delay the fb edge carries
@@ -280,19 +282,19 @@ void Loop::run(double t_end, bool stop_at_lock)
     }
 }
 
-std::vector<double> Loop::phase_errors() const
+std::optional<double> Loop::first_error_after_close() const
 {
-    std::vector<double> errors;
-    for (double t : reference_edges_) {
-        if (feedback_edges_.empty())
-            break;
-        auto after = std::lower_bound(feedback_edges_.begin(), feedback_edges_.end(), t);
-        double best = after == feedback_edges_.end() ? *(after - 1) : *after;
-        if (after != feedback_edges_.begin() && std::fabs(*(after - 1) - t) < std::fabs(best - t))
-            best = *(after - 1);
-        errors.push_back(best - t);
-    }
-    return errors;
+    if (hold_release_ < 0.0 || feedback_edges_.empty())
+        return std::nullopt;
+    auto edge = std::lower_bound(reference_edges_.begin(), reference_edges_.end(), hold_release_ - same_time);
+    if (edge == reference_edges_.end())
+        return std::nullopt;
+    double t = *edge;
+    double best = feedback_edges_.front();
+    for (double fb : feedback_edges_)
+        if (std::fabs(fb - t) < std::fabs(best - t))
+            best = fb;
+    return best - t;
 }
 
 }  // namespace labon
