@@ -40,7 +40,7 @@ logic-test:
 	bash benches/logic/test.sh
 
 # the logic bench's parameter files at tt, ss, ff and ff at 125 C, from the model bench's block
-# decks (ngspice, about ten CPU-minutes a corner); the files are committed under tests/cases/logic
+# decks (ngspice, six to ten CPU-minutes a corner); the files are committed under tests/cases/logic
 logic-tables: model
 	bash benches/logic/tables.sh
 

@@ -134,7 +134,7 @@ pulse, clock skew and duty model in `harness.cpp`). The model runs from the para
 the model bench's block decks give at tt, ss and ff, plus ff at 125 C for the warming case. They
 are generated files in `tests/cases/logic`, each naming its command on its first line, and
 `make logic-tables` writes them again through `signoff sim ... model` at each corner. That takes
-ngspice about ten CPU-minutes a corner, so CI reads the committed files and the bench needs no
+ngspice six to ten CPU-minutes a corner, so CI reads the committed files and the bench needs no
 corner of its own. After a change to the ring, pump, filter, detector or divider the files must
 be generated again.
 
@@ -167,3 +167,7 @@ vctrl must be inside the window.
 The drift in the warming case comes from the model bench's ring deck at ff, run once at the
 corner's -40 C and once at 125 C, the same crossing the drift bench takes. The bench prints the
 drift it applied for each N.
+
+The reference stop, the late bias and the warming need the loop model to stop its reference and
+to scale the ring's frequency over a run (`Loop::stop_reference`, `Loop::set_frequency_scale`).
+Where the model has neither, those cases fail with "could not run" in their miss.
