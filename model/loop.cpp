@@ -42,7 +42,7 @@ double Loop::frequency() const
 {
     const TuningCurve& curve = bands_.at(controls_.band);
     double floor = 0.1 * curve.frequency(p_.window_low);
-    return std::max(curve.frequency(state_.vctrl), floor);
+    return std::max(curve.frequency(state_.vctrl), floor) * scale();
 }
 
 double Loop::pump_current() const
@@ -78,7 +78,7 @@ Loop::Matrix Loop::dynamics() const
     const TuningCurve& curve = bands_.at(controls_.band);
     double v0 = state_.vctrl;
     double f0 = frequency();
-    double kvco = f0 > curve.frequency(v0) ? 0.0 : curve.slope(v0);
+    double kvco = f0 > curve.frequency(v0) * scale() ? 0.0 : curve.slope(v0) * scale();
 
     Matrix m = Matrix::Zero();
     m(0, 0) = -(1.0 / f.r2 + 1.0 / f.r3 + tie_conductance) / f.c1;
@@ -206,16 +206,22 @@ void Loop::handle_events()
         drive_controller();
 
     if (next_ref_rise_ <= now) {
-        reference_edges_.push_back(next_ref_rise_);
-        up_on_ = std::min(up_on_, next_ref_rise_ + p_.pfd_ref_delay);
+        double edge = next_ref_rise_;
         next_ref_rise_ += period_;
-        inputs_.clk_ref = true;
-        drive_controller();
+        if (!stopped(edge)) {
+            reference_edges_.push_back(edge);
+            up_on_ = std::min(up_on_, edge + p_.pfd_ref_delay);
+            inputs_.clk_ref = true;
+            drive_controller();
+        }
     }
     if (next_ref_fall_ <= now) {
+        double edge = next_ref_fall_;
         next_ref_fall_ += period_;
-        inputs_.clk_ref = false;
-        drive_controller();
+        if (!stopped(edge)) {
+            inputs_.clk_ref = false;
+            drive_controller();
+        }
     }
 
     if (!pending_fb_.empty() && pending_fb_.front() <= now) {

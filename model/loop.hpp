@@ -7,6 +7,7 @@
 
 #include <Eigen/Dense>
 
+#include <functional>
 #include <optional>
 #include <vector>
 
@@ -48,6 +49,17 @@ public:
 
     // Frequency of the VCO now
     double frequency() const;
+
+    // No reference edge reaches the PFD or the controller in [from, to); the reference comes
+    // back on its old grid of edges
+    void stop_reference(double from, double to)
+    {
+        stop_from_ = from;
+        stop_to_ = to;
+    }
+
+    // Every band's f(vctrl) and its slope times scale(t), taken at the start of each step
+    void set_frequency_scale(std::function<double(double)> scale) { scale_ = std::move(scale); }
 
 private:
     using Matrix = Eigen::Matrix<double, 5, 5>;
@@ -96,6 +108,11 @@ private:
     double fb_fall_ = inf;
 
     double lock_time_ = -1.0;
+    double stop_from_ = inf;
+    double stop_to_ = inf;
+    std::function<double(double)> scale_;
+    double scale() const { return scale_ ? scale_(time_) : 1.0; }
+    bool stopped(double edge) const { return edge >= stop_from_ && edge < stop_to_; }
     double hold_release_ = -1.0;
 
     std::vector<double> reference_edges_;
