@@ -167,14 +167,15 @@ DECK
 
 # Run lengths in reference cycles. The crossover wc = Icp R2 Kvco / N comes from the measured
 # Kvco at the preset, with R2 and the pump code's current as designed. The step falls inside the
-# lock window after about 2 ln(step / window) / wc, and a window of 24 locked cycles follows it.
+# lock window within about 3 ln(step / window) / wc (20 cycles at ff, where the overshoot is
+# largest), and a window of 24 locked cycles follows it.
 icp_code=3
 icp_ua=36
 r2_kohm=8.56
 step_ns=3.3
 window_cycles=24
 settle_cycles=$(awk -v s="$step_ns" -v n=14 -v kvco="$kvco14" -v icp="$icp_ua" -v r2="$r2_kohm" -v f="$fref" -v w="$window_cycles" \
-  'BEGIN { wc = icp * 1e-6 * r2 * 1e3 * kvco * 1e6 / n; c = 2 * log(s / 0.5) / wc * f; printf "%d\n", int(c) + 1 + w }')
+  'BEGIN { wc = icp * 1e-6 * r2 * 1e3 * kvco * 1e6 / n; c = 3 * log(s / 0.5) / wc * f; printf "%d\n", int(c) + 1 + w }')
 echo "settle_run_cycles = $settle_cycles"
 
 # N = 14: the first fb edge after div_rst comes about 1.3 VCO periods early (1.26 at tt), so a
