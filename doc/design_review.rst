@@ -26,17 +26,20 @@ First review of the plan
      - C3 of 0.4 pF including the ring's vctrl input, R3 15 kohm, Icp 70 uA. That gives
        60 degrees and 2.2 MHz at tt, and 57 degrees and 1.3 to 3.4 MHz over gains of 0.6 to
        1.45 times nominal.
-     - The filter values are in ``labon_lpf`` and the transistor loop at tt uses them. The
-       model rows at every corner and the gain sweep against a hand value need the model,
-       which is not built yet (pending).
+     - The model's test sweeps the gain with the plan's nominal parts: 59.6 degrees and
+       2.17 MHz at nominal, 57.9 degrees at 0.6 times and 57.2 degrees with 3.36 MHz at 1.45
+       times; C3 at 1.5 pF gives 49.5 degrees. The model bench's rows at tt, ss and ff use the
+       filter solved from labon_lpf's own admittances.
    * - 2
      - A beta multiplier's current goes as 1/(mu R^2). At ss Icp rises about 1.15 and R2
        about 1.21, so Icp R2 rises about 1.35 and the margin falls to 46 degrees.
      - Blocks phase_margin at ss.
      - ib_cp is a fraction of vdd across a res_high_po drawn like R2, so Icp R2 holds over
        temperature and resistor corner.
-     - The bias bench prints ``icp_r2_v`` at every corner against a 10 % band around tt
-       (project row ``icp_r2``). The model's margin at ss is pending with the model.
+     - The pump bench prints Icp R2 (the pump's code 3 current from labon_bias times R2 drawn
+       as in labon_lpf) at every corner and both temperature ends against 10 % around tt
+       (row ``pump_icp_r2``: 0.283 to 0.327 V). The model's phase margin at ss is 59.5
+       degrees.
    * - 3
      - The binary search kept a bit on a count above 32 and ended up to a whole step above
        the target, never counting its final band. At tt, N = 14, it ended in band 3 with
@@ -45,8 +48,10 @@ First review of the plan
      - A fourth count on the neighbour across the target keeps the band whose count is
        nearer 32. cal_fail only for code 0 below 32, code 7 above 32, or 300 cycles without
        lock. Bands are at most 13 % apart and overlap by 40 %.
-     - The band spacing and overlap are printed by the osc bench. The logic-bench cases with
-       each corner's tuning table belong to the logic, which is not built yet (pending).
+     - The osc bench prints the band spacing and overlap. The logic bench around the model,
+       with each corner's measured tables, passes the target in every band gap (21 cases), the
+       impossible search at both ends of each corner (6 cases, flagged and never locked) and
+       the acquire time-out.
    * - 4
      - Band 0 reached 900 MHz at ss on the schematic, but an extracted ring runs at 0.45 to
        0.8 of its schematic, so range_high at ss fails once the ring is drawn. A plain binary
@@ -63,22 +68,25 @@ First review of the plan
      - Degrades lock-time margin.
      - Tie back at vmid first, release div_rst on a ref edge, and release hold one cycle
        later once the first fb edge has cleared the PFD.
-     - The transistor loop bench releases div_rst with the reference still low and sends the
-       first reference edge after the first fb edge, so no long UP pulse occurs. The close
-       step as the logic drives it is pending with the logic.
+     - The logic releases div_rst on a ref edge and hold one cycle later. The logic bench's
+       ``close_step`` cases at tt, ss and ff still fail: the prescaler runs through div_rst, so
+       the first fb edge comes 2.2 to 5.2 ns early (pending ``divider_first_edge``).
    * - 6
      - labon_bias had one ib_buf output shared by three buffers and none for the tap load.
      - Blocks duty_after_trim and the lock rows as written.
      - One bias output for each consumer; labon_tapload has its own ib port.
-     - The bias bench prints every output current at every corner. The quad bench with its
-       four tap loads is not built yet (pending).
+     - The bias bench feeds every output into its real consumer at every corner and both
+       temperature ends. The quad bench loads taps 0 and 2 with labon_outbuf into 100 fF, tap
+       1 with labon_outbuf into labon_presc45, and tap 3 with labon_tapload, each on its own
+       bias output, 10 samples at tt, ss and ff.
    * - 7
      - With the reference stopped, DN stayed high, vctrl fell to the band floor and the clocks
        ran 10 % slow while locked stayed 1.
      - Degrades margin and gives a false lock report.
      - A watchdog clocked by fb clears locked and ready, sets lol and ref_lost, and holds
        vctrl at vmid after 4 fb edges with no toggle from the ref domain.
-     - Logic-bench case with the reference stopped for 2 us, pending with the logic.
+     - The logic bench's ``reference_stop_tt`` case (the model's reference stopped for 2 us
+       and restored) passes.
    * - 8
      - The count was read while the fb side could still be counting, and at the 31 to 32 step
        six bits change at once. In lock the fb edge sits on the gate edge, so a check for
@@ -86,7 +94,10 @@ First review of the plan
      - Degrades margin; false cal_fail and false lol.
      - The fb side freezes its count and toggles done, read after a two-flop synchroniser;
        the window opens and closes on falling ref edges; the lock check accepts 32 +- 1.
-     - Logic-bench cases sweeping the fb phase across the gate edges, pending with the logic.
+     - The logic bench sweeps the fb phase across the gate edges at the slowest fb (ss) and the
+       fastest (ff): every count matches the fb edges in its gate. Both cases are listed misses
+       because those starts end in cal_fail from the end-code rule (finding 10), not from the
+       count.
 
 Second review of the plan
 -------------------------
@@ -112,11 +123,10 @@ the shortest run that shows it, where the part exists.
      - Loses lock in the field while every row passes.
      - A code chosen at any allowed temperature and supply must hold the target at all the
        others, and that drift is budgeted in each band's span.
-     - Still open. The drift bench (row ``band_drift``) chooses the band at each of the four
-       ends of the temperature and supply ranges and at the corner's own point, freezes it,
-       and measures the reach left at all the others for targets from 600 to 800 MHz. At tt
-       the least margin is -15.4 % (schematic), so the case holds and the row stands in
-       ``signoff/pending``.
+     - The drift bench (row ``band_drift``) chooses the band at each end of the temperature
+       and supply ranges, freezes it, and measures the reach left at all the others for
+       targets from 600 to 800 MHz. With the compensated ring current (finding 12) it is met at
+       tt, ss and ff (6.05, 1.21 and 1.31 %, schematic).
    * - 10
      - The end-code rule sets cal_fail on targets the end band can reach. At ff band 7 runs
        near 614 MHz at vmid, so N = 12 counts 32.7 and reads 33 in most starts; code 7
@@ -125,8 +135,10 @@ the shortest run that shows it, where the part exists.
      - At an end code, cal_fail is set only when the count is more than 2 away from 32;
        otherwise that code is kept and the loop is closed. Both ends are tested over several
        start phases.
-     - Not built yet. The rule is part of the logic's description in ``signoff/pending``
-       and its logic-bench cases come with the logic.
+     - The logic bench's ``end_code`` cases pass at tt, ss and ff over 8 start phases. The
+       rule is still tighter than a band's reach: the model's cold starts end in cal_fail at
+       ss for N = 15 and 16 and at ff for N = 12, though the end band holds the target (failure
+       note on the end band, pending under ``lock_time`` and ``logic_bench``).
    * - 11
      - The search starts 640 ns after reset, but nothing bounds the bias settling. A bias
        that needs 2 us leaves the ring 25 % slow during the first count, the search moves
@@ -134,9 +146,9 @@ the shortest run that shows it, where the part exists.
      - A healthy part can report cal_fail.
      - labon_bias has a settling limit of 500 ns from en to every output within 1 %, under
        the sequencer's 32-cycle (640 ns) start wait.
-     - Bias bench row ``bias_settling`` at tt, ss and ff, each at -40 C and 125 C (worst
-       443 ns, schematic). The model's lock time with the start wait included comes with
-       the model.
+     - Bias bench row ``bias_settling`` at tt, ss and ff, each at -40 C and 125 C, and the
+       settling rows in the consumers (findings 14 and 27). The logic bench's ``bias_late``
+       case passes at tt; at ss it meets the end-code cal_fail of finding 10.
 
 Review of the first loop
 ------------------------
@@ -155,23 +167,39 @@ waveforms from a whole CI run. The plan was revised where a finding touched it.
      - Fix
      - Test or run that covers it
    * - 12
-     - RING_12_CASE
+     - The ring's fixed tail current mirrored the beta multiplier (14.1 to 30.1 uA over the
+       crossings), so a band chosen at one end of -40 to 125 C and 1.71 to 1.89 V missed its
+       target at the other by 15.4 % of the target (drift bench, tt).
      - Loses lock in the field while every corner row passes.
-     - RING_12_FIX
-     - RING_12_TEST
+     - ``ib_ring`` is 8 uA from the beta multiplier plus 12 uA from a threshold-referenced
+       source (an NMOS Vgs across res_high_po), which falls with temperature. The sum moves 3 %
+       or less over temperature at each corner. The ring's fixed tail is 12 times ib and its
+       vctrl branch W 3 um with 0.9 kohm of degeneration.
+     - ``band_drift`` at tt, ss and ff: 6.05, 1.21 and 1.31 % of reach left (schematic).
+       The project row ``ring_drift`` (at most 6 % at a fixed band and vctrl) is met at tt and
+       ff and missed at ss (8.47 %, band 7, which serves no target there); it stands in
+       ``signoff/pending`` with three recorded attempts.
    * - 13
      - The ring measured 0.55 of f per volt, not 0.3, so the first loop ran at the pump's
        lowest code (40 uA) at 1.1 times nominal gain with no code below it.
      - Blocks phase_margin and bandwidth_high at some band.
-     - PUMP_13_FIX
-     - PUMP_13_TEST
+     - The pump is re-centred: Icp,nom is 35.8 uA at code 3 at tt, with codes at 0.550 and
+       1.599 of it. The loop bench runs code 3.
+     - Rows ``pump_current``, ``pump_code_low`` and ``pump_code_high`` at every corner and
+       both temperature ends. The model's rows over every N and band: bandwidth and phase
+       margin are met at tt, ss and ff except ``bandwidth_low`` at ss (see finding 24).
    * - 14
      - Bias settling was judged at the bias output into a small diode. With the pump on ib_cp
        at ss and 125 C its UP current settled in 682 ns at code 0 and 1566 ns at code 7,
        against a 640 ns start wait.
      - A healthy part can mis-search (finding 11).
-     - PUMP_14_FIX
-     - PUMP_14_TEST
+     - The pump's reference nodes are light (2.5 uA units), its banks sit on their own
+       diodes fed at 20 uA, and a two-stage hold driver, on only in hold, ties vcp.
+     - Rows ``pump_settle_tie`` (at most 1066 ns) and ``pump_settle_up7`` (at most 4130 ns),
+       measured in the pump fed by labon_bias, at tt, ss and ff and both temperature ends:
+       worst 385 and 381 ns at ss and -40 C. Rows ``bias_ring_settling`` and
+       ``bias_div_settling`` measure the ring's tail and ib_div in their consumers (worst 364
+       and 418 ns).
    * - 15
      - PFD reset overlap was 306 ps at ss and -40 C against 150 to 300 ps. CI ran ss only at
        125 C (267 ps), so the miss was never seen.
@@ -182,23 +210,35 @@ waveforms from a whole CI run. The plan was revised where a finding touched it.
        125 C at every corner. The reference buffer's duty moved to its own short bench
        (``refbuf``), so the temperature runs stay cheap.
    * - 16
-     - DUTY_16_CASE
+     - Over mismatch the output buffer's untrimmed duty spread about 7 % sigma (minimum-length
+       mirrors) against about +-7.8 % of trim.
      - Blocks duty_after_trim.
-     - DUTY_16_FIX
-     - DUTY_16_TEST
+     - Faster mirrors with source degeneration at twice the tail current (160 uA), an lvt
+       pair at L 0.35 um, and the kit's ``mult`` on every multi-finger device, because the kit
+       scales mismatch by ``mult`` and not by ``m``.
+     - Row ``duty_untrimmed`` (sigma over 10 samples, at most 2 %): 0.85, 0.91 and 0.78 % at
+       tt, ss and ff. The duty bench, 10 samples at every corner.
    * - 17
      - The buffer bench drove a fixed 1.3 V common mode, above the ring's own. Driven by the
        ring at ss and -40 C the buffer sat at 53.9 % at mid code and code 0 reached only
        46.8 %.
      - Blocks duty_after_trim at a crossing.
-     - DUTY_17_FIX
-     - DUTY_17_TEST
+     - The buf and duty benches drive the buffer from a table of the ring's own common
+       mode, differential swing and crossing slope for the corner and temperature (measured by
+       ``benches/ringdrive.sp``), and the buf rows run at -40 and 125 C.
+     - buf rows at both temperature ends at every corner. The trim's reach rows miss at the
+       crossings (code 0 reaches 47.9 % at ss and -40 C, code 63 54.5 % at ff and 125 C) and
+       stand in ``signoff/pending`` with three recorded attempts. The drive table was measured
+       on the ring before its tail was compensated (pending ``duty_drive_table``).
    * - 18
      - The detector rows only showed +-2 % decisions from mid-rail without mismatch, and the
        detector's RC settled in 0.86 us against the planned 320 ns a bit.
      - Blocks duty_after_trim.
-     - DUTY_18_FIX
-     - DUTY_18_TEST
+     - The detector averages through two RC poles (14 kohm with 0.25 pF, then 14 kohm with
+       1 pF) against a replica mid-rail reference, and decides in 61 to 101 ns after a trim
+       step.
+     - Rows ``detector_error`` (3 sigma over 10 samples, within +-0.8 % of duty) and
+       ``detector_decision`` (at most 140 ns, both temperature ends).
    * - 19
      - On a second machine the loop bench's settling runs took 37 to 45 CPU-minutes a corner,
        and the tt bench with its 800 MHz power run passed its 60-minute time-out: SIGNOFF
@@ -236,10 +276,19 @@ waveforms from a whole CI run. The plan was revised where a finding touched it.
        way refused, too short a lock, a lost lock, a missing column). At tt the power run
        locks within two cycles and measures 799.7 MHz.
    * - 22
-     - PUMP_22_CASE
+     - The loop's static offset implied about 0.1 uA of net error current, every pump row was
+       measured at code 3 from a stand-in 10 uA source, and the transistor loop looked slower
+       than its parts predicted (1.9 against 2.46 MHz at tt).
      - Static phase and model_agreement.
-     - PUMP_22_FIX
-     - PUMP_22_TEST
+     - The offset comes from the pump's switch edges (+1.95 fC a cycle at tt on the first
+       pump), not from the detector or DC mismatch; re-sizing the switches brought it to
+       +0.04, +0.43 and -0.41 fC at tt, ss and ff, but +1.37 and +1.70 fC remain at the
+       temperature crossings (pending ``pump_static_charge``). The model takes every code's
+       measured UP and DN currents from labon_bias, and its step follows the transistor step
+       within a few per cent, so the 1.9 MHz came from the second-order fit, not the loop.
+     - The cp bench covers every code over 0.45 to 1.25 V fed from labon_bias (worst
+       mismatch 1.82 %). ``model_agreement`` in the loop bench at every corner. The charge
+       runs are in the failure note, not in a bench.
 
 Review of the revised plan
 --------------------------
@@ -258,29 +307,39 @@ Review of the revised plan
        f(vctrl) is S-shaped, so the bands serving 600 to 800 MHz reach only 14 % down at tt
        and 10.5 to 12.4 % at ss; after the search's 9.5 % residual, 1 to 3 % is left at ss.
      - band_drift fails at ss with no drift at all.
-     - RING_23_FIX
-     - RING_23_TEST
+     - Less drift (finding 12) and more reach at the top of the window at ss and -40 C (the
+       vctrl branch's headroom). The slow centering path is not built (pending
+       ``ring_centering``).
+     - ``band_drift`` at every corner, against the measured reach at the window ends.
    * - 24
      - A pump code chosen from N alone cannot hold the gain window: at code 3 near vmid the
        gain is 1.0 at tt, 0.69 at ss and 1.34 at ff, and 0.45 where a band holds its target
        only near the window top.
      - bandwidth_low and phase_margin at ss.
-     - MODEL_24_FIX
-     - MODEL_24_TEST
+     - The logic's pump code table (``labon_icp_table``) is indexed by band and the search's
+       final count; its entries are still code 3 (pending ``icp_table``).
+     - The model bench at tt, ss and ff over every N and every band that holds N x 50 MHz
+       in the window, at the code the table gives: met at tt and ff; at ss the least
+       bandwidth is 0.93 MHz (a band holding its target near the window end) and
+       ``bandwidth_low`` stands in ``signoff/pending``.
    * - 25
      - With the detector waiting out its 0.86 us RC, one trim search costs 21 to 25
        CPU-minutes, and the row needs 30 searches.
      - duty_after_trim cannot run in CI.
-     - DUTY_25_FIX
-     - DUTY_25_TEST
+     - The detector decides within about 100 ns, and the duty bench runs its 6-bit search in
+       one transient (stop, set the code, resume), reading the detector 140 ns after each
+       step.
+     - The duty bench's CPU time in CI: about a CPU-minute a search.
    * - 26
      - The duty budget used 1.9 of its 2 %, and five bits of the first DAC reached only about
        6.8 % at ff against 8 % of offset plus 1.1 % of shift; the code is frozen while the
        die warms.
      - duty_after_trim, and duty drift in the field.
-     - DUTY_26_FIX The logic tracks one LSB toward the detector's side after two agreeing
+     - A 6-bit offset-binary trim in steps of 0.23 to 0.34 %, and a detector error within
+       +-0.56 % at 3 sigma. The logic tracks one LSB toward the detector's side after two agreeing
        decisions while locked.
-     - DUTY_26_TEST The logic's unit cases ``duty_tracks_while_locked`` and
+     - ``trim_step`` at both temperature ends at every corner; the duty bench. The reach at
+       the crossings is short (finding 17). The logic's unit cases ``duty_tracks_while_locked`` and
        ``duty_step_needs_two_decisions`` (stand-in fb, not the model).
    * - 27
      - The start wait was to be the pump's settling at its largest code plus 20 %, 94 cycles,
@@ -289,4 +348,7 @@ Review of the revised plan
      - The start wait (64 cycles, ``START_WAIT``) covers only what the search uses: the ring,
        the divider and the pump's vmid tie. The close never comes earlier than 248 cycles
        after release (``PUMP_WAIT``), when the pump's switching current must have settled.
-     - PUMP_27_TEST
+     - ``pump_settle_tie`` and ``pump_settle_up7`` in the pump, ``bias_ring_settling`` and
+       ``bias_div_settling`` in the ring and divider buffer, all well inside their limits. The
+       model's lock time from cold start uses the logic's own START_WAIT and PUMP_WAIT: 6.9 us
+       at tt.

@@ -192,9 +192,11 @@ echo "step_ps = $(head -1 loop14.phase | awk '{printf "%.1f", $2 * 1e12}')"
 sed 's/^static_phase_ps = /static_phase_signed_ps = /' lock14.txt
 awk '$1 == "static_phase_ps" { v = $3; printf "static_phase_ps = %.6g\n", v < 0 ? -v : v }' lock14.txt
 
-# the model re-runs the same step from the same preset with the blocks measured at this corner
+# the model re-runs the same step from the same preset, with the blocks measured at this corner
+# and the ring's curve from this bench's own sweeps
 mkdir -p model
-(cd "$root" && SIGNOFF_DIR="$dir/model" bash benches/model/run.sh params) > model/params.out \
+cat sweep.txt refine.txt > model/tuning.txt
+(cd "$root" && SIGNOFF_DIR="$dir/model" LABON_TUNING="$dir/model/tuning.txt" bash benches/model/run.sh params) > model/params.out \
   || fail "the model's block measurements failed (see model/)"
 grep '_cpu_s = ' model/params.out
 "$model" step model/params.txt --n 14 --band "$band14" --icp-code "$icp_code" --vctrl "$vctrl14" --phase loop14.phase \

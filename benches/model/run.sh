@@ -2,7 +2,8 @@
 # Loop model at one corner: measure the blocks in small decks, write the model's parameter
 # file, then bandwidth and phase margin over every N and band, and the lock time from cold start.
 # With the argument "params" it stops once params.txt is written, for a bench that runs the model
-# on its own transistor run.
+# on its own transistor run; such a bench may give its own ring sweep in LABON_TUNING ("band vctrl
+# freq_mhz" lines), and the ring decks are then not run again.
 set -euo pipefail
 
 mode=${1:-all}
@@ -394,6 +395,12 @@ window_deck; simulate window.sp
 divider_deck; simulate divider.sp
 
 # every band at the window ends and vmid, then more points on the bands that hold a target
+if [ "$mode" = params ] && [ -n "${LABON_TUNING:-}" ]; then
+  [ -s "$LABON_TUNING" ] || fail "LABON_TUNING names no tuning table: $LABON_TUNING"
+  awk 'NF != 3 || $3 + 0 <= 0 { bad = 1 } { printf "%d %s %.6e\n", $1, $2, $3 * 1e6 } END { exit bad }' "$LABON_TUNING" \
+    | sort -k1,1n -k2,2g -u > coarse.txt || fail "LABON_TUNING is not 'band vctrl freq_mhz' lines"
+  : > fine.txt
+else
 sweep coarse "$(for k in 0 1 2 3 4 5 6 7; do echo -n "$k $k $k "; done)" \
   "$(for k in 0 1 2 3 4 5 6 7; do echo -n "$window_low $window_mid $window_high "; done)"
 holding=$(awk -v fref=$fref '{ f = $3 + 0; if (!($1 in seen) || f < lo[$1]) lo[$1] = f; if (!($1 in seen) || f > hi[$1]) hi[$1] = f; seen[$1] = 1 }
@@ -404,6 +411,7 @@ for band in $holding; do
   for v in 0.55 0.70 1.00 1.15; do fine_bands+="$band "; fine_voltages+="$v "; done
 done
 sweep fine "$fine_bands" "$fine_voltages"
+fi
 
 # parameter file
 value_of() { awk -v k="$1" '$1 == k { print $2; found = 1 } END { if (!found) exit 1 }' "$2" || fail "no $1 in $2"; }
