@@ -10,44 +10,38 @@ block is a hand-written SPICE subcircuit on the kit's devices.
 ref_in --[refbuf]-- ref --+---------------------------+
                           |                           v
                           |    fb ------------->  [pfd] --up,dn--> [cp] --vcp--> [lpf] --vctrl--+
-                          |     ^                                                               |
+                          |     ^                   | win_up, win_dn  ^ icp, hold, hsel          |
                           |  [pcount] <--pout-- [presc45] <--ck-- [divbuf] <-- tap 1            v
                           |  [scount] ---mc--->                       [ring + 3-bit band bank] <-- band
                           |                                  tap 0 --> [outbuf I] --> clk_i (100 fF)
                           v                                  tap 2 --> [outbuf Q] --> clk_q (100 fF)
-                  control logic <-- dhi_i, dhi_q -- [dutydet I, Q]     tap 3 --> [tapload]
-                  (not built yet)       [bias] beta multiplier with start-up feeds every block
+                   labon_ctrl <-- dhi_i, dhi_q -- [dutydet I, Q]       tap 3 --> [tapload]
+     sequencer, registers, band search and counter, lock detector, duty trim, fb watchdog
+                   [bias] beta multiplier with start-up, one output for each consumer
 ```
 
 ## Results
 
-Every figure below comes from `signoff run signoff/labon.toml` as CI runs it, on the
-schematics with estimated wire loads (nothing is drawn yet, so no figure is from an extracted
-layout, and the model is not built yet, so none is from the model). The loop figures are from
-the transistor loop bench (`benches/loop/run.sh`): every analog block on transistors, N = 14
-(M = 3, A = 2, so both prescaler moduli act), started from a preset band and vctrl with fb
-about 5 ns ahead of the reference, and run for 2 us. Power is from a second run at N = 16,
-800 MHz, both outputs into 100 fF.
+Every figure below comes from `signoff run signoff/labon.toml` as CI runs it (RESULTS_RUN), on
+the schematics with estimated wire loads. Nothing is drawn yet, so no figure is from an
+extracted layout. The source column says whether a figure comes from the transistor schematic
+or from the C++ loop model, whose parameters the model bench measures on the schematic blocks
+at the same corner. The loop figures come from the transistor loop bench
+(`benches/loop/run.sh`): every analog block on transistors, N = 14 (M = 3, A = 2, so both
+prescaler moduli act), pump code 3, started from a preset band and vctrl with fb about 3.3 ns
+ahead of the reference, and run for a number of reference cycles sized from the measured Kvco.
+Power is from a second run at N = 16, 800 MHz, both outputs into 100 fF, taken over 10 locked
+cycles with ck within 0.1 % of 800 MHz. Duty is after trim unless the row says otherwise.
 
-| row | figure | limit | tt | ss | ff | source |
-|---|---|---|---|---|---|---|
-| lock_typical, lock_corners | loop.locked_cycles | at least 20 | 73 | 86 | 72 | transistor loop, schematic |
-| power | loop.power_mw | at most 14 mW at tt | 5.41 | | | transistor loop at 800 MHz, schematic |
-| ref_spur | loop.spur_dbc | at most -35 dBc at ss | -75.5 | -83.6 | -76.3 | vctrl ripple in lock through the measured Kvco, schematic |
-| static_phase (stretch) | loop.static_phase_ps | at most 50 ps at ss | -37.9 | -47.1 | -8.3 | last 20 cycles of the loop run, schematic (not yet extracted) |
-| range_low | osc.cover_lo_mhz | at most 600 MHz | 454.8 | 391.1 | 589.9 | osc bench, schematic |
-| range_high | osc.cover_hi_mhz | at least 800 MHz | 1210.2 | 988.4 | 1559.5 | osc bench, schematic |
-| band_overlap | osc.overlap_min_pct | at least 10 % | 67.1 | 48.2 | 74.2 | osc bench, schematic |
-| quadrature, duty_after_trim | | | | | | pending: benches not built |
-| bandwidth, phase_margin, lock_time, jitter, model_agreement | | | | | | pending: the model is not built |
-| logic_bench, impossible_search, reset_known, flow rows | | | | | | pending: the logic is not built |
+RESULTS_TABLE
 
-The blocks' own benches add rows of the project's own (divider ratio for every N, pump current
-and match, Icp R2 over corners, bias settling, PFD reset overlap and window flags, trim range and
-step, tap-load match, band drift). All are met except four, which stand in `signoff/pending`
-with their figures: the ring bias current at the temperature ends, the trim's top end at ff and
-its step at ss, and the band drift with the band frozen. `build/signoff/labon/spec/table.md` has
-the whole table after a run.
+The blocks' own benches add rows of the project's own: divider ratio for every N, pump current,
+code ratios, mismatch, Icp R2 and settling in the pump, bias currents and settling in their
+consumers, PFD reset overlap and window flags at both temperature ends, reference buffer duty,
+trim step and reach, tap-load match, detector error and decision time, band drift with the band
+frozen, and the logic's lint, synthesis, reset and unit tests. The misses among them stand in
+`signoff/pending` with their figures. `build/signoff/labon/spec/table.md` has the whole table
+after a run.
 
 ![Tuning curves](doc/plots/tuning.png)
 
@@ -55,16 +49,23 @@ the whole table after a run.
 
 The plots are made by `make plots` (`doc/plots/make_plots.py`) from a sign-off run's folders.
 
-### Notes on the first loop
+### Notes on the loop
 
-The ring's gain came out at about 0.55 of f per volt (389 MHz/V at 700 MHz, tt), not the 0.3
-that the filter was planned for, so the loop runs at pump code 0 (40 uA), which brings the
-loop gain back to about 1.1 times nominal (R2 is 8.56 kohm, 7 % above plan). The first fb
-edge after div_rst comes a few VCO periods early because the prescaler runs through the
-reset, so the bench sends its first reference edge after that fb edge and the phase step is
-about 5 ns. The same loop closed on behavioural blocks (`make loop-behav`, ideal pump, XSPICE
-PFD and a phase-integrating VCO) locked with the same filter before the transistor blocks
+The ring's gain at vmid is about 0.66 of f per volt at tt, about twice what the filter was
+first planned for, so the pump was re-centred: code 3 gives 35.8 uA at tt and the codes run
+from 0.55 to 1.6 times that. The ring's reference current is compensated in temperature (8 uA
+from the beta multiplier plus 12 uA that falls with temperature), so a band chosen anywhere in
+-40 to 125 C and 1.71 to 1.89 V still holds its target everywhere else. The first fb edge after
+div_rst comes one to two VCO periods early, because the prescaler runs through the reset; the
+bench places its first reference edge from that measured offset. The same loop closed on
+behavioural blocks (`make loop-behav`) locked with the same filter before the transistor blocks
 went in.
+
+The model (`model/`, described in `doc/model.md`) runs the Verilated `labon_ctrl` in an
+event-driven loop whose filter and VCO phase are solved exactly between edges. It re-runs the
+transistor loop's phase step from the same preset, and its bandwidth, phase margin and lock
+time rows cover every N, every band that holds N x 50 MHz, and eight start phases. The logic is
+described in `doc/logic.md`.
 
 ## Running it
 
