@@ -33,7 +33,39 @@ ahead of the reference, and run for a number of reference cycles sized from the 
 Power is from a second run at N = 16, 800 MHz, both outputs into 100 fF, taken over 10 locked
 cycles with ck within 0.1 % of 800 MHz. Duty is after trim unless the row says otherwise.
 
-RESULTS_TABLE
+| row | figure | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|---|
+| range_low | osc.cover_lo_mhz | at most 600 MHz | 387.3 | 303.6 | 538.5 | osc bench, schematic |
+| range_high | osc.cover_hi_mhz | at least 800 MHz | 1058.9 | 829.5 | 1406.9 | osc bench, schematic |
+| band_overlap | osc.overlap_min_pct | at least 10 % | 74.4 | 66.1 | 77.4 | osc bench, schematic |
+| quadrature | quad.spacing_deg, worst of 10 samples | 86 to 94 deg | 89.5 to 90.9 | 89.5 to 90.7 | 89.6 to 91.0 | ring with its four tap loads at 600 and 800 MHz, schematic |
+| duty_after_trim | duty.duty_pct, 10 samples | 48 to 52 % | 50.2 to 50.6 | 49.9 to 50.5 | 50.1 to 50.6 | I output after the detector-driven trim, schematic |
+| (before trim) | duty.duty_untrimmed_pct, 10 samples | | 46.9 to 53.8 | 48.3 to 54.7 | 46.2 to 52.8 | the same runs at mid code |
+| ref_spur | loop.spur_dbc | at most -35 dBc at ss | LOOP_SPUR | transistor loop, locked tail, schematic |
+| bandwidth_low | model.bw_min_mhz | at least 1 MHz | 1.06 | **0.93** | 1.18 | model, every N and band |
+| bandwidth_high | model.bw_max_mhz | at most 4 MHz | 2.77 | 2.31 | 3.21 | model, every N and band |
+| phase_margin | model.pm_min_deg | at least 50 deg | 57.3 | 59.5 | 53.8 | model, every N and band |
+| lock_time | model.lock_time_us | at most 15 us | 6.88 | **none** | **none** | model, cold start, every N and 8 phases |
+| jitter | model.jitter_ps | at most 12 ps at tt | | | | pending: the noise estimate is not built |
+| power | loop.power_mw | at most 14 mW at tt | LOOP_POWER | | | transistor loop at 800 MHz, schematic |
+| lock_typical, lock_corners | loop.locked_cycles | at least 20 | LOOP_LOCK | transistor loop, schematic |
+| model_agreement | loop.step_mismatch_pct | at most 20 % | LOOP_AGREE | model against the transistor step |
+| logic_bench | logic.failures | 0 | **7** of 47 cases | | | logic bench around the model |
+| impossible_search | logic.impossible_search_flagged | at least 1 | 6 | | | logic bench around the model |
+| reset_known | logic.reset_x_outputs | 0 | 0 | | | Icarus reset test, RTL (and 0 on the synthesised netlist) |
+| flow_drc, flow_antenna, flow_setup, flow_hold | flow.* | | | | | pending: the OpenROAD flow is not built |
+| static_phase (stretch) | loop.static_phase_ps | at most 50 ps at ss, extracted | none | none | none | the locked tail still moves, so no figure (see below) |
+| ripple_jitter (stretch) | ripple.tie_pp_ps | at most 5 ps | | | | pending: the bench is not built |
+
+Figures in bold miss their limit and stand in `signoff/pending`. At ss the least bandwidth
+belongs to a band that holds its target only near the end of the control window, where the
+ring's curve is flat. The cold starts that give no lock time end in cal_fail at an end band
+that could in fact hold the target (N = 15 and 16 at ss, N = 12 at ff), because the end-code
+rule is tighter than the bands' reach. The logic bench's other misses are the close step,
+whose first phase error is 2.2 to 5.2 ns against 1 ns because the divider's first period after
+reset is short. The loop's static phase error is not given: after the 3.3 ns step the slow
+R2 C2 mode still moves the tail by more than 2 ps across the averaging window, and no single
+exponential fits it stably, so the bench prints no figure rather than a biased one.
 
 The blocks' own benches add rows of the project's own: divider ratio for every N, pump current,
 code ratios, mismatch, Icp R2 and settling in the pump, bias currents and settling in their
@@ -70,12 +102,13 @@ described in `doc/logic.md`.
 ## Running it
 
 The project needs ngspice, the sign-off command `signoff` (installed on the design machines;
-the project never edits it), g++ and make, and the SKY130 PDK under `$PDK_ROOT`. `.ci/run`
-installs what a fresh machine lacks of these and fails plainly where something cannot be had.
+the project never edits it), g++, make, Icarus Verilog, Verilator, Yosys with its built-in
+read_slang, the Eigen headers, and the SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs what a
+fresh machine lacks of the Debian packages and fails plainly where something cannot be had.
 
 ```
-make loop    # the whole transistor loop at tt: lock at N = 14, then power at 800 MHz
-make test    # measurement tests, then `signoff run` on every configuration in signoff/
+make loop    # the whole transistor loop at tt: lock at N = 14, the model's step, power at 800 MHz
+make test    # measurement and model tests, then `signoff run` on every configuration in signoff/
 ```
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is
@@ -83,30 +116,25 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/
 `make test` prints at the end. That list holds every row of the specification not yet met and
 every part not yet built.
 
+Other targets: `make model` and `make model-test` (the loop model and its tests), `make logic`
+(the logic bench outside sign-off), `make logic-test` (planted slips in copies must move the
+logic bench's figures), `make logic-tables` (regenerates the logic bench's parameter files in
+`tests/cases/logic/` with ngspice at each corner, not part of CI), `make loop-behav` and
+`make plots`.
+
 ### Run times
 
-On this project's 8-core machine CI (`.ci/run`, which prints both figures at its end) took
-39 minutes of wall time (2330 s) and 144 minutes of CPU time in all. The transistor loop
-bench is the longest single job, each corner on one core:
-
-| corner | settling run (2 us, N = 14) | whole bench | what else the bench runs |
-|---|---|---|---|
-| tt | 21.0 min | 35.4 min | band sweep, refined sweep, 1 us locked run at 800 MHz for power |
-| ss | 18.3 min | 21.1 min | band sweep, refined sweep |
-| ff | 24.5 min | 27.9 min | band sweep, refined sweep |
-
-The settling run, the whole transistor deck from preset to lock, stays under 30 minutes at
-every corner. The loop bench at tt takes over 30 minutes in all, because of the power run that
-follows it. On a 2-core machine CI needs about half its CPU time in wall time (about 75
-minutes), inside its 120-minute limit.
+RUN_TIMES
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block; `labon_pll.sp` wires the loop |
-| `benches/` | ngspice testbenches; `benches/loop/` holds the transistor loop bench and the behavioural loop |
+| `rtl/` | `labon_ctrl` and its modules, synthesisable SystemVerilog |
+| `model/` | `labon_model`, the event-driven C++ loop model around the Verilated logic, and its tests |
+| `benches/` | ngspice testbenches; `loop/` the transistor loop, `model/` the model bench, `logic/` the logic's benches |
 | `meas/` | `labon_measure`, the C++ waveform measurements, and its tests |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table, a note for each design failure met, and the plots |
+| `doc/` | the design review table, the logic and model notes, a note for each design failure met, and the plots |
 | `tests/` | test inputs written here (`cases/`) and the planted faults (`faults/`) |
