@@ -2,7 +2,7 @@
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
 
-.PHONY: all meas meas-test model model-test loop loop-behav logic logic-test logic-tables plots test clean
+.PHONY: all meas meas-test model model-test loop loop-behav logic logic-test logic-tables icp-table plots test clean
 
 all: meas model
 
@@ -43,6 +43,10 @@ logic-test:
 # decks (ngspice, six to ten CPU-minutes a corner); the files are committed under tests/cases/logic
 logic-tables: model
 	bash benches/logic/tables.sh
+
+# the logic's pump code table (rtl/labon_icp_table.sv) from the model over those parameter files
+icp-table: model
+	bash model/icp_table.sh
 
 # tuning curves and lock transient, from the last sign-off run
 plots:

@@ -95,9 +95,7 @@ First review of the plan
      - The fb side freezes its count and toggles done, read after a two-flop synchroniser;
        the window opens and closes on falling ref edges; the lock check accepts 32 +- 1.
      - The logic bench sweeps the fb phase across the gate edges at the slowest fb (ss) and the
-       fastest (ff): every count matches the fb edges in its gate. Both cases are listed misses
-       because those starts end in cal_fail from the end-code rule (finding 10), not from the
-       count.
+       fastest (ff): every count matches the fb edges in its gate, and both starts lock.
 
 Second review of the plan
 -------------------------
@@ -133,12 +131,14 @@ the shortest run that shows it, where the part exists.
        "still counts above 32" and the search fails though the band covers 600 MHz.
      - A healthy part can report cal_fail, depending on the start phase.
      - At an end code, cal_fail is set only when the count is more than 2 away from 32;
-       otherwise that code is kept and the loop is closed. Both ends are tested over several
-       start phases.
-     - The logic bench's ``end_code`` cases pass at tt, ss and ff over 8 start phases. The
-       rule is still tighter than a band's reach: the model's cold starts end in cal_fail at
-       ss for N = 15 and 16 and at ff for N = 12, though the end band holds the target (failure
-       note on the end band, pending under ``lock_time`` and ``logic_bench``).
+       otherwise that code is kept and the loop is closed. An end band that counts more than
+       2 away at vmid is counted again with the tie at the window side of the target (vhi
+       for band 0, vlo for band 7), and fails only if it is still more than 2 away there.
+       Both ends are tested over several start phases.
+     - The logic bench's ``end_code`` cases pass at tt, ss and ff over 8 start phases, and
+       the unit bench keeps and refuses each end band at its second count. The model bench's
+       cold starts lock at every N and start phase at tt, ss and ff (row ``lock_time``;
+       failure note on the end band).
    * - 11
      - The search starts 640 ns after reset, but nothing bounds the bias settling. A bias
        that needs 2 us leaves the ring 25 % slow during the first count, the search moves
@@ -148,7 +148,7 @@ the shortest run that shows it, where the part exists.
        the sequencer's 32-cycle (640 ns) start wait.
      - Bias bench row ``bias_settling`` at tt, ss and ff, each at -40 C and 125 C, and the
        settling rows in the consumers (findings 14 and 27). The logic bench's ``bias_late``
-       case passes at tt; at ss it meets the end-code cal_fail of finding 10.
+       cases pass at tt and ss.
 
 Review of the first loop
 ------------------------
@@ -317,11 +317,13 @@ Review of the revised plan
        only near the window top.
      - bandwidth_low and phase_margin at ss.
      - The logic's pump code table (``labon_icp_table``) is indexed by band and the search's
-       final count; its entries are still code 3 (pending ``icp_table``).
+       final count, and generated from the model over the three corners' parameter files:
+       each entry is the code whose worst gain over the corners and counts it serves lies
+       nearest the middle of 0.6 to 1.45. One table serves every corner, so a few points
+       stay outside that range (pending ``icp_table``).
      - The model bench at tt, ss and ff over every N and every band that holds N x 50 MHz
-       in the window, at the code the table gives: met at tt and ff; at ss the least
-       bandwidth is 0.93 MHz (a band holding its target near the window end) and
-       ``bandwidth_low`` stands in ``signoff/pending``.
+       in the window, at the code the table gives (rows ``bandwidth_low``,
+       ``bandwidth_high``, ``phase_margin``).
    * - 25
      - With the detector waiting out its 0.86 us RC, one trim search costs 21 to 25
        CPU-minutes, and the row needs 30 searches.

@@ -2,7 +2,9 @@
 
 #include "curves.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <string>
 
 namespace labon {
 
@@ -46,17 +48,66 @@ OperatingPoint operate(const Parameters& p, const Candidate& candidate, int code
     return point;
 }
 
+double gain_ratio(const Parameters& p, const Candidate& candidate, int code)
+{
+    double icp = PumpCurve(p.pump.at(code)).mean(candidate.vctrl);
+    return icp * p.filter.r2 * candidate.kvco / candidate.ratio / nominal_gain;
+}
+
 int nearest_gain_code(const Parameters& p, const Candidate& candidate)
 {
     int best = -1;
     double distance = 0.0;
-    for (const auto& [code, points] : p.pump) {
-        double icp = PumpCurve(points).mean(candidate.vctrl);
-        double gain = icp * p.filter.r2 * candidate.kvco / candidate.ratio / nominal_gain;
-        double away = std::fabs(std::log(gain));
+    for (const auto& entry : p.pump) {
+        double away = std::fabs(std::log(gain_ratio(p, candidate, entry.first)));
         if (best < 0 || away < distance) {
-            best = code;
+            best = entry.first;
             distance = away;
+        }
+    }
+    return best;
+}
+
+std::optional<Candidate> counted_candidate(const Parameters& p, int band, int count)
+{
+    auto found = p.tuning.find(band);
+    if (found == p.tuning.end() || count <= 0)
+        return std::nullopt;
+    TuningCurve curve(found->second);
+    double target = curve.frequency(p.hold_mid) * search_cycles / count;
+    auto vctrl = curve.solve(target, p.window_low, p.window_high);
+    if (!vctrl)
+        return std::nullopt;
+    Candidate candidate;
+    candidate.band = band;
+    candidate.count = count;
+    candidate.vctrl = *vctrl;
+    candidate.kvco = curve.slope(*vctrl);
+    candidate.ratio = static_cast<int>(std::lround(target / p.fref));
+    return candidate;
+}
+
+int merged_gain_code(const std::vector<Parameters>& corners, int band, int low, int high)
+{
+    const double gain_centre = std::sqrt(gain_low * gain_high);
+    int best = -1;
+    double best_worst = 0.0;
+    for (int code = 0; code <= 7; ++code) {
+        double worst = -1.0;
+        for (const Parameters& p : corners)
+            for (int count = low; count <= high; ++count) {
+                auto candidate = counted_candidate(p, band, count);
+                if (!candidate)
+                    continue;
+                if (!p.pump.count(code))
+                    throw ModelError("a corner's parameters have no pump code " + std::to_string(code));
+                worst = std::max(worst, std::fabs(std::log(gain_ratio(p, *candidate, code) / gain_centre)));
+            }
+        if (worst < 0.0)
+            return -1;
+        if (best < 0 || worst < best_worst) {
+            best = code;
+            best_worst = worst;
         }
     }
     return best;

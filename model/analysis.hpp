@@ -5,6 +5,7 @@
 #include "parameters.hpp"
 
 #include <functional>
+#include <optional>
 #include <vector>
 
 namespace labon {
@@ -35,10 +36,26 @@ using CodeRule = std::function<int(const Candidate&)>;
 // Loop gain Icp R2 Kvco / N against the plan's nominal parts: 70 uA, 8 kohm, 210 MHz/V, N = 14
 constexpr double nominal_gain = 70e-6 * 8e3 * 210e6 / 14;
 
+// The gain range over which the plan keeps 50 degrees and 1 to 4 MHz (finding 1's sweep)
+constexpr double gain_low = 0.6;
+constexpr double gain_high = 1.45;
+
 std::vector<Candidate> candidates(const Parameters& p);
 
 // The code whose gain is nearest nominal, in ratio
 int nearest_gain_code(const Parameters& p, const Candidate& candidate);
+
+// Icp R2 Kvco / N over nominal for one code at a candidate's lock point
+double gain_ratio(const Parameters& p, const Candidate& candidate, int code);
+
+// The point the logic's table serves: the band searched to this count, so the target is the
+// band's vmid frequency times 32 over the count; none where the band cannot hold it
+std::optional<Candidate> counted_candidate(const Parameters& p, int band, int count);
+
+// One table entry for several corners and the counts low to high that share it: the code whose
+// gain, where it lies farthest (in ratio) from the middle of gain_low to gain_high, lies
+// nearest; -1 where no corner holds any of the entry's targets
+int merged_gain_code(const std::vector<Parameters>& corners, int band, int low, int high);
 
 OperatingPoint operate(const Parameters& p, const Candidate& candidate, int code);
 

@@ -20,7 +20,7 @@ const char* usage_text =
     "usage:\n"
     "  labon_model filter MEASUREMENT\n"
     "  labon_model analyse PARAMS\n"
-    "  labon_model table PARAMS\n"
+    "  labon_model table PARAMS [PARAMS ...]\n"
     "  labon_model point PARAMS --n N --band B --icp-code C\n"
     "  labon_model step PARAMS --n N --band B --icp-code C --vctrl V --phase FILE [--release 5.1e-9]\n"
     "  labon_model lock PARAMS [--phases 8] [--limit 40e-6]\n"
@@ -158,27 +158,36 @@ int run_analyse(const Options& options)
 
 // For each band and count bin, the code whose gain is nearest nominal where that count puts
 // the lock point; '-' where that lock point lies outside the window
-int run_table(const Options& options)
+// One file: the code nearest nominal gain at that corner. Several: the entry for every corner
+// at once, the code whose worst gain over the corners lies nearest nominal.
+int run_table(int argc, char** argv)
 {
-    Parameters p = read_parameters(options.file());
-    std::printf("# band: codes for counts 28 (and below) to 35 (and above)\n");
-    for (const auto& [band, points] : p.tuning) {
-        TuningCurve curve(points);
+    std::vector<Parameters> corners;
+    for (int i = 2; i < argc; ++i) {
+        std::string word = argv[i];
+        if (word.rfind("--", 0) == 0)
+            throw UsageError("table takes no options, got " + word);
+        corners.push_back(read_parameters(word));
+    }
+    if (corners.empty())
+        throw UsageError("table needs at least one parameter file");
+    std::set<int> bands;
+    for (const Parameters& p : corners)
+        for (const auto& entry : p.tuning)
+            bands.insert(entry.first);
+    std::printf("# band: codes for counts 28 (and below) to 35 (and above), over %zu parameter file%s\n",
+                corners.size(), corners.size() == 1 ? "" : "s");
+    for (int band : bands) {
         std::printf("table_band_%d", band);
         for (int count = 28; count <= 35; ++count) {
-            Candidate candidate;
-            candidate.band = band;
-            candidate.count = count;
-            double target = curve.frequency(p.hold_mid) * search_cycles / count;
-            auto vctrl = curve.solve(target, p.window_low, p.window_high);
-            if (!vctrl) {
+            // the end bins serve every count beyond them that a band can hold (a count moves 3 %)
+            int low = count == 28 ? 16 : count;
+            int high = count == 35 ? 48 : count;
+            int code = merged_gain_code(corners, band, low, high);
+            if (code < 0)
                 std::printf(" -");
-                continue;
-            }
-            candidate.vctrl = *vctrl;
-            candidate.kvco = curve.slope(*vctrl);
-            candidate.ratio = static_cast<int>(std::lround(target / p.fref));
-            std::printf(" %d", nearest_gain_code(p, candidate));
+            else
+                std::printf(" %d", code);
         }
         std::printf("\n");
     }
@@ -261,7 +270,7 @@ int dispatch(int argc, char** argv)
     if (command == "analyse")
         return run_analyse(Options(argc, argv, {}));
     if (command == "table")
-        return run_table(Options(argc, argv, {}));
+        return run_table(argc, argv);
     if (command == "point")
         return run_point(Options(argc, argv, {"n", "band", "icp-code"}));
     if (command == "step")

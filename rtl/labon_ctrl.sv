@@ -92,6 +92,7 @@ module labon_ctrl #(
   logic [6:0] search_count;
   logic       search_finished;
   logic       search_fail;
+  logic [1:0] search_tie;
 
   logic       count_start;
   logic       count_abort;
@@ -299,6 +300,7 @@ module labon_ctrl #(
     .count_start  (search_start),
     .band         (search_band),
     .final_count  (search_count),
+    .tie          (search_tie),
     .finished     (search_finished),
     .fail         (search_fail)
   );
@@ -396,7 +398,7 @@ module labon_ctrl #(
   assign trim_i   = trim_ovr ? trim_i_value : code_i;
   assign trim_q   = trim_ovr ? trim_q_value : code_q;
   assign hold     = hold_q | lost_fb;
-  assign hsel     = HSEL_VMID;
+  assign hsel     = state == SEARCH ? search_tie : HSEL_VMID;
   assign div_rst  = div_rst_q;
   assign locked   = locked_q & ~lost_fb;
   assign track    = locked;

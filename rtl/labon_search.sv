@@ -3,6 +3,11 @@
 // still counts 32 or more, then counts the neighbour of the last trial on the other side of the
 // target and keeps whichever of the two counts nearer 32. Each trial lets the band settle for
 // 8 cycles before the counter's 38-cycle window and hand-over.
+// An end band that counts more than 2 on the wrong side at vmid is counted once more with the
+// pump's tie at the window side of the target (vhi for band 0, vlo for band 7), and fails only
+// if it is still more than 2 on the wrong side there: the bands reach well past vmid, so a
+// count at vmid alone would fail parts that can lock. final_count stays the vmid count, which
+// is what the pump code table is indexed by.
 module labon_search (
   input  logic       clk,
   input  logic       rst_n,
@@ -13,9 +18,15 @@ module labon_search (
   output logic       count_start,
   output logic [2:0] band,
   output logic [6:0] final_count,
+  output logic [1:0] tie,
   output logic       finished,
   output logic       fail
 );
+
+  // the pump's tie levels, as hsel encodes them
+  localparam logic [1:0] TIE_VLO  = 2'b00;
+  localparam logic [1:0] TIE_VMID = 2'b01;
+  localparam logic [1:0] TIE_VHI  = 2'b10;
 
   localparam logic [6:0] TARGET = 7'd32;
   localparam int         SETTLE = 8;
@@ -31,6 +42,7 @@ module labon_search (
   logic [1:0] step;
   logic [2:0] first_band;
   logic [6:0] first_count;
+  logic       reserve;  // counting the end band again at the window-side tie
 
   function automatic logic [6:0] distance(input logic [6:0] value);
     return (value >= TARGET) ? value - TARGET : TARGET - value;
@@ -41,13 +53,30 @@ module labon_search (
     return (code == 3'd0 && value < TARGET - 7'd2) || (code == 3'd7 && value > TARGET + 7'd2);
   endfunction
 
-  logic fast_enough;
-  logic neighbour_wins;
+  logic       fast_enough;
+  logic       neighbour_wins;
+  logic [2:0] chosen_band;
+  logic [6:0] chosen_count;
 
   assign fast_enough    = count >= TARGET;
   assign neighbour_wins = (distance(count) < distance(first_count)) ||
                           (distance(count) == distance(first_count) && band < first_band);
   assign count_start    = phase == SETTLING && timer == 3'(SETTLE - 1);
+  assign tie            = !(reserve && phase != IDLE) ? TIE_VMID : (band == 3'd0 ? TIE_VHI : TIE_VLO);
+
+  // the result of the last two counts: band 7 counted fast enough alone, else the nearer
+  always_comb begin
+    if (step == 2'd2) begin
+      chosen_band  = band;
+      chosen_count = count;
+    end else if (neighbour_wins) begin
+      chosen_band  = band;
+      chosen_count = count;
+    end else begin
+      chosen_band  = first_band;
+      chosen_count = first_count;
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -58,6 +87,7 @@ module labon_search (
       first_band  <= '0;
       first_count <= '0;
       final_count <= TARGET;
+      reserve     <= 1'b0;
       finished    <= 1'b0;
       fail        <= 1'b0;
     end else if (begin_search) begin
@@ -65,6 +95,7 @@ module labon_search (
       timer    <= '0;
       step     <= '0;
       band     <= 3'd4;
+      reserve  <= 1'b0;
       finished <= 1'b0;
       fail     <= 1'b0;
     end else if (!run) begin
@@ -81,41 +112,32 @@ module labon_search (
           phase <= SETTLING;
           timer <= '0;
           step  <= step + 2'd1;
-          case (step)
-            // bits 2 and 1
-            2'd0: band <= {fast_enough, 2'b10};
-            2'd1: band <= {band[2], fast_enough, 1'b1};
-
+          if (reserve) begin
+            // the end band at the window-side tie: the verdict
+            phase    <= IDLE;
+            finished <= 1'b1;
+            fail     <= end_code_fail(band, count);
+          end else if (step == 2'd0) begin
+            band <= {fast_enough, 2'b10};                      // bit 2
+          end else if (step == 2'd1) begin
+            band <= {band[2], fast_enough, 1'b1};              // bit 1
+          end else if (step == 2'd2 && !(fast_enough && band == 3'd7)) begin
             // bit 0: try the neighbour across the target
-            2'd2: begin
-              first_band  <= band;
-              first_count <= count;
-              if (fast_enough && band == 3'd7) begin
-                phase       <= IDLE;
-                final_count <= count;
-                finished    <= 1'b1;
-                fail        <= end_code_fail(band, count);
-              end else if (fast_enough) begin
-                band <= band + 3'd1;
-              end else begin
-                band <= band - 3'd1;
-              end
-            end
-
-            // neighbour counted: keep the nearer
-            default: begin
+            first_band  <= band;
+            first_count <= count;
+            band        <= fast_enough ? band + 3'd1 : band - 3'd1;
+          end else begin
+            // the search's result, or a recount of an end band short of the target at vmid
+            band        <= chosen_band;
+            final_count <= chosen_count;
+            if (end_code_fail(chosen_band, chosen_count)) begin
+              reserve <= 1'b1;
+            end else begin
               phase    <= IDLE;
               finished <= 1'b1;
-              if (neighbour_wins) begin
-                final_count <= count;
-                fail        <= end_code_fail(band, count);
-              end else begin
-                band        <= first_band;
-                final_count <= first_count;
-                fail        <= end_code_fail(first_band, first_count);
-              end
+              fail     <= 1'b0;
             end
-          endcase
+          end
         end
 
         default: ;

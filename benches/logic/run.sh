@@ -109,8 +109,9 @@ echo "unit_failures = $unit_failures"
 
 yosys -q -l synth_probe.log -s synth_probe.ys > /dev/null 2>&1 \
   || fail "Yosys failed on the probed netlist (see $dir/synth_probe.log)"
+# the testbench's own copy of the pump code table (its expected code) is the RTL module
 iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o unit_gates.vvp "$models/primitives.v" \
-  "$models/sky130_fd_sc_hd.v" probe.v "$bench/unit_tb.sv" > unit_gates.log 2>&1 \
+  "$models/sky130_fd_sc_hd.v" probe.v "$root/rtl/labon_icp_table.sv" "$bench/unit_tb.sv" > unit_gates.log 2>&1 \
   || fail "the unit testbench does not compile on the netlist (see $dir/unit_gates.log)"
 vvp -n unit_gates.vvp >> unit_gates.log 2>&1 \
   || fail "the unit testbench failed to run on the netlist (see $dir/unit_gates.log)"

@@ -62,6 +62,10 @@ module labon_ctrl_unit_tb;
 
   labon_ctrl dut (.*);
 
+  // the pump code table on its own, at the default stand-in's result (band 4 counting 32)
+  logic [2:0] table_icp;
+  labon_icp_table expected_table (.band(3'd4), .count(7'd32), .icp(table_icp));
+
   // reference, which a case may stop
   bit ref_run = 1;
 
@@ -74,8 +78,9 @@ module labon_ctrl_unit_tb;
     end
   end
 
-  // stand-in loop settings
+  // stand-in loop settings; edge_count is a band's count with the tie at vhi or vlo (0: as at vmid)
   int  band_count[8];
+  int  edge_count[8];
   real start_phase;
   bit  capture;
   int  pullin_cycles;
@@ -92,9 +97,13 @@ module labon_ctrl_unit_tb;
   assign dhi_q = trim_q > duty_target_q;
 
   function automatic real free_period();
-    if (band_count[band] <= 0)
+    int counted;
+    counted = band_count[band];
+    if (hold && hsel != 2'b01 && edge_count[band] > 0)
+      counted = edge_count[band];
+    if (counted <= 0)
       return 0.0;
-    return 32.0 * REF_PERIOD / band_count[band];
+    return 32.0 * REF_PERIOD / counted;
   endfunction
 
   function automatic real fb_period();
@@ -257,8 +266,10 @@ module labon_ctrl_unit_tb;
 
   // stand-in defaults: band k counts 44 - 3k, so band 4 is on target
   task automatic plant_defaults();
-    for (int k = 0; k < 8; k++)
+    for (int k = 0; k < 8; k++) begin
       band_count[k] = 44 - 3 * k;
+      edge_count[k] = 0;
+    end
     start_phase     = 3.0;
     capture         = 1'b1;
     pullin_cycles   = 20;
@@ -330,7 +341,8 @@ module labon_ctrl_unit_tb;
     check(ok, "no lock within 1000 cycles");
     check(band == 3'd4, $sformatf("band %0d, expected 4", band));
     check(counts.size() == 4, $sformatf("%0d counts, expected 4", counts.size()));
-    check(!cal_fail && !hold && track && hsel == 2'b01 && icp == 3'd3, "outputs wrong in lock");
+    check(!cal_fail && !hold && track && hsel == 2'b01, "outputs wrong in lock");
+    check(icp == table_icp, $sformatf("icp %0d, the table gives %0d for band 4 at count 32", icp, table_icp));
     end_case();
 
     begin_case("close_sequence");
@@ -435,6 +447,52 @@ module labon_ctrl_unit_tb;
     cycles(600);
     check(cal_fail && hold && !locked && locked_rise_cycle == 0, "outputs wrong after cal_fail");
     end_case();
+
+    // an end band short at vmid is counted again at the window-side tie
+    begin_case("end_code_0_reaches_at_vhi_keeps");
+    for (int k = 0; k < 8; k++) band_count[k] = 27 - 3 * k;
+    edge_count[0] = 31;
+    reset_dut();
+    `WAIT_UNTIL(hsel == 2'b10, 1000, ok)
+    check(ok && hold && band == 3'd0, "no count of band 0 at vhi");
+    `WAIT_UNTIL(locked || cal_fail, 1000, ok)
+    check(locked && !cal_fail && band == 3'd0, $sformatf("band %0d locked %0d cal_fail %0d", band, locked, cal_fail));
+    check(counts.size() == 5 && counts[4] == 31, $sformatf("%0d counts, expected 5 ending in 31", counts.size()));
+    check(hsel == 2'b01, "tie not back at vmid in lock");
+    end_case();
+
+    begin_case("end_code_0_short_at_vhi_fails");
+    for (int k = 0; k < 8; k++) band_count[k] = 27 - 3 * k;
+    edge_count[0] = 29;
+    reset_dut();
+    `WAIT_UNTIL(cal_fail, 1000, ok)
+    check(ok && counts.size() == 5, $sformatf("cal_fail %0d after %0d counts, expected 5", ok, counts.size()));
+    cycles(600);
+    check(cal_fail && hold && hsel == 2'b01 && !locked && locked_rise_cycle == 0, "outputs wrong after cal_fail");
+    end_case();
+
+    begin_case("end_code_7_reaches_at_vlo_keeps");
+    for (int k = 0; k < 8; k++) begin
+      band_count[k] = 37 + 3 * (7 - k);
+      edge_count[k] = 0;
+    end
+    edge_count[7] = 33;
+    reset_dut();
+    `WAIT_UNTIL(hsel == 2'b00, 1000, ok)
+    check(ok && hold && band == 3'd7, "no count of band 7 at vlo");
+    `WAIT_UNTIL(locked || cal_fail, 1000, ok)
+    check(locked && !cal_fail && band == 3'd7, $sformatf("band %0d locked %0d cal_fail %0d", band, locked, cal_fail));
+    check(counts.size() == 4, $sformatf("%0d counts, expected 4", counts.size()));
+    end_case();
+
+    begin_case("end_code_7_short_at_vlo_fails");
+    edge_count[7] = 35;
+    reset_dut();
+    `WAIT_UNTIL(cal_fail, 1000, ok)
+    check(ok && counts.size() == 4, $sformatf("cal_fail %0d after %0d counts, expected 4", ok, counts.size()));
+    check(!locked && locked_rise_cycle == 0, "reported lock");
+    end_case();
+    plant_defaults();
 
     begin_case("impossible_search_dead_fb");
     for (int k = 0; k < 8; k++) band_count[k] = 0;

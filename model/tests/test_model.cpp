@@ -504,6 +504,34 @@ void test_lock()
           "no band reaches the target: cal_fail, no lock time and exit 3");
 }
 
+// The logic's pump code table over corners
+void test_merged_table()
+{
+    std::ifstream in(cases + "/nominal.txt");
+    std::stringstream buffer;
+    buffer << in.rdbuf();
+    std::string text = buffer.str();
+    Parameters nominal = parse_parameters(text, "nominal");
+    // R2 doubled doubles every code's gain (codes are 0.55, 0.7, 0.85, 1.0, ... of 70 uA)
+    Parameters doubled = parse_parameters(replaced(text, "r2_ohm 8e3\n", "r2_ohm 16e3\n"), "doubled");
+
+    check(merged_gain_code({nominal}, 3, 32, 32) == 3, "nominal corner alone: code 3 (gain 1.0)");
+    check(merged_gain_code({doubled}, 3, 32, 32) == 0, "doubled corner alone: code 0 (gain 1.1)");
+    // both: code 1 keeps 0.7 and 1.4, inside 0.6 to 1.45; codes 0 and 2 leave 0.55 or 1.7
+    check(merged_gain_code({nominal, doubled}, 3, 32, 32) == 1, "two corners: code 1 (nominal first)");
+    check(merged_gain_code({doubled, nominal}, 3, 32, 32) == 1, "two corners: code 1 (doubled first)");
+    check(merged_gain_code({nominal}, 3, 200, 200) == -1, "a count no band can hold: no code");
+    auto counted = counted_candidate(nominal, 3, 32);
+    check(counted && counted->ratio == 14, "band 3 counting 32 serves N = 14");
+    std::string cut = replaced(replaced(text, "7 0.3 0.000112 0.000112\n", ""), "7 1.5 0.000112 0.000112\n", "");
+    check_throws([&] { merged_gain_code({parse_parameters(cut, "gap")}, 3, 32, 32); },
+                 "a corner without one of the codes fails");
+
+    Result table = run("table " + cases + "/nominal.txt " + cases + "/garbled.txt");
+    check(table.status != 0, "table with a garbled corner fails");
+}
+
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -526,6 +554,7 @@ int main(int argc, char** argv)
     test_second_order_step();
     test_step_command();
     test_lock();
+    test_merged_table();
 
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;

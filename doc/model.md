@@ -67,7 +67,7 @@ and fb edge and every flag change, and its band, code, hold, div_rst and N act a
 | `labon_model lock PARAMS [--phases 8]` | lock_time_us, the worst over every N and reference phase from cold start, and close_error_max_ns, fb minus ref at the first edge after hold is released; a run that never locks is listed with its reason, no lock_time_us is printed and the exit status is 3 |
 | `labon_model step PARAMS --n 14 --band B --icp-code C --vctrl V --phase FILE` | step_mismatch_pct against a transistor run |
 | `labon_model point PARAMS --n N --band B --icp-code C` | the linear figures at one point and code |
-| `labon_model table PARAMS` | for each band and count, the code whose gain is nearest nominal |
+| `labon_model table PARAMS [PARAMS ...]` | for each band and count, the code whose gain is nearest nominal; over several files, the code whose worst gain over them lies nearest the middle of 0.6 to 1.45 (the logic's table, `make icp-table`) |
 
 `benches/model/run.sh params` stops once `params.txt` is written, so a bench with its own
 transistor run can take the model's parameters from the same corner.
