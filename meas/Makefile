@@ -7,6 +7,7 @@ BUILD := $(ROOT)/build/meas
 CXX ?= g++
 CXXFLAGS ?= -O2 -Wall -Wextra -pedantic
 STD := -std=c++17
+COMMON := -I$(ROOT)/common
 
 LIB_SOURCES := waveform.cpp figures.cpp
 LIB_OBJECTS := $(LIB_SOURCES:%.cpp=$(BUILD)/obj/%.o)
@@ -27,7 +28,7 @@ $(TEST_BIN): $(BUILD)/obj/test_measure.o $(LIB_OBJECTS)
 
 $(BUILD)/obj/%.o: $(MEAS)/%.cpp
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) $(STD) -MMD -MP -c -o $@ $<
+	$(CXX) $(CXXFLAGS) $(STD) $(COMMON) -MMD -MP -c -o $@ $<
 
 $(BUILD)/obj/test_measure.o: $(MEAS)/tests/test_measure.cpp
 	@mkdir -p $(dir $@)

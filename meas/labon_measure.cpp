@@ -1,3 +1,4 @@
+#include "command_line.hpp"
 #include "figures.hpp"
 #include "waveform.hpp"
 
@@ -28,83 +29,21 @@ const char* usage_text =
     "Figures go to stdout as 'name = value' lines. Exit status 1 means a figure could\n"
     "not be measured, 2 a command line error.\n";
 
-struct UsageError : std::runtime_error {
-    using std::runtime_error::runtime_error;
-};
+// --edge, rising unless given
+Direction edge_of(const Options& options)
+{
+    std::string word = options.has("edge") ? options.text("edge") : "rising";
+    if (word == "rising")
+        return Direction::rising;
+    if (word == "falling")
+        return Direction::falling;
+    throw UsageError("--edge must be rising or falling, got '" + word + "'");
+}
 
-class Options {
-public:
-    Options(int argc, char** argv, const std::set<std::string>& known)
-    {
-        for (int i = 2; i < argc; ++i) {
-            std::string word = argv[i];
-            if (word.rfind("--", 0) != 0) {
-                if (!file_.empty())
-                    throw UsageError("more than one file given: '" + word + "'");
-                file_ = word;
-                continue;
-            }
-            std::string name = word.substr(2);
-            if (!known.count(name))
-                throw UsageError("unknown option " + word);
-            if (i + 1 >= argc)
-                throw UsageError("option " + word + " needs a value");
-            if (values_.count(name))
-                throw UsageError("option " + word + " given twice");
-            values_[name] = argv[++i];
-        }
-        if (file_.empty())
-            throw UsageError("no waveform file given");
-    }
-
-    const std::string& file() const { return file_; }
-    bool has(const std::string& name) const { return values_.count(name) > 0; }
-
-    std::string text(const std::string& name) const
-    {
-        auto found = values_.find(name);
-        if (found == values_.end())
-            throw UsageError("missing option --" + name);
-        return found->second;
-    }
-
-    double number(const std::string& name) const
-    {
-        std::string word = text(name);
-        char* end = nullptr;
-        double value = std::strtod(word.c_str(), &end);
-        if (end == word.c_str() || *end != '\0' || !std::isfinite(value))
-            throw UsageError("--" + name + " needs a number, got '" + word + "'");
-        return value;
-    }
-
-    double number(const std::string& name, double fallback) const
-    {
-        return has(name) ? number(name) : fallback;
-    }
-
-    int count(const std::string& name) const
-    {
-        double value = number(name);
-        if (value < 1 || value != std::floor(value) || value > 1e6)
-            throw UsageError("--" + name + " needs a positive whole number, got '" + text(name) + "'");
-        return static_cast<int>(value);
-    }
-
-    Direction edge() const
-    {
-        std::string word = has("edge") ? text("edge") : "rising";
-        if (word == "rising")
-            return Direction::rising;
-        if (word == "falling")
-            return Direction::falling;
-        throw UsageError("--edge must be rising or falling, got '" + word + "'");
-    }
-
-private:
-    std::string file_;
-    std::map<std::string, std::string> values_;
-};
+int count_of(const Options& options, const std::string& name)
+{
+    return options.whole(name, 1, 1000000);
+}
 
 void print(const char* name, double value)
 {
@@ -114,11 +53,11 @@ void print(const char* name, double value)
 std::vector<double> edges_of(const Signal& signal, const std::string& column, double threshold,
                              const Options& options, std::size_t needed)
 {
-    std::vector<double> edges = crossings(signal, threshold, options.edge(), options.number("hyst", 0.0));
+    std::vector<double> edges = crossings(signal, threshold, edge_of(options), options.number("hyst", 0.0));
     if (edges.size() < needed) {
         char message[256];
         std::snprintf(message, sizeof message, "%s has %zu %s crossings of %g V, %zu needed", column.c_str(),
-                      edges.size(), options.edge() == Direction::rising ? "rising" : "falling", threshold,
+                      edges.size(), edge_of(options) == Direction::rising ? "rising" : "falling", threshold,
                       needed);
         throw MeasureError(message);
     }
@@ -130,7 +69,7 @@ int run_lock(const Options& options)
     std::string ref = options.text("ref");
     std::string fb = options.text("fb");
     std::string vco = options.text("vco");
-    int ratio = options.count("n");
+    int ratio = count_of(options, "n");
     double vth = options.number("vth");
     double window = options.number("window", 0.5e-9);
     if (!(window > 0.0))
@@ -194,11 +133,11 @@ int run_locked_power(const Options& options)
     std::string ref = options.text("ref");
     std::string fb = options.text("fb");
     std::string vco = options.text("vco");
-    int ratio = options.count("n");
+    int ratio = count_of(options, "n");
     double vth = options.number("vth");
     double vdd = options.number("vdd");
     double fref = options.number("fref");
-    int cycles = options.count("cycles");
+    int cycles = count_of(options, "cycles");
     double tolerance = options.number("tolerance", 1e-3);
     double window = options.number("window", 0.5e-9);
     if (!(window > 0.0) || !(tolerance > 0.0) || !(fref > 0.0))

@@ -7,6 +7,7 @@ BUILD := $(ROOT)/build/model
 CXX ?= g++
 CXXFLAGS ?= -O2 -Wall -Wextra -pedantic
 STD := -std=c++17
+COMMON := -I$(ROOT)/common
 EIGEN ?= /usr/include/eigen3
 VERILATOR ?= verilator
 
@@ -42,7 +43,7 @@ $(TEST_BIN): $(BUILD)/obj/test_model.o $(LIB_OBJECTS) $(LOGIC_OBJECTS)
 
 $(BUILD)/obj/%.o: $(MODEL)/%.cpp
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) $(STD) -I$(EIGEN) -MMD -MP -c -o $@ $<
+	$(CXX) $(CXXFLAGS) $(STD) $(COMMON) -I$(EIGEN) -MMD -MP -c -o $@ $<
 
 $(BUILD)/obj/test_model.o: $(MODEL)/tests/test_model.cpp
 	@mkdir -p $(dir $@)

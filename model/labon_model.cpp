@@ -1,4 +1,5 @@
 #include "analysis.hpp"
+#include "command_line.hpp"
 #include "curves.hpp"
 #include "extract.hpp"
 #include "lock.hpp"
@@ -29,77 +30,8 @@ const char* usage_text =
     "Figures go to stdout as 'name = value' lines. Exit status 1 means a figure could\n"
     "not be found, 2 a command line error, 3 a lock run that did not lock.\n";
 
-struct UsageError : std::runtime_error {
-    using std::runtime_error::runtime_error;
-};
-
 struct NoLock : std::runtime_error {
     using std::runtime_error::runtime_error;
-};
-
-class Options {
-public:
-    Options(int argc, char** argv, const std::set<std::string>& known)
-    {
-        for (int i = 2; i < argc; ++i) {
-            std::string word = argv[i];
-            if (word.rfind("--", 0) != 0) {
-                if (!file_.empty())
-                    throw UsageError("more than one input file given: '" + word + "'");
-                file_ = word;
-                continue;
-            }
-            std::string name = word.substr(2);
-            if (!known.count(name))
-                throw UsageError("unknown option " + word);
-            if (i + 1 >= argc)
-                throw UsageError("option " + word + " needs a value");
-            if (values_.count(name))
-                throw UsageError("option " + word + " given twice");
-            values_[name] = argv[++i];
-        }
-        if (file_.empty())
-            throw UsageError("no input file given");
-    }
-
-    const std::string& file() const { return file_; }
-    bool has(const std::string& name) const { return values_.count(name) > 0; }
-
-    std::string text(const std::string& name) const
-    {
-        auto found = values_.find(name);
-        if (found == values_.end())
-            throw UsageError("missing option --" + name);
-        return found->second;
-    }
-
-    double number(const std::string& name) const
-    {
-        std::string word = text(name);
-        char* end = nullptr;
-        double value = std::strtod(word.c_str(), &end);
-        if (end == word.c_str() || *end != '\0' || !std::isfinite(value))
-            throw UsageError("--" + name + " needs a number, got '" + word + "'");
-        return value;
-    }
-
-    double number(const std::string& name, double fallback) const
-    {
-        return has(name) ? number(name) : fallback;
-    }
-
-    int whole(const std::string& name, int low, int high) const
-    {
-        double value = number(name);
-        if (value < low || value > high || value != std::floor(value))
-            throw UsageError("--" + name + " needs a whole number from " + std::to_string(low) + " to " +
-                             std::to_string(high) + ", got '" + text(name) + "'");
-        return static_cast<int>(value);
-    }
-
-private:
-    std::string file_;
-    std::map<std::string, std::string> values_;
 };
 
 void print(const char* name, double value)

@@ -1,5 +1,7 @@
 #include "lock.hpp"
 
+#include "ctrl_ports.hpp"
+
 #include "Vlabon_ctrl.h"
 #include "Vlabon_icp_table.h"
 #include "verilated.h"
@@ -17,24 +19,9 @@ constexpr int write_edge = 4;
 // inside the start wait, so N changes without a restart.
 class LogicController : public Controller {
 public:
-    explicit LogicController(int ratio) : top_(new Vlabon_ctrl(&context_))
+    explicit LogicController(int ratio) : top_(new Vlabon_ctrl(&context_)), div_value_(div_register_value(ratio))
     {
-        int m = ratio / 4 - 3;
-        int a = ratio % 4;
-        if (m < 0 || m > 1 || ratio > 16)
-            throw ModelError("labon_ctrl cannot divide by " + std::to_string(ratio));
-        div_value_ = (m << 2) | a;
-
-        top_->rst_n = 0;
-        top_->clk_ref = 0;
-        top_->fb = 0;
-        top_->win_up = 0;
-        top_->win_dn = 0;
-        top_->dhi_i = 0;
-        top_->dhi_q = 0;
-        top_->reg_we = 0;
-        top_->reg_addr = 0;
-        top_->reg_wdata = 0;
+        rest_inputs(*top_);
         top_->eval();
     }
 
@@ -81,7 +68,7 @@ public:
 private:
     VerilatedContext context_;
     std::unique_ptr<Vlabon_ctrl> top_;
-    int div_value_ = 0;
+    int div_value_;
     int edges_ = 0;
 };
 

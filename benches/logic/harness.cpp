@@ -1,6 +1,7 @@
 #include "harness.hpp"
 
 #include "Vlabon_ctrl.h"
+#include "ctrl_ports.hpp"
 #include "parameters.hpp"
 #include "verilated.h"
 
@@ -26,24 +27,11 @@ bool Snapshot::same_as(const Snapshot& o) const
            ready == o.ready && trim_i == o.trim_i && trim_q == o.trim_q;
 }
 
-Harness::Harness(int ratio) : context_(new VerilatedContext), top_(new Vlabon_ctrl(context_.get()))
+Harness::Harness(int ratio)
+    : context_(new VerilatedContext), top_(new Vlabon_ctrl(context_.get())), div_value_(labon::div_register_value(ratio))
 {
-    int m = ratio / 4 - 3;
-    int a = ratio % 4;
-    if (m < 0 || m > 1)
-        throw labon::ModelError("labon_ctrl has no M for N = " + std::to_string(ratio));
-    div_value_ = (m << 2) | a;
-
-    top_->rst_n = 0;
-    top_->clk_ref = 0;
-    top_->fb = 0;
-    top_->win_up = 0;
-    top_->win_dn = 0;
-    top_->dhi_i = 0;
-    top_->dhi_q = 0;
-    top_->reg_we = 0;
+    labon::rest_inputs(*top_);
     top_->reg_addr = watched_;
-    top_->reg_wdata = 0;
     top_->eval();
     trace_.push_back(take(0.0));
 }

@@ -47,65 +47,11 @@ window_low=0.45
 window_mid=0.85
 window_high=1.25
 
-# ring f(vctrl): the loop bench's sweep, with its bias and four tap loads
+# ring f(vctrl): the loop bench's sweep, with its bias and four tap loads, in Hz here
+source "$root/benches/ring_sweep.sh"
 sweep() {
-  local name=$1 bands=$2 voltages=$3
-  cat > $name.sp <<DECK
-$(deck_head "labon model ring sweep $name")
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-.param vc=0.85 bit0=0 bit1=0 bit2=0
-Vctrl vctrl 0 {vc}
-Vb0 b0 0 {bit0*vdd}
-Vb1 b1 0 {bit1*vdd}
-Vb2 b2 0 {bit2*vdd}
-xbias en ib_ring ib_cp ib_bufi ib_bufq ib_div ib_tap vdd 0 labon_bias
-Rcp ib_cp 0 50k
-xring vctrl b0 b1 b2 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd 0 labon_ring
-xbufi op0 on0 0 0 0 0 0 vdd ib_bufi clk_i vdd 0 labon_outbuf
-xbufq op2 on2 0 0 0 0 0 vdd ib_bufq clk_q vdd 0 labon_outbuf
-xdivbuf op1 on1 0 0 0 0 0 vdd ib_div ck vdd 0 labon_outbuf
-xtap op3 on3 ib_tap vdd 0 labon_tapload
-Cli clk_i 0 100f
-Clq clk_q 0 100f
-Cck ck 0 10f
-* the ring's balanced DC point is a solution ngspice can sit on, so start from an offset
-.ic v(op0)={vdd-0.35} v(on0)={vdd-0.6}
-.control
-set num_threads=1
-compose bandlist values $bands
-compose vlist values $voltages
-let count = length(bandlist)
-let i = 0
-while i < count
-  let kb = bandlist[i]
-  let bb0 = kb - 2 * floor(kb / 2)
-  let bb1 = floor(kb / 2) - 2 * floor(kb / 4)
-  let bb2 = floor(kb / 4)
-  let vnow = vlist[i]
-  alterparam bit0 = \$&bb0
-  alterparam bit1 = \$&bb1
-  alterparam bit2 = \$&bb2
-  alterparam vc = \$&vnow
-  reset
-  * long enough for five periods of the slowest band at ss (about 300 MHz) after the start
-  tran 20p 34n 0 20p
-  let vdiff = v(op0) - v(on0)
-  meas tran tgo when vdiff=0.4 rise=1
-  let tfrom = tgo + 8e-9
-  meas tran tfirst when vdiff=0 rise=1 from=\$&tfrom
-  meas tran tlast when vdiff=0 rise=6 from=\$&tfrom
-  let fhz = 5 / (tlast - tfirst)
-  echo "point \$&kb \$&vnow \$&fhz"
-  destroy all
-  let i = i + 1
-end
-.endc
-.end
-DECK
-  simulate $name.sp
-  grep '^point ' $name.log | awk '{print $2, $3, $4}' > $name.txt
-  [ "$(wc -l < $name.txt)" -eq "$(echo $bands | wc -w)" ] || fail "$name gave $(wc -l < $name.txt) of $(echo $bands | wc -w) points"
+  ring_sweep "$1" "labon model ring sweep $1" "$2" "$3"
+  awk '{ printf "%d %s %.6e\n", $1, $2, $3 * 1e6 }' "$1.txt" > "$1.hz" && mv "$1.hz" "$1.txt"
 }
 
 # the pump and the hold tie each on a bias block of their own, the other outputs into diodes
