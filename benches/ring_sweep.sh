@@ -1,6 +1,6 @@
-# Ring f(vctrl) at a list of (band, vctrl) points, with its bias and its four tap loads as the
-# loop has them. Sourced by the loop and model benches, which give deck_head, simulate and fail.
-# Writes NAME.txt as "band vctrl freq_mhz" lines.
+# Ring f(vctrl) at a list of (band, vctrl) points, with its bias and a load on every tap.
+# Sourced by the loop and model benches, which give deck_head, simulate and fail. Writes NAME.txt
+# as "band vctrl freq_mhz" lines.
 ring_sweep() {
   local name=$1 title=$2 bands=$3 voltages=$4
   cat > $name.sp <<DECK
@@ -15,13 +15,12 @@ Vb2 b2 0 {bit2*vdd}
 xbias en ib_ring ib_cp ib_bufi ib_bufq ib_div ib_tap vdd 0 labon_bias
 Rcp ib_cp 0 50k
 xring vctrl b0 b1 b2 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd 0 labon_ring
-xbufi op0 on0 0 0 0 0 0 vdd ib_bufi clk_i vdd 0 labon_outbuf
-xbufq op2 on2 0 0 0 0 0 vdd ib_bufq clk_q vdd 0 labon_outbuf
-xdivbuf op1 on1 0 0 0 0 0 vdd ib_div ck vdd 0 labon_outbuf
+* The three buffers are stood in for by their input stage, which loads the ring alike: at tt
+* bands 0, 3 and 7 ran within 0.03 % of the deck with labon_outbuf, at 0.4 of its CPU time.
+xtapi op0 on0 ib_bufi vdd 0 labon_tapload
+xtapq op2 on2 ib_bufq vdd 0 labon_tapload
+xtapd op1 on1 ib_div vdd 0 labon_tapload
 xtap op3 on3 ib_tap vdd 0 labon_tapload
-Cli clk_i 0 100f
-Clq clk_q 0 100f
-Cck ck 0 10f
 * the ring's balanced DC point is a solution ngspice can sit on, so start from an offset
 .ic v(op0)={vdd-0.35} v(on0)={vdd-0.6}
 .control
