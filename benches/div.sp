@@ -1,7 +1,7 @@
-* div: pulse-swallow divider ratio for N = 12 to 16, prescaler at 1.3 GHz, power
+* div: pulse-swallow divider ratio for N = 12 to 16, first fb edge after reset, prescaler at 1.3 GHz, power
 
 .param fck=800e6 fhi=1.3e9 hion=1
-.param m4v=0 a1v=0 a0v=0
+.param m4v=0 a1v=0 a0v=0 nv=12 lag=0
 
 * supplies, the divider alone on vdiv for power
 Vdd vdd 0 {vdd}
@@ -17,19 +17,22 @@ Xc2p ck ckn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 Xc2n ck ckn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_ck ck 0 5f
 
-* divide-ratio controls and reset, released at 10 ns
+* divide-ratio controls
 Vm4 m4 0 {m4v*vdd}
 Va1 a1 0 {a1v*vdd}
 Va0 a0 0 {a0v*vdd}
-Vrst rst 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+
+* reset as the logic drives it at close: raised at 5 ns while the divider runs and
+* released one reference cycle later, plus lag to move the release against ck
+Vrst rst 0 pwl(0 0 5n 0 5.1n {vdd} {5n+nv/fck+lag} {vdd} {5.1n+nv/fck+lag} 0)
 
 * divider under test, fb into a 10 fF stand-in for the PFD and logic inputs
-Xpre ck mc pout vdiv 0 labon_presc45
+Xpre ck mc rst pout vdiv 0 labon_presc45
 Xpc pout m4 rst fb vdiv 0 labon_pcount
 Xsc pout a0 a1 fb rst mc vdiv 0 labon_scount
 Cfb fb 0 10f
 
-* second prescaler at 1.3 GHz on its own clock, mc low to 40 ns and high after
+* second prescaler at 1.3 GHz on its own clock, reset tied low, mc low to 40 ns and high after
 * It is measured in the first run and stopped in the others to save time.
 Vhi hiraw 0 pulse(0 {hion*vdd} 0.2n 50p 50p {0.5/fhi-50p} {1/fhi})
 Rhi hiraw his 200
@@ -39,10 +42,11 @@ Xh2p ckhi hin vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 Xh2n ckhi hin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_ckhi ckhi 0 5f
 Vmchi mchi 0 pwl(0 0 40n 0 40.1n {vdd})
-Xprehi ckhi mchi pouthi vdd 0 labon_presc45
+Xprehi ckhi mchi 0 pouthi vdd 0 labon_presc45
 * pout stand-in: clock inputs of both counters, about 30 fF
 Cpouthi pouthi 0 30f
 
+.csparam tclk = {1/fck}
 .options method=trap
 .control
 set num_threads=1
@@ -50,7 +54,15 @@ compose m4s values 0 0 0 0 1
 compose a1s values 0 0 1 1 0
 compose a0s values 0 1 0 1 0
 compose nn values 12 13 14 15 16
-let startok = 1
+let firstok = 1
+let offmax = -100
+let offmin = 100
+
+* made here, so that they outlive each run's plot
+let th = 0
+let period = 0
+let delay = 0
+let offset = 0
 let k = 0
 while k lt 5
   let m = m4s[k]
@@ -60,20 +72,26 @@ while k lt 5
   alterparam m4v = $&m
   alterparam a1v = $&b1
   alterparam a0v = $&b0
+  alterparam nv = $&n
+  alterparam lag = 0
   reset
-  tran 20p 110n
+  let tstop = 8n + 6*n*tclk
+  tran 20p $&tstop
   let th = v(half)[0]
 
 * ratio from three fb periods against 40 clock periods
   let tck = -1
+  let trst = -1
   let tfb = -1
   let tfirst = -1
+  let tthird = -1
+  let tlastck = -1
   let twide = -1
   meas tran tck trig v(ck) val=$&th rise=20 targ v(ck) val=$&th rise=60
   meas tran trst when v(rst)=$&th fall=1
-  meas tran tfirst when v(fb)=$&th rise=1
-  meas tran tfb trig v(fb) val=$&th rise=2 targ v(fb) val=$&th rise=5
-  meas tran twide trig v(fb) val=$&th rise=2 targ v(fb) val=$&th fall=2
+  meas tran tfirst when v(fb)=$&th rise=1 td=$&trst
+  meas tran tfb trig v(fb) val=$&th td=$&trst rise=2 targ v(fb) val=$&th td=$&trst rise=5
+  meas tran twide trig v(fb) val=$&th td=$&trst rise=2 targ v(fb) val=$&th td=$&trst fall=2
   if (tck gt 0) and (tfb gt 0)
     let period = tck/40
     let ratio = tfb/3/period
@@ -81,17 +99,30 @@ while k lt 5
   else
     echo "n$&n was not measured"
   end
-  if (tck gt 0) and (twide gt 0) and (tfirst gt 0)
+  if (tck gt 0) and (twide gt 0)
     let width = twide/period
-    let first = (tfirst-trst)/period
     echo "fb_width_ck_n$&n = $&width"
-    echo "fb_first_ck_n$&n = $&first"
-    if (first lt n-5) or (first gt n+0.5)
-      let startok = 0
+  end
+
+* steady clock-to-fb delay, from the last ck edge before the third fb edge
+  meas tran tthird when v(fb)=$&th rise=3 td=$&trst
+  if tthird gt 0
+    meas tran tlastck when v(ck)=$&th rise=last from=0 to=$&tthird
+  end
+  let delay = tthird - tlastck
+  if (tck gt 0) and (tthird gt 0) and (tlastck gt 0) and (tfirst gt 0) and (trst gt 0)
+    let offset = (tfirst - trst - delay)/period - n
+    echo "fb_delay_s_n$&n = $&delay"
+    echo "first_offset_ck_n$&n = $&offset"
+    if offset gt offmax
+      let offmax = offset
+    end
+    if offset lt offmin
+      let offmin = offset
     end
   else
-    echo "fb width and first edge for N = $&n were not measured"
-    let startok = 0
+    echo "first fb edge for N = $&n was not measured"
+    let firstok = 0
   end
 
 * second prescaler, divide by 4 before 40 ns and by 5 after
@@ -126,10 +157,38 @@ while k lt 5
       echo "power_mw was not measured"
     end
   end
+
+* the same reset released half a clock later, up to the first fb edge
+  let lagnow = tclk/2
+  alterparam lag = $&lagnow
+  reset
+  let tstop = 8n + (2*n+1)*tclk
+  tran 20p $&tstop
+  let th = v(half)[0]
+  let trst = -1
+  let tfirst = -1
+  meas tran trst when v(rst)=$&th fall=1
+  meas tran tfirst when v(fb)=$&th rise=1 td=$&trst
+  if (tfirst gt 0) and (trst gt 0) and (firstok eq 1)
+    let offset = (tfirst - trst - delay)/period - n
+    echo "first_offset_late_ck_n$&n = $&offset"
+    if offset gt offmax
+      let offmax = offset
+    end
+    if offset lt offmin
+      let offmin = offset
+    end
+  else
+    echo "first fb edge for N = $&n, late release, was not measured"
+    let firstok = 0
+  end
   let k = k + 1
 end
 
-* first fb within one prescaler period before N clocks from release
-echo "fb_start_ok = $&startok"
+* first fb edge against N clocks from release, less the steady divider delay
+if firstok eq 1
+  echo "first_offset_ck = $&offmax"
+  echo "first_offset_min_ck = $&offmin"
+end
 .endc
 .end

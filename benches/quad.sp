@@ -21,9 +21,9 @@ Xbufq op2 on2 0 0 0 0 0 vdd ib_bufq clk_q vdd 0 labon_outbuf
 Cclki clk_i 0 100f
 Cclkq clk_q 0 100f
 
-* divider buffer into the prescaler, dividing by 4; pout carries the two counters' clock inputs
+* divider buffer into the prescaler, dividing by 4 with its reset low; pout carries the two counters' clock inputs
 Xbufd op1 on1 0 0 0 0 0 vdd ib_div ck vdd 0 labon_outbuf
-Xpresc ck 0 pout vdd 0 labon_presc45
+Xpresc ck 0 0 pout vdd 0 labon_presc45
 Cpout pout 0 15f
 
 Xtap op3 on3 ib_tap vdd 0 labon_tapload

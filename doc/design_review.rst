@@ -71,6 +71,12 @@ First review of the plan
      - The logic releases div_rst on a ref edge and hold one cycle later. The logic bench's
        ``close_step`` cases at tt, ss and ff still fail: the prescaler runs through div_rst, so
        the first fb edge comes 2.2 to 5.2 ns early (pending ``divider_first_edge``).
+       labon_presc45 now stops in div_rst, once the counters have had a pout edge in reset, and
+       restarts at the head of a prescaler period. The div bench's rows ``div_first_edge`` and
+       ``div_first_edge_early`` hold the first fb edge, less the steady divider delay, to between
+       N - 1 and N + 0.5 ck periods after release: -0.79 to -0.28 at tt, ss and ff (schematic,
+       ``signoff sim`` of the div bench at each corner). The logic bench's tables still carry
+       the old divider figures until they are generated again.
    * - 6
      - labon_bias had one ib_buf output shared by three buffers and none for the tap load.
      - Blocks duty_after_trim and the lock rows as written.

@@ -22,7 +22,7 @@ xdivbuf op1 on1 vss vss vss vss vss vdd ib_div ck vdd vss labon_outbuf
 xtap op3 on3 ib_tap vdd vss labon_tapload
 
 * pulse-swallow divider
-xpresc ck mc pout vdd vss labon_presc45
+xpresc ck mc div_rst pout vdd vss labon_presc45
 xpcount pout m4 div_rst fb vdd vss labon_pcount
 xscount pout a0 a1 fb div_rst mc vdd vss labon_scount
 

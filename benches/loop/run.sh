@@ -178,9 +178,10 @@ settle_cycles=$(awk -v s="$step_ns" -v n=14 -v kvco="$kvco14" -v icp="$icp_ua" -
   'BEGIN { wc = icp * 1e-6 * r2 * 1e3 * kvco * 1e6 / n; c = 3 * log(s / 0.5) / wc * f; printf "%d\n", int(c) + 1 + w }')
 echo "settle_run_cycles = $settle_cycles"
 
-# N = 14: the first fb edge after div_rst comes about 1.3 VCO periods early (1.26 at tt), so a
-# first ref edge 1.5 ns after the nominal fb time gives fb a lead of about the planned step
-ref_delay=$(awk -v f="$(value freq_mhz preset700.txt)" 'BEGIN {printf "%.4gn", 5.1 + 14e3 / f + 1.5}')
+# N = 14: the prescaler stops in div_rst, so the first fb edge comes 13 to 14 VCO periods after
+# release plus the divider's delay of about 0.65 ns, on average close to the nominal fb time; a
+# first ref edge 3.3 ns after it gives fb a lead of about the planned step, within a VCO period
+ref_delay=$(awk -v f="$(value freq_mhz preset700.txt)" 'BEGIN {printf "%.4gn", 5.1 + 14e3 / f + 3.3}')
 settle_end=$(awk -v d="${ref_delay%n}" -v c="$settle_cycles" -v f="$fref" 'BEGIN {printf "%.4gn", d + c / f * 1e9 + 1}')
 loop_deck loop14 0 1 0 "$band14" "$vctrl14" "$ref_delay" "$settle_end"
 simulate loop14.sp
@@ -213,11 +214,11 @@ spur_from=$(awk -v a="$locked_from" -v b="$last_ref" -v w="$window_cycles" -v f=
 # N = 16 at 800 MHz for power, at tt only, where the power row is judged; started near
 # alignment, and the figure is taken only over locked cycles at 800 MHz within 0.1 %
 if [ "${SIGNOFF_CORNER:-}" = tt ]; then
-  # at N = 16 the first fb edge comes about 1.7 VCO periods early (measured at tt); six cycles
-  # take up what is left of the preset's error, then the ten-cycle window
+  # at N = 16 the first fb edge comes within a VCO period of 16 periods after release, with the
+  # divider's delay; six cycles take up what is left of the preset's error, then the ten-cycle window
   power_cycles=17
   echo "power_run_cycles = $power_cycles"
-  ref_delay=$(awk -v f="$(value freq_mhz preset800.txt)" 'BEGIN {printf "%.4gn", 5.1 + (16 - 1.7) * 1e3 / f}')
+  ref_delay=$(awk -v f="$(value freq_mhz preset800.txt)" 'BEGIN {printf "%.4gn", 5.1 + 16 * 1e3 / f}')
   power_end=$(awk -v d="${ref_delay%n}" -v c="$power_cycles" -v f="$fref" 'BEGIN {printf "%.4gn", d + c / f * 1e9 + 1}')
   loop_deck power16 1 0 0 "$band16" "$vctrl16" "$ref_delay" "$power_end"
   simulate power16.sp

@@ -329,7 +329,8 @@ DECK
 }
 
 # divider: ck periods from div_rst release to the first fb edge for every N, and the delay from
-# the last ck edge to that fb edge at N = 14; one divider, fb into a detector's fb input
+# the last ck edge to that fb edge at N = 14; one divider, fb into a detector's fb input, reset
+# for one reference cycle while it runs, as the logic does at close
 divider_deck() {
   cat > divider.sp <<DECK
 $(deck_head "labon model divider")
@@ -345,8 +346,8 @@ Cw_ck ck 0 5f
 Vm4 m4 0 {m4v*vdd}
 Va1 a1 0 {a1v*vdd}
 Va0 a0 0 {a0v*vdd}
-Vrst rst 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
-Xpre ck mc pout vdd 0 labon_presc45
+Vrst rst 0 pwl(0 0 4n 0 4.1n {vdd} 24n {vdd} 24.1n 0)
+Xpre ck mc rst pout vdd 0 labon_presc45
 Xpc pout m4 rst fb vdd 0 labon_pcount
 Xsc pout a0 a1 fb rst mc vdd 0 labon_scount
 Xpfd 0 fb up upb dn dnb wu wd vdd 0 labon_pfd
@@ -369,10 +370,10 @@ while k < 5
   alterparam a1v = \$&b1
   alterparam a0v = \$&b0
   reset
-  tran 20p 28n 0 20p
+  tran 20p 48n 0 20p
   let vh = v(vdd)[0] / 2
-  meas tran tfb when v(fb)=\$&vh rise=1
-  let first = (tfb - 4.1n) * f
+  meas tran tfb when v(fb)=\$&vh rise=1 td=24n
+  let first = (tfb - 24.1n) * f
   echo "divider_first \$&n \$&first"
   if n eq 14
     meas tran tck when v(ck)=\$&vh rise=last from=0 to=\$&tfb

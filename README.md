@@ -87,11 +87,11 @@ The ring's gain at vmid is about 0.66 of f per volt at tt, about twice what the 
 first planned for, so the pump was re-centred: code 3 gives 35.8 uA at tt and the codes run
 from 0.55 to 1.6 times that. The ring's reference current is compensated in temperature (8 uA
 from the beta multiplier plus 12 uA that falls with temperature), so a band chosen anywhere in
--40 to 125 C and 1.71 to 1.89 V still holds its target everywhere else. The first fb edge after
-div_rst comes one to two VCO periods early, because the prescaler runs through the reset; the
-bench places its first reference edge from that measured offset. The same loop closed on
-behavioural blocks (`make loop-behav`) locked with the same filter before the transistor blocks
-went in.
+-40 to 125 C and 1.71 to 1.89 V still holds its target everywhere else. The prescaler stops in
+div_rst, so the first fb edge comes N VCO periods after release, less up to one period for the
+release's phase, plus the divider's delay; the bench places its first reference edge from that
+nominal time. The same loop closed on behavioural blocks (`make loop-behav`) locked with the
+same filter before the transistor blocks went in.
 
 The model (`model/`, described in `doc/model.md`) runs the Verilated `labon_ctrl` in an
 event-driven loop whose filter and VCO phase are solved exactly between edges. It re-runs the
