@@ -87,7 +87,9 @@ Vicp2 icp2 0 {$(( (icp_code >> 2) & 1 ))*vdd}
 Vhold hold 0 0
 Vhsel0 hsel0 0 {vdd}
 Vhsel1 hsel1 0 0
-Vdivrst div_rst 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+* div_rst for one reference cycle while the ring runs, as the logic holds it at close, so the
+* prescaler has come to its stop before release
+Vdivrst div_rst 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 Vti ti5 0 {vdd}
 Vtq tq5 0 {vdd}
 xpll ref_in en b0 b1 b2 m4 a0 a1 icp0 icp1 icp2 hold hsel0 hsel1 div_rst
@@ -125,7 +127,7 @@ echo "settle_run_cycles = $settle_cycles"
 # N = 14: the prescaler stops in div_rst, so the first fb edge comes 13 to 14 VCO periods after
 # release plus the divider's delay of about 0.65 ns, on average close to the nominal fb time; a
 # first ref edge 3.3 ns after it gives fb a lead of about the planned step, within a VCO period
-ref_delay=$(awk -v f="$(value freq_mhz preset700.txt)" 'BEGIN {printf "%.4gn", 5.1 + 14e3 / f + 3.3}')
+ref_delay=$(awk -v f="$(value freq_mhz preset700.txt)" 'BEGIN {printf "%.4gn", 20.1 + 14e3 / f + 3.3}')
 settle_end=$(awk -v d="${ref_delay%n}" -v c="$settle_cycles" -v f="$fref" 'BEGIN {printf "%.4gn", d + c / f * 1e9 + 1}')
 loop_deck loop14 0 1 0 "$band14" "$vctrl14" "$ref_delay" "$settle_end"
 simulate loop14.sp
@@ -145,7 +147,7 @@ cat sweep.txt refine.txt > model/tuning.txt
   || fail "the model's block measurements failed (see model/)"
 grep '_cpu_s = ' model/params.out
 "$model" step model/params.txt --n 14 --band "$band14" --icp-code "$icp_code" --vctrl "$vctrl14" --phase loop14.phase \
-  || fail "the model's step run failed"
+  --release 20.1e-9 || fail "the model's step run failed"
 
 # spur over the final locked window only
 last_ref=$(tail -1 loop14.phase | awk '{print $1}')
@@ -162,7 +164,7 @@ if [ "${SIGNOFF_CORNER:-}" = tt ]; then
   # divider's delay; six cycles take up what is left of the preset's error, then the ten-cycle window
   power_cycles=17
   echo "power_run_cycles = $power_cycles"
-  ref_delay=$(awk -v f="$(value freq_mhz preset800.txt)" 'BEGIN {printf "%.4gn", 5.1 + 16 * 1e3 / f}')
+  ref_delay=$(awk -v f="$(value freq_mhz preset800.txt)" 'BEGIN {printf "%.4gn", 20.1 + 16 * 1e3 / f}')
   power_end=$(awk -v d="${ref_delay%n}" -v c="$power_cycles" -v f="$fref" 'BEGIN {printf "%.4gn", d + c / f * 1e9 + 1}')
   loop_deck power16 1 0 0 "$band16" "$vctrl16" "$ref_delay" "$power_end"
   simulate power16.sp

@@ -39,6 +39,9 @@ with signoff's fixed seeds. Note that the rows of the bias, cp, pfd, buf and det
 both temperature ends at every corner, so for them the slow and cold crossing is a point that CI
 already runs at ss. It is new for the refbuf, div and osc benches.
 
+These runs were made before labon_presc45 gained its reset input. The div bench's figures below
+are from the prescaler without it, and the div bench has not been run at the crossings since.
+
 ## Results
 
 Every figure is from the schematic, printed by the command above for its bench and crossing.
