@@ -68,15 +68,15 @@ First review of the plan
      - Degrades lock-time margin.
      - Tie back at vmid first, release div_rst on a ref edge, and release hold one cycle
        later once the first fb edge has cleared the PFD.
-     - The logic releases div_rst on a ref edge and hold one cycle later. The logic bench's
-       ``close_step`` cases at tt, ss and ff still fail: the prescaler runs through div_rst, so
-       the first fb edge comes 2.2 to 5.2 ns early (pending ``divider_first_edge``).
-       labon_presc45 now stops in div_rst, once the counters have had a pout edge in reset, and
-       restarts at the head of a prescaler period. The div bench's rows ``div_first_edge`` and
-       ``div_first_edge_early`` hold the first fb edge, less the steady divider delay, to between
-       N - 1 and N + 0.5 ck periods after release: -0.79 to -0.28 at tt, ss and ff (schematic,
-       ``signoff sim`` of the div bench at each corner). The logic bench's tables still carry
-       the old divider figures until they are generated again.
+     - The logic releases div_rst on a ref edge and hold one cycle later. labon_presc45 stops
+       in div_rst once the counters have had a pout edge in reset, and restarts at the head of
+       a prescaler period, so the first fb edge, less the steady divider delay, comes 0.28 to
+       0.79 ck periods before N after release at tt, ss and ff (div bench rows
+       ``div_first_edge`` and ``div_first_edge_early``, schematic). Before, it came 2 to 4 ck
+       periods early. The logic bench's ``close_step`` cases still miss 1 ns at some N
+       (1.0 to 1.6 ns, and 4.3 ns at ss for N = 16), because the loop closes from the vmid tie,
+       where the kept band runs off its target by up to the search's residual, so the first fb
+       period is N over that frequency (pending under ``logic_bench``).
    * - 6
      - labon_bias had one ib_buf output shared by three buffers and none for the tap load.
      - Blocks duty_after_trim and the lock rows as written.
@@ -276,8 +276,8 @@ waveforms from a whole CI run. The plan was revised where a finding touched it.
      - A figure that can pass while the loop is off frequency.
      - ``labon_measure locked-power`` takes the supply current only over the last 10 whole
        reference cycles, all locked, with ck at N fref within 0.1 %, and fails otherwise. The
-       run starts from the measured early fb edge (1.7 VCO periods at N = 16, 1.26 at
-       N = 14 at tt).
+       deck holds div_rst for one reference cycle, so the prescaler stops, and the run
+       starts from the nominal first fb edge N VCO periods after release.
      - Measurement tests (the window's place and length, 0.08 % passing and 0.2 % either
        way refused, too short a lock, a lost lock, a missing column). At tt the power run
        locks within two cycles and measures 799.7 MHz.

@@ -73,6 +73,6 @@ and fb edge and every flag change, and its band, code, hold, div_rst and N act a
 transistor run can take the model's parameters from the same corner.
 
 The step command starts from the same preset as the transistor deck (vcp, c2top and vctrl at
-the preset vctrl, hold off, div_rst released at 5.1 ns) and places its first fb edge where the
+the preset vctrl, hold off, div_rst held for one reference cycle and released at 20.1 ns) and places its first fb edge where the
 transistor run had it, so both answer the same step. Its figure is the largest gap between the
 two phase errors at the transistor run's reference edges, over the first one.
