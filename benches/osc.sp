@@ -89,6 +89,7 @@ else
   let cover_lo = fmhz[0]
   let cover_hi = fmhz[0]
   let overlap_min = 1e9
+  let step_max = -1e9
   let k = 0
   while k < 8
     let flo = fmhz[3*k]
@@ -109,6 +110,10 @@ else
       let overlap = 100*(fmhz[3*k+5] - flo)/narrow
       if overlap < overlap_min
         let overlap_min = overlap
+      end
+      let step = 100*(fmhz[3*k+1]/fmhz[3*k+4] - 1)
+      if step > step_max
+        let step_max = step
       end
     end
     let k = k + 1
@@ -164,6 +169,7 @@ else
   echo "cover_lo_mhz = $&cover_lo"
   echo "cover_hi_mhz = $&cover_hi"
   echo "overlap_min_pct = $&overlap_min"
+  echo "band_step_max_pct = $&step_max"
 end
 .endc
 

@@ -124,10 +124,26 @@ settle_cycles=$(awk -v s="$step_ns" -v n=14 -v kvco="$kvco14" -v icp="$icp_ua" -
   'BEGIN { wc = icp * 1e-6 * r2 * 1e3 * kvco * 1e6 / n; c = 3 * log(s / 0.5) / wc * f; printf "%d\n", int(c) + 1 + w }')
 echo "settle_run_cycles = $settle_cycles"
 
-# N = 14: the prescaler stops in div_rst, so the first fb edge comes 13 to 14 VCO periods after
-# release plus the divider's delay of about 0.65 ns, on average close to the nominal fb time; a
-# first ref edge 3.3 ns after it gives fb a lead of about the planned step, within a VCO period
-ref_delay=$(awk -v f="$(value freq_mhz preset700.txt)" 'BEGIN {printf "%.4gn", 20.1 + 14e3 / f + 3.3}')
+# first fb edge after div_rst in a deck whose reference is held off: the prescaler stops in
+# reset, so the edge lands within a VCO period of N periods after release, and each run places
+# its reference from the edge measured here (NAME.edge, in ns) rather than from the nominal time
+first_fb_edge() {
+  local name=$1 m4=$2 a1=$3 a0=$4 band=$5 vctrl=$6 n=$7 mhz=$8
+  loop_deck $name $m4 $a1 $a0 "$band" "$vctrl" 1u "$(awk -v n=$n -v f=$mhz 'BEGIN {printf "%.4gn", 20.1 + n * 1e3 / f + 4}')"
+  simulate $name.sp
+  awk -v vth="$(awk -v v=$vdd 'BEGIN {print v / 2}')" '
+    NR > 1 && $1 > 20.1e-9 {
+      if (seen && last < vth && $3 >= vth) { printf "%.6g\n", (t + (vth - last) / ($3 - last) * ($1 - t)) * 1e9; found = 1; exit }
+      t = $1; last = $3; seen = 1
+    }
+    END { if (!found) exit 1 }' $name.txt > $name.edge || fail "no fb edge after div_rst in $name"
+}
+
+# N = 14: the first reference edge at the planned step after the measured first fb edge
+first_fb_edge first14 0 1 0 "$band14" "$vctrl14" 14 "$(value freq_mhz preset700.txt)"
+fb14_ns=$(cat first14.edge)
+echo "first_fb_n14_ns = $fb14_ns"
+ref_delay=$(awk -v t="$fb14_ns" -v s="$step_ns" 'BEGIN {printf "%.5gn", t + s}')
 settle_end=$(awk -v d="${ref_delay%n}" -v c="$settle_cycles" -v f="$fref" 'BEGIN {printf "%.4gn", d + c / f * 1e9 + 1}')
 loop_deck loop14 0 1 0 "$band14" "$vctrl14" "$ref_delay" "$settle_end"
 simulate loop14.sp
@@ -160,11 +176,19 @@ spur_from=$(awk -v a="$locked_from" -v b="$last_ref" -v w="$window_cycles" -v f=
 # N = 16 at 800 MHz for power, at tt only, where the power row is judged; started near
 # alignment, and the figure is taken only over locked cycles at 800 MHz within 0.1 %
 if [ "${SIGNOFF_CORNER:-}" = tt ]; then
-  # at N = 16 the first fb edge comes within a VCO period of 16 periods after release, with the
-  # divider's delay; six cycles take up what is left of the preset's error, then the ten-cycle window
+  # the reference edge reaches the PFD through the reference buffer, whose delay the N = 14 run
+  # shows; six cycles take up what is left of the preset's error, then the ten-cycle window
+  refbuf_ns=$(awk -v vth="$(awk -v v=$vdd 'BEGIN {print v / 2}')" -v from="${ref_delay%n}" '
+    NR > 1 { if (seen && last < vth && $2 >= vth) { printf "%.6g\n", (t + (vth - last) / ($2 - last) * ($1 - t)) * 1e9 - from; found = 1; exit }
+      t = $1; last = $2; seen = 1 }
+    END { if (!found) exit 1 }' loop14.txt) || fail "no reference edge in loop14"
+  echo "refbuf_delay_ns = $refbuf_ns"
+  first_fb_edge first16 1 0 0 "$band16" "$vctrl16" 16 "$(value freq_mhz preset800.txt)"
+  fb16_ns=$(cat first16.edge)
+  echo "first_fb_n16_ns = $fb16_ns"
   power_cycles=17
   echo "power_run_cycles = $power_cycles"
-  ref_delay=$(awk -v f="$(value freq_mhz preset800.txt)" 'BEGIN {printf "%.4gn", 20.1 + 16 * 1e3 / f}')
+  ref_delay=$(awk -v t="$fb16_ns" -v d="$refbuf_ns" 'BEGIN {printf "%.5gn", t - d}')
   power_end=$(awk -v d="${ref_delay%n}" -v c="$power_cycles" -v f="$fref" 'BEGIN {printf "%.4gn", d + c / f * 1e9 + 1}')
   loop_deck power16 1 0 0 "$band16" "$vctrl16" "$ref_delay" "$power_end"
   simulate power16.sp
