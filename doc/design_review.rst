@@ -251,10 +251,12 @@ waveforms from a whole CI run. The plan was revised where a finding touched it.
        FAIL, CI red.
      - CI fails on another machine.
      - Every run of the loop bench is sized in reference cycles. The settling run at N = 14
-       takes 2 ln(step / 0.5 ns) / wc for the step, with wc from the measured Kvco at the
-       preset, plus 24 locked cycles (44 cycles at tt for a 3.3 ns step, instead of 100).
-       The power run starts aligned and takes 17 cycles instead of 50. Each run prints its
-       CPU time.
+       takes 3 ln(step / 0.5 ns) / wc for the step, with wc from the measured Kvco at the
+       preset, plus 24 locked cycles (about 52 cycles for the 3.3 ns step, instead of 100).
+       The power run starts aligned on the first fb edge that a short run measures, and
+       takes 17 cycles instead of 50. The ring sweeps load the taps with the buffers' input
+       stage, which gives the same frequency within 0.03 % at 0.4 of the CPU time. Each run
+       prints its CPU time.
      - The loop bench at tt, ss and ff in CI, with ``loop14_cpu_s``, ``power16_cpu_s`` and
        ``loop_cpu_s`` printed. LOOP_19_TIMES
    * - 20

@@ -88,10 +88,18 @@ first planned for, so the pump was re-centred: code 3 gives 35.8 uA at tt and th
 from 0.55 to 1.6 times that. The ring's reference current is compensated in temperature (8 uA
 from the beta multiplier plus 12 uA that falls with temperature), so a band chosen anywhere in
 -40 to 125 C and 1.71 to 1.89 V still holds its target everywhere else. The prescaler stops in
-div_rst, so the first fb edge comes N VCO periods after release, less up to one period for the
-release's phase, plus the divider's delay; the bench places its first reference edge from that
-nominal time. The same loop closed on behavioural blocks (`make loop-behav`) locked with the
-same filter before the transistor blocks went in.
+div_rst, so the first fb edge comes within a VCO period of N periods after release; the loop
+bench holds div_rst for one reference cycle, as the logic does, measures that first edge in a
+short run with the reference held off, and places its reference edge from it. The same loop
+closed on behavioural blocks (`make loop-behav`) locked with the same filter before the
+transistor blocks went in.
+
+The logic keeps the band whose count at the vmid tie is nearest 32. An end band (0 or 7) that
+counts more than 2 on the wrong side there is counted again with the tie at the window side of
+the target, because the bands reach 20 to 25 % past vmid, and only then can set cal_fail. The
+pump code comes from a table by band and count that the model generates over the tt, ss and ff
+parameter files (`make icp-table`), so that the loop gain stays near the middle of 0.6 to 1.45
+of nominal at every corner.
 
 The model (`model/`, described in `doc/model.md`) runs the Verilated `labon_ctrl` in an
 event-driven loop whose filter and VCO phase are solved exactly between edges. It re-runs the
@@ -119,8 +127,8 @@ every part not yet built.
 Other targets: `make model` and `make model-test` (the loop model and its tests), `make logic`
 (the logic bench outside sign-off), `make logic-test` (planted slips in copies must move the
 logic bench's figures), `make logic-tables` (regenerates the logic bench's parameter files in
-`tests/cases/logic/` with ngspice at each corner, not part of CI), `make loop-behav` and
-`make plots`.
+`tests/cases/logic/` with ngspice at each corner, not part of CI), `make icp-table` (writes the
+logic's pump code table from the model over those files), `make loop-behav` and `make plots`.
 
 ### Run times
 
@@ -135,6 +143,7 @@ RUN_TIMES
 | `model/` | `labon_model`, the event-driven C++ loop model around the Verilated logic, and its tests |
 | `benches/` | ngspice testbenches; `loop/` the transistor loop, `model/` the model bench, `logic/` the logic's benches |
 | `meas/` | `labon_measure`, the C++ waveform measurements, and its tests |
+| `common/` | the command-line options that `labon_measure` and `labon_model` share |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table, the logic and model notes, a note for each design failure met, and the plots |
+| `doc/` | the design review table, the logic and model notes, the block benches at the corner crossings, a note for each design failure met, and the plots |
 | `tests/` | test inputs written here (`cases/`) and the planted faults (`faults/`) |
