@@ -258,7 +258,11 @@ waveforms from a whole CI run. The plan was revised where a finding touched it.
        stage, which gives the same frequency within 0.03 % at 0.4 of the CPU time. Each run
        prints its CPU time.
      - The loop bench at tt, ss and ff in CI, with ``loop14_cpu_s``, ``power16_cpu_s`` and
-       ``loop_cpu_s`` printed. LOOP_19_TIMES
+       ``loop_cpu_s`` printed. In the CI run on 8 cores with the other benches beside it the
+       settling run took 1932, 1893 and 2152 s of CPU (32, 32 and 36 minutes) at tt, ss and
+       ff, and the whole bench 3075, 2355 and 2667 s. That is past the 30 CPU-minutes at
+       which the two-run form should serve, which is not built (pending
+       ``loop_settling_cpu``).
    * - 20
      - ``static_phase_ps`` averaged the last 20 cycles of a tail still moving about 1 ps a
        cycle, so the stretch row's -47 ps at ss was an artefact of the run's length.

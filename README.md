@@ -22,13 +22,13 @@ ref_in --[refbuf]-- ref --+---------------------------+
 
 ## Results
 
-Every figure below comes from `signoff run signoff/labon.toml` as CI runs it (RESULTS_RUN), on
+Every figure below comes from `signoff run signoff/labon.toml` as CI ran it on a clean clone of commit 19b37af (the run times below), on
 the schematics with estimated wire loads. Nothing is drawn yet, so no figure is from an
 extracted layout. The source column says whether a figure comes from the transistor schematic
 or from the C++ loop model, whose parameters the model bench measures on the schematic blocks
 at the same corner. The loop figures come from the transistor loop bench
 (`benches/loop/run.sh`): every analog block on transistors, N = 14 (M = 3, A = 2, so both
-prescaler moduli act), pump code 3, started from a preset band and vctrl with fb about 3.3 ns
+prescaler moduli act), pump code 3, started from a preset band and vctrl with fb 3.6 to 3.8 ns
 ahead of the reference, and run for a number of reference cycles sized from the measured Kvco.
 Power is from a second run at N = 16, 800 MHz, both outputs into 100 fF, taken over 10 locked
 cycles with ck within 0.1 % of 800 MHz. Duty is after trim unless the row says otherwise.
@@ -41,37 +41,38 @@ cycles with ck within 0.1 % of 800 MHz. Duty is after trim unless the row says o
 | quadrature | quad.spacing_deg, worst of 10 samples | 86 to 94 deg | 89.5 to 90.9 | 89.5 to 90.7 | 89.6 to 91.0 | ring with its four tap loads at 600 and 800 MHz, schematic |
 | duty_after_trim | duty.duty_pct, 10 samples | 48 to 52 % | 50.2 to 50.6 | 49.9 to 50.5 | 50.1 to 50.6 | I output after the detector-driven trim, schematic |
 | (before trim) | duty.duty_untrimmed_pct, 10 samples | | 46.9 to 53.8 | 48.3 to 54.7 | 46.2 to 52.8 | the same runs at mid code |
-| ref_spur | loop.spur_dbc | at most -35 dBc at ss | LOOP_SPUR | transistor loop, locked tail, schematic |
-| bandwidth_low | model.bw_min_mhz | at least 1 MHz | 1.06 | **0.93** | 1.18 | model, every N and band |
-| bandwidth_high | model.bw_max_mhz | at most 4 MHz | 2.77 | 2.31 | 3.21 | model, every N and band |
-| phase_margin | model.pm_min_deg | at least 50 deg | 57.3 | 59.5 | 53.8 | model, every N and band |
-| lock_time | model.lock_time_us | at most 15 us | 6.88 | **none** | **none** | model, cold start, every N and 8 phases |
+| ref_spur | loop.spur_dbc | at most -35 dBc at ss | (-53.1) | -66.6 | (-48.4) | transistor loop, locked tail, schematic; judged at ss |
+| bandwidth_low | model.bw_min_mhz | at least 1 MHz | 1.31 | 1.07 | 1.44 | model, every N and band, at the code the logic's table gives |
+| bandwidth_high | model.bw_max_mhz | at most 4 MHz | 3.31 | 1.91 | 3.92 | model, every N and band |
+| phase_margin | model.pm_min_deg | at least 50 deg | 57.5 | 60.8 | 56.4 | model, every N and band |
+| lock_time | model.lock_time_us | at most 15 us | 7.00 | 8.18 | 6.66 | model, cold start, every N and 8 phases |
 | jitter | model.jitter_ps | at most 12 ps at tt | | | | pending: the noise estimate is not built |
-| power | loop.power_mw | at most 14 mW at tt | LOOP_POWER | | | transistor loop at 800 MHz, schematic |
-| lock_typical, lock_corners | loop.locked_cycles | at least 20 | LOOP_LOCK | transistor loop, schematic |
-| model_agreement | loop.step_mismatch_pct | at most 20 % | LOOP_AGREE | model against the transistor step |
-| logic_bench | logic.failures | 0 | **7** of 47 cases | | | logic bench around the model |
+| power | loop.power_mw | at most 14 mW at tt | 6.91 | | | transistor loop at 800 MHz (799.63 MHz over 10 locked cycles), schematic |
+| lock_typical, lock_corners | loop.locked_cycles | at least 20 | 45 | 46 | 30 | transistor loop, schematic |
+| model_agreement | loop.step_mismatch_pct | at most 20 % | 3.79 | 8.22 | 5.30 | model against the transistor step, same preset |
+| logic_bench | logic.failures | 0 | **3** of 47 cases | | | logic bench around the model, tables of tt, ss and ff |
 | impossible_search | logic.impossible_search_flagged | at least 1 | 6 | | | logic bench around the model |
 | reset_known | logic.reset_x_outputs | 0 | 0 | | | Icarus reset test, RTL (and 0 on the synthesised netlist) |
 | flow_drc, flow_antenna, flow_setup, flow_hold | flow.* | | | | | pending: the OpenROAD flow is not built |
 | static_phase (stretch) | loop.static_phase_ps | at most 50 ps at ss, extracted | none | none | none | the locked tail still moves, so no figure (see below) |
 | ripple_jitter (stretch) | ripple.tie_pp_ps | at most 5 ps | | | | pending: the bench is not built |
 
-Figures in bold miss their limit and stand in `signoff/pending`. At ss the least bandwidth
-belongs to a band that holds its target only near the end of the control window, where the
-ring's curve is flat. The cold starts that give no lock time end in cal_fail at an end band
-that could in fact hold the target (N = 15 and 16 at ss, N = 12 at ff), because the end-code
-rule is tighter than the bands' reach. The logic bench's other misses are the close step,
-whose first phase error is 2.2 to 5.2 ns against 1 ns because the divider's first period after
-reset is short. The loop's static phase error is not given: after the 3.3 ns step the slow
-R2 C2 mode still moves the tail by more than 2 ps across the averaging window, and no single
+Figures in bold miss their limit and stand in `signoff/pending`; a figure in parentheses is
+printed at a corner where the specification does not judge it. The logic bench's three misses
+are its close_step cases: the prescaler now stops in div_rst, so the first fb edge comes within
+a VCO period of N periods after release, but the loop closes from the vmid tie, where the kept
+band runs off its target by up to the search's residual (half a band step plus one count), so
+the first phase error reaches 1.0 to 1.6 ns at some N at each corner, and 4.3 ns at ss for
+N = 16, against 1 ns. The loop's static phase error is not given: after the step the slow R2 C2
+mode still moves the tail by more than 2 ps across the averaging window, and no single
 exponential fits it stably, so the bench prints no figure rather than a biased one.
 
 The blocks' own benches add rows of the project's own: divider ratio for every N, pump current,
 code ratios, mismatch, Icp R2 and settling in the pump, bias currents and settling in their
 consumers, PFD reset overlap and window flags at both temperature ends, reference buffer duty,
-trim step and reach, tap-load match, detector error and decision time, band drift with the band
-frozen, and the logic's lint, synthesis, reset and unit tests. The misses among them stand in
+trim step and reach, tap-load match, detector error and decision time, the band step at vmid,
+band drift with the band frozen, the first fb edge after div_rst, and the logic's lint,
+synthesis, reset and unit tests. The misses among them stand in
 `signoff/pending` with their figures. `build/signoff/labon/spec/table.md` has the whole table
 after a run.
 
@@ -79,7 +80,8 @@ after a run.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The plots are made by `make plots` (`doc/plots/make_plots.py`) from a sign-off run's folders.
+The plots are made by `make plots` (`doc/plots/make_plots.py`, which needs matplotlib and is not
+part of CI) from a sign-off run's folders; these two are from the same CI run.
 
 ### Notes on the loop
 
@@ -132,7 +134,23 @@ logic's pump code table from the model over those files), `make loop-behav` and 
 
 ### Run times
 
-RUN_TIMES
+On this project's 8-core machine, `.ci/run` on a clean clone with an empty HOME took 4956 s of
+wall time (82.6 minutes) and 478.7 CPU-minutes, as it prints at its end. That is far over the
+200 CPU-minutes CI is held to, and a 2-core machine would need about four hours, past its
+120-minute limit; it stands in `signoff/pending` (`ci_budget`). signoff keeps no CPU time for
+deck benches, so the split below adds up each run folder's wall time, with eight runs at a time
+on eight cores, which matches the CPU total within a few percent.
+
+| bench | runs | about (minutes) |
+|---|---|---|
+| loop (settling run 32 to 36 CPU-minutes a corner) | 3 | 135 |
+| duty (trim search, 10 samples a corner) | 30 | 64 |
+| drift | 3 | 44 |
+| bias (both temperature ends) | 6 | 37 |
+| osc, and its two faults | 9 | 57 |
+| quad (10 samples a corner) | 30 | 30 |
+| model, and the R2 fault | 6 | 48 |
+| cp, pfd, div, buf, det, refbuf, logic | | 54 |
 
 ## Repository
 
