@@ -31,7 +31,8 @@ at the same corner. The loop figures come from the transistor loop bench
 prescaler moduli act), pump code 3, started from a preset band and vctrl with fb 3.6 to 3.8 ns
 ahead of the reference, and run for a number of reference cycles sized from the measured Kvco.
 Power is from a second run at N = 16, 800 MHz, both outputs into 100 fF, taken over 10 locked
-cycles with ck within 0.1 % of 800 MHz. Duty is after trim unless the row says otherwise.
+cycles with ck within 0.1 % of 800 MHz. The bench runs code 3 at every corner, where the logic's table
+would give code 2 at tt and ss (pending `loop_bench_code`). Duty is after trim unless the row says otherwise.
 
 | row | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
