@@ -129,8 +129,9 @@ the shortest run that shows it, where the part exists.
        others, and that drift is budgeted in each band's span.
      - The drift bench (row ``band_drift``) chooses the band at each end of the temperature
        and supply ranges, freezes it, and measures the reach left at all the others for
-       targets from 600 to 800 MHz. With the compensated ring current (finding 12) it is met at
-       tt, ss and ff (6.05, 1.21 and 1.31 %, schematic).
+       targets from 600 to 800 MHz. With the compensated ring current (finding 12) and the
+       present buffers it gives 5.62, -2.28 and 6.34 % at tt, ss and ff (CI run of 19b37af,
+       schematic); ss stands in ``signoff/pending``.
    * - 10
      - The end-code rule sets cal_fail on targets the end band can reach. At ff band 7 runs
        near 614 MHz at vmid, so N = 12 counts 32.7 and reads 33 in most starts; code 7
@@ -181,10 +182,12 @@ waveforms from a whole CI run. The plan was revised where a finding touched it.
        source (an NMOS Vgs across res_high_po), which falls with temperature. The sum moves 3 %
        or less over temperature at each corner. The ring's fixed tail is 12 times ib and its
        vctrl branch W 3 um with 0.9 kohm of degeneration.
-     - ``band_drift`` at tt, ss and ff: 6.05, 1.21 and 1.31 % of reach left (schematic).
-       The project row ``ring_drift`` (at most 6 % at a fixed band and vctrl) is met at tt and
-       ff and missed at ss (8.47 %, band 7, which serves no target there); it stands in
-       ``signoff/pending`` with three recorded attempts.
+     - ``band_drift`` at tt, ss and ff: 5.62, -2.28 and 6.34 % of reach left (CI run of
+       19b37af, schematic). It was 6.05, 1.21 and 1.31 % before the output buffers' input
+       stage grew; ss now stands in ``signoff/pending``. The project row ``ring_drift`` (at
+       most 6 % at a fixed band and vctrl) is 5.73 and 3.25 % at tt and ff and 8.66 % at ss
+       (band 7, which serves no target there); it stands in ``signoff/pending`` with three
+       recorded attempts.
    * - 13
      - The ring measured 0.55 of f per volt, not 0.3, so the first loop ran at the pump's
        lowest code (40 uA) at 1.1 times nominal gain with no code below it.
@@ -193,7 +196,7 @@ waveforms from a whole CI run. The plan was revised where a finding touched it.
        1.599 of it. The loop bench runs code 3.
      - Rows ``pump_current``, ``pump_code_low`` and ``pump_code_high`` at every corner and
        both temperature ends. The model's rows over every N and band: bandwidth and phase
-       margin are met at tt, ss and ff except ``bandwidth_low`` at ss (see finding 24).
+       margin are met at tt, ss and ff at the code the generated table gives (see finding 24).
    * - 14
      - Bias settling was judged at the bias output into a small diode. With the pump on ib_cp
        at ss and 125 C its UP current settled in 682 ns at code 0 and 1566 ns at code 7,

@@ -124,6 +124,17 @@ settle_cycles=$(awk -v s="$step_ns" -v n=14 -v kvco="$kvco14" -v icp="$icp_ua" -
   'BEGIN { wc = icp * 1e-6 * r2 * 1e3 * kvco * 1e6 / n; c = 3 * log(s / 0.5) / wc * f; printf "%d\n", int(c) + 1 + w }')
 echo "settle_run_cycles = $settle_cycles"
 
+# first rising mid-rail crossing of a wrdata column after a time, in ns
+first_rise() {
+  local file=$1 column=$2 after=$3
+  awk -v vth="$(awk -v v=$vdd 'BEGIN {print v / 2}')" -v c=$column -v after=$after '
+    NR > 1 && $1 > after {
+      if (seen && last < vth && $c >= vth) { printf "%.6g\n", (t + (vth - last) / ($c - last) * ($1 - t)) * 1e9; found = 1; exit }
+      t = $1; last = $c; seen = 1
+    }
+    END { if (!found) exit 1 }' "$file"
+}
+
 # first fb edge after div_rst in a deck whose reference is held off: the prescaler stops in
 # reset, so the edge lands within a VCO period of N periods after release, and each run places
 # its reference from the edge measured here (NAME.edge, in ns) rather than from the nominal time
@@ -131,12 +142,7 @@ first_fb_edge() {
   local name=$1 m4=$2 a1=$3 a0=$4 band=$5 vctrl=$6 n=$7 mhz=$8
   loop_deck $name $m4 $a1 $a0 "$band" "$vctrl" 1u "$(awk -v n=$n -v f=$mhz 'BEGIN {printf "%.4gn", 20.1 + n * 1e3 / f + 4}')"
   simulate $name.sp
-  awk -v vth="$(awk -v v=$vdd 'BEGIN {print v / 2}')" '
-    NR > 1 && $1 > 20.1e-9 {
-      if (seen && last < vth && $3 >= vth) { printf "%.6g\n", (t + (vth - last) / ($3 - last) * ($1 - t)) * 1e9; found = 1; exit }
-      t = $1; last = $3; seen = 1
-    }
-    END { if (!found) exit 1 }' $name.txt > $name.edge || fail "no fb edge after div_rst in $name"
+  first_rise $name.txt 3 20.1e-9 > $name.edge || fail "no fb edge after div_rst in $name"
 }
 
 # N = 14: the first reference edge at the planned step after the measured first fb edge
@@ -178,10 +184,8 @@ spur_from=$(awk -v a="$locked_from" -v b="$last_ref" -v w="$window_cycles" -v f=
 if [ "${SIGNOFF_CORNER:-}" = tt ]; then
   # the reference edge reaches the PFD through the reference buffer, whose delay the N = 14 run
   # shows; six cycles take up what is left of the preset's error, then the ten-cycle window
-  refbuf_ns=$(awk -v vth="$(awk -v v=$vdd 'BEGIN {print v / 2}')" -v from="${ref_delay%n}" '
-    NR > 1 { if (seen && last < vth && $2 >= vth) { printf "%.6g\n", (t + (vth - last) / ($2 - last) * ($1 - t)) * 1e9 - from; found = 1; exit }
-      t = $1; last = $2; seen = 1 }
-    END { if (!found) exit 1 }' loop14.txt) || fail "no reference edge in loop14"
+  ref_edge=$(first_rise loop14.txt 2 0) || fail "no reference edge in loop14"
+  refbuf_ns=$(awk -v t="$ref_edge" -v from="${ref_delay%n}" 'BEGIN {printf "%.6g\n", t - from}')
   echo "refbuf_delay_ns = $refbuf_ns"
   first_fb_edge first16 1 0 0 "$band16" "$vctrl16" 16 "$(value freq_mhz preset800.txt)"
   fb16_ns=$(cat first16.edge)
