@@ -2,7 +2,7 @@
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
 
-.PHONY: all meas meas-test model model-test loop loop-behav logic logic-test logic-tables icp-table plots test clean
+.PHONY: all meas meas-test model model-test loop loop-behav logic logic-test logic-tables icp-table plots times test clean
 
 all: meas model
 
@@ -52,12 +52,17 @@ icp-table: model
 plots:
 	python3 doc/plots/make_plots.py
 
+# wall time of each bench's runs in the last sign-off run
+times:
+	bash benches/run_times.sh build/signoff/labon
+
 # every test: the measurement and model tests, then sign-off on each configuration
 test: meas meas-test model model-test
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
 	done; \
+	echo "--- run times"; bash benches/run_times.sh build/signoff/labon || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

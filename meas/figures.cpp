@@ -225,6 +225,59 @@ SpurResult measure_spur(const Signal& control, double fref, double kvco, double 
     return result;
 }
 
+// The node is read from lead before the earlier of the two edges to lag after the later, so
+// that the whole pump pulse and the detector's reset lie inside
+KickResult measure_kick(const Signal& control, const std::vector<PhasePoint>& phase, double least_error,
+                        double lead, double lag)
+{
+    if (!(least_error > 0.0) || !(lead > 0.0) || !(lag > 0.0))
+        throw MeasureError("kick needs a positive error floor, lead and lag");
+    KickResult result;
+    double moment = 0.0, square = 0.0;
+    for (const PhasePoint& point : phase) {
+        if (std::fabs(point.error) < least_error)
+            continue;
+        double from = std::min(point.reference, point.reference + point.error) - lead;
+        double to = std::max(point.reference, point.reference + point.error) + lag;
+        require_span(control, from, to);
+        double step = value_at(control, to) - value_at(control, from);
+        ++result.edges;
+        if (step * point.error > 0.0)
+            ++result.agreeing;
+        moment += step * point.error;
+        square += point.error * point.error;
+    }
+    if (result.edges == 0)
+        throw MeasureError("no reference edge has a phase error of " + format(least_error) + " s or more");
+    result.gain = moment / square;
+    return result;
+}
+
+std::vector<PhasePoint> read_phase(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw MeasureError(path + ": cannot read");
+    std::vector<PhasePoint> points;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        std::istringstream words(line);
+        PhasePoint point;
+        std::string rest;
+        if (!(words >> point.reference >> point.error) || (words >> rest) || !std::isfinite(point.reference) ||
+            !std::isfinite(point.error))
+            throw MeasureError(path + ": line " + std::to_string(number) + " is not 'reference_time error'");
+        if (!points.empty() && !(point.reference > points.back().reference))
+            throw MeasureError(path + ": line " + std::to_string(number) + ": reference edges must rise in time");
+        points.push_back(point);
+    }
+    if (points.empty())
+        throw MeasureError(path + ": no reference edge");
+    return points;
+}
+
 // Tuning table: one "band vctrl freq_mhz" line a point
 std::vector<TuningPoint> read_tuning(const std::string& path)
 {

@@ -62,6 +62,21 @@ LockedPower measure_locked_power(const Signal& current, double vdd, const LockRe
 double mean_frequency(const std::vector<double>& edges, double from, double to);
 SpurResult measure_spur(const Signal& control, double fref, double kvco, double from, double to);
 
+// Steps of a control node across each reference edge whose phase error is at least a floor:
+// the share that move the node the way that corrects the error (up for a late fb), and the
+// least-squares step per second of error
+struct KickResult {
+    int edges = 0;
+    int agreeing = 0;
+    double gain = 0.0;
+};
+
+KickResult measure_kick(const Signal& control, const std::vector<PhasePoint>& phase, double least_error,
+                        double lead, double lag);
+
+// "reference_time error" lines, as lock --phase-out writes them
+std::vector<PhasePoint> read_phase(const std::string& path);
+
 struct TuningPoint {
     int band;
     double vctrl;

@@ -16,7 +16,7 @@ namespace {
 
 const char* usage_text =
     "usage:\n"
-    "  labon_measure lock FILE --ref COL --fb COL --vco COL --n N --vth V\n"
+    "  labon_measure lock FILE --ref COL --fb COL (--vco COL | --vco-phase COL) --n N --vth V\n"
     "                [--window 0.5e-9] [--hyst V] [--edge rising|falling] [--phase-out FILE2]\n"
     "  labon_measure power FILE --current COL --vdd V --from T0 --to T1\n"
     "  labon_measure locked-power FILE --current COL --vdd V --ref COL --fb COL --vco COL --n N\n"
@@ -24,6 +24,7 @@ const char* usage_text =
     "  labon_measure freq FILE --sig COL (--vth V | --diff COL2) [--from T0] [--to T1]\n"
     "                [--hyst V] [--edge rising|falling]\n"
     "  labon_measure spur FILE --sig COL --fref F --kvco HZ_PER_V --from T0 --to T1\n"
+    "  labon_measure kick FILE --sig COL --phase PHASE_FILE [--least 20e-12] [--lead 0.5e-9] [--lag 1e-9]\n"
     "  labon_measure preset TABLE --target MHZ [--vmid V]\n"
     "FILE is ngspice wrdata output written with wr_singlescale and wr_vecnames.\n"
     "Figures go to stdout as 'name = value' lines. Exit status 1 means a figure could\n"
@@ -68,7 +69,10 @@ int run_lock(const Options& options)
 {
     std::string ref = options.text("ref");
     std::string fb = options.text("fb");
-    std::string vco = options.text("vco");
+    bool phase_column = options.has("vco-phase");
+    if (phase_column == options.has("vco"))
+        throw UsageError("lock needs exactly one of --vco and --vco-phase");
+    std::string vco = options.text(phase_column ? "vco-phase" : "vco");
     int ratio = count_of(options, "n");
     double vth = options.number("vth");
     double window = options.number("window", 0.5e-9);
@@ -78,7 +82,9 @@ int run_lock(const Options& options)
     std::vector<Signal> signals = read_wrdata(options.file(), {ref, fb, vco});
     std::vector<double> ref_edges = edges_of(signals[0], ref, vth, options, 2);
     std::vector<double> fb_edges = edges_of(signals[1], fb, vth, options, 2);
-    std::vector<double> vco_edges = edges_of(signals[2], vco, vth, options, 2);
+    std::vector<double> vco_edges = phase_column ? whole_cycles(signals[2]) : edges_of(signals[2], vco, vth, options, 2);
+    if (vco_edges.size() < 2)
+        throw MeasureError(vco + " passes fewer than two whole cycles");
 
     LockResult lock = measure_lock(ref_edges, fb_edges, vco_edges, ratio, window, signals[0].time.back());
 
@@ -197,6 +203,20 @@ int run_spur(const Options& options)
     return 0;
 }
 
+int run_kick(const Options& options)
+{
+    std::string column = options.text("sig");
+    std::vector<PhasePoint> phase = read_phase(options.text("phase"));
+    std::vector<Signal> signals = read_wrdata(options.file(), {column});
+    KickResult kick = measure_kick(signals[0], phase, options.number("least", 20e-12), options.number("lead", 0.5e-9),
+                                   options.number("lag", 1e-9));
+    std::printf("kick_edges = %d\n", kick.edges);
+    std::printf("kick_agreeing = %d\n", kick.agreeing);
+    print("kick_agree_share", static_cast<double>(kick.agreeing) / kick.edges);
+    print("kick_gain_mv_per_ns", kick.gain * 1e3 * 1e-9);
+    return 0;
+}
+
 int run_preset(const Options& options)
 {
     double target = options.number("target");
@@ -212,7 +232,8 @@ int dispatch(int argc, char** argv)
 {
     std::string command = argv[1];
     if (command == "lock")
-        return run_lock(Options(argc, argv, {"ref", "fb", "vco", "n", "vth", "window", "hyst", "edge", "phase-out"}));
+        return run_lock(Options(argc, argv, {"ref", "fb", "vco", "vco-phase", "n", "vth", "window", "hyst", "edge",
+                                             "phase-out"}));
     if (command == "power")
         return run_power(Options(argc, argv, {"current", "vdd", "from", "to"}));
     if (command == "locked-power")
@@ -222,6 +243,8 @@ int dispatch(int argc, char** argv)
         return run_freq(Options(argc, argv, {"sig", "vth", "diff", "from", "to", "hyst", "edge"}));
     if (command == "spur")
         return run_spur(Options(argc, argv, {"sig", "fref", "kvco", "from", "to"}));
+    if (command == "kick")
+        return run_kick(Options(argc, argv, {"sig", "phase", "least", "lead", "lag"}));
     if (command == "preset")
         return run_preset(Options(argc, argv, {"target", "vmid"}));
     throw UsageError("unknown command '" + command + "'");

@@ -158,6 +158,22 @@ std::vector<double> crossings(const Signal& signal, double threshold, Direction 
     return edges;
 }
 
+std::vector<double> whole_cycles(const Signal& phase)
+{
+    std::vector<double> edges;
+    for (std::size_t i = 1; i < phase.value.size(); ++i) {
+        double p0 = phase.value[i - 1];
+        double p1 = phase.value[i];
+        if (p1 < p0 - 1e-9)
+            throw MeasureError("the phase falls at t = " + format(phase.time[i]) + " s");
+        double t0 = phase.time[i - 1];
+        double t1 = phase.time[i];
+        for (double whole = std::floor(p0) + 1.0; whole <= p1; whole += 1.0)
+            edges.push_back(p1 == p0 ? t1 : t0 + (whole - p0) / (p1 - p0) * (t1 - t0));
+    }
+    return edges;
+}
+
 void require_span(const Signal& signal, double from, double to)
 {
     double first = signal.time.front();

@@ -31,6 +31,10 @@ double value_at(const Signal& signal, double t);
 double integral(const Signal& signal, double from, double to);
 double tone_amplitude(const Signal& signal, double frequency, double from, int periods);
 
+// Times at which a phase in cycles passes each whole number, for an oscillator that a deck
+// carries as its integrated phase rather than as a waveform. The phase must never fall.
+std::vector<double> whole_cycles(const Signal& phase);
+
 void require_span(const Signal& signal, double from, double to);
 
 std::size_t nearest(const std::vector<double>& times, double t);

@@ -25,6 +25,7 @@ const char* usage_text =
     "  labon_model point PARAMS --n N --band B --icp-code C\n"
     "  labon_model step PARAMS --n N --band B --icp-code C --vctrl V --phase FILE [--release 5.1e-9]\n"
     "  labon_model lock PARAMS [--phases 8] [--limit 40e-6]\n"
+    "  labon_model curve PARAMS --band B --from V0 --to V1 [--points 41]\n"
     "PARAMS is the parameter file the model bench writes from its block benches; filter\n"
     "prints that file's filter lines from the measured admittances.\n"
     "Figures go to stdout as 'name = value' lines. Exit status 1 means a figure could\n"
@@ -194,6 +195,27 @@ int run_lock(const Options& options)
     return 0;
 }
 
+// The band's f(vctrl) as the model sees it, as "vctrl_v freq_hz" lines, for a behavioural ring
+int run_curve(const Options& options)
+{
+    Parameters p = read_parameters(options.file());
+    int band = options.whole("band", 0, 7);
+    double from = options.number("from");
+    double to = options.number("to");
+    int points = options.has("points") ? options.whole("points", 2, 1000) : 41;
+    if (!(to > from))
+        throw UsageError("--to must lie above --from");
+    auto found = p.tuning.find(band);
+    if (found == p.tuning.end())
+        throw ModelError("the parameter file has no tuning points for band " + std::to_string(band));
+    TuningCurve curve(found->second);
+    for (int k = 0; k < points; ++k) {
+        double v = from + (to - from) * k / (points - 1);
+        std::printf("%.6f %.6e\n", v, curve.frequency(v));
+    }
+    return 0;
+}
+
 int dispatch(int argc, char** argv)
 {
     std::string command = argv[1];
@@ -209,6 +231,8 @@ int dispatch(int argc, char** argv)
         return run_step(Options(argc, argv, {"n", "band", "icp-code", "vctrl", "phase", "release"}));
     if (command == "lock")
         return run_lock(Options(argc, argv, {"phases", "limit"}));
+    if (command == "curve")
+        return run_curve(Options(argc, argv, {"band", "from", "to", "points"}));
     throw UsageError("unknown command '" + command + "'");
 }
 

@@ -1,6 +1,8 @@
 #!/bin/bash
-# Transistor loop at one corner: find the band and vctrl for 700 and 800 MHz, close the loop at
-# N = 14 from that preset with a phase step, then a short locked run at N = 16 for power
+# Closed loop at one corner, in two runs: the settling run at N = 14 from a preset with a phase
+# step, with the ring and divider behavioural and fitted to this corner's ring sweep, then ten
+# reference cycles of the whole transistor loop at N = 16, started in lock, for count, correction
+# and power
 set -euo pipefail
 
 root=$PWD
@@ -44,13 +46,15 @@ deck_head() {
   echo ".options method=trap"
 }
 
+vth=$(awk -v v=$vdd 'BEGIN {print v / 2}')
+value() { awk -v k="$1" '$1 == k {print $3}' "$2"; }
+
 # ring with its bias and its four tap loads at a list of (band, vctrl) points, in MHz
 source "$root/benches/ring_sweep.sh"
 sweep() { ring_sweep "$1" "labon loop preset sweep $1" "$2" "$3"; }
 
 # every band at the window ends and vmid
 sweep sweep "$(for k in 0 1 2 3 4 5 6 7; do echo -n "$k $k $k "; done)" "$(for k in 0 1 2 3 4 5 6 7; do echo -n "0.45 0.85 1.25 "; done)"
-value() { awk -v k="$1" '$1 == k {print $3}' "$2"; }
 "$measure" preset sweep.txt --target 700 > coarse700.txt || fail "no band holds 700 MHz"
 "$measure" preset sweep.txt --target 800 > coarse800.txt || fail "no band holds 800 MHz"
 
@@ -64,9 +68,24 @@ sweep refine "$band700 $band700 $band700 $band800 $band800 $band800" \
 band14=$(value band preset700.txt); vctrl14=$(value vctrl preset700.txt); kvco14=$(value kvco_mhz_per_v preset700.txt)
 band16=$(value band preset800.txt); vctrl16=$(value vctrl preset800.txt)
 
-# loop deck: N, band, vctrl, first ref edge, length
+# the model's blocks at this corner, with the ring's curve from these sweeps
+mkdir -p model
+cat sweep.txt refine.txt > model/tuning.txt
+(cd "$root" && SIGNOFF_DIR="$dir/model" LABON_TUNING="$dir/model/tuning.txt" bash benches/model/run.sh params) > model/params.out \
+  || fail "the model's block measurements failed (see model/)"
+grep '_cpu_s = ' model/params.out
+
+# pump code as the logic's table sets it for each preset's band and count
+"$model" analyse model/params.txt > model/analyse.txt || fail "the model's analysis failed (see model/analyse.txt)"
+table_row() { awk -v n="$1" -v b="$2" '$1 == n && $2 == b && NF == 12 {print; found = 1} END {exit !found}' model/analyse.txt; }
+row14=$(table_row 14 "$band14") || fail "the model's table has no row for N = 14 in band $band14"
+row16=$(table_row 16 "$band16") || fail "the model's table has no row for N = 16 in band $band16"
+code14=$(echo "$row14" | awk '{print $4}'); icp14_ua=$(echo "$row14" | awk '{print $7}')
+code16=$(echo "$row16" | awk '{print $4}')
+
+# transistor loop deck: N, band, pump code, vctrl, first ref edge, length
 loop_deck() {
-  local name=$1 m4=$2 a1=$3 a0=$4 band=$5 vctrl=$6 ref_delay=$7 length=$8
+  local name=$1 m4=$2 a1=$3 a0=$4 band=$5 code=$6 vctrl=$7 ref_delay=$8 length=$9
   local b0=$(( band & 1 )) b1=$(( (band >> 1) & 1 )) b2=$(( (band >> 2) & 1 ))
   cat > $name.sp <<DECK
 $(deck_head "labon transistor loop $name")
@@ -81,9 +100,9 @@ Vb2 b2 0 {$b2*vdd}
 Vm4 m4 0 {$m4*vdd}
 Va1 a1 0 {$a1*vdd}
 Va0 a0 0 {$a0*vdd}
-Vicp0 icp0 0 {$(( icp_code & 1 ))*vdd}
-Vicp1 icp1 0 {$(( (icp_code >> 1) & 1 ))*vdd}
-Vicp2 icp2 0 {$(( (icp_code >> 2) & 1 ))*vdd}
+Vicp0 icp0 0 {$(( code & 1 ))*vdd}
+Vicp1 icp1 0 {$(( (code >> 1) & 1 ))*vdd}
+Vicp2 icp2 0 {$(( (code >> 2) & 1 ))*vdd}
 Vhold hold 0 0
 Vhsel0 hsel0 0 {vdd}
 Vhsel1 hsel1 0 0
@@ -105,29 +124,16 @@ set num_threads=1
 tran 25p $length
 set wr_singlescale
 set wr_vecnames
-wrdata $name.txt v(ref) v(fb) v(xpll.ck) v(xpll.vctrl) i(vdd)
+wrdata $name.txt v(ref) v(fb) v(xpll.ck) v(xpll.vctrl) v(xpll.vcp) i(vdd)
 .endc
 .end
 DECK
 }
 
-# Run lengths in reference cycles. The crossover wc = Icp R2 Kvco / N comes from the measured
-# Kvco at the preset, with R2 and the pump code's current as designed. The step falls inside the
-# lock window within about 3 ln(step / window) / wc (20 cycles at ff, where the overshoot is
-# largest), and a window of 24 locked cycles follows it.
-icp_code=3
-icp_ua=36
-r2_kohm=8.56
-step_ns=3.3
-window_cycles=24
-settle_cycles=$(awk -v s="$step_ns" -v n=14 -v kvco="$kvco14" -v icp="$icp_ua" -v r2="$r2_kohm" -v f="$fref" -v w="$window_cycles" \
-  'BEGIN { wc = icp * 1e-6 * r2 * 1e3 * kvco * 1e6 / n; c = 3 * log(s / 0.5) / wc * f; printf "%d\n", int(c) + 1 + w }')
-echo "settle_run_cycles = $settle_cycles"
-
 # first rising mid-rail crossing of a wrdata column after a time, in ns
 first_rise() {
   local file=$1 column=$2 after=$3
-  awk -v vth="$(awk -v v=$vdd 'BEGIN {print v / 2}')" -v c=$column -v after=$after '
+  awk -v vth="$vth" -v c=$column -v after=$after '
     NR > 1 && $1 > after {
       if (seen && last < vth && $c >= vth) { printf "%.6g\n", (t + (vth - last) / ($c - last) * ($1 - t)) * 1e9; found = 1; exit }
       t = $1; last = $c; seen = 1
@@ -135,77 +141,156 @@ first_rise() {
     END { if (!found) exit 1 }' "$file"
 }
 
-# first fb edge after div_rst in a deck whose reference is held off: the prescaler stops in
-# reset, so the edge lands within a VCO period of N periods after release, and each run places
-# its reference from the edge measured here (NAME.edge, in ns) rather than from the nominal time
-first_fb_edge() {
-  local name=$1 m4=$2 a1=$3 a0=$4 band=$5 vctrl=$6 n=$7 mhz=$8
-  loop_deck $name $m4 $a1 $a0 "$band" "$vctrl" 1u "$(awk -v n=$n -v f=$mhz 'BEGIN {printf "%.4gn", 20.1 + n * 1e3 / f + 4}')"
-  simulate $name.sp
-  first_rise $name.txt 3 20.1e-9 > $name.edge || fail "no fb edge after div_rst in $name"
-}
+# Settling run, N = 14. The transistor loop from preset to a settled tail takes past 30 CPU-minutes
+# a corner, so the ring and divider run here as a phase integrator on this corner's measured
+# f(vctrl), the model's own curve through the sweep points, while the reference buffer, detector,
+# pump, filter and bias stay transistors. The run is sized in reference cycles from the
+# crossover wc = Icp R2 Kvco / N at the preset: the step falls inside the lock window within about
+# 3 ln(step / window) / wc, and 40 locked cycles follow for the static phase and the spur.
+step_ns=3.3
+window_cycles=40
+r2_kohm=8.56
+settle_cycles=$(awk -v s="$step_ns" -v n=14 -v kvco="$kvco14" -v icp="$icp14_ua" -v r2="$r2_kohm" -v f="$fref" -v w="$window_cycles" \
+  'BEGIN { wc = icp * 1e-6 * r2 * 1e3 * kvco * 1e6 / n; c = 3 * log(s / 0.5) / wc * f; printf "%d\n", int(c) + 1 + w }')
+echo "settle_run_cycles = $settle_cycles"
 
-# N = 14: the first reference edge at the planned step after the measured first fb edge
-first_fb_edge first14 0 1 0 "$band14" "$vctrl14" 14 "$(value freq_mhz preset700.txt)"
-fb14_ns=$(cat first14.edge)
+"$model" curve model/params.txt --band "$band14" --from "$(awk -v v=$vctrl14 'BEGIN {print v - 0.3}')" \
+  --to "$(awk -v v=$vctrl14 'BEGIN {print v + 0.3}')" --points 61 > curve14.txt || fail "no model curve for band $band14"
+curve=$(awk '{printf "%s%s, %s", (NR > 1 ? ", " : ""), $1, $2}' curve14.txt)
+f14_hz=$("$model" curve model/params.txt --band "$band14" --from "$vctrl14" --to "$(awk -v v=$vctrl14 'BEGIN {print v + 1e-3}')" \
+  --points 2 | awk 'NR == 1 {print $2}')
+
+# div_rst is released at its mid-rail crossing, 20.05 ns, and the first fb edge follows 14 cycles on
+fb14_ns=$(awk -v f="$f14_hz" 'BEGIN {printf "%.6g", 20.05 + 14 / f * 1e9}')
 echo "first_fb_n14_ns = $fb14_ns"
 ref_delay=$(awk -v t="$fb14_ns" -v s="$step_ns" 'BEGIN {printf "%.5gn", t + s}')
 settle_end=$(awk -v d="${ref_delay%n}" -v c="$settle_cycles" -v f="$fref" 'BEGIN {printf "%.4gn", d + c / f * 1e9 + 1}')
-loop_deck loop14 0 1 0 "$band14" "$vctrl14" "$ref_delay" "$settle_end"
-simulate loop14.sp
-"$measure" lock loop14.txt --ref 'v(ref)' --fb 'v(fb)' --vco 'v(xpll.ck)' --n 14 --vth "$(awk -v v=$vdd 'BEGIN{print v/2}')" \
-  --phase-out loop14.phase > lock14.txt || fail "lock measurement failed"
-echo "step_ps = $(head -1 loop14.phase | awk '{printf "%.1f", $2 * 1e12}')"
+cat > settle14.sp <<DECK
+$(deck_head "labon loop settling run, behavioural ring and divider")
+Vdd vdd 0 {vdd}
+Vref ref_src 0 pulse(0 {vdd} $ref_delay 200p 200p 9.8n 20n)
+Rref ref_src ref_in 50
+Cref ref_in 0 2p
+Ven en 0 {vdd}
+Vicp0 icp0 0 {$(( code14 & 1 ))*vdd}
+Vicp1 icp1 0 {$(( (code14 >> 1) & 1 ))*vdd}
+Vicp2 icp2 0 {$(( (code14 >> 2) & 1 ))*vdd}
+Vhold hold 0 0
+Vhsel0 hsel0 0 {vdd}
+Vhsel1 hsel1 0 0
+Vdivrst div_rst 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+
+* transistor blocks, wired as in labon_pll
+xrefbuf ref_in ref vdd 0 labon_refbuf
+xpfd ref fb up upb dn dnb win_up win_dn vdd 0 labon_pfd
+xcp up upb dn dnb icp0 icp1 icp2 hold hsel0 hsel1 ib_cp vcp vdd 0 labon_cp
+xlpf vcp vctrl 0 labon_lpf
+xbias en ib_ring ib_cp ib_bufi ib_bufq ib_div ib_tap vdd 0 labon_bias
+xdeti ref 0 dhi_i vdd 0 labon_dutydet
+xdetq ref 0 dhi_q vdd 0 labon_dutydet
+Rring ib_ring 0 20k
+Rbufi ib_bufi 0 20k
+Rbufq ib_bufq 0 20k
+Rdiv ib_div 0 20k
+Rtap ib_tap 0 20k
+
+* ring: gate load of the four stages' vctrl devices and their wire, then its phase in cycles on
+* 1 F, counting from div_rst's release
+Cvctrl vctrl 0 35f
+Bring 0 ph I = v(div_rst) < {vdd/2} ? pwl(v(vctrl), $curve) : 0
+Cph ph 0 1
+Bosc osc 0 V = v(ph) + 0.5
+
+* divider: fb rises as the phase passes each multiple of 14, through a gate's output resistance
+Bfb fbs 0 V = {vdd} * 0.5 * (1 + tanh(100 * sin(6.2831853 * v(ph) / 14))) * 0.5 * (1 + tanh(20 * (v(ph) - 10.5)))
+Rfb fbs fb 200
+
+.ic v(vcp)=$vctrl14 v(vctrl)=$vctrl14 v(xlpf.c2top)=$vctrl14 v(ph)=0
+.save v(ref) v(fb) v(osc) v(vctrl) v(vcp)
+.control
+set num_threads=1
+tran 50p $settle_end 0 50p
+set wr_singlescale
+set wr_vecnames
+wrdata settle14.txt v(ref) v(fb) v(osc) v(vctrl)
+.endc
+.end
+DECK
+simulate settle14.sp
+"$measure" lock settle14.txt --ref 'v(ref)' --fb 'v(fb)' --vco-phase 'v(osc)' --n 14 --vth "$vth" \
+  --phase-out settle14.phase > lock14.txt || fail "lock measurement failed"
+echo "# settling run (behavioural ring and divider): locked_cycles, static_phase_ps, spur_dbc, step_mismatch_pct"
+echo "step_ps = $(head -1 settle14.phase | awk '{printf "%.1f", $2 * 1e12}')"
 
 # the row bounds the static phase error's size; its sign is printed beside it
 sed 's/^static_phase_ps = /static_phase_signed_ps = /' lock14.txt
 awk '$1 == "static_phase_ps" { v = $3; printf "static_phase_ps = %.6g\n", v < 0 ? -v : v }' lock14.txt
 
+# the reference edge reaches the PFD through the reference buffer
+ref_edge=$(first_rise settle14.txt 2 0) || fail "no reference edge in settle14"
+refbuf_ns=$(awk -v t="$ref_edge" -v from="${ref_delay%n}" 'BEGIN {printf "%.6g\n", t - from}')
+echo "refbuf_delay_ns = $refbuf_ns"
+
 # the model re-runs the same step from the same preset, with the blocks measured at this corner
-# and the ring's curve from this bench's own sweeps
-mkdir -p model
-cat sweep.txt refine.txt > model/tuning.txt
-(cd "$root" && SIGNOFF_DIR="$dir/model" LABON_TUNING="$dir/model/tuning.txt" bash benches/model/run.sh params) > model/params.out \
-  || fail "the model's block measurements failed (see model/)"
-grep '_cpu_s = ' model/params.out
-"$model" step model/params.txt --n 14 --band "$band14" --icp-code "$icp_code" --vctrl "$vctrl14" --phase loop14.phase \
+"$model" step model/params.txt --n 14 --band "$band14" --icp-code "$code14" --vctrl "$vctrl14" --phase settle14.phase \
   --release 20.1e-9 || fail "the model's step run failed"
 
 # spur over the final locked window only
-last_ref=$(tail -1 loop14.phase | awk '{print $1}')
+last_ref=$(tail -1 settle14.phase | awk '{print $1}')
 locked_from=$(awk '$1 == "locked_from_us" {print $3 * 1e-6}' lock14.txt)
 [ -n "$locked_from" ] || fail "the N = 14 run never locks, so no spur is taken"
-spur_from=$(awk -v a="$locked_from" -v b="$last_ref" -v w="$window_cycles" -v f="$fref" 'BEGIN {s = b - w / f; print (s > a) ? s : a}')
-"$measure" spur loop14.txt --sig 'v(xpll.vctrl)' --fref "$fref" --kvco "$(awk -v k=$kvco14 'BEGIN{print k*1e6}')" \
+spur_from=$(awk -v a="$locked_from" -v b="$last_ref" -v w=24 -v f="$fref" 'BEGIN {s = b - w / f; print (s > a) ? s : a}')
+"$measure" spur settle14.txt --sig 'v(vctrl)' --fref "$fref" --kvco "$(awk -v k=$kvco14 'BEGIN{print k*1e6}')" \
   --from "$spur_from" --to "$last_ref" || fail "spur measurement failed"
 
-# N = 16 at 800 MHz for power, at tt only, where the power row is judged; started near
-# alignment, and the figure is taken only over locked cycles at 800 MHz within 0.1 %
+# first fb edge after div_rst in a transistor deck whose reference is held off: the prescaler
+# stops in reset, so the edge lands within a VCO period of N periods after release, and the
+# locked run places its reference from the edge measured here
+first_fb_edge() {
+  local name=$1 m4=$2 a1=$3 a0=$4 band=$5 code=$6 vctrl=$7 n=$8 mhz=$9
+  loop_deck $name $m4 $a1 $a0 "$band" "$code" "$vctrl" 1u "$(awk -v n=$n -v f=$mhz 'BEGIN {printf "%.4gn", 20.1 + n * 1e3 / f + 4}')"
+  simulate $name.sp
+  first_rise $name.txt 3 20.1e-9 > $name.edge || fail "no fb edge after div_rst in $name"
+}
+
+# Transistor run, N = 16 at 800 MHz: started in lock, and ten reference cycles counted after the
+# first fb edge, which follows div_rst and so has no count. Each edge's detector pulse must move
+# vcp the way that corrects its phase error (up for a late fb) wherever that error is 60 ps or
+# more; below it the pump's own charge per cycle (up to 1.7 fC over the corners, 60 ps of error
+# at 28 uA) can outweigh it. At tt, where the row is judged, power is taken over the last eight
+# cycles, only if each is locked and ck holds 800 MHz within 0.1 %; elsewhere the run may still
+# be taking up the preset's frequency error at its end.
+first_fb_edge first16 1 0 0 "$band16" "$code16" "$vctrl16" 16 "$(value freq_mhz preset800.txt)"
+fb16_ns=$(cat first16.edge)
+echo "first_fb_n16_ns = $fb16_ns"
+late_ns=0.1
+tran_cycles=10
+ref_delay=$(awk -v t="$fb16_ns" -v d="$refbuf_ns" -v l="$late_ns" 'BEGIN {printf "%.5gn", t - d - l}')
+tran_end=$(awk -v d="${ref_delay%n}" -v c="$tran_cycles" -v f="$fref" 'BEGIN {printf "%.4gn", d + c / f * 1e9 + 2}')
+loop_deck tran16 1 0 0 "$band16" "$code16" "$vctrl16" "$ref_delay" "$tran_end"
+simulate tran16.sp
+"$measure" lock tran16.txt --ref 'v(ref)' --fb 'v(fb)' --vco 'v(xpll.ck)' --n 16 --vth "$vth" \
+  --phase-out tran16.phase > tran16.lock || fail "lock measurement of the transistor run failed"
+echo "# transistor run (every block transistors, started in lock): tran_*, power_*"
+echo "tran_judged_cycles = $(wc -l < tran16.phase)"
+awk '$1 == "locked_cycles" {print "tran_locked_cycles = " $3}' tran16.lock
+awk '{printf "# tran edge %d error_ps %.1f\n", NR - 1, $2 * 1e12}' tran16.phase
+"$measure" kick tran16.txt --sig 'v(xpll.vcp)' --phase tran16.phase --least 60e-12 | sed 's/^/tran_/' \
+  || fail "the transistor run's detector kicks could not be measured"
 if [ "${SIGNOFF_CORNER:-}" = tt ]; then
-  # the reference edge reaches the PFD through the reference buffer, whose delay the N = 14 run
-  # shows; six cycles take up what is left of the preset's error, then the ten-cycle window
-  ref_edge=$(first_rise loop14.txt 2 0) || fail "no reference edge in loop14"
-  refbuf_ns=$(awk -v t="$ref_edge" -v from="${ref_delay%n}" 'BEGIN {printf "%.6g\n", t - from}')
-  echo "refbuf_delay_ns = $refbuf_ns"
-  first_fb_edge first16 1 0 0 "$band16" "$vctrl16" 16 "$(value freq_mhz preset800.txt)"
-  fb16_ns=$(cat first16.edge)
-  echo "first_fb_n16_ns = $fb16_ns"
-  power_cycles=17
-  echo "power_run_cycles = $power_cycles"
-  ref_delay=$(awk -v t="$fb16_ns" -v d="$refbuf_ns" 'BEGIN {printf "%.5gn", t - d}')
-  power_end=$(awk -v d="${ref_delay%n}" -v c="$power_cycles" -v f="$fref" 'BEGIN {printf "%.4gn", d + c / f * 1e9 + 1}')
-  loop_deck power16 1 0 0 "$band16" "$vctrl16" "$ref_delay" "$power_end"
-  simulate power16.sp
-  "$measure" locked-power power16.txt --current 'i(vdd)' --vdd "$vdd" --ref 'v(ref)' --fb 'v(fb)' --vco 'v(xpll.ck)' \
-    --n 16 --vth "$(awk -v v=$vdd 'BEGIN{print v/2}')" --fref "$fref" --cycles 10 --tolerance 1e-3 \
-    || fail "no power figure: the N = 16 run is not locked at 800 MHz over its last 10 cycles"
+  "$measure" locked-power tran16.txt --current 'i(vdd)' --vdd "$vdd" --ref 'v(ref)' --fb 'v(fb)' --vco 'v(xpll.ck)' \
+    --n 16 --vth "$vth" --fref "$fref" --cycles 8 --tolerance 1e-3 \
+    || fail "no power figure: the N = 16 transistor run is not locked at 800 MHz over its last eight cycles"
 else
-  echo "loop: no power run at ${SIGNOFF_CORNER:-this corner}; power is judged at tt" >&2
+  echo "loop: no power figure at ${SIGNOFF_CORNER:-this corner}; power is judged at tt" >&2
 fi
 
 echo "preset_band_n14 = $band14"
 echo "preset_vctrl_n14 = $vctrl14"
+echo "preset_band_n16 = $band16"
+echo "preset_vctrl_n16 = $vctrl16"
 echo "kvco_mhz_per_v = $kvco14"
-echo "icp_code = $icp_code"
+echo "icp_code_n14 = $code14"
+echo "icp_code_n16 = $code16"
 echo "loop_wall_s = $(( SECONDS - start ))"
 record_cpu; echo "loop_cpu_s = $(recorded_cpu)"

@@ -247,6 +247,37 @@ std::string write_lock_case(const std::string& name, const LockCase& c,
     return path;
 }
 
+// The same case with the oscillator as its phase in cycles, passing k + 0.5 at its k-th edge so
+// that a whole number falls midway between edges, as a deck's integrated phase would
+std::string write_phase_case(const std::string& name, const LockCase& c, bool falling = false)
+{
+    std::vector<double> ref = lock_reference(c);
+    std::vector<double> fb = lock_feedback(c);
+    std::vector<double> vco = lock_oscillator(c, fb);
+
+    std::vector<double> time = grid(ref.back() + c.tail, 10e-12);
+    auto column = [&](const std::vector<double>& edges) {
+        std::vector<Transition> transitions = square(edges);
+        return sample(time, [&](double t) { return level(transitions, t); });
+    };
+    std::vector<double> phase = sample(time, [&](double t) {
+        auto after = std::upper_bound(vco.begin(), vco.end(), t);
+        std::size_t k = after - vco.begin();
+        double period = vco[1] - vco[0];
+        if (k == 0)
+            return 0.5 - (vco[0] - t) / period;
+        if (k == vco.size())
+            return vco.size() - 0.5 + (t - vco.back()) / period;
+        return k - 0.5 + (t - vco[k - 1]) / (vco[k] - vco[k - 1]);
+    });
+    if (falling)
+        phase[phase.size() / 2] -= 2.0;
+
+    std::string path = work + "/" + name + ".txt";
+    write_table(path, {"v(ref)", "v(fb)", "v(ph)"}, time, {column(ref), column(fb), phase});
+    return path;
+}
+
 std::vector<std::string> lock_arguments(const std::string& path, int ratio)
 {
     return {"lock", path, "--ref", "v(ref)", "--fb", "v(fb)", "--vco", "v(xpll.ck)",
@@ -283,6 +314,19 @@ void test_lock()
         all_lag = all_lag && std::fabs(points[k].first - (first_ref + k * ref_period)) < 1e-13 &&
                   std::fabs(points[k].second - 0.2e-9) < 1e-13;
     check(all_lag, "lock phase file holds ref times and +0.2 ns errors");
+
+    // The same case with the oscillator given as its phase
+    std::vector<std::string> by_phase = {"lock", write_phase_case("lock_lag_phase", lag), "--ref", "v(ref)", "--fb",
+                                         "v(fb)", "--vco-phase", "v(ph)", "--n", "14", "--vth", "0.9"};
+    result = run(by_phase);
+    check(result.status == 0, "lock from a phase column runs", result.err);
+    check_near(result.figure("locked_cycles"), 7, 0, "lock from a phase column counts cycles after the N+1 cycle");
+    check_near(result.figure("phase_err_last_ps"), 200, 0.5, "lock from a phase column phase error is +200 ps");
+    by_phase[1] = write_phase_case("lock_phase_falls", lag, true);
+    check_refused(by_phase, "lock from a phase column that falls");
+    std::vector<std::string> both = lock_arguments(lag_path, 14);
+    both.insert(both.end(), {"--vco-phase", "v(xpll.ck)"});
+    check_refused(both, "lock with both --vco and --vco-phase");
 
     // Wrong ratio: no cycle holds 15 edges except the odd one
     result = run(lock_arguments(lag_path, 15));
@@ -541,6 +585,76 @@ void test_freq()
     check_near(result.figure("freq_mhz"), 700, 0.7, "freq on falling edges");
 }
 
+// Pump kicks: vcp steps by gain x error just after each reference edge, the step starting at
+// the earlier of the two edges
+
+std::string write_kicks(const std::string& name, const std::vector<PhasePoint>& phase, double gain)
+{
+    std::vector<double> time = grid(100e-9, 10e-12);
+    std::vector<double> vcp = sample(time, [&](double t) {
+        double v = 0.9;
+        for (const PhasePoint& point : phase) {
+            double begin = std::min(point.reference, point.reference + point.error);
+            double end = begin + std::fabs(point.error) + 0.2e-9;
+            if (t >= end)
+                v += gain * point.error;
+            else if (t > begin)
+                v += gain * point.error * (t - begin) / (end - begin);
+        }
+        return v;
+    });
+    std::string path = work + "/" + name + ".txt";
+    write_table(path, {"v(vcp)"}, time, {vcp});
+    return path;
+}
+
+std::string write_phase(const std::string& name, const std::vector<PhasePoint>& phase)
+{
+    std::string path = work + "/" + name + ".phase";
+    std::FILE* out = std::fopen(path.c_str(), "w");
+    for (const PhasePoint& point : phase)
+        std::fprintf(out, "%.12e %.12e\n", point.reference, point.error);
+    std::fclose(out);
+    return path;
+}
+
+void write_text(const std::string& path, const std::string& text);
+
+void test_kick()
+{
+    // 15 mV/ns: +100 ps and -300 ps judged, 5 ps under the 20 ps floor
+    std::vector<PhasePoint> phase = {{10e-9, 100e-12}, {30e-9, -300e-12}, {50e-9, 5e-12}};
+    std::string phase_path = write_phase("kick", phase);
+    Run result = run({"kick", write_kicks("kick_right", phase, 15e6), "--sig", "v(vcp)", "--phase", phase_path});
+    check(result.status == 0, "kick runs", result.err);
+    check_near(result.figure("kick_edges"), 2, 0, "kick judges the two edges above the floor");
+    check_near(result.figure("kick_agree_share"), 1, 0, "kick with the right sign agrees at every edge");
+    check_near(result.figure("kick_gain_mv_per_ns"), 15, 0.01, "kick gain is 15 mV/ns");
+
+    result = run({"kick", write_kicks("kick_wrong", phase, -15e6), "--sig", "v(vcp)", "--phase", phase_path});
+    check_near(result.figure("kick_agree_share"), 0, 0, "kick with the wrong sign agrees nowhere");
+    check_near(result.figure("kick_gain_mv_per_ns"), -15, 0.01, "kick gain with the wrong sign is -15 mV/ns");
+
+    std::vector<PhasePoint> mixed = {{10e-9, -100e-12}, {30e-9, 300e-12}};
+    std::vector<double> time = grid(100e-9, 10e-12);
+    std::vector<double> one_wrong = sample(time, [&](double t) { return 0.9 + (t > 10.5e-9 ? 1e-3 : 0.0) + (t > 30.5e-9 ? 4.5e-3 : 0.0); });
+    std::string mixed_path = work + "/kick_mixed.txt";
+    write_table(mixed_path, {"v(vcp)"}, time, {one_wrong});
+    result = run({"kick", mixed_path, "--sig", "v(vcp)", "--phase", write_phase("kick_mixed", mixed)});
+    check_near(result.figure("kick_agree_share"), 0.5, 0, "kick counts the one edge of two that agrees");
+
+    check_refused({"kick", write_kicks("kick_small", phase, 15e6), "--sig", "v(vcp)", "--phase", phase_path, "--least",
+                   "1e-9"},
+                  "kick with no edge above the floor");
+    std::string garbled = work + "/kick_garbled.phase";
+    write_text(garbled, "1e-8 1e-10\n3e-8 oops\n");
+    check_refused({"kick", write_kicks("kick_g", phase, 15e6), "--sig", "v(vcp)", "--phase", garbled}, "kick garbled phase file");
+    check_refused({"kick", write_kicks("kick_m", phase, 15e6), "--sig", "v(vcp)", "--phase", work + "/none.phase"},
+                  "kick missing phase file");
+    check_refused({"kick", write_kicks("kick_c", phase, 15e6), "--sig", "v(vctrl)", "--phase", phase_path},
+                  "kick missing column");
+}
+
 // Spur
 
 std::string write_ripple(const std::string& name, double amplitude, double drift = 0.0)
@@ -619,6 +733,19 @@ void test_library()
     check(nearest({5, 6}, 1) == 0 && nearest({5, 6}, 9) == 1, "nearest beyond either end");
 
     check(count_in({1, 2, 3}, 1, 3) == 2, "count_in excludes the start and includes the end");
+
+    Signal phase{{0, 1, 2, 4}, {0.5, 1.5, 1.75, 4.25}};
+    std::vector<double> cycles = whole_cycles(phase);
+    check(cycles.size() == 4 && std::fabs(cycles[0] - 0.5) < 1e-12 && std::fabs(cycles[1] - 2.2) < 1e-12 &&
+              std::fabs(cycles[2] - 3.0) < 1e-12 && std::fabs(cycles[3] - 3.8) < 1e-12,
+          "whole_cycles interpolates each whole number the phase passes");
+    bool threw = false;
+    try {
+        whole_cycles(Signal{{0, 1, 2}, {0.5, 2.5, 1.5}});
+    } catch (const MeasureError&) {
+        threw = true;
+    }
+    check(threw, "whole_cycles refuses a phase that falls");
 
     Signal ramp{{0, 2}, {0, 2}};
     check_near(integral(ramp, 0.5, 1.5), 1.0, 1e-12, "integral of a ramp over an inner window");
@@ -721,6 +848,7 @@ int main(int argc, char** argv)
     test_locked_power();
     test_freq();
     test_spur();
+    test_kick();
     test_preset();
     test_refusals();
 

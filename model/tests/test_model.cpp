@@ -534,6 +534,25 @@ void test_merged_table()
 
 }  // namespace
 
+// The curve command on band 3 of the nominal file, a straight line of 210 MHz/V through 700 MHz
+void test_curve_command()
+{
+    Result line = run("curve " + cases + "/nominal.txt --band 3 --from 0.55 --to 1.15 --points 3");
+    std::istringstream rows(line.out);
+    double v[3] = {}, f[3] = {};
+    bool read = true;
+    for (int k = 0; k < 3; ++k)
+        read = read && static_cast<bool>(rows >> v[k] >> f[k]);
+    check(line.status == 0 && read && std::fabs(v[1] - 0.85) < 1e-9 && std::fabs(f[1] - 700e6) < 1e3 &&
+              std::fabs(f[2] - f[0] - 126e6) < 1e3,
+          "curve gives 700 MHz at 0.85 V and 126 MHz over 0.6 V on band 3");
+
+    Result garbled = run("curve " + cases + "/garbled.txt --band 3 --from 0.55 --to 1.15");
+    check(garbled.status == 1 && garbled.out.empty(), "curve on a garbled file exits 1 and prints nothing");
+    Result backward = run("curve " + cases + "/nominal.txt --band 3 --from 1.15 --to 0.55");
+    check(backward.status == 2 && backward.out.empty(), "curve with --to below --from is a usage error");
+}
+
 int main(int argc, char** argv)
 {
     if (argc != 4) {
@@ -555,6 +574,7 @@ int main(int argc, char** argv)
     test_step_command();
     test_lock();
     test_merged_table();
+    test_curve_command();
 
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;
