@@ -21,6 +21,8 @@ xtapi op0 on0 ib_bufi vdd 0 labon_tapload
 xtapq op2 on2 ib_bufq vdd 0 labon_tapload
 xtapd op1 on1 ib_div vdd 0 labon_tapload
 xtap op3 on3 ib_tap vdd 0 labon_tapload
+* tap 0's swing as a node, for the breakpoints below
+Evdiff vdiff 0 op0 on0 1
 * the ring's balanced DC point is a solution ngspice can sit on, so start from an offset
 .ic v(op0)={vdd-0.35} v(on0)={vdd-0.6}
 .control
@@ -28,6 +30,7 @@ set num_threads=1
 compose bandlist values $bands
 compose vlist values $voltages
 let count = length(bandlist)
+let tstop = 60n
 let i = 0
 while i < count
   let kb = bandlist[i]
@@ -40,14 +43,49 @@ while i < count
   alterparam bit2 = \$&bb2
   alterparam vc = \$&vnow
   reset
-  tran 20p 36n 0 20p
-  let vdiff = v(op0) - v(on0)
-  meas tran tgo when vdiff=0.4 rise=1
-  let tfrom = tgo + 10e-9
-  meas tran tfirst when vdiff=0 rise=1 from=\$&tfrom
-  meas tran tlast when vdiff=0 rise=6 from=\$&tfrom
-  let fmhz = 5 / (tlast - tfirst) / 1e6
-  echo "point \$&kb \$&vnow \$&fmhz"
+
+  * The run pauses at start-up, at the end of the settling wait and at each rising crossing
+  * after it, and ends at the sixth, so it simulates no more than the periods it times.
+  let done = 0
+  stop when vdiff > 0.4
+  tran 20p \$&tstop 0 20p
+  delete all
+  let tnow = time[length(time) - 1]
+  if tnow < tstop
+    meas tran tgo when vdiff=0.4 rise=1
+    * the tail bias settles for about 10 ns after start-up, then five periods are timed
+    let tfrom = tgo + 10n
+    stop when time > \$&tfrom
+    resume
+    delete all
+  end
+  while done < 6
+    let tnow = time[length(time) - 1]
+    if tnow >= tstop
+      break
+    end
+    stop when vdiff < 0
+    resume
+    delete all
+    let tnow = time[length(time) - 1]
+    if tnow >= tstop
+      break
+    end
+    stop when vdiff > 0
+    resume
+    delete all
+    let done = done + 1
+  end
+
+  let tnow = time[length(time) - 1]
+  if tnow < tstop
+    meas tran tfirst when vdiff=0 rise=1 from=\$&tfrom
+    meas tran tlast when vdiff=0 rise=6 from=\$&tfrom
+    let fmhz = 5 / (tlast - tfirst) / 1e6
+    echo "point \$&kb \$&vnow \$&fmhz"
+  else
+    echo "no oscillation at band \$&kb vctrl \$&vnow"
+  end
   destroy all
   let i = i + 1
 end

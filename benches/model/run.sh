@@ -26,11 +26,12 @@ recorded_cpu() {
     printf "%.0f\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2] }' cpu.txt
 }
 
-# one ngspice run a deck; any error or failed measure fails the bench
+# one ngspice run a deck; any error, failed measure or aborted analysis fails the bench
+# A breakpoint (stop) pauses a run with 'simulation interrupted', so that line is no error here.
 simulate() {
   local deck=$1 log=${1%.sp}.log
   ngspice -b "$deck" > "$log" 2>&1 || fail "ngspice failed on $deck (see $log)"
-  if grep -qiE '^(error|.*fatal)|measure.*failed|no such vector|simulation interrupted' "$log"; then
+  if grep -qiE '^(error|.*fatal)|measure.*failed|no such vector|timestep too small|aborted|interrupted due to error' "$log"; then
     fail "ngspice reported an error in $deck (see $log)"
   fi
 }
@@ -43,6 +44,7 @@ deck_head() {
 }
 
 fref=50e6
+half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 window_low=0.45
 window_mid=0.85
 window_high=1.25
@@ -69,14 +71,15 @@ xcp up upb dn dnb c0 c1 c2 hold hsel0 hsel1 ib_cp vcp vdd 0 labon_cp
 SUBCKT
 }
 
-# UP and DN current against vcp for every code
+# UP and DN current against vcp for every code; inside the control window the currents move by
+# about 1 %, so a 0.2 V grid interpolates them to 0.1 % (0.6 % at 0.45 V, where DN starts to bend)
 pump_deck() {
   local control="" code bit
   for code in 0 1 2 3 4 5 6 7; do
     for bit in 0 1 2; do
       if (( (code >> bit) & 1 )); then control+="alter vc$bit = \$vdv"$'\n'; else control+="alter vc$bit = 0"$'\n'; fi
     done
-    control+="dc vclamp 0.3 1.5 0.1
+    control+="dc vclamp 0.3 1.5 0.2
 let up = -i(vprobeup)
 let down = i(vprobedn)
 wrdata pump$code.txt up down
@@ -84,6 +87,9 @@ wrdata pump$code.txt up down
   done
   cat > pump.sp <<DECK
 $(deck_head "labon model pump currents")
+* Plain Newton from the last point never converges on the two bias blocks, so every point
+* ended in gmin stepping after a hundred wasted iterations; start each in gmin stepping.
+.options noopiter
 Vdd vdd 0 {vdd}
 Vclamp clamp 0 0.85
 Vc0 c0 0 0
@@ -134,6 +140,8 @@ echo \"filter h_${band}_im \$&him\"
   done
   cat > filter.sp <<DECK
 $(deck_head "labon model hold tie and filter")
+* every operating point starts in gmin stepping, as in the pump deck
+.options noopiter
 Vdd vdd 0 {vdd}
 Vhs0 hs0 0 {vdd}
 Vhs1 hs1 0 0
@@ -187,7 +195,9 @@ $control
 DECK
 }
 
-# PFD: delays and reset overlap in lock, into its pump with vcp held at vmid
+# PFD: delays and reset overlap in lock, into its pump with vcp held at vmid; the circuit sits at
+# its operating point until the first edges, so they come at 1 ns, and the run ends once UP and DN
+# have fallen after the second edges
 pfd_clock_driver() {
   cat <<SUBCKT
 .subckt clkdrv in out vdd
@@ -205,8 +215,8 @@ $(deck_head "labon model phase detector in lock")
 Vdd vdd 0 {vdd}
 $(biased_pump)
 $(pfd_clock_driver)
-Vr sr 0 pulse({vdd} 0 5n 60p 60p 10n 20n)
-Vf sf 0 pulse({vdd} 0 5n 60p 60p 6n 20n)
+Vr sr 0 pulse({vdd} 0 1n 60p 60p 10n 20n)
+Vf sf 0 pulse({vdd} 0 1n 60p 60p 6n 20n)
 Xr sr ref vdd clkdrv
 Xf sf fb vdd clkdrv
 Xdut ref fb up upb dn dnb wu wd vdd 0 labon_pfd
@@ -214,7 +224,18 @@ Xcp up upb dn dnb vdd vdd 0 0 vdd 0 vcp vdd biased_pump
 Vcp vcp 0 0.85
 .control
 set num_threads=1
-tran 5p 30n 0 10p
+stop when time > 18n
+tran 5p 26n 0 10p
+delete all
+stop when up > $half
+resume
+delete all
+stop when up < $half
+resume
+delete all
+stop when dn < $half
+resume
+delete all
 let vh = v(vdd)[0] / 2
 meas tran tref when v(ref)=\$&vh rise=2
 meas tran tfb when v(fb)=\$&vh rise=2
@@ -235,7 +256,8 @@ DECK
 }
 
 # win_up against the fb lag behind ref, 0.3 to 1.9 ns in 0.2 ns steps; up and dn carry 10 fF
-# for the pump's gates, because a pump and bias in each run would cost a CPU-minute
+# for the pump's gates, because a pump and bias in each run would cost a CPU-minute; ref's edge
+# comes at 1 ns and the flag is read 9 ns after it
 window_lags="0.3 0.5 0.7 0.9 1.1 1.3 1.5 1.7 1.9"
 window_deck() {
   cat > window.sp <<DECK
@@ -243,8 +265,8 @@ $(deck_head "labon model phase detector window flag")
 Vdd vdd 0 {vdd}
 $(pfd_clock_driver)
 .param lag=1n
-Vr sr 0 pulse({vdd} 0 5n 60p 60p 10n 20n)
-Vf sf 0 pulse({vdd} 0 {5n+lag} 60p 60p 6n 20n)
+Vr sr 0 pulse({vdd} 0 1n 60p 60p 10n 20n)
+Vf sf 0 pulse({vdd} 0 {1n+lag} 60p 60p 6n 20n)
 Xr sr ref vdd clkdrv
 Xf sf fb vdd clkdrv
 Xdut ref fb up upb dn dnb wu wd vdd 0 labon_pfd
@@ -261,7 +283,7 @@ while k < count
   let lagnow = lags[k] * 1e-9
   alterparam lag = \$&lagnow
   reset
-  tran 5p 14n 0 10p
+  tran 5p 10n 0 10p
   let vh = v(vdd)[0] / 2
   let n = length(time) - 1
   let flag = v(wu)[n] gt vh
@@ -276,12 +298,16 @@ DECK
 
 # divider: ck periods from div_rst release to the first fb edge for every N, and the delay from
 # the last ck edge to that fb edge at N = 14; one divider, fb into a detector's fb input, reset
-# for one reference cycle while it runs, as the logic does at close
+# while it runs, as the logic does at close
+# The logic holds div_rst for a reference cycle (N ck periods), but the prescaler reaches its stop
+# state within eight ck periods of any entry (up to five to state 001, three more to 111) and the
+# counters clear on a pout edge on the way. So the reset lasts ten ck periods. Both of its edges
+# move forward from 4 and 24 ns by whole ck periods, so the release meets ck at the same phase.
 divider_deck() {
   cat > divider.sp <<DECK
 $(deck_head "labon model divider")
 Vdd vdd 0 {vdd}
-.param fck=700e6 m4v=0 a1v=0 a0v=0
+.param fck=700e6 m4v=0 a1v=0 a0v=0 ton=4n toff=24n
 Vck ckraw 0 pulse(0 {vdd} 0.2n 60p 60p {0.5/fck-60p} {1/fck})
 Rck ckraw cks 200
 Xc1p ckn cks vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -292,7 +318,7 @@ Cw_ck ck 0 5f
 Vm4 m4 0 {m4v*vdd}
 Va1 a1 0 {a1v*vdd}
 Va0 a0 0 {a0v*vdd}
-Vrst rst 0 pwl(0 0 4n 0 4.1n {vdd} 24n {vdd} 24.1n 0)
+Vrst rst 0 pwl(0 0 {ton} 0 {ton+0.1n} {vdd} {toff} {vdd} {toff+0.1n} 0)
 Xpre ck mc rst pout vdd 0 labon_presc45
 Xpc pout m4 rst fb vdd 0 labon_pcount
 Xsc pout a0 a1 fb rst mc vdd 0 labon_scount
@@ -311,15 +337,29 @@ while k < 5
   let m = m4s[k]
   let b1 = a1s[k]
   let b0 = a0s[k]
+  let shift = floor(3n * f) / f
+  let reset_on = 4n - shift
+  let reset_off = reset_on + 10 / f
+  let release = reset_off + 0.1n
   alterparam fck = \$&f
   alterparam m4v = \$&m
   alterparam a1v = \$&b1
   alterparam a0v = \$&b0
+  alterparam ton = \$&reset_on
+  alterparam toff = \$&reset_off
   reset
+
+  * run until the first fb edge after release
+  stop when time > \$&release
   tran 20p 48n 0 20p
+  delete all
+  stop when fb > $half
+  resume
+  delete all
+
   let vh = v(vdd)[0] / 2
-  meas tran tfb when v(fb)=\$&vh rise=1 td=24n
-  let first = (tfb - 24.1n) * f
+  meas tran tfb when v(fb)=\$&vh rise=1 td=\$&reset_off
+  let first = (tfb - release) * f
   echo "divider_first \$&n \$&first"
   if n eq 14
     meas tran tck when v(ck)=\$&vh rise=last from=0 to=\$&tfb
