@@ -21,22 +21,17 @@ Vt2 t2 0 0
 Vt3 t3 0 0
 Vt4 t4 0 0
 Vt5 t5 0 {vdd}
-Xbuf inp inn t0 t1 t2 t3 t4 t5 ib out vddb 0 labon_outbuf
+* ac sources in series with the pins, for the input capacitance
+Vcinp pinp inp dc 0 ac 0
+Vcinn pinn inn dc 0 ac 0
+Xbuf pinp pinn t0 t1 t2 t3 t4 t5 ib out vddb 0 labon_outbuf
 Cload out 0 100f
 
-* input capacitance: both cells biased at the drive's common mode and at mid code, ac on one input
+* tap load biased at the drive's common mode, ac on one input
 Vcm cm 0 {cm}
-Vacb inb cm dc 0 ac 1
-Vacbn inbn cm dc 0 ac 1
 Vact inl cm dc 0 ac 1
-Iibb vdd ibb 20u
-Iibn vdd ibn 20u
 Iibt vdd ibt 20u
-Xbufac inb cm 0 0 0 0 0 vdd ibb outac vdd 0 labon_outbuf
-Xbufacn cm inbn 0 0 0 0 0 vdd ibn outacn vdd 0 labon_outbuf
 Xtap inl cm ibt vdd 0 labon_tapload
-Cloadac outac 0 100f
-Cloadacn outacn 0 100f
 
 .options method=trap
 .control
@@ -105,17 +100,23 @@ while i < ncodes
     alter vt$&j dc = $&bit
     let j = j + 1
   end
-  tran 10p 12n 0 10p
+  let tstop = 7.5e-9
+* mid code runs four periods on, for its supply current
+  if c = 32
+    let tstop = 12e-9
+  end
+  tran 10p $&tstop 0 10p
   meas tran tr1 when v(out)=$&vh/2 rise=4
   meas tran tf1 when v(out)=$&vh/2 fall=1 from=tr1
-  meas tran tr2 when v(out)=$&vh/2 rise=8
-  let d = 100*(tf1 - tr1)/((tr2 - tr1)/4)
+  meas tran tr2 when v(out)=$&vh/2 rise=5
+  let d = 100*(tf1 - tr1)/(tr2 - tr1)
   echo "code $&c duty $&d"
   let duty[i] = d
   if c = 32
     meas tran xr when v(inp)=v(inn) rise=4
     meas tran orr when v(out)=$&vh/2 rise=1 from=xr
-    meas tran ibv avg i(vddb) from=tr1 to=tr2
+    meas tran tr8 when v(out)=$&vh/2 rise=8
+    meas tran ibv avg i(vddb) from=tr1 to=tr8
     let dly = (orr - xr)*1e12
     let pw = -ibv*vh*1e3
     echo "delay_ps = $&dly"
@@ -143,11 +144,28 @@ while i < ncodes
 end
 echo "step_max_pct = $&smax"
 
-* input capacitance at 800 MHz
+* input capacitance at 800 MHz and mid code, one input at a time
+* The drive resistors are shorted so that the other input sits at an ac ground, as a tied input would.
+let j = 0
+while j < 5
+  alter vt$&j dc = 0
+  let j = j + 1
+end
+alter vt5 dc = $&vh
+alter rp = 1m
+alter rn = 1m
+alter vcinp ac = 1
 ac lin 1 800e6 800e6
-let cbf = imag(-i(vacb))/(2*pi*800e6)*1e15
-let cbnf = imag(-i(vacbn))/(2*pi*800e6)*1e15
+let cbf = imag(-i(vcinp)/v(pinp))/(2*pi*800e6)*1e15
 let ctf = imag(-i(vact))/(2*pi*800e6)*1e15
+set cbfs = "$&cbf"
+set ctfs = "$&ctf"
+alter vcinp ac = 0
+alter vcinn ac = 1
+ac lin 1 800e6 800e6
+let cbnf = imag(-i(vcinn)/v(pinn))/(2*pi*800e6)*1e15
+let cbf = $cbfs
+let ctf = $ctfs
 let cratio = ctf/cbf
 let cpn = cbnf/cbf
 echo "cin_outbuf_ff = $&cbf"
@@ -155,5 +173,9 @@ echo "cin_outbuf_inn_ff = $&cbnf"
 echo "cin_inn_over_inp = $&cpn"
 echo "cin_tapload_ff = $&ctf"
 echo "cin_ratio = $&cratio"
+
+* CPU and wall seconds of this run, from ps; the shell that runs the backquotes is a child of ngspice
+echo cpu_s = `cut -d ' ' -f 4 /proc/self/stat | xargs ps -o ppid= -p | xargs ps -o cputimes= -p`
+echo elapsed_s = `cut -d ' ' -f 4 /proc/self/stat | xargs ps -o ppid= -p | xargs ps -o etimes= -p`
 .endc
 .end

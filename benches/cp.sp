@@ -67,7 +67,10 @@ xr2a r2 r2m vss sky130_fd_pr__res_high_po w=1 l=12
 xr2b r2m vss vss sky130_fd_pr__res_high_po w=1 l=12
 
 * Plain trap leaves the probe currents alternating from point to point, so xmu damps it.
-.options method=trap xmu=0.4
+* Every operating point and sweep point here ends in gmin stepping, because plain Newton
+* iteration does not converge on the four labon_bias blocks, so noopiter skips the plain try.
+* KLU takes about a third off the run time against the default solver.
+.options method=trap xmu=0.4 noopiter klu
 .control
 set num_threads=1
 
@@ -198,5 +201,9 @@ let step = (vafter - vbefore)*1e3
 let chargeerror = (step*1e-3*$cfiltv*1e-12/($icp3v*1e-6*10e-9) - 1)*100
 echo step_mv = $&step
 echo charge_err_pct = $&chargeerror
+
+* CPU and wall seconds of this run, from ps; the shell that runs the backquotes is a child of ngspice
+echo cpu_s = `cut -d ' ' -f 4 /proc/self/stat | xargs ps -o ppid= -p | xargs ps -o cputimes= -p`
+echo elapsed_s = `cut -d ' ' -f 4 /proc/self/stat | xargs ps -o ppid= -p | xargs ps -o etimes= -p`
 .endc
 .end

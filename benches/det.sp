@@ -85,5 +85,9 @@ foreach side 1 -1
 end
 let wns = worst*1e9
 echo "det_decision_ns = $&wns"
+
+* CPU and wall seconds of this run, from ps; the shell that runs the backquotes is a child of ngspice
+echo cpu_s = `cut -d ' ' -f 4 /proc/self/stat | xargs ps -o ppid= -p | xargs ps -o cputimes= -p`
+echo elapsed_s = `cut -d ' ' -f 4 /proc/self/stat | xargs ps -o ppid= -p | xargs ps -o etimes= -p`
 .endc
 .end
