@@ -175,7 +175,7 @@ echo "cin_tapload_ff = $&ctf"
 echo "cin_ratio = $&cratio"
 
 * CPU and wall seconds of this run, from ps; the shell that runs the backquotes is a child of ngspice
-echo cpu_s = `cut -d ' ' -f 4 /proc/self/stat | xargs ps -o ppid= -p | xargs ps -o cputimes= -p`
-echo elapsed_s = `cut -d ' ' -f 4 /proc/self/stat | xargs ps -o ppid= -p | xargs ps -o etimes= -p`
+echo cpu_s = `cut -d ' ' -f 4 /proc/self/stat | xargs -r ps -o ppid= -p | xargs -r ps -o cputimes= -p`
+echo elapsed_s = `cut -d ' ' -f 4 /proc/self/stat | xargs -r ps -o ppid= -p | xargs -r ps -o etimes= -p`
 .endc
 .end

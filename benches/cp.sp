@@ -203,7 +203,7 @@ echo step_mv = $&step
 echo charge_err_pct = $&chargeerror
 
 * CPU and wall seconds of this run, from ps; the shell that runs the backquotes is a child of ngspice
-echo cpu_s = `cut -d ' ' -f 4 /proc/self/stat | xargs ps -o ppid= -p | xargs ps -o cputimes= -p`
-echo elapsed_s = `cut -d ' ' -f 4 /proc/self/stat | xargs ps -o ppid= -p | xargs ps -o etimes= -p`
+echo cpu_s = `cut -d ' ' -f 4 /proc/self/stat | xargs -r ps -o ppid= -p | xargs -r ps -o cputimes= -p`
+echo elapsed_s = `cut -d ' ' -f 4 /proc/self/stat | xargs -r ps -o ppid= -p | xargs -r ps -o etimes= -p`
 .endc
 .end

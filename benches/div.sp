@@ -33,22 +33,25 @@ Xsc pout a0 a1 fb rst mc vdiv 0 labon_scount
 Cfb fb 0 10f
 
 * second prescaler at 1.3 GHz on its own clock, reset tied low, mc low to 40 ns and high after
-* It is measured in the first run and stopped in the others to save time.
-Vhi hiraw 0 pulse(0 {hion*vdd} 0.2n 50p 50p {0.5/fhi-50p} {1/fhi})
+* It is measured in the first run and switched off in the others to save time: its supply goes
+* to zero, so that bypass skips it, and its clock stretches to a period of seconds, because a
+* pulse source forces time steps at its edges even with no swing.
+Vddhi vddhi 0 {hion*vdd}
+Vhi hiraw 0 pulse(0 {hion*vdd} 0.2n 50p 50p {0.5/fhi-50p+(1-hion)} {1/fhi+2*(1-hion)})
 Rhi hiraw his 200
-Xh1p hin his vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xh1p hin his vddhi vddhi sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xh1n hin his 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xh2p ckhi hin vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xh2p ckhi hin vddhi vddhi sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xh2n ckhi hin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_ckhi ckhi 0 5f
-Vmchi mchi 0 pwl(0 0 40n 0 40.1n {vdd})
-Xprehi ckhi mchi 0 pouthi vdd 0 labon_presc45
+Vmchi mchi 0 pwl(0 0 40n 0 40.1n {hion*vdd})
+Xprehi ckhi mchi 0 pouthi vddhi 0 labon_presc45
 * pout stand-in: clock inputs of both counters, about 30 fF
 Cpouthi pouthi 0 30f
 
 .csparam tclk = {1/fck}
-* Bypass skips the devices whose voltages stand still, such as the second prescaler after its
-* run; it takes a fifth off the time and moves the first-edge figures by less than 1e-4 ck.
+* Bypass skips the devices whose voltages stand still, such as the second prescaler once it is
+* off; it takes a sixth off the time and moves the first-edge figures by less than 1e-4 ck.
 .options method=trap bypass=1
 .control
 set num_threads=1
@@ -195,7 +198,7 @@ if firstok eq 1
 end
 
 * CPU and wall seconds of this run, from ps; the shell that runs the backquotes is a child of ngspice
-echo cpu_s = `cut -d ' ' -f 4 /proc/self/stat | xargs ps -o ppid= -p | xargs ps -o cputimes= -p`
-echo elapsed_s = `cut -d ' ' -f 4 /proc/self/stat | xargs ps -o ppid= -p | xargs ps -o etimes= -p`
+echo cpu_s = `cut -d ' ' -f 4 /proc/self/stat | xargs -r ps -o ppid= -p | xargs -r ps -o cputimes= -p`
+echo elapsed_s = `cut -d ' ' -f 4 /proc/self/stat | xargs -r ps -o ppid= -p | xargs -r ps -o etimes= -p`
 .endc
 .end

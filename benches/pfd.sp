@@ -130,7 +130,7 @@ echo "net_lead100_ps = $&net_lead100_ps"
 echo "pfd_uw = $&pfd_uw"
 
 * CPU and wall seconds of this run, from ps; the shell that runs the backquotes is a child of ngspice
-echo cpu_s = `cut -d ' ' -f 4 /proc/self/stat | xargs ps -o ppid= -p | xargs ps -o cputimes= -p`
-echo elapsed_s = `cut -d ' ' -f 4 /proc/self/stat | xargs ps -o ppid= -p | xargs ps -o etimes= -p`
+echo cpu_s = `cut -d ' ' -f 4 /proc/self/stat | xargs -r ps -o ppid= -p | xargs -r ps -o cputimes= -p`
+echo elapsed_s = `cut -d ' ' -f 4 /proc/self/stat | xargs -r ps -o ppid= -p | xargs -r ps -o etimes= -p`
 .endc
 .end
