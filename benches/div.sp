@@ -33,21 +33,26 @@ Xsc pout a0 a1 fb rst mc vdiv 0 labon_scount
 Cfb fb 0 10f
 
 * second prescaler at 1.3 GHz on its own clock, reset tied low, mc low to 40 ns and high after
-* It is measured in the first run and stopped in the others to save time.
-Vhi hiraw 0 pulse(0 {hion*vdd} 0.2n 50p 50p {0.5/fhi-50p} {1/fhi})
+* It is measured in the first run and switched off in the others to save time: its supply goes
+* to zero, so that bypass skips it, and its clock stretches to a period of seconds, because a
+* pulse source forces time steps at its edges even with no swing.
+Vddhi vddhi 0 {hion*vdd}
+Vhi hiraw 0 pulse(0 {hion*vdd} 0.2n 50p 50p {0.5/fhi-50p+(1-hion)} {1/fhi+2*(1-hion)})
 Rhi hiraw his 200
-Xh1p hin his vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xh1p hin his vddhi vddhi sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xh1n hin his 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xh2p ckhi hin vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xh2p ckhi hin vddhi vddhi sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xh2n ckhi hin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_ckhi ckhi 0 5f
-Vmchi mchi 0 pwl(0 0 40n 0 40.1n {vdd})
-Xprehi ckhi mchi 0 pouthi vdd 0 labon_presc45
+Vmchi mchi 0 pwl(0 0 40n 0 40.1n {hion*vdd})
+Xprehi ckhi mchi 0 pouthi vddhi 0 labon_presc45
 * pout stand-in: clock inputs of both counters, about 30 fF
 Cpouthi pouthi 0 30f
 
 .csparam tclk = {1/fck}
-.options method=trap
+* Bypass skips the devices whose voltages stand still, such as the second prescaler once it is
+* off; it takes a sixth off the time and moves the first-edge figures by less than 1e-4 ck.
+.options method=trap bypass=1
 .control
 set num_threads=1
 compose m4s values 0 0 0 0 1
@@ -75,11 +80,12 @@ while k lt 5
   alterparam nv = $&n
   alterparam lag = 0
   reset
-  let tstop = 8n + 6*n*tclk
+* up to the fourth fb edge after release, and at N = 16 past the supply window's 110 ns
+  let tstop = 12n + 5*n*tclk
   tran 20p $&tstop
   let th = v(half)[0]
 
-* ratio from three fb periods against 40 clock periods
+* ratio from two fb periods against 40 clock periods
   let tck = -1
   let trst = -1
   let tfb = -1
@@ -90,11 +96,11 @@ while k lt 5
   meas tran tck trig v(ck) val=$&th rise=20 targ v(ck) val=$&th rise=60
   meas tran trst when v(rst)=$&th fall=1
   meas tran tfirst when v(fb)=$&th rise=1 td=$&trst
-  meas tran tfb trig v(fb) val=$&th td=$&trst rise=2 targ v(fb) val=$&th td=$&trst rise=5
+  meas tran tfb trig v(fb) val=$&th td=$&trst rise=2 targ v(fb) val=$&th td=$&trst rise=4
   meas tran twide trig v(fb) val=$&th td=$&trst rise=2 targ v(fb) val=$&th td=$&trst fall=2
   if (tck gt 0) and (tfb gt 0)
     let period = tck/40
-    let ratio = tfb/3/period
+    let ratio = tfb/2/period
     echo "n$&n = $&ratio"
   else
     echo "n$&n was not measured"
@@ -190,5 +196,9 @@ if firstok eq 1
   echo "first_offset_ck = $&offmax"
   echo "first_offset_min_ck = $&offmin"
 end
+
+* CPU and wall seconds of this run, from ps; the shell that runs the backquotes is a child of ngspice
+echo cpu_s = `cut -d ' ' -f 4 /proc/self/stat | xargs -r ps -o ppid= -p | xargs -r ps -o cputimes= -p`
+echo elapsed_s = `cut -d ' ' -f 4 /proc/self/stat | xargs -r ps -o ppid= -p | xargs -r ps -o etimes= -p`
 .endc
 .end
