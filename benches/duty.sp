@@ -3,8 +3,8 @@ labon duty after the detector-driven trim search
 * Tap 0 as labon_ring drives it at 800 MHz, behind 1 kohm: a fundamental and a third harmonic
 * that give the ring's common mode, its differential peak and its slope at the crossing, as
 * measured on labon_ring at vmid, band 1, with its four tap loads, forced to 800 MHz (table in
-* the control section). The Q output is the same circuit with its own mismatch; one output a
-* sample keeps the search near a CPU-minute.
+* the control section). The Q output is the same circuit with its own mismatch, so one output
+* a sample is searched.
 .param cm=1.268 a1=0.390 a3=0.035
 Vdd vdd 0 {vdd}
 Vp1 p1 0 sin({cm} {a1} 800e6 0 0 0)
@@ -53,14 +53,48 @@ Cdi dhi_i 0 5f
 .options method=trap
 .control
 set num_threads=1
+option klu
+save vdd temp clk_i dhi_i
+
+* scalars in the constant plot, so that all three runs see them
+let vh = 0
+let tc = 0
+let known = 0
+let cycles = 0
+let seg = 0
+let w = 0
+let dcm = 0
+let da1 = 0
+let da3 = 0
+let untrimmed = 0
+let high = 0
+let trimmed = 0
+let code = 0
+let trial = 0
+let steplen = 0
+let tread = 0
+let tlast = 0
+let n = 0
+let q = 0
+let k = 0
+let j = 0
+let bit = 0
+
+* Each bit is read 3 ns after a clock edge, once the latch (1.4 ns) has resolved, and the
+* next step starts there, so a step of N reference cycles (20 ns) reads the comparator's
+* decision from N*20 - 3 ns after its trim change. That must be at least 15 % past the
+* detector's decision time from the det bench at the same supply, the worse of -40 and 125 C:
+* 81, 101 and 61 ns at 1.8, 1.71 and 1.89 V call for 97, 117 and 77 ns, so steps of 5, 6 and
+* 4 cycles (set below). The logic waits 25 cycles.
 
 * drive at -40 and 125 C for each corner (tt also at 27 C): common mode, fundamental and third
-* harmonic, from the ring's tap 0 as described above; a supply that is no corner's has no drive
+* harmonic, from the ring's tap 0 as described above; a supply that is no corner's has no drive.
+* The step length in cycles goes with the supply.
 op
 let vh = v(vdd)
 let tc = v(temp)
-let known = 0
 if abs(vh - 1.8) < 0.01
+  let cycles = 5
   compose temps values -40 27 125
   compose cms values 1.221 1.268 1.321
   compose a1s values 0.3743 0.3897 0.3787
@@ -68,6 +102,7 @@ if abs(vh - 1.8) < 0.01
   let known = 1
 end
 if abs(vh - 1.71) < 0.01
+  let cycles = 6
   compose temps values -40 42.5 125
   compose cms values 1.046 1.1155 1.185
   compose a1s values 0.3215 0.33965 0.3578
@@ -75,6 +110,7 @@ if abs(vh - 1.71) < 0.01
   let known = 1
 end
 if abs(vh - 1.89) < 0.01
+  let cycles = 4
   compose temps values -40 42.5 125
   compose cms values 1.375 1.4065 1.438
   compose a1s values 0.4169 0.40885 0.4008
@@ -85,7 +121,6 @@ if known = 0
   echo "duty: no drive for vdd $&vh"
   quit 1
 end
-let seg = 0
 if tc > temps[1]
   let seg = 1
 end
@@ -99,58 +134,90 @@ alterparam a1 = $&da1
 alterparam a3 = $&da3
 reset
 
+* Untrimmed duty at mid code, at a fine step: the high time over the eight periods from 2 ns
+* over their length. Single pulses move by up to 0.05 % of duty at ff with their place
+* between the reference clock's edges, 10 ns apart, so the eight periods span that stretch.
+tran 20p 14n 0 20p
+let high = 0
+let k = 1
+while k < 9
+  meas tran rk when v(clk_i)=$&vh/2 rise=$&k from=2n
+  meas tran fk when v(clk_i)=$&vh/2 fall=1 from=$&rk
+  let high = high + fk - rk
+  let k = k + 1
+end
+meas tran r1 when v(clk_i)=$&vh/2 rise=1 from=2n
+meas tran r9 when v(clk_i)=$&vh/2 rise=9 from=2n
+let untrimmed = 100*high/(r9 - r1)
+
 * SAR, most significant bit first, in one transient: at each step the bits are altered and
 * the run resumes, so the average starts from the last code as in the part. A high dhi
-* means duty above 50 %, so that bit is cleared again. One decision 7 reference cycles
-* after each step is the detector's decision time; the logic waits 25.
-stop when time > 140n
-tran 20p 900n 0 20p
-let bitlen = 140e-9
-let tend = bitlen
-let vh = v(vdd)[0]
+* means duty above 50 %, so that bit is cleared again.
+* The search runs at a 40 ps step, which moves the mean of clk_i by up to 0.12 % of duty
+* against a 20 ps step, under half the trim step. The error grows fast beyond that: 0.3 % at
+* 45 ps and 0.75 % at 50 ps at ff.
+let steplen = cycles*20e-9
+let tread = steplen + 3e-9
+let tlast = 6*steplen + 4e-9
+stop when time > $&tread
+tran 40p $&tlast 0 40p
 let code = 0
 let k = 5
 while k >= 0
   let n = length(v(dhi_i))
   let q = v(dhi_i)[n-1]
-  if k = 5
-    let t0 = tend - 30e-9
-    meas tran r1 when v(clk_i)=$&vh/2 rise=1 from=$&t0
-    meas tran f1 when v(clk_i)=$&vh/2 fall=1 from=$&r1
-    meas tran r5 when v(clk_i)=$&vh/2 rise=5 from=$&t0
-    let untrimmed = 100*(f1 - r1)/((r5 - r1)/4)
-  end
   if q < vh/2
     let code = code + 2^k
   end
   echo "bit $&k dhi $&q code $&code"
   let k = k - 1
-  let trial = code
   if k >= 0
     let trial = code + 2^k
-    let tend = tend + bitlen
-  else
-    let tend = tend + 30e-9
+    let j = 0
+    while j < 6
+      let bit = vh*(floor(trial/2^j) - 2*floor(trial/2^(j+1)))
+      alter vti$&j dc = $&bit
+      let j = j + 1
+    end
+    let tread = tread + steplen
+    delete all
+    stop when time > $&tread
+    resume
   end
-  let j = 0
-  while j < 6
-    let bit = vh*(floor(trial/2^j) - 2*floor(trial/2^(j+1)))
-    alter vti$&j dc = $&bit
-    let j = j + 1
-  end
-  delete all
-  stop when time > $&tend
-  resume
 end
 
-* duty over the last four periods at the code found
-let t0 = tend - 8e-9
-meas tran r1 when v(clk_i)=$&vh/2 rise=1 from=$&t0
-meas tran f1 when v(clk_i)=$&vh/2 fall=1 from=$&r1
-meas tran r5 when v(clk_i)=$&vh/2 rise=5 from=$&t0
-let trimmed = 100*(f1 - r1)/((r5 - r1)/4)
+* duty at the code found, at the fine step, over the same periods as the untrimmed duty
+delete all
+let j = 0
+while j < 6
+  let bit = vh*(floor(code/2^j) - 2*floor(code/2^(j+1)))
+  alter vti$&j dc = $&bit
+  let j = j + 1
+end
+tran 20p 14n 0 20p
+let high = 0
+let k = 1
+while k < 9
+  meas tran rk when v(clk_i)=$&vh/2 rise=$&k from=2n
+  meas tran fk when v(clk_i)=$&vh/2 fall=1 from=$&rk
+  let high = high + fk - rk
+  let k = k + 1
+end
+meas tran r1 when v(clk_i)=$&vh/2 rise=1 from=2n
+meas tran r9 when v(clk_i)=$&vh/2 rise=9 from=2n
+let trimmed = 100*high/(r9 - r1)
 echo "code $&code"
 echo "duty_pct = $&trimmed"
 echo "duty_untrimmed_pct = $&untrimmed"
+
+* own CPU and elapsed time from /proc (in 10 ms ticks), which ngspice gives only as text:
+* the backquotes run a shell, and the shell's parent is this ngspice. ngspice lowercases
+* the command, so it holds no capitals.
+set own = ( `cut -d" " -f4 /proc/self/stat | xargs -Ipp cut -d" " -f4 /proc/pp/stat | xargs -Ipp cat /proc/pp/stat` )
+set up = ( `cat /proc/uptime` )
+let cpu = ($own[14] + $own[15])/100
+let elapsed = $up[1] - $own[22]/100
+echo "cpu_s = $&cpu"
+echo "elapsed_s = $&elapsed"
 .endc
 .end

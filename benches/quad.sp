@@ -1,12 +1,10 @@
 labon_ring quadrature bench: tap 0 to tap 2 spacing at 600 and 800 MHz, every tap loaded as in the loop
 
-.param vc=0.85 bit0=0 bit1=0 bit2=0
-
 Vdd vdd 0 {vdd}
-Vctrl vctrl 0 {vc}
-Vb0 b0 0 {bit0*vdd}
-Vb1 b1 0 {bit1*vdd}
-Vb2 b2 0 {bit2*vdd}
+Vctrl vctrl 0 0.85
+Vb0 b0 0 0
+Vb1 b1 0 0
+Vb2 b2 0 0
 
 * bias, with the pump's output parked on a resistor
 Ven en 0 {vdd}
@@ -30,12 +28,14 @@ Xtap op3 on3 ib_tap vdd 0 labon_tapload
 
 .options method=trap
 
-* The balanced DC point is a solution that ngspice can sit on for good, so each run
+* The balanced DC point is a solution that ngspice can sit on for good, so the run
 * starts from an operating point with tap 0 held apart.
 .ic v(op0)={vdd-0.35} v(on0)={vdd-0.6}
 
 .control
 set num_threads=1
+option klu
+save op0 on0 op2 on2
 
 * search settings
 let vlo = 0.45
@@ -43,11 +43,22 @@ let vhi = 1.25
 let vmid = 0.85
 let gain0 = 0.5
 let tol = 0.015
-let tstart = 1e-9
-let settle = 3
-* the averages after each run are written out for five cycles
-let ncyc = 5
 let maxruns = 6
+
+* The whole search is one transient: each setting is altered in and the run resumed, so
+* the ring starts only once. The ring follows vctrl and the band bits within a period, so
+* each setting settles for one period of the target and one more period gives its
+* frequency; the run goes on until that period is in, whatever the frequency. On a hit the
+* window runs on to two periods for the spacing: the mean of the rising and falling spacing
+* holds to 0.01 degrees from one period to the next, and the two periods are compared to
+* see that it has settled.
+* From the start the frequency still creeps for some 10 ns (0.6 % at 5 ns, 0.5 % at 7 ns),
+* so the first setting is measured from 7 ns.
+let tfirst = 7e-9
+let settle = 1
+let fcyc = 1
+let ncyc = 2
+let tmax = 1/(64*800e6)
 
 * targets, 800 MHz first so that 600 MHz starts from its band estimate
 let ftarget = vector(2)
@@ -61,20 +72,24 @@ let fgot = vector(2)
 let bgot = vector(2)
 let vgot = vector(2)
 let found = 0*vector(2)
-let t0 = vector(8)
-let u0 = vector(8)
-let sp = vector(10)
+let t0 = vector(ncyc + 1)
+let u0 = vector(ncyc + 1)
+let sp = vector(2*ncyc)
 
-* loop scalars live in the constant plot, so destroy all keeps them
+* loop scalars live in the constant plot, so every step sees them
+let vh = 0
 let i = 0
 let k = 0
 let kk = 0
 let ft = 0
 let per = 0
+let tnow = 0
 let tfrom = 0
 let tend = 0
-let tmax = 0
-let slack = 0
+let n = 0
+let got = 0
+let tries = 0
+let started = 0
 let band = 2
 let vrun = 0.85
 let gain = 0.5
@@ -96,6 +111,9 @@ let splast = 0
 let move = 0
 let vnext = 0
 let both = 0
+let hit = 0
+
+let vh = @vdd[dc]
 
 let i = 0
 while i < 2
@@ -104,11 +122,9 @@ while i < 2
   let vlast = -1
   let flast = -1
   let runs = 0
-  let slack = 1.12
   if i = 0
     let band = 2
     let vrun = vmid
-    let slack = 1.4
   else
 * band from f proportional to 1/(7 + code) at vmid, scaled by the 800 MHz result
     let bnew = floor(kband/ft - 7 + 0.5)
@@ -129,56 +145,110 @@ while i < 2
     if vrun > vhi
       let vrun = vhi
     end
-    let bb0 = band - 2*floor(band/2)
-    let bb1 = floor(band/2) - 2*floor(band/4)
-    let bb2 = floor(band/4)
-    alterparam bit0 = $&bb0
-    alterparam bit1 = $&bb1
-    alterparam bit2 = $&bb2
-    alterparam vc = $&vrun
+    let bb0 = vh*(band - 2*floor(band/2))
+    let bb1 = vh*(floor(band/2) - 2*floor(band/4))
+    let bb2 = vh*floor(band/4)
+    alter vb0 dc = $&bb0
+    alter vb1 dc = $&bb1
+    alter vb2 dc = $&bb2
+    alter vctrl dc = $&vrun
     let per = 1/ft
-    let tfrom = tstart + settle*per*slack
-    let tend = tfrom + (ncyc + 2)*per*slack
-    let tmax = per/64
-    reset
-    tran $&tmax $&tend 0 $&tmax
+
+* frequency from fcyc periods after the settling; the rising crossings of tap 0 are
+* counted on the saved points, and a ring slower than the target gets more time, up to
+* eight target periods. A crossing counts only with both its points after tfrom, since
+* meas skips one that it places before tfrom.
+    let tfrom = tnow + settle*per
+    if started = 0
+      let tfrom = tfirst
+    end
+    let tend = tfrom + (fcyc + 1)*per
+    let got = 0
+    let tries = 0
+    while got < fcyc + 1
+      stop when time > $&tend
+      if started = 0
+        tran $&tmax 1u 0 $&tmax
+        let started = 1
+      else
+        resume
+      end
+      delete all
+      let vd0 = v(op0) - v(on0)
+      let n = length(vd0)
+      let up = (vd0[1,n-1] gt 0)*(vd0[0,n-2] le 0)*(time[0,n-2] gt tfrom)
+      let got = mean(up)*length(up)
+      let tend = tend + per
+      let tries = tries + 1
+      if tries > 8
+        let got = fcyc + 1
+      end
+    end
     let runs = runs + 1
     let total = total + 1
-
-* differential crossings of tap 0 and the tap 2 crossing after each
-* Rising and falling crossings are averaged, so that a tap's differential offset,
-* which moves the two the opposite way, drops out. Both are printed apart as well.
-    let vd0 = v(op0) - v(on0)
-    let vd2 = v(op2) - v(on2)
     let k = 0
-    while k < ncyc + 1
+    while k < fcyc + 1
       let kk = k + 1
       meas tran tr0 when vd0=0 rise=$&kk from=$&tfrom
-      meas tran tf0 when vd0=0 fall=$&kk from=$&tfrom
       let t0[k] = tr0
-      let u0[k] = tf0
       let k = k + 1
     end
-    let k = 0
-    while k < ncyc
-      let kk = t0[k]
-      meas tran tr2 when vd2=0 rise=1 from=$&kk
-      let sp[2*k] = 360*(tr2 - t0[k])/(t0[k+1] - t0[k])
-      let kk = u0[k]
-      meas tran tf2 when vd2=0 fall=1 from=$&kk
-      let sp[2*k+1] = 360*(tf2 - u0[k])/(u0[k+1] - u0[k])
-      let k = k + 1
-    end
-    let fnow = ncyc/(t0[ncyc] - t0[0])
-    let spnow = mean(sp)
-    let sprnow = (sp[0] + sp[2] + sp[4] + sp[6] + sp[8])/5
-    let spfnow = (sp[1] + sp[3] + sp[5] + sp[7] + sp[9])/5
-    let spfirst = (sp[0] + sp[1] + sp[2] + sp[3])/4
-    let splast = (sp[6] + sp[7] + sp[8] + sp[9])/4
-    destroy all
-    echo "quad search $&total: target $&ft band $&band vctrl $&vrun f $&fnow spacing $&spnow"
-
+    let fnow = fcyc/(t0[fcyc] - t0[0])
+    let hit = 0
     if abs(fnow/ft - 1) < tol
+      let hit = 1
+    end
+
+* on a hit the same window is carried on to ncyc periods for the spacing
+* Rising and falling crossings are averaged, so that a tap's differential offset,
+* which moves the two the opposite way, drops out. Both are printed apart as well.
+    if hit = 1
+      let tend = tfrom + (ncyc + 1.3)/fnow
+      if tend > time[length(time) - 1]
+        stop when time > $&tend
+        resume
+        delete all
+      end
+      let vd0 = v(op0) - v(on0)
+      let vd2 = v(op2) - v(on2)
+      let k = 0
+      while k < ncyc + 1
+        let kk = k + 1
+        meas tran tr0 when vd0=0 rise=$&kk from=$&tfrom
+        meas tran tf0 when vd0=0 fall=$&kk from=$&tfrom
+        let t0[k] = tr0
+        let u0[k] = tf0
+        let k = k + 1
+      end
+      let k = 0
+      while k < ncyc
+        let kk = t0[k]
+        meas tran tr2 when vd2=0 rise=1 from=$&kk
+        let sp[2*k] = 360*(tr2 - t0[k])/(t0[k+1] - t0[k])
+        let kk = u0[k]
+        meas tran tf2 when vd2=0 fall=1 from=$&kk
+        let sp[2*k+1] = 360*(tf2 - u0[k])/(u0[k+1] - u0[k])
+        let k = k + 1
+      end
+      let fnow = ncyc/(t0[ncyc] - t0[0])
+      let spnow = mean(sp)
+      let sprnow = 0
+      let spfnow = 0
+      let k = 0
+      while k < ncyc
+        let sprnow = sprnow + sp[2*k]/ncyc
+        let spfnow = spfnow + sp[2*k+1]/ncyc
+        let k = k + 1
+      end
+      let spfirst = (sp[0] + sp[1])/2
+      let splast = (sp[2*ncyc-2] + sp[2*ncyc-1])/2
+      echo "quad search $&total: target $&ft band $&band vctrl $&vrun f $&fnow spacing $&spnow"
+    else
+      echo "quad search $&total: target $&ft band $&band vctrl $&vrun f $&fnow"
+    end
+    let tnow = time[length(time) - 1]
+
+    if hit = 1
       let found[i] = 1
       let spacing[i] = spnow
       let spread[i] = abs(splast - spfirst)
@@ -250,14 +320,13 @@ while i < 2
         echo "quad search: $&ft out of reach, band $&band at $&vnext V gives $&fnow"
         let runs = maxruns
       end
-      let slack = 1.12
     end
   end
   let i = i + 1
 end
 
 * Spacing is printed only where both searches reached their targets and the first and
-* last two cycles of the window agree within 0.5 degrees.
+* last periods of the window agree within 0.5 degrees.
 let both = found[0]*found[1]
 if both > 0.5
   if vecmax(spread) < 0.5
@@ -303,6 +372,16 @@ if both > 0.5
 else
   echo "quad: search did not reach 600 and 800 MHz within $&maxruns runs each, no figure"
 end
+
+* own CPU and elapsed time from /proc (in 10 ms ticks), which ngspice gives only as text:
+* the backquotes run a shell, and the shell's parent is this ngspice. ngspice lowercases
+* the command, so it holds no capitals.
+set own = ( `cut -d" " -f4 /proc/self/stat | xargs -Ipp cut -d" " -f4 /proc/pp/stat | xargs -Ipp cat /proc/pp/stat` )
+set up = ( `cat /proc/uptime` )
+let cpu = ($own[14] + $own[15])/100
+let elapsed = $up[1] - $own[22]/100
+echo "cpu_s = $&cpu"
+echo "elapsed_s = $&elapsed"
 .endc
 
 .end
