@@ -53,7 +53,6 @@ Cdi dhi_i 0 5f
 .options method=trap
 .control
 set num_threads=1
-option klu
 save vdd temp clk_i dhi_i
 
 * scalars in the constant plot, so that all three runs see them
