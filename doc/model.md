@@ -68,11 +68,17 @@ and fb edge and every flag change, and its band, code, hold, div_rst and N act a
 | `labon_model step PARAMS --n 14 --band B --icp-code C --vctrl V --phase FILE` | step_mismatch_pct against a transistor run |
 | `labon_model point PARAMS --n N --band B --icp-code C` | the linear figures at one point and code |
 | `labon_model table PARAMS [PARAMS ...]` | for each band and count, the code whose gain is nearest nominal; over several files, the code whose worst gain over them lies nearest the middle of 0.6 to 1.45 (the logic's table, `make icp-table`) |
+| `labon_model curve PARAMS --band B --from V0 --to V1 [--points 41]` | the band's f(vctrl) as the model interpolates it, one "vctrl_v freq_hz" line a point; the loop bench's behavioural ring runs on it |
 
 `benches/model/run.sh params` stops once `params.txt` is written, so a bench with its own
 transistor run can take the model's parameters from the same corner.
 
-The step command starts from the same preset as the transistor deck (vcp, c2top and vctrl at
+The loop bench compares the model with its settling run, in which the reference buffer,
+detector, pump, filter and bias are transistors and the ring and divider are a phase
+integrator on the curve above. The gap it measures is therefore the model's account of the
+detector, pump and filter, not of the ring, whose curve both share.
+
+The step command starts from the same preset as the settling deck (vcp, c2top and vctrl at
 the preset vctrl, hold off, div_rst held for one reference cycle and released at 20.1 ns) and places its first fb edge where the
 transistor run had it, so both answer the same step. Its figure is the largest gap between the
 two phase errors at the transistor run's reference edges, over the first one.
