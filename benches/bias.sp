@@ -23,14 +23,13 @@ Xring vctrl vdd vdd vdd dring op0 on0 op1 on1 op2 on2 op3 on3 vddring 0 labon_ri
 * A real ring starts from its own noise; a 100 ps kick after en stands in for it.
 Ikick 0 op0 pulse(0 20u 70n 20p 20p 100p 1)
 
-* tap loads as in the loop, trim at mid code
-Xbufi op0 on0 0 0 0 0 0 vdd dbufi clk_i vdd 0 labon_outbuf
-Xbufq op2 on2 0 0 0 0 0 vdd dbufq clk_q vdd 0 labon_outbuf
-Xbufd op1 on1 0 0 0 0 0 vdd ddiv ck vdd 0 labon_outbuf
+* Every tap carries the buffers' input stage, whose ib diode, tail and trim sinks are those of
+* labon_outbuf at mid code. The buffers' CMOS output stages draw nothing from the bias, and their
+* edges into 100 fF took the run at ff and -40 C from 60 000 to 320 000 Newton iterations.
+Xbufi op0 on0 dbufi vdd 0 labon_tapload
+Xbufq op2 on2 dbufq vdd 0 labon_tapload
+Xbufd op1 on1 ddiv vdd 0 labon_tapload
 Xtap op3 on3 dtap vdd 0 labon_tapload
-Cclki clk_i 0 100f
-Cclkq clk_q 0 100f
-Cck ck 0 10f
 
 * every output and the ring's supply through two 2 ns RC sections, to drop the cycle ripple
 Fring 0 fring1 Vsupring 1
@@ -77,49 +76,55 @@ Rotap2 fotap2 0 1k
 Cotap2 fotap2 0 2p
 
 * Plain trap leaves the probe currents alternating from point to point, so xmu damps it.
-* The ring runs through the whole transient; reltol 0.003 and 100 ps steps halve its cost and
-* moved no settling time by more than 1 ns against 25 ps steps at the default tolerance.
+* The ring runs through the whole transient. Against 25 ps steps at the default tolerance,
+* reltol 0.003 and 150 ps steps read every settling time within 1.1 ns at ff and -40 C and at
+* ss and 125 C. 100 ps steps read up to 1.6 ns off at 1.7 times the cost.
+* The outputs creep on for hundreds of ns after they enter the 1 % band, so the final values are
+* taken from 800 to 1000 ns and must agree with the 100 ns before to 0.01 %. At ss and 125 C a
+* 900 ns run still moved by 0.013 % and read settling up to 0.4 ns short.
 .options method=trap xmu=0.4 reltol=0.003
-.tran 100p 1.25u
+.tran 150p 1u
 
 .control
+set num_threads=1
+let clock_start = `date +%s`
 run
 
-* final values over the last 100 ns, which must not differ from the 100 ns before by 0.2 %
+* final values over the last 100 ns against the 100 ns before
 let still = 0
-meas tran end_oring avg v(foring2) from=1.15u to=1.25u
-meas tran early_oring avg v(foring2) from=1.05u to=1.15u
-if abs(early_oring / end_oring - 1) > 0.002
+meas tran end_oring avg v(foring2) from=0.9u to=1u
+meas tran early_oring avg v(foring2) from=0.8u to=0.9u
+if abs(early_oring / end_oring - 1) > 1e-4
   let still = still + 1
 end
-meas tran end_ocp avg v(focp2) from=1.15u to=1.25u
-meas tran early_ocp avg v(focp2) from=1.05u to=1.15u
-if abs(early_ocp / end_ocp - 1) > 0.002
+meas tran end_ocp avg v(focp2) from=0.9u to=1u
+meas tran early_ocp avg v(focp2) from=0.8u to=0.9u
+if abs(early_ocp / end_ocp - 1) > 1e-4
   let still = still + 1
 end
-meas tran end_obufi avg v(fobufi2) from=1.15u to=1.25u
-meas tran early_obufi avg v(fobufi2) from=1.05u to=1.15u
-if abs(early_obufi / end_obufi - 1) > 0.002
+meas tran end_obufi avg v(fobufi2) from=0.9u to=1u
+meas tran early_obufi avg v(fobufi2) from=0.8u to=0.9u
+if abs(early_obufi / end_obufi - 1) > 1e-4
   let still = still + 1
 end
-meas tran end_obufq avg v(fobufq2) from=1.15u to=1.25u
-meas tran early_obufq avg v(fobufq2) from=1.05u to=1.15u
-if abs(early_obufq / end_obufq - 1) > 0.002
+meas tran end_obufq avg v(fobufq2) from=0.9u to=1u
+meas tran early_obufq avg v(fobufq2) from=0.8u to=0.9u
+if abs(early_obufq / end_obufq - 1) > 1e-4
   let still = still + 1
 end
-meas tran end_odiv avg v(fodiv2) from=1.15u to=1.25u
-meas tran early_odiv avg v(fodiv2) from=1.05u to=1.15u
-if abs(early_odiv / end_odiv - 1) > 0.002
+meas tran end_odiv avg v(fodiv2) from=0.9u to=1u
+meas tran early_odiv avg v(fodiv2) from=0.8u to=0.9u
+if abs(early_odiv / end_odiv - 1) > 1e-4
   let still = still + 1
 end
-meas tran end_otap avg v(fotap2) from=1.15u to=1.25u
-meas tran early_otap avg v(fotap2) from=1.05u to=1.15u
-if abs(early_otap / end_otap - 1) > 0.002
+meas tran end_otap avg v(fotap2) from=0.9u to=1u
+meas tran early_otap avg v(fotap2) from=0.8u to=0.9u
+if abs(early_otap / end_otap - 1) > 1e-4
   let still = still + 1
 end
-meas tran end_ring avg v(fring2) from=1.15u to=1.25u
-meas tran early_ring avg v(fring2) from=1.05u to=1.15u
-if abs(early_ring / end_ring - 1) > 0.002
+meas tran end_ring avg v(fring2) from=0.9u to=1u
+meas tran early_ring avg v(fring2) from=0.8u to=0.9u
+if abs(early_ring / end_ring - 1) > 1e-4
   let still = still + 1
 end
 
@@ -140,10 +145,10 @@ meas tran tdiv when eodiv=0.01 cross=last
 
 * the ring must be running at the end
 let vd = v(op0) - v(on0)
-meas tran vdmax max vd from=1.15u to=1.25u
+meas tran vdmax max vd from=0.9u to=1u
 
-meas tran ibias avg i(vsupbias) from=1.15u to=1.25u
-meas tran vsup find v(vdd) at=1.25u
+meas tran ibias avg i(vsupbias) from=0.9u to=1u
+meas tran vsup find v(vdd) at=1u
 
 * each filter section has a unit gain at DC, 1 uA reads as 1 mV
 let i_ring_ua = end_oring * 1e3
@@ -157,7 +162,7 @@ let ring_settle_ns = (tring - 20n) * 1e9
 let div_settle_ns = (tdiv - 20n) * 1e9
 let power_mw = ibias * vsup * 1e3
 if still > 0
-  echo "bias: $&still outputs still move over the last 200 ns, no figures"
+  echo "bias: $&still outputs still move by more than 0.01 % over the last 200 ns, no figures"
 else
   echo "i_ring_ua = $&i_ring_ua"
   echo "i_cp_ua = $&i_cp_ua"
@@ -174,5 +179,9 @@ else
   echo "div_settle_ns = $&div_settle_ns"
   echo "power_mw = $&power_mw"
 end
+
+* wall-clock seconds of the control block, for the CI budget
+let elapsed_s = `date +%s` - clock_start
+echo "elapsed_s = $&elapsed_s"
 .endc
 .end

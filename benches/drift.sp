@@ -1,6 +1,6 @@
 labon_ring drift bench: a band chosen at one temperature and supply, frozen, against all others
 
-.param vc=0.85 bit0=0 bit1=0 bit2=0 vsup={vdd}
+.param vc=0.85 bit0=0 bit1=0 bit2=0 vsup={vdd} release=3n
 
 Vdd vdd 0 {vsup}
 Vctrl vctrl 0 {vc}
@@ -15,14 +15,21 @@ Rcp ib_cp 0 50k
 
 Xring vctrl b0 b1 b2 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd 0 labon_ring
 
-* tap loads as in the loop, trim at mid code
-Xbufi op0 on0 0 0 0 0 0 vdd ib_bufi clk_i vdd 0 labon_outbuf
-Xbufq op2 on2 0 0 0 0 0 vdd ib_bufq clk_q vdd 0 labon_outbuf
-Xbufd op1 on1 0 0 0 0 0 vdd ib_div ck vdd 0 labon_outbuf
+* Every tap carries the buffers' input stage. It loads the ring as labon_outbuf does at mid code
+* (row tap_load_match), and every frequency stays within 0.1 % of the buffer-loaded deck at tt,
+* ss and ff, at 0.4 of its CPU time.
+Xtapi op0 on0 ib_bufi vdd 0 labon_tapload
+Xtapq op2 on2 ib_bufq vdd 0 labon_tapload
+Xtapd op1 on1 ib_div vdd 0 labon_tapload
 Xtap op3 on3 ib_tap vdd 0 labon_tapload
-Cclki clk_i 0 100f
-Cclkq clk_q 0 100f
-Cck ck 0 10f
+
+* The tails' first swings kick ib_ring down by about 4 mV, and it creeps back through the ring's
+* diode for some 30 ns. We hold it on 100 pF until the swing has grown and then let it go. It runs
+* on at its operating point, which matches the running average to 0.01 mV.
+Shold ib_ring ib_hold hold 0 holdswitch
+Chold ib_hold 0 100p
+Vhold hold 0 pwl(0 1 {release} 1 {release+10e-12} 0)
+.model holdswitch sw vt=0.5 vh=0.1 ron=10 roff=1e15
 
 .options method=trap
 .ic v(op0)={vsup-0.35} v(on0)={vsup-0.6}
@@ -34,6 +41,7 @@ Cck ck 0 10f
 * reference of the ring's own drift.
 .control
 set num_threads=1
+let clock_start = `date +%s`
 
 * compose would read "0 -40" as one expression, so the lists are set element by element
 let temps = vector(5)
@@ -52,6 +60,10 @@ let vlist = vector(3)
 let vlist[0] = 0.45
 let vlist[1] = 0.85
 let vlist[2] = 1.25
+
+* periods skipped after the release and periods timed
+let skip = 2
+let span = 2
 
 * frequency by condition, band and vctrl; 0 means not run
 let fmhz = vector(120) * 0
@@ -89,38 +101,99 @@ while pass < 2
     let bb0 = k - 2*floor(k/2)
     let bb1 = floor(k/2) - 2*floor(k/4)
     let bb2 = floor(k/4)
-    alterparam bit0 = $&bb0
-    alterparam bit1 = $&bb1
-    alterparam bit2 = $&bb2
-    alterparam vsup = $&snow
-    alterparam vc = $&vrun
-    reset
-    option temp = $&tnow
-    tran 20p 24n 0 20p
-    let vd = v(op0) - v(on0)
-    let tgo = -1
-    let t1 = -1
-    let t5 = -1
-    meas tran tgo when vd=0.4 rise=1
-    if tgo > 0
-* Four periods are timed from 5 ns after the swing first reaches 0.4 V. The slowest band at ss
-* and -40 C read at most 0.45 % slower from there than from 20 ns, and 24 ns covers its four periods.
-      let tfrom = tgo + 5e-9
-      meas tran t1 when vd=0 rise=1 from=$&tfrom
-      meas tran t5 when vd=0 rise=5 from=$&tfrom
-    end
-    if t5 > t1
-      if t1 > 0
-        let fmhz[24*c+3*k+j] = 4e-6/(t5 - t1)
+
+* Period guess from a point already run: the band before at this condition scaled as the
+* condition before, or vmid scaled as the window end at the condition before. The guess sets the
+* release and the run length, and a first guess gets more room.
+    let guess = 0
+    let room = 1.1
+    if j = 1
+      if c > 0
+        let guess = 1e-6/fmhz[24*(c-1)+3*k+1]
+        if k > 0
+          let guess = guess*fmhz[24*(c-1)+3*(k-1)+1]/fmhz[24*c+3*(k-1)+1]
+        else
+          let room = 1.25
+        end
       else
-        let failed = failed + 1
-        echo "drift: no oscillation at condition $&c band $&k vctrl $&vrun"
+        if k > 0
+          let guess = 1.1e-6/fmhz[3*(k-1)+1]
+          let room = 1.15
+        end
       end
     else
-      let failed = failed + 1
-      echo "drift: no oscillation at condition $&c band $&k vctrl $&vrun"
+      let guess = 1e-6/fmhz[24*c+3*k+1]
+      if c > 0
+        let guess = guess*fmhz[24*(c-1)+3*k+1]/fmhz[24*(c-1)+3*k+j]
+      else
+        let room = 1.25
+        if j = 0
+          let guess = guess*1.18
+        else
+          let guess = guess*0.8
+        end
+      end
     end
-    destroy all
+    if guess > 0
+      let release = 1.5*guess
+      let run_end = release + (skip + span + 1)*room*guess
+    else
+      let release = 3e-9
+      let run_end = 30e-9
+    end
+
+* A run too short for its periods, or still moving between the periods before and inside the
+* timed span by more than 0.1 %, runs again twice as long with three more periods skipped.
+    let skipped = skip
+    let tries = 0
+    let settled = 0
+    while settled < 1
+      alterparam bit0 = $&bb0
+      alterparam bit1 = $&bb1
+      alterparam bit2 = $&bb2
+      alterparam vsup = $&snow
+      alterparam vc = $&vrun
+      alterparam release = $&release
+      reset
+      option temp = $&tnow
+      tran 20p $&run_end 0 20p
+      let vd = v(op0) - v(on0)
+      let rise_before = skipped
+      let rise_from = skipped + 1
+      let rise_to = skipped + 1 + span
+      let tbefore = -1
+      let tfrom = -1
+      let tto = -1
+      meas tran tbefore when vd=0 rise=$&rise_before from=$&release
+      meas tran tfrom when vd=0 rise=$&rise_from from=$&release
+      meas tran tto when vd=0 rise=$&rise_to from=$&release
+      let moved = 1
+      if tto > tfrom
+        if tfrom > tbefore
+          if tbefore > 0
+            let moved = abs((tfrom - tbefore)*span/(tto - tfrom) - 1)
+          end
+        end
+      end
+      if moved < 0.001
+        let fmhz[24*c+3*k+j] = 1e-6*span/(tto - tfrom)
+        let settled = 1
+        let mhz = fmhz[24*c+3*k+j]
+        echo "drift: point $&c $&k $&vrun $&mhz"
+      else
+        let tries = tries + 1
+        if tries > 2
+          let failed = failed + 1
+          let settled = 1
+          let job = njobs
+          echo "drift: no settled oscillation at condition $&c band $&k vctrl $&vrun"
+        else
+          let run_end = 2*run_end
+          let skipped = skipped + 3
+        end
+      end
+      destroy all
+    end
     let job = job + 1
   end
 
@@ -170,7 +243,7 @@ while pass < 2
 end
 
 if failed > 0
-  echo "drift: $&failed runs did not oscillate, no figures"
+  echo "drift: a point gave no settled oscillation, no figures"
 else
 * the ring's own drift at vmid against 27 C and 1.8 V, every band
   let ring_drift = 0
@@ -243,6 +316,10 @@ else
   echo "ring_drift_pct = $&ring_drift"
   echo "drift_margin_pct = $&worst"
 end
+
+* wall-clock seconds of the control block, for the CI budget
+let elapsed_s = `date +%s` - clock_start
+echo "elapsed_s = $&elapsed_s"
 .endc
 
 .end
