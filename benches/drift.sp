@@ -142,8 +142,8 @@ while pass < 2
       let run_end = 30e-9
     end
 
-* A run too short for its periods, or still moving between the periods before and inside the
-* timed span by more than 0.1 %, runs again twice as long with three more periods skipped.
+* A run still moving by more than 0.1 % between the period before the timed span and the span
+* runs again with three more periods skipped. A run too short for its periods also gets more room.
     let skipped = skip
     let tries = 0
     let settled = 0
@@ -188,8 +188,15 @@ while pass < 2
           let job = njobs
           echo "drift: no settled oscillation at condition $&c band $&k vctrl $&vrun"
         else
-          let run_end = 2*run_end
           let skipped = skipped + 3
+          if tto < 0
+            let room = 1.5*room
+          end
+          if guess > 0
+            let run_end = release + (skipped + span + 1)*room*guess
+          else
+            let run_end = 2*run_end
+          end
         end
       end
       destroy all
