@@ -130,7 +130,7 @@ the shortest run that shows it, where the part exists.
      - The drift bench (row ``band_drift``) chooses the band at each end of the temperature
        and supply ranges, freezes it, and measures the reach left at all the others for
        targets from 600 to 800 MHz. With the compensated ring current (finding 12) and the
-       present buffers it gives 5.62, -2.28 and 6.34 % at tt, ss and ff (CI run of 19b37af,
+       present buffers it gives 5.44, -1.87 and 6.21 % at tt, ss and ff (CI run of f7de5ba,
        schematic); ss stands in ``signoff/pending``.
    * - 10
      - The end-code rule sets cal_fail on targets the end band can reach. At ff band 7 runs
@@ -182,10 +182,11 @@ waveforms from a whole CI run. The plan was revised where a finding touched it.
        source (an NMOS Vgs across res_high_po), which falls with temperature. The sum moves 3 %
        or less over temperature at each corner. The ring's fixed tail is 12 times ib and its
        vctrl branch W 3 um with 0.9 kohm of degeneration.
-     - ``band_drift`` at tt, ss and ff: 5.62, -2.28 and 6.34 % of reach left (CI run of
-       19b37af, schematic). It was 6.05, 1.21 and 1.31 % before the output buffers' input
+     - ``band_drift`` at tt, ss and ff: 5.44, -1.87 and 6.21 % of reach left (CI run of
+       f7de5ba, schematic; the bench now times settled periods, see the failure note on the
+       drift bench's bias kick). It was 6.05, 1.21 and 1.31 % before the output buffers' input
        stage grew; ss now stands in ``signoff/pending``. The project row ``ring_drift`` (at
-       most 6 % at a fixed band and vctrl) is 5.73 and 3.25 % at tt and ff and 8.66 % at ss
+       most 6 % at a fixed band and vctrl) is 5.68 and 3.38 % at tt and ff and 8.63 % at ss
        (band 7, which serves no target there); it stands in ``signoff/pending`` with three
        recorded attempts.
    * - 13
@@ -193,7 +194,8 @@ waveforms from a whole CI run. The plan was revised where a finding touched it.
        lowest code (40 uA) at 1.1 times nominal gain with no code below it.
      - Blocks phase_margin and bandwidth_high at some band.
      - The pump is re-centred: Icp,nom is 35.8 uA at code 3 at tt, with codes at 0.550 and
-       1.599 of it. The loop bench runs code 3.
+       1.599 of it. The loop bench runs the code that the logic's table gives for each
+       preset's band and count.
      - Rows ``pump_current``, ``pump_code_low`` and ``pump_code_high`` at every corner and
        both temperature ends. The model's rows over every N and band: bandwidth and phase
        margin are met at tt, ss and ff at the code the generated table gives (see finding 24).
@@ -253,19 +255,19 @@ waveforms from a whole CI run. The plan was revised where a finding touched it.
        and the tt bench with its 800 MHz power run passed its 60-minute time-out: SIGNOFF
        FAIL, CI red.
      - CI fails on another machine.
-     - Every run of the loop bench is sized in reference cycles. The settling run at N = 14
-       takes 3 ln(step / 0.5 ns) / wc for the step, with wc from the measured Kvco at the
-       preset, plus 24 locked cycles (about 52 cycles for the 3.3 ns step, instead of 100).
-       The power run starts aligned on the first fb edge that a short run measures, and
-       takes 17 cycles instead of 50. The ring sweeps load the taps with the buffers' input
-       stage, which gives the same frequency within 0.03 % at 0.4 of the CPU time. Each run
-       prints its CPU time.
-     - The loop bench at tt, ss and ff in CI, with ``loop14_cpu_s``, ``power16_cpu_s`` and
-       ``loop_cpu_s`` printed. In the CI run on 8 cores with the other benches beside it the
-       settling run took 1932, 1893 and 2152 s of CPU (32, 32 and 36 minutes) at tt, ss and
-       ff, and the whole bench 3075, 2355 and 2667 s. That is past the 30 CPU-minutes at
-       which the two-run form should serve, which is not built (pending
-       ``loop_settling_cpu``).
+     - Every run of the loop bench is sized in reference cycles and prints its CPU time.
+       The whole transistor loop from preset to a settled tail took 32 to 36 CPU-minutes a
+       corner, past 30, so the bench uses the specification's two-run form. The settling run
+       at N = 14 keeps the reference buffer, detector, pump, filter and bias on transistors
+       and runs the ring and divider as a phase integrator on the corner's f(vctrl) from the
+       bench's own ring sweep; it takes 3 ln(step / 0.5 ns) / wc for the step plus 40 locked
+       cycles. The transistor run closes the whole transistor loop at N = 16 for ten counted
+       reference cycles, started in lock with fb 100 ps late. Each figure names its run.
+     - The loop bench at tt, ss and ff in CI (run of f7de5ba): rows ``lock_typical``,
+       ``lock_corners``, ``model_agreement`` and ``ref_spur`` from the settling run,
+       ``tran_lock``, ``tran_correction`` and ``power`` from the transistor run. The settling
+       run took 304, 347 and 273 CPU-seconds at tt, ss and ff, the transistor run 368, 336
+       and 410, and the whole bench 1024, 1022 and 1075, eight runs beside it on 8 cores.
    * - 20
      - ``static_phase_ps`` averaged the last 20 cycles of a tail still moving about 1 ps a
        cycle, so the stretch row's -47 ps at ss was an artefact of the run's length.
@@ -283,13 +285,14 @@ waveforms from a whole CI run. The plan was revised where a finding touched it.
        loop was locked there or at 800 MHz, and the run's start assumed the first fb edge
        comes 3.3 VCO periods early.
      - A figure that can pass while the loop is off frequency.
-     - ``labon_measure locked-power`` takes the supply current only over the last 10 whole
-       reference cycles, all locked, with ck at N fref within 0.1 %, and fails otherwise. The
-       deck holds div_rst for one reference cycle, so the prescaler stops, and the run
-       starts from the nominal first fb edge N VCO periods after release.
+     - ``labon_measure locked-power`` takes the supply current only over the last whole
+       reference cycles (eight in the transistor run), all locked, with ck at N fref within
+       0.1 %, and fails otherwise. The deck holds div_rst for one reference cycle, so the
+       prescaler stops, and a short run with the reference held off measures the first fb
+       edge, from which the transistor run places its reference.
      - Measurement tests (the window's place and length, 0.08 % passing and 0.2 % either
-       way refused, too short a lock, a lost lock, a missing column). At tt the power run
-       locks within two cycles and measures 799.7 MHz.
+       way refused, too short a lock, a lost lock, a missing column). ``power`` at tt from
+       the transistor run in CI.
    * - 22
      - The loop's static offset implied about 0.1 uA of net error current, every pump row was
        measured at code 3 from a stand-in 10 uA source, and the transistor loop looked slower

@@ -43,9 +43,9 @@ axes[2].legend(fontsize=6, ncol=2)
 figure.tight_layout()
 figure.savefig(out / "tuning.png", dpi=90)
 
-# lock transient at tt: phase error at each reference edge and vctrl
-phase_file = runs / "loop" / "tt" / "loop14.phase"
-wave_file = runs / "loop" / "tt" / "loop14.txt"
+# lock transient at tt, the loop bench's settling run: phase error at each reference edge and vctrl
+phase_file = runs / "loop" / "tt" / "settle14.phase"
+wave_file = runs / "loop" / "tt" / "settle14.txt"
 for path in (phase_file, wave_file):
     if not path.exists():
         sys.exit(f"make_plots: {path} is missing")
@@ -53,7 +53,7 @@ times, errors = zip(*[(float(a) * 1e6, float(b) * 1e9) for a, b in
                       (line.split() for line in phase_file.read_text().splitlines())])
 lines = wave_file.read_text().splitlines()
 names = lines[0].split()
-column = names.index("v(xpll.vctrl)")
+column = names.index("v(vctrl)")
 wave_time, vctrl = [], []
 for line in lines[1::20]:
     words = line.split()
@@ -64,7 +64,7 @@ figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
 top.plot(times, errors, marker=".", markersize=3)
 top.axhspan(-0.5, 0.5, color="0.9")
 top.set_ylabel("fb - ref (ns)")
-top.set_title("transistor loop at tt, N = 14, schematic")
+top.set_title("settling run at tt, N = 14: schematic blocks, behavioural ring and divider", fontsize=9)
 top.grid(alpha=0.3)
 bottom.plot(wave_time, vctrl)
 bottom.set_ylabel("vctrl (V)")

@@ -22,35 +22,44 @@ ref_in --[refbuf]-- ref --+---------------------------+
 
 ## Results
 
-Every figure below comes from `signoff run signoff/labon.toml` as CI ran it on a clean clone of commit 19b37af (the run times below), on
-the schematics with estimated wire loads. Nothing is drawn yet, so no figure is from an
-extracted layout. The source column says whether a figure comes from the transistor schematic
-or from the C++ loop model, whose parameters the model bench measures on the schematic blocks
-at the same corner. The loop figures come from the transistor loop bench
-(`benches/loop/run.sh`): every analog block on transistors, N = 14 (M = 3, A = 2, so both
-prescaler moduli act), pump code 3, started from a preset band and vctrl with fb 3.6 to 3.8 ns
-ahead of the reference, and run for a number of reference cycles sized from the measured Kvco.
-Power is from a second run at N = 16, 800 MHz, both outputs into 100 fF, taken over 10 locked
-cycles with ck within 0.1 % of 800 MHz. The bench runs code 3 at every corner, where the logic's table
-would give code 2 at tt and ss (pending `loop_bench_code`). Duty is after trim unless the row says otherwise.
+Every figure below comes from `signoff run signoff/labon.toml` as CI ran it on a clean clone of
+commit f7de5ba (the run times below), on the schematics with estimated wire loads. Nothing is
+drawn yet, so no figure is from an extracted layout. The source column says whether a figure
+comes from the transistor schematic or from the C++ loop model, whose parameters the model bench
+measures on the schematic blocks at the same corner.
+
+The loop bench (`benches/loop/run.sh`) runs the specification's two-run form, because the whole
+transistor loop from preset to a settled tail took 32 to 36 CPU-minutes a corner. The settling
+run closes the loop at N = 14 from a preset band and vctrl with fb about 3.7 ns ahead of the
+reference. Its reference buffer, detector, pump, filter and bias are transistors, at the pump
+code the logic's table gives for the preset's band and count, and its ring and divider are a
+phase integrator on the corner's f(vctrl), the model's curve through the bench's own ring
+sweep. lock_typical, lock_corners, model_agreement and ref_spur come from it. The transistor
+run then closes the whole transistor loop at N = 16, 800 MHz, started in lock with fb 100 ps
+late, for ten counted reference cycles. It gives tran_lock (cycles within 0.5 ns that hold 16
+ck periods), tran_correction (edges with 60 ps or more of error at which the pump moves vcp the
+correcting way) and, at tt, power over its last eight cycles, both outputs into 100 fF, with ck
+within 0.1 % of 800 MHz. Duty is after trim unless the row says otherwise.
 
 | row | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
-| range_low | osc.cover_lo_mhz | at most 600 MHz | 387.3 | 303.6 | 538.5 | osc bench, schematic |
-| range_high | osc.cover_hi_mhz | at least 800 MHz | 1058.9 | 829.5 | 1406.9 | osc bench, schematic |
+| range_low | osc.cover_lo_mhz | at most 600 MHz | 387.2 | 303.5 | 538.5 | osc bench, schematic |
+| range_high | osc.cover_hi_mhz | at least 800 MHz | 1059.3 | 829.7 | 1407.0 | osc bench, schematic |
 | band_overlap | osc.overlap_min_pct | at least 10 % | 74.4 | 66.1 | 77.4 | osc bench, schematic |
-| quadrature | quad.spacing_deg, worst of 10 samples | 86 to 94 deg | 89.5 to 90.9 | 89.5 to 90.7 | 89.6 to 91.0 | ring with its four tap loads at 600 and 800 MHz, schematic |
-| duty_after_trim | duty.duty_pct, 10 samples | 48 to 52 % | 50.2 to 50.6 | 49.9 to 50.5 | 50.1 to 50.6 | I output after the detector-driven trim, schematic |
+| quadrature | quad.spacing_deg, worst of 10 samples | 86 to 94 deg | 89.5 to 90.8 | 89.5 to 90.7 | 89.6 to 91.0 | ring with its four tap loads at 600 and 800 MHz, schematic |
+| duty_after_trim | duty.duty_pct, 10 samples | 48 to 52 % | 50.2 to 50.5 | 49.9 to 50.5 | 50.0 to 50.6 | I output after the detector-driven trim, schematic |
 | (before trim) | duty.duty_untrimmed_pct, 10 samples | | 46.9 to 53.8 | 48.3 to 54.7 | 46.2 to 52.8 | the same runs at mid code |
-| ref_spur | loop.spur_dbc | at most -35 dBc at ss | (-53.1) | -66.6 | (-48.4) | transistor loop, locked tail, schematic; judged at ss |
+| ref_spur | loop.spur_dbc | at most -35 dBc at ss | (-60.1) | -65.0 | (-54.9) | settling run, last 24 locked cycles, schematic; judged at ss |
 | bandwidth_low | model.bw_min_mhz | at least 1 MHz | 1.31 | 1.07 | 1.44 | model, every N and band, at the code the logic's table gives |
 | bandwidth_high | model.bw_max_mhz | at most 4 MHz | 3.31 | 1.91 | 3.92 | model, every N and band |
 | phase_margin | model.pm_min_deg | at least 50 deg | 57.5 | 60.8 | 56.4 | model, every N and band |
 | lock_time | model.lock_time_us | at most 15 us | 7.00 | 8.18 | 6.66 | model, cold start, every N and 8 phases |
 | jitter | model.jitter_ps | at most 12 ps at tt | | | | pending: the noise estimate is not built |
-| power | loop.power_mw | at most 14 mW at tt | 6.91 | | | transistor loop at 800 MHz (799.63 MHz over 10 locked cycles), schematic |
-| lock_typical, lock_corners | loop.locked_cycles | at least 20 | 45 | 46 | 30 | transistor loop, schematic |
-| model_agreement | loop.step_mismatch_pct | at most 20 % | 3.79 | 8.22 | 5.30 | model against the transistor step, same preset |
+| power | loop.power_mw | at most 14 mW at tt | 6.90 | | | transistor run at 800 MHz (800.33 MHz over its last 8 locked cycles), schematic |
+| lock_typical, lock_corners | loop.locked_cycles | at least 20 | 45 | 56 | 37 | settling run (74, 87 and 61 cycles), schematic blocks around the behavioural ring and divider |
+| tran_lock | loop.tran_locked_cycles | at least 10 | 10 | 10 | 10 | transistor run, N = 16, schematic |
+| tran_correction | loop.tran_kick_agree_share | 1 | 1 (9 edges) | 1 (10) | 1 (1) | transistor run, edges with 60 ps or more of phase error |
+| model_agreement | loop.step_mismatch_pct | at most 20 % | 6.64 | 7.34 | 7.17 | model against the settling run's step, same preset |
 | logic_bench | logic.failures | 0 | **3** of 47 cases | | | logic bench around the model, tables of tt, ss and ff |
 | impossible_search | logic.impossible_search_flagged | at least 1 | 6 | | | logic bench around the model |
 | reset_known | logic.reset_x_outputs | 0 | 0 | | | Icarus reset test, RTL (and 0 on the synthesised netlist) |
@@ -65,8 +74,14 @@ a VCO period of N periods after release, but the loop closes from the vmid tie, 
 band runs off its target by up to the search's residual (half a band step plus one count), so
 the first phase error reaches 1.0 to 1.6 ns at some N at each corner, and 4.3 ns at ss for
 N = 16, against 1 ns. The loop's static phase error is not given: after the step the slow R2 C2
-mode still moves the tail by more than 2 ps across the averaging window, and no single
-exponential fits it stably, so the bench prints no figure rather than a biased one.
+mode still moves the settling run's tail by more than 2 ps across the averaging window, and no
+single exponential fits it stably, so the bench prints no figure rather than a biased one. In
+the transistor run the phase error moves from the planted +104 ps to -176 ps at tt and to
+-396 ps at ss over the ten cycles, still inside the lock window, as the loop takes up the
+preset's frequency error: the shared ring sweep reads the fast bands about 0.2 % low, because
+it times its periods while the ring's bias still recovers from start-up (pending
+`ring_sweep_startup`). At ff it settles at +12 ps, so only its first edge reaches the 60 ps of
+tran_correction.
 
 The blocks' own benches add rows of the project's own: divider ratio for every N, pump current,
 code ratios, mismatch, Icp R2 and settling in the pump, bias currents and settling in their
@@ -106,7 +121,7 @@ of nominal at every corner.
 
 The model (`model/`, described in `doc/model.md`) runs the Verilated `labon_ctrl` in an
 event-driven loop whose filter and VCO phase are solved exactly between edges. It re-runs the
-transistor loop's phase step from the same preset, and its bandwidth, phase margin and lock
+settling run's phase step from the same preset, and its bandwidth, phase margin and lock
 time rows cover every N, every band that holds N x 50 MHz, and eight start phases. The logic is
 described in `doc/logic.md`.
 
@@ -118,7 +133,7 @@ read_slang, the Eigen headers, and the SKY130 PDK under `$PDK_ROOT`. `.ci/run` i
 fresh machine lacks of the Debian packages and fails plainly where something cannot be had.
 
 ```
-make loop    # the whole transistor loop at tt: lock at N = 14, the model's step, power at 800 MHz
+make loop    # the loop at tt: the settling run and the model's step, then the transistor run and power
 make test    # measurement and model tests, then `signoff run` on every configuration in signoff/
 ```
 
@@ -135,23 +150,28 @@ logic's pump code table from the model over those files), `make loop-behav` and 
 
 ### Run times
 
-On this project's 8-core machine, `.ci/run` on a clean clone with an empty HOME took 4956 s of
-wall time (82.6 minutes) and 478.7 CPU-minutes, as it prints at its end. That is far over the
-200 CPU-minutes CI is held to, and a 2-core machine would need about four hours, past its
-120-minute limit; it stands in `signoff/pending` (`ci_budget`). signoff keeps no CPU time for
-deck benches, so the split below adds up each run folder's wall time, with eight runs at a time
-on eight cores, which matches the CPU total within a few percent.
+On this project's 8-core machine, `.ci/run` on a clean clone with an empty HOME took 2142 s of
+wall time (35.7 minutes) and 182.9 CPU-minutes, as it prints at its end; the run before the
+benches were sized from what they measure took 478.7. `make test` ends with the table below
+(`benches/run_times.sh`), which adds up each run folder's wall time; every run is one
+single-threaded process, eight at a time on eight cores, so a run's wall time is its CPU time
+plus what the others took from it (the loop's settling run took 173 CPU-seconds at tt alone on
+the machine and 304 in CI). Most deck benches also print their own `cpu_s` or `elapsed_s`.
 
-| bench | runs | about (minutes) |
+| bench | runs | minutes |
 |---|---|---|
-| loop (settling run 32 to 36 CPU-minutes a corner) | 3 | 135 |
-| duty (trim search, 10 samples a corner) | 30 | 64 |
-| drift | 3 | 44 |
-| bias (both temperature ends) | 6 | 37 |
-| osc, and its two faults | 9 | 57 |
-| quad (10 samples a corner) | 30 | 30 |
-| model, and the R2 fault | 6 | 48 |
-| cp, pfd, div, buf, det, refbuf, logic | | 54 |
+| loop (sweeps, model blocks, settling run, transistor run) | 3 | 52.3 |
+| duty (trim search, 10 samples a corner) | 30 | 27.2 |
+| quad (10 samples a corner) | 30 | 20.7 |
+| model, and the R2 fault | 6 | 30.1 |
+| osc, and the two band-bit faults | 9 | 17.4 |
+| drift | 3 | 8.6 |
+| div, cp, bias, pfd, det, buf, refbuf | 49 | 31.1 |
+| logic, and the search-direction fault | 2 | 1.3 |
+
+A 2-core machine as fast as this one would take about 95 minutes; one twice as slow would need
+about three hours, past the 120 minutes that CI must end in there, so `ci_budget` stays in
+`signoff/pending`.
 
 ## Repository
 
@@ -160,7 +180,7 @@ on eight cores, which matches the CPU total within a few percent.
 | `spice/` | one subcircuit a block; `labon_pll.sp` wires the loop |
 | `rtl/` | `labon_ctrl` and its modules, synthesisable SystemVerilog |
 | `model/` | `labon_model`, the event-driven C++ loop model around the Verilated logic, and its tests |
-| `benches/` | ngspice testbenches; `loop/` the transistor loop, `model/` the model bench, `logic/` the logic's benches |
+| `benches/` | ngspice testbenches; `loop/` the loop bench in two runs, `model/` the model bench, `logic/` the logic's benches |
 | `meas/` | `labon_measure`, the C++ waveform measurements, and its tests |
 | `common/` | the command-line options that `labon_measure` and `labon_model` share |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
