@@ -83,23 +83,15 @@ row16=$(table_row 16 "$band16") || fail "the model's table has no row for N = 16
 code14=$(echo "$row14" | awk '{print $4}'); icp14_ua=$(echo "$row14" | awk '{print $7}')
 code16=$(echo "$row16" | awk '{print $4}')
 
-# transistor loop deck: N, band, pump code, vctrl, first ref edge, length
-loop_deck() {
-  local name=$1 m4=$2 a1=$3 a0=$4 band=$5 code=$6 vctrl=$7 ref_delay=$8 length=$9
-  local b0=$(( band & 1 )) b1=$(( (band >> 1) & 1 )) b2=$(( (band >> 2) & 1 ))
-  cat > $name.sp <<DECK
-$(deck_head "labon transistor loop $name")
+# supply, reference, pump code and the logic's static controls, shared by both loop decks
+loop_sources() {
+  local code=$1 ref_delay=$2
+  cat <<SOURCES
 Vdd vdd 0 {vdd}
 Vref ref_src 0 pulse(0 {vdd} $ref_delay 200p 200p 9.8n 20n)
 Rref ref_src ref_in 50
 Cref ref_in 0 2p
 Ven en 0 {vdd}
-Vb0 b0 0 {$b0*vdd}
-Vb1 b1 0 {$b1*vdd}
-Vb2 b2 0 {$b2*vdd}
-Vm4 m4 0 {$m4*vdd}
-Va1 a1 0 {$a1*vdd}
-Va0 a0 0 {$a0*vdd}
 Vicp0 icp0 0 {$(( code & 1 ))*vdd}
 Vicp1 icp1 0 {$(( (code >> 1) & 1 ))*vdd}
 Vicp2 icp2 0 {$(( (code >> 2) & 1 ))*vdd}
@@ -109,6 +101,22 @@ Vhsel1 hsel1 0 0
 * div_rst for one reference cycle while the ring runs, as the logic holds it at close, so the
 * prescaler has come to its stop before release
 Vdivrst div_rst 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+SOURCES
+}
+
+# transistor loop deck: N, band, pump code, vctrl, first ref edge, length
+loop_deck() {
+  local name=$1 m4=$2 a1=$3 a0=$4 band=$5 code=$6 vctrl=$7 ref_delay=$8 length=$9
+  local b0=$(( band & 1 )) b1=$(( (band >> 1) & 1 )) b2=$(( (band >> 2) & 1 ))
+  cat > $name.sp <<DECK
+$(deck_head "labon transistor loop $name")
+$(loop_sources "$code" "$ref_delay")
+Vb0 b0 0 {$b0*vdd}
+Vb1 b1 0 {$b1*vdd}
+Vb2 b2 0 {$b2*vdd}
+Vm4 m4 0 {$m4*vdd}
+Va1 a1 0 {$a1*vdd}
+Va0 a0 0 {$a0*vdd}
 Vti ti5 0 {vdd}
 Vtq tq5 0 {vdd}
 xpll ref_in en b0 b1 b2 m4 a0 a1 icp0 icp1 icp2 hold hsel0 hsel1 div_rst
@@ -167,18 +175,7 @@ ref_delay=$(awk -v t="$fb14_ns" -v s="$step_ns" 'BEGIN {printf "%.5gn", t + s}')
 settle_end=$(awk -v d="${ref_delay%n}" -v c="$settle_cycles" -v f="$fref" 'BEGIN {printf "%.4gn", d + c / f * 1e9 + 1}')
 cat > settle14.sp <<DECK
 $(deck_head "labon loop settling run, behavioural ring and divider")
-Vdd vdd 0 {vdd}
-Vref ref_src 0 pulse(0 {vdd} $ref_delay 200p 200p 9.8n 20n)
-Rref ref_src ref_in 50
-Cref ref_in 0 2p
-Ven en 0 {vdd}
-Vicp0 icp0 0 {$(( code14 & 1 ))*vdd}
-Vicp1 icp1 0 {$(( (code14 >> 1) & 1 ))*vdd}
-Vicp2 icp2 0 {$(( (code14 >> 2) & 1 ))*vdd}
-Vhold hold 0 0
-Vhsel0 hsel0 0 {vdd}
-Vhsel1 hsel1 0 0
-Vdivrst div_rst 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+$(loop_sources "$code14" "$ref_delay")
 
 * transistor blocks, wired as in labon_pll
 xrefbuf ref_in ref vdd 0 labon_refbuf

@@ -222,14 +222,28 @@ std::vector<double> lock_oscillator(const LockCase& c, const std::vector<double>
     return edges;
 }
 
+struct LockEdges {
+    std::vector<double> ref, fb, vco, time;
+};
+
+LockEdges lock_edges(const LockCase& c)
+{
+    LockEdges edges;
+    edges.ref = lock_reference(c);
+    edges.fb = lock_feedback(c);
+    edges.vco = lock_oscillator(c, edges.fb);
+    edges.time = grid(edges.ref.back() + c.tail, 10e-12);
+    return edges;
+}
+
 std::string write_lock_case(const std::string& name, const LockCase& c,
                             const std::function<double(double)>& current = nullptr)
 {
-    std::vector<double> ref = lock_reference(c);
-    std::vector<double> fb = lock_feedback(c);
-    std::vector<double> vco = lock_oscillator(c, fb);
-
-    std::vector<double> time = grid(ref.back() + c.tail, 10e-12);
+    LockEdges waves = lock_edges(c);
+    const std::vector<double>& ref = waves.ref;
+    const std::vector<double>& fb = waves.fb;
+    const std::vector<double>& vco = waves.vco;
+    const std::vector<double>& time = waves.time;
     auto column = [&](const std::vector<double>& edges) {
         std::vector<Transition> transitions = square(edges);
         return sample(time, [&](double t) {
@@ -251,16 +265,9 @@ std::string write_lock_case(const std::string& name, const LockCase& c,
 // that a whole number falls midway between edges, as a deck's integrated phase would
 std::string write_phase_case(const std::string& name, const LockCase& c, bool falling = false)
 {
-    std::vector<double> ref = lock_reference(c);
-    std::vector<double> fb = lock_feedback(c);
-    std::vector<double> vco = lock_oscillator(c, fb);
-
-    std::vector<double> time = grid(ref.back() + c.tail, 10e-12);
-    auto column = [&](const std::vector<double>& edges) {
-        std::vector<Transition> transitions = square(edges);
-        return sample(time, [&](double t) { return level(transitions, t); });
-    };
-    std::vector<double> phase = sample(time, [&](double t) {
+    LockEdges waves = lock_edges(c);
+    const std::vector<double>& vco = waves.vco;
+    std::vector<double> phase = sample(waves.time, [&](double t) {
         auto after = std::upper_bound(vco.begin(), vco.end(), t);
         std::size_t k = after - vco.begin();
         double period = vco[1] - vco[0];
@@ -273,8 +280,12 @@ std::string write_phase_case(const std::string& name, const LockCase& c, bool fa
     if (falling)
         phase[phase.size() / 2] -= 2.0;
 
+    auto column = [&](const std::vector<double>& edges) {
+        std::vector<Transition> transitions = square(edges);
+        return sample(waves.time, [&](double t) { return level(transitions, t); });
+    };
     std::string path = work + "/" + name + ".txt";
-    write_table(path, {"v(ref)", "v(fb)", "v(ph)"}, time, {column(ref), column(fb), phase});
+    write_table(path, {"v(ref)", "v(fb)", "v(ph)"}, waves.time, {column(waves.ref), column(waves.fb), phase});
     return path;
 }
 
