@@ -130,7 +130,7 @@ the shortest run that shows it, where the part exists.
      - The drift bench (row ``band_drift``) chooses the band at each end of the temperature
        and supply ranges, freezes it, and measures the reach left at all the others for
        targets from 600 to 800 MHz. With the compensated ring current (finding 12) and the
-       present buffers it gives 5.44, -1.87 and 6.21 % at tt, ss and ff (CI run of f7de5ba,
+       present buffers it gives 5.44, -1.87 and 6.21 % at tt, ss and ff (CI run of d06f323,
        schematic); ss stands in ``signoff/pending``.
    * - 10
      - The end-code rule sets cal_fail on targets the end band can reach. At ff band 7 runs
@@ -183,7 +183,7 @@ waveforms from a whole CI run. The plan was revised where a finding touched it.
        or less over temperature at each corner. The ring's fixed tail is 12 times ib and its
        vctrl branch W 3 um with 0.9 kohm of degeneration.
      - ``band_drift`` at tt, ss and ff: 5.44, -1.87 and 6.21 % of reach left (CI run of
-       f7de5ba, schematic; the bench now times settled periods, see the failure note on the
+       d06f323, schematic; the bench now times settled periods, see the failure note on the
        drift bench's bias kick). It was 6.05, 1.21 and 1.31 % before the output buffers' input
        stage grew; ss now stands in ``signoff/pending``. The project row ``ring_drift`` (at
        most 6 % at a fixed band and vctrl) is 5.68 and 3.38 % at tt and ff and 8.63 % at ss
@@ -261,13 +261,14 @@ waveforms from a whole CI run. The plan was revised where a finding touched it.
        at N = 14 keeps the reference buffer, detector, pump, filter and bias on transistors
        and runs the ring and divider as a phase integrator on the corner's f(vctrl) from the
        bench's own ring sweep; it takes 3 ln(step / 0.5 ns) / wc for the step plus 40 locked
-       cycles. The transistor run closes the whole transistor loop at N = 16 for ten counted
+       cycles, at a largest step of 50 ps, whose phase errors lay within 12.5 ps of a 25 ps
+       run over the whole step at tt (100 ps was 96 ps off). The transistor run closes the whole transistor loop at N = 16 for ten counted
        reference cycles, started in lock with fb 100 ps late. Each figure names its run.
-     - The loop bench at tt, ss and ff in CI (run of f7de5ba): rows ``lock_typical``,
+     - The loop bench at tt, ss and ff in CI (run of d06f323): rows ``lock_typical``,
        ``lock_corners``, ``model_agreement`` and ``ref_spur`` from the settling run,
        ``tran_lock``, ``tran_correction`` and ``power`` from the transistor run. The settling
-       run took 304, 347 and 273 CPU-seconds at tt, ss and ff, the transistor run 368, 336
-       and 410, and the whole bench 1024, 1022 and 1075, eight runs beside it on 8 cores.
+       run took 259, 293 and 223 CPU-seconds at tt, ss and ff, the transistor run 415, 369
+       and 471, and the whole bench 998, 1000 and 1066, eight runs beside it on 8 cores.
    * - 20
      - ``static_phase_ps`` averaged the last 20 cycles of a tail still moving about 1 ps a
        cycle, so the stretch row's -47 ps at ss was an artefact of the run's length.

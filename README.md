@@ -23,7 +23,7 @@ ref_in --[refbuf]-- ref --+---------------------------+
 ## Results
 
 Every figure below comes from `signoff run signoff/labon.toml` as CI ran it on a clean clone of
-commit f7de5ba (the run times below), on the schematics with estimated wire loads. Nothing is
+commit d06f323 (the run times below), on the schematics with estimated wire loads. Nothing is
 drawn yet, so no figure is from an extracted layout. The source column says whether a figure
 comes from the transistor schematic or from the C++ loop model, whose parameters the model bench
 measures on the schematic blocks at the same corner.
@@ -78,10 +78,10 @@ mode still moves the settling run's tail by more than 2 ps across the averaging 
 single exponential fits it stably, so the bench prints no figure rather than a biased one. In
 the transistor run the phase error moves from the planted +104 ps to -176 ps at tt and to
 -396 ps at ss over the ten cycles, still inside the lock window, as the loop takes up the
-preset's frequency error: the shared ring sweep reads the fast bands about 0.2 % low, because
-it times its periods while the ring's bias still recovers from start-up (pending
-`ring_sweep_startup`). At ff it settles at +12 ps, so only its first edge reaches the 60 ps of
-tran_correction.
+preset's frequency error (at tt the ring runs about 0.1 % fast at the preset vctrl). One known
+cause is that the shared ring sweep times its periods while the ring's bias still recovers from
+start-up, which reads fast bands up to about 0.2 % low (pending `ring_sweep_startup`). At ff
+the error settles near +12 ps, so only the first edge reaches the 60 ps of tran_correction.
 
 The blocks' own benches add rows of the project's own: divider ratio for every N, pump current,
 code ratios, mismatch, Icp R2 and settling in the pump, bias currents and settling in their
@@ -150,24 +150,24 @@ logic's pump code table from the model over those files), `make loop-behav` and 
 
 ### Run times
 
-On this project's 8-core machine, `.ci/run` on a clean clone with an empty HOME took 2142 s of
-wall time (35.7 minutes) and 182.9 CPU-minutes, as it prints at its end; the run before the
+On this project's 8-core machine, `.ci/run` on a clean clone with an empty HOME took 2184 s of
+wall time (36.4 minutes) and 183.2 CPU-minutes, as it prints at its end; the run before the
 benches were sized from what they measure took 478.7. `make test` ends with the table below
 (`benches/run_times.sh`), which adds up each run folder's wall time; every run is one
 single-threaded process, eight at a time on eight cores, so a run's wall time is its CPU time
 plus what the others took from it (the loop's settling run took 173 CPU-seconds at tt alone on
-the machine and 304 in CI). Most deck benches also print their own `cpu_s` or `elapsed_s`.
+the machine and 259 in CI). Most deck benches also print their own `cpu_s` or `elapsed_s`.
 
 | bench | runs | minutes |
 |---|---|---|
-| loop (sweeps, model blocks, settling run, transistor run) | 3 | 52.3 |
-| duty (trim search, 10 samples a corner) | 30 | 27.2 |
-| quad (10 samples a corner) | 30 | 20.7 |
-| model, and the R2 fault | 6 | 30.1 |
-| osc, and the two band-bit faults | 9 | 17.4 |
+| loop (sweeps, model blocks, settling run, transistor run) | 3 | 51.3 |
+| duty (trim search, 10 samples a corner) | 30 | 29.5 |
+| quad (10 samples a corner) | 30 | 12.8 |
+| model, and the R2 fault | 6 | 32.7 |
+| osc, and the two band-bit faults | 9 | 16.2 |
 | drift | 3 | 8.6 |
-| div, cp, bias, pfd, det, buf, refbuf | 49 | 31.1 |
-| logic, and the search-direction fault | 2 | 1.3 |
+| div, cp, bias, pfd, det, buf, refbuf | 49 | 29.9 |
+| logic, and the search-direction fault | 2 | 1.6 |
 
 A 2-core machine as fast as this one would take about 95 minutes; one twice as slow would need
 about three hours, past the 120 minutes that CI must end in there, so `ci_budget` stays in
