@@ -66,7 +66,8 @@ while k < 8
     let tnow = time[length(time) - 1]
     if tnow < tstop
       meas tran tgo when vd=0.4 rise=1
-* the tail bias settles for about 10 ns after start-up, then time five periods
+* five periods timed from 10 ns after start-up, while ib_ring still recovers from the start-up
+* kick, so fast bands read up to about 0.2 % low (the drift bench holds ib_ring instead)
       let tfrom = tgo + 10e-9
       stop when time > $&tfrom
       resume

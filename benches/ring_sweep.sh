@@ -53,7 +53,8 @@ while i < count
   let tnow = time[length(time) - 1]
   if tnow < tstop
     meas tran tgo when vdiff=0.4 rise=1
-    * the tail bias settles for about 10 ns after start-up, then five periods are timed
+    * five periods timed from 10 ns after start-up, while ib_ring still recovers from the
+    * start-up kick, so fast bands read up to about 0.2 % low (the drift bench holds ib_ring)
     let tfrom = tgo + 10n
     stop when time > \$&tfrom
     resume

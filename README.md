@@ -155,8 +155,8 @@ wall time (36.4 minutes) and 183.2 CPU-minutes, as it prints at its end; the run
 benches were sized from what they measure took 478.7. `make test` ends with the table below
 (`benches/run_times.sh`), which adds up each run folder's wall time; every run is one
 single-threaded process, eight at a time on eight cores, so a run's wall time is its CPU time
-plus what the others took from it (the loop's settling run took 173 CPU-seconds at tt alone on
-the machine and 259 in CI). Most deck benches also print their own `cpu_s` or `elapsed_s`.
+plus what the others took from it (the loop's settling run took 173 CPU-seconds at tt in a run outside CI
+and 259 in CI). Most deck benches also print their own `cpu_s` or `elapsed_s`.
 
 | bench | runs | minutes |
 |---|---|---|
