@@ -2,7 +2,7 @@ labon output buffer and tap load bench
 
 * Tap 0 as labon_ring drives it at 800 MHz, behind 1 kohm, as in the duty bench: a fundamental
 * and a third harmonic with the ring's common mode, differential peak and crossing slope.
-.param cm=1.268 a1=0.390 a3=0.035
+.param cm=1.279 a1=0.365 a3=0.035
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
 Vp1 p1 0 sin({cm} {a1} 800e6 0 0 0)
@@ -37,31 +37,32 @@ Xtap inl cm ibt vdd 0 labon_tapload
 .control
 set num_threads=1
 
-* drive at -40 and 125 C for each corner (tt also at 27 C): common mode, fundamental and third
-* harmonic, from the ring's tap 0 as described above; a supply that is no corner's has no drive
+* Drive table, written by benches/drive_fit.py from benches/ringdrive.sp runs at -40, 27 and 125 C.
+* Each supply has the common mode, fundamental and third harmonic of the ring's tap 0 as described
+* above. A supply that is no corner's has no drive.
 op
 let vh = v(vdd)
 let tc = v(temp)
 let known = 0
 if abs(vh - 1.8) < 0.01
   compose temps values -40 27 125
-  compose cms values 1.221 1.268 1.321
-  compose a1s values 0.3743 0.3897 0.3787
-  compose a3s values 0.0308 0.0352 0.0332
+  compose cms values 1.2205 1.2792 1.3626
+  compose a1s values 0.3819 0.3650 0.3180
+  compose a3s values 0.0360 0.0354 0.0269
   let known = 1
 end
 if abs(vh - 1.71) < 0.01
-  compose temps values -40 42.5 125
-  compose cms values 1.046 1.1155 1.185
-  compose a1s values 0.3215 0.33965 0.3578
-  compose a3s values 0.0230 0.02415 0.0253
+  compose temps values -40 27 125
+  compose cms values 1.0461 1.1168 1.2160
+  compose a1s values 0.3276 0.3206 0.2897
+  compose a3s values 0.0252 0.0226 0.0166
   let known = 1
 end
 if abs(vh - 1.89) < 0.01
-  compose temps values -40 42.5 125
-  compose cms values 1.375 1.4065 1.438
-  compose a1s values 0.4169 0.40885 0.4008
-  compose a3s values 0.0474 0.0441 0.0408
+  compose temps values -40 27 125
+  compose cms values 1.3783 1.4241 1.4930
+  compose a1s values 0.4230 0.3967 0.3439
+  compose a3s values 0.0608 0.0574 0.0397
   let known = 1
 end
 if known = 0

@@ -5,7 +5,7 @@ labon duty after the detector-driven trim search
 * measured on labon_ring at vmid, band 1, with its four tap loads, forced to 800 MHz (table in
 * the control section). The Q output is the same circuit with its own mismatch, so one output
 * a sample is searched.
-.param cm=1.268 a1=0.390 a3=0.035
+.param cm=1.279 a1=0.365 a3=0.035
 Vdd vdd 0 {vdd}
 Vp1 p1 0 sin({cm} {a1} 800e6 0 0 0)
 Vp3 pi p1 sin(0 {a3} 2.4e9 0 0 0)
@@ -86,8 +86,9 @@ let bit = 0
 * 81, 101 and 61 ns at 1.8, 1.71 and 1.89 V call for 97, 117 and 77 ns, so steps of 5, 6 and
 * 4 cycles (set below). The logic waits 25 cycles.
 
-* drive at -40 and 125 C for each corner (tt also at 27 C): common mode, fundamental and third
-* harmonic, from the ring's tap 0 as described above; a supply that is no corner's has no drive.
+* Drive table, written by benches/drive_fit.py from benches/ringdrive.sp runs at -40, 27 and 125 C.
+* Each supply has the common mode, fundamental and third harmonic of the ring's tap 0 as described
+* above. A supply that is no corner's has no drive.
 * The step length in cycles goes with the supply.
 op
 let vh = v(vdd)
@@ -95,25 +96,25 @@ let tc = v(temp)
 if abs(vh - 1.8) < 0.01
   let cycles = 5
   compose temps values -40 27 125
-  compose cms values 1.221 1.268 1.321
-  compose a1s values 0.3743 0.3897 0.3787
-  compose a3s values 0.0308 0.0352 0.0332
+  compose cms values 1.2205 1.2792 1.3626
+  compose a1s values 0.3819 0.3650 0.3180
+  compose a3s values 0.0360 0.0354 0.0269
   let known = 1
 end
 if abs(vh - 1.71) < 0.01
   let cycles = 6
-  compose temps values -40 42.5 125
-  compose cms values 1.046 1.1155 1.185
-  compose a1s values 0.3215 0.33965 0.3578
-  compose a3s values 0.0230 0.02415 0.0253
+  compose temps values -40 27 125
+  compose cms values 1.0461 1.1168 1.2160
+  compose a1s values 0.3276 0.3206 0.2897
+  compose a3s values 0.0252 0.0226 0.0166
   let known = 1
 end
 if abs(vh - 1.89) < 0.01
   let cycles = 4
-  compose temps values -40 42.5 125
-  compose cms values 1.375 1.4065 1.438
-  compose a1s values 0.4169 0.40885 0.4008
-  compose a3s values 0.0474 0.0441 0.0408
+  compose temps values -40 27 125
+  compose cms values 1.3783 1.4241 1.4930
+  compose a1s values 0.4230 0.3967 0.3439
+  compose a3s values 0.0608 0.0574 0.0397
   let known = 1
 end
 if known = 0
@@ -128,10 +129,13 @@ let dcm = cms[seg] + w*(cms[seg+1] - cms[seg])
 let da1 = a1s[seg] + w*(a1s[seg+1] - a1s[seg])
 let da3 = a3s[seg] + w*(a3s[seg+1] - a3s[seg])
 echo "drive cm $&dcm a1 $&da1 a3 $&da3 at $&tc C"
-alterparam cm = $&dcm
-alterparam a1 = $&da1
-alterparam a3 = $&da3
-reset
+
+* The drive goes straight into the sources, which spares a reset and a second reading of the
+* netlist and its models.
+alter @vp1[sin] = [ $&dcm $&da1 800e6 0 0 0 ]
+alter @vp3[sin] = [ 0 $&da3 2.4e9 0 0 0 ]
+alter @vn1[sin] = [ $&dcm $&da1 800e6 0 0 180 ]
+alter @vn3[sin] = [ 0 $&da3 2.4e9 0 0 180 ]
 
 * Untrimmed duty at mid code, at a fine step: the high time over the eight periods from 2 ns
 * over their length. Single pulses move by up to 0.05 % of duty at ff with their place
