@@ -74,6 +74,15 @@ xr2b r2m vss vss sky130_fd_pr__res_high_po w=1 l=12
 .control
 set num_threads=1
 
+* made here, so that they outlive each analysis' plot
+let vmidn = 0
+let jmid = 0
+let fmid = 0
+let p = 0
+let first = 0
+let last = 0
+let code = 0
+
 * code 3 at vmid, hold at vlo
 op
 let vd = v(vdd)
@@ -113,33 +122,48 @@ alter vhsel0 = $vdv
 alter vhsel1 = 0
 
 * every code: UP/DN mismatch over 0.45 to 1.25 V, and the current at vmid read off the same sweep
+* Each sweep steps c0 around vclamp, so that one sweep covers two codes and four sweeps do
+* the work of eight. vmid is read by straight-line interpolation between the two sweep points
+* around it, as meas does.
+let vmidn = $vmidv
+let jmid = floor((vmidn - 0.45)/0.2)
+if jmid > 3
+  let jmid = 3
+end
+if jmid < 0
+  let jmid = 0
+end
+let fmid = (vmidn - 0.45 - 0.2*jmid)/0.2
 set worstv = 0
 set worstcode = 0
-foreach code 0 1 2 3 4 5 6 7
-  let k = $code
-  let lev0 = (k - 2*floor(k/2))*$vdv
-  let lev1 = (floor(k/2) - 2*floor(k/4))*$vdv
-  let lev2 = floor(k/4)*$vdv
-  alter vc0 = $&lev0
+foreach pair 0 1 2 3
+  let p = $pair
+  let lev1 = (p - 2*floor(p/2))*$vdv
+  let lev2 = floor(p/2)*$vdv
   alter vc1 = $&lev1
   alter vc2 = $&lev2
-  dc vclamp 0.45 1.25 0.2
-  let upsweep = -i(vprobeup)
-  let dnsweep = i(vprobedn)
-  meas dc upmid find upsweep at=$vmidv
-  meas dc dnmid find dnsweep at=$vmidv
-  let upmidua = upmid*1e6
-  let dnmidua = dnmid*1e6
-  let ratio = upmidua/$icp3v
-  echo icp_up_ua_c$code = $&upmidua
-  echo icp_dn_ua_c$code = $&dnmidua
-  echo icp_ratio_c$code = $&ratio
-  let mismatch = abs(upsweep - dnsweep)/((upsweep + dnsweep)/2)*100
-  let worstk = vecmax(mismatch)
-  echo mismatch_pct_c$code = $&worstk
-  if worstk > $worstv
-    set worstv = "$&worstk"
-    set worstcode = $code
+  dc vclamp 0.45 1.25 0.2 vc0 0 $vdv $vdv
+  let upall = -i(vprobeup)
+  let dnall = i(vprobedn)
+  foreach bit 0 1
+    let first = 5*$bit
+    let last = first + 4
+    let code = 2*p + $bit
+    let upsweep = upall[first,last]
+    let dnsweep = dnall[first,last]
+    let upmidua = (upsweep[jmid] + (upsweep[jmid+1] - upsweep[jmid])*fmid)*1e6
+    let dnmidua = (dnsweep[jmid] + (dnsweep[jmid+1] - dnsweep[jmid])*fmid)*1e6
+    let ratio = upmidua/$icp3v
+    echo icp_up_ua_c$&code = $&upmidua
+    echo icp_dn_ua_c$&code = $&dnmidua
+    echo icp_ratio_c$&code = $&ratio
+    let mismatch = abs(upsweep - dnsweep)/((upsweep + dnsweep)/2)*100
+    let worstk = vecmax(mismatch)
+    echo mismatch_pct_c$&code = $&worstk
+    if worstk > $worstv
+      set worstv = "$&worstk"
+      set worstcode = "$&code"
+    end
   end
 end
 echo mismatch_pct = $worstv
