@@ -154,7 +154,9 @@ first_rise() {
 # f(vctrl), the model's own curve through the sweep points, while the reference buffer, detector,
 # pump, filter and bias stay transistors. The run is sized in reference cycles from the
 # crossover wc = Icp R2 Kvco / N at the preset: the step falls inside the lock window within about
-# 3 ln(step / window) / wc, and 40 locked cycles follow for the static phase and the spur.
+# 3 ln(step / window) / wc, and 40 locked cycles follow. The spur is read over the last 24 of
+# them, but vctrl still carries the slow tail's slope there, and with 30 cycles it read 4 to 7 dB
+# higher, so the run keeps all 40.
 step_ns=3.3
 window_cycles=40
 r2_kohm=8.56
@@ -242,10 +244,11 @@ spur_from=$(awk -v a="$locked_from" -v b="$last_ref" -v w=24 -v f="$fref" 'BEGIN
 
 # first fb edge after div_rst in a transistor deck whose reference is held off: the prescaler
 # stops in reset, so the edge lands within a VCO period of N periods after release, and the
-# locked run places its reference from the edge measured here
+# locked run places its reference from the edge measured here. The run ends half a nanosecond
+# past N + 1 periods, which leaves room for fb's rise.
 first_fb_edge() {
   local name=$1 m4=$2 a1=$3 a0=$4 band=$5 code=$6 vctrl=$7 n=$8 mhz=$9
-  loop_deck $name $m4 $a1 $a0 "$band" "$code" "$vctrl" 1u "$(awk -v n=$n -v f=$mhz 'BEGIN {printf "%.4gn", 20.1 + n * 1e3 / f + 4}')"
+  loop_deck $name $m4 $a1 $a0 "$band" "$code" "$vctrl" 1u "$(awk -v n=$n -v f=$mhz 'BEGIN {printf "%.4gn", 20.1 + (n + 1) * 1e3 / f + 0.5}')"
   simulate $name.sp
   first_rise $name.txt 3 20.1e-9 > $name.edge || fail "no fb edge after div_rst in $name"
 }

@@ -29,11 +29,13 @@ recorded_cpu() {
 # one ngspice run a deck; any error, failed measure or aborted analysis fails the bench
 # A breakpoint (stop) pauses a run with 'simulation interrupted', so that line is no error here.
 simulate() {
-  local deck=$1 log=${1%.sp}.log
+  local deck=$1 log=${1%.sp}.log before
+  record_cpu; before=$(recorded_cpu)
   ngspice -b "$deck" > "$log" 2>&1 || fail "ngspice failed on $deck (see $log)"
   if grep -qiE '^(error|.*fatal)|measure.*failed|no such vector|timestep too small|aborted|interrupted due to error' "$log"; then
     fail "ngspice reported an error in $deck (see $log)"
   fi
+  record_cpu; echo "${deck%.sp}_cpu_s = $(( $(recorded_cpu) - before ))"
 }
 
 deck_head() {
@@ -224,8 +226,9 @@ Xcp up upb dn dnb vdd vdd 0 0 vdd 0 vcp vdd biased_pump
 Vcp vcp 0 0.85
 .control
 set num_threads=1
+* a 20 ps ceiling moves the delays by about 1 ps from a 10 ps one
 stop when time > 18n
-tran 5p 26n 0 10p
+tran 5p 26n 0 20p
 delete all
 stop when up > $half
 resume
@@ -257,7 +260,8 @@ DECK
 
 # win_up against the fb lag behind ref, 0.3 to 1.9 ns in 0.2 ns steps; up and dn carry 10 fF
 # for the pump's gates, because a pump and bias in each run would cost a CPU-minute; ref's edge
-# comes at 1 ns and the flag is read 9 ns after it
+# comes at 1 ns and the flag is read 9 ns after it. A 30 ps ceiling sets the same flags as a
+# 10 ps one at tt, ss and ff.
 window_lags="0.3 0.5 0.7 0.9 1.1 1.3 1.5 1.7 1.9"
 window_deck() {
   cat > window.sp <<DECK
@@ -283,7 +287,7 @@ while k < count
   let lagnow = lags[k] * 1e-9
   alterparam lag = \$&lagnow
   reset
-  tran 5p 10n 0 10p
+  tran 5p 10n 0 30p
   let vh = v(vdd)[0] / 2
   let n = length(time) - 1
   let flag = v(wu)[n] gt vh
@@ -349,9 +353,10 @@ while k < 5
   alterparam toff = \$&reset_off
   reset
 
-  * run until the first fb edge after release
+  * run until the first fb edge after release; a 30 ps ceiling moves that edge and the delay
+  * by up to 7 ps from a 20 ps one, and no model figure with them
   stop when time > \$&release
-  tran 20p 48n 0 20p
+  tran 30p 48n 0 30p
   delete all
   stop when fb > $half
   resume
@@ -381,26 +386,7 @@ pfd_deck; simulate pfd.sp
 window_deck; simulate window.sp
 divider_deck; simulate divider.sp
 
-# every band at the window ends and vmid, then more points on the bands that hold a target
-if [ "$mode" = params ] && [ -n "${LABON_TUNING:-}" ]; then
-  [ -s "$LABON_TUNING" ] || fail "LABON_TUNING names no tuning table: $LABON_TUNING"
-  awk 'NF != 3 || $3 + 0 <= 0 { bad = 1 } { printf "%d %s %.6e\n", $1, $2, $3 * 1e6 } END { exit bad }' "$LABON_TUNING" \
-    | sort -k1,1n -k2,2g -u > coarse.txt || fail "LABON_TUNING is not 'band vctrl freq_mhz' lines"
-  : > fine.txt
-else
-sweep coarse "$(for k in 0 1 2 3 4 5 6 7; do echo -n "$k $k $k "; done)" \
-  "$(for k in 0 1 2 3 4 5 6 7; do echo -n "$window_low $window_mid $window_high "; done)"
-holding=$(awk -v fref=$fref '{ f = $3 + 0; if (!($1 in seen) || f < lo[$1]) lo[$1] = f; if (!($1 in seen) || f > hi[$1]) hi[$1] = f; seen[$1] = 1 }
-  END { for (b in seen) for (n = 12; n <= 16; n++) if (lo[b] <= n * fref && n * fref <= hi[b]) { print b; break } }' coarse.txt | sort -n)
-[ -n "$holding" ] || fail "no band holds any of 600 to 800 MHz inside $window_low to $window_high V"
-fine_bands=""; fine_voltages=""
-for band in $holding; do
-  for v in 0.55 0.70 1.00 1.15; do fine_bands+="$band "; fine_voltages+="$v "; done
-done
-sweep fine "$fine_bands" "$fine_voltages"
-fi
-
-# parameter file
+# parameter file, with the ring's curve from the tuning files given
 value_of() { awk -v k="$1" '$1 == k { print $2; found = 1 } END { if (!found) exit 1 }' "$2" || fail "no $1 in $2"; }
 grep '^filter ' filter.log | sed 's/^filter //' > filter.txt
 window_lag=$(awk '$1 == "window" { if ($3 == 1 && !set) { set = 1; hi = $2 } else if ($3 == 0 && set) bad = 1; else if ($3 == 0) lo = $2 }
@@ -409,29 +395,61 @@ window_lag=$(awk '$1 == "window" { if ($3 == 1 && !set) { set = 1; hi = $2 } els
 ref_delay=$(value_of pfd_ref_delay_s pfd.log)
 fb_delay=$(value_of pfd_fb_delay_s pfd.log)
 reset=$(value_of pfd_reset_s pfd.log)
-{
-  echo "# labon model parameters at corner ${SIGNOFF_CORNER:-unknown}, written by benches/model/run.sh"
-  echo "fref_hz $fref"
-  echo "window_low_v $window_low"
-  echo "window_high_v $window_high"
-  "$model" filter filter.txt
-  echo "pfd_reset_s $reset"
-  echo "pfd_ref_delay_s $ref_delay"
-  echo "pfd_fb_delay_s $fb_delay"
-  # UP stays high for lag + fb delay - ref delay + reset at the lag that just sets the flag
-  echo "pfd_window_s $(awk -v l=$window_lag -v f=$fb_delay -v r=$ref_delay -v o=$reset 'BEGIN { printf "%.4g", l + f - r + o }')"
-  echo "divider_delay_s $(value_of divider_delay_s divider.log)"
-  for level in hold_low_v hold_mid_v hold_high_v hold_ohm; do echo "$level $(value_of $level filter.log)"; done
-  echo "table divider_first n ck_periods"
-  grep '^divider_first ' divider.log | awk '{ print $2, $3 }'
-  echo "end"
-  echo "table tuning band vctrl_v freq_hz"
-  cat coarse.txt fine.txt | sort -k1,1n -k2,2g
-  echo "end"
-  echo "table pump code vcp_v up_a down_a"
-  for code in 0 1 2 3 4 5 6 7; do awk -v c=$code 'NR > 1 { print c, $1, $2, $3 }' pump$code.txt; done
-  echo "end"
-} > params.txt
+write_params() {
+  local output=$1; shift
+  {
+    echo "# labon model parameters at corner ${SIGNOFF_CORNER:-unknown}, written by benches/model/run.sh"
+    echo "fref_hz $fref"
+    echo "window_low_v $window_low"
+    echo "window_high_v $window_high"
+    "$model" filter filter.txt
+    echo "pfd_reset_s $reset"
+    echo "pfd_ref_delay_s $ref_delay"
+    echo "pfd_fb_delay_s $fb_delay"
+    # UP stays high for lag + fb delay - ref delay + reset at the lag that just sets the flag
+    echo "pfd_window_s $(awk -v l=$window_lag -v f=$fb_delay -v r=$ref_delay -v o=$reset 'BEGIN { printf "%.4g", l + f - r + o }')"
+    echo "divider_delay_s $(value_of divider_delay_s divider.log)"
+    for level in hold_low_v hold_mid_v hold_high_v hold_ohm; do echo "$level $(value_of $level filter.log)"; done
+    echo "table divider_first n ck_periods"
+    grep '^divider_first ' divider.log | awk '{ print $2, $3 }'
+    echo "end"
+    echo "table tuning band vctrl_v freq_hz"
+    cat "$@" | sort -k1,1n -k2,2g
+    echo "end"
+    echo "table pump code vcp_v up_a down_a"
+    for code in 0 1 2 3 4 5 6 7; do awk -v c=$code 'NR > 1 { print c, $1, $2, $3 }' pump$code.txt; done
+    echo "end"
+  } > "$output"
+}
+
+# every band at the window ends and vmid
+if [ "$mode" = params ] && [ -n "${LABON_TUNING:-}" ]; then
+  [ -s "$LABON_TUNING" ] || fail "LABON_TUNING names no tuning table: $LABON_TUNING"
+  awk 'NF != 3 || $3 + 0 <= 0 { bad = 1 } { printf "%d %s %.6e\n", $1, $2, $3 * 1e6 } END { exit bad }' "$LABON_TUNING" \
+    | sort -k1,1n -k2,2g -u > coarse.txt || fail "LABON_TUNING is not 'band vctrl freq_mhz' lines"
+  : > fine.txt
+else
+sweep coarse "$(for k in 0 1 2 3 4 5 6 7; do echo -n "$k $k $k "; done)" \
+  "$(for k in 0 1 2 3 4 5 6 7; do echo -n "$window_low $window_mid $window_high "; done)"
+
+# Fine points go where the model reads the curve. Each segment is shaped by the points up to
+# one either side of it, which lie within 0.3 V of a lock point on this grid, and a lock point
+# moves by a few tens of mV between the coarse curve and the fine one, so every fine point
+# within 0.35 V of a lock point on the coarse curve is taken, in the band of that lock point.
+write_params coarse_params.txt coarse.txt
+"$model" analyse coarse_params.txt > coarse_analyse.txt || fail "the analysis of the coarse sweep failed"
+awk 'NF == 12 && $1 ~ /^[0-9]+$/ { print $2, $5 }' coarse_analyse.txt > lock_points.txt
+[ -s lock_points.txt ] || fail "no band holds any of 600 to 800 MHz inside $window_low to $window_high V"
+awk 'NR == FNR { band[NR] = $1; vctrl[NR] = $2; count = NR; next }
+  { for (i = 1; i <= count; i++) if (band[i] == $1 && $2 >= vctrl[i] - 0.35 && $2 <= vctrl[i] + 0.35) { print; next } }' \
+  lock_points.txt <(for band in 0 1 2 3 4 5 6 7; do for v in 0.55 0.70 1.00 1.15; do echo "$band $v"; done; done) > fine_points.txt
+if [ -s fine_points.txt ]; then
+  sweep fine "$(awk '{ printf "%s ", $1 }' fine_points.txt)" "$(awk '{ printf "%s ", $2 }' fine_points.txt)"
+else
+  : > fine.txt
+fi
+fi
+write_params params.txt coarse.txt fine.txt
 
 record_cpu; echo "model_blocks_cpu_s = $(recorded_cpu)"
 [ "$mode" = params ] && exit 0
