@@ -49,7 +49,8 @@ $(BUILD)/obj/test_model.o: $(MODEL)/tests/test_model.cpp
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $(STD) -I$(MODEL) -I$(EIGEN) -MMD -MP -c -o $@ $<
 
-$(VERILATED)/libVlabon_ctrl.a $(VERILATED)/libverilated.a: $(RTL)
+# one Verilator run makes both libraries, so under make -j it must run once
+$(VERILATED)/libVlabon_ctrl.a $(VERILATED)/libverilated.a &: $(RTL)
 	@mkdir -p $(VERILATED)
 	$(VERILATOR) --cc --build -j 1 -O2 -Wno-fatal --top-module labon_ctrl --Mdir $(VERILATED) \
 	  -CFLAGS "-O2" $(RTL)

@@ -1,6 +1,6 @@
 # Loop bench: the spur reads the settling tail
 
-The settling run's spur is the reference tone of vctrl over the last 24 locked cycles. vctrl is still moving there, on the slow R2 C2 mode after the phase step, and a ramp over a whole number of reference cycles has its own component at the reference frequency. So the figure carries the tail's slope as well as the ripple.
+The settling run's spur is the reference tone of vctrl over the last 24 locked cycles. The loop is still taking up the phase step there, on the slow R2 C2 mode, and each reference edge still finds 70 to 170 ps of phase error.
 
 This showed when the run was to be cut from 40 locked cycles to 30, because static phase is no longer printed. The CI waveforms of d06f323 were cut at the shorter run's end and measured again:
 
@@ -10,6 +10,6 @@ This showed when the run was to be cut from 40 locked cycles to 30, because stat
 | ss | -65.0 | -61.3 | -59.4 |
 | ff | -54.9 | -48.0 | -45.7 |
 
-The locked counts stay at 20 or more in each case, but the spur is not a settled value at any of these lengths, so the run keeps its 40 cycles and the figure stays comparable with earlier runs. The step mismatch at ss also takes its largest gap at the run's last edge (7.34 %, against 6.72 % with 30 cycles).
+The measurement already fits an offset and a slope together with the tone, so the drift of vctrl is not what moves the figure. The ripple itself follows the phase error, because every edge's pump pulse is as long as the error. At tt the tone over edges 30 to 54, 40 to 64 and 50 to 74 is 0.61, 0.35 and 0.21 mV, where the mean phase error is 280, 168 and 110 ps, about 2 mV of ripple a nanosecond of error each time. So the figure falls as the loop settles, and the one printed is larger than the locked spur would be.
 
-The fix belongs in the spur measurement, which should take the linear trend (or the tail's fit) out of vctrl before it reads the tone. With that in place the run can end 24 cycles after lock, which the lock rows' 20 cycles also fit inside.
+The run keeps its 40 cycles, so the figure stays comparable with earlier runs and keeps its margin against the row. The step mismatch at ss also takes its largest gap at the run's last edge (7.34 %, against 6.72 % with 30 cycles).
