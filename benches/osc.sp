@@ -25,6 +25,22 @@ Xtap op3 on3 ib_tap vdd 0 labon_tapload
 * tap 0's swing as a node, for the breakpoints below
 Evd vd 0 op0 on0 1
 
+* The first swings kick ib_ring and the four tap-load bias lines by up to 1.5 mV, and they take
+* some 30 ns to creep back. Each is held on 100 pF at its operating point, which is within 0.05 mV
+* of its running average, until the first rising crossing after start-up.
+Shold ib_ring ib_ring_held hold 0 holdswitch
+Chold ib_ring_held 0 100p
+Sholdi ib_bufi ib_bufi_held hold 0 holdswitch
+Choldi ib_bufi_held 0 100p
+Sholdq ib_bufq ib_bufq_held hold 0 holdswitch
+Choldq ib_bufq_held 0 100p
+Sholdd ib_div ib_div_held hold 0 holdswitch
+Choldd ib_div_held 0 100p
+Sholdt ib_tap ib_tap_held hold 0 holdswitch
+Choldt ib_tap_held 0 100p
+Vhold hold 0 1
+.model holdswitch sw vt=0.5 vh=0.1 ron=10 roff=1e15
+
 .options method=trap
 
 * The balanced DC point is a solution that ngspice can sit on for good, so each run
@@ -56,23 +72,15 @@ while k < 8
     let vrun = vlist[j]
     alterparam vc = $&vrun
     reset
+    alter vhold dc = 1
 
-* The run pauses at start-up, at the end of the settling wait and at each rising crossing
-* after it, and ends at the sixth, so it simulates no more than the periods it times.
+* The run pauses at start-up and at every rising crossing after it. It lets the holds go at the
+* first crossing, skips one period, times the next four and ends at their last crossing.
     let rises = 0
+    let tfrom = 0
     stop when vd > 0.4
     tran 20p $&tstop 0 20p
     delete all
-    let tnow = time[length(time) - 1]
-    if tnow < tstop
-      meas tran tgo when vd=0.4 rise=1
-* five periods timed from 10 ns after start-up, while ib_ring still recovers from the start-up
-* kick, so fast bands read up to about 0.2 % low (the drift bench holds ib_ring instead)
-      let tfrom = tgo + 10e-9
-      stop when time > $&tfrom
-      resume
-      delete all
-    end
     while rises < 6
       let tnow = time[length(time) - 1]
       if tnow >= tstop
@@ -89,12 +97,16 @@ while k < 8
       resume
       delete all
       let rises = rises + 1
+      if rises = 1
+        alter vhold dc = 0
+        let tfrom = time[length(time) - 1]
+      end
     end
     let tnow = time[length(time) - 1]
     if tnow < tstop
       meas tran t1 when vd=0 rise=1 from=$&tfrom
-      meas tran t6 when vd=0 rise=6 from=$&tfrom
-      let per = (t6 - t1)/5
+      meas tran t5 when vd=0 rise=5 from=$&tfrom
+      let per = (t5 - t1)/4
     end
     destroy all
     if per > 0
