@@ -2,7 +2,7 @@
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
 
-.PHONY: all meas meas-test model model-test loop loop-behav logic logic-test logic-tables icp-table plots times test clean
+.PHONY: all meas meas-test model model-test loop loop-behav logic logic-test drive-fit-test logic-tables icp-table plots times test clean
 
 all: meas model
 
@@ -39,6 +39,10 @@ logic:
 logic-test:
 	bash benches/logic/test.sh
 
+# the buffer drive table's fit (benches/drive_fit.py writes the tables in buf.sp and duty.sp)
+drive-fit-test:
+	python3 benches/drive_fit.py --test
+
 # the logic bench's parameter files at tt, ss, ff and ff at 125 C, from the model bench's block
 # decks (ngspice, six to ten CPU-minutes a corner); the files are committed under tests/cases/logic
 logic-tables: model
@@ -57,7 +61,7 @@ times:
 	bash benches/run_times.sh build/signoff/labon
 
 # every test: the measurement and model tests, then sign-off on each configuration
-test: meas meas-test model model-test
+test: meas meas-test model model-test drive-fit-test
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
