@@ -23,7 +23,7 @@ ref_in --[refbuf]-- ref --+---------------------------+
 ## Results
 
 Every figure below comes from `signoff run signoff/labon.toml` as CI ran it on a clean clone of
-commit d06f323 (the run times below), on the schematics with estimated wire loads. Nothing is
+commit 4ffeed4 (the run times below), on the schematics with estimated wire loads. Nothing is
 drawn yet, so no figure is from an extracted layout. The source column says whether a figure
 comes from the transistor schematic or from the C++ loop model, whose parameters the model bench
 measures on the schematic blocks at the same corner.
@@ -43,23 +43,23 @@ within 0.1 % of 800 MHz. Duty is after trim unless the row says otherwise.
 
 | row | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
-| range_low | osc.cover_lo_mhz | at most 600 MHz | 387.2 | 303.5 | 538.5 | osc bench, schematic |
-| range_high | osc.cover_hi_mhz | at least 800 MHz | 1059.3 | 829.7 | 1407.0 | osc bench, schematic |
-| band_overlap | osc.overlap_min_pct | at least 10 % | 74.4 | 66.1 | 77.4 | osc bench, schematic |
+| range_low | osc.cover_lo_mhz | at most 600 MHz | 387.5 | 303.7 | 538.6 | osc bench, schematic |
+| range_high | osc.cover_hi_mhz | at least 800 MHz | 1060.1 | 830.4 | 1407.9 | osc bench, schematic |
+| band_overlap | osc.overlap_min_pct | at least 10 % | 74.3 | 66.0 | 77.4 | osc bench, schematic |
 | quadrature | quad.spacing_deg, worst of 10 samples | 86 to 94 deg | 89.5 to 90.8 | 89.5 to 90.7 | 89.6 to 91.0 | ring with its four tap loads at 600 and 800 MHz, schematic |
-| duty_after_trim | duty.duty_pct, 10 samples | 48 to 52 % | 50.2 to 50.5 | 49.9 to 50.5 | 50.0 to 50.6 | I output after the detector-driven trim, schematic |
-| (before trim) | duty.duty_untrimmed_pct, 10 samples | | 46.9 to 53.8 | 48.3 to 54.7 | 46.2 to 52.8 | the same runs at mid code |
-| ref_spur | loop.spur_dbc | at most -35 dBc at ss | (-60.1) | -65.0 | (-54.9) | settling run, last 24 locked cycles, schematic; judged at ss |
-| bandwidth_low | model.bw_min_mhz | at least 1 MHz | 1.31 | 1.07 | 1.44 | model, every N and band, at the code the logic's table gives |
-| bandwidth_high | model.bw_max_mhz | at most 4 MHz | 3.31 | 1.91 | 3.92 | model, every N and band |
-| phase_margin | model.pm_min_deg | at least 50 deg | 57.5 | 60.8 | 56.4 | model, every N and band |
-| lock_time | model.lock_time_us | at most 15 us | 7.00 | 8.18 | 6.66 | model, cold start, every N and 8 phases |
+| duty_after_trim | duty.duty_pct, 10 samples | 48 to 52 % | 50.2 to 50.7 | 50.1 to 50.6 | 50.1 to 50.6 | I output after the detector-driven trim, schematic |
+| (before trim) | duty.duty_untrimmed_pct, 10 samples | | 46.7 to 53.7 | 47.2 to 54.7 | 46.2 to 52.7 | the same runs at mid code |
+| ref_spur | loop.spur_dbc | at most -35 dBc at ss | (-60.1) | -64.8 | (-54.7) | settling run, last 24 locked cycles, schematic; judged at ss |
+| bandwidth_low | model.bw_min_mhz | at least 1 MHz | 1.26 | 1.05 | 1.39 | model, every N and band, at the code the logic's table gives |
+| bandwidth_high | model.bw_max_mhz | at most 4 MHz | 3.27 | 1.90 | 3.90 | model, every N and band |
+| phase_margin | model.pm_min_deg | at least 50 deg | 57.6 | 60.7 | 56.0 | model, every N and band |
+| lock_time | model.lock_time_us | at most 15 us | 7.08 | 8.16 | 6.72 | model, cold start, every N and 8 phases |
 | jitter | model.jitter_ps | at most 12 ps at tt | | | | pending: the noise estimate is not built |
-| power | loop.power_mw | at most 14 mW at tt | 6.90 | | | transistor run at 800 MHz (800.33 MHz over its last 8 locked cycles), schematic |
-| lock_typical, lock_corners | loop.locked_cycles | at least 20 | 45 | 56 | 37 | settling run (74, 87 and 61 cycles), schematic blocks around the behavioural ring and divider |
+| power | loop.power_mw | at most 14 mW at tt | 6.90 | | | transistor run at 800 MHz (800.06 MHz over its last 8 locked cycles), schematic |
+| lock_typical, lock_corners | loop.locked_cycles | at least 20 | 45 | 56 | 38 | settling run (74, 87 and 61 cycles), schematic blocks around the behavioural ring and divider |
 | tran_lock | loop.tran_locked_cycles | at least 10 | 10 | 10 | 10 | transistor run, N = 16, schematic |
-| tran_correction | loop.tran_kick_agree_share | 1 | 1 (9 edges) | 1 (10) | 1 (1) | transistor run, edges with 60 ps or more of phase error |
-| model_agreement | loop.step_mismatch_pct | at most 20 % | 6.64 | 7.34 | 7.17 | model against the settling run's step, same preset |
+| tran_correction | loop.tran_kick_agree_share | 1 | 1 (6 edges) | 1 (9) | 1 (1) | transistor run, edges with 60 ps or more of phase error |
+| model_agreement | loop.step_mismatch_pct | at most 20 % | 6.63 | 7.34 | 6.66 | model against the settling run's step, same preset |
 | logic_bench | logic.failures | 0 | **3** of 47 cases | | | logic bench around the model, tables of tt, ss and ff |
 | impossible_search | logic.impossible_search_flagged | at least 1 | 6 | | | logic bench around the model |
 | reset_known | logic.reset_x_outputs | 0 | 0 | | | Icarus reset test, RTL (and 0 on the synthesised netlist) |
@@ -76,12 +76,13 @@ the first phase error reaches 1.0 to 1.6 ns at some N at each corner, and 4.3 ns
 N = 16, against 1 ns. The loop's static phase error is not given: after the step the slow R2 C2
 mode still moves the settling run's tail by more than 2 ps across the averaging window, and no
 single exponential fits it stably, so the bench prints no figure rather than a biased one. In
-the transistor run the phase error moves from the planted +104 ps to -176 ps at tt and to
--396 ps at ss over the ten cycles, still inside the lock window, as the loop takes up the
-preset's frequency error (at tt the ring runs about 0.1 % fast at the preset vctrl). One known
-cause is that the shared ring sweep times its periods while the ring's bias still recovers from
-start-up, which reads fast bands up to about 0.2 % low (pending `ring_sweep_startup`). At ff
-the error settles near +12 ps, so only the first edge reaches the 60 ps of tran_correction.
+the transistor run the phase error moves from the planted +106 ps to -80 ps at tt and to
+-279 ps at ss over the ten cycles, still inside the lock window, as the loop takes up what is
+left of the preset's frequency error. At ff it ends at +35 ps, so only the first edge reaches
+the 60 ps of tran_correction. The ring sweeps hold the ring's and the tap loads' bias lines
+through start-up and time four periods after release; bands with a low bit still read up to
+0.12 % slow there, because their capacitors' lower plates creep back from the start-up step
+for hundreds of ns (own pending row `ring_band_plates`).
 
 The blocks' own benches add rows of the project's own: divider ratio for every N, pump current,
 code ratios, mismatch, Icp R2 and settling in the pump, bias currents and settling in their
@@ -150,28 +151,31 @@ logic's pump code table from the model over those files), `make loop-behav` and 
 
 ### Run times
 
-On this project's 8-core machine, `.ci/run` on a clean clone with an empty HOME took 2184 s of
-wall time (36.4 minutes) and 183.2 CPU-minutes, as it prints at its end; the run before the
-benches were sized from what they measure took 478.7. `make test` ends with the table below
-(`benches/run_times.sh`), which adds up each run folder's wall time; every run is one
-single-threaded process, eight at a time on eight cores, so a run's wall time is its CPU time
-plus what the others took from it (the loop's settling run took 173 CPU-seconds at tt in a run outside CI
-and 259 in CI). Most deck benches also print their own `cpu_s` or `elapsed_s`.
+On this project's 8-core machine, `.ci/run` on a clean clone with an empty HOME took 1895 s of
+wall time (31.6 minutes) and 158.4 CPU-minutes, as it prints at its end (183.2 the run before,
+and 478.7 before the benches were sized from what they measure). `make test` ends with the
+table below (`benches/run_times.sh`), which adds up each run folder's wall time; every run is
+one single-threaded process, eight at a time on eight cores, so a run's wall time is its CPU
+time plus what the others took from it (the loop's settling run took 173 CPU-seconds at tt in a
+run outside CI and 227 in CI). Most deck benches also print their own `cpu_s` or `elapsed_s`,
+and the loop and model benches print the CPU seconds of each deck.
 
 | bench | runs | minutes |
 |---|---|---|
-| loop (sweeps, model blocks, settling run, transistor run) | 3 | 51.3 |
-| duty (trim search, 10 samples a corner) | 30 | 29.5 |
-| quad (10 samples a corner) | 30 | 12.8 |
-| model, and the R2 fault | 6 | 32.7 |
-| osc, and the two band-bit faults | 9 | 16.2 |
-| drift | 3 | 8.6 |
-| div, cp, bias, pfd, det, buf, refbuf | 49 | 29.9 |
+| loop (sweeps, model blocks, settling run, transistor run) | 3 | 47.4 |
+| duty (trim search, 10 samples a corner) | 30 | 30.4 |
+| quad (10 samples a corner) | 30 | 15.7 |
+| model, and the R2 fault | 6 | 19.7 |
+| osc, and the two band-bit faults | 9 | 9.5 |
+| drift | 3 | 10.2 |
+| div, cp, bias, pfd, det, buf, refbuf | 49 | 26.0 |
 | logic, and the search-direction fault | 2 | 1.6 |
 
-A 2-core machine as fast as this one would take about 95 minutes; one twice as slow would need
-about three hours, past the 120 minutes that CI must end in there, so `ci_budget` stays in
-`signoff/pending`.
+The transistor run (395 to 483 CPU-seconds a corner), the settling run (227 to 280) and the 30
+duty searches (about a CPU-minute each) are the floor of this list, because each is the length
+the figure it gives needs. A 2-core machine as fast as this one would take about 80 minutes;
+one twice as slow would need about 160, past the 120 minutes that CI must end in there, so
+`ci_budget` stays in `signoff/pending`.
 
 ## Repository
 
