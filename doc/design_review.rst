@@ -130,7 +130,7 @@ the shortest run that shows it, where the part exists.
      - The drift bench (row ``band_drift``) chooses the band at each end of the temperature
        and supply ranges, freezes it, and measures the reach left at all the others for
        targets from 600 to 800 MHz. With the compensated ring current (finding 12) and the
-       present buffers it gives 5.44, -1.87 and 6.21 % at tt, ss and ff (CI run of d06f323,
+       present buffers it gives 5.44, -1.87 and 6.21 % at tt, ss and ff (CI run of 4ffeed4,
        schematic); ss stands in ``signoff/pending``.
    * - 10
      - The end-code rule sets cal_fail on targets the end band can reach. At ff band 7 runs
@@ -183,7 +183,7 @@ waveforms from a whole CI run. The plan was revised where a finding touched it.
        or less over temperature at each corner. The ring's fixed tail is 12 times ib and its
        vctrl branch W 3 um with 0.9 kohm of degeneration.
      - ``band_drift`` at tt, ss and ff: 5.44, -1.87 and 6.21 % of reach left (CI run of
-       d06f323, schematic; the bench now times settled periods, see the failure note on the
+       4ffeed4, schematic; the bench now times settled periods, see the failure note on the
        drift bench's bias kick). It was 6.05, 1.21 and 1.31 % before the output buffers' input
        stage grew; ss now stands in ``signoff/pending``. The project row ``ring_drift`` (at
        most 6 % at a fixed band and vctrl) is 5.68 and 3.38 % at tt and ff and 8.63 % at ss
@@ -227,20 +227,25 @@ waveforms from a whole CI run. The plan was revised where a finding touched it.
      - Faster mirrors with source degeneration at twice the tail current (160 uA), an lvt
        pair at L 0.35 um, and the kit's ``mult`` on every multi-finger device, because the kit
        scales mismatch by ``mult`` and not by ``m``.
-     - Row ``duty_untrimmed`` (sigma over 10 samples, at most 2 %): 0.85, 0.91 and 0.78 % at
-       tt, ss and ff. The duty bench, 10 samples at every corner.
+     - Row ``duty_untrimmed`` (sigma over 10 samples, at most 2 %) in the duty bench, 10
+       samples at every corner: 2.26, 2.45 and 2.09 % at tt, ss and ff (CI run of 4ffeed4),
+       so it stands in ``signoff/pending``. Every CI run since these mirrors went in has read
+       2.1 to 2.5 %; the 0.78 to 0.91 % of the block's own design runs did not carry over.
    * - 17
      - The buffer bench drove a fixed 1.3 V common mode, above the ring's own. Driven by the
        ring at ss and -40 C the buffer sat at 53.9 % at mid code and code 0 reached only
        46.8 %.
      - Blocks duty_after_trim at a crossing.
      - The buf and duty benches drive the buffer from a table of the ring's own common
-       mode, differential swing and crossing slope for the corner and temperature (measured by
-       ``benches/ringdrive.sp``), and the buf rows run at -40 and 125 C.
-     - buf rows at both temperature ends at every corner. The trim's reach rows miss at the
-       crossings (code 0 reaches 47.9 % at ss and -40 C, code 63 54.5 % at ff and 125 C) and
-       stand in ``signoff/pending`` with three recorded attempts. The drive table was measured
-       on the ring before its tail was compensated (pending ``duty_drive_table``).
+       mode, fundamental and third harmonic for the corner and temperature, measured by
+       ``benches/ringdrive.sp`` on the present ring with its last stage driven by the fitted
+       tones until tap 0 settles, and written into both benches by ``benches/drive_fit.py``.
+       The buf rows run at -40 and 125 C.
+     - buf rows at both temperature ends at every corner. The trim's reach rows, now set
+       from four times the untrimmed sigma's 2 % limit plus the mid-code shift (code 0 at most
+       38 %, code 63 at least 62 %), miss: code 0 reaches 40.6 to 47.9 % (worst at ss and
+       -40 C) and code 63 54.1 to 59.1 % (worst at ff and 125 C) in the CI run of 4ffeed4.
+       They stand in ``signoff/pending`` with three recorded attempts.
    * - 18
      - The detector rows only showed +-2 % decisions from mid-rail without mismatch, and the
        detector's RC settled in 0.86 us against the planned 320 ns a bit.
@@ -264,11 +269,11 @@ waveforms from a whole CI run. The plan was revised where a finding touched it.
        cycles, at a largest step of 50 ps, whose phase errors lay within 12.5 ps of a 25 ps
        run over the whole step at tt (100 ps was 96 ps off). The transistor run closes the whole transistor loop at N = 16 for ten counted
        reference cycles, started in lock with fb 100 ps late. Each figure names its run.
-     - The loop bench at tt, ss and ff in CI (run of d06f323): rows ``lock_typical``,
+     - The loop bench at tt, ss and ff in CI (run of 4ffeed4): rows ``lock_typical``,
        ``lock_corners``, ``model_agreement`` and ``ref_spur`` from the settling run,
        ``tran_lock``, ``tran_correction`` and ``power`` from the transistor run. The settling
-       run took 259, 293 and 223 CPU-seconds at tt, ss and ff, the transistor run 415, 369
-       and 471, and the whole bench 998, 1000 and 1066, eight runs beside it on 8 cores.
+       run took 227, 280 and 233 CPU-seconds at tt, ss and ff, the transistor run 451, 395
+       and 483, and the whole bench 905, 909 and 1007, eight runs beside it on 8 cores.
    * - 20
      - ``static_phase_ps`` averaged the last 20 cycles of a tail still moving about 1 ps a
        cycle, so the stretch row's -47 ps at ss was an artefact of the run's length.

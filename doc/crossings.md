@@ -113,7 +113,9 @@ and 58 % at every crossing except code 63 at ss and -40 C. These rows already mi
 sign-off corners and stand among the open items, with three recorded attempts. The crossing
 figures lie inside the spread recorded there (41.5 to 47.9 % for code 0, 54.5 to 59.1 % for
 code 63), so the crossings add no new case. The figure at ss and -40 C is the same point as the
--40 C end that CI runs at ss.
+-40 C end that CI runs at ss. The rows have since been set to 38 % and 62 %, four times the
+untrimmed sigma's 2 % limit plus the mid-code shift, and the buffer's drive table was measured
+again on the present ring; these crossing runs predate both.
 
 **Band drift and ring drift at ss with passives low.** The drift bench misses both rows
 (-1.37 % against at least 0 %, 7.54 % against at most 6 %). Both rows already miss at ss with
