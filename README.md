@@ -23,7 +23,7 @@ ref_in --[refbuf]-- ref --+---------------------------+
 ## Results
 
 Every figure below comes from `signoff run signoff/labon.toml` as CI ran it on a clean clone of
-commit 4ffeed4 (the run times below), on the schematics with estimated wire loads. Nothing is
+commit 8e8a1e5 (the run times below), on the schematics with estimated wire loads. Nothing is
 drawn yet, so no figure is from an extracted layout. The source column says whether a figure
 comes from the transistor schematic or from the C++ loop model, whose parameters the model bench
 measures on the schematic blocks at the same corner.
@@ -151,30 +151,31 @@ logic's pump code table from the model over those files), `make loop-behav` and 
 
 ### Run times
 
-On this project's 8-core machine, `.ci/run` on a clean clone with an empty HOME took 1895 s of
-wall time (31.6 minutes) and 158.4 CPU-minutes, as it prints at its end (183.2 the run before,
-and 478.7 before the benches were sized from what they measure). `make test` ends with the
+On this project's 8-core machine, `.ci/run` on a clean clone with an empty HOME took 1739 s of
+wall time (29.0 minutes) and 152.2 CPU-minutes, as it prints at its end (183.2 before the ring
+sweeps held their bias through start-up and the model bench took fewer points, and 478.7 before
+the benches were sized from what they measure). `make test` ends with the
 table below (`benches/run_times.sh`), which adds up each run folder's wall time; every run is
 one single-threaded process, eight at a time on eight cores, so a run's wall time is its CPU
 time plus what the others took from it (the loop's settling run took 173 CPU-seconds at tt in a
-run outside CI and 227 in CI). Most deck benches also print their own `cpu_s` or `elapsed_s`,
+run outside CI and 227 in the CI run of 4ffeed4). Most deck benches also print their own `cpu_s` or `elapsed_s`,
 and the loop and model benches print the CPU seconds of each deck.
 
 | bench | runs | minutes |
 |---|---|---|
-| loop (sweeps, model blocks, settling run, transistor run) | 3 | 47.4 |
-| duty (trim search, 10 samples a corner) | 30 | 30.4 |
-| quad (10 samples a corner) | 30 | 15.7 |
-| model, and the R2 fault | 6 | 19.7 |
-| osc, and the two band-bit faults | 9 | 9.5 |
-| drift | 3 | 10.2 |
-| div, cp, bias, pfd, det, buf, refbuf | 49 | 26.0 |
-| logic, and the search-direction fault | 2 | 1.6 |
+| loop (sweeps, model blocks, settling run, transistor run) | 3 | 43.8 |
+| duty (trim search, 10 samples a corner) | 30 | 29.0 |
+| quad (10 samples a corner) | 30 | 11.8 |
+| model, and the R2 fault | 6 | 20.1 |
+| osc, and the two band-bit faults | 9 | 8.5 |
+| drift | 3 | 8.1 |
+| div, cp, bias, pfd, det, buf, refbuf | 49 | 27.8 |
+| logic, and the search-direction fault | 2 | 1.5 |
 
-The transistor run (395 to 483 CPU-seconds a corner), the settling run (227 to 280) and the 30
+The transistor run (314 to 395 CPU-seconds a corner), the settling run (213 to 307) and the 30
 duty searches (about a CPU-minute each) are the floor of this list, because each is the length
-the figure it gives needs. A 2-core machine as fast as this one would take about 80 minutes;
-one twice as slow would need about 160, past the 120 minutes that CI must end in there, so
+the figure it gives needs. A 2-core machine as fast as this one would take about 76 minutes;
+one twice as slow would need about 150, past the 120 minutes that CI must end in there, so
 `ci_budget` stays in `signoff/pending`.
 
 ## Repository

@@ -4,4 +4,4 @@ The CI run of 19b37af took 478.7 CPU-minutes and 82.6 minutes of wall time on 8 
 
 The loop bench now uses the specification's two-run form: a settling run on the transistor reference buffer, detector, pump, filter and bias around a behavioural ring and divider fitted to the corner's sweep, and ten transistor cycles started in lock. The other benches were sized from what they measure: trim steps read at the detector's measured decision time, sample runs that stop at their last timed edge, ring periods timed once the ring's bias has settled, and tap loads on the buffers' input stage. Each change was compared with the old deck at tt, ss and ff (the failure notes on each bench's run time give the figures). The CI run of d06f323 took 183.2 CPU-minutes and 36.4 minutes of wall time on 8 cores. That meets 200 CPU-minutes, but a 2-core machine twice as slow would still need about three hours, so `ci_budget` stays in `signoff/pending`. The loop bench (51 CPU-minutes), the model bench with its R2 fault (33) and the 60 sample runs of duty and quad (42) are the largest parts left.
 
-A second pass held the ring's and the tap loads' bias lines through start-up in the ring sweeps and the osc bench, so that they time four periods right after release (35 to 45 % less a point, and closer to long runs), kept the model bench's fine ring points near the lock points only, widened the step ceilings of its divider, detector and window decks where the figures did not move, ran the detector bench's eight leads one after another on one detector, and swept two pump codes a sweep. The CI run of 4ffeed4 took 158.4 CPU-minutes and 31.6 minutes of wall time. What was tried and not kept is in the notes on the loop and model run times, the divider bench and the quad step cap. The rest is the length the figures need: ten transistor cycles at a 25 ps ceiling, the settling run to 40 locked cycles, and a CPU-minute a duty search.
+A second pass held the ring's and the tap loads' bias lines through start-up in the ring sweeps and the osc bench, so that they time four periods right after release (35 to 45 % less a point, and closer to long runs), kept the model bench's fine ring points near the lock points only, widened the step ceilings of its divider, detector and window decks where the figures did not move, ran the detector bench's eight leads one after another on one detector, and swept two pump codes a sweep. The CI runs of 4ffeed4 and 8e8a1e5 took 158.4 and 152.2 CPU-minutes and 31.6 and 29.0 minutes of wall time, with the same figures. What was tried and not kept is in the notes on the loop and model run times, the divider bench and the quad step cap. The rest is the length the figures need: ten transistor cycles at a 25 ps ceiling, the settling run to 40 locked cycles, and a CPU-minute a duty search.
