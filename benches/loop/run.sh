@@ -155,8 +155,8 @@ first_rise() {
 # pump, filter and bias stay transistors. The run is sized in reference cycles from the
 # crossover wc = Icp R2 Kvco / N at the preset: the step falls inside the lock window within about
 # 3 ln(step / window) / wc, and 40 locked cycles follow. The spur is read over the last 24 of
-# them, but vctrl still carries the slow tail's slope there, and with 30 cycles it read 4 to 7 dB
-# higher, so the run keeps all 40.
+# them. The pump pulses there are still as long as the tail's phase error, so the ripple falls as
+# the run goes on, and with 30 cycles the spur read 4 to 7 dB higher; the run keeps all 40.
 step_ns=3.3
 window_cycles=40
 r2_kohm=8.56
