@@ -145,6 +145,11 @@ foreach pair 0 1 2 3
   dc vclamp 0.45 1.25 0.2 vc0 0 $vdv $vdv
   let upall = -i(vprobeup)
   let dnall = i(vprobedn)
+  * the code split below takes five points a code
+  if length(upall) ne 10
+    echo "cp: the code pair sweep gave the wrong number of points"
+    quit 1
+  end
   foreach bit 0 1
     let first = 5*$bit
     let last = first + 4
