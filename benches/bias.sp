@@ -18,7 +18,9 @@ xdcp dcp dcp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ring in its slowest band at the bottom of the window, where its fixed tail carries most of the current
 Vctrl vctrl 0 0.45
 Vsupring vdd vddring 0
-Xring vctrl vdd vdd vdd dring op0 on0 op1 on1 op2 on2 op3 on3 vddring 0 labon_ring
+* bias_fast high, as the logic holds it from reset through the start wait
+Vfast fast 0 {vdd}
+Xring vctrl vdd vdd vdd dring op0 on0 op1 on1 op2 on2 op3 on3 vddring 0 fast labon_ring
 
 * A real ring starts from its own noise; a 100 ps kick after en stands in for it.
 Ikick 0 op0 pulse(0 20u 70n 20p 20p 100p 1)

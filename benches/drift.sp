@@ -13,7 +13,9 @@ Ven en 0 {vsup}
 Xbias en ib_ring ib_cp ib_bufi ib_bufq ib_div ib_tap vdd 0 labon_bias
 Rcp ib_cp 0 50k
 
-Xring vctrl b0 b1 b2 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd 0 labon_ring
+* bias_fast low, as the logic holds it from the search on; the operating point has charged the
+* ring's bias filter
+Xring vctrl b0 b1 b2 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd 0 0 labon_ring
 
 * Every tap carries the buffers' input stage. It loads the ring as labon_outbuf does at mid code
 * (row tap_load_match), and every frequency stays within 0.1 % of the buffer-loaded deck at tt,

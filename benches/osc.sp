@@ -13,7 +13,9 @@ Ven en 0 {vdd}
 Xbias en ib_ring ib_cp ib_bufi ib_bufq ib_div ib_tap vdd 0 labon_bias
 Rcp ib_cp 0 50k
 
-Xring vctrl b0 b1 b2 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd 0 labon_ring
+* bias_fast low, as the logic holds it from the search on; the operating point has charged the
+* ring's bias filter
+Xring vctrl b0 b1 b2 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd 0 0 labon_ring
 
 * Every tap carries the buffers' input stage, whose input capacitance the buf bench holds to the
 * buffer's. It gives the frequencies of the buffer-loaded ring within 0.06 % at 0.4 of the CPU time.

@@ -11,7 +11,9 @@ Ven en 0 {vdd}
 Xbias en ib_ring ib_cp ib_bufi ib_bufq ib_div ib_tap vdd 0 labon_bias
 Rcp ib_cp 0 50k
 
-Xring vctrl b0 b1 b2 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd 0 labon_ring
+* bias_fast low, as the logic holds it from the search on; the operating point has charged the
+* ring's bias filter
+Xring vctrl b0 b1 b2 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd 0 0 labon_ring
 
 * I and Q buffers at mid trim code, each into 100 fF
 Xbufi op0 on0 0 0 0 0 0 vdd ib_bufi clk_i vdd 0 labon_outbuf

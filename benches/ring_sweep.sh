@@ -14,7 +14,9 @@ Vb1 b1 0 {bit1*vdd}
 Vb2 b2 0 {bit2*vdd}
 xbias en ib_ring ib_cp ib_bufi ib_bufq ib_div ib_tap vdd 0 labon_bias
 Rcp ib_cp 0 50k
-xring vctrl b0 b1 b2 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd 0 labon_ring
+* bias_fast low, as the logic holds it from the search on; the operating point has charged the
+* ring's bias filter
+xring vctrl b0 b1 b2 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd 0 0 labon_ring
 * The three buffers are stood in for by their input stage, which loads the ring alike: at tt
 * bands 0, 3 and 7 ran within 0.03 % of the deck with labon_outbuf, at 0.4 of its CPU time.
 xtapi op0 on0 ib_bufi vdd 0 labon_tapload

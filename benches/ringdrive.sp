@@ -14,7 +14,9 @@ Vb2 b2 0 0
 Btemp temp 0 v=temper
 Xbias en ib_ring ib_cp ib_bufi ib_bufq ib_div ib_tap vdd 0 labon_bias
 Rcp ib_cp 0 50k
-Xring vctrl b0 b1 b2 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd 0 labon_ring
+* bias_fast low, as the logic holds it from the search on; the operating point has charged the
+* ring's bias filter
+Xring vctrl b0 b1 b2 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd 0 0 labon_ring
 Vsp1 sp1 0 sin({fcm} {fa1} 800e6 0 0 0)
 Vsp3 sp sp1 sin(0 {fa3} 2.4e9 0 0 0)
 Vsn1 sn1 0 sin({fcm} {fa1} 800e6 0 0 180)

@@ -1,5 +1,5 @@
 * labon_pll: the analog loop, every block wired as in the architecture
-.subckt labon_pll ref_in en b0 b1 b2 m4 a0 a1 icp0 icp1 icp2 hold hsel0 hsel1 div_rst
+.subckt labon_pll ref_in en b0 b1 b2 m4 a0 a1 icp0 icp1 icp2 hold hsel0 hsel1 div_rst bias_fast
 + ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2 tq3 tq4 tq5
 + clk_i clk_q ref fb win_up win_dn dhi_i dhi_q vdd vss
 
@@ -15,7 +15,7 @@ xlpf vcp vctrl vss labon_lpf
 xbias en ib_ring ib_cp ib_bufi ib_bufq ib_div ib_tap vdd vss labon_bias
 
 * ring and its four tap loads
-xring vctrl b0 b1 b2 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd vss labon_ring
+xring vctrl b0 b1 b2 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd vss bias_fast labon_ring
 xbufi op0 on0 ti0 ti1 ti2 ti3 ti4 ti5 ib_bufi clk_i vdd vss labon_outbuf
 xbufq op2 on2 tq0 tq1 tq2 tq3 tq4 tq5 ib_bufq clk_q vdd vss labon_outbuf
 xdivbuf op1 on1 vss vss vss vss vss vdd ib_div ck vdd vss labon_outbuf

@@ -36,14 +36,22 @@ Cw_s1 s1 vss 2.2f
 Cw_s2 s2 vss 2.2f
 .ends labon_ring_bank
 
-.subckt labon_ring vctrl b0 b1 b2 ib op0 on0 op1 on1 op2 on2 op3 on3 vdd vss
+.subckt labon_ring vctrl b0 b1 b2 ib op0 on0 op1 on1 op2 on2 op3 on3 vdd vss bias_fast
 XD ib ib vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes ib, 20 uA
 
+* tail gate filter
+* The frequency follows this line about five times harder than vctrl, so the bias block's noise is
+* filtered here, 40 kHz against a loop bandwidth of 1 to 4 MHz. bias_fast shorts the resistor from
+* start until the search, so the capacitor charges inside the start wait.
+XRF ib nbias vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm
+XCF nbias vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 m=10 $ 20 pF
+XSF ib bias_fast nbias vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass, 2 kohm against 200 kohm
+
 * ring, crossed at stage 0
-XS0 on3 op3 op0 on0 ib vctrl vdd vss labon_ring_stage
-XS1 op0 on0 op1 on1 ib vctrl vdd vss labon_ring_stage
-XS2 op1 on1 op2 on2 ib vctrl vdd vss labon_ring_stage
-XS3 op2 on2 op3 on3 ib vctrl vdd vss labon_ring_stage
+XS0 on3 op3 op0 on0 nbias vctrl vdd vss labon_ring_stage
+XS1 op0 on0 op1 on1 nbias vctrl vdd vss labon_ring_stage
+XS2 op1 on1 op2 on2 nbias vctrl vdd vss labon_ring_stage
+XS3 op2 on2 op3 on3 nbias vctrl vdd vss labon_ring_stage
 
 * band bank, the same on all eight outputs
 XBP0 op0 b0 b1 b2 vss labon_ring_bank
@@ -65,6 +73,7 @@ Cw_on2 on2 vss 8f
 Cw_op3 op3 vss 8f
 Cw_on3 on3 vss 8f
 Cw_ib ib vss 10f
+Cw_nbias nbias vss 10f
 Cw_vctrl vctrl vss 10f
 Cw_b0 b0 vss 12f
 Cw_b1 b1 vss 12f

@@ -119,7 +119,8 @@ Va1 a1 0 {$a1*vdd}
 Va0 a0 0 {$a0*vdd}
 Vti ti5 0 {vdd}
 Vtq tq5 0 {vdd}
-xpll ref_in en b0 b1 b2 m4 a0 a1 icp0 icp1 icp2 hold hsel0 hsel1 div_rst
+* bias_fast low: the run starts in lock, long after the search
+xpll ref_in en b0 b1 b2 m4 a0 a1 icp0 icp1 icp2 hold hsel0 hsel1 div_rst 0
 + 0 0 0 0 0 ti5 0 0 0 0 0 tq5
 + clk_i clk_q ref fb win_up win_dn dhi_i dhi_q vdd 0 labon_pll
 Cli clk_i 0 100f

@@ -172,7 +172,7 @@ Rrbufi rb_bufi 0 50k
 Rrbufq rb_bufq 0 50k
 Rrdiv rb_div 0 50k
 Rrtap rb_tap 0 50k
-xring vctrlop 0 vdd 0 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd 0 labon_ring
+xring vctrlop 0 vdd 0 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd 0 0 labon_ring
 
 .control
 set num_threads=1
