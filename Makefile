@@ -2,7 +2,7 @@
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
 
-.PHONY: all meas meas-test model model-test loop loop-behav logic logic-test drive-fit-test logic-tables icp-table plots times test clean
+.PHONY: all meas meas-test model model-test loop loop-behav logic logic-test drive-fit-test logic-tables icp-table plots jitter-plot times test clean
 
 all: meas model
 
@@ -55,6 +55,15 @@ icp-table: model
 # tuning curves and lock transient, from the last sign-off run
 plots:
 	python3 doc/plots/make_plots.py
+
+# the jitter estimate's phase noise by source at its worst point, from the model bench's files
+# at tt; JITTER_RUN names another folder holding params.txt and noise.txt
+JITTER_RUN ?= build/signoff/labon/spec/model/tt
+jitter-plot: model
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --user matplotlib
+	mkdir -p build/jitter
+	build/model/labon_model jitter $(JITTER_RUN)/params.txt $(JITTER_RUN)/noise.txt --spectrum build/jitter/spectrum_tt.txt
+	python3 doc/plots/phase_noise.py build/jitter/spectrum_tt.txt doc/plots/phase_noise_tt.png
 
 # wall time of each bench's runs in the last sign-off run
 times:

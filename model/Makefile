@@ -11,7 +11,7 @@ COMMON := -I$(ROOT)/common
 EIGEN ?= /usr/include/eigen3
 VERILATOR ?= verilator
 
-LIB_SOURCES := parameters.cpp curves.cpp linear.cpp analysis.cpp extract.cpp loop.cpp step.cpp lock.cpp
+LIB_SOURCES := parameters.cpp curves.cpp linear.cpp analysis.cpp extract.cpp loop.cpp step.cpp lock.cpp noise.cpp jitter.cpp
 LIB_OBJECTS := $(LIB_SOURCES:%.cpp=$(BUILD)/obj/%.o)
 
 # The logic is Verilated when its sources are there; without them lock runs fail plainly
@@ -29,6 +29,7 @@ endif
 
 BIN := $(BUILD)/labon_model
 TEST_BIN := $(BUILD)/test_model
+NOISE_TEST_BIN := $(BUILD)/test_noise
 CASES := $(ROOT)/tests/cases/model
 
 .PHONY: all test clean
@@ -41,11 +42,14 @@ $(BIN): $(BUILD)/obj/labon_model.o $(LIB_OBJECTS) $(LOGIC_OBJECTS)
 $(TEST_BIN): $(BUILD)/obj/test_model.o $(LIB_OBJECTS) $(LOGIC_OBJECTS)
 	$(CXX) $(CXXFLAGS) $(STD) -o $@ $^ -lpthread
 
+$(NOISE_TEST_BIN): $(BUILD)/obj/test_noise.o $(LIB_OBJECTS) $(LOGIC_OBJECTS)
+	$(CXX) $(CXXFLAGS) $(STD) -o $@ $^ -lpthread
+
 $(BUILD)/obj/%.o: $(MODEL)/%.cpp
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $(STD) $(COMMON) -I$(EIGEN) -MMD -MP -c -o $@ $<
 
-$(BUILD)/obj/test_model.o: $(MODEL)/tests/test_model.cpp
+$(BUILD)/obj/test_model.o $(BUILD)/obj/test_noise.o: $(BUILD)/obj/%.o: $(MODEL)/tests/%.cpp
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $(STD) -I$(MODEL) -I$(EIGEN) -MMD -MP -c -o $@ $<
 
@@ -64,10 +68,11 @@ $(BUILD)/obj/logic.o: $(MODEL)/logic.cpp $(VERILATED)/libVlabon_ctrl.a $(TABLE)/
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $(STD) $(LOGIC_FLAGS) -MMD -MP -c -o $@ $<
 
-test: $(BIN) $(TEST_BIN)
+test: $(BIN) $(TEST_BIN) $(NOISE_TEST_BIN)
 	@rm -rf $(BUILD)/test_work
 	@mkdir -p $(BUILD)/test_work
 	$(TEST_BIN) $(BIN) $(CASES) $(BUILD)/test_work
+	$(NOISE_TEST_BIN) $(BIN) $(CASES) $(BUILD)/test_work
 
 clean:
 	rm -rf $(BUILD)

@@ -2,7 +2,9 @@
 #include "command_line.hpp"
 #include "curves.hpp"
 #include "extract.hpp"
+#include "jitter.hpp"
 #include "lock.hpp"
+#include "noise.hpp"
 #include "parameters.hpp"
 #include "step.hpp"
 
@@ -26,8 +28,11 @@ const char* usage_text =
     "  labon_model step PARAMS --n N --band B --icp-code C --vctrl V --phase FILE [--release 5.1e-9]\n"
     "  labon_model lock PARAMS [--phases 8] [--limit 40e-6]\n"
     "  labon_model curve PARAMS --band B --from V0 --to V1 [--points 41]\n"
+    "  labon_model jitter PARAMS NOISE [--spectrum FILE]\n"
     "PARAMS is the parameter file the model bench writes from its block benches; filter\n"
-    "prints that file's filter lines from the measured admittances.\n"
+    "prints that file's filter lines from the measured admittances. NOISE is the noise file\n"
+    "of the ring and loop noise decks; --spectrum writes the worst point's output phase\n"
+    "noise by source in dBc/Hz.\n"
     "Figures go to stdout as 'name = value' lines. Exit status 1 means a figure could\n"
     "not be found, 2 a command line error, 3 a lock run that did not lock.\n";
 
@@ -216,6 +221,139 @@ int run_curve(const Options& options)
     return 0;
 }
 
+// The code the logic would choose, as analyse takes it
+int chosen_code(const Parameters& p, const Candidate& candidate)
+{
+    return logic_built() ? logic_code(candidate.band, candidate.count) : nearest_gain_code(p, candidate);
+}
+
+double decibels(double value)
+{
+    return value > 0.0 ? 10.0 * std::log10(value) : -INFINITY;
+}
+
+void write_spectrum(const std::string& path, const NoiseSources& noise, const LoopPoint& loop, int band)
+{
+    std::FILE* out = std::fopen(path.c_str(), "w");
+    if (!out)
+        throw ModelError(path + ": cannot write the spectrum file");
+    std::fprintf(out, "# output phase noise L = S_phi / 2 in dBc/Hz by source, from labon_model jitter (model)\n");
+    std::fprintf(out, "# worst point: n %d band %d, %.6g MHz\n", loop.ratio, band, loop.ratio * loop.fref * 1e-6);
+    std::fprintf(out, "offset_hz");
+    for (const char* name : source_names)
+        std::fprintf(out, " %s", name);
+    std::fprintf(out, " total\n");
+    for (double offset : offset_grid(jitter_low, jitter_high, jitter_per_decade)) {
+        SourceValues s = output_phase(noise, loop, offset);
+        double total = 0.0;
+        std::fprintf(out, "%.6e", offset);
+        for (double value : s) {
+            std::fprintf(out, " %.4f", decibels(value / 2));
+            total += value;
+        }
+        std::fprintf(out, " %.4f\n", decibels(total / 2));
+    }
+    if (std::fclose(out) != 0)
+        throw ModelError(path + ": the spectrum file could not be written in full");
+}
+
+// The band the search would pick for a frequency (count at vmid nearest 32) and Kvco there
+struct Measured {
+    int band = -1;
+    double vctrl = 0.0;
+    double kvco = 0.0;
+};
+
+Measured measured_point(const Parameters& p, double frequency)
+{
+    Measured chosen;
+    double distance = 0.0;
+    for (const auto& [band, points] : p.tuning) {
+        TuningCurve curve(points);
+        auto vctrl = curve.solve(frequency, p.window_low, p.window_high);
+        if (!vctrl)
+            continue;
+        std::printf("# band %d holds ring_hz at %.4f V, curve Kvco %.1f MHz/V\n", band, *vctrl,
+                    curve.slope(*vctrl) * 1e-6);
+        double away = std::fabs(std::log(curve.frequency(p.hold_mid) / frequency));
+        if (chosen.band < 0 || away < distance) {
+            chosen = {band, *vctrl, curve.slope(*vctrl)};
+            distance = away;
+        }
+    }
+    if (chosen.band < 0)
+        throw ModelError("no band holds ring_hz inside the control window, so the ring's noise was taken off every lock point");
+    return chosen;
+}
+
+int run_jitter(int argc, char** argv)
+{
+    std::vector<std::string> files;
+    std::string spectrum;
+    for (int i = 2; i < argc; ++i) {
+        std::string word = argv[i];
+        if (word == "--spectrum") {
+            if (!spectrum.empty())
+                throw UsageError("option --spectrum given twice");
+            if (i + 1 >= argc)
+                throw UsageError("option --spectrum needs a value");
+            spectrum = argv[++i];
+        } else if (word.rfind("--", 0) == 0) {
+            throw UsageError("unknown option " + word);
+        } else {
+            files.push_back(word);
+        }
+    }
+    if (files.size() != 2)
+        throw UsageError("jitter needs a parameter file and a noise file");
+    Parameters p = read_parameters(files[0]);
+    NoiseSources noise = read_noise(files[1]);
+
+    bool logic = logic_built();
+    std::printf("# jitter is an estimate: each source's .noise or impulse sensitivity through the linear loop, "
+                "never a noiseless transient\n");
+    std::printf("# the ring's device noise is moved from ring_hz as f^2 and the bias line's gain as f "
+                "(assumptions of the estimate)\n");
+    std::printf("# pump codes from %s\n", logic ? "labon_icp_table" : "the gain nearest nominal (no logic in this build)");
+    Measured measured = measured_point(p, noise.ring_frequency);
+    std::printf("# the search's band for ring_hz: %d at %.4f V\n", measured.band, measured.vctrl);
+
+    std::vector<OperatingPoint> points;
+    std::vector<JitterEstimate> estimates;
+    std::printf("#   n  band  code   f_mhz  kvco_mhz   ring_ps   bias_ps  vctrl_ps   pump_ps    ref_ps    buf_ps  total_ps\n");
+    for (const Candidate& candidate : candidates(p)) {
+        OperatingPoint point = operate(p, candidate, chosen_code(p, candidate));
+        JitterEstimate estimate = estimate_jitter(noise, loop_at(p, point));
+        std::printf("# %3d %5d %5d %7.1f %9.1f", candidate.ratio, candidate.band, point.code,
+                    estimate.frequency * 1e-6, candidate.kvco * 1e-6);
+        for (int s = 0; s < source_count; ++s)
+            std::printf(" %9.3f", estimate.seconds(Source(s)) * 1e12);
+        std::printf(" %9.3f\n", estimate.total_seconds() * 1e12);
+        points.push_back(point);
+        estimates.push_back(estimate);
+    }
+    std::size_t worst = worst_jitter(estimates);
+    double margin = ring_bias_margin_db(noise);
+    const JitterEstimate& at = estimates[worst];
+    const Candidate& where = points[worst].candidate;
+    if (!spectrum.empty())
+        write_spectrum(spectrum, noise, loop_at(p, points[worst]), where.band);
+
+    print("vctrl_gain_mhz_per_v", noise.vctrl_gain * 1e-6);
+    print("curve_kvco_mhz_per_v", measured.kvco * 1e-6);
+    print("jitter_ps", at.total_seconds() * 1e12);
+    print("jitter_ring_ps", at.seconds(ring_source) * 1e12);
+    print("jitter_bias_ps", at.seconds(bias_source) * 1e12);
+    print("jitter_vctrl_ps", at.seconds(vctrl_source) * 1e12);
+    print("jitter_pump_ps", at.seconds(pump_source) * 1e12);
+    print("jitter_reference_ps", at.seconds(reference_source) * 1e12);
+    print("jitter_buffer_ps", at.seconds(buffer_source) * 1e12);
+    std::printf("jitter_worst_n = %d\n", where.ratio);
+    std::printf("jitter_worst_band = %d\n", where.band);
+    print("ring_bias_margin_db", margin);
+    return 0;
+}
+
 int dispatch(int argc, char** argv)
 {
     std::string command = argv[1];
@@ -233,6 +371,8 @@ int dispatch(int argc, char** argv)
         return run_lock(Options(argc, argv, {"phases", "limit"}));
     if (command == "curve")
         return run_curve(Options(argc, argv, {"band", "from", "to", "points"}));
+    if (command == "jitter")
+        return run_jitter(argc, argv);
     throw UsageError("unknown command '" + command + "'");
 }
 
