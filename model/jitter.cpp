@@ -30,8 +30,8 @@ const std::array<const char*, source_count> source_names = {"ring", "bias", "vct
 // The ring's own noise is taken at ring_hz and moved to another lock point f as S_phi ~ f^2,
 // and the bias line's gain as K_bias ~ f. Both are assumptions of the estimate. The first holds
 // where the band bank sets f through the node capacitance at fixed swing, ISF and currents, so
-// that q_max goes as 1/f. The second holds where the line moves the frequency as a fixed share
-// of itself. Neither is measured at any point but ring_hz.
+// that q_max goes as 1/f. The second holds where a share of the line's current moves the frequency
+// by a fixed share of itself. Neither is measured at any point but ring_hz.
 double ring_device_phase(const NoiseSources& n, double offset, double frequency)
 {
     // Hajimiri and Lee: L = Gamma_rms^2 S_white / (2 q_max^2 w^2), flicker through Gamma_dc; S_phi = 2 L

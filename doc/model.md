@@ -69,6 +69,7 @@ and fb edge and every flag change, and its band, code, hold, div_rst and N act a
 | `labon_model point PARAMS --n N --band B --icp-code C` | the linear figures at one point and code |
 | `labon_model table PARAMS [PARAMS ...]` | for each band and count, the code whose gain is nearest nominal; over several files, the code whose worst gain over them lies nearest the middle of 0.6 to 1.45 (the logic's table, `make icp-table`) |
 | `labon_model curve PARAMS --band B --from V0 --to V1 [--points 41]` | the band's f(vctrl) as the model interpolates it, one "vctrl_v freq_hz" line a point; the loop bench's behavioural ring runs on it |
+| `labon_model jitter PARAMS NOISE [--spectrum FILE]` | the jitter estimate below, worst over every N and band |
 
 `benches/model/run.sh params` stops once `params.txt` is written, so a bench with its own
 transistor run can take the model's parameters from the same corner.
@@ -82,3 +83,99 @@ The step command starts from the same preset as the settling deck (vcp, c2top an
 the preset vctrl, hold off, div_rst held for one reference cycle and released at 20.1 ns) and places its first fb edge where the
 transistor run had it, so both answer the same step. Its figure is the largest gap between the
 two phase errors at the transistor run's reference edges, over the first one.
+
+## Jitter estimate
+
+`labon_model jitter` estimates the rms jitter from 10 kHz to 25 MHz offset. It takes the
+parameter file and a noise file written by the ring and loop noise decks, carries each source
+to the output through its own transfer function of the linear loop above (the exact filter and
+the sampling delay), and adds the sources in power. It is an estimate from impulse sensitivity
+and .noise, and no noiseless transient enters it.
+
+Every PSD is single-sided in SI units. Phase noise S_phi is in rad^2/Hz and L = S_phi / 2. For a
+source of frequency noise, K^2 S_v in Hz^2/Hz becomes S_phi = K^2 S_v / f^2 at offset f.
+
+### Noise file
+
+The file has the form of the parameter file (`key value` lines, and tables opened by
+`table NAME col ...` and closed by `end`), and the reader is as strict: an unknown, repeated,
+missing or unreadable entry fails, and so does a table asked for a value outside its span.
+Tables are interpolated log-log between their points.
+
+| entry | meaning |
+|---|---|
+| ring_hz | free-running frequency at which the ring's noise was taken (the lock point for 800 MHz) |
+| table ring_node kind count q_max_c gamma_rms gamma_dc | one row a node kind: how many such nodes, C_node x V_swing, and the effective ISF with the noise's modulation folded in |
+| table ring_current kind freq_hz white_a2_per_hz flicker_a2_per_hz | current noise into one node of that kind, thermal and flicker parts; the same frequencies for every kind |
+| bias_gain_hz_per_v | ring frequency per volt on the tails' filtered gate line |
+| table bias_voltage freq_hz v2_per_hz | .noise on that line (labon_bias, the ring's diode and the line's filter) |
+| vctrl_gain_hz_per_v | ring frequency per volt on vctrl, measured the same way |
+| table vctrl_voltage freq_hz v2_per_hz | open-loop noise on vctrl from the filter's resistors and the ring's input, pump outputs off |
+| pump_on_s | the pump's on-time per reference cycle in lock |
+| table pump_current freq_hz a2_per_hz | the pump's current noise into vcp with UP and DN both on |
+| ref_time_s, pfd_time_s, divider_time_s | rms time noise per edge added by the reference buffer, the detector and the divider (white) |
+| out_time_s | rms time noise per output edge added by one output buffer (white) |
+
+### Sources and their transfer functions
+
+G is the open-loop gain of the linear analysis at the operating point, Z the filter's
+transimpedance from vcp to vctrl, Kvco the curve's slope at the lock point, f_out = N fref, and
+T the pump's on-time.
+
+| source | its own phase noise | to the output |
+|---|---|---|
+| ring devices | sum over kinds of count (gamma_rms^2 S_white + gamma_dc^2 S_flicker) / (q_max^2 (2 pi f)^2) | \|1 / (1 + G)\|^2 |
+| ring bias line | K_bias^2 S_v / f^2 | \|1 / (1 + G)\|^2 |
+| vctrl | Kvco^2 S_v / f^2 | \|1 / (1 + G)\|^2 |
+| pump | Kvco^2 \|Z\|^2 T fref S_i / f^2 | \|1 / (1 + G)\|^2 |
+| reference buffer, detector, divider | (2 pi fref)^2 (sigma_ref^2 + sigma_pfd^2 + sigma_div^2) x 2 / fref | N^2 \|G / (1 + G)\|^2 |
+| output buffer | (2 pi f_out sigma_out)^2 x 2 / f_out | 1 |
+
+The ring's row is L = gamma_rms^2 S_i / (2 q_max^2 (2 pi f)^2) doubled into
+S_phi, with flicker current going through gamma_dc (Hajimiri and Lee, "A general theory of phase
+noise in electrical oscillators"). The pump reaches vcp only while UP and DN
+overlap, so its PSD is scaled by the on-time's share of the cycle, and its path is the same as
+(2 pi N / Icp)^2 |G / (1 + G)|^2 T fref S_i, low-passed like the reference. The time noise sources
+are sampled once a cycle, so a variance of (2 pi f sigma)^2 spreads flat over 0 to f / 2.
+
+The integral runs over 200 offsets a decade, and each step between two offsets is integrated
+exactly as a power law through its end values (a straight line where one is zero), so a flat or a
+1/f^n spectrum integrates without error. Then
+
+    sigma_t = sqrt(integral of S_phi from 10 kHz to 25 MHz) / (2 pi f_out)
+
+for each source and for their sum.
+
+### Worst point and assumptions
+
+The estimate runs at every candidate of the linear analysis (every N from 12 to 16 and every
+band that holds N x 50 MHz in the window), at the code the logic would choose, and reports the
+point with the largest total. The ring's noise is measured at ring_hz only, so two assumptions
+carry it to the other lock points:
+
+- the devices' S_phi goes as f^2, which holds where the band bank sets f through the node
+  capacitance at fixed swing, ISF and currents, so that q_max goes as 1/f;
+- the bias line's gain goes as f, which holds where a share of the line's current moves the
+  frequency by a fixed share of itself.
+
+The vctrl and pump terms use Kvco from the curve at each lock point, not vctrl_gain_hz_per_v.
+The command prints that measured gain beside the curve's slope at ring_hz on the band the search
+would pick, so the two can be compared. A noise file whose ring_hz no band holds inside the
+window fails.
+
+### Output
+
+| line | meaning |
+|---|---|
+| jitter_ps | total at the worst point |
+| jitter_ring_ps, jitter_bias_ps, jitter_vctrl_ps, jitter_pump_ps | each source at that point |
+| jitter_reference_ps | reference buffer, detector and divider together |
+| jitter_buffer_ps | one output buffer |
+| jitter_worst_n, jitter_worst_band | where the worst lies |
+| vctrl_gain_mhz_per_v, curve_kvco_mhz_per_v | the measured vctrl gain and the curve's slope at ring_hz |
+| ring_bias_margin_db | 10 log10 of the devices' over the bias line's free-running S_phi at 1 MHz, at ring_hz |
+
+The ring's budget asks for ring_bias_margin_db of at least 10 dB. Comment lines give every
+candidate's terms. `--spectrum FILE` writes the worst point's L in dBc/Hz for each source and the
+total against offset, and `make jitter-plot` draws it (`doc/plots/phase_noise.py`) from the model
+bench's folder at tt, or from the folder named by JITTER_RUN.
