@@ -6,7 +6,8 @@
 module labon_ctrl #(
   parameter int START_WAIT  = 64,
   parameter int PUMP_WAIT   = 248,
-  parameter int DECIDE_TIME = 25
+  parameter int DECIDE_TIME = 25,
+  parameter int REVERSE_WAIT = 50_000
 ) (
   input  logic       clk_ref,
   input  logic       rst_n,
@@ -29,6 +30,7 @@ module labon_ctrl #(
   output logic [5:0] trim_i,
   output logic [5:0] trim_q,
   output logic       track,
+  output logic       bias_fast,
   output logic       locked,
   output logic       lol,
   output logic       cal_fail,
@@ -370,7 +372,7 @@ module labon_ctrl #(
       decide_timer <= decide_timer + 5'd1;
   end
 
-  labon_trim trim_i_search (
+  labon_trim #(.REVERSE_WAIT(REVERSE_WAIT)) trim_i_search (
     .clk    (clk_ref),
     .rst_n  (rst_ref_n),
     .start  (trim_start),
@@ -381,7 +383,7 @@ module labon_ctrl #(
     .done   (done_i)
   );
 
-  labon_trim trim_q_search (
+  labon_trim #(.REVERSE_WAIT(REVERSE_WAIT)) trim_q_search (
     .clk    (clk_ref),
     .rst_n  (rst_ref_n),
     .start  (trim_start),
@@ -402,6 +404,7 @@ module labon_ctrl #(
   assign div_rst  = div_rst_q;
   assign locked   = locked_q & ~lost_fb;
   assign track    = locked;
+  assign bias_fast = state == IDLE || state == START;
   assign lol      = lol_flag | lost_fb;
   assign cal_fail = cal_fail_q;
   assign ref_lost = ref_lost_flag | lost_fb;

@@ -24,7 +24,7 @@ bool Snapshot::same_as(const Snapshot& o) const
 {
     return band == o.band && icp == o.icp && hold == o.hold && div_rst == o.div_rst && ratio == o.ratio &&
            locked == o.locked && lol == o.lol && cal_fail == o.cal_fail && ref_lost == o.ref_lost &&
-           ready == o.ready && trim_i == o.trim_i && trim_q == o.trim_q;
+           ready == o.ready && bias_fast == o.bias_fast && trim_i == o.trim_i && trim_q == o.trim_q;
 }
 
 Harness::Harness(int ratio)
@@ -144,6 +144,7 @@ Snapshot Harness::take(double t) const
     s.cal_fail = top_->cal_fail;
     s.ref_lost = top_->ref_lost;
     s.ready = top_->ready;
+    s.bias_fast = top_->bias_fast;
     s.trim_i = top_->trim_i;
     s.trim_q = top_->trim_q;
     return s;

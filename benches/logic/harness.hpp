@@ -30,6 +30,7 @@ struct Snapshot {
     bool cal_fail = false;
     bool ref_lost = false;
     bool ready = false;
+    bool bias_fast = false;
     int trim_i = 0;
     int trim_q = 0;
 

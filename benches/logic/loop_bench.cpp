@@ -510,9 +510,9 @@ void reset_mid_search(const Corner& corner)
         s.logic().pulse_reset(from, to);
         s.run_to(from + 1.5 * period);
         const Snapshot& during = s.logic().now();
-        c.check(during.hold && during.div_rst && !during.locked && during.band == 4,
-                format("in reset hold %d div_rst %d locked %d band %d", during.hold, during.div_rst, during.locked,
-                       during.band));
+        c.check(during.hold && during.div_rst && !during.locked && during.band == 4 && during.bias_fast,
+                format("in reset hold %d div_rst %d locked %d band %d bias_fast %d", during.hold, during.div_rst,
+                       during.locked, during.band, during.bias_fast));
         bool counted = false;
         for (const auto& r : s.logic().readbacks())
             counted |= r.time < from && r.address == bench::COUNT && r.value > 0;
@@ -542,11 +542,16 @@ void close_step(const Corner& corner)
     });
 }
 
-// duty of both outputs moving by 1.2 % while locked, after the trim set ready
+// Duty of both outputs moving by 1.2 % while locked, after the trim set ready. An output whose
+// move runs the way of its last tracking move must follow at once. The first tracking move at
+// balance goes up, so the output whose code must fall (I here) reverses it: that one must hold
+// its code for 1 ms from the move, then follow.
 void duty_moving(const Corner& corner)
 {
     run_case(format("duty_moving_%s", corner.name.c_str()), [&](Case& c) {
+        constexpr long reverse_wait_cycles = 50000;
         Session s(corner.p, 14);
+        const double reverse_wait = reverse_wait_cycles / s.p().fref;
         auto move_start = std::make_shared<double>(1.0);
         constexpr double shift = 1.2;
         constexpr double ramp = 4 * us;
@@ -558,19 +563,121 @@ void duty_moving(const Corner& corner)
         if (!ready)
             return;
         double locked = first(s.logic().trace(), [](const Snapshot& x) { return x.locked; });
+        double ready_time = first(s.logic().trace(), [](const Snapshot& x) { return x.ready; });
         *move_start = s.time() + 1 * us;
         auto error = [&](bool q) { return s.logic().duty(q, s.time()) - 50.0; };
+        auto near = [&](bool q) { return std::fabs(error(q)) <= 1.5 * s.logic().trim_step; };
         s.run_to(*move_start);
-        c.check(std::fabs(error(false)) <= 1.5 * s.logic().trim_step && std::fabs(error(true)) <= 1.5 * s.logic().trim_step,
-                format("duty off by %.2f and %.2f %% at ready", error(false), error(true)));
+        c.check(near(false) && near(true), format("duty off by %.2f and %.2f %% at ready", error(false), error(true)));
         int codes_before = s.logic().now().trim_i + 100 * s.logic().now().trim_q;
-        s.run_to(*move_start + ramp + 6 * us);
-        c.check(std::fabs(error(false)) <= 1.5 * s.logic().trim_step && std::fabs(error(true)) <= 1.5 * s.logic().trim_step,
-                format("duty off by %.2f and %.2f %% after the move", error(false), error(true)));
-        c.check(s.logic().now().trim_i + 100 * s.logic().now().trim_q != codes_before, "the trim did not move");
+
+        // each output's last tracking move before its duty moves, and the code step its move calls for
+        struct Output {
+            const char* name;
+            bool q;
+            int Snapshot::*code;
+            int needed;
+            double last = -1.0;
+            int last_step = 0;
+            bool held() const { return last_step != 0 && last_step != needed; }
+        };
+        Output outputs[2] = {{"trim_i", false, &Snapshot::trim_i, -1}, {"trim_q", true, &Snapshot::trim_q, 1}};
         const auto& trace = s.logic().trace();
+        for (Output& o : outputs)
+            for (std::size_t k = 1; k < trace.size(); ++k)
+                if (trace[k].time > ready_time && trace[k].*o.code != trace[k - 1].*o.code) {
+                    o.last = trace[k].time;
+                    o.last_step = trace[k].*o.code > trace[k - 1].*o.code ? 1 : -1;
+                }
+
+        s.run_to(*move_start + ramp + 6 * us);
+        for (const Output& o : outputs) {
+            if (o.held())
+                std::printf("# duty_moving %s: its move reverses the tracking move at %.3f us and waits\n", o.name,
+                            o.last / us);
+            else
+                c.check(near(o.q), format("%s: duty off by %.2f %% after the move", o.name, error(o.q)));
+        }
+
+        double end = *move_start + ramp;
+        for (const Output& o : outputs)
+            if (o.held())
+                end = std::max(end, o.last + reverse_wait);
+        s.run_to(end + 6 * us);
+        for (const Output& o : outputs) {
+            if (!o.held())
+                continue;
+            double reversed = -1.0;
+            for (std::size_t k = 1; k < trace.size(); ++k)
+                if (trace[k].time > o.last && trace[k].*o.code != trace[k - 1].*o.code) {
+                    reversed = trace[k].time;
+                    break;
+                }
+            long cycles = std::lround((reversed - o.last) * s.p().fref);
+            if (reversed < 0.0)
+                c.check(false, format("%s never reversed", o.name));
+            else
+                c.check(cycles >= reverse_wait_cycles,
+                        format("%s reversed %ld reference cycles after its last move", o.name, cycles));
+            c.check(near(o.q), format("%s: duty off by %.2f %% after the reversal wait", o.name, error(o.q)));
+        }
+        for (const Output& o : outputs)
+            if (!o.held())
+                c.check(near(o.q), format("%s: duty off by %.2f %% at the end", o.name, error(o.q)));
+        c.check(s.logic().now().trim_i + 100 * s.logic().now().trim_q != codes_before, "the trim did not move");
         c.check(!ever(trace, [](const Snapshot& x) { return !x.locked || x.lol; }, locked), "lock dropped");
         c.check(s.logic().now().ready, "ready dropped");
+    });
+}
+
+// Duty held for 2 ms after ready at a balance, half a trim step from a code on each side. The
+// tracking's first move is free and each reversal waits 1 ms from the move before it, so the
+// second reversal of a code falls just past the 2 ms.
+void duty_steady(const Corner& corner)
+{
+    run_case(format("duty_steady_%s", corner.name.c_str()), [&](Case& c) {
+        constexpr double held = 2e-3;
+        const int balance_i = 29;
+        const int balance_q = 34;
+        Session s(corner.p, 14);
+        s.logic().duty_i = [](double) { return 51.0; };
+        s.logic().duty_q = [](double) { return 49.0; };
+        bool ready = s.run_until(run_limit, [&] { return s.logic().now().ready || s.logic().now().cal_fail; });
+        c.check(ready && s.logic().now().ready, "ready never set");
+        if (!ready)
+            return;
+        double from = first(s.logic().trace(), [](const Snapshot& x) { return x.ready; });
+        s.run_to(from + held);
+
+        const auto& trace = s.logic().trace();
+        auto follow = [&](const char* name, int Snapshot::*code, int balance) {
+            int moves = 0;
+            int reversals = 0;
+            int last_step = 0;
+            int previous = -1;
+            bool outside = false;
+            for (const Snapshot& x : trace) {
+                if (x.time < from)
+                    continue;
+                int now = x.*code;
+                outside |= now != balance && now != balance + 1;
+                if (previous >= 0 && now != previous) {
+                    int step = now > previous ? 1 : -1;
+                    reversals += last_step != 0 && step != last_step;
+                    last_step = step;
+                    ++moves;
+                }
+                previous = now;
+            }
+            std::printf("# duty_steady %s: %d moves, %d reversals in %.1f ms from ready\n", name, moves, reversals,
+                        held / 1e-3);
+            c.check(reversals <= 1, format("%s reversed %d times", name, reversals));
+            c.check(!outside, format("%s left codes %d and %d", name, balance, balance + 1));
+        };
+        follow("trim_i", &Snapshot::trim_i, balance_i);
+        follow("trim_q", &Snapshot::trim_q, balance_q);
+        c.check(!ever(trace, [](const Snapshot& x) { return !x.locked || x.lol || !x.ready; }, from),
+                "lock or ready dropped");
     });
 }
 
@@ -697,6 +804,7 @@ int main(int argc, char** argv)
     for (const Corner& corner : corners)
         close_step(corner);
     duty_moving(tt);
+    duty_steady(tt);
     reference_stop(tt);
     bias_late(tt);
     bias_late(corners[1]);

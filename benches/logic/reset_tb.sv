@@ -28,6 +28,7 @@ module labon_ctrl_reset_tb;
   logic [5:0] trim_i;
   logic [5:0] trim_q;
   logic       track;
+  logic       bias_fast;
   logic       locked;
   logic       lol;
   logic       cal_fail;
@@ -37,30 +38,31 @@ module labon_ctrl_reset_tb;
   labon_ctrl dut (.*);
 
   // every output, one flag each
-  localparam int OUTPUTS = 16;
+  localparam int OUTPUTS = 17;
   logic [OUTPUTS-1:0] unknown;
   logic [OUTPUTS-1:0] ever_unknown;
 
   assign unknown = {
     $isunknown(reg_rdata), $isunknown(band), $isunknown(m4), $isunknown(a), $isunknown(icp),
     $isunknown(hold), $isunknown(hsel), $isunknown(div_rst), $isunknown(trim_i),
-    $isunknown(trim_q), $isunknown(track), $isunknown(locked), $isunknown(lol),
-    $isunknown(cal_fail), $isunknown(ref_lost), $isunknown(ready)
+    $isunknown(trim_q), $isunknown(track), $isunknown(bias_fast), $isunknown(locked),
+    $isunknown(lol), $isunknown(cal_fail), $isunknown(ref_lost), $isunknown(ready)
   };
 
   function automatic string output_name(int index);
     case (index)
-      15: return "reg_rdata";
-      14: return "band";
-      13: return "m4";
-      12: return "a";
-      11: return "icp";
-      10: return "hold";
-      9:  return "hsel";
-      8:  return "div_rst";
-      7:  return "trim_i";
-      6:  return "trim_q";
-      5:  return "track";
+      16: return "reg_rdata";
+      15: return "band";
+      14: return "m4";
+      13: return "a";
+      12: return "icp";
+      11: return "hold";
+      10: return "hsel";
+      9:  return "div_rst";
+      8:  return "trim_i";
+      7:  return "trim_q";
+      6:  return "track";
+      5:  return "bias_fast";
       4:  return "locked";
       3:  return "lol";
       2:  return "cal_fail";

@@ -54,6 +54,7 @@ module labon_ctrl_unit_tb;
   logic [5:0] trim_i;
   logic [5:0] trim_q;
   logic       track;
+  logic       bias_fast;
   logic       locked;
   logic       lol;
   logic       cal_fail;
@@ -177,6 +178,10 @@ module labon_ctrl_unit_tb;
   int locked_rise_cycle;
   int ready_rise_cycle;
   int cal_fail_rise_cycle;
+  real release_time;
+  real bias_fast_rise_time;
+  real bias_fast_fall_time;
+  int first_count_cycle;
   int flag_cycle;
   logic last_div_rst, last_hold, last_locked, last_ready, last_cal_fail;
 
@@ -194,12 +199,23 @@ module labon_ctrl_unit_tb;
       {div_rst, hold, locked, ready, cal_fail};
   end
 
+  // The netlist's cell delays put bias_fast's edges after the cycle monitor's sample, so they
+  // are timed and rounded to whole cycles.
+  always @(posedge bias_fast) bias_fast_rise_time = $realtime;
+  always @(negedge bias_fast) bias_fast_fall_time = $realtime;
+
+  function automatic int cycles_since_release(input real at);
+    return int'((at - release_time) / REF_PERIOD);
+  endfunction
+
   // counts handed to the sequencer, with the band they were taken in
   int counts[$];
   int count_bands[$];
 
   always @(posedge clk_ref) begin
     if (dut.count_valid && !dut.check_running) begin
+      if (counts.size() == 0)
+        first_count_cycle = cycle;
       counts.push_back(dut.count);
       count_bands.push_back(dut.band);
     end
@@ -289,9 +305,13 @@ module labon_ctrl_unit_tb;
     count_bands.delete();
     {div_rst_rise_cycle, div_rst_fall_cycle, hold_fall_cycle, hold_rise_cycle} = '0;
     {locked_rise_cycle, ready_rise_cycle, cal_fail_rise_cycle, flag_cycle} = '0;
+    first_count_cycle   = 0;
+    bias_fast_rise_time = 0.0;
+    bias_fast_fall_time = 0.0;
     cycles(3);
     rst_n = 1'b1;
     release_cycle = cycle;
+    release_time  = $realtime;
   endtask
 
   // wait until a condition holds, at most a number of cycles
@@ -329,6 +349,7 @@ module labon_ctrl_unit_tb;
   bit ok;
   logic [7:0] value;
   int first;
+  real back_time;
 
   initial begin
     plant_defaults();
@@ -362,6 +383,21 @@ module labon_ctrl_unit_tb;
           $sformatf("lock %0d cycles after release", locked_rise_cycle - release_cycle));
     end_case();
 
+    begin_case("bias_fast_until_search");
+    reset_dut();
+    check(bias_fast === 1'b1, "bias_fast not high at the release of reset");
+    `WAIT_UNTIL(ready, 1200, ok)
+    check(ok, "no ready");
+    // two synchroniser edges and IDLE come before the 64-cycle start wait
+    check(cycles_since_release(bias_fast_fall_time) == 67,
+          $sformatf("bias_fast fell %0d cycles after release, expected 67",
+                    cycles_since_release(bias_fast_fall_time)));
+    check(first_count_cycle - release_cycle == 67 + 45,
+          $sformatf("first search count %0d cycles after release, expected 112",
+                    first_count_cycle - release_cycle));
+    check(bias_fast_rise_time < release_time && !bias_fast, "bias_fast high again after the search began");
+    end_case();
+
     begin_case("duty_sar_i_and_q");
     duty_target_i = 19;
     duty_target_q = 45;
@@ -392,6 +428,24 @@ module labon_ctrl_unit_tb;
     check(trim_i == first + 1 || trim_i == first + 2, $sformatf("trim_i %0d after two decisions", trim_i));
     duty_target_i = 32;
     duty_target_q = 32;
+    end_case();
+
+    // At balance the first tracking move goes up, and the move back waits 50 000 cycles from it.
+    // A move the same way as the last is taken after two decisions.
+    begin_case("duty_reversal_waits_1_ms");
+    start_to_ready(ok);
+    check(ok && trim_i == 6'd32, $sformatf("ready %0d, trim_i %0d, expected 32", ok, trim_i));
+    `WAIT_UNTIL(trim_i != 6'd32, 100, ok)
+    check(ok && trim_i == 6'd33, $sformatf("first tracking move to %0d, expected 33", trim_i));
+    first = cycle;
+    `WAIT_UNTIL(trim_i != 6'd33, 50100, ok)
+    check(ok && trim_i == 6'd32, $sformatf("trim_i %0d after the wait, expected 32", trim_i));
+    check(cycle - first == 50000, $sformatf("reversed %0d cycles after the move, expected 50000", cycle - first));
+    duty_target_i = 29;
+    first = cycle;
+    `WAIT_UNTIL(trim_i == 6'd29, 200, ok)
+    check(ok && cycle - first <= 3 * 2 * 25, $sformatf("three steps down took %0d cycles", cycle - first));
+    duty_target_i = 32;
     end_case();
 
     // the target in each band, from above and from below, at different fb phases
@@ -676,6 +730,7 @@ module labon_ctrl_unit_tb;
     check(!locked && !ready, "locked or ready through the restart");
     `WAIT_UNTIL(locked, 800, ok)
     check(ok, "no relock");
+    check(bias_fast_rise_time < release_time && !bias_fast, "bias_fast high in a restart without the start wait");
     check(counts.size() == 8, $sformatf("%0d counts, expected 8", counts.size()));
     end_case();
 
@@ -707,9 +762,13 @@ module labon_ctrl_unit_tb;
     check(!locked && hold, "outputs moved while the reference was lost");
     ref_run = 1'b1;
     first = cycle;
+    back_time = $realtime;
     `WAIT_UNTIL(locked, 1000, ok)
     check(ok, "no lock after the reference came back");
     check(locked_rise_cycle - first >= 64 + 3 * 46, "no start wait before the search");
+    check(bias_fast_rise_time > back_time && !bias_fast
+          && bias_fast_fall_time - bias_fast_rise_time >= 64 * REF_PERIOD,
+          "bias_fast not high through the start wait after the reference came back");
     check(ref_lost, "ref_lost not sticky");
     reg_write(STATUS, ST_REF_LOST | ST_LOL);
     cycles(2);

@@ -35,6 +35,7 @@ keeps watching the lock. A small part clocked by fb watches the reference itself
 | div_rst | out | 1 | divider reset |
 | trim_i, trim_q | out | 6 | duty trim, offset binary, mid code 32 |
 | track | out | 1 | enables the ring's slow centering path; equal to locked |
+| bias_fast | out | 1 | shorts the ring's bias-line filter; high in reset and through every start wait, low from the band search on |
 | locked, lol, cal_fail, ref_lost, ready | out | 1 | status, as in STATUS |
 
 | parameter | default | meaning |
@@ -42,8 +43,12 @@ keeps watching the lock. A small part clocked by fb watches the reference itself
 | START_WAIT | 64 | cycles from a cold start to the first band setting (at most 64) |
 | PUMP_WAIT | 248 | earliest close after a cold start; the pump's switching current must have settled by then |
 | DECIDE_TIME | 25 | cycles per duty detector decision |
+| REVERSE_WAIT | 50 000 | cycles from a tracking move to a move the other way (1 ms) |
 
 A cold start is the release of reset, CTRL.enable going to 1, or the reference coming back.
+bias_fast is decoded from the sequencer's state (IDLE or START), so it is high in reset and
+through the start wait of every cold start, which lets the ring's bias-line filter charge before
+the first count. A restart or a DIV write goes straight to the search and leaves it low.
 
 ## Registers
 
@@ -67,13 +72,13 @@ to come.
 
 | step | what the logic does | cycles |
 |---|---|---|
-| start | hold at vmid, divider running, band 4 | START_WAIT |
+| start | hold at vmid, divider running, band 4, bias_fast high | START_WAIT |
 | band search | up to four counts: 8 cycles to settle, a 32-cycle gate, 6 cycles of hand-over | 4 x 46 |
 | icp | code from `labon_icp_table` at the kept band and its count | 1, or until PUMP_WAIT |
 | close | div_rst high for one cycle, released on a rising ref edge; hold released one cycle later | 3 |
 | acquire | lock after 32 cycles in a row with neither window flag; 300 cycles without lock set cal_fail | up to 300 |
 | locked | locked and track high; count checks back to back | |
-| trim | six SAR decisions, then ready; then one LSB after two agreeing decisions | 6 x DECIDE_TIME |
+| trim | six SAR decisions, then ready; then one LSB after two agreeing decisions, a reversal no sooner than REVERSE_WAIT after the last move | 6 x DECIDE_TIME |
 
 The search is binary from code 4 and keeps a bit while the trial counts 32 or more (fb at or
 above the reference). It then counts the neighbour of the last trial across the target (one code
@@ -89,6 +94,14 @@ wrong side; otherwise the end band is kept and the loop closed from the vmid tie
 reach 20 to 25 % past vmid, so a count at vmid alone refused parts that lock (failure note on
 the end band). cal_fail leaves hold at vmid, and lock is never reported. The extra count costs
 46 cycles, only on these starts.
+
+Tracking would toggle between the two codes around a balance every few decisions, because the
+detector has one threshold and reads code k low and k+1 high every time. Each toggle moves an
+output edge by about 2 ps at a few hundred kHz, inside the jitter band. So a tracking move that
+reverses the last one waits until REVERSE_WAIT cycles have passed since that move, and a move the
+same way is taken at once. At balance a code reverses once a millisecond at most (500 Hz), and
+steady drift is still followed two decisions a step. The cost is that a duty that turns round
+just after a move is followed up to 1 ms late, one step off meanwhile.
 
 While locked, lol is set on two flagged cycles out of the last four, or on a count outside
 31 to 33. With auto_relock the band is searched again; without it the loop stays closed and
@@ -169,7 +182,8 @@ vctrl must be inside the window.
 | div_write_refused_tt | locked at N = 14, DIV written with N = 17 | STATUS.err set by the write and not before, N stays 14, lock kept, no lol |
 | reset_mid_search_tt | rst_n low for 3 cycles during the second count, N = 16 written again after it | outputs in their reset state, lock check from the release |
 | close_step_C | every N from cold start | lock check, first fb edge after the close within 1 ns of its reference edge |
-| duty_moving_tt | duty before trim 52 % (I) and 48.6 % (Q), trim step 0.4 %; one microsecond after ready both move 1.2 % apart over 4 us | within 1.5 steps of 50 % at ready and 6 us after the move, codes moved, lock and ready kept |
+| duty_moving_tt | duty before trim 52 % (I) and 48.6 % (Q), trim step 0.4 %; one microsecond after ready both move 1.2 % apart over 4 us | within 1.5 steps of 50 % at ready and 6 us after the move, except an output whose move reverses its last tracking move (I, whose first tracking move went up), which must keep its code for 50 000 cycles from that move and be within 1.5 steps 6 us after, codes moved, lock and ready kept |
+| duty_steady_tt | duty before trim 51 % (I) and 49 % (Q), half a step from a code on each side, held for 2 ms after ready | at most one reversal of each code, codes only those two, lock and ready kept |
 | reference_stop_tt | reference stopped for 2 us while locked, then restored | 0.3 us into the stop locked and ready low, lol, ref_lost and hold set; vctrl within 0.1 V of vmid at the end of the stop; lock check after the restore, ref_lost still set |
 | bias_late_C | ring frequency ramps linearly from zero to its final value over the first 2 us, every N | lock check |
 | warming_ff_-40_to_125 | locked at ff (-40 C), then the ring's frequency moved over 20 us by the ratio of its ff curves at 125 C and -40 C at the kept band and vctrl, every N | no lol or lock drop, band unchanged, lock check at the end |
