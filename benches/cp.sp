@@ -17,20 +17,22 @@ Vc2 c2 0 0
 xbiasup en ringup ibcpup bufiup bufqup divup tapup vdd vss labon_bias
 Vprobeib ibcpup ibup 0
 Vprobeup clamp vcpup 0
-xup vdd vss vss vdd c0 c1 c2 vss vss vss ibup vcpup vdd vss labon_cp
+xup vdd vss vss vdd c0 c1 c2 vss vss vss vss vss ibup vcpup vdd vss labon_cp
 
 * down pump
 xbiasdn en ringdn ibdn bufidn bufqdn divdn tapdn vdd vss labon_bias
 Vprobedn clamp vcpdn 0
-xdn vss vdd vdd vss c0 c1 c2 vss vss vss ibdn vcpdn vdd vss labon_cp
+xdn vss vdd vdd vss c0 c1 c2 vss vss vss vss vss ibdn vcpdn vdd vss labon_cp
 
 * pump in hold into the filter, on its own supply for power
 Vddhold vddhold 0 {vdd}
 Vhold hold 0 {vdd}
 Vhsel0 hsel0 0 0
 Vhsel1 hsel1 0 0
+Vhsel2 hsel2 0 0
+Vhsel3 hsel3 0 0
 xbiashold en ringh ibhold bufih bufqh divh taph vdd vss labon_bias
-xhold vss vddhold vss vddhold vddhold vddhold vss hold hsel0 hsel1 ibhold vcphold vddhold vss labon_cp
+xhold vss vddhold vss vddhold vddhold vddhold vss hold hsel0 hsel1 hsel2 hsel3 ibhold vcphold vddhold vss labon_cp
 xholdf vcphold vctrlhold vss labon_lpf
 * cold start, filter empty
 .ic v(vcphold)=0 v(vctrlhold)=0 v(xholdf.r2m)=0 v(xholdf.c2top)=0 v(xhold.dum)=0 v(xhold.tout)=0
@@ -48,7 +50,7 @@ XMupp uppulse upa1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 XMupbn upbpulse upb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMupbp upbpulse upb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vholdpulse holdpulse 0 pwl(0 {vdd} 50n {vdd} 51n 0)
-xpulse uppulse upbpulse vss vdd vdd vdd vss holdpulse vdd vss ibpulse vcppulse vdd vss labon_cp
+xpulse uppulse upbpulse vss vdd vdd vdd vss holdpulse vss vss vdd vss ibpulse vcppulse vdd vss labon_cp
 xpulsef vcppulse vctrlpulse vss labon_lpf
 
 * the other bias outputs into diodes, as their consumers load them
@@ -103,12 +105,12 @@ echo vlo_v = $&v(vcphold)
 let ibcp = i(vprobeib)*1e6
 echo ib_cp_ua = $&ibcp
 
-* hold at vmid and vhi
-alter vhsel0 = $vdv
+* hold at vmid (level 4) and vhi (level 8)
+alter vhsel2 = $vdv
 op
 echo vmid_v = $&v(vcphold)
-alter vhsel0 = 0
-alter vhsel1 = $vdv
+alter vhsel2 = 0
+alter vhsel3 = $vdv
 op
 echo vhi_v = $&v(vcphold)
 
@@ -118,8 +120,8 @@ op
 let pwr = -i(vddhold)*$vdv*1e3
 echo power_mw = $&pwr
 alter vhold = $vdv
-alter vhsel0 = $vdv
-alter vhsel1 = 0
+alter vhsel2 = $vdv
+alter vhsel3 = 0
 
 * every code: UP/DN mismatch over 0.45 to 1.25 V, and the current at vmid read off the same sweep
 * Each sweep steps c0 around vclamp, so that one sweep covers two codes and four sweeps do

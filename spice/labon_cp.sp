@@ -1,5 +1,5 @@
 * labon_cp: current-steering charge pump with dummy-branch follower and hold tie
-.subckt labon_cp up upb dn dnb icp0 icp1 icp2 hold hsel0 hsel1 ibias vcp vdd vss
+.subckt labon_cp up upb dn dnb icp0 icp1 icp2 hold hsel0 hsel1 hsel2 hsel3 ibias vcp vdd vss
 
 * reference side, light so the follower bias is up soon after ib_cp
 * The banks sit on their own diodes (nbank, pbias), fed at twice the reference, so their gate
@@ -141,33 +141,50 @@ XRtz tg tz vss sky130_fd_pr__res_high_po w=0.5 l=3 $ 2 kohm, about 1/gm of the o
 XMt1 vcp hold dum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps dum at vcp for the release
 XMt2 vcp holdb dum vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* tap select: 00 vlo, 01 and 11 vmid, 10 vhi
+* tap select: hsel is the level above vlo in ladder steps (0.65 V + 50 mV x hsel), 8 to 15 all vhi
 XMs1 hsel0b hsel0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMs2 hsel0b hsel0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs3 hsel1b hsel1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMs4 hsel1b hsel1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* sello = nor(hsel1, hsel0)
-XMs5 sello hsel1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMs6 sello hsel0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMs7 sello hsel1 ss1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMs8 ss1 hsel0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMs9 sellob sello vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMs10 sellob sello vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* selhi = nor(hsel1b, hsel0)
-XMs11 selhi hsel1b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMs12 selhi hsel0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMs13 selhi hsel1b ss2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMs14 ss2 hsel0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMs15 selhib selhi vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMs16 selhib selhi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMr1 vlo sello vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load only
-XMr2 vlo sellob vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMr3 vmid hsel0 vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMr4 vmid hsel0b vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMr5 vhi selhi vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMr6 vhi selhib vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs5 hsel2b hsel2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMs6 hsel2b hsel2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs7 hsel3b hsel3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMs8 hsel3b hsel3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pass-gate tree, four in series into gate load only
+XMa00n vlo hsel0b tsa0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load only
+XMa00p vlo hsel0 tsa0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMa01n lad14 hsel0 tsa0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMa01p lad14 hsel0b tsa0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMa10n lad15 hsel0b tsa1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMa10p lad15 hsel0 tsa1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMa11n lad16 hsel0 tsa1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMa11p lad16 hsel0b tsa1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMa20n vmid hsel0b tsa2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMa20p vmid hsel0 tsa2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMa21n lad18 hsel0 tsa2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMa21p lad18 hsel0b tsa2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMa30n lad19 hsel0b tsa3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMa30p lad19 hsel0 tsa3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMa31n lad20 hsel0 tsa3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMa31p lad20 hsel0b tsa3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb00n tsa0 hsel1b tsb0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb00p tsa0 hsel1 tsb0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb01n tsa1 hsel1 tsb0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb01p tsa1 hsel1b tsb0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb10n tsa2 hsel1b tsb1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb10p tsa2 hsel1 tsb1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb11n tsa3 hsel1 tsb1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb11p tsa3 hsel1b tsb1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc00n tsb0 hsel2b tsc0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc00p tsb0 hsel2 tsc0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc01n tsb1 hsel2 tsc0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc01p tsb1 hsel2b tsc0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd00n tsc0 hsel3b vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd00p tsc0 hsel3 vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd01n vhi hsel3 vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd01p vhi hsel3b vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* reference ladder: 36 equal segments, taps at 13, 17 and 21 (13/36 = 0.361 of vdd), 2.8 uA
+* reference ladder: 36 equal segments, taps 13 to 21 (13/36 = 0.361 of vdd, 50 mV apart), 2.8 uA
 XRl1 lad1 vss vss sky130_fd_pr__res_high_po w=0.35 l=17
 XRl2 lad2 lad1 vss sky130_fd_pr__res_high_po w=0.35 l=17
 XRl3 lad3 lad2 vss sky130_fd_pr__res_high_po w=0.35 l=17
@@ -250,12 +267,15 @@ Cw_pb2 pb2 vss 3f
 Cw_pf pf vss 3f
 Cw_hsel0b hsel0b vss 3f
 Cw_hsel1b hsel1b vss 3f
-Cw_ss1 ss1 vss 2f
-Cw_ss2 ss2 vss 2f
-Cw_sello sello vss 3f
-Cw_sellob sellob vss 3f
-Cw_selhi selhi vss 3f
-Cw_selhib selhib vss 3f
+Cw_hsel2b hsel2b vss 3f
+Cw_hsel3b hsel3b vss 3f
+Cw_tsa0 tsa0 vss 2.5f
+Cw_tsa1 tsa1 vss 2.5f
+Cw_tsa2 tsa2 vss 2.5f
+Cw_tsa3 tsa3 vss 2.5f
+Cw_tsb0 tsb0 vss 3f
+Cw_tsb1 tsb1 vss 3f
+Cw_tsc0 tsc0 vss 3.5f
 Cw_vref vref vss 4f
 Cw_vlo vlo vss 3f
 Cw_vmid vmid vss 3f

@@ -1,5 +1,5 @@
 * labon_pll: the analog loop, every block wired as in the architecture
-.subckt labon_pll ref_in en b0 b1 b2 m4 a0 a1 icp0 icp1 icp2 hold hsel0 hsel1 div_rst bias_fast
+.subckt labon_pll ref_in en b0 b1 b2 m4 a0 a1 icp0 icp1 icp2 hold hsel0 hsel1 hsel2 hsel3 div_rst bias_fast
 + ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2 tq3 tq4 tq5
 + clk_i clk_q ref fb win_up win_dn dhi_i dhi_q vdd vss
 
@@ -8,7 +8,7 @@ xrefbuf ref_in ref vdd vss labon_refbuf
 xpfd ref fb up upb dn dnb win_up win_dn vdd vss labon_pfd
 
 * pump and filter
-xcp up upb dn dnb icp0 icp1 icp2 hold hsel0 hsel1 ib_cp vcp vdd vss labon_cp
+xcp up upb dn dnb icp0 icp1 icp2 hold hsel0 hsel1 hsel2 hsel3 ib_cp vcp vdd vss labon_cp
 xlpf vcp vctrl vss labon_lpf
 
 * bias

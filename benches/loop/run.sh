@@ -96,8 +96,11 @@ Vicp0 icp0 0 {$(( code & 1 ))*vdd}
 Vicp1 icp1 0 {$(( (code >> 1) & 1 ))*vdd}
 Vicp2 icp2 0 {$(( (code >> 2) & 1 ))*vdd}
 Vhold hold 0 0
-Vhsel0 hsel0 0 {vdd}
+* the vmid tie (hsel = 4)
+Vhsel0 hsel0 0 0
 Vhsel1 hsel1 0 0
+Vhsel2 hsel2 0 {vdd}
+Vhsel3 hsel3 0 0
 * div_rst for one reference cycle while the ring runs, as the logic holds it at close, so the
 * prescaler has come to its stop before release
 Vdivrst div_rst 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
@@ -120,7 +123,7 @@ Va0 a0 0 {$a0*vdd}
 Vti ti5 0 {vdd}
 Vtq tq5 0 {vdd}
 * bias_fast low: the run starts in lock, long after the search
-xpll ref_in en b0 b1 b2 m4 a0 a1 icp0 icp1 icp2 hold hsel0 hsel1 div_rst 0
+xpll ref_in en b0 b1 b2 m4 a0 a1 icp0 icp1 icp2 hold hsel0 hsel1 hsel2 hsel3 div_rst 0
 + 0 0 0 0 0 ti5 0 0 0 0 0 tq5
 + clk_i clk_q ref fb win_up win_dn dhi_i dhi_q vdd 0 labon_pll
 Cli clk_i 0 100f
@@ -183,7 +186,7 @@ $(loop_sources "$code14" "$ref_delay")
 * transistor blocks, wired as in labon_pll
 xrefbuf ref_in ref vdd 0 labon_refbuf
 xpfd ref fb up upb dn dnb win_up win_dn vdd 0 labon_pfd
-xcp up upb dn dnb icp0 icp1 icp2 hold hsel0 hsel1 ib_cp vcp vdd 0 labon_cp
+xcp up upb dn dnb icp0 icp1 icp2 hold hsel0 hsel1 hsel2 hsel3 ib_cp vcp vdd 0 labon_cp
 xlpf vcp vctrl 0 labon_lpf
 xbias en ib_ring ib_cp ib_bufi ib_bufq ib_div ib_tap vdd 0 labon_bias
 xdeti ref 0 dhi_i vdd 0 labon_dutydet

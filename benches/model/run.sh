@@ -61,14 +61,14 @@ sweep() {
 # the pump and the hold tie each on a bias block of their own, the other outputs into diodes
 biased_pump() {
   cat <<SUBCKT
-.subckt biased_pump up upb dn dnb c0 c1 c2 hold hsel0 hsel1 vcp vdd
+.subckt biased_pump up upb dn dnb c0 c1 c2 hold hsel0 hsel1 hsel2 hsel3 vcp vdd
 xbias vdd ib_ring ib_cp ib_bufi ib_bufq ib_div ib_tap vdd 0 labon_bias
 xdring ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdbufi ib_bufi ib_bufi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdbufq ib_bufq ib_bufq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xddiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdtap ib_tap ib_tap 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcp up upb dn dnb c0 c1 c2 hold hsel0 hsel1 ib_cp vcp vdd 0 labon_cp
+xcp up upb dn dnb c0 c1 c2 hold hsel0 hsel1 hsel2 hsel3 ib_cp vcp vdd 0 labon_cp
 .ends
 SUBCKT
 }
@@ -99,9 +99,9 @@ Vc1 c1 0 0
 Vc2 c2 0 0
 $(biased_pump)
 Vprobeup clamp vcpup 0
-Xup vdd 0 0 vdd c0 c1 c2 0 vdd 0 vcpup vdd biased_pump
+Xup vdd 0 0 vdd c0 c1 c2 0 0 0 vdd 0 vcpup vdd biased_pump
 Vprobedn clamp vcpdn 0
-Xdn 0 vdd vdd 0 c0 c1 c2 0 vdd 0 vcpdn vdd biased_pump
+Xdn 0 vdd vdd 0 c0 c1 c2 0 0 0 vdd 0 vcpdn vdd biased_pump
 .control
 set num_threads=1
 set wr_singlescale
@@ -117,7 +117,16 @@ DECK
 
 # hold levels and the tie's resistance, then the filter's admittances
 filter_deck() {
-  local control="" band frequency
+  local control="" levels="" band frequency level bit
+  for level in 0 1 2 3 4 5 6 7 8; do
+    for bit in 0 1 2 3; do
+      if (( (level >> bit) & 1 )); then levels+="alter vhs$bit = \$vdv"$'\n'; else levels+="alter vhs$bit = 0"$'\n'; fi
+    done
+    levels+="op
+let level = v(vcphold)
+echo \"hold_level $level \$&level\"
+"
+  done
   for band in low:1k mid:10meg high:20meg; do
     frequency=${band#*:}; band=${band%:*}
     control+="ac lin 1 $frequency $frequency
@@ -145,17 +154,19 @@ $(deck_head "labon model hold tie and filter")
 * every operating point starts in gmin stepping, as in the pump deck
 .options noopiter
 Vdd vdd 0 {vdd}
-Vhs0 hs0 0 {vdd}
+Vhs0 hs0 0 0
 Vhs1 hs1 0 0
+Vhs2 hs2 0 0
+Vhs3 hs3 0 0
 $(biased_pump)
 
 * hold tie into the filter; two more ties at vmid, one loaded with 10 uA, give its resistance
-Xhold 0 vdd 0 vdd 0 0 0 vdd hs0 hs1 vcphold vdd biased_pump
+Xhold 0 vdd 0 vdd 0 0 0 vdd hs0 hs1 hs2 hs3 vcphold vdd biased_pump
 Xholdf vcphold vctrlhold 0 labon_lpf
-Xtie 0 vdd 0 vdd 0 0 0 vdd vdd 0 vcptie vdd biased_pump
+Xtie 0 vdd 0 vdd 0 0 0 vdd 0 0 vdd 0 vcptie vdd biased_pump
 Xtief vcptie vctrltie 0 labon_lpf
 Itie vcptie 0 10u
-Xfree 0 vdd 0 vdd 0 0 0 vdd vdd 0 vcpfree vdd biased_pump
+Xfree 0 vdd 0 vdd 0 0 0 vdd 0 0 vdd 0 vcpfree vdd biased_pump
 Xfreef vcpfree vctrlfree 0 labon_lpf
 
 * filter with vctrl held at AC ground: input admittance and the current through R3
@@ -179,18 +190,9 @@ set num_threads=1
 op
 let vd = v(vdd)
 set vdv = "\$&vd"
-let level = v(vcphold)
-echo "hold_mid_v \$&level"
 let tie = (v(vcpfree) - v(vcptie)) / 10u
 echo "hold_ohm \$&tie"
-alter vhs0 = 0
-op
-let level = v(vcphold)
-echo "hold_low_v \$&level"
-alter vhs1 = \$vdv
-op
-let level = v(vcphold)
-echo "hold_high_v \$&level"
+$levels
 $control
 .endc
 .end
@@ -222,7 +224,7 @@ Vf sf 0 pulse({vdd} 0 1n 60p 60p 6n 20n)
 Xr sr ref vdd clkdrv
 Xf sf fb vdd clkdrv
 Xdut ref fb up upb dn dnb wu wd vdd 0 labon_pfd
-Xcp up upb dn dnb vdd vdd 0 0 vdd 0 vcp vdd biased_pump
+Xcp up upb dn dnb vdd vdd 0 0 0 0 vdd 0 vcp vdd biased_pump
 Vcp vcp 0 0.85
 .control
 set num_threads=1
@@ -409,7 +411,10 @@ write_params() {
     # UP stays high for lag + fb delay - ref delay + reset at the lag that just sets the flag
     echo "pfd_window_s $(awk -v l=$window_lag -v f=$fb_delay -v r=$ref_delay -v o=$reset 'BEGIN { printf "%.4g", l + f - r + o }')"
     echo "divider_delay_s $(value_of divider_delay_s divider.log)"
-    for level in hold_low_v hold_mid_v hold_high_v hold_ohm; do echo "$level $(value_of $level filter.log)"; done
+    echo "hold_ohm $(value_of hold_ohm filter.log)"
+    echo "table hold level vcp_v"
+    awk '$1 == "hold_level" { print $2, $3 }' filter.log
+    echo "end"
     echo "table divider_first n ck_periods"
     grep '^divider_first ' divider.log | awk '{ print $2, $3 }'
     echo "end"
