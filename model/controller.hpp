@@ -17,7 +17,7 @@ struct ControlOutputs {
     int band = 0;
     int icp = 0;
     bool hold = false;
-    int hsel = 1;  // 00 vlo, 01 and 11 vmid, 10 vhi
+    int hsel = 4;  // tie level in ladder steps above vlo (0 vlo, 4 vmid, 8 vhi)
     bool div_rst = false;
     int ratio = 14;  // 4 M + A from m4 and a
     bool locked = false;

@@ -72,7 +72,7 @@ Loop::Matrix Loop::dynamics() const
     double tie_level = 0.0;
     if (controls_.hold) {
         tie_conductance = 1.0 / p_.hold_resistance;
-        tie_level = controls_.hsel == 0 ? p_.hold_low : controls_.hsel == 2 ? p_.hold_high : p_.hold_mid;
+        tie_level = p_.tie_level(controls_.hsel);
     }
 
     const TuningCurve& curve = bands_.at(controls_.band);

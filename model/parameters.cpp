@@ -1,5 +1,6 @@
 #include "parameters.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
@@ -98,9 +99,6 @@ Parameters parse_parameters(const std::string& text, const std::string& name)
         {"pfd_fb_delay_s", &p.pfd_fb_delay},
         {"pfd_window_s", &p.pfd_window},
         {"divider_delay_s", &p.divider_delay},
-        {"hold_low_v", &p.hold_low},
-        {"hold_mid_v", &p.hold_mid},
-        {"hold_high_v", &p.hold_high},
         {"hold_ohm", &p.hold_resistance},
     };
     std::set<std::string> given;
@@ -113,6 +111,13 @@ Parameters parse_parameters(const std::string& text, const std::string& name)
     tables["pump"] = {{"code", "vcp_v", "up_a", "down_a"}, [&](std::size_t line, const std::vector<double>& v) {
                           int code = index_in(reader, line, v[0], 0, codes - 1, "code");
                           p.pump[code].push_back({v[1], v[2], v[3]});
+                      }};
+    std::map<int, double> holds;
+    tables["hold"] = {{"level", "vcp_v"}, [&](std::size_t line, const std::vector<double>& v) {
+                          int level = index_in(reader, line, v[0], 0, hold_codes - 1, "level");
+                          if (holds.count(level))
+                              reader.fail(line, "level " + std::to_string(level) + " given twice");
+                          holds[level] = v[1];
                       }};
     tables["divider_first"] = {{"n", "ck_periods"}, [&](std::size_t line, const std::vector<double>& v) {
                                    int ratio = index_in(reader, line, v[0], lowest_ratio, highest_ratio, "n");
@@ -182,15 +187,23 @@ Parameters parse_parameters(const std::string& text, const std::string& name)
 
     // physical sense
     for (const char* key : {"fref_hz", "c1_f", "r2_ohm", "c2_f", "r3_ohm", "c3_f", "pfd_reset_s", "pfd_window_s",
-                            "hold_ohm", "hold_low_v", "hold_mid_v", "hold_high_v"})
+                            "hold_ohm"})
         check_positive(reader, key, *scalars[key]);
     for (const char* key : {"pfd_ref_delay_s", "pfd_fb_delay_s", "divider_delay_s"})
         if (*scalars[key] < 0.0)
             reader.fail(std::string(key) + " must not be negative");
     if (!(p.window_low > 0.0 && p.window_high > p.window_low))
         reader.fail("the control window must have 0 < window_low_v < window_high_v");
-    if (!(p.hold_low < p.hold_mid && p.hold_mid < p.hold_high))
-        reader.fail("hold levels must rise from low to mid to high");
+    for (int level = 0; level < hold_codes; ++level) {
+        if (!holds.count(level))
+            reader.fail("hold has no row for level " + std::to_string(level));
+        if (!(holds[level] > 0.0))
+            reader.fail("hold level " + std::to_string(level) + " must be positive");
+        if (level > 0 && !(holds[level] > holds[level - 1]))
+            reader.fail("hold levels must rise with the level");
+        p.hold_levels.push_back(holds[level]);
+    }
+    p.hold_mid = p.hold_levels[hold_mid_code];
 
     for (int band = 0; band < bands; ++band) {
         auto& curve = p.tuning[band];
@@ -218,6 +231,13 @@ Parameters parse_parameters(const std::string& text, const std::string& name)
         if (!p.divider_first.count(ratio))
             reader.fail("divider_first has no row for n " + std::to_string(ratio));
     return p;
+}
+
+double Parameters::tie_level(int hsel) const
+{
+    if (hsel < 0 || hold_levels.empty())
+        throw ModelError("no tie level for hsel " + std::to_string(hsel));
+    return hold_levels[std::min<std::size_t>(static_cast<std::size_t>(hsel), hold_levels.size() - 1)];
 }
 
 Parameters read_parameters(const std::string& path)

@@ -31,6 +31,9 @@ struct PumpPoint {
     double down;  // A, sunk from vcp
 };
 
+constexpr int hold_codes = 9;     // hsel 0 to 8
+constexpr int hold_mid_code = 4;
+
 struct Parameters {
     double fref = 0.0;
     double window_low = 0.0;
@@ -46,10 +49,12 @@ struct Parameters {
     double divider_delay = 0.0;                // s, counted ck edge to fb edge
     std::map<int, double> divider_first;       // N to ck periods from div_rst release to first fb edge
 
-    double hold_low = 0.0;   // V, tie levels
-    double hold_mid = 0.0;
-    double hold_high = 0.0;
-    double hold_resistance = 0.0;  // ohm, the tie's output resistance
+    std::vector<double> hold_levels;  // V, the tie at each hsel code, vlo to vhi in ladder steps
+    double hold_mid = 0.0;            // V, the vmid tie the search counts at (code hold_mid_code)
+    double hold_resistance = 0.0;     // ohm, the tie's output resistance
+
+    // the tie's level for an hsel code; the codes above the table all give vhi, as in labon_cp
+    double tie_level(int hsel) const;
 
     std::map<int, std::vector<TuningPoint>> tuning;  // band to f(vctrl), vctrl increasing
     std::map<int, std::vector<PumpPoint>> pump;      // code to currents against vcp, vcp increasing

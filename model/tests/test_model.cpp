@@ -249,6 +249,22 @@ void test_parameter_files()
     check_throws([&] { parse_parameters(replaced(text, "0 0.85 ", "0 0.15 "), "order"); },
                  "tuning points out of order fail");
 
+    // the tie's table: one level a code, rising, the codes above it at vhi
+    Parameters nominal = parse_parameters(text, "nominal");
+    check_near(nominal.tie_level(0), 0.65, 1e-12, "hsel 0 ties at vlo");
+    check_near(nominal.tie_level(3), 0.80, 1e-12, "hsel 3 ties three steps above vlo");
+    check_near(nominal.tie_level(5), 0.90, 1e-12, "hsel 5 ties one step above vmid");
+    check_near(nominal.hold_mid, 0.85, 1e-12, "vmid is hsel 4");
+    check_near(nominal.tie_level(13), 1.05, 1e-12, "hsel 13 ties at vhi");
+    check_throws([&] { nominal.tie_level(-1); }, "a negative hsel fails");
+    check_throws([&] { parse_parameters(replaced(text, "5 0.90\n", ""), "level"); }, "a missing tie level fails");
+    check_throws([&] { parse_parameters(replaced(text, "5 0.90\n", "5 0.80\n"), "level"); },
+                 "tie levels out of order fail");
+    check_throws([&] { parse_parameters(replaced(text, "5 0.90\n", "4 0.90\n"), "level"); },
+                 "a tie level given twice fails");
+    check_throws([&] { parse_parameters(replaced(text, "8 1.05\n", "8 1.05\n9 1.10\n"), "level"); },
+                 "a tie level past vhi fails");
+
     Result garbled = run("analyse " + cases + "/garbled.txt");
     check(garbled.status == 1 && garbled.out.find("pm_min_deg") == std::string::npos,
           "labon_model analyse on a garbled file exits 1 and prints no figure");
@@ -335,13 +351,19 @@ void test_filter_solution()
     // the hold tie charges C1 alone through its resistance
     p.filter = {2e-12, 8e3, 1e-18, 1e9, 1e-18};
     quiet.out.hold = true;
-    quiet.out.hsel = 1;
+    quiet.out.hsel = 4;
     Loop loop(p, quiet);
     loop.preset({0.0, 0.0, 0.0, 0.0});
     loop.start(1.0, 0.0);
     double tau = p.hold_resistance * 2e-12;
     loop.run(2 * tau);
     check_near(loop.state().vcp, 0.85 * (1.0 - std::exp(-2.0)), 1e-4, "hold tie charges C1 toward vmid");
+    quiet.out.hsel = 6;
+    Loop raised(p, quiet);
+    raised.preset({0.85, 0.85, 0.0, 0.0});
+    raised.start(1.0, 0.0);
+    raised.run(tau);
+    check_near(raised.state().vcp, 0.85 + 0.1 * (1.0 - std::exp(-1.0)), 1e-4, "hsel 6 moves the tie 0.1 V above vmid");
 
     // the VCO's phase at a fixed vctrl
     quiet.out.hold = false;
@@ -462,13 +484,14 @@ void test_step_command()
     check(missing.status == 1, "missing phase file fails");
 }
 
-// Cold start around the Verilated labon_ctrl: the close waits PUMP_WAIT (248 cycles), then
-// acquire and 32 quiet cycles, so every lock lies between 5.6 and 7.5 us on the nominal file
+// Cold start around the Verilated labon_ctrl: start 64, search 184, the tie's count 78 (156 with
+// its second level), close 2 to 4 and 32 quiet cycles, plus acquire, so every lock lies between
+// 7.2 and 11.8 us on the nominal file
 void test_lock()
 {
     Result locked = run("lock " + cases + "/nominal.txt --phases 2");
     double time = figure(locked, "lock_time_us");
-    check(locked.status == 0 && time > 5.6 && time < 7.5, "nominal file locks from cold start in 5.6 to 7.5 us",
+    check(locked.status == 0 && time > 7.2 && time < 11.8, "nominal file locks from cold start in 7.2 to 11.8 us",
           "status " + std::to_string(locked.status) + ", " + std::to_string(time) + " us");
     check(locked.out.find("lock n 14 phase 0 band 3 ") != std::string::npos, "N = 14 ends on band 3");
     check(locked.out.find("lock n 12 phase 0 band 5 ") != std::string::npos, "N = 12 ends on band 5");
