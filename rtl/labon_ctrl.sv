@@ -1,8 +1,9 @@
 // Labon control logic.
 // After reset the sequencer waits for the bias, ring and divider to settle, searches the band
-// with the pump held at vmid, sets the pump code, closes the loop and waits for lock. Once
-// locked it trims the duty of both outputs and keeps checking the lock. A watchdog clocked by
-// fb takes over the outputs that matter when the reference stops.
+// with the pump held at vmid, counts again at the tie the band's count calls for, sets the pump
+// code, closes the loop and waits for lock. Once locked it trims the duty of both outputs and
+// keeps checking the lock. A watchdog clocked by fb takes over the outputs that matter when the
+// reference stops.
 module labon_ctrl #(
   parameter int START_WAIT  = 64,
   parameter int PUMP_WAIT   = 248,
@@ -24,7 +25,7 @@ module labon_ctrl #(
   output logic [1:0] a,
   output logic [2:0] icp,
   output logic       hold,
-  output logic [1:0] hsel,
+  output logic [3:0] hsel,
   output logic       div_rst,
   output logic [5:0] trim_i,
   output logic [5:0] trim_q,
@@ -36,8 +37,8 @@ module labon_ctrl #(
   output logic       ready
 );
 
-  // tie levels of the pump's hold: 00 vlo, 01 vmid, 10 vhi (11 is vmid too)
-  localparam logic [1:0] HSEL_VMID     = 2'b01;
+  // the pump's hold tie in ladder steps above vlo: 0 vlo, 4 vmid, 8 vhi
+  localparam logic [3:0] HSEL_VMID     = 4'd4;
   localparam int         ACQUIRE_LIMIT = 300;
   localparam logic [6:0] TARGET        = 7'd32;
 
@@ -48,6 +49,8 @@ module labon_ctrl #(
     ICP,
     CLOSE_RESET,
     CLOSE_RELEASE,
+    CLOSE_DIP,
+    CLOSE_RESTORE,
     ACQUIRE,
     LOCKED,
     HALT,
@@ -92,7 +95,12 @@ module labon_ctrl #(
   logic [6:0] search_count;
   logic       search_finished;
   logic       search_fail;
-  logic [1:0] search_tie;
+  logic [3:0] search_tie;
+  logic       search_wide;
+  logic       tie_chosen;
+  logic [3:0] close_tie;
+  logic       fb_early;
+  logic [1:0] dips;
 
   logic       count_start;
   logic       count_abort;
@@ -202,7 +210,13 @@ module labon_ctrl #(
     .ref_lost     (ref_lost_flag)
   );
 
-  // sequence
+  // Sequence. div_rst is released on a ref edge, and hold two, four or six cycles later. A
+  // first fb edge that comes before the next ref edge meets the UP that ref set while the
+  // divider stood, so the PFD would pair every ref edge with the following fb edge and keep UP
+  // on for most of each cycle. When fb is already high at that ref edge, the tie drops one
+  // level for one cycle and comes back for one more, which moves fb 0.3 to 0.8 ns later, so the
+  // next fb edge comes after its ref edge and the pairing is right before hold is released. If
+  // fb is still high at the ref edge after the dip, the dip is repeated once.
   always_comb begin
     next   = state;
     launch = 1'b0;
@@ -217,7 +231,17 @@ module labon_ctrl #(
           next = ICP;
       ICP:           if (age_done) next = CLOSE_RESET;
       CLOSE_RESET:   next = CLOSE_RELEASE;
-      CLOSE_RELEASE: next = ACQUIRE;
+      CLOSE_RELEASE:
+        if (timer == 9'd1 && fb_early)
+          next = CLOSE_DIP;
+        else if (timer == 9'd1)
+          next = ACQUIRE;
+      CLOSE_DIP:     next = CLOSE_RESTORE;
+      CLOSE_RESTORE:
+        if (fb_early && dips < 2'd2)
+          next = CLOSE_DIP;
+        else
+          next = ACQUIRE;
       ACQUIRE:
         if (lock_found)
           next = LOCKED;
@@ -298,12 +322,45 @@ module labon_ctrl #(
     .count_valid  (count_valid),
     .count        (count),
     .count_start  (search_start),
+    .count_wide   (search_wide),
     .band         (search_band),
     .final_count  (search_count),
     .tie          (search_tie),
     .finished     (search_finished),
     .fail         (search_fail)
   );
+
+  // The close keeps the tie the search ended on, but a close without a search (band override)
+  // is from vmid.
+  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+    if (!rst_ref_n)
+      tie_chosen <= 1'b0;
+    else if (state == SEARCH && search_finished && !search_fail)
+      tie_chosen <= 1'b1;
+    else if (!(state == ICP || state == CLOSE_RESET || state == CLOSE_RELEASE ||
+               state == CLOSE_DIP || state == CLOSE_RESTORE))
+      tie_chosen <= 1'b0;
+  end
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+    if (!rst_ref_n)
+      dips <= '0;
+    else if (state == CLOSE_RESET)
+      dips <= '0;
+    else if (state == CLOSE_DIP)
+      dips <= dips + 2'd1;
+  end
+
+  // fb at the ref edge one cycle after div_rst, when the first fb edge falls. A single flop
+  // does: it has a whole cycle to settle, and an edge that races ref is close enough either way.
+  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+    if (!rst_ref_n)
+      fb_early <= 1'b0;
+    else
+      fb_early <= fb;
+  end
+
+  assign close_tie = tie_chosen ? search_tie : HSEL_VMID;
 
   // lock checks run back to back while locked
   assign check_start = state == LOCKED && !count_busy;
@@ -326,6 +383,7 @@ module labon_ctrl #(
     .fb        (fb),
     .rst_fb_n  (rst_fb_n),
     .start     (count_start),
+    .wide      (search_wide),
     .abort     (count_abort),
     .busy      (count_busy),
     .valid     (count_valid),
@@ -398,7 +456,16 @@ module labon_ctrl #(
   assign trim_i   = trim_ovr ? trim_i_value : code_i;
   assign trim_q   = trim_ovr ? trim_q_value : code_q;
   assign hold     = hold_q | lost_fb;
-  assign hsel     = state == SEARCH ? search_tie : HSEL_VMID;
+  always_comb begin
+    if (lost_fb)
+      hsel = HSEL_VMID;
+    else if (state == SEARCH)
+      hsel = search_tie;
+    else if (state == CLOSE_DIP && close_tie != '0)
+      hsel = close_tie - 4'd1;
+    else
+      hsel = close_tie;
+  end
   assign div_rst  = div_rst_q;
   assign locked   = locked_q & ~lost_fb;
   assign track    = locked;

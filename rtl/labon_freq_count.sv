@@ -1,14 +1,16 @@
 // Reference-gated frequency counter.
-// The ref side opens a gate for 32 reference periods, from one falling ref edge to another, and
-// the fb side counts the fb edges that see the gate open. When the gate has closed, the fb side
-// leaves its count frozen and toggles done. The ref side takes the count only once done has
-// passed a two-flop synchroniser, and gives 0 if done has not come back 6 cycles after the close.
+// The ref side opens a gate for 32 reference periods (64 with wide at start), from one falling
+// ref edge to another, and the fb side counts the fb edges that see the gate open. When the
+// gate has closed, the fb side leaves its count frozen and toggles done. The ref side takes the
+// count only once done has passed a two-flop synchroniser, and gives 0 if done has not come back
+// 6 cycles after the close.
 module labon_freq_count (
   input  logic       clk_ref,
   input  logic       rst_ref_n,
   input  logic       fb,
   input  logic       rst_fb_n,
   input  logic       start,
+  input  logic       wide,
   input  logic       abort,
   output logic       busy,
   output logic       valid,
@@ -18,10 +20,14 @@ module labon_freq_count (
   localparam int WINDOW   = 32;
   localparam int HANDOVER = 6;
   localparam int LAST     = WINDOW + HANDOVER - 1;
+  localparam int WIDE     = 2 * WINDOW;
 
   logic       gate_req;
   logic       gate;
-  logic [5:0] timer;
+  logic [6:0] timer;
+  logic       long_gate;
+  logic [6:0] gate_end;
+  logic [6:0] last;
   logic       done_sync;
   logic       done_seen;
   logic       fresh;
@@ -76,6 +82,7 @@ module labon_freq_count (
     if (!rst_ref_n) begin
       busy      <= 1'b0;
       timer     <= '0;
+      long_gate <= 1'b0;
       gate_req  <= 1'b0;
       done_seen <= 1'b0;
       got       <= 1'b0;
@@ -89,27 +96,30 @@ module labon_freq_count (
       end else if (!busy) begin
         if (start) begin
           busy     <= 1'b1;
-          timer    <= '0;
-          gate_req <= 1'b1;
+          timer     <= '0;
+          long_gate <= wide;
+          gate_req  <= 1'b1;
           got      <= 1'b0;
         end
       end else begin
-        timer <= timer + 6'd1;
-        if (timer == 6'(WINDOW - 1))
+        timer <= timer + 7'd1;
+        if (timer == gate_end)
           gate_req <= 1'b0;
         // The count bus stands still here, because done only moves after the last count.
         if (fresh && !gate_req && !got) begin
           captured <= fb_count;
           got      <= 1'b1;
         end
-        if (timer == 6'(LAST))
+        if (timer == last)
           busy <= 1'b0;
       end
     end
   end
 
   // result on the last hand-over edge
-  assign valid = busy && timer == 6'(LAST);
+  assign gate_end = long_gate ? 7'(WIDE - 1) : 7'(WINDOW - 1);
+  assign last     = long_gate ? 7'(WIDE + HANDOVER - 1) : 7'(LAST);
+  assign valid    = busy && timer == last;
 
   always_comb begin
     if (got)

@@ -227,14 +227,15 @@ int check_counts(Case& c, Harness& logic, const std::string& where = "")
     const auto& fb = logic.feedback_edges();
     const auto& readbacks = logic.readbacks();
 
-    // count_valid comes 38 edges after the start and reg_rdata one edge later
-    constexpr std::size_t start_before = 39;
+    // count_valid comes 38 edges after the start and reg_rdata one edge later, 70 and 71 for the
+    // tie's 64-cycle count; a count above 48 can only come from the longer window
     constexpr std::size_t close_before = 7;
     constexpr double race = 0.1 * ns;
 
     int checked = 0;
     for (std::size_t k = 1; k < readbacks.size(); ++k) {
         const auto& r = readbacks[k];
+        std::size_t start_before = r.value > 48 ? 71 : 39;
         if (r.address != bench::COUNT || readbacks[k - 1].address != bench::COUNT || r.edge < start_before)
             continue;
         auto falling_after = [&](double t) {
@@ -524,7 +525,35 @@ void reset_mid_search(const Corner& corner)
     });
 }
 
-// the close step: the first fb edge after div_rst within 1 ns of its reference edge, every N
+// fb minus the nearest ref edge for the first fb edges after the last hold release before lock;
+// 1 s for each that is missing
+std::vector<double> phase_errors_after_release(Session& s, double locked, int edges)
+{
+    const auto& trace = s.logic().trace();
+    double release = -1.0;
+    for (std::size_t k = 1; k < trace.size(); ++k)
+        if (trace[k].time <= locked && trace[k - 1].hold && !trace[k].hold)
+            release = trace[k].time;
+    const auto& fb = s.loop().feedback_edges();
+    const auto& ref = s.loop().reference_edges();
+    std::vector<double> errors(edges, 1.0);
+    auto edge = std::upper_bound(fb.begin(), fb.end(), release);
+    if (release < 0.0 || ref.empty())
+        return errors;
+    for (int k = 0; k < edges; ++k, ++edge) {
+        if (edge == fb.end())
+            break;
+        auto after = std::lower_bound(ref.begin(), ref.end(), *edge);
+        double nearest = after == ref.end() ? *(after - 1) : *after;
+        if (after != ref.begin() && std::fabs(*(after - 1) - *edge) < std::fabs(nearest - *edge))
+            nearest = *(after - 1);
+        errors[k] = *edge - nearest;
+    }
+    return errors;
+}
+
+// The close step, every N: the first fb edge after div_rst, which falls while hold is still on,
+// and the three after hold release, each within 1 ns of its reference edge.
 void close_step(const Corner& corner)
 {
     run_case(format("close_step_%s", corner.name.c_str()), [&](Case& c) {
@@ -538,6 +567,17 @@ void close_step(const Corner& corner)
                 continue;
             double error = first_phase_error(s, locked);
             c.check(std::fabs(error) < 1 * ns, where + format("first phase error %.3f ns", error / ns));
+            std::vector<double> later = phase_errors_after_release(s, locked, 3);
+            std::string list;
+            double worst = 0.0;
+            for (double e : later) {
+                list += format(" %.3f", e / ns);
+                if (std::fabs(e) > std::fabs(worst))
+                    worst = e;
+            }
+            c.check(std::fabs(worst) < 1 * ns, where + "phase errors after release" + list + " ns");
+            std::printf("# close %s N = %d band %d: first phase error %.3f ns, after release%s ns\n",
+                        corner.name.c_str(), ratio, s.logic().now().band, error / ns, list.c_str());
         }
     });
 }

@@ -23,7 +23,7 @@ module labon_ctrl_reset_tb;
   logic [1:0] a;
   logic [2:0] icp;
   logic       hold;
-  logic [1:0] hsel;
+  logic [3:0] hsel;
   logic       div_rst;
   logic [5:0] trim_i;
   logic [5:0] trim_q;

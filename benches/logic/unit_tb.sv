@@ -49,7 +49,7 @@ module labon_ctrl_unit_tb;
   logic [1:0] a;
   logic [2:0] icp;
   logic       hold;
-  logic [1:0] hsel;
+  logic [3:0] hsel;
   logic       div_rst;
   logic [5:0] trim_i;
   logic [5:0] trim_q;
@@ -99,7 +99,7 @@ module labon_ctrl_unit_tb;
   function automatic real free_period();
     int counted;
     counted = band_count[band];
-    if (hold && hsel != 2'b01 && edge_count[band] > 0)
+    if (hold && hsel != 4'd4 && edge_count[band] > 0)
       counted = edge_count[band];
     if (counted <= 0)
       return 0.0;
@@ -340,25 +340,27 @@ module labon_ctrl_unit_tb;
     `WAIT_UNTIL(locked, 1000, ok)
     check(ok, "no lock within 1000 cycles");
     check(band == 3'd4, $sformatf("band %0d, expected 4", band));
-    check(counts.size() == 4, $sformatf("%0d counts, expected 4", counts.size()));
-    check(!cal_fail && !hold && track && hsel == 2'b01, "outputs wrong in lock");
+    check(counts.size() == 5 && counts[4] == 64, $sformatf("%0d counts, expected 5 ending in 64 at the tie",
+                                                           counts.size()));
+    check(!cal_fail && !hold && track && hsel == 4'd4, "outputs wrong in lock");
     check(icp == table_icp, $sformatf("icp %0d, the table gives %0d for band 4 at count 32", icp, table_icp));
     end_case();
 
     begin_case("close_sequence");
     check(div_rst_fall_cycle - div_rst_rise_cycle == 1,
           $sformatf("div_rst high %0d cycles, expected 1", div_rst_fall_cycle - div_rst_rise_cycle));
-    check(hold_fall_cycle - div_rst_fall_cycle == 1,
-          $sformatf("hold released %0d cycles after div_rst, expected 1",
+    check(hold_fall_cycle - div_rst_fall_cycle == 2 || hold_fall_cycle - div_rst_fall_cycle == 4 ||
+          hold_fall_cycle - div_rst_fall_cycle == 6,
+          $sformatf("hold released %0d cycles after div_rst, expected 2, 4 or 6",
                     hold_fall_cycle - div_rst_fall_cycle));
     check(div_rst_rise_cycle - release_cycle >= 248,
           $sformatf("close %0d cycles after release, before the pump wait",
                     div_rst_rise_cycle - release_cycle));
     end_case();
 
-    // start 64 + search 184 + close 3 + acquire 150 + lock 32, plus the synchronisers
+    // start 64 + search 184 + tie 78 + close 3 + acquire 150 + lock 32, plus the synchronisers
     begin_case("lock_time_budget");
-    check(locked_rise_cycle - release_cycle <= 433 + 6,
+    check(locked_rise_cycle - release_cycle <= 511 + 6,
           $sformatf("lock %0d cycles after release", locked_rise_cycle - release_cycle));
     end_case();
 
@@ -424,7 +426,7 @@ module labon_ctrl_unit_tb;
     `WAIT_UNTIL(cal_fail, 1000, ok)
     check(ok, "no cal_fail");
     cycles(600);
-    check(cal_fail && hold && hsel == 2'b01 && !locked && !track && !ready, "outputs wrong after cal_fail");
+    check(cal_fail && hold && hsel == 4'd4 && !locked && !track && !ready, "outputs wrong after cal_fail");
     check(locked_rise_cycle == 0, "reported lock");
     end_case();
 
@@ -433,7 +435,7 @@ module labon_ctrl_unit_tb;
     reset_dut();
     `WAIT_UNTIL(locked || cal_fail, 1000, ok)
     check(locked && !cal_fail && band == 3'd7, $sformatf("band %0d locked %0d cal_fail %0d", band, locked, cal_fail));
-    check(counts.size() == 3, $sformatf("%0d counts, expected 3", counts.size()));
+    check(counts.size() == 5, $sformatf("%0d counts, expected 3 and two at the tie", counts.size()));
     check(div_rst_rise_cycle - release_cycle >= 248,
           $sformatf("close %0d cycles after release, before the pump wait",
                     div_rst_rise_cycle - release_cycle));
@@ -453,12 +455,12 @@ module labon_ctrl_unit_tb;
     for (int k = 0; k < 8; k++) band_count[k] = 27 - 3 * k;
     edge_count[0] = 31;
     reset_dut();
-    `WAIT_UNTIL(hsel == 2'b10, 1000, ok)
+    `WAIT_UNTIL(hsel == 4'd8, 1000, ok)
     check(ok && hold && band == 3'd0, "no count of band 0 at vhi");
     `WAIT_UNTIL(locked || cal_fail, 1000, ok)
     check(locked && !cal_fail && band == 3'd0, $sformatf("band %0d locked %0d cal_fail %0d", band, locked, cal_fail));
-    check(counts.size() == 5 && counts[4] == 31, $sformatf("%0d counts, expected 5 ending in 31", counts.size()));
-    check(hsel == 2'b01, "tie not back at vmid in lock");
+    check(counts.size() == 6 && counts[4] == 31, $sformatf("%0d counts, expected 6 with 31 at vhi", counts.size()));
+    check(hsel == 4'd4, "tie not back at vmid in lock");
     end_case();
 
     begin_case("end_code_0_short_at_vhi_fails");
@@ -468,7 +470,7 @@ module labon_ctrl_unit_tb;
     `WAIT_UNTIL(cal_fail, 1000, ok)
     check(ok && counts.size() == 5, $sformatf("cal_fail %0d after %0d counts, expected 5", ok, counts.size()));
     cycles(600);
-    check(cal_fail && hold && hsel == 2'b01 && !locked && locked_rise_cycle == 0, "outputs wrong after cal_fail");
+    check(cal_fail && hold && hsel == 4'd4 && !locked && locked_rise_cycle == 0, "outputs wrong after cal_fail");
     end_case();
 
     begin_case("end_code_7_reaches_at_vlo_keeps");
@@ -478,11 +480,11 @@ module labon_ctrl_unit_tb;
     end
     edge_count[7] = 33;
     reset_dut();
-    `WAIT_UNTIL(hsel == 2'b00, 1000, ok)
+    `WAIT_UNTIL(hsel == 4'd0, 1000, ok)
     check(ok && hold && band == 3'd7, "no count of band 7 at vlo");
     `WAIT_UNTIL(locked || cal_fail, 1000, ok)
     check(locked && !cal_fail && band == 3'd7, $sformatf("band %0d locked %0d cal_fail %0d", band, locked, cal_fail));
-    check(counts.size() == 4, $sformatf("%0d counts, expected 4", counts.size()));
+    check(counts.size() == 5, $sformatf("%0d counts, expected 4 and one at the tie", counts.size()));
     end_case();
 
     begin_case("end_code_7_short_at_vlo_fails");
@@ -546,8 +548,8 @@ module labon_ctrl_unit_tb;
     `WAIT_UNTIL(locked, 1000, ok)
     check(ok, "no lock");
     check(m4 == 1'b0 && a == 2'd1, "DIV not written");
-    check(counts.size() == 4, $sformatf("%0d counts, expected 4", counts.size()));
-    check(locked_rise_cycle - release_cycle <= 433 + 6,
+    check(counts.size() == 5, $sformatf("%0d counts, expected 4 and one at the tie", counts.size()));
+    check(locked_rise_cycle - release_cycle <= 511 + 6,
           $sformatf("lock %0d cycles after release", locked_rise_cycle - release_cycle));
     end_case();
 
@@ -557,7 +559,7 @@ module labon_ctrl_unit_tb;
     reg_write(DIV, 8'h03);
     `WAIT_UNTIL(locked, 1000, ok)
     check(ok, "no lock");
-    check(counts.size() == 6, $sformatf("%0d counts, expected 2 + 4", counts.size()));
+    check(counts.size() == 7, $sformatf("%0d counts, expected 2 + 4 + 1", counts.size()));
     check(count_bands.size() > 2 && count_bands[2] == 4, "search did not start again from band 4");
     check(band == 3'd4, $sformatf("band %0d, expected 4", band));
     end_case();
@@ -586,7 +588,7 @@ module labon_ctrl_unit_tb;
     check(cal_fail_rise_cycle - hold_fall_cycle >= 299 && cal_fail_rise_cycle - hold_fall_cycle <= 302,
           $sformatf("cal_fail %0d cycles after hold release", cal_fail_rise_cycle - hold_fall_cycle));
     cycles(400);
-    check(hold && hsel == 2'b01 && !locked && locked_rise_cycle == 0, "outputs wrong after time-out");
+    check(hold && hsel == 4'd4 && !locked && locked_rise_cycle == 0, "outputs wrong after time-out");
     end_case();
     plant_defaults();
 
@@ -658,7 +660,7 @@ module labon_ctrl_unit_tb;
     `WAIT_UNTIL(!locked, 8, ok)
     check(ok && lol, "lock not lost");
     cycles(300);
-    check(!hold && !locked && counts.size() == 4, "sequence moved without auto_relock");
+    check(!hold && !locked && counts.size() == 5, "sequence moved without auto_relock");
     reg_write(CTRL, ENABLE | RESTART);
     `WAIT_UNTIL(locked, 800, ok)
     check(ok, "no lock after restart");
@@ -676,7 +678,7 @@ module labon_ctrl_unit_tb;
     check(!locked && !ready, "locked or ready through the restart");
     `WAIT_UNTIL(locked, 800, ok)
     check(ok, "no relock");
-    check(counts.size() == 8, $sformatf("%0d counts, expected 8", counts.size()));
+    check(counts.size() == 10, $sformatf("%0d counts, expected 2 x (4 + 1)", counts.size()));
     end_case();
 
     begin_case("div_above_16_refused");
@@ -701,7 +703,7 @@ module labon_ctrl_unit_tb;
     @(posedge clk_ref);
     #3 ref_run = 1'b0;
     #(8 * REF_PERIOD);
-    check(!locked && !ready && !track && lol && ref_lost && hold && hsel == 2'b01,
+    check(!locked && !ready && !track && lol && ref_lost && hold && hsel == 4'd4,
           "watchdog did not act within 8 fb edges");
     #2000;
     check(!locked && hold, "outputs moved while the reference was lost");
