@@ -31,7 +31,7 @@ keeps watching the lock. A small part clocked by fb watches the reference itself
 | band | out | 3 | band, code 0 fastest |
 | m4, a | out | 1, 2 | N = 4 (3 + m4) + a |
 | icp | out | 3 | pump code |
-| hold, hsel | out | 1, 2 | pump hold and its tie level: 00 vlo, 01 vmid, 10 vhi (11 also gives vmid in labon_cp); 01 except during the end band's second count |
+| hold, hsel | out | 1, 4 | pump hold and its tie level in ladder steps of 50 mV above vlo: 0 vlo (0.65 V), 4 vmid (0.85 V), 8 vhi (1.05 V); labon_cp gives vhi for 9 to 15 too |
 | div_rst | out | 1 | divider reset |
 | trim_i, trim_q | out | 6 | duty trim, offset binary, mid code 32 |
 | track | out | 1 | enables the ring's slow centering path; equal to locked |
@@ -69,8 +69,9 @@ to come.
 |---|---|---|
 | start | hold at vmid, divider running, band 4 | START_WAIT |
 | band search | up to four counts: 8 cycles to settle, a 32-cycle gate, 6 cycles of hand-over | 4 x 46 |
-| icp | code from `labon_icp_table` at the kept band and its count | 1, or until PUMP_WAIT |
-| close | div_rst high for one cycle, released on a rising ref edge; hold released one cycle later | 3 |
+| tie | the tie moves one level a count toward the target; 8 cycles to settle, a 64-cycle gate, 6 cycles of hand-over; one level more and one more count if that count is above 64 or 2 or more below | 78 (156) |
+| icp | code from `labon_icp_table` at the kept band and its vmid count | 1, or until PUMP_WAIT |
+| close | div_rst high for one cycle, released on a rising ref edge; hold released two cycles later, or four or six when fb was already high at the ref edge after the release (each time the tie dips one level for one cycle and comes back for one) | 3 (5, 7) |
 | acquire | lock after 32 cycles in a row with neither window flag; 300 cycles without lock set cal_fail | up to 300 |
 | locked | locked and track high; count checks back to back | |
 | trim | six SAR decisions, then ready; then one LSB after two agreeing decisions | 6 x DECIDE_TIME |
@@ -85,10 +86,37 @@ trials end on code 7 still fast takes three counts.
 An end band that counts more than 2 on the wrong side at vmid (band 0 below 30, band 7 above
 34) is counted once more, with hsel moving the pump's tie to the window side of the target (vhi
 for band 0, vlo for band 7). cal_fail is set only if that count is still more than 2 on the
-wrong side; otherwise the end band is kept and the loop closed from the vmid tie. The bands
+wrong side; otherwise the end band is kept and its tie step starts from that level. The bands
 reach 20 to 25 % past vmid, so a count at vmid alone refused parts that lock (failure note on
 the end band). cal_fail leaves hold at vmid, and lock is never reported. The extra count costs
 46 cycles, only on these starts.
+
+The loop is closed from a tie that the kept band's count chooses, not from vmid, because the
+search leaves the band up to half a band step plus one count (9.5 %) off its target at vmid, and
+the first fb period after the close then carries the whole of it. The tie's ladder has nine
+levels 50 mV apart. Read off the tuning tables of the committed parameter files (straight lines
+between their points), one level moves the ring by 1.3 to 3.9 %, with a median of 3.1 % at tt,
+2.3 % at ss and 3.5 % at ff, close to the 3.1 % of one count, so the tie moves one level a count,
+clamped to vlo and vhi. For example, band 4 counting 34 at vmid is counted again at level 2
+(0.75 V).
+The second count runs over 64 cycles, twice the search's gate, for a resolution of 1.6 %, and
+lasts about three times R2 C2 (0.51 us), so C2 has followed the tie before hold is released and
+vcp does not fall back toward the old level. A count above 64, or 2 or more below it, moves the
+tie one level more and counts once more. The rule leans slow because of the hazard below: a close
+a little slow starts the loop a little late, while one a little fast can slip the PFD by a cycle.
+The pump code table keeps its vmid index.
+
+The close has a hazard of its own. While div_rst is high, the ref edges set UP in the PFD and
+nothing resets it, so UP is already high when the first fb edge comes. A first fb edge that comes
+more than the PFD's reset time (about 0.2 ns) before the next ref edge only clears that stale UP,
+and the ref edge then sets UP again. From there the PFD pairs each ref edge with the next cycle's
+fb edge, UP stays on for most of every cycle, and at release the pump drives the ring about 10 %
+fast until the loop has slipped a cycle (5 to 8 ns of phase error). The divider's first period
+alone can put that edge 0.3 to 0.5 ns early (14.66 ck periods for N = 15 at tt). So the logic
+samples fb at that ref edge: fb already high means the edge came early, and the tie is dropped
+one level for one cycle and restored for one more before hold is released, which moves fb 0.3
+to 0.8 ns later, after its ref edge. If fb is still high at the edge after the dip, the dip is
+repeated once.
 
 While locked, lol is set on two flagged cycles out of the last four, or on a count outside
 31 to 33. With auto_relock the band is searched again; without it the loop stays closed and
@@ -168,7 +196,7 @@ vctrl must be inside the window.
 | div_write_locked_tt | locked at N = 14, DIV written to N = 16 | N changes and lock drops at once, lock check within 15 us of the write |
 | div_write_refused_tt | locked at N = 14, DIV written with N = 17 | STATUS.err set by the write and not before, N stays 14, lock kept, no lol |
 | reset_mid_search_tt | rst_n low for 3 cycles during the second count, N = 16 written again after it | outputs in their reset state, lock check from the release |
-| close_step_C | every N from cold start | lock check, first fb edge after the close within 1 ns of its reference edge |
+| close_step_C | every N from cold start | lock check, first fb edge after the close and the first three fb edges after hold is released each within 1 ns of its reference edge (each N's errors are printed on a comment line) |
 | duty_moving_tt | duty before trim 52 % (I) and 48.6 % (Q), trim step 0.4 %; one microsecond after ready both move 1.2 % apart over 4 us | within 1.5 steps of 50 % at ready and 6 us after the move, codes moved, lock and ready kept |
 | reference_stop_tt | reference stopped for 2 us while locked, then restored | 0.3 us into the stop locked and ready low, lol, ref_lost and hold set; vctrl within 0.1 V of vmid at the end of the stop; lock check after the restore, ref_lost still set |
 | bias_late_C | ring frequency ramps linearly from zero to its final value over the first 2 us, every N | lock check |

@@ -13,7 +13,7 @@ run each, and writes `params.txt` in the bench folder:
 | deck | what it gives the model |
 |---|---|
 | pump | UP and DN current against vcp (0.3 to 1.5 V) for every code, each pump fed from its own labon_bias |
-| filter | the hold levels (vlo, vmid, vhi) and the tie's resistance at vmid; labon_lpf's admittances at 1 kHz and 10 MHz with vctrl at AC ground, and its transfer to vctrl at 20 MHz with the ring's input on vctrl |
+| filter | the tie's nine hold levels (hsel 0 to 8, vlo to vhi) and its resistance at vmid; labon_lpf's admittances at 1 kHz and 10 MHz with vctrl at AC ground, and its transfer to vctrl at 20 MHz with the ring's input on vctrl |
 | pfd | ref to UP and fb to DN delays and the UP and DN overlap in lock, the detector into its pump |
 | window | the fb lag behind ref that sets win_up |
 | divider | ck periods from div_rst release to the first fb edge for every N, and the ck to fb delay |
@@ -53,7 +53,8 @@ Between events the pump current is constant, and the filter voltages and the VCO
     dphase/dt    = f0 + Kvco (vctrl - v0)
 
 solved exactly with the matrix exponential, where gt and Vt are the hold tie while hold is
-asserted. The VCO is linearised about vctrl at the start of each step and steps are at most
+asserted. Vt is the filter deck's level for the logic's hsel (the `hold` table of the parameter
+file, one row a level), and hsel above 8 gives vhi, as labon_cp does. The VCO is linearised about vctrl at the start of each step and steps are at most
 2 ns. Events are the reference edges, the divider's counted VCO edges (found by Newton on the
 exact solution), fb edges after the divider delay, the PFD's UP and DN edges after their
 delays, its reset, and the window flags' samples. The Verilated labon_ctrl sees every clk_ref
