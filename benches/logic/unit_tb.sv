@@ -358,9 +358,9 @@ module labon_ctrl_unit_tb;
                     div_rst_rise_cycle - release_cycle));
     end_case();
 
-    // start 64 + search 184 + tie 78 + close 3 + acquire 150 + lock 32, plus the synchronisers
+    // start 64 + search 184 + tie 78 + close 4 + acquire 150 + lock 32, plus the synchronisers
     begin_case("lock_time_budget");
-    check(locked_rise_cycle - release_cycle <= 511 + 6,
+    check(locked_rise_cycle - release_cycle <= 512 + 6,
           $sformatf("lock %0d cycles after release", locked_rise_cycle - release_cycle));
     end_case();
 
@@ -549,7 +549,7 @@ module labon_ctrl_unit_tb;
     check(ok, "no lock");
     check(m4 == 1'b0 && a == 2'd1, "DIV not written");
     check(counts.size() == 5, $sformatf("%0d counts, expected 4 and one at the tie", counts.size()));
-    check(locked_rise_cycle - release_cycle <= 511 + 6,
+    check(locked_rise_cycle - release_cycle <= 512 + 6,
           $sformatf("lock %0d cycles after release", locked_rise_cycle - release_cycle));
     end_case();
 

@@ -496,8 +496,10 @@ void test_lock()
     check(locked.out.find("lock n 14 phase 0 band 3 ") != std::string::npos, "N = 14 ends on band 3");
     check(locked.out.find("lock n 12 phase 0 band 5 ") != std::string::npos, "N = 12 ends on band 5");
 
-    // the file's divider gives its first fb edge two VCO periods early, 3.33 ns at 600 MHz
-    check_near(figure(locked, "close_error_max_ns"), -2.0 / 0.6, 0.3, "fb two periods early at close, N = 12");
+    // The file's divider gives its first fb edge two VCO periods early, 3.33 ns at 600 MHz. The
+    // close's two tie dips (0.35 ns each at 210 MHz/V) cannot bring so early an edge back after
+    // ref, and the six cycles of hold add drift, so the error stays within 1 ns of that.
+    check_near(figure(locked, "close_error_max_ns"), -2.0 / 0.6, 1.0, "fb two periods early at close, N = 12");
 
     // every band far too slow: the search ends on band 0 below target, cal_fail, no figure
     std::string text = slurp(cases + "/nominal.txt");

@@ -98,13 +98,12 @@ levels 50 mV apart. Read off the tuning tables of the committed parameter files 
 between their points), one level moves the ring by 1.3 to 3.9 %, with a median of 3.1 % at tt,
 2.3 % at ss and 3.5 % at ff, close to the 3.1 % of one count, so the tie moves one level a count,
 clamped to vlo and vhi. For example, band 4 counting 34 at vmid is counted again at level 2
-(0.75 V).
-The second count runs over 64 cycles, twice the search's gate, for a resolution of 1.6 %, and
-lasts about three times R2 C2 (0.51 us), so C2 has followed the tie before hold is released and
-vcp does not fall back toward the old level. A count above 64, or 2 or more below it, moves the
-tie one level more and counts once more. The rule leans slow because of the hazard below: a close
-a little slow starts the loop a little late, while one a little fast can slip the PFD by a cycle.
-The pump code table keeps its vmid index.
+(0.75 V). The second count runs over 64 cycles, twice the search's gate, for a resolution of
+1.6 %, and lasts about three times R2 C2 (0.51 us), so C2 has followed the tie before hold is
+released and vcp does not fall back toward the old level. A count above 64, or 2 or more below
+it, moves the tie one level more and counts once more. The rule leans slow because of the hazard
+below: a close a little slow starts the loop a little late, while one a little fast can slip the
+PFD by a cycle. The pump code table keeps its vmid index.
 
 The close has a hazard of its own. While div_rst is high, the ref edges set UP in the PFD and
 nothing resets it, so UP is already high when the first fb edge comes. A first fb edge that comes
