@@ -2,7 +2,7 @@
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
 
-.PHONY: all meas meas-test model model-test loop loop-behav logic logic-test drive-fit-test logic-tables icp-table plots jitter-plot times test clean
+.PHONY: all meas meas-test model model-test loop loop-behav logic logic-test drive-fit-test logic-tables icp-table plots jitter-plot jitter-corners times test clean
 
 all: meas model
 
@@ -51,6 +51,15 @@ logic-tables: model
 # the logic's pump code table (rtl/labon_icp_table.sv) from the model over those parameter files
 icp-table: model
 	bash model/icp_table.sh
+
+# the jitter estimate at ss and ff, outside CI, where the row is not stated; each corner's log
+# is kept under build/jitter
+jitter-corners: meas model
+	mkdir -p build/jitter
+	@status=0; for corner in ss ff; do \
+	  LABON_JITTER=1 $(SIGNOFF) sim signoff/labon.toml model --corner $$corner > build/jitter/model_$$corner.log 2>&1 || status=1; \
+	  grep -E '^(model tt|model ss|model ff)|jitter|ring_bias' build/jitter/model_$$corner.log; \
+	done; exit $$status
 
 # tuning curves and lock transient, from the last sign-off run
 plots:

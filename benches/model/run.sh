@@ -476,4 +476,18 @@ case $status in
     grep -q 'this build has no logic' lock.err || fail "the lock runs failed"
     echo "model: no lock_time_us, because the model was built without labon_ctrl" >&2 ;;
 esac
+
+# Jitter estimate, where the row is stated (tt) or when LABON_JITTER=1 asks for it at another
+# corner (make jitter-corners): the ring's impulse sensitivity and device noise, every other
+# source through its own gain into the ring, then the model's sum through the loop.
+if [ "${SIGNOFF_CORNER:-}" = tt ] || [ "${LABON_JITTER:-0}" = 1 ]; then
+  source "$root/benches/model/noise_ring.sh"
+  source "$root/benches/model/noise_loop.sh"
+  echo "# labon noise sources at corner ${SIGNOFF_CORNER:-unknown}, written by benches/model/run.sh" > noise.txt
+  ring_noise noise.txt
+  loop_noise noise.txt
+  "$model" jitter params.txt noise.txt --spectrum spectrum.txt || fail "the jitter estimate failed"
+else
+  echo "model: no jitter estimate at ${SIGNOFF_CORNER:-this corner}; its row is stated at tt (make jitter-corners runs ss and ff)" >&2
+fi
 record_cpu; echo "model_cpu_s = $(recorded_cpu)"
