@@ -24,7 +24,8 @@ loop_noise() {
   # The current goes into ib_ring because nbias has no port, and at DC the filter passes it whole,
   # so nbias moves with ib; the gain is taken on the move of nbias itself.
   # Each run is timed over 16 periods from 6 ns on. The start-up kicks on the tap loads' bias lines
-  # are alike in every run, so they drop out of the differences.
+  # are alike in every run, so they drop out of the differences. The stop time is a whole number of
+  # ns, because one off the 20 ps grid ended in 'timestep too small' on the last step.
   periods=16
   start=6e-9
   stop=$(awk -v s=$start -v p=$periods -v f=$fout 'BEGIN { printf "%dn", int((s + (p + 3) / f) * 1e9) + 1 }')
