@@ -1,6 +1,5 @@
-# Loop noise sources other than the ring's own devices, each with its own gain into the ring.
-# Sourced by benches/model/run.sh, which gives deck_head, simulate, fail, biased_pump, $model, $vdd
-# and params.txt in the current folder. loop_noise OUT appends the figures to OUT.
+# Loop noise sources other than the ring's own devices, each through its own gain into the ring
+# loop_noise OUT runs in the model bench's folder, after params.txt, and appends its figures to OUT.
 loop_noise() {
   local out=$1 point band vctrl code fout bits periods start stop reset
 
@@ -132,13 +131,13 @@ let vn = v(xring.nbias)
 let vc = v(vctrl)
 echo "line_op \$&vn \$&vc"
 noise v(xring.nbias) vin dec 3 1e3 1e8
-setplot noise1
+setplot previous
 wrdata noise_nbias.txt onoise_spectrum
 noise v(ib_ring) vin dec 3 1e3 1e8
-setplot noise3
+setplot previous
 wrdata noise_ib.txt onoise_spectrum
 noise v(vctrl) vin dec 3 1e3 1e8
-setplot noise5
+setplot previous
 wrdata noise_vctrl.txt onoise_spectrum
 .endc
 .end
@@ -168,12 +167,176 @@ op
 let net = i(vprobe)
 echo "pump_net_a \$&net"
 noise v(sense) vin dec 3 1e3 1e8
-setplot noise1
+setplot previous
 wrdata noise_pump.txt onoise_spectrum
 .endc
 .end
 DECK
   simulate pump_noise.sp
+
+  # edge time noise
+  # Each block's first switching node is held at its switching point by a DC input, and .noise
+  # gives its spectrum S(f). An edge that takes t = (vdd / 2) / slew to reach mid-rail picks up the
+  # node's change over t, of variance 2 (R(0) - R(t)) = integral of S(f) 2 (1 - cos 2 pi f t) df,
+  # taken here with the weight min((2 pi f t)^2, 2) so that a grid of five points a decade holds it.
+  # That over the node's slew at its crossing, with its real drive, is one edge's time noise. The
+  # stages after the first node see faster edges and are not counted.
+
+  # ring taps into the divider's buffer and an output buffer, both trimmed mid
+  # The prescaler takes ck's rising edge, and an output uses both, so the slower of its two counts.
+  set -- $bits
+  cat > edge_ring.sp <<DECK
+$(deck_head "labon loop noise buffer edges on the ring")
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vctrl vctrl 0 $vctrl
+Vb0 b0 0 {$1*vdd}
+Vb1 b1 0 {$2*vdd}
+Vb2 b2 0 {$3*vdd}
+Vlow low 0 0
+Vhigh high 0 {vdd}
+xbias en ib_ring ib_cp ib_bufi ib_bufq ib_div ib_tap vdd 0 labon_bias
+Rcp ib_cp 0 50k
+xring vctrl b0 b1 b2 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd 0 0 labon_ring
+xbufi op0 on0 low low low low low high ib_bufi clk_i vdd 0 labon_outbuf
+Cclk clk_i 0 100f
+xtapq op2 on2 ib_bufq vdd 0 labon_tapload
+xdivbuf op1 on1 low low low low low high ib_div ck vdd 0 labon_outbuf
+xtap op3 on3 ib_tap vdd 0 labon_tapload
+xpresc ck low low pout vdd 0 labon_presc45
+* both counters' clock inputs with route
+Cpout pout 0 40f
+.ic v(op0)={vdd-0.35} v(on0)={vdd-0.6}
+.control
+set num_threads=1
+tran 10p 14n 0 10p
+let vh = v(vdd)[0] / 2
+let slewdiv = abs(deriv(v(xdivbuf.a)))
+let slewout = abs(deriv(v(xbufi.a)))
+meas tran tdiv when v(xdivbuf.a)=\$&vh rise=last
+meas tran sdiv find slewdiv at=tdiv
+meas tran trise when v(xbufi.a)=\$&vh rise=last
+meas tran srise find slewout at=trise
+meas tran tfall when v(xbufi.a)=\$&vh fall=last
+meas tran sfall find slewout at=tfall
+let sout = (srise + sfall - abs(srise - sfall)) / 2
+meas tran cm avg v(op1) from=6n to=14n
+echo "edge_slew divbuf \$&sdiv"
+echo "edge_slew out \$&sout"
+echo "edge_cm \$&cm"
+.endc
+.end
+DECK
+  simulate edge_ring.sp
+
+  # switching points and their noise
+  # The reference buffer's first stage sits at its switching point through its own feedback
+  # resistor, and its slew comes from the gain at 50 MHz on a 0.2 V sine, the slower of the two
+  # drives its bench uses. The detector's yu node switches on ref with fb low, and a buffer's node a
+  # on its tap pair around the ring's common mode.
+  local cm
+  cm=$(awk '$1 == "edge_cm" { print $2; found = 1 } END { if (!found) exit 1 }' edge_ring.log) \
+    || fail "loop noise: no tap common mode in edge_ring.log"
+  cat > edge_noise.sp <<DECK
+$(deck_head "labon loop noise edges at their switching points")
+.options noopiter
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vlow low 0 0
+Vhigh high 0 {vdd}
+xbias en ib_ring ib_cp ib_bufi ib_bufq ib_div ib_tap vdd 0 labon_bias
+Rcp ib_cp 0 50k
+xdring ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdbufi ib_bufi ib_bufi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdbufq ib_bufq ib_bufq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdtap ib_tap ib_tap 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+$(pfd_clock_driver)
+
+* reference buffer, loaded as in its bench
+Vref sref 0 dc 0 ac 1
+Rs sref ref_in 50
+xref ref_in ref vdd 0 labon_refbuf
+xrefpfd ref 0 rup rupb rdn rdnb rwu rwd vdd 0 labon_pfd
+XN lg ref 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP lg ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Clg lg 0 5f
+
+* detector, ref through a clock driver, fb low, pump gates as 10 fF
+Vr sr 0 dc 0 ac 1 pulse({vdd} 0 1n 60p 60p 10n 20n)
+Vf sf 0 {vdd}
+Xr sr pref vdd clkdrv
+Xf sf pfb vdd clkdrv
+xpfd pref pfb up upb dn dnb wu wd vdd 0 labon_pfd
+Cup up 0 10f
+Cupb upb 0 10f
+Cdn dn 0 10f
+Cdnb dnb 0 10f
+
+* buffer trimmed mid, its tap pair from the ring's common mode through 1 kohm
+Vd inp cmp dc 0 ac 1
+Vcmp cmp 0 $cm
+Vcmn inn 0 $cm
+Rp inp pinp 1k
+Rn inn pinn 1k
+xbuf pinp pinn low low low low low high ib_div out vdd 0 labon_outbuf
+Cout out 0 100f
+
+.control
+set num_threads=1
+set wr_singlescale
+tran 5p 3n 0 5p
+let vh = v(vdd)[0] / 2
+let slewpfd = abs(deriv(v(xpfd.yu)))
+meas tran tpfd when v(xpfd.yu)=\$&vh fall=1
+meas tran spfd find slewpfd at=tpfd
+echo "edge_slew pfd \$&spfd"
+set vhv = "\$&vh"
+destroy all
+
+dc vr 0 $vdd 2m
+meas dc trippfd when v(xpfd.yu)=\$vhv cross=1
+set trippfdv = "\$&trippfd"
+dc vd -0.2 0.2 0.5m
+meas dc tripbuf when v(xbuf.a)=\$vhv cross=1
+alter vr dc = \$trippfdv
+alter vd dc = \$&tripbuf
+op
+let nb = v(xref.b)
+let nyu = v(xpfd.yu)
+let na = v(xbuf.a)
+echo "edge_point \$&nb \$&nyu \$&na"
+ac lin 1 50meg 50meg
+let gain = abs(v(xref.b))
+let sref = gain * 2 * pi * 50e6 * 0.2
+echo "edge_slew ref \$&sref"
+noise v(xref.b) vref dec 5 1e3 1e11
+setplot previous
+wrdata edge_ref.txt onoise_spectrum
+noise v(xpfd.yu) vr dec 5 1e3 1e11
+setplot previous
+wrdata edge_pfd.txt onoise_spectrum
+noise v(xbuf.a) vd dec 5 1e3 1e11
+setplot previous
+wrdata edge_buf.txt onoise_spectrum
+.endc
+.end
+DECK
+  simulate edge_noise.sp
+
+  local block slew spectrum_file
+  : > edge_times.txt
+  for block in ref:edge_ref pfd:edge_pfd divbuf:edge_buf out:edge_buf; do
+    spectrum_file=${block#*:}.txt; block=${block%:*}
+    slew=$(cat edge_ring.log edge_noise.log | awk -v b=$block '$1 == "edge_slew" && $2 == b { print $3; found = 1 } END { if (!found) exit 1 }') \
+      || fail "loop noise: no slew for $block"
+    awk -v b=$block -v s=$slew -v h=$vdd 'BEGIN { pi = 3.14159265358979; t = h / 2 / s }
+      NF != 2 || $2 + 0 <= 0 { bad = 1 }
+      { x = 2 * pi * $1 * t; w = x * x; if (w > 2) w = 2; g = $2 * $2 * w * $1
+        if (NR > 1) total += (g + last) / 2 * log($1 / freq); last = g; freq = $1 }
+      END { if (bad || NR != 41 || s + 0 <= 0) exit 1; printf "%s %.4g %.4g %.4g\n", b, sqrt(total) / s, s, t }' \
+      $spectrum_file >> edge_times.txt || fail "loop noise: $spectrum_file is not 41 points of a spectrum, or $block has no slew"
+  done
+  awk '{ printf "%s_time_s = %s\n%s_slew_v_per_s = %s\n", $1, $2, $1, $3 }' edge_times.txt
 
   # gains, with the doubled shift within 3 % of twice the single one
   awk -v out_file=gains.txt '$1 == "gain_run" { vn[$2] = $3; vi[$2] = $4; vc[$2] = $5; f[$2] = $6; n++ }
@@ -196,19 +359,20 @@ DECK
     awk 'NF != 2 || $2 + 0 <= 0 { bad = 1 } END { exit bad || NR != 16 }' $spectrum.txt \
       || fail "loop noise: $spectrum.txt is not 16 points of a spectrum"
   done
-  at() { awk -v f=$2 -v s=$3 '{ r = $1 / f; if (r > 0.99 && r < 1.01) { printf "%.4g\n", $2 * s; found = 1 } } END { if (!found) exit 1 }' $1.txt; }
   echo "bias_gain_hz_per_v = $bias_gain"
   echo "vctrl_gain_hz_per_v = $vctrl_gain"
   echo "bias_to_vctrl_gain_ratio = $(awk -v b=$bias_gain -v v=$vctrl_gain 'BEGIN { printf "%.4g", b / v }')"
-  echo "bias_line_nv_100k = $(at noise_nbias 1e5 1e9)"
-  echo "bias_line_nv_1m = $(at noise_nbias 1e6 1e9)"
-  echo "bias_line_nv_10m = $(at noise_nbias 1e7 1e9)"
-  echo "bias_line_hz_1m = $(at noise_nbias 1e6 $bias_gain)"
-  echo "bias_unfiltered_nv_100k = $(at noise_ib 1e5 1e9)"
-  echo "bias_unfiltered_nv_1m = $(at noise_ib 1e6 1e9)"
-  echo "bias_unfiltered_nv_10m = $(at noise_ib 1e7 1e9)"
-  echo "bias_unfiltered_hz_1m = $(at noise_ib 1e6 $bias_gain)"
-  unset -f at
+
+  # the filtered line (nbias) and, for the record, the line before the filter (ib)
+  local figure
+  for figure in bias_line:noise_nbias bias_unfiltered:noise_ib; do
+    awk -v name=${figure%:*} -v gain=$bias_gain '{ r = $1 / 1e5; if (r > 0.99 && r < 1.01) a = $2
+        r = $1 / 1e6; if (r > 0.99 && r < 1.01) b = $2; r = $1 / 1e7; if (r > 0.99 && r < 1.01) c = $2 }
+      END { if (a == "" || b == "" || c == "") exit 1
+        printf "%s_nv_100k = %.4g\n%s_nv_1m = %.4g\n%s_nv_10m = %.4g\n%s_hz_1m = %.4g\n", \
+          name, a * 1e9, name, b * 1e9, name, c * 1e9, name, b * gain }' ${figure#*:}.txt \
+      || fail "loop noise: ${figure#*:}.txt has no point at 100 kHz, 1 MHz or 10 MHz"
+  done
 
   {
     echo "bias_gain_hz_per_v $bias_gain"
@@ -223,5 +387,11 @@ DECK
     echo "table pump_current freq_hz a2_per_hz"
     awk '{ printf "%.6g %.6g\n", $1, $2 * $2 }' noise_pump.txt
     echo "end"
+    awk '$1 == "ref" || $1 == "pfd" || $1 == "out" { print $1 "_time_s", $2 }' edge_times.txt
   } >> "$out"
+
+  # The prescaler's stages are dynamic and have no DC switching point for .noise, so the divider
+  # chain's figure is not complete and is not written.
+  echo "loop noise: no divider_time_s, because the prescaler's output edge has no noise figure (divbuf alone $(awk '$1 == "divbuf" { print $2 }' edge_times.txt) s)" >&2
+  return 1
 }
