@@ -388,10 +388,11 @@ DECK
     awk '{ printf "%.6g %.6g\n", $1, $2 * $2 }' noise_pump.txt
     echo "end"
     awk '$1 == "ref" || $1 == "pfd" || $1 == "out" { print $1 "_time_s", $2 }' edge_times.txt
+    # The prescaler's and counters' stages are dynamic and have no DC switching point for .noise,
+    # so the divider's figure is its buffer's alone.
+    echo "# divider_time_s is the divider buffer's alone; the prescaler and counters are not in it"
+    awk '$1 == "divbuf" { print "divider_time_s", $2 }' edge_times.txt
   } >> "$out"
-
-  # The prescaler's stages are dynamic and have no DC switching point for .noise, so the divider
-  # chain's figure is not complete and is not written.
-  echo "loop noise: no divider_time_s, because the prescaler's output edge has no noise figure (divbuf alone $(awk '$1 == "divbuf" { print $2 }' edge_times.txt) s)" >&2
-  return 1
+  grep -q '^divider_time_s ' "$out" || fail "loop noise: no divider buffer edge figure"
+  echo "loop noise: divider_time_s is the divider buffer's edge alone; the prescaler and counters have no figure" >&2
 }
