@@ -22,7 +22,7 @@ Cw_deg deg vss 2.5f
 .ends labon_ring_stage
 
 * band capacitors on one output; a high bit adds its capacitor
-.subckt labon_ring_bank out b0 b1 b2 vss
+.subckt labon_ring_bank out b0 b1 b2 vdd vss
 * weights 1 : 1.9 : 3.9 against the fixed load keep every step below 13 %
 XC0 out s0 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 $ 13 fF
 XC1 out s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 25 fF
@@ -30,6 +30,14 @@ XC2 out s2 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 $ 51 fF
 XS0 s0 b0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ RC under 10 ps
 XS1 s1 b1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ RC under 10 ps
 XS2 s2 b2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ RC under 10 ps
+
+* off plates held at the tap's mean
+* Behind the off switch alone a plate floats, follows the taps' step at start-up and creeps back for
+* hundreds of ns. Tied to its own tap it carries almost no signal current. We do not pull it to vdd
+* through a resistor: the resistor's loss then sets the band (+5 % at band 0 for 100 kohm).
+XP0 s0 b0 out vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, its junction and channel load the plate; off with the bit high
+XP1 s1 b1 out vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XP2 s2 b2 out vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 Cw_s0 s0 vss 2.2f
 Cw_s1 s1 vss 2.2f
@@ -41,11 +49,20 @@ XD ib ib vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail gate filter
 * The frequency follows this line about five times harder than vctrl, so the bias block's noise is
-* filtered here, 40 kHz against a loop bandwidth of 1 to 4 MHz. bias_fast shorts the resistor from
-* start until the search, so the capacitor charges inside the start wait.
-XRF ib nbias vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm
-XCF nbias vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 m=10 $ 20 pF
-XSF ib bias_fast nbias vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass, 2 kohm against 200 kohm
+* filtered here, 20 kHz against a loop bandwidth of 1 to 4 MHz. bias_fast shorts the resistor from
+* start until the search. The capacitor is kept small because only ib (20 uA) charges it in the
+* start wait: 20 pF took more than the whole microsecond.
+* res_xhigh_po would be a fifth as long, but its model carries no body noise in .noise.
+XRF ib nbias vss sky130_fd_pr__res_high_po w=0.35 l=1600 $ 1.6 Mohm, its noise into 5 pF is 3 nV/rtHz at 1 MHz
+XCF nbias vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, charged by ib in 250 ns
+
+* bypass
+* Both line ends sit near 1 V, where a lone NMOS with its gate at vdd barely conducts at ss and
+* -40 C, so the bypass is a transmission gate of lvt devices.
+XFP fast_n bias_fast vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter for the PMOS side
+XFN fast_n bias_fast vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter for the PMOS side
+XSF ib bias_fast nbias vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, its gate's charge kicks 5 pF at release
+XSP ib fast_n nbias vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the charge at ss and -40 C
 
 * ring, crossed at stage 0
 XS0 on3 op3 op0 on0 nbias vctrl vdd vss labon_ring_stage
@@ -54,14 +71,14 @@ XS2 op1 on1 op2 on2 nbias vctrl vdd vss labon_ring_stage
 XS3 op2 on2 op3 on3 nbias vctrl vdd vss labon_ring_stage
 
 * band bank, the same on all eight outputs
-XBP0 op0 b0 b1 b2 vss labon_ring_bank
-XBN0 on0 b0 b1 b2 vss labon_ring_bank
-XBP1 op1 b0 b1 b2 vss labon_ring_bank
-XBN1 on1 b0 b1 b2 vss labon_ring_bank
-XBP2 op2 b0 b1 b2 vss labon_ring_bank
-XBN2 on2 b0 b1 b2 vss labon_ring_bank
-XBP3 op3 b0 b1 b2 vss labon_ring_bank
-XBN3 on3 b0 b1 b2 vss labon_ring_bank
+XBP0 op0 b0 b1 b2 vdd vss labon_ring_bank
+XBN0 on0 b0 b1 b2 vdd vss labon_ring_bank
+XBP1 op1 b0 b1 b2 vdd vss labon_ring_bank
+XBN1 on1 b0 b1 b2 vdd vss labon_ring_bank
+XBP2 op2 b0 b1 b2 vdd vss labon_ring_bank
+XBN2 on2 b0 b1 b2 vdd vss labon_ring_bank
+XBP3 op3 b0 b1 b2 vdd vss labon_ring_bank
+XBN3 on3 b0 b1 b2 vdd vss labon_ring_bank
 
 * wire loads, 60 um a tap
 Cw_op0 op0 vss 8f
@@ -74,6 +91,7 @@ Cw_op3 op3 vss 8f
 Cw_on3 on3 vss 8f
 Cw_ib ib vss 10f
 Cw_nbias nbias vss 10f
+Cw_fast_n fast_n vss 2.5f
 Cw_vctrl vctrl vss 10f
 Cw_b0 b0 vss 12f
 Cw_b1 b1 vss 12f
