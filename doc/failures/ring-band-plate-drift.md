@@ -6,9 +6,9 @@ The level the plates settle to depends on leakage and on the ring's history. A b
 
 ## Fix
 
-Every plate is now tied to its own tap through a minimum PMOS, whose gate is the bit, and 50 kohm of res_xhigh_po. With the bit low the plate sits at the tap's mean and follows the tap's swing, so the resistor carries almost no signal current and the start-up step leaves nothing to creep back. With the bit high the PMOS is off and the tap sees only the resistor's far end (about 0.1 fF).
+Every plate is now tied to its own tap through a minimum PMOS whose gate is the bit. With the bit low the PMOS conducts and the plate sits at the tap's mean, following the tap's swing, so the channel carries almost no signal current and the start-up step leaves nothing to creep back. With the bit high the PMOS is off (its gate at vdd, its source at the tap) and the switch holds the plate at 0 V as before.
 
-Scratch decks at ss (band 0, 1.25 V, bias lines held for 3 ns, four periods from the third rising crossing against ten periods 60 ns later) compared the ways of holding the plate:
+Scratch decks at ss (band 0, 1.25 V, bias lines held for 3 ns, four periods from the third rising crossing against ten periods 60 ns later) compared ways of holding the plate:
 
 | plate held by | band 0 at 1.25 V (MHz) | early against late |
 |---|---|---|
@@ -16,8 +16,8 @@ Scratch decks at ss (band 0, 1.25 V, bias lines held for 3 ns, four periods from
 | 200 kohm and a PMOS to vdd | 850.8 | -0.061 % |
 | 100 kohm and a PMOS to vdd | 869.8 | -0.024 % |
 | 200 kohm to the tap, no PMOS | 820.1 | +0.001 % |
-| PMOS and 200 kohm to the tap | 800.8 | -0.005 % |
-| PMOS and 100 kohm to the tap | 810.5 | -0.003 % |
-| PMOS and 50 kohm to the tap (chosen) | 815.5 | -0.002 % |
+| a PMOS and 200 kohm to the tap | 800.8 | -0.005 % |
+| a PMOS and 50 kohm to the tap | 815.5 | -0.002 % |
+| a PMOS to the tap (chosen) | 820.7 | -0.001 % |
 
-A plate pulled to vdd still moves with the start-up step and creeps back with the resistor's time constant, and the resistor's loss speeds the band up by 2.5 to 5 %, so the band plan would follow the poly resistor's spread and temperature. Its plate also peaks about 0.3 V above vdd on the switch's drain. Without the PMOS, an on bit leaves 200 kohm from the tap to ground, and the osc bench at ss then read band 7 8 % faster and the step from band 3 to 4 at 15.2 %. The chosen hold costs band 0 at ss about 1.7 % through the PMOS's junction and channel on the plate.
+A plate pulled to vdd still moves with the start-up step and creeps back with the resistor's time constant, and the resistor's loss speeds the band up by 2.5 to 5 %, so the band plan would follow the poly resistor's spread and temperature. Its plate also peaks about 0.3 V above vdd on the switch's drain. A bare resistor to the tap loads the tap whenever its bit is high: the osc bench at ss then read band 7 8 % faster and the step from band 3 to 4 at 15.2 %. The chosen hold costs band 0 about 1.1 % at ss through the PMOS's junction and channel on the plate.
