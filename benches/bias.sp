@@ -18,7 +18,8 @@ xdcp dcp dcp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ring in its slowest band at the bottom of the window, where its fixed tail carries most of the current
 Vctrl vctrl 0 0.45
 Vsupring vdd vddring 0
-* bias_fast high, as the logic holds it from reset through the start wait
+* bias_fast high, as the logic holds it from reset through the start wait (64 reference cycles,
+* about 1.3 us), which outlasts the run
 Vfast fast 0 {vdd}
 Xring vctrl vdd vdd vdd dring op0 on0 op1 on1 op2 on2 op3 on3 vddring 0 fast labon_ring
 
