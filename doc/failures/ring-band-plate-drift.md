@@ -22,7 +22,7 @@ Scratch decks at ss (band 0, 1.25 V, bias lines held for 3 ns, four periods from
 
 A plate pulled to vdd still moves with the start-up step and creeps back with the resistor's time constant, and the resistor's loss speeds the band up by 2.5 to 5 %, so the band plan would follow the poly resistor's spread and temperature. Its plate also peaks about 0.3 V above vdd on the switch's drain. A bare resistor to the tap loads the tap whenever its bit is high: the osc bench at ss then read band 7 8 % faster and the step from band 3 to 4 at 15.2 %. The chosen hold costs band 0 about 1.1 % at ss through the PMOS's junction and channel on the plate.
 
-With the hold in place, band 0 at 1.25 V timed early and 60 ns later agrees within 0.004 % at tt, ss and ff (scratch deck as above, 1046.2, 820.1 and 1389.5 MHz). The osc bench gives these figures before and after:
+With the hold in place, band 0 at 1.25 V timed early and 60 ns later agrees within 0.004 % at tt, ss and ff (scratch deck as above, 1046.2, 820.1 and 1389.5 MHz), and bands 3 and 7 at ss within 0.008 and 0.003 %. The osc bench gives these figures before and after:
 
 | corner | range_low (MHz) | range_high (MHz) | band_overlap | band_step |
 |---|---|---|---|---|
