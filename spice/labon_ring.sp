@@ -33,8 +33,8 @@ XS2 s2 b2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=
 
 * off plates held at the tap's mean
 * Behind the off switch alone a plate floats, follows the taps' step at start-up and creeps back for
-* hundreds of ns. Tied to its own tap it carries almost no signal current. We do not pull it to vdd
-* through a resistor: the resistor's loss then sets the band (+5 % at band 0 for 100 kohm).
+* hundreds of ns. Tied to its own tap it carries almost no signal current. A resistor to vdd was
+* rejected because its loss then sets the band (+5 % at band 0 for 100 kohm).
 XP0 s0 b0 out vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, its junction and channel load the plate; off with the bit high
 XP1 s1 b1 out vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XP2 s2 b2 out vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
@@ -51,7 +51,7 @@ XD ib ib vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The frequency follows this line about five times harder than vctrl, so the bias block's noise is
 * filtered here, 20 kHz against a loop bandwidth of 1 to 4 MHz. bias_fast shorts the resistor from
 * start until the search. The capacitor is kept small because only ib (20 uA) charges it in the
-* start wait: 20 pF took more than the whole microsecond.
+* start wait, and 20 pF was still charging at the end of the bias bench's 1 us run.
 * res_xhigh_po would be a fifth as long, but its model carries no body noise in .noise.
 XRF ib nbias vss sky130_fd_pr__res_high_po w=0.35 l=1600 $ 1.6 Mohm, its noise into 5 pF is 3 nV/rtHz at 1 MHz
 XCF nbias vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, charged by ib in 250 ns
