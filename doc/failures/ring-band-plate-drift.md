@@ -31,3 +31,5 @@ With the hold in place, band 0 at 1.25 V timed early and 60 ns later agrees with
 | ss, before | 303.6 | 830.1 | 66.0 % | 12.53 % |
 | ss, after | 301.6 | 820.2 | 67.4 % | 12.32 % |
 | ff, after | 533.4 | 1389.4 | 76.6 % | 11.78 % |
+
+The slower band 0 shows in the drift bench at ss, where band_drift, already a listed miss, went from -1.87 to -3.44 % and ring_drift from 8.63 to 8.78 %. At tt and ff both rows stay met (band_drift 6.38 and 6.80 %, ring_drift 5.82 and 3.36 %).
