@@ -2,7 +2,7 @@
 
 The duty bench now searches both outputs in each sample, as the logic does: two labon_outbuf instances driven like taps 0 and 2 of the ring, each with its own labon_dutydet, in one transient. We expected the shared bias, drive and reference clock to keep a sample well under twice the CPU time of the single search. It did not.
 
-Run back to back on the same machine at tt, sample 1, with the sign-off's ngspice start-up file, the single search took 59.9 CPU-seconds and the paired one 143.8, a factor of 2.4. The ten samples of `signoff sim signoff/labon.toml duty --corner tt` took 112.6 to 167.0 CPU-seconds each (23.3 CPU-minutes in all) on a machine that other runs shared.
+Run back to back on the same machine at tt, sample 1, with the sign-off's ngspice start-up file, the single search took 59.9 CPU-seconds and the paired one 143.8, a factor of 2.4. The ten samples of `signoff sim signoff/labon.toml duty --corner tt` took 112.6 to 167.0 CPU-seconds each (23.3 CPU-minutes in all), and the ten at ss 95.4 to 166.9 (22.4 in all), on a machine that other runs shared.
 
 The transient's own counts show where it goes:
 
