@@ -2,7 +2,7 @@
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
 
-.PHONY: all meas meas-test model model-test loop loop-behav logic logic-test drive-fit-test logic-tables icp-table plots times test clean
+.PHONY: all meas meas-test model model-test loop loop-behav logic logic-test drive-fit-test logic-tables icp-table jitter-check ring-noise-test plots times test clean
 
 all: meas model
 
@@ -52,6 +52,15 @@ logic-tables: model
 icp-table: model
 	bash model/icp_table.sh
 
+# known answers for the ring noise measurement's analysis
+ring-noise-test:
+	bash benches/model/noise_ring_test.sh
+
+# the free-running ring's accumulated jitter under seeded noise against its impulse-sensitivity
+# estimate, at tt in a scratch folder under build (about 20 CPU-minutes after the model bench)
+jitter-check: model
+	bash benches/jitter_check.sh
+
 # tuning curves and lock transient, from the last sign-off run
 plots:
 	python3 doc/plots/make_plots.py
@@ -61,7 +70,7 @@ times:
 	bash benches/run_times.sh build/signoff/labon
 
 # every test: the measurement and model tests, then sign-off on each configuration
-test: meas meas-test model model-test drive-fit-test
+test: meas meas-test model model-test drive-fit-test ring-noise-test
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \

@@ -1,0 +1,5 @@
+# Ring impulse sensitivity: crossing error from the fixed time step
+
+The first reading of the kick runs took each kick's shift from the crossing offset against the unkicked run, averaged over the three crossings before the next kick. At 100 fixed steps a cycle the offsets carried steps of 40 to 55 fs every five to eight cycles that did not scale with the kick (the 1 % and the 2 % run showed the same step at the same crossing), besides a slow drift of about 10 fs a cycle after each kick. The unkicked run's own periods showed the cause: its period error repeats as the waveform slides along the time grid, and a run shifted by a kick meets the same error at other cycles. Against shifts of 0.01 to 3 ps this spoiled the smaller kicks. Leaving the step to the error control (at most 25 steps a cycle) was worse, with offsets wandering by 1 to 2 ps, and a tighter reltol (1e-4) left the steps as they were.
+
+The bench now fits a line to the offsets over each interval between kicks, from the third crossing after a kick to the last before the next, and takes the step between the lines on either side at the kick's time. At tt the doubled kicks then give 1.984 (tap) and 2.021 (tail) times the single ones, and the bench fails outside 1.94 to 2.06.
