@@ -58,6 +58,7 @@ netlist=$dir/cells.spice
 scale=10
 hold=50e-12
 cycles=${JITTER_CYCLES:-700}
+seed=${JITTER_SEED:-7}
 skip=100
 read -r band vctrl < <(ring_lock_point)
 period=$(awk '$1 == "fref_hz" { printf "%.6g", 1 / (16 * $2) }' params.txt)
@@ -86,7 +87,7 @@ $sources
 .control
 set num_threads=1
 set wr_singlescale
-set rndseed=7
+set rndseed=$seed
 * the same sources at zero amplitude first, so both runs share their breakpoints
 tran $tmax $tstop 0 $tmax
 let d = v(op1) - v(on1)

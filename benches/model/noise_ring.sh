@@ -6,6 +6,7 @@ ring_stride=7
 ring_spacing=10
 ring_settle=30
 ring_linear_kicks=8
+ring_kick_share=0.01
 # The shifts come from lines fitted against a reference on the same grid, so 100 steps a cycle
 # hold the doubled kicks within 2 % of twice the single ones at tt, where 200 would double the
 # deck's five to seven CPU-minutes.
@@ -48,10 +49,11 @@ CIRCUIT
 # in the first, so all three share their breakpoints.
 ring_isf_deck() {
   local band=$1 vctrl=$2 period=$3
-  local tmax kick_period first tstop tstop_short
+  local tmax kick_period first tstop tstop_short swing_from
   tmax=$(awk -v t=$period -v n=$ring_steps 'BEGIN { printf "%.4g", t / n }')
   kick_period=$(awk -v t=$period -v m=$ring_spacing -v s=$ring_stride -v k=$ring_kicks 'BEGIN { printf "%.6g", (2 * m + s / k) * t }')
   first=$(awk -v t=$period -v n=$ring_settle 'BEGIN { printf "%.6g", n * t }')
+  swing_from=$(awk -v f=$first -v t=$period 'BEGIN { printf "%.6g", f - 10 * t }')
   tstop=$(awk -v f=$first -v p=$kick_period -v k=$ring_kicks -v t=$period 'BEGIN { printf "%.6g", f + k * p + 2 * t }')
   tstop_short=$(awk -v f=$first -v p=$kick_period -v k=$ring_linear_kicks -v t=$period 'BEGIN { printf "%.6g", f + k * p + 2 * t }')
   cat > ring_isf.sp <<DECK
@@ -63,8 +65,8 @@ $(ring_circuit $band $vctrl)
 Ikicktap 0 op1 pulse(0 {tap_amp} $first 1p 1p 2p $kick_period)
 Ikicktail 0 xring.xs1.tail pulse(0 {tail_amp} $(awk -v f=$first -v m=$ring_spacing -v t=$period 'BEGIN { printf "%.6g", f + m * t }') 1p 1p 2p $kick_period)
 
-* node capacitance, from the admittance at 4 GHz at the balanced point: the band plates' switches
-* still pass there, and the ring's own feedback is down to under 1 %
+* node capacitance, from the admittance at the balanced point at 4 GHz, well above f0 and well
+* below the band plates' switch corner (near 30 GHz)
 Iactap 0 op1 dc 0 ac 1
 Iactail 0 xring.xs1.tail dc 0 ac 0
 
@@ -84,14 +86,14 @@ destroy all
 
 * reference run, no kicks; the swing is read over the ten cycles before the first kick
 tran $tmax $tstop 0 $tmax
-meas tran tap_high max v(op1) from=$(awk -v f=$first -v t=$period 'BEGIN { printf "%.6g", f - 10 * t }') to=$first
-meas tran tap_low min v(op1) from=$(awk -v f=$first -v t=$period 'BEGIN { printf "%.6g", f - 10 * t }') to=$first
-meas tran tail_high max v(xring.xs1.tail) from=$(awk -v f=$first -v t=$period 'BEGIN { printf "%.6g", f - 10 * t }') to=$first
-meas tran tail_low min v(xring.xs1.tail) from=$(awk -v f=$first -v t=$period 'BEGIN { printf "%.6g", f - 10 * t }') to=$first
+meas tran tap_high max v(op1) from=$swing_from to=$first
+meas tran tap_low min v(op1) from=$swing_from to=$first
+meas tran tail_high max v(xring.xs1.tail) from=$swing_from to=$first
+meas tran tail_low min v(xring.xs1.tail) from=$swing_from to=$first
 let tap_qmax = \$ctapv * (tap_high - tap_low)
 let tail_qmax = \$ctailv * (tail_high - tail_low)
-let tap_charge = 0.01 * tap_qmax
-let tail_charge = 0.01 * tail_qmax
+let tap_charge = $ring_kick_share * tap_qmax
+let tail_charge = $ring_kick_share * tail_qmax
 let tap_current = tap_charge / 3p
 let tail_current = tail_charge / 3p
 echo "isf tap_c \$ctapv"
@@ -145,7 +147,7 @@ ring_crossings() {
 ring_isf_shifts() {
   local first=$1 kick_period=$2 period=$3
   awk -v first=$first -v kp=$kick_period -v tp=$period -v m=$ring_spacing -v kicks=$ring_kicks \
-      -v linear=$ring_linear_kicks '
+      -v linear=$ring_linear_kicks -v share=$ring_kick_share '
     FILENAME == "ring_isf_ref.cross" { ref[++nref] = $1; next }
     FILENAME == "ring_isf_kick.cross" { kick[++nkick] = $1; next }
     FILENAME == "ring_isf_double.cross" { double[++ndouble] = $1; next }
@@ -184,7 +186,7 @@ ring_isf_shifts() {
         if (i < 1) { print "error phase", s; exit 1 }
         phase = (t - ref[i]) * f0
         kind = s % 2 ? "tail" : "tap"
-        printf "kick %s %.5f %.6e %.6e\n", kind, phase, shift, -2 * 3.14159265358979 * f0 * shift / 0.01
+        printf "kick %s %.5f %.6e %.6e\n", kind, phase, shift, -2 * 3.14159265358979 * f0 * shift / share
         if (s < 2 * linear) {
           doubled = shift_of(double, ndouble, s)
           if (doubled == "none") { print "error double", s; exit 1 }
@@ -264,7 +266,7 @@ DECK
 # One kind's figures. The white part is the floor at 1 GHz, where the flicker left is under 1 % of
 # it, and the flicker part is the rest. The noise follows the conduction over the cycle, so it is
 # taken as a stationary source of the cycle's mean PSD times alpha(x), with alpha^2 the PSD at
-# phase x over that mean (unit rms, where the paper takes unit peak; the product is the same), and
+# phase x over that mean (unit rms, where Hajimiri and Lee take unit peak, for the same product), and
 # Gamma_eff = Gamma alpha: gamma_rms from the white part's alpha, gamma_dc from the flicker part's
 # alpha at 1 MHz. The raw gamma_rms and gamma_dc, for stationary sources, go to ring_isf.txt.
 ring_kind_figures() {
