@@ -326,12 +326,13 @@ ring_kind_figures() {
 
 # measure at the lock point and append the ring's lines to OUT
 ring_noise() {
-  local out=$1 band vctrl period schedule first kick_period value tap_qmax tail_qmax run
+  local out=$1 band vctrl period schedule first kick_period value tap_qmax tail_qmax run kind
   [ -n "$out" ] || fail "ring_noise needs an output file"
   read -r band vctrl < <(ring_lock_point) || fail "no lock point for the ring's noise"
   period=$(awk '$1 == "fref_hz" { printf "%.6g", 1 / (16 * $2) }' params.txt)
   [ -n "$period" ] || fail "no fref_hz in params.txt"
 
+  # impulse sensitivity
   schedule=$(ring_isf_deck $band $vctrl $period)
   read -r first kick_period <<< "$schedule"
   simulate ring_isf.sp
@@ -352,6 +353,7 @@ ring_noise() {
     awk -v r=$value 'BEGIN { exit !(r > 1.94 && r < 2.06) }' || fail "doubling the $kind kicks moved the shift by $value times, not 2 within 3 %"
   done
 
+  # device noise over the cycle
   ring_bias_points $first > ring_bias.txt || fail "no bias points from the reference run"
   ring_source_deck $vctrl
   simulate ring_source.sp
