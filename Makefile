@@ -57,7 +57,7 @@ ring-noise-test:
 	bash benches/model/noise_ring_test.sh
 
 # the free-running ring's accumulated jitter under seeded noise against its impulse-sensitivity
-# estimate, at tt in a scratch folder under build (about 20 CPU-minutes after the model bench)
+# estimate, at tt in a scratch folder under build (about 25 CPU-minutes with the model bench)
 jitter-check: model
 	bash benches/jitter_check.sh
 

@@ -54,11 +54,12 @@ netlist=$dir/cells.spice
 
 # Every tap and tail gets a white current source of its kind's cycle-mean floor, scaled in
 # amplitude by scale so the accumulated jitter stands well above the fixed step's crossing error
-# of some 50 fs. Samples are held for 50 ps, flat within 5 % to the third harmonic.
+# of some 50 fs. Samples are held for 50 ps, flat within 5 % to the third harmonic. The draws are
+# fixed without a seed here: 'set rndseed' in the control section and an '.options seed' after the
+# header's both left them unchanged, so the deck sets neither.
 scale=10
 hold=50e-12
 cycles=${JITTER_CYCLES:-700}
-seed=${JITTER_SEED:-7}
 skip=100
 read -r band vctrl < <(ring_lock_point)
 period=$(awk '$1 == "fref_hz" { printf "%.6g", 1 / (16 * $2) }' params.txt)
@@ -87,7 +88,6 @@ $sources
 .control
 set num_threads=1
 set wr_singlescale
-set rndseed=$seed
 * the same sources at zero amplitude first, so both runs share their breakpoints
 tran $tmax $tstop 0 $tmax
 let d = v(op1) - v(on1)

@@ -47,7 +47,11 @@ and the .noise deck under one.
 ## Cross-check by seeded noise
 
 `make jitter-check` (benches/jitter_check.sh) runs the free ring with a white current source on
-each of the eight taps and four tails, each a trrandom Gaussian held for 50 ps with a fixed seed.
+each of the eight taps and four tails, each a trrandom Gaussian held for 50 ps. The draws are
+fixed, but not by anything the deck can set. Three runs, with `set rndseed=7` and
+`set rndseed=23` in the control section and with `.options seed=23` after the header's
+`.option seed=1`, gave the same figures to every digit. Whether the header's seed or ngspice
+itself fixes the draws was not tested, and only one noise realisation has been run.
 Each source carries its kind's cycle-mean white floor from the table above, scaled by 10 in
 amplitude (100 in power) so that the accumulated jitter stands well above the fixed step's
 crossing error. A second run with the sources at zero amplitude shares the breakpoints, and the
@@ -63,7 +67,7 @@ for the same sources uses the raw gamma_rms, since these sources are stationary:
 
 | run | cycles | c measured (s) | c estimated (s) | measured / estimated | CPU (s) |
 |---|---|---|---|---|---|
-| seed 7, tt, schematic | 700 | 1.77e-13 | 1.45e-13 | 1.23 | 706 |
+| tt, schematic | 700 | 1.77e-13 | 1.45e-13 | 1.23 | 706, 747 and 564 in the three runs |
 
 The two agree within 23 %, so the deck obeys the convention above: S one-sided as .noise gives
 it, a 2 q_max^2 under Gamma_rms^2, and L as half the one-sided S_phi. A factor of 2 anywhere in
