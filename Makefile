@@ -2,7 +2,7 @@
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
 
-.PHONY: all meas meas-test model model-test loop loop-behav logic logic-test drive-fit-test logic-tables icp-table plots jitter-plot jitter-corners times test clean
+.PHONY: all meas meas-test model model-test loop loop-behav logic logic-test drive-fit-test logic-tables icp-table jitter-check jitter-corners jitter-plot ring-noise-test plots times test clean
 
 all: meas model
 
@@ -61,6 +61,15 @@ jitter-corners: meas model
 	  grep -E '^(model tt|model ss|model ff)|jitter|ring_bias' build/jitter/model_$$corner.log; \
 	done; exit $$status
 
+# known answers for the ring noise measurement's analysis
+ring-noise-test:
+	bash benches/model/noise_ring_test.sh
+
+# the free-running ring's accumulated jitter under seeded noise against its impulse-sensitivity
+# estimate, at tt in a scratch folder under build (about 25 CPU-minutes with the model bench)
+jitter-check: model
+	bash benches/jitter_check.sh
+
 # tuning curves and lock transient, from the last sign-off run
 plots:
 	python3 doc/plots/make_plots.py
@@ -79,7 +88,7 @@ times:
 	bash benches/run_times.sh build/signoff/labon
 
 # every test: the measurement and model tests, then sign-off on each configuration
-test: meas meas-test model model-test drive-fit-test
+test: meas meas-test model model-test drive-fit-test ring-noise-test
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
