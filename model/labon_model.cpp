@@ -24,6 +24,7 @@ const char* usage_text =
     "  labon_model table PARAMS [PARAMS ...]\n"
     "  labon_model point PARAMS --n N --band B --icp-code C\n"
     "  labon_model step PARAMS --n N --band B --icp-code C --vctrl V --phase FILE [--release 5.1e-9]\n"
+    "                  [--offset-ppm PPM]\n"
     "  labon_model lock PARAMS [--phases 8] [--limit 40e-6]\n"
     "  labon_model curve PARAMS --band B --from V0 --to V1 [--points 41]\n"
     "PARAMS is the parameter file the model bench writes from its block benches; filter\n"
@@ -160,6 +161,8 @@ int run_step(const Options& options)
     run.code = options.whole("icp-code", 0, 7);
     run.vctrl = options.number("vctrl");
     run.release = options.number("release", 5.1e-9);
+    if (options.has("offset-ppm"))
+        run.offset = options.number("offset-ppm") * 1e-6;
     std::vector<PhaseRecord> transistor = read_phase(options.text("phase"));
 
     StepComparison comparison = compare_step(p, run, transistor);
@@ -167,6 +170,9 @@ int run_step(const Options& options)
     for (std::size_t k = 0; k < transistor.size(); ++k)
         std::printf("# %4zu %.6e %10.1f %10.1f\n", k, transistor[k].reference, transistor[k].error * 1e12,
                     comparison.model[k] * 1e12);
+    if (run.offset)
+        std::printf("# ring at the preset %+.1f ppm from N fref, against %+.1f ppm on the model's curve\n",
+                    *run.offset * 1e6, comparison.curve_offset * 1e6);
     print("step_mismatch_pct", comparison.mismatch_pct);
     std::printf("step_mismatch_edge = %zu\n", comparison.worst_edge);
     return 0;
@@ -228,7 +234,7 @@ int dispatch(int argc, char** argv)
     if (command == "point")
         return run_point(Options(argc, argv, {"n", "band", "icp-code"}));
     if (command == "step")
-        return run_step(Options(argc, argv, {"n", "band", "icp-code", "vctrl", "phase", "release"}));
+        return run_step(Options(argc, argv, {"n", "band", "icp-code", "vctrl", "phase", "release", "offset-ppm"}));
     if (command == "lock")
         return run_lock(Options(argc, argv, {"phases", "limit"}));
     if (command == "curve")

@@ -1,5 +1,6 @@
 #include "step.hpp"
 
+#include "curves.hpp"
 #include "loop.hpp"
 
 #include <algorithm>
@@ -65,14 +66,31 @@ StepComparison compare_step(const Parameters& p, const StepRun& run, const std::
     if (!(first_feedback > run.release))
         throw ModelError("the first fb edge lies before div_rst is released");
 
+    auto band = p.tuning.find(run.band);
+    if (band == p.tuning.end())
+        throw ModelError("the parameter file has no tuning points for band " + std::to_string(run.band));
+    double target = run.ratio * p.fref;
+    double own = TuningCurve(band->second).frequency(run.vctrl);
+
     PresetController controller(run.band, run.code, run.ratio, run.release);
     Loop loop(p, controller);
     loop.preset({run.vctrl, run.vctrl, run.vctrl, 0.0});
+
+    // the whole curve moves with the preset, so the loop's gain there scales by the same ratio
+    if (run.offset) {
+        double offset = *run.offset;
+        if (!std::isfinite(offset) || std::fabs(offset) >= 0.1)
+            throw ModelError("a frequency offset of " + std::to_string(offset * 1e6) +
+                             " ppm is no preset's; the replay takes offsets under 10 %");
+        double scale = target * (1.0 + offset) / own;
+        loop.set_frequency_scale([scale](double) { return scale; });
+    }
     loop.place_first_feedback(first_feedback);
     loop.start(transistor.front().reference, 0.0);
     loop.run(transistor.back().reference + 1.0 / p.fref);
 
     StepComparison result;
+    result.curve_offset = own / target - 1.0;
     double largest = -1.0;
     for (std::size_t k = 0; k < transistor.size(); ++k) {
         double model = nearest_error(loop.feedback_edges(), transistor[k].reference);

@@ -3,6 +3,7 @@
 
 #include "parameters.hpp"
 
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -22,12 +23,18 @@ struct StepRun {
     int code = 0;
     double vctrl = 0.0;     // V on vcp, c2top and vctrl at the start
     double release = 0.0;   // s, div_rst released
+
+    // The ring's measured frequency at the preset against N fref, as a fraction. When given,
+    // the replay scales the model's curve so that the preset runs at N fref (1 + offset), as
+    // the transistor ring did; without it the model runs on its own curve.
+    std::optional<double> offset;
 };
 
 struct StepComparison {
     std::vector<double> model;  // fb minus ref at each of the transistor run's reference edges
     double mismatch_pct = 0.0;  // largest gap over the initial step
     std::size_t worst_edge = 0;
+    double curve_offset = 0.0;  // the model's own curve at the preset against N fref, as a fraction
 };
 
 StepComparison compare_step(const Parameters& p, const StepRun& run, const std::vector<PhaseRecord>& transistor);

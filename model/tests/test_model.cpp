@@ -9,10 +9,12 @@
 
 #include <sys/wait.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <functional>
+#include <optional>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -462,6 +464,146 @@ void test_step_command()
     check(missing.status == 1, "missing phase file fails");
 }
 
+// Replay of the N = 16 transistor run from its preset, band 2 of the nominal file at 800 MHz
+StepRun replay_run(std::optional<double> offset)
+{
+    StepRun run;
+    run.ratio = 16;
+    run.band = 2;
+    run.code = 3;
+    run.vctrl = 0.85 + 30e6 / 210e6;
+    run.release = 20.1e-9;
+    run.offset = offset;
+    return run;
+}
+
+// fb 100 ps late at the first edge, then the drift of an open loop whose ring runs offset
+// off N fref: each fb period is T / (1 + offset), so the error falls by T offset / (1 + offset)
+// a cycle, the offset times the elapsed time to first order
+std::vector<PhaseRecord> open_drift(double offset, int edges)
+{
+    std::vector<PhaseRecord> records;
+    for (int k = 0; k < edges; ++k)
+        records.push_back({40e-9 + k * 20e-9, 100e-12 - k * 20e-9 * offset / (1.0 + offset)});
+    return records;
+}
+
+Parameters without_pump()
+{
+    Parameters p = read_parameters(cases + "/nominal.txt");
+    for (auto& [code, points] : p.pump)
+        for (auto& point : points)
+            point.up = point.down = 0.0;
+    return p;
+}
+
+void test_replay_offset()
+{
+    Parameters open = without_pump();
+    double offset = 1000e-6;
+    std::vector<PhaseRecord> drift = open_drift(offset, 11);
+
+    StepComparison replay = compare_step(open, replay_run(offset), drift);
+    double largest = 0.0;
+    for (std::size_t k = 0; k < drift.size(); ++k)
+        largest = std::max(largest, std::fabs(replay.model[k] - drift[k].error));
+    check(largest < 0.01e-12, "zero loop gain, +1000 ppm: the phase falls by T offset / (1 + offset) a cycle",
+          "largest gap " + std::to_string(largest * 1e12) + " ps");
+    check_near(replay.model.back() - replay.model.front(), -200e-12, 0.3e-12,
+               "zero loop gain, +1000 ppm over 200 ns: the error falls by 200 ps");
+    check_near(replay.curve_offset, 0.0, 1e-9, "the preset lies on the model's curve at 800 MHz");
+
+    // without the offset the model's ring holds 800 MHz at the preset, and a swapped sign
+    // doubles the drift the other way
+    check_near(compare_step(open, replay_run(std::nullopt), drift).mismatch_pct, 200.0, 0.5,
+               "the same run without the offset misses by the 200 ps drift, 200 % of the step");
+    check(compare_step(open, replay_run(-offset), drift).mismatch_pct > 350.0,
+          "an offset of the wrong sign misses by twice the drift");
+    check(compare_step(open, replay_run(2 * offset), drift).mismatch_pct > 150.0,
+          "twice the offset misses by the drift again");
+
+    std::vector<PhaseRecord> slow = open_drift(-offset, 11);
+    check_near(compare_step(open, replay_run(-offset), slow).model.back() - 100e-12, 200.2e-12, 0.3e-12,
+               "zero loop gain, -1000 ppm: the error rises by 200 ps");
+
+    check_throws([&] { compare_step(open, replay_run(0.2), drift); }, "an offset of 20 % is refused");
+    StepRun far = replay_run(offset);
+    far.band = 9;
+    check_throws([&] { compare_step(open, far, drift); }, "a band the file does not hold is refused");
+
+    // with the pump on, the late fb speeds the ring up, so fb comes in faster than the drift alone
+    Parameters p = read_parameters(cases + "/nominal.txt");
+    StepComparison closed = compare_step(p, replay_run(offset), drift);
+    check(closed.model[1] < drift[1].error - 5e-12, "the pump pulls a late fb in ahead of the open drift");
+}
+
+// Two gaps of different size, in both orders: the larger one is the figure
+void test_replay_worst_edge()
+{
+    Parameters open = without_pump();
+    std::vector<PhaseRecord> drift = open_drift(500e-6, 11);
+    StepComparison own = compare_step(open, replay_run(500e-6), drift);
+    auto with_gaps = [&](std::size_t first, double first_gap, std::size_t second, double second_gap) {
+        std::vector<PhaseRecord> moved = drift;
+        for (std::size_t k = 0; k < moved.size(); ++k)
+            moved[k].error = own.model[k];
+        moved[first].error += first_gap;
+        moved[second].error -= second_gap;
+        return compare_step(open, replay_run(500e-6), moved);
+    };
+    StepComparison early = with_gaps(3, 30e-12, 7, 12e-12);
+    check(early.worst_edge == 3 && std::fabs(early.mismatch_pct - 30.0) < 0.01, "30 ps at edge 3 over 12 at edge 7");
+    StepComparison late = with_gaps(3, 12e-12, 7, 30e-12);
+    check(late.worst_edge == 7 && std::fabs(late.mismatch_pct - 30.0) < 0.01, "30 ps at edge 7 over 12 at edge 3");
+}
+
+// The step command with --offset-ppm on the same drift written to a file
+void test_replay_command()
+{
+    std::vector<PhaseRecord> drift = open_drift(1000e-6, 11);
+    std::ostringstream text;
+    text.precision(15);
+    for (const PhaseRecord& record : drift)
+        text << record.reference << " " << record.error << "\n";
+    write(work + "/drift.phase", text.str());
+
+    // a femtoamp pump, since the file takes no zero current
+    std::string quiet = work + "/no_pump.txt";
+    std::string source = slurp(cases + "/nominal.txt");
+    std::string zeroed;
+    std::istringstream lines(source);
+    std::string line;
+    bool pump = false;
+    while (std::getline(lines, line)) {
+        if (line.rfind("table pump", 0) == 0)
+            pump = true;
+        else if (line == "end")
+            pump = false;
+        else if (pump) {
+            std::istringstream words(line);
+            std::string code, vcp;
+            words >> code >> vcp;
+            line = code + " " + vcp + " 1e-15 1e-15";
+        }
+        zeroed += line + "\n";
+    }
+    write(quiet, zeroed);
+
+    std::string arguments = " --n 16 --band 2 --icp-code 3 --vctrl 0.992857142857 --release 20.1e-9 --phase ";
+    Result right = run("step " + quiet + arguments + work + "/drift.phase --offset-ppm 1000");
+    check(right.status == 0 && figure(right, "step_mismatch_pct") < 0.1,
+          "step --offset-ppm 1000 replays a +1000 ppm open drift", right.out);
+    Result swapped = run("step " + quiet + arguments + work + "/drift.phase --offset-ppm -1000");
+    check(swapped.status == 0 && figure(swapped, "step_mismatch_pct") > 350.0,
+          "step --offset-ppm -1000 against the same drift misses by 400 %");
+
+    write(work + "/garbled_drift.phase", "4e-08 1e-10\n6e-08 1e-10 3\n");
+    Result garbled = run("step " + quiet + arguments + work + "/garbled_drift.phase --offset-ppm 1000");
+    check(garbled.status == 1 && std::isnan(figure(garbled, "step_mismatch_pct")), "a garbled phase file fails the replay");
+    Result word = run("step " + quiet + arguments + work + "/drift.phase --offset-ppm fast");
+    check(word.status == 2 && std::isnan(figure(word, "step_mismatch_pct")), "an offset that is not a number is a usage error");
+}
+
 // Cold start around the Verilated labon_ctrl: the close waits PUMP_WAIT (248 cycles), then
 // acquire and 32 quiet cycles, so every lock lies between 5.6 and 7.5 us on the nominal file
 void test_lock()
@@ -572,6 +714,9 @@ int main(int argc, char** argv)
     test_filter_solution();
     test_second_order_step();
     test_step_command();
+    test_replay_offset();
+    test_replay_worst_edge();
+    test_replay_command();
     test_lock();
     test_merged_table();
     test_curve_command();
