@@ -31,6 +31,7 @@ Loop::Loop(const Parameters& parameters, Controller& controller) : p_(parameters
 void Loop::start(double first_reference_edge, double reset_release)
 {
     next_ref_rise_ = first_reference_edge;
+    next_given_ = given_edges_.empty() ? 0 : 1;
     next_ref_fall_ = first_reference_edge + 0.5 * period_;
     reset_release_ = reset_release;
     inputs_ = ControlInputs{};
@@ -207,7 +208,7 @@ void Loop::handle_events()
 
     if (next_ref_rise_ <= now) {
         double edge = next_ref_rise_;
-        next_ref_rise_ += period_;
+        next_ref_rise_ = next_given_ < given_edges_.size() ? given_edges_[next_given_++] : edge + period_;
         if (!stopped(edge)) {
             reference_edges_.push_back(edge);
             up_on_ = std::min(up_on_, edge + p_.pfd_ref_delay);

@@ -33,6 +33,10 @@ public:
     // Reference edges at the PFD input every period from the first; rst_n released at release
     void start(double first_reference_edge, double reset_release);
 
+    // Reference edges at these times, as a transistor run's reference buffer gave them, and
+    // every period after the last; call before start, whose first edge must be the first here
+    void follow_reference(std::vector<double> edges) { given_edges_ = std::move(edges); }
+
     // Runs until t_end, or until the controller reports lock when stop_at_lock is set
     void run(double t_end, bool stop_at_lock = false);
 
@@ -89,6 +93,8 @@ private:
     double period_ = 0.0;
     double next_ref_rise_ = 0.0;
     double next_ref_fall_ = 0.0;
+    std::vector<double> given_edges_;
+    std::size_t next_given_ = 0;
     double reset_release_ = 0.0;
 
     // PFD

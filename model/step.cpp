@@ -86,6 +86,12 @@ StepComparison compare_step(const Parameters& p, const StepRun& run, const std::
         loop.set_frequency_scale([scale](double) { return scale; });
     }
     loop.place_first_feedback(first_feedback);
+
+    // the transistor run's own reference edges, since its reference buffer's delay still moves
+    std::vector<double> edges;
+    for (const PhaseRecord& record : transistor)
+        edges.push_back(record.reference);
+    loop.follow_reference(edges);
     loop.start(transistor.front().reference, 0.0);
     loop.run(transistor.back().reference + 1.0 / p.fref);
 

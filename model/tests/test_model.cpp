@@ -537,6 +537,28 @@ void test_replay_offset()
     check(closed.model[1] < drift[1].error - 5e-12, "the pump pulls a late fb in ahead of the open drift");
 }
 
+// A reference 500 ppm slow, given edge by edge, replays as the ring 500 ppm fast against a
+// steady one: the loop sees the same frequency ratio, so the errors agree to a fraction of a
+// picosecond, where a model on its own grid of edges would drift 100 ps away over ten cycles
+void test_replay_reference_edges()
+{
+    Parameters p = read_parameters(cases + "/nominal.txt");
+    double slow = 500e-6;
+    std::vector<PhaseRecord> steady, stretched;
+    for (int k = 0; k < 11; ++k) {
+        steady.push_back({40e-9 + k * 20e-9, k == 0 ? 100e-12 : 0.0});
+        stretched.push_back({40e-9 + k * 20e-9 * (1.0 + slow), k == 0 ? 100e-12 : 0.0});
+    }
+    StepComparison fast_ring = compare_step(p, replay_run(slow), steady);
+    StepComparison slow_reference = compare_step(p, replay_run(0.0), stretched);
+    double largest = 0.0;
+    for (std::size_t k = 0; k < steady.size(); ++k)
+        largest = std::max(largest, std::fabs(fast_ring.model[k] - slow_reference.model[k]));
+    check(largest < 0.5e-12, "a slow reference edge by edge is a fast ring on the grid",
+          "largest difference " + std::to_string(largest * 1e12) + " ps");
+    check(fast_ring.model.back() < fast_ring.model.front() - 50e-12, "and both drift fb in by over 50 ps");
+}
+
 // Two gaps of different size, in both orders: the larger one is the figure
 void test_replay_worst_edge()
 {
@@ -715,6 +737,7 @@ int main(int argc, char** argv)
     test_second_order_step();
     test_step_command();
     test_replay_offset();
+    test_replay_reference_edges();
     test_replay_worst_edge();
     test_replay_command();
     test_lock();
