@@ -2,7 +2,8 @@
 # Closed loop at one corner, in two runs: the settling run at N = 14 from a preset with a phase
 # step, with the ring and divider behavioural and fitted to this corner's ring sweep, then ten
 # reference cycles of the whole transistor loop at N = 16, started in lock, for count, correction
-# and power
+# and power. The same deck held open gives the ring's offset at the preset, with which the model
+# replays the ten cycles
 set -euo pipefail
 
 root=$PWD
@@ -278,6 +279,37 @@ awk '$1 == "locked_cycles" {print "tran_locked_cycles = " $3}' tran16.lock
 awk '{printf "# tran edge %d error_ps %.1f\n", NR - 1, $2 * 1e12}' tran16.phase
 "$measure" kick tran16.txt --sig 'v(xpll.vcp)' --phase tran16.phase --least 60e-12 | sed 's/^/tran_/' \
   || fail "the transistor run's detector kicks could not be measured"
+
+# Open run, N = 16: the same deck with the loop held open over the transistor run's span, for
+# the ring's frequency at the preset. The reference stays off and div_rst stays high, so neither
+# the detector nor the pump moves vcp. Hold stays low, because the tie would drive vcp to a
+# ladder tap and off the preset. The ring's frequency still moves for hundreds of ns after
+# start-up (the band plates and the bias lines), so it is timed over the judged cycles' own span
+# rather than over the first few.
+loop_deck open16 1 0 0 "$band16" "$code16" "$vctrl16" 1u "$tran_end"
+grep -q '^Vdivrst div_rst 0 ' open16.sp || fail "the loop deck has no div_rst source to hold"
+sed -i 's/^Vdivrst div_rst 0 .*/Vdivrst div_rst 0 {vdd}/' open16.sp
+simulate open16.sp
+first_ref=$(head -1 tran16.phase | awk '{print $1}')
+last_ref=$(tail -1 tran16.phase | awk '{print $1}')
+middle_ref=$(awk -v a="$first_ref" -v b="$last_ref" 'BEGIN {print (a + b) / 2}')
+open_ppm() {
+  "$measure" freq open16.txt --sig 'v(xpll.ck)' --vth "$vth" --from "$1" --to "$2" \
+    | awk -v n=16 -v f="$fref" '$1 == "freq_mhz" {printf "%.1f\n", ($3 * 1e6 / (n * f) - 1) * 1e6; found = 1} END {exit !found}'
+}
+offset_ppm=$(open_ppm "$first_ref" "$last_ref") || fail "no ring frequency in the open run"
+early_ppm=$(open_ppm "$first_ref" "$middle_ref") || fail "no ring frequency over the open run's first half"
+late_ppm=$(open_ppm "$middle_ref" "$last_ref") || fail "no ring frequency over the open run's second half"
+echo "# open run: the ring at the preset against 800 MHz, $early_ppm ppm over the judged span's first half, $late_ppm ppm over its second"
+echo "preset_offset_ppm = $offset_ppm"
+
+# the model replays the transistor run from its preset, its ring moved by the measured offset
+"$model" step model/params.txt --n 16 --band "$band16" --icp-code "$code16" --vctrl "$vctrl16" --phase tran16.phase \
+  --release 20.1e-9 --offset-ppm "$offset_ppm" > replay16.txt || fail "the model's replay of the transistor run failed"
+grep '^#' replay16.txt
+grep -q '^step_mismatch_pct = ' replay16.txt || fail "the model's replay printed no mismatch"
+sed -n 's/^step_mismatch/tran_mismatch/p' replay16.txt
+
 if [ "${SIGNOFF_CORNER:-}" = tt ]; then
   "$measure" locked-power tran16.txt --current 'i(vdd)' --vdd "$vdd" --ref 'v(ref)' --fb 'v(fb)' --vco 'v(xpll.ck)' \
     --n 16 --vth "$vth" --fref "$fref" --cycles 8 --tolerance 1e-3 \

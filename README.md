@@ -41,6 +41,19 @@ ck periods), tran_correction (edges with 60 ps or more of error at which the pum
 correcting way) and, at tt, power over its last eight cycles, both outputs into 100 fF, with ck
 within 0.1 % of 800 MHz. Duty is after trim unless the row says otherwise.
 
+The two agreement rows see different parts of the loop. model_agreement compares the model with
+the settling run, whose ring and divider are a phase integrator on the model's own f(vctrl)
+curve, so it checks the detector, pump, filter and bias only. Whatever the ring or divider does
+that the curve misses is the same on both sides and cannot fail it. tran_agreement compares the
+model with the transistor run. The bench runs the same deck once more with the loop held open
+(reference off, div_rst high) over the span of the ten judged cycles and prints the ring's
+frequency at the preset against 800 MHz (loop.preset_offset_ppm). The model then replays the
+transistor run from its preset (N = 16, band, pump code, vctrl, fb 100 ps late) on the transistor
+run's own reference edges, with its ring moved to that frequency, and loop.tran_mismatch_pct is
+the largest edge-by-edge gap in phase error as a share of the first edge's error. This figure sees the ring
+and divider as transistors, but over ten reference cycles only, well short of the loop's
+settling.
+
 | row | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
 | range_low | osc.cover_lo_mhz | at most 600 MHz | 387.5 | 303.7 | 538.6 | osc bench, schematic |

@@ -1,0 +1,9 @@
+# Loop bench: the model's replay of the transistor run started on the wrong reference edges
+
+The loop bench replays the ten-cycle transistor run (N = 16, fb 100 ps late) in the model, with the model's ring moved to the frequency that the open run measures at the preset. The first replay missed by 83.8 % of the first edge's 105.2 ps at tt, at the last edge. The transistor run's error went 105.2, 34.3, 5.0, -18.8 ps and levelled off near -73 ps, while the model's fell on to -161 ps.
+
+The cause was the reference, not the ring. The model placed its reference edges every 20 ns from the first, but the transistor run's edges at the detector come 20.064, 20.019, 20.014 and then about 20.006 ns apart, so by the tenth edge they are 160 ps later than the grid. labon_refbuf's input is AC coupled (1 pF with 190 kohm of bias feedback), and the bench's reference starts a few nanoseconds before the first judged edge, so the input's mean is still moving and the buffer's delay grows over the run. The model's detector saw every edge up to 160 ps early and drove the loop that much harder. The step command now takes the transistor run's own reference edges, and the loop model follows them before it falls back to its grid. On the same tt files the replay then gives 19.7 %, and the settling run's step_mismatch_pct falls from 6.63 to 1.02 %.
+
+Two things were ruled out on the way. The ring's free-running frequency is not steady: in the open run vctrl holds within 0.03 mV while the ring moves from -344 to +410 ppm against 800 MHz over the ten cycles (mean +87.5 ppm), as the band plates and bias lines recover from start-up. A trial replay that followed the open run's frequency cycle by cycle, on the old reference grid, gave 99 % and was not kept. Constant offsets from -1500 to +2000 ppm on the old grid gave 28 to 264 %.
+
+The figure stays close to its limit and leans on the offset. On the tt files, replays at 0, 87.5 and 200 ppm give 28.0, 19.7 and 9.1 %, so 100 ppm of offset moves it by about 9 %. The open run holds the divider in reset, and over 20 to 39.5 ns, where neither deck has fired the detector yet, the transistor run's ring with its divider running is 82 ppm slower than the open run's. That reading covers 16 periods just after start-up, so it is not applied. The reference buffer's drift is a bench artefact that every figure of the transistor run carries (the part's reference runs long before lock), and starting the transistor run's reference a few hundred nanoseconds earlier would remove it at the cost of that much more simulation.
