@@ -48,11 +48,11 @@ that the curve misses is the same on both sides and cannot fail it. tran_agreeme
 model with the transistor run. The bench runs the same deck once more with the loop held open
 (reference off, div_rst high) over the span of the ten judged cycles and prints the ring's
 frequency at the preset against 800 MHz (loop.preset_offset_ppm). The model then replays the
-transistor run from its preset (N = 16, band, pump code, vctrl, fb 100 ps late) on the transistor
-run's own reference edges, with its ring moved to that frequency, and loop.tran_mismatch_pct is
-the largest edge-by-edge gap in phase error as a share of the first edge's error. This figure sees the ring
-and divider as transistors, but over ten reference cycles only, well short of the loop's
-settling.
+transistor run from its preset (N = 16, band, pump code, vctrl, fb 100 ps late) on the
+transistor run's own reference edges, with its ring moved to that frequency, and
+loop.tran_mismatch_pct is the largest edge-by-edge gap in phase error as a share of the first
+edge's error. This figure sees the ring and divider as transistors, but over ten reference
+cycles only, well short of the loop's settling.
 
 | row | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
