@@ -6,4 +6,6 @@ The cause was the reference, not the ring. The model placed its reference edges 
 
 Two things were ruled out on the way. The ring's free-running frequency is not steady: in the open run vctrl holds within 0.03 mV while the ring moves from -344 to +410 ppm against 800 MHz over the ten cycles (mean +87.5 ppm), as the band plates and bias lines recover from start-up. A trial replay that followed the open run's frequency cycle by cycle, on the old reference grid, gave 99 % and was not kept. Constant offsets from -1500 to +2000 ppm on the old grid gave 28 to 264 %.
 
+At ss the replay on the transistor run's own edges still misses, at 28.8 % (the open run's offset is +1490 ppm there, and +690 ppm of it is already on the model's own curve at the preset). The gap grows over the last cycles, where the transistor run's error falls faster than the model's (-275.6 against -245.6 ps at edge 10), while the open run's ring speeds up by about 700 ppm across the span (1132 ppm over its first half, 1846 ppm over its second). A scratch replay that follows the open run's frequency cycle by cycle on the transistor run's edges gives 18.5 % at tt and 26.0 % at ss, so the ring's drift is only part of the remaining gap. No fix is made yet.
+
 The figure stays close to its limit and leans on the offset. On the tt files, replays at 0, 87.5 and 200 ppm give 28.0, 19.7 and 9.1 %, so 100 ppm of offset moves it by about 9 %. The open run holds the divider in reset, and over 20 to 39.5 ns, where neither deck has fired the detector yet, the transistor run's ring with its divider running is 82 ppm slower than the open run's. That reading covers 16 periods just after start-up, so it is not applied. The reference buffer's drift is a bench artefact that every figure of the transistor run carries (the part's reference runs long before lock), and starting the transistor run's reference a few hundred nanoseconds earlier would remove it at the cost of that much more simulation.
