@@ -378,3 +378,115 @@ Review of the revised plan
        ``bias_div_settling`` in the ring and divider buffer, all well inside their limits. The
        model's lock time from cold start uses the logic's own START_WAIT and PUMP_WAIT: 6.9 us
        at tt.
+
+Review of the logic, model and corners
+--------------------------------------
+
+The design with every binding row but jitter and the flow measured at tt, ss and ff was reviewed
+by reading its netlists, benches and figures, by two short ring runs at tt, and by a whole CI run.
+The plan revised after it was read once more against the measured design (findings 33 to 37).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 28
+     - The ring's frequency follows its tail mirrors' gate line about five times harder than
+       vctrl (2.48 GHz/V against 0.52 GHz/V at the 800 MHz lock point at tt), and that line
+       was two bare mirrors with 32 fF. Its .noise from labon_bias, 57.7 nV/rtHz at 1 MHz,
+       gave 143 Hz/rtHz of frequency noise there, 10 to 20 ps rms by hand against 12 ps.
+     - Blocks jitter and the ripple stretch row.
+     - The line is filtered inside labon_ring: 1.6 Mohm of res_high_po and 5 pF of MIM (pole
+       about 20 kHz), bypassed by a transmission gate while the logic's ``bias_fast`` is high,
+       from reset through the start wait, so the capacitor charges inside it. The line now
+       carries 3.03 nV/rtHz at 1 MHz with the resistor's own noise (25.9 dB under the bare
+       line).
+     - The model bench's ``ring_bias_noise`` row (the ring's own device noise over the bias
+       line's at 1 MHz, at least 10 dB) and the ``jitter_bias_ps`` term of the estimate, both
+       at tt; ``bias_ring_settling`` at both temperature ends at every corner; the logic's
+       unit case ``bias_fast_until_search``.
+   * - 29
+     - ``step_mismatch_pct`` compares the model with the settling run, whose ring and divider
+       are the model's own f(vctrl), so it cannot fail on the ring or the divider.
+     - model_agreement does not mean what it says.
+     - The model also replays the ten-cycle transistor run from its preset with the preset's
+       frequency offset measured in the transistor deck (finding 35). The largest edge-by-edge
+       gap is a second agreement figure with the same 20 % limit.
+     - The loop bench's ``tran_agreement`` row and its offset figure at tt, ss and ff.
+   * - 30
+     - Tracking moved the trim one LSB after two agreeing decisions, so at balance each code
+       toggled every few decisions, about 2 ps of edge movement at a few hundred kHz, inside
+       the jitter band.
+     - Adds deterministic jitter and quadrature wander.
+     - A tracking move that reverses the last one waits 50 000 reference cycles (1 ms) since
+       that move; a move the same way is taken at once. At balance a code reverses at 500 Hz
+       at most, below the integration band, so the estimate carries no dither term.
+     - The logic bench's ``duty_steady_tt`` (2 ms at balance, at most one reversal of each
+       code) and ``duty_moving_tt``; the unit case ``duty_reversal_waits_1_ms``.
+   * - 31
+     - With the buffers' larger input stage band 0 reaches only 830 MHz at ss on the
+       wire-loaded schematic (820 MHz with the plates held, finding 28's change), against the
+       1.0 GHz aimed at before extraction.
+     - Blocks range_high once the ring is drawn.
+     - The bands are centred on the extracted ring's measured ratio when it is drawn (finding
+       36). Not done yet (pending ``band_plan_margins``, ``layout_ring``).
+     - osc and drift rows on the extracted ring at every corner and both temperature ends.
+   * - 32
+     - The loop closed from the vmid tie, so the first fb period carried the search's whole
+       residual: first phase errors of 1.0 to 1.6 ns, and 4.3 ns at ss for N = 16.
+     - Blocks logic_bench.
+     - The tie has nine levels 50 mV apart (four hsel bits). As soon as the final count is
+       known the tie moves one level a count toward the target and is counted again over 64
+       cycles, one more level if that count calls for it. An early first fb edge, which only
+       clears the UP that the reference set during div_rst and would slip the detector by a
+       cycle, is moved later by a one-cycle dip of the tie.
+     - The close_step cases at tt, ss and ff, judged on the first fb edge and the first three
+       after hold release. This third attempt leaves 9 of 15 closes over 1 ns (worst 4.42 ns,
+       ss, N = 16, where band 0 at the top level reaches only about 760 MHz); the row stays
+       in ``signoff/pending`` with its three attempts.
+   * - 33
+     - A tie set at close does not survive hold release, because C2 behind R2 (0.51 us)
+       follows it only 8 to 11 % in two or three cycles, and the first fb edge read by the
+       close_step case falls while hold is still on.
+     - The third attempt fails, or passes a case that no longer means what it says.
+     - The tie is set when the final count is known and counted again 64 cycles there (about
+       three R2 C2), so C2 has followed before close.
+     - The close_step cases judge the edges after hold release; the model's lock time from
+       cold start stays within 15 us (9.5 us at tt).
+   * - 34
+     - A dead band on a one-threshold detector whose noise lies far below a trim step still
+       toggles with the period of the agreement rule.
+     - The dither of finding 30 survives a counting fix.
+     - The 1 ms wait on a reversing move (finding 30).
+     - ``duty_steady_tt``; with the wait halved to 25 000 cycles it fails with three reversals
+       of each code.
+   * - 35
+     - The transistor run's phase moves by the preset's frequency offset (+106 to -80 ps at tt,
+       to -279 ps at ss), while a replay on the model's curve starts on frequency, so the gap
+       would be 66 % of the step at tt and 250 % at ss for a reason no model row can see.
+     - The second agreement figure fails for the wrong reason.
+     - The preset's offset is measured in the transistor deck with hold on and printed; the
+       model replays with it.
+     - The loop bench prints both agreement figures and the offset at tt, ss and ff.
+   * - 36
+     - Band 0 at 1.0 GHz at ss and band 7 at 540 MHz at ff need a span of 3.3 to 3.5 within a
+       corner against 2.6 to 2.7, and the ring's current moves every band together, so raising
+       it for band 0 at ss breaks range_low at ff.
+     - The planned lever breaks a met row.
+     - The aims are stated on the extracted ring (band 0 880 MHz at ss, band 7 at most
+       600 MHz at ff, both temperature ends), from band steps, tuning and less process spread,
+       never from current. Not done yet; the ring's current was left as it was.
+     - osc rows on the extracted ring at both temperature ends with the span printed.
+   * - 37
+     - The Q trims, the estimate's transients at three corners, the ripple loop, the flow and
+       the extraction would take CI to 200 to 240 CPU-minutes.
+     - CI past its budget.
+     - The estimate's transients run at tt in CI and at ss and ff by ``make jitter-corners``;
+       I and Q are trimmed in one deck a sample.
+     - CI's printed CPU time, bench by bench (``ci_budget`` in ``signoff/pending`` while it is
+       over).

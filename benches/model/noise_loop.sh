@@ -156,7 +156,7 @@ Vc0 c0 0 {$1*vdd}
 Vc1 c1 0 {$2*vdd}
 Vc2 c2 0 {$3*vdd}
 $(biased_pump)
-Xcp vdd 0 vdd 0 c0 c1 c2 0 vdd 0 vcp vdd biased_pump
+Xcp vdd 0 vdd 0 c0 c1 c2 0 0 0 vdd 0 vcp vdd biased_pump
 Vprobe vcp held 0
 Vheld held 0 $vctrl
 Hsense sense 0 Vprobe 1

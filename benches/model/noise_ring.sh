@@ -5,8 +5,14 @@ ring_kicks=20
 ring_stride=7
 ring_spacing=10
 ring_settle=30
-ring_linear_kicks=8
+# Every kick is doubled once more for the linearity check, because the tail's shifts are small
+# and eight of them left its ratio at the reading error's mercy.
+ring_linear_kicks=20
 ring_kick_share=0.01
+# A tail kick moves the phase about a seventh as hard as a tap kick, and at 1 % of its q_max its
+# shift sank into the grid's reading error (doubled kicks read 1.77 times the single ones), so
+# tail kicks carry 4 %.
+ring_tail_kick_share=0.04
 # The shifts come from lines fitted against a reference on the same grid, so 100 steps a cycle
 # hold the doubled kicks within 2 % of twice the single ones at tt, where 200 would double the
 # deck's five to seven CPU-minutes.
@@ -43,7 +49,7 @@ xtap op3 on3 ib_tap vdd 0 labon_tapload
 CIRCUIT
 }
 
-# Three runs on one kick schedule: no kicks, kicks of 1 % of q_max, and the first few doubled. Tap
+# Three runs on one kick schedule: no kicks, the kicks (1 % of q_max on a tap, 4 % on a tail), and every kick doubled. Tap
 # (op1) and tail (stage 1) kicks alternate, ring_spacing cycles apart, and each kind's pulse train
 # steps ring_stride / ring_kicks of a cycle a kick. The train is the same in every run, amplitude 0
 # in the first, so all three share their breakpoints.
@@ -93,7 +99,7 @@ meas tran tail_low min v(xring.xs1.tail) from=$swing_from to=$first
 let tap_qmax = \$ctapv * (tap_high - tap_low)
 let tail_qmax = \$ctailv * (tail_high - tail_low)
 let tap_charge = $ring_kick_share * tap_qmax
-let tail_charge = $ring_kick_share * tail_qmax
+let tail_charge = $ring_tail_kick_share * tail_qmax
 let tap_current = tap_charge / 3p
 let tail_current = tail_charge / 3p
 echo "isf tap_c \$ctapv"
@@ -147,7 +153,7 @@ ring_crossings() {
 ring_isf_shifts() {
   local first=$1 kick_period=$2 period=$3
   awk -v first=$first -v kp=$kick_period -v tp=$period -v m=$ring_spacing -v kicks=$ring_kicks \
-      -v linear=$ring_linear_kicks -v share=$ring_kick_share '
+      -v linear=$ring_linear_kicks -v share=$ring_kick_share -v tailshare=$ring_tail_kick_share '
     FILENAME == "ring_isf_ref.cross" { ref[++nref] = $1; next }
     FILENAME == "ring_isf_kick.cross" { kick[++nkick] = $1; next }
     FILENAME == "ring_isf_double.cross" { double[++ndouble] = $1; next }
@@ -186,7 +192,7 @@ ring_isf_shifts() {
         if (i < 1) { print "error phase", s; exit 1 }
         phase = (t - ref[i]) * f0
         kind = s % 2 ? "tail" : "tap"
-        printf "kick %s %.5f %.6e %.6e\n", kind, phase, shift, -2 * 3.14159265358979 * f0 * shift / share
+        printf "kick %s %.5f %.6e %.6e\n", kind, phase, shift, -2 * 3.14159265358979 * f0 * shift / (kind == "tail" ? tailshare : share)
         if (s < 2 * linear) {
           doubled = shift_of(double, ndouble, s)
           if (doubled == "none") { print "error double", s; exit 1 }

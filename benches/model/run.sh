@@ -483,10 +483,13 @@ esac
 if [ "${SIGNOFF_CORNER:-}" = tt ] || [ "${LABON_JITTER:-0}" = 1 ]; then
   source "$root/benches/model/noise_ring.sh"
   source "$root/benches/model/noise_loop.sh"
+  # A noise deck that fails leaves no jitter figures, so those rows fail while the others keep theirs.
   echo "# labon noise sources at corner ${SIGNOFF_CORNER:-unknown}, written by benches/model/run.sh" > noise.txt
-  ring_noise noise.txt
-  loop_noise noise.txt
-  "$model" jitter params.txt noise.txt --spectrum spectrum.txt || fail "the jitter estimate failed"
+  if (ring_noise noise.txt && loop_noise noise.txt); then
+    "$model" jitter params.txt noise.txt --spectrum spectrum.txt || fail "the jitter estimate failed"
+  else
+    echo "model: the noise decks failed, so no jitter figures (see noise.txt and the ring_ and loop decks' logs)" >&2
+  fi
 else
   echo "model: no jitter estimate at ${SIGNOFF_CORNER:-this corner}; its row is stated at tt (make jitter-corners runs ss and ff)" >&2
 fi

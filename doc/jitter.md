@@ -7,12 +7,14 @@ chooses (the band whose vctrl is nearest vmid).
 
 The first measurement is the impulse sensitivity (the ISF of Hajimiri and Lee, "A general theory
 of phase noise in electrical oscillators", 1998). One transient gives 20 charge kicks of 1 % of
-q_max into tap op1 and 20 into stage 1's tail, ten cycles apart and stepped over the cycle. The
+q_max into tap op1 and 20 of 4 % into stage 1's tail, ten cycles apart and stepped over the
+cycle. A tail kick moves the phase far less than a tap kick, and at 1 % its shift sank into the
+fixed grid's reading error. The
 crossing shift that each kick leaves against an unkicked run, times 2 pi f0, is its phase shift,
 and Gamma(x) = dphi q_max / dq. The node capacitance in q_max is read from the node's admittance
 at 4 GHz at the ring's balanced point, and the swing from the unkicked run. A third run doubles
-the first eight kicks of each kind, and the bench fails unless their shifts come out 1.94 to 2.06
-times the single ones.
+every kick, and the bench fails unless the shifts of each kind come out 1.94 to 2.06 times the
+single ones (a least-squares ratio over the 20 kicks).
 
 The second is `.noise` on one stage at twelve bias points over the cycle, with every node of the
 stage held at its voltage from the unkicked run. The current in the source holding a node is then
