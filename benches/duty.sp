@@ -116,25 +116,25 @@ let tc = v(temp)
 if abs(vh - 1.8) < 0.01
   let cycles = 5
   compose temps values -40 27 125
-  compose cms values 1.2184 1.2774 1.3616
-  compose a1s values 0.3782 0.3612 0.3150
-  compose a3s values 0.0349 0.0342 0.0259
+  compose cms values 1.2205 1.2792 1.3626
+  compose a1s values 0.3819 0.3650 0.3180
+  compose a3s values 0.0360 0.0354 0.0269
   let known = 1
 end
 if abs(vh - 1.71) < 0.01
   let cycles = 6
   compose temps values -40 27 125
-  compose cms values 1.0443 1.1152 1.2149
-  compose a1s values 0.3263 0.3179 0.2868
-  compose a3s values 0.0249 0.0222 0.0161
+  compose cms values 1.0461 1.1168 1.2160
+  compose a1s values 0.3276 0.3206 0.2897
+  compose a3s values 0.0252 0.0226 0.0166
   let known = 1
 end
 if abs(vh - 1.89) < 0.01
   let cycles = 4
   compose temps values -40 27 125
-  compose cms values 1.3764 1.4224 1.4920
-  compose a1s values 0.4202 0.3940 0.3409
-  compose a3s values 0.0576 0.0548 0.0383
+  compose cms values 1.3783 1.4241 1.4930
+  compose a1s values 0.4230 0.3967 0.3439
+  compose a3s values 0.0608 0.0574 0.0397
   let known = 1
 end
 if known = 0

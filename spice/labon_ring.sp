@@ -22,7 +22,7 @@ Cw_deg deg vss 2.5f
 .ends labon_ring_stage
 
 * band capacitors on one output; a high bit adds its capacitor
-.subckt labon_ring_bank out b0 b1 b2 vdd vss
+.subckt labon_ring_bank out b0 b1 b2 vss
 * weights 1 : 1.9 : 3.9 against the fixed load keep every step below 13 %
 XC0 out s0 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 $ 13 fF
 XC1 out s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 25 fF
@@ -30,14 +30,6 @@ XC2 out s2 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 $ 51 fF
 XS0 s0 b0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ RC under 10 ps
 XS1 s1 b1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ RC under 10 ps
 XS2 s2 b2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ RC under 10 ps
-
-* off plates held at the tap's mean
-* Behind the off switch alone a plate floats, follows the taps' step at start-up and creeps back for
-* hundreds of ns. Tied to its own tap it carries almost no signal current. A resistor to vdd was
-* rejected because its loss then sets the band (+5 % at band 0 for 100 kohm).
-XP0 s0 b0 out vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, its junction and channel load the plate; off with the bit high
-XP1 s1 b1 out vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-XP2 s2 b2 out vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 Cw_s0 s0 vss 2.2f
 Cw_s1 s1 vss 2.2f
@@ -71,14 +63,14 @@ XS2 op1 on1 op2 on2 nbias vctrl vdd vss labon_ring_stage
 XS3 op2 on2 op3 on3 nbias vctrl vdd vss labon_ring_stage
 
 * band bank, the same on all eight outputs
-XBP0 op0 b0 b1 b2 vdd vss labon_ring_bank
-XBN0 on0 b0 b1 b2 vdd vss labon_ring_bank
-XBP1 op1 b0 b1 b2 vdd vss labon_ring_bank
-XBN1 on1 b0 b1 b2 vdd vss labon_ring_bank
-XBP2 op2 b0 b1 b2 vdd vss labon_ring_bank
-XBN2 on2 b0 b1 b2 vdd vss labon_ring_bank
-XBP3 op3 b0 b1 b2 vdd vss labon_ring_bank
-XBN3 on3 b0 b1 b2 vdd vss labon_ring_bank
+XBP0 op0 b0 b1 b2 vss labon_ring_bank
+XBN0 on0 b0 b1 b2 vss labon_ring_bank
+XBP1 op1 b0 b1 b2 vss labon_ring_bank
+XBN1 on1 b0 b1 b2 vss labon_ring_bank
+XBP2 op2 b0 b1 b2 vss labon_ring_bank
+XBN2 on2 b0 b1 b2 vss labon_ring_bank
+XBP3 op3 b0 b1 b2 vss labon_ring_bank
+XBN3 on3 b0 b1 b2 vss labon_ring_bank
 
 * wire loads, 60 um a tap
 Cw_op0 op0 vss 8f

@@ -4,9 +4,9 @@ When a band bit is low, the bottom plate of its capacitor (s0, s1, s2 in labon_r
 
 The level the plates settle to depends on leakage and on the ring's history. A bit low from power-up starts near -140 mV, and one switched off while the ring runs keeps its plate near 0 V on average.
 
-## Fix
+## Tried and taken out
 
-Every plate is now tied to its own tap through a minimum PMOS whose gate is the bit. With the bit low the PMOS conducts and the plate sits at the tap's mean, following the tap's swing, so the channel carries almost no signal current and the start-up step leaves nothing to creep back. With the bit high the PMOS is off (its gate at vdd, its source at the tap) and the switch holds the plate at 0 V as before.
+Every plate was tied to its own tap through a minimum PMOS whose gate is the bit. With the bit low the PMOS conducted and the plate sat at the tap's mean, following the tap's swing, so the channel carries almost no signal current and the start-up step leaves nothing to creep back. With the bit high the PMOS is off (its gate at vdd, its source at the tap) and the switch holds the plate at 0 V as before.
 
 Scratch decks at ss (band 0, 1.25 V, bias lines held for 3 ns, four periods from the third rising crossing against ten periods 60 ns later) compared ways of holding the plate:
 
@@ -33,3 +33,12 @@ With the hold in place, band 0 at 1.25 V timed early and 60 ns later agrees with
 | ff, after | 533.4 | 1389.4 | 76.6 % | 11.78 % |
 
 The slower band 0 shows in the drift bench at ss, where band_drift, already a listed miss, went from -1.87 to -3.44 % and ring_drift from 8.63 to 8.78 %. At tt and ff both rows stay met (band_drift 6.38 and 6.80 %, ring_drift 5.82 and 3.36 %).
+
+The hold was taken out again before it landed. The model bench of the CI run on it (ss) found band 0
+holding 600 MHz at 0.466 V, inside the control window by 16 mV, where the ring's gain is 43 MHz/V.
+At the pump's highest code that point has a loop gain of 0.2 of nominal, 0.48 MHz of bandwidth and
+49.0 degrees of margin, so bandwidth_low and phase_margin failed at ss (1.05 MHz and 60.7 degrees
+before). At ff the pump code table, generated before the hold, gave N = 14 in band 4 a gain of 1.79
+and 4.26 MHz (bandwidth_high). The plates stay as they were, held by the off switch alone
+(``ring_band_plates`` in signoff/pending), until the band plan is centred on the extracted ring,
+where the hold's 1.1 % at band 0 can be designed in from the start.
