@@ -4,7 +4,7 @@ The ring's own devices give most of the jitter estimate at tt (14.1 ps rms again
 
 ## Figures
 
-Every run was made at the lock point that `ring_noise` picks for N = 16 (band 1, vctrl 0.903 V). ring_hz is the free-running frequency there. L(1 MHz) is worked from each run's lines by the formula in the jitter document's section on the ring's figures, at that run's own ring_hz. The reference row is a rerun of the present ring with the same scripts. Its lines land 0.1 to 0.4 dB off the jitter document's table (800.8 MHz against 801.6 MHz).
+Every run was made at the lock point that `ring_noise` picks for N = 16 (band 1, vctrl 0.917 V). ring_hz is the free-running frequency there. L(1 MHz) is worked from each run's lines by the formula in the jitter document's section on the ring's figures, at that run's own ring_hz. The reference row is a rerun of the present ring with the same scripts. Its lines land 0.1 to 0.4 dB off the jitter document's table (800.8 MHz against 801.6 MHz).
 
 | run | change | ring_hz (MHz) | tap L (dBc/Hz) | tail L (dBc/Hz) | ring L (dBc/Hz) | jitter_ps | jitter_ring_ps | jitter_bias_ps | doubled kicks (tap, tail) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -15,7 +15,7 @@ Every run was made at the lock point that `ring_noise` picks for N = 16 (band 1,
 
 Figures in parentheses come from a run that failed the bench's own linearity check. They are not results. Each kind's white and flicker parts are in the sections below.
 
-The ring's supply current was read in a separate 30 ns transient at the same band and vctrl, with its bias block and tap loads, averaged from 20 to 30 ns. It was 1.27 mA on the present ring, 1.27 mA in attempt 1, 2.54 mA in attempt 2 and 1.98 mA in attempt 3, so attempt 2 adds 2.3 mW at 1.8 V to the 6.90 mW of the power row.
+The ring's supply current was read in a separate 30 ns transient in band 1 at vctrl 0.903 V, with its bias block and tap loads, averaged from 20 to 30 ns. It was 1.27 mA on the present ring, 1.27 mA in attempt 1, 2.54 mA in attempt 2 and 1.98 mA in attempt 3, so attempt 2 adds 2.3 mW at 1.8 V to the 6.90 mW of the power row.
 
 The kick deck took 468, 468 and 516 CPU-seconds in the three attempts, on a machine that was running CI at the same time. The loop's decks took 83, 89 and 75 CPU-seconds, and the `.noise` deck under one.
 
