@@ -397,19 +397,20 @@ The plan revised after it was read once more against the measured design (findin
      - Test or run that covers it
    * - 28
      - The ring's frequency follows its tail mirrors' gate line about five times harder than
-       vctrl (2.48 GHz/V against 0.52 GHz/V at the 800 MHz lock point at tt), and that line
-       was two bare mirrors with 32 fF. Its .noise from labon_bias, 57.7 nV/rtHz at 1 MHz,
-       gave 143 Hz/rtHz of frequency noise there, 10 to 20 ps rms by hand against 12 ps.
+       vctrl (2.47 GHz/V against 0.52 GHz/V at the 800 MHz lock point at tt), and that line
+       was two bare mirrors with 32 fF. Its .noise from labon_bias, 59.5 nV/rtHz at 1 MHz,
+       gave 147 Hz/rtHz of frequency noise there, 10 to 20 ps rms by hand against 12 ps.
      - Blocks jitter and the ripple stretch row.
      - The line is filtered inside labon_ring: 1.6 Mohm of res_high_po and 5 pF of MIM (pole
        about 20 kHz), bypassed by a transmission gate while the logic's ``bias_fast`` is high,
        from reset through the start wait, so the capacitor charges inside it. The line now
        carries 3.03 nV/rtHz at 1 MHz with the resistor's own noise (25.9 dB under the bare
-       line).
+       line), 7.5 Hz/rtHz of frequency noise. The estimate's bias term is 4.4 ps at tt.
      - The model bench's ``ring_bias_noise`` row (the ring's own device noise over the bias
        line's at 1 MHz, at least 10 dB) and the ``jitter_bias_ps`` term of the estimate, both
        at tt; ``bias_ring_settling`` at both temperature ends at every corner; the logic's
-       unit case ``bias_fast_until_search``.
+       unit case ``bias_fast_until_search``. In the CI run of 53ba425 the margin is 15.9 dB
+       and the ring settles in 277 to 519 ns over the corners and both ends.
    * - 29
      - ``step_mismatch_pct`` compares the model with the settling run, whose ring and divider
        are the model's own f(vctrl), so it cannot fail on the ring or the divider.
@@ -417,7 +418,10 @@ The plan revised after it was read once more against the measured design (findin
      - The model also replays the ten-cycle transistor run from its preset with the preset's
        frequency offset measured in the transistor deck (finding 35). The largest edge-by-edge
        gap is a second agreement figure with the same 20 % limit.
-     - The loop bench's ``tran_agreement`` row and its offset figure at tt, ss and ff.
+     - The loop bench's ``tran_agreement`` row and its offset figure at tt, ss and ff:
+       19.8, 30.7 and 30.8 % in the CI run of 53ba425, so the row stands in
+       ``signoff/pending``. Replaying on the transistor run's own reference edges also took
+       model_agreement from 6.6 to 7.3 % down to 0.9 to 2.0 %.
    * - 30
      - Tracking moved the trim one LSB after two agreeing decisions, so at balance each code
        toggled every few decisions, about 2 ps of edge movement at a few hundred kHz, inside
@@ -430,8 +434,8 @@ The plan revised after it was read once more against the measured design (findin
        code) and ``duty_moving_tt``; the unit case ``duty_reversal_waits_1_ms``.
    * - 31
      - With the buffers' larger input stage band 0 reaches only 830 MHz at ss on the
-       wire-loaded schematic (820 MHz with the plates held, finding 28's change), against the
-       1.0 GHz aimed at before extraction.
+       wire-loaded schematic, against the 1.0 GHz aimed at before extraction. A hold on the
+       off band plates cost band 0 another 1.1 % at ss and was taken out again.
      - Blocks range_high once the ring is drawn.
      - The bands are centred on the extracted ring's measured ratio when it is drawn (finding
        36). Not done yet (pending ``band_plan_margins``, ``layout_ring``).

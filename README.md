@@ -23,7 +23,7 @@ ref_in --[refbuf]-- ref --+---------------------------+
 ## Results
 
 Every figure below comes from `signoff run signoff/labon.toml` as CI ran it on a clean clone of
-commit 8e8a1e5 (the run times below), on the schematics with estimated wire loads. Nothing is
+commit 53ba425 (the run times below), on the schematics with estimated wire loads. Nothing is
 drawn yet, so no figure is from an extracted layout. The source column says whether a figure
 comes from the transistor schematic or from the C++ loop model, whose parameters the model bench
 measures on the schematic blocks at the same corner.
@@ -56,24 +56,28 @@ cycles only, well short of the loop's settling.
 
 | row | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
-| range_low | osc.cover_lo_mhz | at most 600 MHz | 387.5 | 303.7 | 538.6 | osc bench, schematic |
-| range_high | osc.cover_hi_mhz | at least 800 MHz | 1060.1 | 830.4 | 1407.9 | osc bench, schematic |
-| band_overlap | osc.overlap_min_pct | at least 10 % | 74.3 | 66.0 | 77.4 | osc bench, schematic |
-| quadrature | quad.spacing_deg, worst of 10 samples | 86 to 94 deg | 89.5 to 90.8 | 89.5 to 90.7 | 89.6 to 91.0 | ring with its four tap loads at 600 and 800 MHz, schematic |
-| duty_after_trim | duty.duty_pct, 10 samples | 48 to 52 % | 50.2 to 50.7 | 50.1 to 50.6 | 50.1 to 50.6 | I output after the detector-driven trim, schematic |
-| (before trim) | duty.duty_untrimmed_pct, 10 samples | | 46.7 to 53.7 | 47.2 to 54.7 | 46.2 to 52.7 | the same runs at mid code |
+| range_low | osc.cover_lo_mhz | at most 600 MHz | 386.3 | 303.1 | 536.2 | osc bench, schematic |
+| range_high | osc.cover_hi_mhz | at least 800 MHz | 1059 | 829.6 | 1405 | osc bench, schematic |
+| band_overlap | osc.overlap_min_pct | at least 10 % | 74.5 | 66.1 | 77.6 | osc bench, schematic |
+| quadrature | quad.spacing_deg, worst of 10 samples | 86 to 94 deg | 89.3 to 91.1 | 89.6 to 90.9 | 89.2 to 91.4 | ring with its four tap loads at 600 and 800 MHz, schematic |
+| duty_after_trim | duty.duty_pct, 10 samples | 48 to 52 % | 50.3 to 50.8 | 50.3 to 50.9 | 50.4 to 50.8 | the worse of I and Q, both trimmed in one deck by their own detectors, schematic |
+| (I and Q) | duty.duty_i_pct, duty.duty_q_pct | | 50.1 to 50.8, 50.2 to 50.8 | 49.8 to 50.5, 50.3 to 50.9 | 50.0 to 50.7, 50.2 to 50.8 | the same runs |
+| (before trim) | duty.duty_untrimmed_pct, 10 samples | | 46.7 to 53.7 | 47.2 to 54.7 | 46.1 to 52.7 | the same runs at mid code, I output (Q: 46.2 to 53.5, 46.5 to 54.2, 45.8 to 52.6) |
 | ref_spur | loop.spur_dbc | at most -35 dBc at ss | (-60.1) | -64.8 | (-54.7) | settling run, last 24 locked cycles, schematic; judged at ss |
-| bandwidth_low | model.bw_min_mhz | at least 1 MHz | 1.26 | 1.05 | 1.39 | model, every N and band, at the code the logic's table gives |
-| bandwidth_high | model.bw_max_mhz | at most 4 MHz | 3.27 | 1.90 | 3.90 | model, every N and band |
-| phase_margin | model.pm_min_deg | at least 50 deg | 57.6 | 60.7 | 56.0 | model, every N and band |
-| lock_time | model.lock_time_us | at most 15 us | 7.08 | 8.16 | 6.72 | model, cold start, every N and 8 phases |
-| jitter | model.jitter_ps | at most 12 ps at tt | | | | pending: the noise estimate is not built |
+| bandwidth_low | model.bw_min_mhz | at least 1 MHz | 1.40 | 1.06 | 1.64 | model, every N and band, at the code the logic's table gives |
+| bandwidth_high | model.bw_max_mhz | at most 4 MHz | 3.36 | 1.91 | 3.88 | model, every N and band |
+| phase_margin | model.pm_min_deg | at least 50 deg | 57.4 | 60.8 | 57.1 | model, every N and band |
+| lock_time | model.lock_time_us | at most 15 us | 9.66 | 9.60 | 9.50 | model, cold start, every N and 8 phases |
+| jitter | model.jitter_ps | at most 12 ps at tt | **15.0** | (13.9) | none | model estimate, worst over every N and band (N = 12, band 2 at tt); ss and ff from `make jitter-corners` |
+| ring_bias_noise | model.ring_bias_margin_db | at least 10 dB | 15.9 | (18.6) | none | model, the free ring's device noise over its bias line's at 1 MHz |
 | power | loop.power_mw | at most 14 mW at tt | 6.90 | | | transistor run at 800 MHz (800.06 MHz over its last 8 locked cycles), schematic |
 | lock_typical, lock_corners | loop.locked_cycles | at least 20 | 45 | 56 | 38 | settling run (74, 87 and 61 cycles), schematic blocks around the behavioural ring and divider |
 | tran_lock | loop.tran_locked_cycles | at least 10 | 10 | 10 | 10 | transistor run, N = 16, schematic |
 | tran_correction | loop.tran_kick_agree_share | 1 | 1 (6 edges) | 1 (9) | 1 (1) | transistor run, edges with 60 ps or more of phase error |
-| model_agreement | loop.step_mismatch_pct | at most 20 % | 6.63 | 7.34 | 6.66 | model against the settling run's step, same preset |
-| logic_bench | logic.failures | 0 | **3** of 47 cases | | | logic bench around the model, tables of tt, ss and ff |
+| model_agreement | loop.step_mismatch_pct | at most 20 % | 0.95 | 1.99 | 1.26 | model against the settling run's step, same preset and reference edges |
+| tran_agreement | loop.tran_mismatch_pct | at most 20 % | 19.8 | **30.7** | **30.8** | model's replay of the transistor run from its preset, with the measured offset |
+| (preset offset) | loop.preset_offset_ppm | | 111 | 1500 | -1486 | the transistor deck with the loop held open, over the ten judged cycles |
+| logic_bench | logic.failures | 0 | **3** of 48 cases | | | logic bench around the model, tables of tt, ss and ff |
 | impossible_search | logic.impossible_search_flagged | at least 1 | 6 | | | logic bench around the model |
 | reset_known | logic.reset_x_outputs | 0 | 0 | | | Icarus reset test, RTL (and 0 on the synthesised netlist) |
 | flow_drc, flow_antenna, flow_setup, flow_hold | flow.* | | | | | pending: the OpenROAD flow is not built |
@@ -82,20 +86,71 @@ cycles only, well short of the loop's settling.
 
 Figures in bold miss their limit and stand in `signoff/pending`; a figure in parentheses is
 printed at a corner where the specification does not judge it. The logic bench's three misses
-are its close_step cases: the prescaler now stops in div_rst, so the first fb edge comes within
-a VCO period of N periods after release, but the loop closes from the vmid tie, where the kept
-band runs off its target by up to the search's residual (half a band step plus one count), so
-the first phase error reaches 1.0 to 1.6 ns at some N at each corner, and 4.3 ns at ss for
-N = 16, against 1 ns. The loop's static phase error is not given: after the step the slow R2 C2
-mode still moves the settling run's tail by more than 2 ps across the averaging window, and no
-single exponential fits it stably, so the bench prints no figure rather than a biased one. In
-the transistor run the phase error moves from the planted +106 ps to -80 ps at tt and to
--279 ps at ss over the ten cycles, still inside the lock window, as the loop takes up what is
-left of the preset's frequency error. At ff it ends at +35 ps, so only the first edge reaches
-the 60 ps of tran_correction. The ring sweeps hold the ring's and the tap loads' bias lines
+are its close_step cases. The loop now closes from a tie that the search's final count chooses,
+counted again over 64 cycles, but 9 of the 15 closes (five N at three corners) still put an
+edge more than 1 ns from its reference within the first three cycles after hold release, the
+worst 4.4 ns at ss for N = 16, where band 0 at the top tie level reaches only about 760 MHz. The
+jitter estimate misses by 3 ps, and the ring's own devices give most of it (see below).
+tran_agreement misses at ss and ff. Its replay follows the transistor run's own reference
+edges and starts off frequency by the measured offset, and what is left of the gap is not
+explained yet (failure note on the transistor agreement). The loop's static phase error is not
+given: after the step the slow R2 C2 mode still moves the settling run's tail by more than 2 ps
+across the averaging window, and no single exponential fits it stably, so the bench prints no
+figure rather than a biased one. The ring sweeps hold the ring's and the tap loads' bias lines
 through start-up and time four periods after release; bands with a low bit still read up to
 0.12 % slow there, because their capacitors' lower plates creep back from the start-up step
-for hundreds of ns (own pending row `ring_band_plates`).
+for hundreds of ns. A PMOS that held each off plate at its tap's mean removed the creep but
+slowed band 0 at ss by 1.1 %, so that it held 600 MHz at the bottom of the window with 0.48 MHz
+of loop bandwidth, and it was taken out again (own pending row `ring_band_plates`).
+
+### Jitter estimate
+
+The jitter row is an estimate from simulated sensitivities and device noise, never a figure
+from a transient, whose devices are silent in ngspice. At tt the model bench runs two more sets
+of decks at the point where N = 16 locks (`benches/model/noise_ring.sh` and
+`benches/model/noise_loop.sh`), and `labon_model jitter` carries each source through its own
+transfer function of the loop, with the exact filter and the detector's sampling delay,
+integrates from 10 kHz to 25 MHz, and takes the worst over every N and band of the analysis.
+
+The ring's own devices are measured by 20 charge kicks into a tap and 20 into a tail in one
+transient (their impulse sensitivity, with every kick doubled once more to show the shifts are
+linear: 2.006 and 2.011 at tt), and by `.noise` at twelve bias points over the cycle. Thermal
+noise goes through the sensitivity's rms and flicker through its mean. Every other source reaches
+the ring through its own measured gain: the tails' filtered gate line (2.47 GHz/V at tt, 4.75
+times the 0.52 GHz/V on vctrl) times `.noise` of labon_bias, the ring's diode and the line's
+filter together; vctrl times `.noise` of the filter's resistors with the ring's input; the
+pump's current noise, scaled by its on-time in the reset overlap; and the reference buffer,
+detector, divider buffer and output buffer as time noise per edge, from `.noise` at their
+switching points over their edges' slew. `doc/jitter.md` gives the ring's figures and a
+cross-check against a transient with seeded noise sources, and `doc/model.md` the equations.
+
+| source (model estimate, tt, N = 12, band 2) | rms jitter (ps) |
+|---|---|
+| ring devices | 14.26 |
+| ring bias line | 4.39 |
+| filter and ring input on vctrl | 1.29 |
+| pump | 0.87 |
+| reference buffer, detector and divider buffer | 0.83 |
+| output buffer | 0.19 |
+| total (rss) | 15.03 |
+
+The ring's devices give about -90 dBc/Hz at 1 MHz from the free-running 800 MHz point, against
+about -95 dBc/Hz that the ring's share of the budget needs, and the tails weigh as much as the
+taps. Three scratch attempts on the ring's own noise at tt (longer tail mirrors, every stage
+device doubled, sizes 1.5 times) gave 13.5, 10.3 and 13.4 ps, the 10.3 ps only with the tail
+kicks' linearity check failing, so no attempt is taken (failure note on the ring noise
+attempts). The divider's term is its buffer's edge alone, because the prescaler's and
+counters' dynamic stages have no DC switching point for `.noise` (own pending row
+`divider_noise_stages`). `make jitter-corners` runs the same estimate at ss and ff outside CI
+(recorded in the table above). At ss it gave 13.9 ps; at ff the model bench timed out at its 40
+minutes in the edge-noise deck, whose operating points went on in gmin stepping for over 20
+CPU-minutes, so ff has no figure (own pending row `jitter_edge_deck`). The bias line carried 59.5 nV/rtHz
+at 1 MHz before its filter and 3.03 after it, 147 and 7.5 Hz/rtHz of frequency noise.
+
+![Phase noise by source](doc/plots/phase_noise_tt.png)
+
+The plot is made by `make jitter-plot` (`doc/plots/phase_noise.py`) from the model bench's
+parameter and noise files of the same CI run.
 
 The blocks' own benches add rows of the project's own: divider ratio for every N, pump current,
 code ratios, mismatch, Icp R2 and settling in the pump, bias currents and settling in their
@@ -133,6 +188,20 @@ pump code comes from a table by band and count that the model generates over the
 parameter files (`make icp-table`), so that the loop gain stays near the middle of 0.6 to 1.45
 of nominal at every corner.
 
+The close starts from a tie that the search's final count chooses. The pump's hold tie has nine
+levels 50 mV apart over 0.65 to 1.05 V (four hsel bits). As soon as the final count is known the
+tie moves one level a count toward the target, about what one count of 3.1 % is worth on the
+measured curves, and is counted again over 64 cycles, about three R2 C2, so C2 has followed; a
+count that still calls for it moves one level more. A first fb edge that comes before its
+reference edge only clears the UP that the reference set during div_rst and would slip the
+detector by a cycle, so the logic then dips the tie one level for one cycle first.
+
+The ring follows its tails' gate line about five times harder than vctrl, so labon_ring filters
+that line (1.6 Mohm of res_high_po and 5 pF, about 20 kHz) and the logic's bias_fast output
+bypasses the filter from reset through the start wait, so its capacitor charges there. While
+locked the duty trim tracks one step at a time, but a step that reverses the last one waits
+1 ms, so a code at balance toggles at 500 Hz at most, below the jitter band.
+
 The model (`model/`, described in `doc/model.md`) runs the Verilated `labon_ctrl` in an
 event-driven loop whose filter and VCO phase are solved exactly between edges. It re-runs the
 settling run's phase step from the same preset, and its bandwidth, phase margin and lock
@@ -160,36 +229,37 @@ Other targets: `make model` and `make model-test` (the loop model and its tests)
 (the logic bench outside sign-off), `make logic-test` (planted slips in copies must move the
 logic bench's figures), `make logic-tables` (regenerates the logic bench's parameter files in
 `tests/cases/logic/` with ngspice at each corner, not part of CI), `make icp-table` (writes the
-logic's pump code table from the model over those files), `make loop-behav` and `make plots`.
+logic's pump code table from the model over those files), `make jitter-corners` (the jitter
+estimate at ss and ff), `make jitter-check` (the seeded-noise cross-check of the ring's
+estimate), `make jitter-plot`, `make loop-behav` and `make plots`.
 
 ### Run times
 
-On this project's 8-core machine, `.ci/run` on a clean clone with an empty HOME took 1739 s of
-wall time (29.0 minutes) and 152.2 CPU-minutes, as it prints at its end (183.2 before the ring
-sweeps held their bias through start-up and the model bench took fewer points, and 478.7 before
-the benches were sized from what they measure). `make test` ends with the
-table below (`benches/run_times.sh`), which adds up each run folder's wall time; every run is
-one single-threaded process, eight at a time on eight cores, so a run's wall time is its CPU
-time plus what the others took from it (the loop's settling run took 173 CPU-seconds at tt in a
-run outside CI and 227 in the CI run of 4ffeed4). Most deck benches also print their own `cpu_s` or `elapsed_s`,
-and the loop and model benches print the CPU seconds of each deck.
+On this project's 8-core machine, `.ci/run` on a clean clone of 53ba425 with an empty HOME took
+3754 s of wall time (62.6 minutes) and 277.4 CPU-minutes, as it prints at its end, with two more
+single-threaded runs on the machine for part of that time. That is past the 200 CPU-minutes CI
+must stay within (152.2 the landing before), so `ci_budget` stands in `signoff/pending` with
+what grew. `make test` ends with the table below (`benches/run_times.sh`), which adds up each
+run folder's wall time; every run is one single-threaded process, eight at a time on eight
+cores, so a run's wall time is its CPU time plus what the others took from it. Most deck
+benches also print their own `cpu_s` or `elapsed_s`, and the loop and model benches print the
+CPU seconds of each deck.
 
 | bench | runs | minutes |
 |---|---|---|
-| loop (sweeps, model blocks, settling run, transistor run) | 3 | 43.8 |
-| duty (trim search, 10 samples a corner) | 30 | 29.0 |
-| quad (10 samples a corner) | 30 | 11.8 |
-| model, and the R2 fault | 6 | 20.1 |
-| osc, and the two band-bit faults | 9 | 8.5 |
-| drift | 3 | 8.1 |
-| div, cp, bias, pfd, det, buf, refbuf | 49 | 27.8 |
-| logic, and the search-direction fault | 2 | 1.5 |
+| duty (I and Q trim searches, 10 samples a corner) | 30 | 98.8 |
+| loop (sweeps, model blocks, settling run, transistor run, open run) | 3 | 80.8 |
+| model (the jitter estimate's decks at tt), and the R2 fault | 6 | 52.9 |
+| quad (10 samples a corner) | 30 | 15.3 |
+| osc, and the two band-bit faults | 9 | 9.4 |
+| drift | 3 | 10.1 |
+| div, cp, bias, pfd, det, buf, refbuf | 49 | 32.6 |
+| logic, and the search-direction fault | 2 | 2.4 |
 
-The transistor run (314 to 395 CPU-seconds a corner), the settling run (213 to 307) and the 30
-duty searches (about a CPU-minute each) are the floor of this list, because each is the length
-the figure it gives needs. A 2-core machine as fast as this one would take about 76 minutes;
-one twice as slow would need about 150, past the 120 minutes that CI must end in there, so
-`ci_budget` stays in `signoff/pending`.
+The I and Q searches in one deck cost 2.4 times one I search, the open run that measures the
+preset's offset costs about as much as the transistor run, and the estimate's decks (about 14
+CPU-minutes at tt) run again under the R2 fault, which reruns the whole model bench. These are
+the parts to cut.
 
 ## Repository
 

@@ -33,18 +33,19 @@ with S the one-sided PSD that .noise gives, and S_phi = 2 L.
 
 ## Figures at tt
 
-These come from `ring_noise` run on the parameter file of the model bench at tt, on the schematic
-(band 1, vctrl 0.903 V). L(1 MHz) is worked from the lines by the formula above.
+These come from `ring_noise` in the model bench of the CI run of commit 53ba425, on the schematic
+(band 1, vctrl 0.905 V). L(1 MHz) is worked from the lines by the formula above.
 
 | kind | count | q_max (fC) | gamma_rms | gamma_dc | white (A^2/Hz) | flicker at 1 MHz (A^2/Hz) | L(1 MHz) (dBc/Hz) |
 |---|---|---|---|---|---|---|---|
-| tap | 8 | 81.0 | 0.709 | -0.070 | 5.97e-23 | 5.91e-23 | -93.3 |
-| tail | 4 | 16.1 | 0.126 | -0.034 | 1.61e-22 | 3.81e-22 | -92.3 |
-| ring | | | | | | | -89.8 |
+| tap | 8 | 81.1 | 0.752 | -0.082 | 5.98e-23 | 5.91e-23 | -92.8 |
+| tail | 4 | 16.0 | 0.122 | -0.035 | 1.61e-22 | 3.80e-22 | -92.5 |
+| ring | | | | | | | -89.6 |
 
-The free-running frequency was 801.6 MHz. The doubled kicks gave 1.984 (tap) and 2.021 (tail)
-times the single shifts. The kick deck took 291 and 397 CPU-seconds in two runs on this machine,
-and the .noise deck under one.
+The free-running frequency was 801.5 MHz. The doubled kicks gave 2.006 (tap) and 2.011 (tail)
+times the single shifts, and the kick deck took 469 CPU-seconds in that run. An earlier run on
+the same ring with tail kicks of 1 % of q_max read the tail's ratio as 1.77, which is why the tail
+kicks carry 4 %.
 
 ## Cross-check by seeded noise
 
@@ -66,6 +67,10 @@ for the same sources uses the raw gamma_rms, since these sources are stationary:
     c = L(df) df^2 / f0^2 = sum count gamma_rms^2 S_white / (2 q_max^2 (2 pi f0)^2)
 
 (per cycle of delay this is L(df) df^2 / f0^3).
+
+The run below was made before the ring's bias filter took its present values (1.6 Mohm and
+5 pF), with tail kicks of 1 % and the first eight kicks doubled. It has not been repeated on the
+present ring.
 
 | run | cycles | c measured (s) | c estimated (s) | measured / estimated | CPU (s) |
 |---|---|---|---|---|---|
