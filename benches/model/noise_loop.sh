@@ -230,16 +230,122 @@ DECK
   simulate edge_ring.sp
 
   # switching points and their noise
+  # Each block has its own small deck. In signoff's runs ngspice is in HSPICE compatibility mode
+  # (hs a), where every operating point of these circuits misses on plain Newton and goes through
+  # gmin stepping, so one deck with DC sweeps paid that for all three blocks at each of 1700 points.
+  # A switching point is found on a slow transient ramp of the input, first over the whole range
+  # and then over 20 mV around the first crossing, where the ramp's lag is well under 1 mV at the
+  # node, and one operating point is solved there. The detector's and buffer's nodes must land
+  # within 30 mV of mid-rail, which moves their figures by about 2 %.
   # The reference buffer's first stage sits at its switching point through its own feedback
   # resistor, and its slew comes from the gain at 50 MHz on a 0.2 V sine, the slower of the two
-  # drives its bench uses. The detector's yu node switches on ref with fb low, and a buffer's node a
-  # on its tap pair around the ring's common mode.
+  # drives its bench uses. The detector's yu node falls on ref rising with fb low, and a buffer's
+  # node a switches on its tap pair around the ring's common mode.
   local cm
   cm=$(awk '$1 == "edge_cm" { print $2; found = 1 } END { if (!found) exit 1 }' edge_ring.log) \
     || fail "loop noise: no tap common mode in edge_ring.log"
-  cat > edge_noise.sp <<DECK
-$(deck_head "labon loop noise edges at their switching points")
-.options noopiter
+
+  # reference buffer, loaded as in its bench
+  cat > edge_ref.sp <<DECK
+$(deck_head "labon loop noise reference buffer edge")
+Vdd vdd 0 {vdd}
+Vref sref 0 dc 0 ac 1
+Rs sref ref_in 50
+xref ref_in ref vdd 0 labon_refbuf
+xrefpfd ref 0 rup rupb rdn rdnb rwu rwd vdd 0 labon_pfd
+XN lg ref 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP lg ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Clg lg 0 5f
+.control
+set num_threads=1
+set wr_singlescale
+op
+let node = v(xref.b)
+echo "edge_point ref \$&node"
+ac lin 1 50meg 50meg
+let gain = abs(v(xref.b))
+let sref = gain * 2 * pi * 50e6 * 0.2
+echo "edge_slew ref \$&sref"
+noise v(xref.b) vref dec 5 1e3 1e11
+setplot previous
+wrdata edge_ref.txt onoise_spectrum
+.endc
+.end
+DECK
+  simulate edge_ref.sp
+
+  # The ramps run on one PWL source whose corners are parameters: the fast edge for the slew, then
+  # the whole range over 2 us, then 20 mV around the first crossing over 2 us.
+  edge_search() {
+    local name=$1 node=$2 source=$3 sense=$4 offset=$5 edge=$6 from=$7 to=$8 window
+    window=$(awk -v a=$from -v b=$to 'BEGIN { print (b > a ? 0.01 : -0.01) }')
+    cat <<CONTROL
+alterparam ramp_start = 10n
+alterparam ramp_stop = 2.01u
+alterparam ramp_from = $from
+alterparam ramp_to = $to
+reset
+tran 2n 2.01u 0 2n
+let vh = v(vdd)[0] / 2
+set vhv = "\$&vh"
+meas tran coarse find v($sense) when v($node)=\$vhv $edge=1
+let fine_from = coarse - $offset - $window
+let fine_to = coarse - $offset + $window
+set fine_fromv = "\$&fine_from"
+set fine_tov = "\$&fine_to"
+destroy all
+alterparam ramp_from = \$fine_fromv
+alterparam ramp_to = \$fine_tov
+reset
+tran 2n 2.01u 0 2n
+meas tran trip_sense find v($sense) when v($node)=\$vhv $edge=1
+let trip = trip_sense - $offset
+set tripv = "\$&trip"
+destroy all
+alter $source dc = \$tripv
+op
+let point = v($node)
+echo "edge_point $name \$&point \$vhv \$tripv"
+CONTROL
+  }
+
+  # detector, ref through a clock driver, fb low, pump gates as 10 fF
+  cat > edge_pfd.sp <<DECK
+$(deck_head "labon loop noise detector edge")
+Vdd vdd 0 {vdd}
+$(pfd_clock_driver)
+.param ramp_start=1n ramp_stop=1.06n ramp_from={vdd} ramp_to=0
+Vr sr 0 dc 0 ac 1 pwl(0 {ramp_from} {ramp_start} {ramp_from} {ramp_stop} {ramp_to})
+Vf sf 0 {vdd}
+Xr sr pref vdd clkdrv
+Xf sf pfb vdd clkdrv
+xpfd pref pfb up upb dn dnb wu wd vdd 0 labon_pfd
+Cup up 0 10f
+Cupb upb 0 10f
+Cdn dn 0 10f
+Cdnb dnb 0 10f
+.control
+set num_threads=1
+set wr_singlescale
+tran 5p 3n 0 5p
+let vh = v(vdd)[0] / 2
+let slewpfd = abs(deriv(v(xpfd.yu)))
+meas tran tpfd when v(xpfd.yu)=vh fall=1
+meas tran spfd find slewpfd at=tpfd
+echo "edge_slew pfd \$&spfd"
+destroy all
+$(edge_search pfd xpfd.yu vr sr 0 fall $vdd 0)
+noise v(xpfd.yu) vr dec 5 1e3 1e11
+setplot previous
+wrdata edge_pfd.txt onoise_spectrum
+.endc
+.end
+DECK
+  simulate edge_pfd.sp
+
+  # buffer trimmed mid, its tap pair from the ring's common mode through 1 kohm
+  cat > edge_buf.sp <<DECK
+$(deck_head "labon loop noise buffer edge")
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vlow low 0 0
@@ -250,84 +356,38 @@ xdring ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 xdbufi ib_bufi ib_bufi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdbufq ib_bufq ib_bufq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdtap ib_tap ib_tap 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-$(pfd_clock_driver)
-
-* reference buffer, loaded as in its bench
-Vref sref 0 dc 0 ac 1
-Rs sref ref_in 50
-xref ref_in ref vdd 0 labon_refbuf
-xrefpfd ref 0 rup rupb rdn rdnb rwu rwd vdd 0 labon_pfd
-XN lg ref 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP lg ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Clg lg 0 5f
-
-* detector, ref through a clock driver, fb low, pump gates as 10 fF
-Vr sr 0 dc 0 ac 1 pulse({vdd} 0 1n 60p 60p 10n 20n)
-Vf sf 0 {vdd}
-Xr sr pref vdd clkdrv
-Xf sf pfb vdd clkdrv
-xpfd pref pfb up upb dn dnb wu wd vdd 0 labon_pfd
-Cup up 0 10f
-Cupb upb 0 10f
-Cdn dn 0 10f
-Cdnb dnb 0 10f
-
-* buffer trimmed mid, its tap pair from the ring's common mode through 1 kohm
-Vd inp cmp dc 0 ac 1
+.param ramp_start=10n ramp_stop=2.01u ramp_from=-0.2 ramp_to=0.2
+Vd inp cmp dc 0 ac 1 pwl(0 {ramp_from} {ramp_start} {ramp_from} {ramp_stop} {ramp_to})
 Vcmp cmp 0 $cm
 Vcmn inn 0 $cm
 Rp inp pinp 1k
 Rn inn pinn 1k
 xbuf pinp pinn low low low low low high ib_div out vdd 0 labon_outbuf
 Cout out 0 100f
-
 .control
 set num_threads=1
 set wr_singlescale
-tran 5p 3n 0 5p
-let vh = v(vdd)[0] / 2
-let slewpfd = abs(deriv(v(xpfd.yu)))
-meas tran tpfd when v(xpfd.yu)=\$&vh fall=1
-meas tran spfd find slewpfd at=tpfd
-echo "edge_slew pfd \$&spfd"
-set vhv = "\$&vh"
-destroy all
-
-dc vr 0 $vdd 2m
-meas dc trippfd when v(xpfd.yu)=\$vhv cross=1
-set trippfdv = "\$&trippfd"
-dc vd -0.2 0.2 0.5m
-meas dc tripbuf when v(xbuf.a)=\$vhv cross=1
-alter vr dc = \$trippfdv
-alter vd dc = \$&tripbuf
-op
-let nb = v(xref.b)
-let nyu = v(xpfd.yu)
-let na = v(xbuf.a)
-echo "edge_point \$&nb \$&nyu \$&na"
-ac lin 1 50meg 50meg
-let gain = abs(v(xref.b))
-let sref = gain * 2 * pi * 50e6 * 0.2
-echo "edge_slew ref \$&sref"
-noise v(xref.b) vref dec 5 1e3 1e11
-setplot previous
-wrdata edge_ref.txt onoise_spectrum
-noise v(xpfd.yu) vr dec 5 1e3 1e11
-setplot previous
-wrdata edge_pfd.txt onoise_spectrum
+$(edge_search buf xbuf.a vd inp $cm cross -0.2 0.2)
 noise v(xbuf.a) vd dec 5 1e3 1e11
 setplot previous
 wrdata edge_buf.txt onoise_spectrum
 .endc
 .end
 DECK
-  simulate edge_noise.sp
+  simulate edge_buf.sp
+
+  # the detector's and buffer's nodes within 30 mV of mid-rail at their operating points
+  local log
+  for log in edge_pfd edge_buf; do
+    awk '$1 == "edge_point" { n = $3 - $4; if (n < 0) n = -n; found = 1; if (n > 0.03) bad = 1 }
+      END { exit !found || bad }' $log.log || fail "loop noise: $log.sp did not hold its node within 30 mV of mid-rail (see $log.log)"
+  done
 
   local block slew spectrum_file
   : > edge_times.txt
   for block in ref:edge_ref pfd:edge_pfd divbuf:edge_buf out:edge_buf; do
     spectrum_file=${block#*:}.txt; block=${block%:*}
-    slew=$(cat edge_ring.log edge_noise.log | awk -v b=$block '$1 == "edge_slew" && $2 == b { print $3; found = 1 } END { if (!found) exit 1 }') \
+    slew=$(cat edge_ring.log edge_ref.log edge_pfd.log | awk -v b=$block '$1 == "edge_slew" && $2 == b { print $3; found = 1 } END { if (!found) exit 1 }') \
       || fail "loop noise: no slew for $block"
     awk -v b=$block -v s=$slew -v h=$vdd 'BEGIN { pi = 3.14159265358979; t = h / 2 / s }
       NF != 2 || $2 + 0 <= 0 { bad = 1 }

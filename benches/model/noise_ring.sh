@@ -3,8 +3,12 @@
 # kick plan
 ring_kicks=20
 ring_stride=7
-ring_spacing=10
-ring_settle=30
+# Kicks five cycles apart, and the crossings from 1.5 cycles after a kick on, leave every
+# Gamma within 0.001 of the reading with ten cycles and 2.5 (the CI run of 53ba425, read both ways),
+# once the crossings are read by a cubic.
+ring_spacing=5
+ring_lead=1.5
+ring_settle=20
 # Every kick is doubled once more for the linearity check, because the tail's shifts are small
 # and eight of them left its ratio at the reading error's mercy.
 ring_linear_kicks=20
@@ -138,21 +142,38 @@ DECK
   echo "$first $kick_period"
 }
 
-# rising zero crossings of column 2, one a line
+# Rising zero crossings of column 2, one a line, each the root of the cubic through the two points
+# on either side. A straight line between the two nearest points misread the crossings by up to
+# 50 fs on the fixed grid, in a pattern that repeats as the waveform slides along it.
 ring_crossings() {
-  awk 'NR > 1 { if (NR > 2 && last < 0 && $2 >= 0) printf "%.12e\n", time + (0 - last) * ($1 - time) / ($2 - last); time = $1; last = $2 }' "$1"
+  awk 'NR > 1 { n++; t[n] = $1; v[n] = $2 }
+    n >= 4 && v[n - 2] < 0 && v[n - 1] >= 0 {
+      x = t[n - 2] - v[n - 2] * (t[n - 1] - t[n - 2]) / (v[n - 1] - v[n - 2])
+      for (step = 0; step < 8; step++) {
+        p = 0; dp = 0
+        for (i = n - 3; i <= n; i++) {
+          l = 1; dl = 0
+          for (j = n - 3; j <= n; j++) if (j != i) {
+            dl = dl * (x - t[j]) / (t[i] - t[j]) + l / (t[i] - t[j]); l *= (x - t[j]) / (t[i] - t[j])
+          }
+          p += v[i] * l; dp += v[i] * dl
+        }
+        if (dp <= 0) { print "error crossing at " t[n - 2] > "/dev/stderr"; exit 1 }
+        x -= p / dp
+      }
+      if (x < t[n - 2] || x > t[n - 1]) { print "error crossing at " t[n - 2] > "/dev/stderr"; exit 1 }
+      printf "%.12e\n", x
+    }' "$1"
 }
 
 # Per kick: a line is fitted to the crossing offset against the reference over each interval
-# between kicks, from the third crossing after a kick to the last before the next, and the step
-# between the lines on either side at the kick's time is its shift. The fixed step leaves the
-# crossings an error of some 50 fs that repeats as the waveform slides along the time grid, and a
-# run kicked out of step with the reference sees it at other cycles, so single crossings are not
-# used. Phase 0 is op1's rising differential crossing. Prints the ring's frequency, a line per
-# kick and the doubled kicks' slope per kind.
+# between kicks, from ring_lead cycles after a kick to the last crossing before the next, and the
+# step between the lines on either side at the kick's time is its shift. Phase 0 is op1's rising
+# differential crossing. Prints the ring's frequency, a line per kick and the doubled kicks' slope
+# per kind.
 ring_isf_shifts() {
   local first=$1 kick_period=$2 period=$3
-  awk -v first=$first -v kp=$kick_period -v tp=$period -v m=$ring_spacing -v kicks=$ring_kicks \
+  awk -v first=$first -v kp=$kick_period -v tp=$period -v m=$ring_spacing -v lead=$ring_lead -v kicks=$ring_kicks \
       -v linear=$ring_linear_kicks -v share=$ring_kick_share -v tailshare=$ring_tail_kick_share '
     FILENAME == "ring_isf_ref.cross" { ref[++nref] = $1; next }
     FILENAME == "ring_isf_kick.cross" { kick[++nkick] = $1; next }
@@ -166,15 +187,15 @@ ring_isf_shifts() {
         x = ref[i] - at; y = run[i] - ref[i]
         sx += x; sy += y; sxx += x * x; sxy += x * y; count++
       }
-      if (count < 4) return "none"
+      if (count < 3) return "none"
       slope = (count * sxy - sx * sy) / (count * sxx - sx * sx)
       return (sy - slope * sx) / count
     }
     function shift_of(run, n, s,    t, before, after) {
       t = slot_time(s)
-      if (s == 0) before = line_at(run, n, t - (m - 2) * tp, t, t)
-      else before = line_at(run, n, slot_time(s - 1) + 2.5 * tp, t, t)
-      after = line_at(run, n, t + 2.5 * tp, slot_time(s + 1), t)
+      if (s == 0) before = line_at(run, n, t - (m - lead) * tp, t, t)
+      else before = line_at(run, n, slot_time(s - 1) + lead * tp, t, t)
+      after = line_at(run, n, t + lead * tp, slot_time(s + 1), t)
       if (before == "none" || after == "none") return "none"
       return after - before
     }

@@ -24,6 +24,11 @@ ring_crossings wave.txt > wave.cross
 check "first crossing" "$(sed -n 1p wave.cross)" 0.2e-9 1e-15
 check "crossing count" "$(wc -l < wave.cross)" 3 0
 
+# a bent edge on a 12.5 ps grid, through zero at 100.4625 ps: a straight line between the two
+# nearest points reads it 66 fs early
+awk 'BEGIN { print "time d"; for (i = 0; i <= 20; i++) { t = i * 12.5e-12; printf "%.6e %.12f\n", t, exp((t - 100.4625e-12) / 40e-12) - 1 } }' > bent.txt
+check "bent crossing" "$(ring_crossings bent.txt)" 100.4625e-12 5e-15
+
 # Kicks on the bench's schedule into a 1 ns ring: slot s shifts the later crossings by
 # (s + 1) x 10 fs, alternately late (taps) and early (tails); the doubled run twice that.
 ring_kicks=20 ring_linear_kicks=8 ring_spacing=10
