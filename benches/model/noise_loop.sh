@@ -232,7 +232,8 @@ DECK
   # switching points and their noise
   # Each block has its own small deck. In signoff's runs ngspice is in HSPICE compatibility mode
   # (hs a), where every operating point of these circuits misses on plain Newton and goes through
-  # gmin stepping, so one deck with DC sweeps paid that for all three blocks at each of 1700 points.
+  # gmin stepping, so one deck with DC sweeps paid that for all three blocks at each of its 1700
+  # points.
   # A switching point is found on a slow transient ramp of the input, first over the whole range
   # and then over 20 mV around the first crossing, where the ramp's lag is well under 1 mV at the
   # node, and one operating point is solved there. The detector's and buffer's nodes must land
@@ -274,8 +275,8 @@ wrdata edge_ref.txt onoise_spectrum
 DECK
   simulate edge_ref.sp
 
-  # The ramps run on one PWL source whose corners are parameters: the fast edge for the slew, then
-  # the whole range over 2 us, then 20 mV around the first crossing over 2 us.
+  # The ramps run on one PWL source whose corners are parameters: the detector's fast edge for its
+  # slew, then the whole range over 2 us, then 20 mV around the first crossing over 2 us.
   edge_search() {
     local name=$1 node=$2 source=$3 sense=$4 offset=$5 edge=$6 from=$7 to=$8 window
     window=$(awk -v a=$from -v b=$to 'BEGIN { print (b > a ? 0.01 : -0.01) }')

@@ -2,6 +2,8 @@
 
 # kick plan
 ring_kicks=20
+# With the ring's own offset from 16 fref, a kind's phase steps about 0.37 of a cycle a kick. A
+# step near a simple fraction bunches the kicks on a few phases.
 ring_stride=7
 # Kicks five cycles apart, and the crossings from 1.5 cycles after a kick on, leave every
 # Gamma within 0.001 of the reading with ten cycles and 2.5 (the CI run of 53ba425, read both ways),
@@ -19,7 +21,7 @@ ring_kick_share=0.01
 ring_tail_kick_share=0.04
 # The shifts come from lines fitted against a reference on the same grid, so 100 steps a cycle
 # hold the doubled kicks within 2 % of twice the single ones at tt, where 200 would double the
-# deck's five to seven CPU-minutes.
+# deck's CPU time.
 ring_steps=100
 ring_phases=12
 
@@ -146,7 +148,9 @@ DECK
 # on either side. A straight line between the two nearest points misread the crossings by up to
 # 50 fs on the fixed grid, in a pattern that repeats as the waveform slides along it.
 ring_crossings() {
-  awk 'NR > 1 { n++; t[n] = $1; v[n] = $2 }
+  awk 'NR > 1 && ($1 !~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/ || $2 !~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/) {
+      print "error unreadable line " NR " in " FILENAME > "/dev/stderr"; exit 1 }
+    NR > 1 { n++; t[n] = $1; v[n] = $2 }
     n >= 4 && v[n - 2] < 0 && v[n - 1] >= 0 {
       x = t[n - 2] - v[n - 2] * (t[n - 1] - t[n - 2]) / (v[n - 1] - v[n - 2])
       for (step = 0; step < 8; step++) {

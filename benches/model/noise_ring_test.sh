@@ -28,6 +28,8 @@ check "crossing count" "$(wc -l < wave.cross)" 3 0
 # nearest points reads it 66 fs early
 awk 'BEGIN { print "time d"; for (i = 0; i <= 20; i++) { t = i * 12.5e-12; printf "%.6e %.12f\n", t, exp((t - 100.4625e-12) / 40e-12) - 1 } }' > bent.txt
 check "bent crossing" "$(ring_crossings bent.txt)" 100.4625e-12 5e-15
+sed -i '9s/.*/1.0e-10 -nan/' bent.txt
+if ring_crossings bent.txt > /dev/null 2>&1; then echo "FAIL a garbled waveform passed"; status=1; else echo "pass garbled waveform fails"; fi
 
 # Kicks on the bench's schedule into a 1 ns ring: slot s shifts the later crossings by
 # (s + 1) x 10 fs, alternately late (taps) and early (tails); the doubled run twice that.

@@ -7,14 +7,27 @@ chooses (the band whose vctrl is nearest vmid).
 
 The first measurement is the impulse sensitivity (the ISF of Hajimiri and Lee, "A general theory
 of phase noise in electrical oscillators", 1998). One transient gives 20 charge kicks of 1 % of
-q_max into tap op1 and 20 of 4 % into stage 1's tail, ten cycles apart and stepped over the
-cycle. A tail kick moves the phase far less than a tap kick, and at 1 % its shift sank into the
-fixed grid's reading error. The
-crossing shift that each kick leaves against an unkicked run, times 2 pi f0, is its phase shift,
-and Gamma(x) = dphi q_max / dq. The node capacitance in q_max is read from the node's admittance
-at 4 GHz at the ring's balanced point, and the swing from the unkicked run. A third run doubles
-every kick, and the bench fails unless the shifts of each kind come out 1.94 to 2.06 times the
-single ones (a least-squares ratio over the 20 kicks).
+q_max into tap op1 and 20 of 4 % into stage 1's tail, the two kinds alternating five cycles apart
+and each stepped over the cycle. A tail kick moves the phase far less than a tap kick, and at 1 %
+its shift sank into the fixed grid's reading error. The crossing shift that each kick leaves
+against an unkicked run, times 2 pi f0, is its phase shift, and Gamma(x) = dphi q_max / dq. The
+shift is the step between two lines fitted to the crossing offsets on either side of the kick,
+from 1.5 cycles after each kick on. Every crossing is read as the root of a cubic through the two
+output points on either side, because a straight line misread the crossings by up to 50 fs on
+the fixed grid. The node capacitance in q_max is read from the node's admittance at 4 GHz at the
+ring's balanced point, and the swing from the unkicked run. A third run doubles every kick, and
+the bench fails unless the shifts of each kind come out 1.94 to 2.06 times the single ones (a
+least-squares ratio over the 20 kicks).
+
+The tail's Gamma has two narrow negative peaks, each about a tenth of a cycle wide, so 20 kicks
+put only two or three points on each. Which phases the kicks hit depends on the ring's frequency
+and on the start of the train, and at tt that alone moves the ring's share of the jitter by about
+4 %. The kick runs of the CI run of 53ba425 (ten cycles apart after 30 settling cycles), read
+again by the cubic, and the present schedule (five apart after 20) give Gamma within 1 to 3 % of
+each other at nearby phases, but ring shares of 14.08 and 13.51 ps, against 14.05 ps from the 40
+phases of both together. More kicks would narrow this, but they must be spread with care. In
+scratch runs at tt, 25 kicks a kind at 9/25 of a cycle a step read the tail's doubling ratio as
+1.917 and failed the check, and 30 kicks four cycles apart at 7/30 fell on four phases.
 
 The second is `.noise` on one stage at twelve bias points over the cycle, with every node of the
 stage held at its voltage from the unkicked run. The current in the source holding a node is then
@@ -33,19 +46,44 @@ with S the one-sided PSD that .noise gives, and S_phi = 2 L.
 
 ## Figures at tt
 
-These come from `ring_noise` in the model bench of the CI run of commit 53ba425, on the schematic
-(band 1, vctrl 0.905 V). L(1 MHz) is worked from the lines by the formula above.
+These come from `ring_noise` in the model bench at tt (`signoff sim signoff/labon.toml model
+--corner tt`) on the decks of commit 4e315be, outside CI, on the schematic (band 1, vctrl
+0.905 V). L(1 MHz) is worked from the lines by the formula above.
 
 | kind | count | q_max (fC) | gamma_rms | gamma_dc | white (A^2/Hz) | flicker at 1 MHz (A^2/Hz) | L(1 MHz) (dBc/Hz) |
 |---|---|---|---|---|---|---|---|
-| tap | 8 | 81.1 | 0.752 | -0.082 | 5.98e-23 | 5.91e-23 | -92.8 |
-| tail | 4 | 16.0 | 0.122 | -0.035 | 1.61e-22 | 3.80e-22 | -92.5 |
-| ring | | | | | | | -89.6 |
+| tap | 8 | 81.1 | 0.726 | -0.078 | 5.97e-23 | 5.91e-23 | -93.1 |
+| tail | 4 | 16.0 | 0.113 | -0.033 | 1.61e-22 | 3.80e-22 | -93.1 |
+| ring | | | | | | | -90.1 |
 
-The free-running frequency was 801.5 MHz. The doubled kicks gave 2.006 (tap) and 2.011 (tail)
-times the single shifts, and the kick deck took 469 CPU-seconds in that run. An earlier run on
-the same ring with tail kicks of 1 % of q_max read the tail's ratio as 1.77, which is why the tail
-kicks carry 4 %.
+The free-running frequency was 801.3 MHz. The doubled kicks gave 2.005 (tap) and 1.990 (tail)
+times the single shifts, and the kick deck took 201 CPU-seconds. In the CI run of 53ba425, with
+kicks ten cycles apart read by straight lines, the same ring gave gamma_rms 0.752 and 0.122,
+L(1 MHz) -89.6 dBc/Hz for the ring, and a kick deck of 469 CPU-seconds. An earlier run with tail
+kicks of 1 % of q_max read the tail's ratio as 1.77, which is why the tail kicks carry 4 %.
+
+## Estimate at the corners
+
+Each column is one run of the model bench on the decks of commit 4e315be, outside CI, on the
+schematic (ss and ff with LABON_JITTER=1, as `make jitter-corners` runs them). The source rows
+are the model's shares of jitter_ps in ps rms. The ff column is the estimate's first at ff,
+where the old edge deck never finished. At ss, `make jitter-corners` on 53ba425 gave 13.93 ps with
+the old kick schedule. That run's kick files were not kept, so the 0.9 ps between the two was not
+split into reading and phase sampling as it was at tt.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| jitter_ps | 14.31 | 14.84 | 13.08 |
+| ring | 13.51 | 14.12 | 12.32 |
+| bias line | 4.40 | 3.87 | 4.08 |
+| vctrl | 1.29 | 1.68 | 1.07 |
+| pump | 0.87 | 1.48 | 0.89 |
+| reference and divider | 0.83 | 0.88 | 0.84 |
+| buffers | 0.19 | 0.20 | 0.14 |
+| ring_bias_margin_db | 15.4 | 19.2 | 13.4 |
+| doubled kicks (tap, tail) | 2.005, 1.990 | 2.005, 2.035 | 2.032, 1.982 |
+| kick deck CPU (s) | 201 | 223 | 242 |
+| edge decks CPU (s) | 9 | 9 | 10 |
 
 ## Cross-check by seeded noise
 

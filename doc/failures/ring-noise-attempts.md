@@ -44,3 +44,5 @@ The taps improved by 1.6 dB to -94.7 dBc/Hz (white -94.7, flicker -114.3). The t
 ## Where this leaves the ring
 
 No attempt brought the estimate under 12 ps with a valid figure, so the ring is unchanged and the jitter row stays pending. Attempt 1 is cheap and worth 0.6 ps, mostly on the bias line. The tail's own noise is dominated by the input pair, and its flicker share is sensitive to how the tail's gamma_dc comes out. Any change that scales the ring will also need the tail kicks re-sized before `ring_noise` can judge it.
+
+These runs used the kick schedule of that time, with kicks ten cycles apart and crossings read by straight lines. The present schedule lands the kicks on other phases, which alone moves the tail's gamma_rms by about 4 % (see the jitter document's section on the impulse sensitivity), so the attempts' figures compare with each other and not to the last digit with later runs.
