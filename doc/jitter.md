@@ -57,7 +57,8 @@ These come from `ring_noise` in the model bench at tt (`signoff sim signoff/labo
 | ring | | | | | | | -90.1 |
 
 The free-running frequency was 801.3 MHz. The doubled kicks gave 2.005 (tap) and 1.990 (tail)
-times the single shifts, and the kick deck took 201 CPU-seconds. In the CI run of 53ba425, with
+times the single shifts, and the kick deck took 201 CPU-seconds (242 in a rerun on commit 0d13199
+with the machine busier, with the same figures). In the CI run of 53ba425, with
 kicks ten cycles apart read by straight lines, the same ring gave gamma_rms 0.752 and 0.122,
 L(1 MHz) -89.6 dBc/Hz for the ring, and a kick deck of 469 CPU-seconds. An earlier run with tail
 kicks of 1 % of q_max read the tail's ratio as 1.77, which is why the tail kicks carry 4 %.
