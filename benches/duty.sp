@@ -64,16 +64,16 @@ Xdetq ck clk_q dhi_q vdd 0 labon_dutydet
 Cdq dhi_q 0 5f
 
 * The averages start at mid-rail rather than at the operating point, which saves their settling.
-* In the part they have settled at mid code before the search; from mid-rail they move toward the
-* same answer, so the first decision has the same sign.
+* The search's first code puts each output's mean within a code or two of mid-rail, so they start
+* close to where it takes them.
 .ic v(xdeti.avg)={vdd/2} v(xdeti.m1)={vdd/2} v(xdetq.avg)={vdd/2} v(xdetq.m1)={vdd/2}
 
 .options method=trap
 .control
 set num_threads=1
-save vdd temp clk_i clk_q dhi_i dhi_q
+save vdd temp clk_i clk_q dhi_i dhi_q xdeti.ref xdetq.ref
 
-* scalars in the constant plot, so that all three runs see them; index 0 is I, 1 is Q
+* scalars in the constant plot, so that every run sees them; index 0 is I, 1 is Q
 let vh = 0
 let tc = 0
 let known = 0
@@ -85,21 +85,32 @@ let da1 = 0
 let da3 = 0
 let untrimmed = 0*vector(2)
 let trimmed = 0*vector(2)
+let duty = 0*vector(2)
+let refs = 0*vector(2)
+let excess = 0*vector(2)
+let start = 0*vector(2)
 let code = 0*vector(2)
-let trial = 0*vector(2)
+let above = 0*vector(2)
+let first = 0*vector(2)
+let done = 0*vector(2)
+let pass = 0
+let reads = 0
+let reads_max = 10
+let periods = 0
+let tstop = 0
+let last = 0
 let high = 0
 let steplen = 0
 let tread = 0
 let tlast = 0
 let n = 0
-let q = 0
 let m = 0
 let k = 0
 let j = 0
 let bit = 0
 let worst = 0
 
-* Each bit is read 3 ns after a clock edge, once the latch (1.4 ns) has resolved, and the
+* Each decision is read 3 ns after a clock edge, once the latch (1.4 ns) has resolved, and the
 * next step starts there, so a step of N reference cycles (20 ns) reads the comparator's
 * decision from N*20 - 3 ns after its trim change. That must be at least 15 % past the
 * detector's decision time from the det bench at the same supply, the worse of -40 and 125 C:
@@ -161,92 +172,187 @@ alter @vqp3[sin] = [ 0 $&da3 2.4e9 0 0 90 ]
 alter @vqn1[sin] = [ $&dcm $&da1 800e6 0 0 90 ]
 alter @vqn3[sin] = [ 0 $&da3 2.4e9 0 0 -90 ]
 
-* Untrimmed duty at mid code, at a fine step: the high time over the eight periods from 2 ns
-* over their length. Single pulses move by up to 0.05 % of duty at ff with their place
-* between the reference clock's edges, 10 ns apart, so the eight periods span that stretch.
-tran 20p 14n 0 20p
-let m = 0
-foreach out clk_i clk_q
-  let high = 0
-  let k = 1
-  while k < 9
-    meas tran rk when v($out)=$&vh/2 rise=$&k from=2n
-    meas tran fk when v($out)=$&vh/2 fall=1 from=$&rk
-    let high = high + fk - rk
-    let k = k + 1
-  end
-  meas tran r1 when v($out)=$&vh/2 rise=1 from=2n
-  meas tran r9 when v($out)=$&vh/2 rise=9 from=2n
-  let untrimmed[$&m] = 100*high/(r9 - r1)
-  let m = m + 1
-end
+* Each pass sets both codes and measures both outputs at a fine step: the duty as the high time
+* over the eight periods from 2 ns over their length, and the mean against the detector's
+* reference in % of vdd, which is what the comparator weighs. Single pulses move by up to 0.05 %
+* of duty at ff with their place between the reference clock's edges, 10 ns apart, so the eight
+* periods span that stretch. Pass 0 is mid code, pass 1 a second code for the secant, and pass
+* 2 the codes that the walk found.
+let refs[0] = 100*v(xdeti.ref)/vh
+let refs[1] = 100*v(xdetq.ref)/vh
+let code = 32 + 0*vector(2)
+let pass = 0
+while pass < 3
 
-* SAR on both outputs at once, most significant bit first, in one transient: at each step the
-* bits are altered and the run resumes, so each average starts from its last code as in the
-* part. A high dhi means duty above 50 %, so that bit is cleared again.
-* The search runs at a 40 ps step, which moves the mean of clk_i by up to 0.12 % of duty
-* against a 20 ps step, under half the trim step. The error grows fast beyond that: 0.3 % at
-* 45 ps and 0.75 % at 50 ps at ff.
-let steplen = cycles*20e-9
-let tread = steplen + 3e-9
-let tlast = 6*steplen + 4e-9
-stop when time > $&tread
-tran 40p $&tlast 0 40p
-let k = 5
-while k >= 0
-  let n = length(v(dhi_i))
-  let q = v(dhi_i)[n-1]
-  if q < vh/2
-    let code[0] = code[0] + 2^k
+  * codes onto the trim bits
+  let j = 0
+  while j < 6
+    let bit = vh*(floor(code[0]/2^j) - 2*floor(code[0]/2^(j+1)))
+    alter vti$&j dc = $&bit
+    let bit = vh*(floor(code[1]/2^j) - 2*floor(code[1]/2^(j+1)))
+    alter vtq$&j dc = $&bit
+    let j = j + 1
   end
-  let q = v(dhi_q)[n-1]
-  if q < vh/2
-    let code[1] = code[1] + 2^k
+
+  * duty and mean at these codes; the secant's point needs only four periods
+  let periods = 8
+  let tstop = 14e-9
+  if pass = 1
+    let periods = 4
+    let tstop = 9e-9
   end
-  echo "bit $&k codes $&code"
-  let k = k - 1
-  if k >= 0
-    let trial = code + 2^k
+  let last = periods + 1
+  tran 20p $&tstop 0 20p
+  let m = 0
+  foreach out clk_i clk_q
+    let high = 0
+    let k = 1
+    while k < last
+      meas tran rk when v($out)=$&vh/2 rise=$&k from=2n
+      meas tran fk when v($out)=$&vh/2 fall=1 from=$&rk
+      let high = high + fk - rk
+      let k = k + 1
+    end
+    meas tran rfirst when v($out)=$&vh/2 rise=1 from=2n
+    meas tran rlast when v($out)=$&vh/2 rise=$&last from=2n
+    meas tran area integ v($out) from=$&rfirst to=$&rlast
+    let duty[$&m] = 100*high/(rlast - rfirst)
+    let excess[$&m] = 100*area/((rlast - rfirst)*vh) - refs[$&m]
+    let m = m + 1
+  end
+  echo "pass $&pass codes $&code duty $&duty excess $&excess"
+  destroy all
+  setplot const
+
+  * From mid code, the second code is where a gain of 0.22 % of vdd a code (about the trim's
+  * mean gain at tt) would put the mean on the reference, at least 3 codes away so that the
+  * secant has a base.
+  if pass = 0
+    let untrimmed = duty
+    let start = excess
+    let m = 0
+    while m < 2
+      let k = floor(-excess[m]/0.22 + 0.5)
+      if abs(k) < 3
+        let k = 3
+        if excess[m] > 0
+          let k = -3
+        end
+      end
+      let code[m] = max(0, min(63, 32 + k))
+      let m = m + 1
+    end
+  end
+
+  * The walk starts each output at the code nearest the secant's zero of its mean excess.
+  if pass = 1
+    let m = 0
+    while m < 2
+      let k = code[m]
+      if (excess[m] - start[m])/(code[m] - 32) > 0.05
+        let k = code[m] - excess[m]*(code[m] - 32)/(excess[m] - start[m])
+      end
+      let code[m] = max(1, min(63, floor(k + 0.5)))
+      let m = m + 1
+    end
+
+    * Both outputs walk at once, in one transient. Each read takes the detector's decision,
+    * moves that output's code one step toward the other decision and resumes the run, so each
+    * average starts from its last code as in the part. An output is done when its decision
+    * flips, at the code below the flip, which is the six-step search's code when the decisions
+    * are monotonic. As in that search code 0 is never tried: a high decision at code 1 ends at
+    * 0, and a low one at 63 ends there. A high dhi means duty above 50 %.
+    * The walk runs at a 40 ps step, which moves the mean of clk_i by up to 0.12 % of duty
+    * against a 20 ps step, under half the trim step. The error grows fast beyond that: 0.3 %
+    * at 45 ps and 0.75 % at 50 ps at ff.
     let j = 0
     while j < 6
-      let bit = vh*(floor(trial[0]/2^j) - 2*floor(trial[0]/2^(j+1)))
+      let bit = vh*(floor(code[0]/2^j) - 2*floor(code[0]/2^(j+1)))
       alter vti$&j dc = $&bit
-      let bit = vh*(floor(trial[1]/2^j) - 2*floor(trial[1]/2^(j+1)))
+      let bit = vh*(floor(code[1]/2^j) - 2*floor(code[1]/2^(j+1)))
       alter vtq$&j dc = $&bit
       let j = j + 1
     end
-    let tread = tread + steplen
-    delete all
+    let steplen = cycles*20e-9
+    let tread = steplen + 3e-9
+    let tlast = reads_max*steplen + 4e-9
+    let done = 0*vector(2)
+    let reads = 0
     stop when time > $&tread
-    resume
-  end
-end
+    tran 40p $&tlast 0 40p
+    while reads < reads_max
 
-* duty at the codes found, at the fine step, over the same periods as the untrimmed duty
-delete all
-let j = 0
-while j < 6
-  let bit = vh*(floor(code[0]/2^j) - 2*floor(code[0]/2^(j+1)))
-  alter vti$&j dc = $&bit
-  let bit = vh*(floor(code[1]/2^j) - 2*floor(code[1]/2^(j+1)))
-  alter vtq$&j dc = $&bit
-  let j = j + 1
-end
-tran 20p 14n 0 20p
-let m = 0
-foreach out clk_i clk_q
-  let high = 0
-  let k = 1
-  while k < 9
-    meas tran rk when v($out)=$&vh/2 rise=$&k from=2n
-    meas tran fk when v($out)=$&vh/2 fall=1 from=$&rk
-    let high = high + fk - rk
-    let k = k + 1
+      * decisions
+      let n = length(v(dhi_i))
+      let above[0] = 0
+      if v(dhi_i)[n-1] > vh/2
+        let above[0] = 1
+      end
+      let above[1] = 0
+      if v(dhi_q)[n-1] > vh/2
+        let above[1] = 1
+      end
+      echo "read $&reads codes $&code above $&above"
+
+      * next codes
+      foreach o 0 1
+        if done[$o] = 0
+          if reads = 0
+            let first[$o] = above[$o]
+          end
+          if above[$o] <> first[$o]
+            let done[$o] = 1
+            if first[$o] = 0
+              let code[$o] = code[$o] - 1
+            end
+          else
+            if above[$o] = 0 & code[$o] = 63
+              let done[$o] = 1
+            end
+            if above[$o] = 1 & code[$o] = 1
+              let code[$o] = 0
+              let done[$o] = 1
+            end
+            if done[$o] = 0
+              let code[$o] = code[$o] + 1 - 2*first[$o]
+            end
+          end
+        end
+      end
+      let reads = reads + 1
+      if done[0] = 1 & done[1] = 1
+        break
+      end
+
+      let j = 0
+      while j < 6
+        let bit = vh*(floor(code[0]/2^j) - 2*floor(code[0]/2^(j+1)))
+        alter vti$&j dc = $&bit
+        let bit = vh*(floor(code[1]/2^j) - 2*floor(code[1]/2^(j+1)))
+        alter vtq$&j dc = $&bit
+        let j = j + 1
+      end
+      let tread = tread + steplen
+      delete all
+      stop when time > $&tread
+      resume
+    end
+
+    * A walk that has not flipped by the last read leaves no figure.
+    if done[0] = 0 | done[1] = 0
+      echo "duty: no flip in $&reads reads, codes $&code"
+      quit 1
+    end
+    echo "walk ended after $&reads reads"
+    delete all
+    destroy all
+    setplot const
   end
-  meas tran r1 when v($out)=$&vh/2 rise=1 from=2n
-  meas tran r9 when v($out)=$&vh/2 rise=9 from=2n
-  let trimmed[$&m] = 100*high/(r9 - r1)
-  let m = m + 1
+
+  if pass = 2
+    let trimmed = duty
+  end
+  let pass = pass + 1
 end
 
 * The row's duty is the output farther from 50 %. The untrimmed row's sigma is taken over the
