@@ -262,6 +262,9 @@ while pass < 3
     * flips, at the code below the flip, which is the six-step search's code when the decisions
     * are monotonic. As in that search code 0 is never tried: a high decision at code 1 ends at
     * 0, and a low one at 63 ends there. A high dhi means duty above 50 %.
+    * Near its threshold the detector keeps its last decision over about 0.17 % of duty, so the
+    * walk ends at the edge of that band on the side it comes from, up to a step or two from
+    * where the six-step search would stop.
     * The walk runs at a 40 ps step, which moves the mean of clk_i by up to 0.12 % of duty
     * against a 20 ps step, under half the trim step. The error grows fast beyond that: 0.3 %
     * at 45 ps and 0.75 % at 50 ps at ff.
