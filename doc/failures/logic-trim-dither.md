@@ -22,3 +22,8 @@ last tracking move is followed within 6 us, and one whose move reverses it must 
 the 50 000 cycles and is followed within 6 us after them. No trim logic can follow both within a
 few microseconds, because a code at balance and a duty drifting away from it read alike until
 the code has been tried, and trying it is the toggle.
+
+The duty bench's walk later showed that the detector keeps its last decision over a band of 0.14
+to 0.20 % of duty near its threshold (note on the detector's hysteresis), so at balance a code
+can read either way depending on the decision before it. The reversal wait does not rely on a
+single threshold and stays as it is; with the band the toggle would come less often, not more.
