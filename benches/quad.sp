@@ -59,6 +59,9 @@ let maxruns = 6
 * From the start the frequency still creeps for some 10 ns (0.6 % at 5 ns, 0.5 % at 7 ns),
 * so the first setting is measured from 7 ns.
 let tfirst = 7e-9
+* A bit that falls leaves its plate to charge to the tap's mean through the hold PMOS (about
+* 1.4 ns for the bit-2 plate), so a new band settles 6 ns more before it is timed.
+let plate = 6e-9
 let settle = 1
 let fcyc = 1
 let ncyc = 2
@@ -95,6 +98,7 @@ let got = 0
 let tries = 0
 let started = 0
 let band = 2
+let bandprev = 2
 let vrun = 0.85
 let gain = 0.5
 let vlast = -1
@@ -163,6 +167,10 @@ while i < 2
 * eight target periods. A crossing counts only with both its points after tfrom, since
 * meas skips one that it places before tfrom.
     let tfrom = tnow + settle*per
+    if band <> bandprev
+      let tfrom = tfrom + plate
+    end
+    let bandprev = band
     if started = 0
       let tfrom = tfirst
     end

@@ -15,21 +15,37 @@ XIN outp inn tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 ad=2.9 as=2.9 pd=2
 * tail: fixed part from ib plus the degenerated vctrl part
 XT tail nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 12 x ib, 0.24 mA, keeps it running at 0.45 V
 XV tail vctrl deg vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0 to 0.3 mA over the window
-XR deg vss vss sky130_fd_pr__res_high_po w=0.69 l=1.25 $ about 0.9 kohm, sets Kvco; more would eat the tail's headroom at 1.25 V
+* At l = 1.25 the pump code table's count-39 target for band 7 at ff sat 0.01 % above that band's
+* floor, on the flat foot of its curve, and took band 7's end bin to code 7 (5.5 MHz of bandwidth
+* at N = 12). At 1.31 the floor sits 0.2 % higher against vmid and that target drops out.
+XR deg vss vss sky130_fd_pr__res_high_po w=0.69 l=1.31 $ about 0.92 kohm, sets Kvco; more would eat the tail's headroom at 1.25 V
 
 Cw_tail tail vss 3f
 Cw_deg deg vss 2.5f
 .ends labon_ring_stage
 
 * band capacitors on one output; a high bit adds its capacitor
-.subckt labon_ring_bank out b0 b1 b2 vss
+.subckt labon_ring_bank out b0 b1 b2 vdd vss
 * weights 1 : 1.9 : 3.9 against the fixed load keep every step below 13 %
 XC0 out s0 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 $ 13 fF
 XC1 out s1 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 25 fF
-XC2 out s2 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 $ 51 fF
-XS0 s0 b0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ RC under 10 ps
-XS1 s1 b1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ RC under 10 ps
-XS2 s2 b2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ RC under 10 ps
+XC2 out s2 sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86 $ 50 fF; band 4 at ff must start above 650 MHz at 0.45 V
+
+* switches, each two fingers round one drain
+* With its bit low a plate follows the tap, so every bit of junction on it loads the tap. Two
+* fingers halve the drain's area and leave it almost no sidewall for the same on-resistance.
+XS0 s0 b0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ RC under 10 ps, 2 x 0.5 um
+XS1 s1 b1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ RC under 10 ps, 2 x 1 um
+XS2 s2 b2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ RC under 10 ps, 2 x 2 um
+
+* off plates held at the tap's mean
+* Behind the off switch alone a plate follows the taps' step at start-up and creeps back for
+* hundreds of ns, so a band would depend on how long the ring has run. Tied to its own tap through
+* a PMOS gated by the bit, it carries almost no signal current and has nothing to creep back. A
+* resistor to vdd was rejected because its loss then sets the band (+5 % at band 0 for 100 kohm).
+XP0 s0 b0 out vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.06 pd=1.42 ps=0.71 $ minimum; source shared with XP1, off with the bit high
+XP1 s1 b1 out vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.06 pd=1.42 ps=0.71 $ minimum; source shared with XP0
+XP2 s2 b2 out vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 Cw_s0 s0 vss 2.2f
 Cw_s1 s1 vss 2.2f
@@ -63,14 +79,14 @@ XS2 op1 on1 op2 on2 nbias vctrl vdd vss labon_ring_stage
 XS3 op2 on2 op3 on3 nbias vctrl vdd vss labon_ring_stage
 
 * band bank, the same on all eight outputs
-XBP0 op0 b0 b1 b2 vss labon_ring_bank
-XBN0 on0 b0 b1 b2 vss labon_ring_bank
-XBP1 op1 b0 b1 b2 vss labon_ring_bank
-XBN1 on1 b0 b1 b2 vss labon_ring_bank
-XBP2 op2 b0 b1 b2 vss labon_ring_bank
-XBN2 on2 b0 b1 b2 vss labon_ring_bank
-XBP3 op3 b0 b1 b2 vss labon_ring_bank
-XBN3 on3 b0 b1 b2 vss labon_ring_bank
+XBP0 op0 b0 b1 b2 vdd vss labon_ring_bank
+XBN0 on0 b0 b1 b2 vdd vss labon_ring_bank
+XBP1 op1 b0 b1 b2 vdd vss labon_ring_bank
+XBN1 on1 b0 b1 b2 vdd vss labon_ring_bank
+XBP2 op2 b0 b1 b2 vdd vss labon_ring_bank
+XBN2 on2 b0 b1 b2 vdd vss labon_ring_bank
+XBP3 op3 b0 b1 b2 vdd vss labon_ring_bank
+XBN3 on3 b0 b1 b2 vdd vss labon_ring_bank
 
 * wire loads, 60 um a tap
 Cw_op0 op0 vss 8f

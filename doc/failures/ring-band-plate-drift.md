@@ -4,7 +4,7 @@ When a band bit is low, the bottom plate of its capacitor (s0, s1, s2 in labon_r
 
 The level the plates settle to depends on leakage and on the ring's history. A bit low from power-up starts near -140 mV, and one switched off while the ring runs keeps its plate near 0 V on average.
 
-## Tried and taken out
+## First attempt, taken out
 
 Every plate was tied to its own tap through a minimum PMOS whose gate is the bit. With the bit low the PMOS conducted and the plate sat at the tap's mean, following the tap's swing, so the channel carries almost no signal current and the start-up step leaves nothing to creep back. With the bit high the PMOS is off (its gate at vdd, its source at the tap) and the switch holds the plate at 0 V as before.
 
@@ -39,6 +39,82 @@ holding 600 MHz at 0.466 V, inside the control window by 16 mV, where the ring's
 At the pump's highest code that point has a loop gain of 0.2 of nominal, 0.48 MHz of bandwidth and
 49.0 degrees of margin, so bandwidth_low and phase_margin failed at ss (1.05 MHz and 60.7 degrees
 before). At ff the pump code table, generated before the hold, gave N = 14 in band 4 a gain of 1.79
-and 4.26 MHz (bandwidth_high). The plates stay as they were, held by the off switch alone
-(``ring_band_plates`` in signoff/pending), until the band plan is centred on the extracted ring,
-where the hold's 1.1 % at band 0 can be designed in from the start.
+and 4.26 MHz (bandwidth_high).
+
+## Second attempt: the same hold with less capacitance on the plate
+
+With its bit low a held plate follows the tap, so whatever capacitance hangs on the plate loads the
+tap in full. Behind the off switch alone the plate followed the tap almost as closely, because the
+band capacitors are four to fifteen times the plate's own capacitance, so the hold's 1.25 % came from
+what it added. Scratch decks at ss (band 0, 1.25 V, as above) on the first attempt's ring split it
+up by taking one part off at a time:
+
+| taken off the held plate | band 0 at 1.25 V (MHz) |
+|---|---|
+| nothing (first attempt) | 820.1 |
+| the hold PMOS's junctions | 827.9 |
+| the switch's drain junction | 836.8 |
+| the plate's 2.2 fF wire load | 866.9 |
+
+The wire load stays, as the schematic rules ask. Every switch is now drawn as two fingers round one
+drain, which halves the drain's area and leaves it almost no sidewall at the same on-resistance, and
+the hold PMOS of bits 0 and 1 share their source on the tap. Band 0 then runs at 829.0 MHz with the
+folded switches and 830.9 MHz with the shared source as well, against 830.5 MHz for the off switch
+alone 60 ns after start-up.
+
+The bands whose bit 2 is high (4 to 7) still came out 0.4 to 0.7 % slower, from XP2's junction and
+gate while it is off and from the two held plates of bits 0 and 1. At ff that put band 4's floor
+at 648.4 MHz, just under 650 MHz (N = 13), the same case that failed the first attempt at ss.
+XC2 is therefore 4.86 um square (50 fF instead of 51 fF), which brings bands 4 to 7 back within
+0.1 % of the plan without the hold (652.0 MHz at band 4, ff, against 652.7). The degeneration
+resistor also went from 1.25 to 1.31 um for the pump code table (see the note on the table's end
+bin), which lowers every band by about 0.1 % at vmid and 0.2 to 0.4 % at 1.25 V and leaves the floors alone.
+
+Early against late on the same scratch deck, before and after (the ring with XC2 at 4.86 um and
+the resistor at 1.25 um; the resistor touches no plate):
+
+| corner, band, vctrl | off switch alone | with the hold |
+|---|---|---|
+| ss, 0, 1.25 V | -0.125 % | -0.003 % |
+| ss, 0, 0.45 V | -0.072 % | -0.008 % |
+| ss, 3, 1.25 V | -0.050 % | -0.005 % |
+| ss, 7, 1.25 V | -0.003 % | -0.003 % |
+| tt, 0, 1.25 V | -0.084 % | -0.006 % |
+| ff, 0, 1.25 V | -0.017 % | -0.018 % |
+
+The held plates sit at the tap's mean (1.21 V at ss, 1.26 V at tt, 1.32 V at ff for band 0) and move
+by under 0.3 mV between the two readings. The -0.018 % at ff is just as large with no plate held, so
+it comes from elsewhere in the ring or its bias.
+
+The osc bench on the schematic, before (the ring of 53ba425, without the hold) and after (this ring):
+
+| corner | range_low (MHz) | range_high (MHz) | band_overlap | band_step |
+|---|---|---|---|---|
+| tt, before | 386.3 | 1058.7 | 74.4 % | 11.60 % |
+| tt, after | 386.6 | 1054.9 | 73.7 % | 11.80 % |
+| ss, before | 303.1 | 829.6 | 66.1 % | 12.54 % |
+| ss, after | 303.4 | 829.0 | 66.3 % | 12.62 % |
+| ff, before | 536.2 | 1405.4 | 77.6 % | 11.37 % |
+| ff, after | 536.6 | 1397.3 | 77.1 % | 11.42 % |
+
+The drift bench at ss gives band_drift -2.27 % and ring_drift 8.76 %, both listed misses (-2.09 and
+8.78 % in the CI run of 53ba425). With the resistor still at 1.25 um the hold gave -1.97 and 8.75 %, so
+the 0.3 points that band_drift lost come from the resistor, which lowers band 0 at the top of the
+window.
+
+The quad bench at tt meets its row in all ten samples (89.35 to 91.14 degrees). The parameter files
+under tests/cases/logic and the pump code table were generated again on this ring (make logic-tables,
+make icp-table). The model bench on the schematic then gives:
+
+| corner | bandwidth (MHz) | phase margin | lock time |
+|---|---|---|---|
+| tt | 1.43 to 3.26 | 57.7 degrees | 7.8 us |
+| ss | 1.06 to 1.94 | 60.7 degrees | 10.1 us |
+| ff | 1.73 to 3.91 | 57.0 degrees | 8.1 us |
+
+against 1.40 to 3.36, 1.06 to 1.91 and 1.64 to 3.88 MHz and 57.4, 60.8 and 57.1 degrees in the CI
+run of 53ba425. At tt the jitter estimate comes to 13.7 ps (15.0 ps in that run, with 12.9 ps from the
+ring's own devices against 14.3 ps), still over the 12 ps of its row, and ring_bias_noise to 15.1 dB
+(15.9 dB). With these parameter files the logic bench around the model fails one case more than
+before (see the note on the band-7 end code at ss).
+
