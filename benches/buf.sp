@@ -46,23 +46,23 @@ let tc = v(temp)
 let known = 0
 if abs(vh - 1.8) < 0.01
   compose temps values -40 27 125
-  compose cms values 1.2205 1.2792 1.3626
-  compose a1s values 0.3819 0.3650 0.3180
-  compose a3s values 0.0360 0.0354 0.0269
+  compose cms values 1.2197 1.2785 1.3624
+  compose a1s values 0.3811 0.3638 0.3169
+  compose a3s values 0.0357 0.0351 0.0267
   let known = 1
 end
 if abs(vh - 1.71) < 0.01
   compose temps values -40 27 125
-  compose cms values 1.0461 1.1168 1.2160
-  compose a1s values 0.3276 0.3206 0.2897
-  compose a3s values 0.0252 0.0226 0.0166
+  compose cms values 1.0458 1.1166 1.2159
+  compose a1s values 0.3296 0.3210 0.2896
+  compose a3s values 0.0256 0.0229 0.0168
   let known = 1
 end
 if abs(vh - 1.89) < 0.01
   compose temps values -40 27 125
-  compose cms values 1.3783 1.4241 1.4930
-  compose a1s values 0.4230 0.3967 0.3439
-  compose a3s values 0.0608 0.0574 0.0397
+  compose cms values 1.3773 1.4233 1.4927
+  compose a1s values 0.4218 0.3953 0.3421
+  compose a3s values 0.0587 0.0558 0.0389
   let known = 1
 end
 if known = 0
