@@ -84,7 +84,8 @@ the resistor at 1.25 um; the resistor touches no plate):
 
 The held plates sit at the tap's mean (1.21 V at ss, 1.26 V at tt, 1.32 V at ff for band 0) and move
 by under 0.3 mV between the two readings. The -0.018 % at ff is just as large with no plate held, so
-it comes from elsewhere in the ring or its bias.
+it comes from elsewhere in the ring or its bias. With the resistor at 1.31 um the same deck at ss gives
+-0.007, -0.007 and -0.003 % for bands 0, 3 and 7 at 1.25 V.
 
 The osc bench on the schematic, before (the ring of 53ba425, without the hold) and after (this ring):
 
