@@ -70,8 +70,8 @@ XC2 is therefore 4.86 um square (50 fF instead of 51 fF), which brings bands 4 t
 resistor also went from 1.25 to 1.31 um for the pump code table (see the note on the table's end
 bin), which lowers every band by about 0.1 % at vmid and 0.2 to 0.4 % at 1.25 V and leaves the floors alone.
 
-Early against late on the same scratch deck, before and after (the ring with XC2 at 4.86 um and
-the resistor at 1.25 um; the resistor touches no plate):
+Early against late on the same scratch deck, before and after (the held rings before the resistor
+changed, which touches no plate):
 
 | corner, band, vctrl | off switch alone | with the hold |
 |---|---|---|
@@ -83,8 +83,8 @@ the resistor at 1.25 um; the resistor touches no plate):
 | ff, 0, 1.25 V | -0.017 % | -0.018 % |
 
 The held plates sit at the tap's mean (1.21 V at ss, 1.26 V at tt, 1.32 V at ff for band 0) and move
-by under 0.3 mV between the two readings. The -0.018 % at ff is just as large with no plate held, so
-it comes from elsewhere in the ring or its bias. With the resistor at 1.31 um the same deck at ss gives
+by under 0.3 mV between the two readings. The -0.018 % at ff is as large with the off switch
+alone, so it comes from elsewhere in the ring or its bias. With the resistor at 1.31 um the same deck at ss gives
 -0.007, -0.007 and -0.003 % for bands 0, 3 and 7 at 1.25 V.
 
 The osc bench on the schematic, before (the ring of 53ba425, without the hold) and after (this ring):
