@@ -434,8 +434,9 @@ The plan revised after it was read once more against the measured design (findin
        code) and ``duty_moving_tt``; the unit case ``duty_reversal_waits_1_ms``.
    * - 31
      - With the buffers' larger input stage band 0 reaches only 830 MHz at ss on the
-       wire-loaded schematic, against the 1.0 GHz aimed at before extraction. A hold on the
-       off band plates cost band 0 another 1.1 % at ss and was taken out again.
+       wire-loaded schematic, against the 1.0 GHz aimed at before extraction. The off band
+       plates are now held at their taps' mean, with the switches folded round their drains,
+       so that band 0 at ss keeps its speed (a first hold cost it 1.1 % and was taken out).
      - Blocks range_high once the ring is drawn.
      - The bands are centred on the extracted ring's measured ratio when it is drawn (finding
        36). Not done yet (pending ``band_plan_margins``, ``layout_ring``).
@@ -474,8 +475,9 @@ The plan revised after it was read once more against the measured design (findin
        to -279 ps at ss), while a replay on the model's curve starts on frequency, so the gap
        would be 66 % of the step at tt and 250 % at ss for a reason no model row can see.
      - The second agreement figure fails for the wrong reason.
-     - The preset's offset is measured in the transistor deck with hold on and printed; the
-       model replays with it.
+     - The preset's offset is measured in the transistor deck held open (reference off,
+       div_rst high, the pump's hold low so that its tie leaves vcp at the preset) over the
+       judged cycles' span and printed; the model replays with it.
      - The loop bench prints both agreement figures and the offset at tt, ss and ff.
    * - 36
      - Band 0 at 1.0 GHz at ss and band 7 at 540 MHz at ff need a span of 3.3 to 3.5 within a

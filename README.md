@@ -23,7 +23,7 @@ ref_in --[refbuf]-- ref --+---------------------------+
 ## Results
 
 Every figure below comes from `signoff run signoff/labon.toml` as CI ran it on a clean clone of
-commit 53ba425 (the run times below), on the schematics with estimated wire loads. Nothing is
+commit bc2d1e3 (the run times below), on the schematics with estimated wire loads. Nothing is
 drawn yet, so no figure is from an extracted layout. The source column says whether a figure
 comes from the transistor schematic or from the C++ loop model, whose parameters the model bench
 measures on the schematic blocks at the same corner.
@@ -56,28 +56,28 @@ cycles only, well short of the loop's settling.
 
 | row | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
-| range_low | osc.cover_lo_mhz | at most 600 MHz | 386.3 | 303.1 | 536.2 | osc bench, schematic |
-| range_high | osc.cover_hi_mhz | at least 800 MHz | 1059 | 829.6 | 1405 | osc bench, schematic |
-| band_overlap | osc.overlap_min_pct | at least 10 % | 74.5 | 66.1 | 77.6 | osc bench, schematic |
-| quadrature | quad.spacing_deg, worst of 10 samples | 86 to 94 deg | 89.3 to 91.1 | 89.6 to 90.9 | 89.2 to 91.4 | ring with its four tap loads at 600 and 800 MHz, schematic |
-| duty_after_trim | duty.duty_pct, 10 samples | 48 to 52 % | 50.3 to 50.8 | 50.3 to 50.9 | 50.4 to 50.8 | the worse of I and Q, both trimmed in one deck by their own detectors, schematic |
-| (I and Q) | duty.duty_i_pct, duty.duty_q_pct | | 50.1 to 50.8, 50.2 to 50.8 | 49.8 to 50.5, 50.3 to 50.9 | 50.0 to 50.7, 50.2 to 50.8 | the same runs |
+| range_low | osc.cover_lo_mhz | at most 600 MHz | 386.6 | 303.4 | 536.6 | osc bench, schematic |
+| range_high | osc.cover_hi_mhz | at least 800 MHz | 1055 | 829.0 | 1397 | osc bench, schematic |
+| band_overlap | osc.overlap_min_pct | at least 10 % | 73.7 | 66.3 | 77.1 | osc bench, schematic |
+| quadrature | quad.spacing_deg, worst of 10 samples | 86 to 94 deg | 89.4 to 91.1 | 89.5 to 90.9 | 89.2 to 91.3 | ring with its four tap loads at 600 and 800 MHz, schematic |
+| duty_after_trim | duty.duty_pct, 10 samples | 48 to 52 % | 50.2 to 50.8 | 50.0 to 50.9 | 50.4 to 50.7 | the worse of I and Q, both trimmed in one deck by their own detectors, schematic |
+| (I and Q) | duty.duty_i_pct, duty.duty_q_pct | | 50.2 to 50.8, 50.0 to 50.8 | 49.8 to 50.5, 50.0 to 50.9 | 50.1 to 50.7, 50.2 to 50.7 | the same runs |
 | (before trim) | duty.duty_untrimmed_pct, 10 samples | | 46.7 to 53.7 | 47.2 to 54.7 | 46.1 to 52.7 | the same runs at mid code, I output (Q: 46.2 to 53.5, 46.5 to 54.2, 45.8 to 52.6) |
-| ref_spur | loop.spur_dbc | at most -35 dBc at ss | (-60.1) | -64.8 | (-54.7) | settling run, last 24 locked cycles, schematic; judged at ss |
-| bandwidth_low | model.bw_min_mhz | at least 1 MHz | 1.40 | 1.06 | 1.64 | model, every N and band, at the code the logic's table gives |
-| bandwidth_high | model.bw_max_mhz | at most 4 MHz | 3.36 | 1.91 | 3.88 | model, every N and band |
-| phase_margin | model.pm_min_deg | at least 50 deg | 57.4 | 60.8 | 57.1 | model, every N and band |
-| lock_time | model.lock_time_us | at most 15 us | 9.66 | 9.60 | 9.50 | model, cold start, every N and 8 phases |
-| jitter | model.jitter_ps | at most 12 ps at tt | **15.0** | (13.9) | none | model estimate, worst over every N and band (N = 12, band 2 at tt); ss and ff from `make jitter-corners` |
-| ring_bias_noise | model.ring_bias_margin_db | at least 10 dB | 15.9 | (18.6) | none | model, the free ring's device noise over its bias line's at 1 MHz |
-| power | loop.power_mw | at most 14 mW at tt | 6.90 | | | transistor run at 800 MHz (800.06 MHz over its last 8 locked cycles), schematic |
-| lock_typical, lock_corners | loop.locked_cycles | at least 20 | 45 | 56 | 38 | settling run (74, 87 and 61 cycles), schematic blocks around the behavioural ring and divider |
+| ref_spur | loop.spur_dbc | at most -35 dBc at ss | (-59.9) | -65.2 | (-56.8) | settling run, last 24 locked cycles, schematic; judged at ss |
+| bandwidth_low | model.bw_min_mhz | at least 1 MHz | 1.43 | 1.06 | 1.73 | model, every N and band, at the code the logic's table gives |
+| bandwidth_high | model.bw_max_mhz | at most 4 MHz | 3.26 | 1.94 | 3.91 | model, every N and band |
+| phase_margin | model.pm_min_deg | at least 50 deg | 57.7 | 60.7 | 57.0 | model, every N and band |
+| lock_time | model.lock_time_us | at most 15 us | 7.84 | 10.12 | 8.06 | model, cold start, every N and 8 phases |
+| jitter | model.jitter_ps | at most 12 ps at tt | **14.2** | (14.9) | (12.9) | model estimate, worst over every N and band (N = 12, band 2 at tt); ss and ff from `make jitter-corners` |
+| ring_bias_noise | model.ring_bias_margin_db | at least 10 dB | 15.4 | (19.2) | (13.5) | model, the free ring's device noise over its bias line's at 1 MHz |
+| power | loop.power_mw | at most 14 mW at tt | 6.90 | | | transistor run at 800 MHz (799.85 MHz over its last 8 locked cycles), schematic |
+| lock_typical, lock_corners | loop.locked_cycles | at least 20 | 44 | 57 | 37 | settling run (74, 88 and 65 cycles), schematic blocks around the behavioural ring and divider |
 | tran_lock | loop.tran_locked_cycles | at least 10 | 10 | 10 | 10 | transistor run, N = 16, schematic |
-| tran_correction | loop.tran_kick_agree_share | 1 | 1 (6 edges) | 1 (9) | 1 (1) | transistor run, edges with 60 ps or more of phase error |
-| model_agreement | loop.step_mismatch_pct | at most 20 % | 0.95 | 1.99 | 1.26 | model against the settling run's step, same preset and reference edges |
-| tran_agreement | loop.tran_mismatch_pct | at most 20 % | 19.8 | **30.7** | **30.8** | model's replay of the transistor run from its preset, with the measured offset |
-| (preset offset) | loop.preset_offset_ppm | | 111 | 1500 | -1486 | the transistor deck with the loop held open, over the ten judged cycles |
-| logic_bench | logic.failures | 0 | **3** of 48 cases | | | logic bench around the model, tables of tt, ss and ff |
+| tran_correction | loop.tran_kick_agree_share | 1 | 1 (1 edge) | 1 (7) | 1 (1) | transistor run, edges with 60 ps or more of phase error |
+| model_agreement | loop.step_mismatch_pct | at most 20 % | 0.99 | 2.19 | 1.44 | model against the settling run's step, same preset and reference edges |
+| tran_agreement | loop.tran_mismatch_pct | at most 20 % | **27.8** | **36.0** | **27.6** | model's replay of the transistor run from its preset, with the measured offset |
+| (preset offset) | loop.preset_offset_ppm | | -464 | -95 | -1454 | the transistor deck with the loop held open, over the ten judged cycles |
+| logic_bench | logic.failures | 0 | **4** of 47 cases | | | logic bench around the model, tables of tt, ss and ff |
 | impossible_search | logic.impossible_search_flagged | at least 1 | 6 | | | logic bench around the model |
 | reset_known | logic.reset_x_outputs | 0 | 0 | | | Icarus reset test, RTL (and 0 on the synthesised netlist) |
 | flow_drc, flow_antenna, flow_setup, flow_hold | flow.* | | | | | pending: the OpenROAD flow is not built |
@@ -85,23 +85,29 @@ cycles only, well short of the loop's settling.
 | ripple_jitter (stretch) | ripple.tie_pp_ps | at most 5 ps | | | | pending: the bench is not built |
 
 Figures in bold miss their limit and stand in `signoff/pending`; a figure in parentheses is
-printed at a corner where the specification does not judge it. The logic bench's three misses
-are its close_step cases. The loop now closes from a tie that the search's final count chooses,
-counted again over 64 cycles, but 9 of the 15 closes (five N at three corners) still put an
-edge more than 1 ns from its reference within the first three cycles after hold release, the
-worst 4.4 ns at ss for N = 16, where band 0 at the top tie level reaches only about 760 MHz. The
-jitter estimate misses by 3 ps, and the ring's own devices give most of it (see below).
-tran_agreement misses at ss and ff. Its replay follows the transistor run's own reference
-edges and starts off frequency by the measured offset, and what is left of the gap is not
-explained yet (failure note on the transistor agreement). The loop's static phase error is not
-given: after the step the slow R2 C2 mode still moves the settling run's tail by more than 2 ps
-across the averaging window, and no single exponential fits it stably, so the bench prints no
-figure rather than a biased one. The ring sweeps hold the ring's and the tap loads' bias lines
-through start-up and time four periods after release; bands with a low bit still read up to
-0.12 % slow there, because their capacitors' lower plates creep back from the start-up step
-for hundreds of ns. A PMOS that held each off plate at its tap's mean removed the creep but
-slowed band 0 at ss by 1.1 %, so that it held 600 MHz at the bottom of the window with 0.48 MHz
-of loop bandwidth, and it was taken out again (own pending row `ring_band_plates`).
+printed at a corner where the specification does not judge it. Three of the logic bench's four
+misses are its close_step cases. The loop closes from a tie that the search's final count
+chooses, counted again over 64 cycles, but 9 of the 15 closes (five N at three corners) still
+put an edge more than 1 ns from its reference within the first three cycles after hold release,
+the worst 4.4 ns at ss for N = 16, where band 0 at the top tie level reaches only about 760 MHz.
+The fourth, end_code_7_ss, came with the parameter files of the ring whose band plates are held:
+its close in band 7 takes about 2.8 us longer than with the files before, and it locks after
+15.6 to 16.6 us against 15 us. The jitter estimate misses by 2.2 ps, and the ring's own devices
+give most of it (see below). tran_agreement misses at every corner. With the band plates held,
+the open run's ring moves by under 60 ppm across the judged span (about 700 ppm before), and
+what is left of the gap is the transistor run's faster fall over its first five edges: at tt
+its phase error is -5.0 ps at the third edge after the first where the replay has +11.3 ps, and
+both are flat by the sixth edge, 29 ps apart (failure note on the transistor agreement). The
+loop's static phase error is not given: after the step the slow R2 C2 mode still moves the
+settling run's tail by more than 2 ps across the averaging window, and no single exponential
+fits it stably, so the bench prints no figure rather than a biased one.
+
+Every off band capacitor's lower plate is held at its tap's mean through a minimum PMOS gated by
+its bit, so a band no longer depends on how long the ring has run: four periods timed just after
+start-up agree with ten timed 60 ns later within 0.007 % at ss for bands 0, 3 and 7 (0.125 % at
+band 0 with the plate behind its off switch alone). A first hold of this kind slowed band 0 at
+ss by 1.1 % and was taken out; the switches are now folded round their drains, so the held
+plate adds almost no junction to the tap (failure note on the band plates).
 
 ### Jitter estimate
 
@@ -113,39 +119,40 @@ transfer function of the loop, with the exact filter and the detector's sampling
 integrates from 10 kHz to 25 MHz, and takes the worst over every N and band of the analysis.
 
 The ring's own devices are measured by 20 charge kicks into a tap and 20 into a tail in one
-transient (their impulse sensitivity, with every kick doubled once more to show the shifts are
-linear: 2.006 and 2.011 at tt), and by `.noise` at twelve bias points over the cycle. Thermal
-noise goes through the sensitivity's rms and flicker through its mean. Every other source reaches
-the ring through its own measured gain: the tails' filtered gate line (2.47 GHz/V at tt, 4.75
-times the 0.52 GHz/V on vctrl) times `.noise` of labon_bias, the ring's diode and the line's
-filter together; vctrl times `.noise` of the filter's resistors with the ring's input; the
-pump's current noise, scaled by its on-time in the reset overlap; and the reference buffer,
+transient, five cycles apart (their impulse sensitivity, with every kick doubled once more to
+show the shifts are linear: 1.980 and 1.968 at tt), and by `.noise` at twelve bias points over
+the cycle. Thermal noise goes through the sensitivity's rms and flicker through its mean. Every
+other source reaches the ring through its own measured gain: the tails' filtered gate line (2.48
+GHz/V at tt, 4.8 times the 0.51 GHz/V on vctrl) times `.noise` of labon_bias, the ring's diode and
+the line's filter together; vctrl times `.noise` of the filter's resistors with the ring's input;
+the pump's current noise, scaled by its on-time in the reset overlap; and the reference buffer,
 detector, divider buffer and output buffer as time noise per edge, from `.noise` at their
-switching points over their edges' slew. `doc/jitter.md` gives the ring's figures and a
-cross-check against a transient with seeded noise sources, and `doc/model.md` the equations.
+switching points (found on slow input ramps) over their edges' slew. `doc/jitter.md` gives the
+ring's figures and a cross-check against a transient with seeded noise sources, and
+`doc/model.md` the equations.
 
 | source (model estimate, tt, N = 12, band 2) | rms jitter (ps) |
 |---|---|
-| ring devices | 14.26 |
-| ring bias line | 4.39 |
-| filter and ring input on vctrl | 1.29 |
-| pump | 0.87 |
+| ring devices | 13.43 |
+| ring bias line | 4.29 |
+| filter and ring input on vctrl | 1.31 |
+| pump | 0.88 |
 | reference buffer, detector and divider buffer | 0.83 |
 | output buffer | 0.19 |
-| total (rss) | 15.03 |
+| total (rss) | 14.21 |
 
 The ring's devices give about -90 dBc/Hz at 1 MHz from the free-running 800 MHz point, against
 about -95 dBc/Hz that the ring's share of the budget needs, and the tails weigh as much as the
-taps. Three scratch attempts on the ring's own noise at tt (longer tail mirrors, every stage
-device doubled, sizes 1.5 times) gave 13.5, 10.3 and 13.4 ps, the 10.3 ps only with the tail
-kicks' linearity check failing, so no attempt is taken (failure note on the ring noise
-attempts). The divider's term is its buffer's edge alone, because the prescaler's and
-counters' dynamic stages have no DC switching point for `.noise` (own pending row
-`divider_noise_stages`). `make jitter-corners` runs the same estimate at ss and ff outside CI
-(recorded in the table above). At ss it gave 13.9 ps; at ff the model bench timed out at its 40
-minutes in the edge-noise deck, whose operating points went on in gmin stepping for over 20
-CPU-minutes, so ff has no figure (own pending row `jitter_edge_deck`). The bias line carried 59.5 nV/rtHz
-at 1 MHz before its filter and 3.03 after it, 147 and 7.5 Hz/rtHz of frequency noise.
+taps. The tail's sensitivity has two narrow peaks that 20 kicks sample with two or three points
+each, so the ring's share carries about 4 % from where the kicks land (`doc/jitter.md`). Three
+scratch attempts on the ring's own noise at tt (longer tail mirrors, every stage device doubled,
+sizes 1.5 times) gave 13.5, 10.3 and 13.4 ps, the 10.3 ps only with the tail kicks' linearity
+check failing, so no attempt is taken (failure note on the ring noise attempts). The divider's
+term is its buffer's edge alone, because the prescaler's and counters' dynamic stages have no DC
+switching point for `.noise` (own pending row `divider_noise_stages`). `make jitter-corners`
+runs the same estimate at ss and ff outside CI: on the same commit it gave 14.93 ps at ss (N = 12, band 3) and
+12.93 ps at ff (N = 16, band 2), recorded in the table above. The bias line carried 59.5 nV/rtHz at 1 MHz before
+its filter and 3.03 after it, 147 and 7.5 Hz/rtHz of frequency noise.
 
 ![Phase noise by source](doc/plots/phase_noise_tt.png)
 

@@ -46,45 +46,45 @@ with S the one-sided PSD that .noise gives, and S_phi = 2 L.
 
 ## Figures at tt
 
-These come from `ring_noise` in the model bench at tt (`signoff sim signoff/labon.toml model
---corner tt`) on the decks of commit 4e315be, outside CI, on the schematic (band 1, vctrl
-0.905 V). L(1 MHz) is worked from the lines by the formula above.
+These come from `ring_noise` in the model bench at tt in the CI run of bc2d1e3, on the schematic
+with the band plates held (band 1, vctrl 0.906 V). L(1 MHz) is worked from the lines by the
+formula above.
 
 | kind | count | q_max (fC) | gamma_rms | gamma_dc | white (A^2/Hz) | flicker at 1 MHz (A^2/Hz) | L(1 MHz) (dBc/Hz) |
 |---|---|---|---|---|---|---|---|
-| tap | 8 | 81.1 | 0.726 | -0.078 | 5.97e-23 | 5.91e-23 | -93.1 |
-| tail | 4 | 16.0 | 0.113 | -0.033 | 1.61e-22 | 3.80e-22 | -93.1 |
+| tap | 8 | 80.7 | 0.715 | -0.063 | 5.97e-23 | 5.88e-23 | -93.2 |
+| tail | 4 | 15.9 | 0.115 | -0.033 | 1.60e-22 | 3.79e-22 | -92.9 |
 | ring | | | | | | | -90.1 |
 
-The free-running frequency was 801.3 MHz. The doubled kicks gave 2.005 (tap) and 1.990 (tail)
-times the single shifts, and the kick deck took 201 CPU-seconds (242 in a rerun on commit 0d13199
-with the machine busier, with the same figures). In the CI run of 53ba425, with
-kicks ten cycles apart read by straight lines, the same ring gave gamma_rms 0.752 and 0.122,
-L(1 MHz) -89.6 dBc/Hz for the ring, and a kick deck of 469 CPU-seconds. An earlier run with tail
-kicks of 1 % of q_max read the tail's ratio as 1.77, which is why the tail kicks carry 4 %.
+The free-running frequency was 800.8 MHz. The doubled kicks gave 1.980 (tap) and 1.968 (tail)
+times the single shifts, and the kick deck took 325 CPU-seconds with all eight cores busy (201
+and 242 in two runs outside CI on commit 4e315be and 0d13199, before the plates were held). In the
+CI run of 53ba425, with kicks ten cycles apart read by straight lines and the plates behind
+their off switches alone, the ring gave gamma_rms 0.752 and 0.122, L(1 MHz) -89.6 dBc/Hz, and a
+kick deck of 469 CPU-seconds. An earlier run with tail kicks of 1 % of q_max read the tail's
+ratio as 1.77, which is why the tail kicks carry 4 %.
 
 ## Estimate at the corners
 
-Each column is one run of the model bench on the decks of commit 4e315be, outside CI, on the
-schematic (ss and ff with LABON_JITTER=1, as `make jitter-corners` runs them). The source rows
-are the model's shares of jitter_ps in ps rms. The ff column is the estimate's first at ff,
-where the old edge deck never finished. At ss, `make jitter-corners` on 53ba425 gave 13.93 ps with
-the old kick schedule. That run's kick files were not kept, so the 0.9 ps between the two was not
-split into reading and phase sampling as it was at tt.
+The tt column is the CI run of bc2d1e3; ss and ff are `make jitter-corners` runs (the model
+bench with LABON_JITTER=1) on the same commit, outside CI, all on the schematic. The source rows
+are the model's shares of jitter_ps in ps rms, at the worst N and band of each corner. Before
+the plates were held, the decks of commit 4e315be gave 14.31, 14.84 and 13.08 ps.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| jitter_ps | 14.31 | 14.84 | 13.08 |
-| ring | 13.51 | 14.12 | 12.32 |
-| bias line | 4.40 | 3.87 | 4.08 |
-| vctrl | 1.29 | 1.68 | 1.07 |
-| pump | 0.87 | 1.48 | 0.89 |
-| reference and divider | 0.83 | 0.88 | 0.84 |
+| jitter_ps | 14.21 | 14.93 | 12.93 |
+| worst N, band | 12, 2 | 12, 3 | 16, 2 |
+| ring | 13.43 | 14.19 | 12.22 |
+| bias line | 4.29 | 3.91 | 3.87 |
+| vctrl | 1.31 | 1.67 | 1.10 |
+| pump | 0.88 | 1.66 | 0.90 |
+| reference and divider | 0.83 | 0.88 | 0.85 |
 | buffers | 0.19 | 0.20 | 0.14 |
-| ring_bias_margin_db | 15.4 | 19.2 | 13.4 |
-| doubled kicks (tap, tail) | 2.005, 1.990 | 2.005, 2.035 | 2.032, 1.982 |
-| kick deck CPU (s) | 201 | 223 | 242 |
-| edge decks CPU (s) | 9 | 9 | 10 |
+| ring_bias_margin_db | 15.4 | 19.2 | 13.5 |
+| doubled kicks (tap, tail) | 1.980, 1.968 | 2.000, 2.031 | 2.036, 1.968 |
+| kick deck CPU (s) | 325 | 305 | 316 |
+| edge decks CPU (s) | 8 | 8 | 9 |
 
 ## Cross-check by seeded noise
 

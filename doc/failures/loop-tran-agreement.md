@@ -9,3 +9,5 @@ Two things were ruled out on the way. The ring's free-running frequency is not s
 At ss the replay on the transistor run's own edges still misses, at 28.8 % (the open run's offset is +1490 ppm there, and +690 ppm of it is already on the model's own curve at the preset). The gap grows over the last cycles, where the transistor run's error falls faster than the model's (-275.6 against -245.6 ps at edge 10), while the open run's ring speeds up by about 700 ppm across the span (1132 ppm over its first half, 1846 ppm over its second). A scratch replay that follows the open run's frequency cycle by cycle on the transistor run's edges gives 18.5 % at tt and 26.0 % at ss, so the ring's drift is only part of the remaining gap. No fix is made yet.
 
 The figure stays close to its limit and leans on the offset. On the tt files, replays at 0, 87.5 and 200 ppm give 28.0, 19.7 and 9.1 %, so 100 ppm of offset moves it by about 9 %. The open run holds the divider in reset, and over 20 to 39.5 ns, where neither deck has fired the detector yet, the transistor run's ring with its divider running is 82 ppm slower than the open run's. That reading covers 16 periods just after start-up, so it is not applied. The reference buffer's drift is a bench artefact that every figure of the transistor run carries (the part's reference runs long before lock), and starting the transistor run's reference a few hundred nanoseconds earlier would remove it at the cost of that much more simulation.
+
+With the band plates held (CI run of bc2d1e3) the open run's ring moves little across the span: -481 and -450 ppm over the two halves at tt, -103 and -85 at ss, -1489 and -1434 at ff. The replay now misses at every corner, 27.8, 36.0 and 27.6 %, so the ring's drift was not what held the gap. What is left is the first five edges after the first: at tt the transistor run's error goes 105.0, 37.8, 12.7, -5.0, -16.1 and -23.8 ps and then stays near -27 ps, while the replay goes 105.0, 41.7, 23.4, 11.3, 5.6 and 1.5 ps and stays near 0. At ss the two settle near -78 and -42 ps. The transistor loop corrects the first errors harder than the model does, as if its gain per edge were higher for the large early errors, and both are flat by the sixth edge, so the gap shows as a constant phase. It has not been traced to a block yet; the pump's charge per pulse at 100 ps of error, against the model's Icp times the pulse width, is the first thing to compare.
