@@ -53,11 +53,12 @@ icp-table: model
 	bash model/icp_table.sh
 
 # the jitter estimate at ss and ff, outside CI, where the row is not stated; each corner's log
-# is kept under build/jitter
+# and run folder are kept under build/jitter, so the last sign-off run's folder stays as it was
 jitter-corners: meas model
 	mkdir -p build/jitter
 	@status=0; for corner in ss ff; do \
-	  LABON_JITTER=1 $(SIGNOFF) sim signoff/labon.toml model --corner $$corner > build/jitter/model_$$corner.log 2>&1 || status=1; \
+	  LABON_JITTER=1 $(SIGNOFF) sim signoff/labon.toml model --corner $$corner --out build/jitter/$$corner \
+	    > build/jitter/model_$$corner.log 2>&1 || status=1; \
 	  grep -E '^(model tt|model ss|model ff)|jitter|ring_bias' build/jitter/model_$$corner.log; \
 	done; exit $$status
 

@@ -285,27 +285,29 @@ awk '{printf "# tran edge %d error_ps %.1f\n", NR - 1, $2 * 1e12}' tran16.phase
 "$measure" kick tran16.txt --sig 'v(xpll.vcp)' --phase tran16.phase --least 60e-12 | sed 's/^/tran_/' \
   || fail "the transistor run's detector kicks could not be measured"
 
-# Open run, N = 16: the same deck with the loop held open over the transistor run's span, for
-# the ring's frequency at the preset. The reference stays off and div_rst stays high, so neither
-# the detector nor the pump moves vcp. Hold stays low, because the tie would drive vcp to a
-# ladder tap and off the preset. The ring's frequency still moves for hundreds of ns after
-# start-up (the band plates and the bias lines), so it is timed over the judged cycles' own span
-# rather than over the first few.
-loop_deck open16 1 0 0 "$band16" "$code16" "$vctrl16" 1u "$tran_end"
-grep -q '^Vdivrst div_rst 0 ' open16.sp || fail "the loop deck has no div_rst source to hold"
-sed -i 's/^Vdivrst div_rst 0 .*/Vdivrst div_rst 0 {vdd}/' open16.sp
-simulate open16.sp
+# Open run, N = 16: the same deck with the loop held open over the first five of the judged
+# cycles, for the ring's frequency at the preset. The reference stays off and div_rst stays high,
+# so neither the detector nor the pump moves vcp. Hold stays low, because the tie would drive vcp
+# to a ladder tap and off the preset. With the band plates held the ring's frequency moves by
+# under 60 ppm from the first half of the judged span to the second, so five cycles serve and the
+# run ends at the span's middle.
 first_ref=$(head -1 tran16.phase | awk '{print $1}')
 last_ref=$(tail -1 tran16.phase | awk '{print $1}')
 middle_ref=$(awk -v a="$first_ref" -v b="$last_ref" 'BEGIN {print (a + b) / 2}')
+quarter_ref=$(awk -v a="$first_ref" -v b="$middle_ref" 'BEGIN {print (a + b) / 2}')
+open_end=$(awk -v t="$middle_ref" 'BEGIN {printf "%.4gn", t * 1e9 + 2}')
+loop_deck open16 1 0 0 "$band16" "$code16" "$vctrl16" 1u "$open_end"
+grep -q '^Vdivrst div_rst 0 ' open16.sp || fail "the loop deck has no div_rst source to hold"
+sed -i 's/^Vdivrst div_rst 0 .*/Vdivrst div_rst 0 {vdd}/' open16.sp
+simulate open16.sp
 open_ppm() {
   "$measure" freq open16.txt --sig 'v(xpll.ck)' --vth "$vth" --from "$1" --to "$2" \
     | awk -v n=16 -v f="$fref" '$1 == "freq_mhz" {printf "%.1f\n", ($3 * 1e6 / (n * f) - 1) * 1e6; found = 1} END {exit !found}'
 }
-offset_ppm=$(open_ppm "$first_ref" "$last_ref") || fail "no ring frequency in the open run"
-early_ppm=$(open_ppm "$first_ref" "$middle_ref") || fail "no ring frequency over the open run's first half"
-late_ppm=$(open_ppm "$middle_ref" "$last_ref") || fail "no ring frequency over the open run's second half"
-echo "# open run: the ring at the preset against 800 MHz, $early_ppm ppm over the judged span's first half, $late_ppm ppm over its second"
+offset_ppm=$(open_ppm "$first_ref" "$middle_ref") || fail "no ring frequency in the open run"
+early_ppm=$(open_ppm "$first_ref" "$quarter_ref") || fail "no ring frequency over the open run's first half"
+late_ppm=$(open_ppm "$quarter_ref" "$middle_ref") || fail "no ring frequency over the open run's second half"
+echo "# open run: the ring at the preset against 800 MHz, $early_ppm ppm over its first half, $late_ppm ppm over its second"
 echo "preset_offset_ppm = $offset_ppm"
 
 # the model replays the transistor run from its preset, its ring moved by the measured offset
