@@ -495,4 +495,6 @@ The plan revised after it was read once more against the measured design (findin
      - The estimate's transients run at tt in CI and at ss and ff by ``make jitter-corners``;
        I and Q are trimmed in one deck a sample.
      - CI's printed CPU time, bench by bench (``ci_budget`` in ``signoff/pending`` while it is
-       over).
+       over). The duty bench's walk, the jitter decks' ramps and closer kicks, KLU on the loop
+       decks and a five-cycle open run took it from 277.4 to 210.3 and 227.5 CPU-minutes in two
+       CI runs whose benches ran 10 to 30 % apart in speed; still over.

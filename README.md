@@ -23,7 +23,7 @@ ref_in --[refbuf]-- ref --+---------------------------+
 ## Results
 
 Every figure below comes from `signoff run signoff/labon.toml` as CI ran it on a clean clone of
-commit bc2d1e3 (the run times below), on the schematics with estimated wire loads. Nothing is
+commit 06305c7 (the run times below), on the schematics with estimated wire loads. Nothing is
 drawn yet, so no figure is from an extracted layout. The source column says whether a figure
 comes from the transistor schematic or from the C++ loop model, whose parameters the model bench
 measures on the schematic blocks at the same corner.
@@ -46,7 +46,7 @@ the settling run, whose ring and divider are a phase integrator on the model's o
 curve, so it checks the detector, pump, filter and bias only. Whatever the ring or divider does
 that the curve misses is the same on both sides and cannot fail it. tran_agreement compares the
 model with the transistor run. The bench runs the same deck once more with the loop held open
-(reference off, div_rst high) over the span of the ten judged cycles and prints the ring's
+(reference off, div_rst high) over the first five of the ten judged cycles and prints the ring's
 frequency at the preset against 800 MHz (loop.preset_offset_ppm). The model then replays the
 transistor run from its preset (N = 16, band, pump code, vctrl, fb 100 ps late) on the
 transistor run's own reference edges, with its ring moved to that frequency, and
@@ -75,8 +75,8 @@ cycles only, well short of the loop's settling.
 | tran_lock | loop.tran_locked_cycles | at least 10 | 10 | 10 | 10 | transistor run, N = 16, schematic |
 | tran_correction | loop.tran_kick_agree_share | 1 | 1 (1 edge) | 1 (7) | 1 (1) | transistor run, edges with 60 ps or more of phase error |
 | model_agreement | loop.step_mismatch_pct | at most 20 % | 0.99 | 2.19 | 1.44 | model against the settling run's step, same preset and reference edges |
-| tran_agreement | loop.tran_mismatch_pct | at most 20 % | **27.8** | **36.0** | **27.6** | model's replay of the transistor run from its preset, with the measured offset |
-| (preset offset) | loop.preset_offset_ppm | | -464 | -95 | -1454 | the transistor deck with the loop held open, over the ten judged cycles |
+| tran_agreement | loop.tran_mismatch_pct | at most 20 % | **29.5** | **36.8** | **30.0** | model's replay of the transistor run from its preset, with the measured offset |
+| (preset offset) | loop.preset_offset_ppm | | -481 | -103 | -1489 | the transistor deck with the loop held open, over the first five judged cycles |
 | logic_bench | logic.failures | 0 | **4** of 47 cases | | | logic bench around the model, tables of tt, ss and ff |
 | impossible_search | logic.impossible_search_flagged | at least 1 | 6 | | | logic bench around the model |
 | reset_known | logic.reset_x_outputs | 0 | 0 | | | Icarus reset test, RTL (and 0 on the synthesised netlist) |
@@ -96,8 +96,8 @@ its close in band 7 takes about 2.8 us longer than with the files before, and it
 give most of it (see below). tran_agreement misses at every corner. With the band plates held,
 the open run's ring moves by under 60 ppm across the judged span (about 700 ppm before), and
 what is left of the gap is the transistor run's faster fall over its first five edges: at tt
-its phase error is -5.0 ps at the third edge after the first where the replay has +11.3 ps, and
-both are flat by the sixth edge, 29 ps apart (failure note on the transistor agreement). The
+its phase error is -5.0 ps at the third edge after the first where the replay has +12.3 ps, and
+both are flat by the sixth edge, about 29 ps apart (failure note on the transistor agreement). The
 loop's static phase error is not given: after the step the slow R2 C2 mode still moves the
 settling run's tail by more than 2 ps across the averaging window, and no single exponential
 fits it stably, so the bench prints no figure rather than a biased one.
@@ -150,7 +150,8 @@ sizes 1.5 times) gave 13.5, 10.3 and 13.4 ps, the 10.3 ps only with the tail kic
 check failing, so no attempt is taken (failure note on the ring noise attempts). The divider's
 term is its buffer's edge alone, because the prescaler's and counters' dynamic stages have no DC
 switching point for `.noise` (own pending row `divider_noise_stages`). `make jitter-corners`
-runs the same estimate at ss and ff outside CI: on the same commit it gave 14.93 ps at ss (N = 12, band 3) and
+runs the same estimate at ss and ff outside CI: on commit bc2d1e3, whose model bench is the
+same, it gave 14.93 ps at ss (N = 12, band 3) and
 12.93 ps at ff (N = 16, band 2), recorded in the table above. The bias line carried 59.5 nV/rtHz at 1 MHz before
 its filter and 3.03 after it, 147 and 7.5 Hz/rtHz of frequency noise.
 
@@ -242,31 +243,34 @@ estimate), `make jitter-plot`, `make loop-behav` and `make plots`.
 
 ### Run times
 
-On this project's 8-core machine, `.ci/run` on a clean clone of 53ba425 with an empty HOME took
-3754 s of wall time (62.6 minutes) and 277.4 CPU-minutes, as it prints at its end, with two more
-single-threaded runs on the machine for part of that time. That is past the 200 CPU-minutes CI
-must stay within (152.2 the landing before), so `ci_budget` stands in `signoff/pending` with
-what grew. `make test` ends with the table below (`benches/run_times.sh`), which adds up each
-run folder's wall time; every run is one single-threaded process, eight at a time on eight
+On this project's 8-core machine, `.ci/run` on a clean clone of 06305c7 with an empty HOME took
+2677 s of wall time (44.6 minutes) and 227.5 CPU-minutes, as it prints at its end. That is past
+the 200 CPU-minutes CI must stay within, so `ci_budget` stands in `signoff/pending`. The run
+before it, on bc2d1e3 with the open run still over all ten cycles, took 210.3 CPU-minutes and
+2360 s; this one did less work but every bench ran 10 to 30 % slower, the unchanged divider
+deck included (7.8 and 9.1 minutes), so a CI run's CPU time on this machine moves by that much
+from run to run. `make test` ends with the table below (`benches/run_times.sh`), which adds up
+each run folder's wall time; every run is one single-threaded process, eight at a time on eight
 cores, so a run's wall time is its CPU time plus what the others took from it. Most deck
 benches also print their own `cpu_s` or `elapsed_s`, and the loop and model benches print the
 CPU seconds of each deck.
 
 | bench | runs | minutes |
 |---|---|---|
-| duty (I and Q trim searches, 10 samples a corner) | 30 | 98.8 |
-| loop (sweeps, model blocks, settling run, transistor run, open run) | 3 | 80.8 |
-| model (the jitter estimate's decks at tt), and the R2 fault | 6 | 52.9 |
-| quad (10 samples a corner) | 30 | 15.3 |
-| osc, and the two band-bit faults | 9 | 9.4 |
-| drift | 3 | 10.1 |
-| div, cp, bias, pfd, det, buf, refbuf | 49 | 32.6 |
-| logic, and the search-direction fault | 2 | 2.4 |
+| loop (sweeps, model blocks, settling run, transistor run, open run) | 3 | 61.2 |
+| duty (I and Q trim walks, 10 samples a corner) | 30 | 47.9 |
+| model (the jitter estimate's decks at tt), and the R2 fault | 6 | 41.2 |
+| quad (10 samples a corner) | 30 | 23.3 |
+| osc, and the two band-bit faults | 9 | 12.1 |
+| drift | 3 | 11.7 |
+| div, cp, bias, pfd, det, buf, refbuf | 49 | 35.0 |
+| logic, and the search-direction fault | 2 | 2.5 |
 
-The I and Q searches in one deck cost 2.4 times one I search, the open run that measures the
-preset's offset costs about as much as the transistor run, and the estimate's decks (about 14
-CPU-minutes at tt) run again under the R2 fault, which reruns the whole model bench. These are
-the parts to cut.
+Against the CI run of 53ba425 (277.4 CPU-minutes), the duty bench walks each output from a
+predicted code in two to four detector reads instead of six, the jitter estimate's edge decks
+find their switching points on slow ramps instead of DC sweeps and its kicks come five cycles
+apart, the loop decks run on KLU, and the open run covers five cycles. The quad bench settles
+6 ns more after each band change, for the held band plates.
 
 ## Repository
 
