@@ -405,12 +405,13 @@ The plan revised after it was read once more against the measured design (findin
        about 20 kHz), bypassed by a transmission gate while the logic's ``bias_fast`` is high,
        from reset through the start wait, so the capacitor charges inside it. The line now
        carries 3.03 nV/rtHz at 1 MHz with the resistor's own noise (25.9 dB under the bare
-       line), 7.5 Hz/rtHz of frequency noise. The estimate's bias term is 4.4 ps at tt.
+       line), 7.5 Hz/rtHz of frequency noise. The estimate's bias term is 4.3 ps at tt.
      - The model bench's ``ring_bias_noise`` row (the ring's own device noise over the bias
        line's at 1 MHz, at least 10 dB) and the ``jitter_bias_ps`` term of the estimate, both
        at tt; ``bias_ring_settling`` at both temperature ends at every corner; the logic's
-       unit case ``bias_fast_until_search``. In the CI run of 53ba425 the margin is 15.9 dB
-       and the ring settles in 277 to 519 ns over the corners and both ends.
+       unit case ``bias_fast_until_search``. In the CI run of 06305c7 the margin is 15.4 dB
+       and the ring settles in 277 to 517 ns over the corners and both ends (15.9 dB and 277
+       to 519 ns in that of 53ba425, before the band plates were held).
    * - 29
      - ``step_mismatch_pct`` compares the model with the settling run, whose ring and divider
        are the model's own f(vctrl), so it cannot fail on the ring or the divider.
@@ -419,7 +420,8 @@ The plan revised after it was read once more against the measured design (findin
        frequency offset measured in the transistor deck (finding 35). The largest edge-by-edge
        gap is a second agreement figure with the same 20 % limit.
      - The loop bench's ``tran_agreement`` row and its offset figure at tt, ss and ff:
-       19.8, 30.7 and 30.8 % in the CI run of 53ba425, so the row stands in
+       29.5, 36.8 and 30.0 % in the CI run of 06305c7 (19.8, 30.7 and 30.8 % in that of
+       53ba425, before the band plates were held), so the row stands in
        ``signoff/pending``. Replaying on the transistor run's own reference edges also took
        model_agreement from 6.6 to 7.3 % down to 0.9 to 2.0 %.
    * - 30
