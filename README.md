@@ -249,7 +249,8 @@ the 200 CPU-minutes CI must stay within, so `ci_budget` stands in `signoff/pendi
 before it, on bc2d1e3 with the open run still over all ten cycles, took 210.3 CPU-minutes and
 2360 s; this one did less work but every bench ran 10 to 30 % slower, the unchanged divider
 deck included (7.8 and 9.1 minutes), so a CI run's CPU time on this machine moves by that much
-from run to run. `make test` ends with the table below (`benches/run_times.sh`), which adds up
+from run to run (a clone of d46683a, whose changes are text only, took 223.4 CPU-minutes and
+2584 s). `make test` ends with the table below (`benches/run_times.sh`), which adds up
 each run folder's wall time; every run is one single-threaded process, eight at a time on eight
 cores, so a run's wall time is its CPU time plus what the others took from it. Most deck
 benches also print their own `cpu_s` or `elapsed_s`, and the loop and model benches print the
