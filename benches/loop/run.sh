@@ -110,9 +110,9 @@ Vdivrst div_rst 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 SOURCES
 }
 
-# transistor loop deck: N, band, pump code, vctrl, first ref edge; its runs come on stdin
+# transistor loop deck: N, band, pump code, vctrl, first ref edge, length
 loop_deck() {
-  local name=$1 m4=$2 a1=$3 a0=$4 band=$5 code=$6 vctrl=$7 ref_delay=$8
+  local name=$1 m4=$2 a1=$3 a0=$4 band=$5 code=$6 vctrl=$7 ref_delay=$8 length=$9
   local b0=$(( band & 1 )) b1=$(( (band >> 1) & 1 )) b2=$(( (band >> 2) & 1 ))
   cat > $name.sp <<DECK
 $(deck_head "labon transistor loop $name")
@@ -133,17 +133,17 @@ Cli clk_i 0 100f
 Clq clk_q 0 100f
 .ic v(xpll.vcp)=$vctrl v(xpll.vctrl)=$vctrl v(xpll.xlpf.c2top)=$vctrl
 + v(xpll.op0)={vdd-0.35} v(xpll.on0)={vdd-0.6}
-.save $loop_columns
+.save v(ref) v(fb) v(xpll.ck) v(xpll.vctrl) v(xpll.vcp) i(vdd)
 .control
 set num_threads=1
+tran 25p $length
 set wr_singlescale
 set wr_vecnames
-$(cat)
+wrdata $name.txt v(ref) v(fb) v(xpll.ck) v(xpll.vctrl) v(xpll.vcp) i(vdd)
 .endc
 .end
 DECK
 }
-loop_columns="v(ref) v(fb) v(xpll.ck) v(xpll.vctrl) v(xpll.vcp) i(vdd)"
 
 # first rising mid-rail crossing of a wrdata column after a time, in ns
 first_rise() {
@@ -267,74 +267,33 @@ spur_from=$(awk -v a="$locked_from" -v b="$last_ref" -v w=24 -v f="$fref" 'BEGIN
 "$measure" spur settle14.txt --sig 'v(vctrl)' --fref "$fref" --kvco "$(awk -v k=$kvco14 'BEGIN{print k*1e6}')" \
   --from "$spur_from" --to "$last_ref" || fail "spur measurement failed"
 
-# Transistor runs, N = 16 at 800 MHz. The first-edge run, the transistor run and the open run
-# share one deck and run one after another in one ngspice process, so the circuit is read and
-# expanded once (some 7 s a load at tt). Each run starts again from the operating point.
-#
-# First-edge run: the reference is held off and div_rst is released as in the transistor run.
-# The prescaler stops in reset, so the first fb edge lands within a VCO period of N periods
-# after release, and the run ends half a nanosecond past N + 1 periods, which leaves room for
-# fb's rise. The deck places the transistor run's reference from this edge itself, rounded to
-# the picosecond.
-#
-# Transistor run: started in lock, and ten reference cycles counted after the first fb edge,
-# which follows div_rst and so has no count. Each edge's detector pulse must move vcp the way
-# that corrects its phase error (up for a late fb) wherever that error is 60 ps or more; below it
-# the pump's own charge per cycle (up to 1.7 fC over the corners, 60 ps of error at 28 uA) can
-# outweigh it. At tt, where the row is judged, power is taken over the last eight cycles, only if
-# each is locked and ck holds 800 MHz within 0.1 %; elsewhere the run may still be taking up the
-# preset's frequency error at its end.
-#
-# Open run: the loop held open over the first five of the judged cycles, for the ring's
-# frequency at the preset. The reference stays off and div_rst stays high, so neither the
-# detector nor the pump moves vcp. Hold stays low, because the tie would drive vcp to a ladder
-# tap and off the preset. With the band plates held the ring's frequency moves by under 60 ppm
-# from the first half of the judged span to the second, so five cycles serve, and the run ends a
-# little past the span's middle.
+# first fb edge after div_rst in a transistor deck whose reference is held off: the prescaler
+# stops in reset, so the edge lands within a VCO period of N periods after release, and the
+# locked run places its reference from the edge measured here. The run ends half a nanosecond
+# past N + 1 periods, which leaves room for fb's rise.
+first_fb_edge() {
+  local name=$1 m4=$2 a1=$3 a0=$4 band=$5 code=$6 vctrl=$7 n=$8 mhz=$9
+  loop_deck $name $m4 $a1 $a0 "$band" "$code" "$vctrl" 1u "$(awk -v n=$n -v f=$mhz 'BEGIN {printf "%.4gn", 20.1 + (n + 1) * 1e3 / f + 0.5}')"
+  simulate $name.sp
+  first_rise $name.txt 3 20.1e-9 > $name.edge || fail "no fb edge after div_rst in $name"
+}
+
+# Transistor run, N = 16 at 800 MHz: started in lock, and ten reference cycles counted after the
+# first fb edge, which follows div_rst and so has no count. Each edge's detector pulse must move
+# vcp the way that corrects its phase error (up for a late fb) wherever that error is 60 ps or
+# more; below it the pump's own charge per cycle (up to 1.7 fC over the corners, 60 ps of error
+# at 28 uA) can outweigh it. At tt, where the row is judged, power is taken over the last eight
+# cycles, only if each is locked and ck holds 800 MHz within 0.1 %; elsewhere the run may still
+# be taking up the preset's frequency error at its end.
+first_fb_edge first16 1 0 0 "$band16" "$code16" "$vctrl16" 16 "$(value freq_mhz preset800.txt)"
+fb16_ns=$(cat first16.edge)
+echo "first_fb_n16_ns = $fb16_ns"
 late_ns=0.1
 tran_cycles=10
-first_end=$(awk -v n=16 -v f="$(value freq_mhz preset800.txt)" 'BEGIN {printf "%.4gn", 20.1 + (n + 1) * 1e3 / f + 0.5}')
-loop_deck n16 1 0 0 "$band16" "$code16" "$vctrl16" 1u <<RUNS
-* first-edge run; each tran opens a new plot, so the later runs' times are kept as variables
-tran 25p $first_end
-rusage time
-wrdata first16.txt $loop_columns
-meas tran first_fb when v(fb)=$vth rise=1 from=20.1n
-let ref_delay = floor((first_fb - ${refbuf_ns}e-9 - ${late_ns}e-9) * 1e12 + 0.5) * 1e-12
-let tran_end = ref_delay + $tran_cycles / $fref + 2e-9
-let open_end = ref_delay + $tran_cycles / 2 / $fref + 3e-9
-print first_fb
-print ref_delay
-set tran_delay = "\$&ref_delay"
-set tran_stop = "\$&tran_end"
-set open_stop = "\$&open_end"
-
-* transistor run
-alter @vref[pulse] = [ 0 $vdd \$tran_delay 200p 200p 9.8n 20n ]
-tran 25p \$tran_stop
-rusage time
-wrdata tran16.txt $loop_columns
-
-* open run
-alter @vref[pulse] = [ 0 $vdd 1u 200p 200p 9.8n 20n ]
-alter @vdivrst[pwl] = [ 0 $vdd 1 $vdd ]
-tran 25p \$open_stop
-rusage time
-wrdata open16.txt $loop_columns
-RUNS
-simulate n16.sp
-awk '$1 == "Total" && $2 == "analysis" {printf "# n16 run %d: %.0f s of analysis\n", ++k, $6 - last; last = $6}' n16.log
-
-# the edge the deck placed its reference from, against the same edge read from its data
-fb16_ns=$(first_rise first16.txt 3 20.1e-9) || fail "no fb edge after div_rst in the first-edge run"
-echo "first_fb_n16_ns = $fb16_ns"
-placed_ns=$(awk '$1 == "first_fb" && $2 == "=" && $3 + 0 > 0 {t = $3 * 1e9; found = 1} END {if (found) print t; exit !found}' n16.log) \
-  || fail "the N = 16 deck printed no first fb edge"
-awk -v a="$fb16_ns" -v b="$placed_ns" 'BEGIN {d = a - b; exit !(d < 1e-5 && d > -1e-5)}' \
-  || fail "the N = 16 deck placed its reference from an fb edge at $placed_ns ns, not $fb16_ns ns"
-ref_delay=$(awk '$1 == "ref_delay" && $2 == "=" {t = $3 * 1e9} END {printf "%.6g", t}' n16.log)
-echo "ref_delay_n16_ns = $ref_delay"
-
+ref_delay=$(awk -v t="$fb16_ns" -v d="$refbuf_ns" -v l="$late_ns" 'BEGIN {printf "%.5gn", t - d - l}')
+tran_end=$(awk -v d="${ref_delay%n}" -v c="$tran_cycles" -v f="$fref" 'BEGIN {printf "%.4gn", d + c / f * 1e9 + 2}')
+loop_deck tran16 1 0 0 "$band16" "$code16" "$vctrl16" "$ref_delay" "$tran_end"
+simulate tran16.sp
 "$measure" lock tran16.txt --ref 'v(ref)' --fb 'v(fb)' --vco 'v(xpll.ck)' --n 16 --vth "$vth" \
   --phase-out tran16.phase > tran16.lock || fail "lock measurement of the transistor run failed"
 echo "# transistor run (every block transistors, started in lock): tran_*, power_*"
@@ -344,12 +303,21 @@ awk '{printf "# tran edge %d error_ps %.1f\n", NR - 1, $2 * 1e12}' tran16.phase
 "$measure" kick tran16.txt --sig 'v(xpll.vcp)' --phase tran16.phase --least 60e-12 | sed 's/^/tran_/' \
   || fail "the transistor run's detector kicks could not be measured"
 
+# Open run, N = 16: the same deck with the loop held open over the first five of the judged
+# cycles, for the ring's frequency at the preset. The reference stays off and div_rst stays high,
+# so neither the detector nor the pump moves vcp. Hold stays low, because the tie would drive vcp
+# to a ladder tap and off the preset. With the band plates held the ring's frequency moves by
+# under 60 ppm from the first half of the judged span to the second, so five cycles serve and the
+# run ends at the span's middle.
 first_ref=$(head -1 tran16.phase | awk '{print $1}')
 last_ref=$(tail -1 tran16.phase | awk '{print $1}')
 middle_ref=$(awk -v a="$first_ref" -v b="$last_ref" 'BEGIN {print (a + b) / 2}')
 quarter_ref=$(awk -v a="$first_ref" -v b="$middle_ref" 'BEGIN {print (a + b) / 2}')
-tail -1 open16.txt | awk -v t="$middle_ref" '{exit !($1 > t + 1e-9)}' \
-  || fail "the open run ends before the middle of the judged span"
+open_end=$(awk -v t="$middle_ref" 'BEGIN {printf "%.4gn", t * 1e9 + 2}')
+loop_deck open16 1 0 0 "$band16" "$code16" "$vctrl16" 1u "$open_end"
+grep -q '^Vdivrst div_rst 0 ' open16.sp || fail "the loop deck has no div_rst source to hold"
+sed -i 's/^Vdivrst div_rst 0 .*/Vdivrst div_rst 0 {vdd}/' open16.sp
+simulate open16.sp
 open_ppm() {
   "$measure" freq open16.txt --sig 'v(xpll.ck)' --vth "$vth" --from "$1" --to "$2" \
     | awk -v n=16 -v f="$fref" '$1 == "freq_mhz" {printf "%.1f\n", ($3 * 1e6 / (n * f) - 1) * 1e6; found = 1} END {exit !found}'

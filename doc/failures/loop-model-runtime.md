@@ -25,13 +25,11 @@ The benches were then run with `signoff sim` on the shared machine, against the 
 
 The machine was loaded differently from run to run (the unchanged pump deck took 13 to 34 s), so only the larger steps above are firm. The model's four figures and the loop bench's figures came out as in CI at every corner, except the step mismatch, which moved by 0.02 % of itself (6.63937 to 6.64075 % at tt) with the detector and divider delays. Most of the loop bench is left in its transistor run and its settling run, which keep their length and step for the reasons above.
 
-In the CI run of d46683a the loop bench took 1154, 1122 and 1216 CPU-seconds at tt, ss and ff: the settling run 300, 328 and 263, the first-edge run 67, 58 and 76, the transistor run 359, 325 and 424 and the open run 207, 187 and 208. Two cuts followed.
+In the CI run of d46683a the loop bench took 1154, 1122 and 1216 CPU-seconds at tt, ss and ff: the settling run 300, 328 and 263, the first-edge run 67, 58 and 76, the transistor run 359, 325 and 424 and the open run 207, 187 and 208.
 
 The settling run's duty detectors have their input tied low, so ref sees only the clock devices of their latch. Each detector now runs as its latch and mid-rail reference, taken from the netlist with the averaging input, the SR latch and the driver left out. Over the first 200 ns at tt this moved the ref edges by under 0.01 ps and the fb edges by under 0.004 ps against the whole detectors, while 10 fF in their place moved the ref edges by 27 ps. Run side by side at tt in plain ngspice with signoff's settings, the whole settling run took 203 CPU-seconds against 227.
 
-The first-edge, transistor and open runs at N = 16 now share one deck and run one after another in one ngspice process, so the circuit is read and expanded once instead of three times (6.7 s a load at tt, 4.4 s of it in subcircuit and parameter expansion). The deck finds the first fb edge with `meas`, sets the reference's delay from it with `alter`, rounded to the picosecond as before, and then holds the reference off and div_rst high for the open run. Each run starts from its own operating point. The transistor run's phase errors came out as those of the separate deck to 1e-4 ps.
-
-Figures of the loop bench on the schematic, from the CI run of d46683a and from `signoff sim signoff/labon.toml loop -j 3` with both cuts:
+Figures of the loop bench on the schematic, from the CI run of d46683a and from `signoff sim signoff/labon.toml loop -j 3` with the stand-in:
 
 | figure | tt, CI | tt, now | ss, CI | ss, now | ff, CI | ff, now |
 |---|---|---|---|---|---|---|
@@ -49,8 +47,11 @@ The transistor run's eleven phase errors, the presets, the pump codes and the st
 Tried and not kept:
 
 - Bypass in the settling run took 17 % off its CPU time over its first 200 ns at tt. Over the whole run at tt, with bypass and a first version of the detectors' stand-in together, the locked count went from 44 to 45 and the step mismatch from 0.99 to 1.43 %, where that stand-in alone gave 44 and 0.99 %.
+- The first-edge, transistor and open runs at N = 16 in one ngspice process, with the deck finding the first fb edge by `meas` and moving the reference by `alter`. The figures came out as in CI at every corner, but reading and setting up the deck costs only about 2.2 CPU-seconds a run at tt (4.7 s for a 1 ps run alone, 2.5 s more for each further 1 ps run in the same process), so it saved some 4 s a corner, well inside this machine's spread from run to run (side by side at tt, 405 CPU-seconds against 401 for the three separate decks).
 - The open run over four judged cycles instead of five, read from the CI run's open-run data: the offset moved by 6.3, 0.0 and 2.6 ppm at tt, ss and ff, but the model's replay then gave 30.09 % against 29.48 % at tt. Over three cycles ff moved by 21 ppm. A window that starts earlier reads lower still, because the ring's frequency creeps up from start-up: from 25 ns to the fourth judged edge it gave -502.5 ppm at tt.
 - Placing the transistor run's reference at its own first fb edge with `stop`, `alter` and `resume`, without the first-edge run. The reference source must start 0.53 ns before that edge (the reference buffer's 0.43 ns, half the 200 ps rise and the 100 ps lead), so the edge is known only after the reference should have started.
 - Fewer ring-sweep points. The presets need every band's vmid point and the window ends of the bands on either side of each target, 14, 12 and 16 of the 24 points at tt, ss and ff in CI, but the model's analysis refuses a band with fewer than two points, so at most 4 to 6 points could go (about 13 to 20 CPU-seconds), with the table's other bands resting on two points. This was not done.
 
 The settling run's fb edges follow its time grid, so any change to that deck moves them by several picoseconds, up to 21 ps at ff with the detectors' stand-in (see also the note on the two-run form). At ff the 28th edge sat at 499.3 ps in CI, 0.7 ps inside the 0.5 ns lock window, so the locked count at ff turns on noise of that size. A first version of the stand-in, with the SR latch's gate load kept as 1.5 fF on each latch output, put that edge at 500.7 ps and counted 36 locked cycles. The stand-in as kept put it at 497.0 ps and counted 37. Any later change to the settling deck must be checked at ff for this edge.
+
+Most of what is left is in the transistor, open and first-edge runs, which keep their step and length for the reasons above, and in the ring sweeps and the model's block decks, whose scripts the loop bench shares with the model bench.
