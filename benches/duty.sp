@@ -93,6 +93,9 @@ let code = 0*vector(2)
 let above = 0*vector(2)
 let first = 0*vector(2)
 let done = 0*vector(2)
+let held = 0*vector(2)
+let top = 0
+let bottom = 0
 let pass = 0
 let reads = 0
 let reads_max = 10
@@ -195,13 +198,14 @@ while pass < 3
   end
 
   * duty and mean at these codes; the secant's point needs only four periods
+  * The first rise after 2 ns comes by 3.25 ns, so the last one measured comes by 3.25 ns plus
+  * the periods. The run stops 150 ps past that, clear of the steps that ngspice fits to its end.
   let periods = 8
-  let tstop = 14e-9
   if pass = 1
     let periods = 4
-    let tstop = 9e-9
   end
   let last = periods + 1
+  let tstop = 3.4e-9 + periods*1.25e-9
   tran 20p $&tstop 0 20p
   let m = 0
   foreach out clk_i clk_q
@@ -280,6 +284,7 @@ while pass < 3
     let tread = steplen + 3e-9
     let tlast = reads_max*steplen + 4e-9
     let done = 0*vector(2)
+    let held = 0*vector(2)
     let reads = 0
     stop when time > $&tread
     tran 40p $&tlast 0 40p
@@ -335,6 +340,25 @@ while pass < 3
         alter vtq$&j dc = $&bit
         let j = j + 1
       end
+
+      * A finished output's drive is held at its peak while the other walks on, which spares
+      * the time points of its edges. Its own decisions are no longer read.
+      let top = dcm + da1
+      let bottom = dcm - da1
+      if done[0] = 1 & held[0] = 0
+        alter @vp1[sin] = [ $&top 0 800e6 0 0 0 ]
+        alter @vp3[sin] = [ 0 0 2.4e9 0 0 0 ]
+        alter @vn1[sin] = [ $&bottom 0 800e6 0 0 180 ]
+        alter @vn3[sin] = [ 0 0 2.4e9 0 0 180 ]
+        let held[0] = 1
+      end
+      if done[1] = 1 & held[1] = 0
+        alter @vqp1[sin] = [ $&top 0 800e6 0 0 -90 ]
+        alter @vqp3[sin] = [ 0 0 2.4e9 0 0 90 ]
+        alter @vqn1[sin] = [ $&bottom 0 800e6 0 0 90 ]
+        alter @vqn3[sin] = [ 0 0 2.4e9 0 0 -90 ]
+        let held[1] = 1
+      end
       let tread = tread + steplen
       delete all
       stop when time > $&tread
@@ -350,6 +374,16 @@ while pass < 3
     delete all
     destroy all
     setplot const
+
+    * full drive again for the trimmed run
+    alter @vp1[sin] = [ $&dcm $&da1 800e6 0 0 0 ]
+    alter @vp3[sin] = [ 0 $&da3 2.4e9 0 0 0 ]
+    alter @vn1[sin] = [ $&dcm $&da1 800e6 0 0 180 ]
+    alter @vn3[sin] = [ 0 $&da3 2.4e9 0 0 180 ]
+    alter @vqp1[sin] = [ $&dcm $&da1 800e6 0 0 -90 ]
+    alter @vqp3[sin] = [ 0 $&da3 2.4e9 0 0 90 ]
+    alter @vqn1[sin] = [ $&dcm $&da1 800e6 0 0 90 ]
+    alter @vqn3[sin] = [ 0 $&da3 2.4e9 0 0 -90 ]
   end
 
   if pass = 2
