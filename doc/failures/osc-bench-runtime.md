@@ -15,3 +15,13 @@ The old and new benches were run side by side on the same loaded machine (`signo
 | ff | 421 | 100 |
 
 With the band-bit fault planted, the new bench at tt still fails band_step at 31.7 % and passes band_overlap at 32.6 % (the old bench gives 31.7 and 32.5 %).
+
+Each of the 24 runs also went through gmin stepping for its operating point, 150 to 190 Newton iterations, on top of the `reset` that re-reads the netlist. The deck now carries a nodeset table, the operating point of band 0 at 0.45 V at tt as fractions of vdd, written into the deck by `benches/nodeset_table.sh` from the CI run's log, and saves only tap 0's swing. At tt and ss no run steps any more, while at ff bands 1 to 7 still do (leaving the plate nodes out of the table did not change that). Against the CI run of d46683a (`signoff sim`, schematic) the four figures came out the same at every corner, except overlap_min_pct at ss (66.3296 to 66.3286 %) and band_step_max_pct at ff (11.4152 to 11.4153 %). With the band-bit fault planted, band_step still fails at 31.47, 34.08 and 27.85 % at tt, ss and ff, as in CI. The gain is small:
+
+| corner | Newton iterations before | after |
+|---|---|---|
+| tt | 52943 | 49514 |
+| ss | 62170 | 58993 |
+| ff | 45088 | 44336 |
+
+We count iterations here because the same deck's CPU time moved by 10 to 20 % between runs on the shared machine, more than the cut. Device bypass took no time off (42.1 CPU-seconds at tt against 40.8 without it). Setting the band bits and vctrl with `alter` on their sources in place of `alterparam` and `reset` gave the same figures at tt, but each run then took longer than the one before, 80 CPU-seconds in all against 54. Most of the time is left in the transients themselves, 6 to 17 ns of ring at a 20 ps ceiling a run, which the figures need as they are.
