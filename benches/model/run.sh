@@ -75,58 +75,116 @@ SUBCKT
 
 # UP and DN current against vcp for every code; inside the control window the currents move by
 # about 1 %, so a 0.2 V grid interpolates them to 0.1 % (0.6 % at 0.45 V, where DN starts to bend)
+# One pump and bias serve both directions, UP on and then DN on at each code, because gmin stepping
+# on two biased pumps side by side took more than twice as long. The currents agree to 1e-10.
 pump_deck() {
   local control="" code bit
   for code in 0 1 2 3 4 5 6 7; do
     for bit in 0 1 2; do
-      if (( (code >> bit) & 1 )); then control+="alter vc$bit = \$vdv"$'\n'; else control+="alter vc$bit = 0"$'\n'; fi
+      if (( (code >> bit) & 1 )); then control+="alter vc$bit = $vdd"$'\n'; else control+="alter vc$bit = 0"$'\n'; fi
     done
-    control+="dc vclamp 0.3 1.5 0.2
-let up = -i(vprobeup)
-let down = i(vprobedn)
-wrdata pump$code.txt up down
+    control+="alter vup = $vdd
+alter vupb = 0
+alter vdn = 0
+alter vdnb = $vdd
+dc vclamp 0.3 1.5 0.2
+let up = -i(vprobe)
+wrdata pump${code}_up.txt up
+alter vup = 0
+alter vupb = $vdd
+alter vdn = $vdd
+alter vdnb = 0
+dc vclamp 0.3 1.5 0.2
+let down = i(vprobe)
+wrdata pump${code}_down.txt down
 "
   done
   cat > pump.sp <<DECK
 $(deck_head "labon model pump currents")
-* Plain Newton from the last point never converges on the two bias blocks, so every point
-* ended in gmin stepping after a hundred wasted iterations; start each in gmin stepping.
+* Plain Newton from the last point never converges on the bias block, so every point ended in
+* gmin stepping after a hundred wasted iterations; start each in gmin stepping.
 .options noopiter
 Vdd vdd 0 {vdd}
 Vclamp clamp 0 0.85
 Vc0 c0 0 0
 Vc1 c1 0 0
 Vc2 c2 0 0
+Vup up 0 0
+Vupb upb 0 0
+Vdn dn 0 0
+Vdnb dnb 0 0
 $(biased_pump)
-Vprobeup clamp vcpup 0
-Xup vdd 0 0 vdd c0 c1 c2 0 0 0 vdd 0 vcpup vdd biased_pump
-Vprobedn clamp vcpdn 0
-Xdn 0 vdd vdd 0 c0 c1 c2 0 0 0 vdd 0 vcpdn vdd biased_pump
+Vprobe clamp vcp 0
+Xcp up upb dn dnb c0 c1 c2 0 0 0 vdd 0 vcp vdd biased_pump
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-let vd = v(vdd)
-set vdv = "\$&vd"
 $control
 .endc
 .end
 DECK
 }
 
-# hold levels and the tie's resistance, then the filter's admittances
-filter_deck() {
-  local control="" levels="" band frequency level bit
+# both directions of a code side by side, as "vcp up down" under a header line
+pump_tables() {
+  local code
+  for code in 0 1 2 3 4 5 6 7; do
+    awk 'NR == FNR { if (FNR > 1) { v[FNR] = $1; up[FNR] = $2; points++ }; next }
+      FNR == 1 { print "vcp up down"; next }
+      { if (!(FNR in v) || v[FNR] != $1) exit 1; print v[FNR], up[FNR], $2; rows++ }
+      END { if (points != 7 || rows != 7) exit 1 }' pump${code}_up.txt pump${code}_down.txt > pump$code.txt \
+      || fail "pump.sp gave no matching UP and DN sweeps for code $code"
+  done
+}
+
+# hold levels at every hsel code, and the tie's resistance at vmid (level 4) from a 10 uA load
+# The hold pump has a deck of its own, because gmin stepping with the filter deck's ring and bias
+# beside it took about ten times as long.
+hold_deck() {
+  local control="" level bit
   for level in 0 1 2 3 4 5 6 7 8; do
     for bit in 0 1 2 3; do
-      if (( (level >> bit) & 1 )); then levels+="alter vhs$bit = \$vdv"$'\n'; else levels+="alter vhs$bit = 0"$'\n'; fi
+      if (( (level >> bit) & 1 )); then control+="alter vhs$bit = $vdd"$'\n'; else control+="alter vhs$bit = 0"$'\n'; fi
     done
-    levels+="op
+    control+="op
 let level = v(vcphold)
 echo \"hold_level $level \$&level\"
 "
+    if [ $level = 4 ]; then
+      control+="set free = \"\$&level\"
+alter itie dc = 10u
+op
+let tie = (\$free - v(vcphold)) / 10u
+echo \"hold_ohm \$&tie\"
+alter itie dc = 0
+"
+    fi
   done
+  cat > hold.sp <<DECK
+$(deck_head "labon model hold tie")
+* every operating point starts in gmin stepping, as in the pump deck
+.options noopiter
+Vdd vdd 0 {vdd}
+Vhs0 hs0 0 0
+Vhs1 hs1 0 0
+Vhs2 hs2 0 0
+Vhs3 hs3 0 0
+$(biased_pump)
+Xhold 0 vdd 0 vdd 0 0 0 vdd hs0 hs1 hs2 hs3 vcphold vdd biased_pump
+Xholdf vcphold vctrlhold 0 labon_lpf
+Itie vcphold 0 0
+.control
+set num_threads=1
+$control
+.endc
+.end
+DECK
+}
+
+# the filter's admittances
+filter_deck() {
+  local control="" band frequency
   for band in low:1k mid:10meg high:20meg; do
     frequency=${band#*:}; band=${band%:*}
     control+="ac lin 1 $frequency $frequency
@@ -150,24 +208,9 @@ echo \"filter h_${band}_im \$&him\"
 "
   done
   cat > filter.sp <<DECK
-$(deck_head "labon model hold tie and filter")
+$(deck_head "labon model filter")
 * every operating point starts in gmin stepping, as in the pump deck
 .options noopiter
-Vdd vdd 0 {vdd}
-Vhs0 hs0 0 0
-Vhs1 hs1 0 0
-Vhs2 hs2 0 0
-Vhs3 hs3 0 0
-$(biased_pump)
-
-* hold tie into the filter; two more ties at vmid, one loaded with 10 uA, give its resistance
-Xhold 0 vdd 0 vdd 0 0 0 vdd hs0 hs1 hs2 hs3 vcphold vdd biased_pump
-Xholdf vcphold vctrlhold 0 labon_lpf
-Xtie 0 vdd 0 vdd 0 0 0 vdd 0 0 vdd 0 vcptie vdd biased_pump
-Xtief vcptie vctrltie 0 labon_lpf
-Itie vcptie 0 10u
-Xfree 0 vdd 0 vdd 0 0 0 vdd 0 0 vdd 0 vcpfree vdd biased_pump
-Xfreef vcpfree vctrlfree 0 labon_lpf
 
 * filter with vctrl held at AC ground: input admittance and the current through R3
 Vsc vcpsc 0 dc 0.85 ac 1
@@ -175,6 +218,7 @@ Xlsc vcpsc vctrlsc 0 labon_lpf
 Vshort vctrlsc 0 dc 0.85
 
 * filter with the ring's vctrl input on it, for C3 as the loop sees it
+Vdd vdd 0 {vdd}
 Vop vcpop 0 dc 0.85 ac 1
 Xlop vcpop vctrlop 0 labon_lpf
 xrbias vdd ib_ring rb_cp rb_bufi rb_bufq rb_div rb_tap vdd 0 labon_bias
@@ -187,12 +231,6 @@ xring vctrlop 0 vdd 0 ib_ring op0 on0 op1 on1 op2 on2 op3 on3 vdd 0 0 labon_ring
 
 .control
 set num_threads=1
-op
-let vd = v(vdd)
-set vdv = "\$&vd"
-let tie = (v(vcpfree) - v(vcptie)) / 10u
-echo "hold_ohm \$&tie"
-$levels
 $control
 .endc
 .end
@@ -382,7 +420,8 @@ DECK
 }
 
 # block decks
-pump_deck; simulate pump.sp
+pump_deck; simulate pump.sp; pump_tables
+hold_deck; simulate hold.sp
 filter_deck; simulate filter.sp
 pfd_deck; simulate pfd.sp
 window_deck; simulate window.sp
@@ -411,9 +450,9 @@ write_params() {
     # UP stays high for lag + fb delay - ref delay + reset at the lag that just sets the flag
     echo "pfd_window_s $(awk -v l=$window_lag -v f=$fb_delay -v r=$ref_delay -v o=$reset 'BEGIN { printf "%.4g", l + f - r + o }')"
     echo "divider_delay_s $(value_of divider_delay_s divider.log)"
-    echo "hold_ohm $(value_of hold_ohm filter.log)"
+    echo "hold_ohm $(value_of hold_ohm hold.log)"
     echo "table hold level vcp_v"
-    awk '$1 == "hold_level" { print $2, $3 }' filter.log
+    awk '$1 == "hold_level" { print $2, $3 }' hold.log
     echo "end"
     echo "table divider_first n ck_periods"
     grep '^divider_first ' divider.log | awk '{ print $2, $3 }'

@@ -7,3 +7,5 @@ The bench now fits a line to the offsets over each interval between kicks, from 
 Most of the pattern was the straight line between the two output points either side of a crossing. Read as the root of a cubic through those four points, the jumps of 40 to 70 fs in the unkicked run's period every five cycles went away. What is left is the ring's slow drift (the period shortening by about 12 fs a cycle) and steps of up to 30 fs where the kick train's breakpoints cut the time step, which every run shares. On the kick runs of the CI run of 53ba425, lines from 1.5 cycles after a kick and up to five cycles long then gave every Gamma within 0.001 of lines from 2.5 cycles and up to ten cycles long, where the straight-line reading had moved Gamma by 0.034 rms at eight cycles and failed the tail's linearity at seven (2.087). The kicks now come five cycles apart, after 20 settling cycles instead of 30, and the kick deck took 201 CPU-seconds at tt, 223 at ss and 242 at ff in runs of the model bench outside CI (469 at tt in the CI run). The step stays at 100 a cycle.
 
 A trial at 64 steps a cycle with the cubic reading, on the ring with its band plates held, took the kick deck from 325 to 164 CPU-seconds at tt but read the tap kicks' doubling ratio as -36.7, so the bench printed no jitter figure. It was not kept.
+
+A second trial at 80 steps a cycle, on the CI deck of d46683a at tt, took 182 CPU-seconds in a scratch run and read the tail kicks' doubling ratio as 1.909, outside 1.94 to 2.06. It also moved the tap's gamma_dc from -0.063 to -0.084 and the tail's from -0.033 to -0.084, which took the jitter estimate from 14.21 to 18.27 ps, so the flicker part of the estimate depends on the grid, and the step stays at 100 a cycle.
