@@ -33,7 +33,7 @@ Run old and new alternately twice on the shared machine at tt, from the decks th
 | pump | 21.6, 17.0 | 10.3, 9.3 |
 | filter (new: hold and filter) | 16.7, 18.0 | 2.2, 2.4 |
 
-With `signoff sim signoff/labon.toml model` at each corner the rows came out as in the CI run of d46683a to the printed digit, and so did the per-N, per-band table and the jitter figures at tt. The close error moved from 1.47144 to 1.47143 ns at ff. The R2 fault still fails phase_margin (6.01 degrees at ss). The whole bench, old and new, run one after the other on the loaded machine (CPU-seconds):
+With `signoff sim signoff/labon.toml model` at each corner the rows came out as in the CI run of d46683a to the printed digit, and so did the per-N, per-band table and the jitter figures at tt. The close error moved from 1.47144 to 1.47143 ns at ff. The R2 fault still fails phase_margin (6.01 degrees at ss). The loop bench, which runs these decks for its own parameter file, printed every line as in that CI run at tt (746 CPU-seconds on the loaded machine, 1154 in CI). The whole bench, old and new, run one after the other on the loaded machine (CPU-seconds):
 
 | corner | old | new | the two ring sweeps, old and new |
 |---|---|---|---|
