@@ -53,6 +53,9 @@ Cpouthi pouthi 0 30f
 * Bypass skips the devices whose voltages stand still, such as the second prescaler once it is
 * off; it takes a sixth off the time and moves the first-edge figures by less than 1e-4 ck.
 .options method=trap bypass=1
+* The truncation error sets the step at every edge, so the ceiling only paces the flat stretches
+* between them. At 40 ps against 20 ps a run takes a third less time, and the first-edge figures
+* move by 0.004 ck and the ratios by 1e-3 at most.
 .control
 set num_threads=1
 compose m4s values 0 0 0 0 1
@@ -82,7 +85,7 @@ while k lt 5
   reset
 * up to the fourth fb edge after release, and at N = 16 past the supply window's 110 ns
   let tstop = 12n + 5*n*tclk
-  tran 20p $&tstop
+  tran 20p $&tstop 0 40p
   let th = v(half)[0]
 
 * ratio from two fb periods against 40 clock periods
@@ -169,7 +172,7 @@ while k lt 5
   alterparam lag = $&lagnow
   reset
   let tstop = 8n + (2*n+1)*tclk
-  tran 20p $&tstop
+  tran 20p $&tstop 0 40p
   let th = v(half)[0]
   let trst = -1
   let tfirst = -1
