@@ -33,7 +33,9 @@ Chold ib_hold 0 100p
 Vhold hold 0 pwl(0 1 {release} 1 {release+10e-12} 0)
 .model holdswitch sw vt=0.5 vh=0.1 ron=10 roff=1e15
 
-.options method=trap
+* Every point's operating point ends in gmin stepping, because plain Newton iteration from a cold
+* start does not converge on labon_bias, so noopiter skips the plain try (about 100 iterations).
+.options method=trap noopiter
 .ic v(op0)={vsup-0.35} v(on0)={vsup-0.6}
 
 * The die calibrates once, at whatever temperature and supply it starts in, and must then hold
