@@ -69,8 +69,8 @@ xr2a r2 r2m vss sky130_fd_pr__res_high_po w=1 l=12
 xr2b r2m vss vss sky130_fd_pr__res_high_po w=1 l=12
 
 * Plain trap leaves the probe currents alternating from point to point, so xmu damps it.
-* Every operating point and sweep point here ends in gmin stepping, because plain Newton
-* iteration does not converge on the four labon_bias blocks, so noopiter skips the plain try.
+* Every operating point here ends in gmin stepping, because plain Newton iteration does not
+* converge on the four labon_bias blocks, so noopiter skips the plain try.
 * KLU takes about a third off the run time against the default solver.
 .options method=trap xmu=0.4 noopiter klu
 .control
@@ -80,10 +80,9 @@ set num_threads=1
 let vmidn = 0
 let jmid = 0
 let fmid = 0
-let p = 0
-let first = 0
-let last = 0
 let code = 0
+let level_time = 2e-6
+let edge = 10e-9
 
 * code 3 at vmid, hold at vlo
 op
@@ -122,59 +121,6 @@ echo power_mw = $&pwr
 alter vhold = $vdv
 alter vhsel2 = $vdv
 alter vhsel3 = 0
-
-* every code: UP/DN mismatch over 0.45 to 1.25 V, and the current at vmid read off the same sweep
-* Each sweep steps c0 around vclamp, so that one sweep covers two codes and four sweeps do
-* the work of eight. vmid is read by straight-line interpolation between the two sweep points
-* around it, as meas does.
-let vmidn = $vmidv
-let jmid = floor((vmidn - 0.45)/0.2)
-if jmid > 3
-  let jmid = 3
-end
-if jmid < 0
-  let jmid = 0
-end
-let fmid = (vmidn - 0.45 - 0.2*jmid)/0.2
-set worstv = 0
-set worstcode = 0
-foreach pair 0 1 2 3
-  let p = $pair
-  let lev1 = (p - 2*floor(p/2))*$vdv
-  let lev2 = floor(p/2)*$vdv
-  alter vc1 = $&lev1
-  alter vc2 = $&lev2
-  dc vclamp 0.45 1.25 0.2 vc0 0 $vdv $vdv
-  let upall = -i(vprobeup)
-  let dnall = i(vprobedn)
-  * the code split below takes five points a code
-  if length(upall) ne 10
-    echo "cp: the code pair sweep gave the wrong number of points"
-    quit 1
-  end
-  foreach bit 0 1
-    let first = 5*$bit
-    let last = first + 4
-    let code = 2*p + $bit
-    let upsweep = upall[first,last]
-    let dnsweep = dnall[first,last]
-    let upmidua = (upsweep[jmid] + (upsweep[jmid+1] - upsweep[jmid])*fmid)*1e6
-    let dnmidua = (dnsweep[jmid] + (dnsweep[jmid+1] - dnsweep[jmid])*fmid)*1e6
-    let ratio = upmidua/$icp3v
-    echo icp_up_ua_c$&code = $&upmidua
-    echo icp_dn_ua_c$&code = $&dnmidua
-    echo icp_ratio_c$&code = $&ratio
-    let mismatch = abs(upsweep - dnsweep)/((upsweep + dnsweep)/2)*100
-    let worstk = vecmax(mismatch)
-    echo mismatch_pct_c$&code = $&worstk
-    if worstk > $worstv
-      set worstv = "$&worstk"
-      set worstcode = "$&code"
-    end
-  end
-end
-echo mismatch_pct = $worstv
-echo mismatch_worst_code = $worstcode
 
 * filter capacitance at 10 kHz
 ac lin 1 10k 10k
@@ -232,6 +178,126 @@ let step = (vafter - vbefore)*1e3
 let chargeerror = (step*1e-3*$cfiltv*1e-12/($icp3v*1e-6*10e-9) - 1)*100
 echo step_mv = $&step
 echo charge_err_pct = $&chargeerror
+
+* every code: UP/DN mismatch over 0.45 to 1.25 V, and the current at vmid, on 40 levels of one transient
+* Under the HSPICE compatibility mode that sign-off uses, every point of a DC sweep starts cold
+* and goes through gmin stepping, 300 to 450 Newton iterations of the whole deck. A transient
+* carries each level on from the one before for about 140. Each level holds 2 us, and the step
+* grows to 1 us once the pumps have settled. A level whose current still moves by 0.02 % over
+* its last microsecond gives no figure. en is held high, and the DC values are set to the first
+* level, because the compatibility mode takes the operating point from them and not from the
+* waveforms at time zero. vmid is read by straight-line interpolation between the two levels
+* around it, as meas does.
+let clamp_pwl = vector(160)*0
+let c0_pwl = vector(160)*0
+let c1_pwl = vector(160)*0
+let c2_pwl = vector(160)*0
+let clamp_pwl[1] = 0.45
+let level = 1
+while level < 40
+  let code = floor(level/5)
+  let n = 4*level - 2
+  let t_now = level*level_time
+  let clamp_pwl[n] = t_now
+  let clamp_pwl[n+1] = clamp_pwl[n-1]
+  let clamp_pwl[n+2] = t_now + edge
+  let clamp_pwl[n+3] = 0.45 + 0.2*(level - 5*code)
+  let c0_pwl[n] = t_now
+  let c0_pwl[n+1] = c0_pwl[n-1]
+  let c0_pwl[n+2] = t_now + edge
+  let c0_pwl[n+3] = (code - 2*floor(code/2))*$vdv
+  let c1_pwl[n] = t_now
+  let c1_pwl[n+1] = c1_pwl[n-1]
+  let c1_pwl[n+2] = t_now + edge
+  let c1_pwl[n+3] = (floor(code/2) - 2*floor(code/4))*$vdv
+  let c2_pwl[n] = t_now
+  let c2_pwl[n+1] = c2_pwl[n-1]
+  let c2_pwl[n+2] = t_now + edge
+  let c2_pwl[n+3] = floor(code/4)*$vdv
+  let level = level + 1
+end
+let run_end = 40*level_time
+let clamp_pwl[158] = run_end
+let clamp_pwl[159] = clamp_pwl[157]
+let c0_pwl[158] = run_end
+let c0_pwl[159] = c0_pwl[157]
+let c1_pwl[158] = run_end
+let c1_pwl[159] = c1_pwl[157]
+let c2_pwl[158] = run_end
+let c2_pwl[159] = c2_pwl[157]
+alter @vclamp[pwl] = clamp_pwl
+alter @vc0[pwl] = c0_pwl
+alter @vc1[pwl] = c1_pwl
+alter @vc2[pwl] = c2_pwl
+alter @ven[pulse] = [ $vdv $vdv 20n 200p 200p 1 2 ]
+alter vclamp = 0.45
+alter vc0 = 0
+alter vc1 = 0
+alter vc2 = 0
+tran 10n $&run_end 0 1u
+let upall = -i(vprobeup)
+let dnall = i(vprobedn)
+
+let vmidn = $vmidv
+let jmid = floor((vmidn - 0.45)/0.2)
+if jmid > 3
+  let jmid = 3
+end
+if jmid < 0
+  let jmid = 0
+end
+let fmid = (vmidn - 0.45 - 0.2*jmid)/0.2
+set worstv = 0
+set worstcode = 0
+let moving = 0
+let upsweep = vector(5)
+let dnsweep = vector(5)
+let k = 0
+while k < 8
+  let j = 0
+  while j < 5
+    let t_read = (5*k + j + 1)*level_time - 2*edge
+    let t_early = t_read - 1e-6
+    let up_read = 0
+    let dn_read = 0
+    let up_early = 0
+    let dn_early = 0
+    meas tran up_read find upall at=$&t_read
+    meas tran dn_read find dnall at=$&t_read
+    meas tran up_early find upall at=$&t_early
+    meas tran dn_early find dnall at=$&t_early
+    let moved = max(abs(up_read/up_early - 1), abs(dn_read/dn_early - 1))
+    if moved > 2e-4
+      let moving = moving + 1
+      echo "cp: code $&k level $&j moved by $&moved over its last microsecond"
+    end
+    let upsweep[j] = up_read
+    let dnsweep[j] = dn_read
+    let j = j + 1
+  end
+  let upmidua = (upsweep[jmid] + (upsweep[jmid+1] - upsweep[jmid])*fmid)*1e6
+  let dnmidua = (dnsweep[jmid] + (dnsweep[jmid+1] - dnsweep[jmid])*fmid)*1e6
+  let ratio = upmidua/$icp3v
+  let mismatch = abs(upsweep - dnsweep)/((upsweep + dnsweep)/2)*100
+  let worstk = vecmax(mismatch)
+  if moving < 1
+    echo icp_up_ua_c$&k = $&upmidua
+    echo icp_dn_ua_c$&k = $&dnmidua
+    echo icp_ratio_c$&k = $&ratio
+    echo mismatch_pct_c$&k = $&worstk
+  end
+  if worstk > $worstv
+    set worstv = "$&worstk"
+    set worstcode = "$&k"
+  end
+  let k = k + 1
+end
+if moving < 1
+  echo mismatch_pct = $worstv
+  echo mismatch_worst_code = $worstcode
+else
+  echo "cp: $&moving code currents still moving at the end of their level, no code figures"
+end
 
 * CPU and wall seconds of this run, from ps; the shell that runs the backquotes is a child of ngspice
 echo cpu_s = `cut -d ' ' -f 4 /proc/self/stat | xargs -r ps -o ppid= -p | xargs -r ps -o cputimes= -p`
