@@ -182,23 +182,6 @@ fb14_ns=$(awk -v f="$f14_hz" 'BEGIN {printf "%.6g", 20.05 + 14 / f * 1e9}')
 echo "first_fb_n14_ns = $fb14_ns"
 ref_delay=$(awk -v t="$fb14_ns" -v s="$step_ns" 'BEGIN {printf "%.5gn", t + s}')
 settle_end=$(awk -v d="${ref_delay%n}" -v c="$settle_cycles" -v f="$fref" 'BEGIN {printf "%.4gn", d + c / f * 1e9 + 1}')
-
-# The duty detectors load ref through their latch's clock devices only. Their input is tied low
-# in this run, so the average ahead of the latch sits at ground, and each detector runs as its
-# latch and mid-rail reference, taken from the netlist with the average, the SR latch and the
-# driver left out. Over the first 200 ns at tt the ref edges moved by under 0.01 ps against the
-# whole detectors, and the run takes about a tenth less CPU time.
-awk '/^\.subckt labon_dutydet / {print ".subckt labon_dutydet_clock clk in dhi vdd vss"; keep = 1; next}
-  keep && /^\.ends/ {print ".ends labon_dutydet_clock"; keep = 0}
-  keep && $1 ~ /^X(r1|c1|r2|c2|na[1-4]|nb[1-4]|no|po)$/ {next}
-  keep && $1 ~ /^Cw_(m1|q|qb|na|nb|dhi)$/ {next}
-  keep {sub(/^Cw_avg avg /, "Cw_avg in "); sub(/^Xm1 x1 avg /, "Xm1 x1 in "); print}' "$netlist" > dutydet_clock.sp
-for device in Xmt Xm1 Xm2 Xp1 Xp2 Xp3 Xp4; do
-  grep -q "^$device " dutydet_clock.sp || fail "labon_dutydet in the netlist has no $device, so its clock load cannot be taken"
-done
-awk '!/^\.subckt/ && / (avg|m1|q|qb|na|nb|dhi) / {bad = 1} END {exit bad}' dutydet_clock.sp \
-  || fail "labon_dutydet's clock load still names a node it leaves out"
-
 cat > settle14.sp <<DECK
 $(deck_head "labon loop settling run, behavioural ring and divider")
 $(loop_sources "$code14" "$ref_delay")
@@ -209,9 +192,8 @@ xpfd ref fb up upb dn dnb win_up win_dn vdd 0 labon_pfd
 xcp up upb dn dnb icp0 icp1 icp2 hold hsel0 hsel1 hsel2 hsel3 ib_cp vcp vdd 0 labon_cp
 xlpf vcp vctrl 0 labon_lpf
 xbias en ib_ring ib_cp ib_bufi ib_bufq ib_div ib_tap vdd 0 labon_bias
-$(cat dutydet_clock.sp)
-xdeti ref 0 dhi_i vdd 0 labon_dutydet_clock
-xdetq ref 0 dhi_q vdd 0 labon_dutydet_clock
+xdeti ref 0 dhi_i vdd 0 labon_dutydet
+xdetq ref 0 dhi_q vdd 0 labon_dutydet
 Rring ib_ring 0 20k
 Rbufi ib_bufi 0 20k
 Rbufq ib_bufq 0 20k

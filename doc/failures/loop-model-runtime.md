@@ -27,31 +27,15 @@ The machine was loaded differently from run to run (the unchanged pump deck took
 
 In the CI run of d46683a the loop bench took 1154, 1122 and 1216 CPU-seconds at tt, ss and ff: the settling run 300, 328 and 263, the first-edge run 67, 58 and 76, the transistor run 359, 325 and 424 and the open run 207, 187 and 208.
 
-The settling run's duty detectors have their input tied low, so ref sees only the clock devices of their latch. Each detector now runs as its latch and mid-rail reference, taken from the netlist with the averaging input, the SR latch and the driver left out. Over the first 200 ns at tt this moved the ref edges by under 0.01 ps and the fb edges by under 0.004 ps against the whole detectors, while 10 fF in their place moved the ref edges by 27 ps. Run side by side at tt in plain ngspice with signoff's settings, the whole settling run took 203 CPU-seconds against 227.
-
-Figures of the loop bench on the schematic, from the CI run of d46683a and from `signoff sim signoff/labon.toml loop -j 3` with the stand-in:
-
-| figure | tt, CI | tt, now | ss, CI | ss, now | ff, CI | ff, now |
-|---|---|---|---|---|---|---|
-| locked_cycles | 44 | 44 | 57 | 57 | 37 | 37 |
-| step_mismatch_pct | 0.99463 | 0.994758 | 2.18702 | 2.18709 | 1.43953 | 1.30853 |
-| spur_dbc | -59.9227 | -59.816 | -65.186 | -65.186 | -56.7767 | -57.072 |
-| tran_locked_cycles | 10 | 10 | 10 | 10 | 10 | 10 |
-| tran_kick_agree_share | 1 | 1 | 1 | 1 | 1 | 1 |
-| preset_offset_ppm | -481.2 | -481.2 | -102.5 | -102.5 | -1488.8 | -1488.8 |
-| tran_mismatch_pct | 29.483 | 29.483 | 36.7644 | 36.7644 | 29.9834 | 29.9834 |
-| power_mw | 6.89507 | 6.89507 | | | | |
-
-The transistor run's eleven phase errors, the presets, the pump codes and the step came out as in CI to the printed digit at every corner. No static phase figure is printed at any corner, as in CI.
-
 Tried and not kept:
 
+- The settling run's duty detectors as their latch and mid-rail reference alone, cut out of the netlist with the averaging input, the SR latch and the driver left out (their input is tied low in this run, so ref sees only the latch's clock devices). Over the first 200 ns at tt the ref edges moved by under 0.01 ps against the whole detectors, where 10 fF in their place moved them by 27 ps, and side by side at tt the whole run took 203 CPU-seconds against 227. With `signoff sim` at tt, ss and ff the largest moves from CI were the step mismatch at ff (1.44 to 1.31 %) and the spur at ff (-56.8 to -57.1 dBc). It saves about 1.2 CPU-minutes a CI run for an edit of the netlist inside the bench, so it was left out.
 - Bypass in the settling run took 17 % off its CPU time over its first 200 ns at tt. Over the whole run at tt, with bypass and a first version of the detectors' stand-in together, the locked count went from 44 to 45 and the step mismatch from 0.99 to 1.43 %, where that stand-in alone gave 44 and 0.99 %.
 - The first-edge, transistor and open runs at N = 16 in one ngspice process, with the deck finding the first fb edge by `meas` and moving the reference by `alter`. The figures came out as in CI at every corner, but reading and setting up the deck costs only about 2.2 CPU-seconds a run at tt (4.7 s for a 1 ps run alone, 2.5 s more for each further 1 ps run in the same process), so it saved some 4 s a corner, well inside this machine's spread from run to run (side by side at tt, 405 CPU-seconds against 401 for the three separate decks).
 - The open run over four judged cycles instead of five, read from the CI run's open-run data: the offset moved by 6.3, 0.0 and 2.6 ppm at tt, ss and ff, but the model's replay then gave 30.09 % against 29.48 % at tt. Over three cycles ff moved by 21 ppm. A window that starts earlier reads lower still, because the ring's frequency creeps up from start-up: from 25 ns to the fourth judged edge it gave -502.5 ppm at tt.
 - Placing the transistor run's reference at its own first fb edge with `stop`, `alter` and `resume`, without the first-edge run. The reference source must start 0.53 ns before that edge (the reference buffer's 0.43 ns, half the 200 ps rise and the 100 ps lead), so the edge is known only after the reference should have started.
 - Fewer ring-sweep points. The presets need every band's vmid point and the window ends of the bands on either side of each target, 14, 12 and 16 of the 24 points at tt, ss and ff in CI, but the model's analysis refuses a band with fewer than two points, so at most 4 to 6 points could go (about 13 to 20 CPU-seconds), with the table's other bands resting on two points. This was not done.
 
-The settling run's fb edges follow its time grid, so any change to that deck moves them by several picoseconds, up to 21 ps at ff with the detectors' stand-in (see also the note on the two-run form). At ff the 28th edge sat at 499.3 ps in CI, 0.7 ps inside the 0.5 ns lock window, so the locked count at ff turns on noise of that size. A first version of the stand-in, with the SR latch's gate load kept as 1.5 fF on each latch output, put that edge at 500.7 ps and counted 36 locked cycles. The stand-in as kept put it at 497.0 ps and counted 37. Any later change to the settling deck must be checked at ff for this edge.
+The settling run's fb edges follow its time grid, so any change to that deck moves them by several picoseconds, up to 21 ps at ff with the detectors' stand-in above (see also the note on the two-run form). At ff the 28th edge sat at 499.3 ps in CI, 0.7 ps inside the 0.5 ns lock window, so the locked count at ff turns on noise of that size. A first version of the stand-in, with the SR latch's gate load kept as 1.5 fF on each latch output, put that edge at 500.7 ps and counted 36 locked cycles. The second version put it at 497.0 ps and counted 37. Any later change to the settling deck must be checked at ff for this edge.
 
 Most of what is left is in the transistor, open and first-edge runs, which keep their step and length for the reasons above, and in the ring sweeps and the model's block decks, whose scripts the loop bench shares with the model bench.
