@@ -496,7 +496,10 @@ The plan revised after it was read once more against the measured design (findin
      - CI past its budget.
      - The estimate's transients run at tt in CI and at ss and ff by ``make jitter-corners``;
        I and Q are trimmed in one deck a sample.
-     - CI's printed CPU time, bench by bench (``ci_budget`` in ``signoff/pending`` while it is
-       over). The duty bench's walk, the jitter decks' ramps and closer kicks, KLU on the loop
-       decks and a five-cycle open run took it from 277.4 to 210.3 and 227.5 CPU-minutes in two
-       CI runs whose benches ran 10 to 30 % apart in speed; still over.
+     - CI's printed CPU time, bench by bench. The duty bench's walk, the jitter decks' ramps and
+       closer kicks, KLU on the loop decks and a five-cycle open run took it from 277.4 to 223.4
+       CPU-minutes; nodeset tables and bypass in the quad bench, the model's pump and hold decks
+       on one pump each, the divider at 40 ps, the pump bench's sweeps as levels of one
+       transient, and four benches at a time in place of eight took the CI run of fb4e69d to
+       149.1 CPU-minutes and 46.6 minutes of wall time, with the ripple run, the flow and the
+       extraction still to come.

@@ -23,7 +23,7 @@ ref_in --[refbuf]-- ref --+---------------------------+
 ## Results
 
 Every figure below comes from `signoff run signoff/labon.toml` as CI ran it on a clean clone of
-commit 06305c7 (the run times below), on the schematics with estimated wire loads. Nothing is
+commit fb4e69d (the run times below), on the schematics with estimated wire loads. Nothing is
 drawn yet, so no figure is from an extracted layout. The source column says whether a figure
 comes from the transistor schematic or from the C++ loop model, whose parameters the model bench
 measures on the schematic blocks at the same corner.
@@ -243,35 +243,34 @@ estimate), `make jitter-plot`, `make loop-behav` and `make plots`.
 
 ### Run times
 
-On this project's 8-core machine, `.ci/run` on a clean clone of 06305c7 with an empty HOME took
-2677 s of wall time (44.6 minutes) and 227.5 CPU-minutes, as it prints at its end. That is past
-the 200 CPU-minutes CI must stay within, so `ci_budget` stands in `signoff/pending`. The run
-before it, on bc2d1e3 with the open run still over all ten cycles, took 210.3 CPU-minutes and
-2360 s; this one did less work but every bench ran 10 to 30 % slower, the unchanged divider
-deck included (7.8 and 9.1 minutes), so a CI run's CPU time on this machine moves by that much
-from run to run (a clone of d46683a, whose changes are text only, took 223.4 CPU-minutes and
-2584 s). `make test` ends with the table below (`benches/run_times.sh`), which adds up
-each run folder's wall time; every run is one single-threaded process, eight at a time on eight
-cores, so a run's wall time is its CPU time plus what the others took from it. Most deck
-benches also print their own `cpu_s` or `elapsed_s`, and the loop and model benches print the
-CPU seconds of each deck.
+On this project's 8-core machine, `.ci/run` on a clean clone of fb4e69d with an empty HOME took
+2796 s of wall time (46.6 minutes) and 149.1 CPU-minutes, as it prints at its end, within the 200
+CPU-minutes CI must stay within. It runs at most four benches at a time. Eight single-threaded
+ngspice runs at once each took about 1.35 times the CPU time of four at once on this machine,
+so the clone of d46683a, run eight at a time before the latest cuts, took 223.4 CPU-minutes and
+2584 s (failure note on the CI budget). On a 2-core machine of the same speed the run would take
+about 75 minutes. `make test` ends with the table below (`benches/run_times.sh`), which adds up
+each run folder's wall time; every run is one single-threaded process, four at a time, so a
+run's wall time is close to its CPU time. Most deck benches also print their own `cpu_s` or
+`elapsed_s`, and the loop and model benches print the CPU seconds of each deck. `make test` on
+its own uses every core unless it is given `JOBS=N`.
 
 | bench | runs | minutes |
 |---|---|---|
-| loop (sweeps, model blocks, settling run, transistor run, open run) | 3 | 61.2 |
-| duty (I and Q trim walks, 10 samples a corner) | 30 | 47.9 |
-| model (the jitter estimate's decks at tt), and the R2 fault | 6 | 41.2 |
-| quad (10 samples a corner) | 30 | 23.3 |
-| osc, and the two band-bit faults | 9 | 12.1 |
-| drift | 3 | 11.7 |
-| div, cp, bias, pfd, det, buf, refbuf | 49 | 35.0 |
-| logic, and the search-direction fault | 2 | 2.5 |
+| loop (sweeps, model blocks, settling run, transistor run, open run) | 3 | 40.9 |
+| duty (I and Q trim walks, 10 samples a corner) | 30 | 29.2 |
+| model (the jitter estimate's decks at tt), and the R2 fault | 6 | 34.4 |
+| quad (10 samples a corner) | 30 | 8.9 |
+| osc, and the two band-bit faults | 9 | 14.0 |
+| drift | 3 | 9.0 |
+| div, cp, bias, pfd, det, buf, refbuf | 49 | 22.8 |
+| logic, and the search-direction fault | 2 | 2.1 |
 
-Against the CI run of 53ba425 (277.4 CPU-minutes), the duty bench walks each output from a
-predicted code in two to four detector reads instead of six, the jitter estimate's edge decks
-find their switching points on slow ramps instead of DC sweeps and its kicks come five cycles
-apart, the loop decks run on KLU, and the open run covers five cycles. The quad bench settles
-6 ns more after each band change, for the held band plates.
+Against the CI run of d46683a, the quad bench starts from a nodeset table written by
+`benches/nodeset_table.sh` and runs with device bypass, the model bench measures its pump on one
+biased pump and its hold levels away from the filter's ring, the divider bench runs at a 40 ps
+ceiling, the pump bench reads its code sweeps off the levels of one transient instead of DC
+sweeps, and the duty bench holds a finished output's drive while the other walks on.
 
 ## Repository
 
