@@ -1,8 +1,9 @@
 # Labon: build, the transistor loop at typical, and the sign-off run
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 
-.PHONY: all meas meas-test model model-test loop loop-behav logic logic-test drive-fit-test logic-tables icp-table jitter-check jitter-corners jitter-plot ring-noise-test plots times test clean
+.PHONY: all layout meas meas-test model model-test loop loop-behav logic logic-test drive-fit-test logic-tables icp-table jitter-check jitter-corners jitter-plot ring-noise-test plots times test clean
 
 all: meas model
 
@@ -11,6 +12,10 @@ meas:
 
 meas-test:
 	$(MAKE) -C meas test
+
+# drawn blocks (build/layout/NAME.gds)
+layout:
+	$(PYTHON_EXE) layout/labon_ring.py build/layout/labon_ring.gds
 
 # the loop model, with labon_ctrl Verilated from rtl/
 model:
@@ -89,7 +94,7 @@ times:
 	bash benches/run_times.sh build/signoff/labon
 
 # every test: the measurement and model tests, then sign-off on each configuration
-test: meas meas-test model model-test drive-fit-test ring-noise-test
+test: layout meas meas-test model model-test drive-fit-test ring-noise-test
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
