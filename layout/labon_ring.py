@@ -201,20 +201,24 @@ def tap_row(cell, x1, x2, y, ntap):
 
 
 class Trunks:
-    """Vertical met3 lines, one a net, at a fixed pitch from a start x."""
+    """Vertical met3 lines, one a net, at a fixed pitch from a start x (met2 under a capacitor)."""
 
-    def __init__(self, cell, x_start, step, nets, y1, y2):
-        self.cell = cell
+    def __init__(self, cell, x_start, step, nets, y1, y2, layer="met3"):
+        self.cell, self.layer = cell, layer
         self.x = {net: x_start + step * k for k, net in enumerate(nets)}
+        width = TRUNK if layer == "met3" else 0.28
         for net, x in self.x.items():
-            box(cell, "met3", x - TRUNK / 2, y1, x + TRUNK / 2, y2)
+            box(cell, layer, x - width / 2, y1, x + width / 2, y2)
         self.y1, self.y2 = y1, y2
 
     def land(self, net, x_from, y):
-        # met1 from x_from to the trunk, then up to met3
+        # met1 from x_from to the trunk, then up to the trunk's layer
         x = self.x[net]
         box(self.cell, "met1", x_from, y - STRIP / 2, x + (0.16 if x > x_from else -0.16), y + STRIP / 2)
-        stack13(self.cell, x, y)
+        if self.layer == "met3":
+            stack13(self.cell, x, y)
+        else:
+            via12(self.cell, x, y)
 
     def land_met2(self, net, x_from, y):
         # for a contact that must cross other met1: up at x_from, met2 across
@@ -405,6 +409,10 @@ def draw_bank():
     return cell, left, right
 
 
+RINGS = ["vss", "vdd", "nbias", "vctrl", "b0", "b1", "b2"]
+HALF = 42.0
+
+
 def draw_tile(stage, stage_trunks, bank, bank_trunks):
     """One stage with the band banks of its two outputs on its right, op below on."""
     cell = layout.create_cell("labon_ring_tile")
@@ -438,18 +446,36 @@ def draw_tile(stage, stage_trunks, bank, bank_trunks):
     for net, bottom in (("outp", -2.6), ("outn", -2.6)):
         x = stage_right.x[net]
         box(cell, "met3", x - TRUNK / 2, bottom, x + TRUNK / 2, 0)
-    return cell, body
+
+    # supply, bias and band lines up to their rings round the ring
+    shift = db.DVector(-HALF - body.left, HALF - body.bottom)
+    ring_y = {net: body.top + 1.5 + 2.0 * k for k, net in enumerate(RINGS)}
+    reach = {net: ring_y[net] + shift.y for net in RINGS}
+    bank_devices_top = bank_right.y2
+    feeds = [(stage_left.x["vctrl"], "vctrl", stage_left.y2), (stage_left.x["nbias"], "nbias", stage_left.y2),
+             (stage_right.x["vss"], "vss", stage_right.y2), (stage_right.x["vdd"], "vdd", stage_right.y2)]
+    for net in ("b0", "b1", "b2"):
+        feeds.append((bank_x + bank_left.x[net], net, bank_gap))
+    for net in ("vss", "vdd"):
+        x = bank_x + bank_right.x[net]
+        box(cell, "met3", x - TRUNK / 2, bank_devices_top, x + TRUNK / 2, bank_gap)
+        feeds.append((x, net, bank_gap + bank_devices_top))
+    for x, net, start in feeds:
+        box(cell, "met3", x - TRUNK / 2, start - 0.2, x + TRUNK / 2, ring_y[net] + 0.2)
+        via34(cell, x, ring_y[net])
+    for net, y in ring_y.items():
+        box(cell, "met4", -reach[net] - 0.5 - shift.x, y - 0.5, reach[net] + 0.5 - shift.x, y + 0.5)
+    return cell, body, ring_y, shift
 
 
-def draw_ring(tile, body, stage_trunks):
+def draw_ring(tile, body, ring_y, shift, stage_trunks):
     """Four tiles turned 90 degrees each round a square centre that holds the bias filter.
 
     Every link is the same drawing turned with its tiles, so all four have the same length and
     neighbours. Only the link into stage 0 lands its wires on the other input trunk."""
     top = layout.create_cell("labon_ring")
     stage_left, stage_right = stage_trunks
-    half = 33.0
-    shift = db.DVector(-half - body.left, half - body.bottom)
+    half = HALF
 
     def place(x, y):
         return (x + shift.x, y + shift.y)
@@ -488,8 +514,149 @@ def draw_ring(tile, body, stage_trunks):
         for j in range(3):
             Capacitor(top, unit, corner + i * (unit + space), corner + j * (unit + space), top_plate=False)
     box(top, "met3", corner - 0.2, corner - 0.2, corner + span + 0.2, corner + span + 0.2)
-    box(top, "met4", corner + 0.195, corner + 0.195, corner + span - 0.195, corner + span - 0.195)
+    # The sheet runs on past the plate on the left, where nbias comes up to it.
+    box(top, "met4", corner - 2.6, corner + 0.195, corner + span - 0.195, corner + span - 0.195)
+    outer = {net: y + shift.y for net, y in ring_y.items()}
+    edge = max(outer.values()) + 1.5
+    x_sheet, y_nbias = corner - 2.0, 23.0
+    via34(top, x_sheet, y_nbias)
+    box(top, "met3", -outer["nbias"] - 0.2, y_nbias - 0.2, x_sheet + 0.2, y_nbias + 0.2)
+    via34(top, -outer["nbias"], y_nbias)
+
+    # filter resistor in four equal quarters, one on each side, in series round the corners
+    rows, pitch = 9, 0.83
+    inner = corner + span + 2.3
+    quarter, heads, length = draw_quarter(rows, 1600 / 36, pitch, inner)
+    (x_start, y_start), (x_end, y_end) = heads
+    for k in range(4):
+        turn = db.DCplxTrans(1, -90 * k, False, 0, 0)
+        top.insert(db.DCellInstArray(quarter.cell_index(), turn))
+    corner_link = layout.create_cell("labon_ring_rcorner")
+    next_start = db.DCplxTrans(1, -90, False, 0, 0) * db.DPoint(x_start, y_start)
+    box(corner_link, "met1", x_end, y_end - 0.145, next_start.x + 0.145, y_end + 0.145)
+    box(corner_link, "met1", next_start.x - 0.145, next_start.y, next_start.x + 0.145, y_end + 0.145)
+    for k in range(3):
+        top.insert(db.DCellInstArray(corner_link.cell_index(), db.DCplxTrans(1, -90 * k, False, 0, 0)))
+
+    # quarter 0 starts at ib, quarter 3 ends at nbias
+    last_end = db.DCplxTrans(1, -270, False, 0, 0) * db.DPoint(x_end, y_end)
+    stack13(top, last_end.x, last_end.y)
+    box(top, "met3", last_end.x - 0.2, y_nbias, last_end.x + 0.2, last_end.y + 0.2)
+
+    # bypass block in the corner between tiles 0 and 1
+    bypass_x, bypass_y = HALF - 22.0, HALF + 3.0
+    bypass = draw_bypass(top, bypass_x, bypass_y, edge)
+    stack13(top, x_start, y_start)
+    y_ib = inner + (rows - 1) * pitch + 1.4
+    box(top, "met3", x_start - 0.2, y_start, x_start + 0.2, y_ib + 0.2)
+    via23(top, x_start, y_ib)
+    via23(top, bypass.x["ib"], y_ib)
+    box(top, "met2", x_start, y_ib - 0.14, bypass.x["ib"], y_ib + 0.14)
+    box(top, "met3", bypass.x["ib"] - 0.2, y_ib - 0.2, bypass.x["ib"] + 0.2, bypass.y1)
+    for net in ("vss", "vdd", "nbias"):
+        x = bypass.x[net]
+        box(top, "met3", x - 0.2, bypass.y2, x + 0.2, outer[net] + 0.2)
+        via34(top, x, outer[net])
+    for net in ("ib", "bias_fast"):
+        x = bypass.x[net]
+        box(top, "met3", x - 0.2, bypass.y2, x + 0.2, edge)
+        label(top, "met3", x, edge - 0.3, net)
+
+    # the plate to vss through the bottom-left corner
+    x_plate, y_plate = 0.0, corner - 0.7
+    y_out = corner - 2.2
+    box(top, "met2", x_plate - 0.185, y_out - 0.14, x_plate + 0.185, y_plate)
+    via23(top, x_plate, y_out)
+    x_down = -HALF + 30.0
+    box(top, "met3", x_down - 0.2, y_out - 0.2, x_plate + 0.2, y_out + 0.2)
+    box(top, "met3", x_down - 0.2, -outer["vss"] - 0.2, x_down + 0.2, y_out + 0.2)
+    via34(top, x_down, -outer["vss"])
+
+    for net in ("vss", "vdd", "vctrl", "b0", "b1", "b2"):
+        label(top, "met4", 0.0, outer[net], net)
+    for k in range(4):
+        turn = db.DCplxTrans(1, -90 * k, False, 0, 0) * db.DCplxTrans(1, 0, False, shift.x, shift.y)
+        for net, name in (("outp", "op%d" % k), ("outn", "on%d" % k)):
+            point = turn * db.DPoint(stage_right.x[net], 10.0)
+            label(top, "met3", point.x, point.y, name)
     return top, shift
+
+
+def resistor_array(cell, w, body, rows, x0, y0, pitch):
+    """res_high_po in series rows joined on li at alternate ends; returns both free heads."""
+    length = 2 * Resistor.HEAD + body
+    for i in range(rows):
+        y = y0 + i * pitch
+        yc = y + w / 2
+        box(cell, "poly", x0, y, x0 + length, y + w)
+        box(cell, "polyres", x0 + Resistor.HEAD, y, x0 + Resistor.HEAD + body, y + w)
+        for start, sign in ((x0, 1), (x0 + length, -1)):
+            inner = start + sign * Resistor.HEAD
+            box(cell, "licon", start + sign * 0.08, yc - 0.095, inner, yc + 0.095)
+            box(cell, "li", start, y, inner + sign * 0.08, y + w)
+    top = y0 + (rows - 1) * pitch + w
+    box(cell, "rpm", x0 - 0.2, y0 - 0.2, x0 + length + 0.2, top + 0.2)
+    box(cell, "psdm", x0 - 0.2, y0 - 0.2, x0 + length + 0.2, top + 0.2)
+    box(cell, "npc", x0 - 0.095, y0 - 0.095, x0 + length + 0.095, top + 0.095)
+    for i in range(rows - 1):
+        y = y0 + i * pitch
+        if i % 2 == 0:
+            box(cell, "li", x0 + length - Resistor.HEAD - 0.08, y, x0 + length, y + pitch + w)
+        else:
+            box(cell, "li", x0, y, x0 + Resistor.HEAD + 0.08, y + pitch + w)
+    heads = []
+    for i in (0, rows - 1):
+        yc = y0 + i * pitch + w / 2
+        start = x0 if i == 0 or rows % 2 == 0 else x0 + length - Resistor.HEAD
+        contact_row(cell, "mcon", start + 0.05, start + Resistor.HEAD - 0.05, yc, CONTACT, 0.19, 0.06)
+        box(cell, "met1", start + 0.05, yc - 0.145, start + Resistor.HEAD - 0.05, yc + 0.145)
+        heads.append((start + Resistor.HEAD / 2, yc))
+    return heads
+
+
+def draw_bypass(cell, x0, y0, ring_top):
+    """Bypass transmission gate, its inverter and the diode, with met3 trunks up to the rings."""
+    trunks = Trunks(cell, x0 + 5.0, 0.9, ["ib", "bias_fast", "fast_n", "nbias", "vdd", "vss"], y0 - 0.5,
+                    y0 + 14.0)
+    y = y0
+    tap_row(cell, x0, x0 + 4, y, ntap=False)
+    diode = Device(cell, "sky130_fd_pr__nfet_01v8", 2, 1, 1, x0, y + 0.9)
+    pass_n = Device(cell, "sky130_fd_pr__nfet_01v8_lvt", 2, 0.15, 1, x0, diode.top + 0.7)
+    inv_n = Device(cell, "sky130_fd_pr__nfet_01v8", 0.42, 0.15, 1, x0, pass_n.top + 0.7)
+    well_bottom = inv_n.top + 1.27 - 0.5 + 0.2
+    inv_p = Device(cell, "sky130_fd_pr__pfet_01v8", 0.42, 0.15, 1, x0, well_bottom + 0.5)
+    pass_p = Device(cell, "sky130_fd_pr__pfet_01v8_lvt", 4, 0.35, 1, x0, inv_p.top + 0.7)
+    y_ntap = pass_p.top + 0.7
+    tap_row(cell, x0, x0 + 4, y_ntap, ntap=True)
+    box(cell, "nwell", x0 - 0.7, well_bottom, x0 + 4.7, y_ntap + 0.6)
+
+    trunks.land("vss", x0 + 4, y)
+    trunks.land("vdd", x0 + 4, y_ntap)
+    left = Trunks(cell, x0 - 2.5, 0.9, ["fast_n", "bias_fast", "ib"], y0 - 0.5, y0 + 14.0)
+    for dev, first, second, gate in ((diode, "vss", "ib", "ib"), (pass_n, "nbias", "ib", "bias_fast"),
+                                     (inv_n, "vss", "fast_n", "bias_fast"),
+                                     (inv_p, "vdd", "fast_n", "bias_fast"),
+                                     (pass_p, "nbias", "ib", "fast_n")):
+        trunks.land(first, dev.right, dev.rows[0])
+        trunks.land(second, dev.right, dev.rows[1])
+        left.land(gate, dev.gate_x, dev.gates[0])
+
+    # left and right copies of the gate nets joined over the top on met2
+    for k, net in enumerate(("fast_n", "bias_fast", "ib")):
+        yc = y0 + 13.5 - 0.6 * k
+        via23(cell, left.x[net], yc)
+        via23(cell, trunks.x[net], yc)
+        box(cell, "met2", left.x[net], yc - 0.14, trunks.x[net], yc + 0.14)
+    return trunks
+
+
+def draw_quarter(rows, body, pitch, inner):
+    """A quarter of the filter resistor along the top side of the centre, turned for the others."""
+    cell = layout.create_cell("labon_ring_rfilter")
+    length = 2 * Resistor.HEAD + body
+    x0 = -length / 2
+    heads = resistor_array(cell, 0.35, body, rows, x0, inner, pitch)
+    return cell, heads, length
 
 
 def merge(cell):
@@ -507,8 +674,8 @@ def main():
     bank, bank_left, bank_right = draw_bank()
     for cell in (stage, bank):
         merge(cell)
-    tile, body = draw_tile(stage, (left, right), bank, (bank_left, bank_right))
-    ring, shift = draw_ring(tile, body, (left, right))
+    tile, body, ring_y, shift = draw_tile(stage, (left, right), bank, (bank_left, bank_right))
+    ring, shift = draw_ring(tile, body, ring_y, shift, (left, right))
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     layout.write(out)
 
