@@ -465,10 +465,16 @@ def draw_tile(stage, stage_trunks, bank, bank_trunks):
         via34(cell, x, ring_y[net])
     for net, y in ring_y.items():
         box(cell, "met4", -reach[net] - 0.5 - shift.x, y - 0.5, reach[net] + 0.5 - shift.x, y + 0.5)
-    return cell, body, ring_y, shift
+
+    # taps leave straight out under the rings, the same route on every tile
+    tap_end = max(ring_y.values()) + 2.0
+    for net in ("outp", "outn"):
+        x = stage_right.x[net]
+        box(cell, "met3", x - TRUNK / 2, stage_right.y2 - 0.2, x + TRUNK / 2, tap_end)
+    return cell, body, ring_y, shift, tap_end
 
 
-def draw_ring(tile, body, ring_y, shift, stage_trunks):
+def draw_ring(tile, body, ring_y, shift, tap_end, stage_trunks):
     """Four tiles turned 90 degrees each round a square centre that holds the bias filter.
 
     Every link is the same drawing turned with its tiles, so all four have the same length and
@@ -577,7 +583,7 @@ def draw_ring(tile, body, ring_y, shift, stage_trunks):
     for k in range(4):
         turn = db.DCplxTrans(1, -90 * k, False, 0, 0) * db.DCplxTrans(1, 0, False, shift.x, shift.y)
         for net, name in (("outp", "op%d" % k), ("outn", "on%d" % k)):
-            point = turn * db.DPoint(stage_right.x[net], 10.0)
+            point = turn * db.DPoint(stage_right.x[net], tap_end - 0.3)
             label(top, "met3", point.x, point.y, name)
     return top, shift
 
@@ -674,8 +680,8 @@ def main():
     bank, bank_left, bank_right = draw_bank()
     for cell in (stage, bank):
         merge(cell)
-    tile, body, ring_y, shift = draw_tile(stage, (left, right), bank, (bank_left, bank_right))
-    ring, shift = draw_ring(tile, body, ring_y, shift, (left, right))
+    tile, body, ring_y, shift, tap_end = draw_tile(stage, (left, right), bank, (bank_left, bank_right))
+    ring, shift = draw_ring(tile, body, ring_y, shift, tap_end, (left, right))
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     layout.write(out)
 
