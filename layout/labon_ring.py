@@ -11,7 +11,7 @@ LAYERS = {
     "psdm": (94, 20), "lvtn": (125, 44), "rpm": (86, 20), "li": (67, 20),
     "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "capm": (89, 44), "boundary": (235, 4),
+    "capm": (89, 44),
 }
 TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
@@ -21,7 +21,6 @@ SD = 0.29          # source or drain length: 0.055 to the gate, 0.17 contact, 0.
 CONTACT = 0.17
 STRIP = 0.26       # met1 over a contact row, wide enough to land a via
 TRUNK = 0.4        # met3 net trunk
-TRUNK_PITCH = 0.8
 ENDCAP = 0.13
 PAD_X = (-0.49, -0.16)   # gate contact pad, left of the diffusion
 
@@ -183,8 +182,7 @@ class Resistor:
             box(c, "licon", start + sign * 0.08, yc - 0.095, inner, yc + 0.095)
             box(c, "li", start, y0, inner + sign * 0.08, y0 + w)
             mid = (start + inner) / 2
-            box(c, "met1", start + sign * 0.05, y0 + 0.05 - (0.1 if w < 0.6 else 0),
-                inner + sign * 0.055, y0 + w - 0.05 + (0.1 if w < 0.6 else 0))
+            box(c, "met1", start + sign * 0.05, y0 + 0.05, inner + sign * 0.055, y0 + w - 0.05)
             contact_row(c, "mcon", min(start, inner) + 0.02, max(start, inner) + 0.02, yc, CONTACT, 0.19, 0.06)
             self.heads.append((mid, yc))
         self.length = length
@@ -201,24 +199,20 @@ def tap_row(cell, x1, x2, y, ntap):
 
 
 class Trunks:
-    """Vertical met3 lines, one a net, at a fixed pitch from a start x (met2 under a capacitor)."""
+    """Vertical met3 lines, one a net, at a fixed pitch from a start x."""
 
-    def __init__(self, cell, x_start, step, nets, y1, y2, layer="met3"):
-        self.cell, self.layer = cell, layer
+    def __init__(self, cell, x_start, step, nets, y1, y2):
+        self.cell = cell
         self.x = {net: x_start + step * k for k, net in enumerate(nets)}
-        width = TRUNK if layer == "met3" else 0.28
         for net, x in self.x.items():
-            box(cell, layer, x - width / 2, y1, x + width / 2, y2)
+            box(cell, "met3", x - TRUNK / 2, y1, x + TRUNK / 2, y2)
         self.y1, self.y2 = y1, y2
 
     def land(self, net, x_from, y):
-        # met1 from x_from to the trunk, then up to the trunk's layer
+        # met1 from x_from to the trunk, then up to met3
         x = self.x[net]
         box(self.cell, "met1", x_from, y - STRIP / 2, x + (0.16 if x > x_from else -0.16), y + STRIP / 2)
-        if self.layer == "met3":
-            stack13(self.cell, x, y)
-        else:
-            via12(self.cell, x, y)
+        stack13(self.cell, x, y)
 
     def land_met2(self, net, x_from, y):
         # for a contact that must cross other met1: up at x_from, met2 across
@@ -306,9 +300,9 @@ def draw_stage():
 
 
 class Capacitor:
-    """cap_mim_m3_1: met3 bottom plate 0.2 past capm, met4 top plate on a 0.4 um via3 grid."""
+    """cap_mim_m3_1: met3 bottom plate 0.2 past capm, via3 on a 0.4 um grid up to the caller's met4."""
 
-    def __init__(self, cell, side, x0, y0, top_plate=True):
+    def __init__(self, cell, side, x0, y0):
         self.cell, self.side, self.x0, self.y0 = cell, side, x0, y0
         c = cell
         box(c, "capm", x0, y0, x0 + side, y0 + side)
@@ -318,8 +312,6 @@ class Capacitor:
         self.contact = (x0 + side / 2, y0 - 0.7)
         square(c, "via2", x0 + side / 2, y0 - 0.7, 0.2)
         box(c, "met2", x0 + side / 2 - 0.185, y0 - 0.84, x0 + side / 2 + 0.185, y0 - 0.56)
-        if top_plate:
-            box(c, "met4", x0 + 0.195, y0 + 0.195, x0 + side - 0.195, y0 + side - 0.195)
         count = int((side - 0.6 - 0.2) / 0.4 + 1e-6) + 1
         start = x0 + (side - (count - 1) * 0.4 - 0.2) / 2
         for i in range(count):
@@ -366,7 +358,7 @@ def draw_bank():
     caps = {}
     x = 6.6
     for net in ("s2", "s1", "s0"):
-        caps[net] = Capacitor(cell, sides[net], x, cap_y, top_plate=False)
+        caps[net] = Capacitor(cell, sides[net], x, cap_y)
         x += sides[net] + 1.6
     top = cap_y + max(sides.values()) + 0.2
 
@@ -394,7 +386,6 @@ def draw_bank():
     right.land("vss", 2, 0.0)
     right.land("vdd", 2, well_top - 0.6)
 
-    # top plates strapped on met4 to the out trunk
     # One met4 sheet is every top plate and the strap to out, so that no narrow met4 meets a wide one.
     x_out = right.x["out"]
     box(cell, "met3", x_out - TRUNK / 2, devices_top, x_out + TRUNK / 2, cap_y + 1.2)
@@ -432,7 +423,6 @@ def draw_tile(stage, stage_trunks, bank, bank_trunks):
         box(cell, "met4", stage_right.x[net] - 0.2, yc - 0.2, x_out + 0.2, yc + 0.2)
 
     # band lines run on through both banks
-    bank_top = bank.dbbox().top
     for net in ("b0", "b1", "b2"):
         x = bank_x + bank_left.x[net]
         box(cell, "met3", x - TRUNK / 2, 0, x + TRUNK / 2, bank_gap)
@@ -447,7 +437,7 @@ def draw_tile(stage, stage_trunks, bank, bank_trunks):
         x = stage_right.x[net]
         box(cell, "met3", x - TRUNK / 2, bottom, x + TRUNK / 2, 0)
 
-    # supply, bias and band lines up to their rings round the ring
+    # supply, bias and band lines up to their rings round the block
     shift = db.DVector(-HALF - body.left, HALF - body.bottom)
     ring_y = {net: body.top + 1.5 + 2.0 * k for k, net in enumerate(RINGS)}
     reach = {net: ring_y[net] + shift.y for net in RINGS}
@@ -486,7 +476,7 @@ def draw_ring(tile, body, ring_y, shift, tap_end, stage_trunks):
     def place(x, y):
         return (x + shift.x, y + shift.y)
 
-    x_outp, y_top = place(stage_right.x["outp"], 0)
+    x_outp, _ = place(stage_right.x["outp"], 0)
     x_outn, _ = place(stage_right.x["outn"], 0)
     x_inp, _ = place(stage_left.x["inp"], 0)
     x_inn, _ = place(stage_left.x["inn"], 0)
@@ -518,7 +508,7 @@ def draw_ring(tile, body, ring_y, shift, tap_end, stage_trunks):
     corner = -span / 2
     for i in range(3):
         for j in range(3):
-            Capacitor(top, unit, corner + i * (unit + space), corner + j * (unit + space), top_plate=False)
+            Capacitor(top, unit, corner + i * (unit + space), corner + j * (unit + space))
     box(top, "met3", corner - 0.2, corner - 0.2, corner + span + 0.2, corner + span + 0.2)
     # The sheet runs on past the plate on the left, where nbias comes up to it.
     box(top, "met4", corner - 2.6, corner + 0.195, corner + span - 0.195, corner + span - 0.195)
@@ -532,7 +522,7 @@ def draw_ring(tile, body, ring_y, shift, tap_end, stage_trunks):
     # filter resistor in four equal quarters, one on each side, in series round the corners
     rows, pitch = 9, 0.83
     inner = corner + span + 2.3
-    quarter, heads, length = draw_quarter(rows, 1600 / 36, pitch, inner)
+    quarter, heads = draw_quarter(rows, 1600 / 36, pitch, inner)
     (x_start, y_start), (x_end, y_end) = heads
     for k in range(4):
         turn = db.DCplxTrans(1, -90 * k, False, 0, 0)
@@ -551,7 +541,7 @@ def draw_ring(tile, body, ring_y, shift, tap_end, stage_trunks):
 
     # bypass block in the corner between tiles 0 and 1
     bypass_x, bypass_y = HALF - 22.0, HALF + 3.0
-    bypass = draw_bypass(top, bypass_x, bypass_y, edge)
+    bypass = draw_bypass(top, bypass_x, bypass_y)
     stack13(top, x_start, y_start)
     y_ib = inner + (rows - 1) * pitch + 1.4
     box(top, "met3", x_start - 0.2, y_start, x_start + 0.2, y_ib + 0.2)
@@ -620,7 +610,7 @@ def resistor_array(cell, w, body, rows, x0, y0, pitch):
     return heads
 
 
-def draw_bypass(cell, x0, y0, ring_top):
+def draw_bypass(cell, x0, y0):
     """Bypass transmission gate, its inverter and the diode, with met3 trunks up to the rings."""
     trunks = Trunks(cell, x0 + 5.0, 0.9, ["ib", "bias_fast", "fast_n", "nbias", "vdd", "vss"], y0 - 0.5,
                     y0 + 14.0)
@@ -662,11 +652,11 @@ def draw_quarter(rows, body, pitch, inner):
     length = 2 * Resistor.HEAD + body
     x0 = -length / 2
     heads = resistor_array(cell, 0.35, body, rows, x0, inner, pitch)
-    return cell, heads, length
+    return cell, heads
 
 
 def merge(cell):
-    # one polygon a net piece, because the deck's wide-metal checks misread overlapping boxes
+    # each layer as merged polygons
     for layer in index.values():
         shapes = cell.shapes(layer)
         region = db.Region(shapes).merged()
