@@ -23,10 +23,14 @@ ref_in --[refbuf]-- ref --+---------------------------+
 ## Results
 
 Every figure below comes from `signoff run signoff/labon.toml` as CI ran it on a clean clone of
-commit fb4e69d (the run times below), on the schematics with estimated wire loads. Nothing is
-drawn yet, so no figure is from an extracted layout. The source column says whether a figure
-comes from the transistor schematic or from the C++ loop model, whose parameters the model bench
-measures on the schematic blocks at the same corner.
+commit fb4e69d (the run times below), on the schematics with estimated wire loads. No figure is
+from an extracted layout. The ring has a first drawing (`layout/labon_ring.py`, judged by
+`signoff/labon_ring.toml`): DRC is clean in the kit's KLayout deck and in Magic's full rules,
+and LVS waits for the schematic's wire loads to come out (a scratch copy without them matched).
+Extracted, that drawing runs at about 0.56 of the schematic, so it is not yet in the loop
+(failure note on the extracted ring's speed). The source column says whether a figure comes from
+the transistor schematic or from the C++ loop model, whose parameters the model bench measures
+on the schematic blocks at the same corner.
 
 The loop bench (`benches/loop/run.sh`) runs the specification's two-run form, because the whole
 transistor loop from preset to a settled tail took 32 to 36 CPU-minutes a corner. The settling
@@ -277,6 +281,7 @@ sweeps, and the duty bench holds a finished output's drive while the other walks
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block; `labon_pll.sp` wires the loop |
+| `layout/` | `labon_ring.py`, the ring's drawing on klayout.db (`make layout` writes `build/layout/labon_ring.gds`) |
 | `rtl/` | `labon_ctrl` and its modules, synthesisable SystemVerilog |
 | `model/` | `labon_model`, the event-driven C++ loop model around the Verilated logic, and its tests |
 | `benches/` | ngspice testbenches; `loop/` the loop bench in two runs, `model/` the model bench, `logic/` the logic's benches |
