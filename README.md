@@ -249,7 +249,10 @@ estimate), `make jitter-plot`, `make loop-behav` and `make plots`.
 
 On this project's 8-core machine, `.ci/run` on a clean clone of fb4e69d with an empty HOME took
 2796 s of wall time (46.6 minutes) and 149.1 CPU-minutes, as it prints at its end, within the 200
-CPU-minutes CI must stay within. It runs at most four benches at a time. Eight single-threaded
+CPU-minutes CI must stay within. A clean clone of 2a01160, the same benches with the ring's own
+configuration added (about 20 CPU-seconds), took 3772 s and 199.5 CPU-minutes, every bench about
+a third slower (duty 47.2 against 29.2 minutes), so the margin under 200 rests on how fast the
+machine runs that day (`ci_budget` in `signoff/pending`). It runs at most four benches at a time. Eight single-threaded
 ngspice runs at once each took about 1.35 times the CPU time of four at once on this machine,
 so the clone of d46683a, run eight at a time before the latest cuts, took 223.4 CPU-minutes and
 2584 s (failure note on the CI budget). On a 2-core machine of the same speed the run would take

@@ -11,3 +11,5 @@ With the I and Q searches in one deck, the jitter estimate's decks at tt (run ag
 The next pass cut inside five groups of benches, each compared with the CI run of d46683a at tt, ss and ff. The quad bench starts its operating point from a nodeset table that `benches/nodeset_table.sh` writes from a tt run's log, so it no longer goes through gmin stepping, and runs with device bypass: 29 to 43 % less CPU a sample back to back, every found band the same and spacing_deg within 0.015 degrees. The osc bench has a table of its own (2 to 7 % fewer Newton iterations). The model bench's pump deck runs both directions on one biased pump, and the hold levels run on a pump of their own instead of beside the filter's ring, which halves the pump deck and takes seven eighths off the filter deck with every figure the same to the printed digit. That cut counts three times, in the model bench, in the R2 fault and in the loop bench's block decks. The divider bench runs at a 40 ps ceiling (a third off, ratios within 9e-4), the pump bench reads its code sweeps off 40 levels of one transient, because under the compatibility mode every DC sweep point starts cold, and the duty bench holds a finished output's drive and ends each pass after its last measured rise (3 to 4 % of its iterations, every code and duty as before). Tried and not kept, with the figures in each bench's own note: bypass in the loop's settling run (locked count and step mismatch moved), the settling run's duty detectors cut down to their latch (about 1.2 CPU-minutes a CI run for an edit of the netlist inside the bench), the open run over four cycles (tran_mismatch moved by 0.6 points), the three N = 16 runs in one process (no gain), the ring sweeps timed from release without the skipped period (bw_min at ff moved 0.67 %), the kick deck at 80 steps a cycle (the tail's doubling ratio 1.909), the divider at 50 ps, trtol and KLU in the duty walk (decisions and a start code moved), a 4 ns plate settling in the quad bench, and a 30 ps ceiling in the drift bench (frequencies moved by up to 0.11 %).
 
 The benches also took far less CPU time when run one bench at a time with `signoff sim` than in CI: the same duty sample took 43 to 67 CPU-seconds there against 82 in CI. The cause is how many runs share the machine. One settling deck of the loop bench (400 ns), run as 1, 2, 4, 6 and 8 copies at once on the idle machine, took 36 to 40, 37 to 39, 38 to 42, 47 to 55 and 51 to 55 CPU-seconds a copy. Past four at once, each run gets about three quarters of the speed, so eight runs at a time give half again the throughput of four for a third more CPU time. `.ci/run` now passes at most four jobs to `make test`. The CI run of fb4e69d took 149.1 CPU-minutes and 2796 s of wall time with four jobs on 8 cores, against 223.4 and 2584 s for d46683a with eight, and every figure came out as before to within small moves (the largest were 0.017 degrees of quadrature, 0.0035 ck of the divider's first offset and 0.004 points of pump mismatch at ss, 125 C). On a 2-core machine of the same speed that is about 75 minutes, and on one twice as slow about 150.
+
+A clean clone of 2a01160, which adds only the ring's own configuration (its DRC, extraction and checks, about 20 CPU-seconds), took 199.5 CPU-minutes and 3772 s with the same four jobs. Every bench ran about a third slower than in the run of fb4e69d (duty 47.2 against 29.2 run-minutes, loop 54.8 against 40.9) with the machine otherwise idle, so the budget is met in both runs but with no margin on a slow day, and `ci_budget` is back in `signoff/pending` with the ripple run and the extraction still to come.
