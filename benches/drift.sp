@@ -331,6 +331,8 @@ end
 * wall-clock seconds of the control block, for the CI budget
 let elapsed_s = `date +%s` - clock_start
 echo "elapsed_s = $&elapsed_s"
+* CPU seconds of this run; the shell that runs the backquotes is a child of ngspice
+echo cpu_s = `cut -d ' ' -f 4 /proc/self/stat | xargs -r ps -o ppid= -p | xargs -r ps -o cputimes= -p`
 .endc
 
 .end

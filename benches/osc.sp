@@ -447,6 +447,8 @@ end
 set ended = `date +%s`
 let elapsed = $ended - $started
 echo "elapsed_s = $&elapsed"
+* CPU seconds of this run; the shell that runs the backquotes is a child of ngspice
+echo cpu_s = `cut -d ' ' -f 4 /proc/self/stat | xargs -r ps -o ppid= -p | xargs -r ps -o cputimes= -p`
 .endc
 
 .end
