@@ -11,7 +11,7 @@ COMMON := -I$(ROOT)/common
 EIGEN ?= /usr/include/eigen3
 VERILATOR ?= verilator
 
-LIB_SOURCES := parameters.cpp curves.cpp linear.cpp analysis.cpp extract.cpp loop.cpp step.cpp lock.cpp noise.cpp jitter.cpp
+LIB_SOURCES := parameters.cpp curves.cpp linear.cpp analysis.cpp extract.cpp loop.cpp step.cpp lock.cpp noise.cpp jitter.cpp detector.cpp
 LIB_OBJECTS := $(LIB_SOURCES:%.cpp=$(BUILD)/obj/%.o)
 
 # The logic is Verilated when its sources are there; without them lock runs fail plainly

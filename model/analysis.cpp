@@ -35,7 +35,9 @@ OperatingPoint operate(const Parameters& p, const Candidate& candidate, int code
     OperatingPoint point;
     point.candidate = candidate;
     point.code = code;
-    point.icp = PumpCurve(p.pump.at(code)).mean(candidate.vctrl);
+    DetectorCurve detector(p);
+    point.static_phase = detector.root(candidate.vctrl);
+    point.icp = detector.gain(code, candidate.vctrl);
     point.gain = point.icp * p.filter.r2 * candidate.kvco / candidate.ratio / nominal_gain;
 
     LoopPoint loop;
@@ -50,7 +52,7 @@ OperatingPoint operate(const Parameters& p, const Candidate& candidate, int code
 
 double gain_ratio(const Parameters& p, const Candidate& candidate, int code)
 {
-    double icp = PumpCurve(p.pump.at(code)).mean(candidate.vctrl);
+    double icp = DetectorCurve(p).gain(code, candidate.vctrl);
     return icp * p.filter.r2 * candidate.kvco / candidate.ratio / nominal_gain;
 }
 
@@ -131,6 +133,11 @@ Worst worst_of(const std::vector<OperatingPoint>& points)
         if (i == 0 || f.phase_margin < worst.phase_margin_min) {
             worst.phase_margin_min = f.phase_margin;
             worst.at_phase_margin_min = i;
+        }
+        double phase = std::fabs(points[i].static_phase);
+        if (i == 0 || phase > worst.static_phase_max) {
+            worst.static_phase_max = phase;
+            worst.at_static_phase_max = i;
         }
     }
     return worst;

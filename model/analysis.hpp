@@ -26,8 +26,9 @@ struct Candidate {
 struct OperatingPoint {
     Candidate candidate;
     int code = 0;
-    double icp = 0.0;
-    double gain = 0.0;  // Icp R2 Kvco / N over the plan's nominal
+    double icp = 0.0;           // A, the detector's dQ/ds at the root at vctrl
+    double static_phase = 0.0;  // s, the root: fb minus ref where the net charge is zero
+    double gain = 0.0;          // Icp R2 Kvco / N over the plan's nominal
     LoopFigures figures;
 };
 
@@ -45,7 +46,8 @@ std::vector<Candidate> candidates(const Parameters& p);
 // The code whose gain is nearest nominal, in ratio
 int nearest_gain_code(const Parameters& p, const Candidate& candidate);
 
-// Icp R2 Kvco / N over nominal for one code at a candidate's lock point
+// Icp R2 Kvco / N over nominal for one code at a candidate's lock point, Icp being the
+// detector's slope at its root
 double gain_ratio(const Parameters& p, const Candidate& candidate, int code);
 
 // The point the logic's table serves: the band searched to this count, so the target is the
@@ -63,9 +65,11 @@ struct Worst {
     double bandwidth_min = 0.0;
     double bandwidth_max = 0.0;
     double phase_margin_min = 0.0;
+    double static_phase_max = 0.0;  // s, largest magnitude
     std::size_t at_bandwidth_min = 0;
     std::size_t at_bandwidth_max = 0;
     std::size_t at_phase_margin_min = 0;
+    std::size_t at_static_phase_max = 0;
 };
 
 Worst worst_of(const std::vector<OperatingPoint>& points);

@@ -1,6 +1,7 @@
 #include "analysis.hpp"
 #include "command_line.hpp"
 #include "curves.hpp"
+#include "detector.hpp"
 #include "extract.hpp"
 #include "jitter.hpp"
 #include "lock.hpp"
@@ -30,10 +31,14 @@ const char* usage_text =
     "  labon_model lock PARAMS [--phases 8] [--limit 40e-6]\n"
     "  labon_model curve PARAMS --band B --from V0 --to V1 [--points 41]\n"
     "  labon_model jitter PARAMS NOISE [--spectrum FILE]\n"
+    "  labon_model detector PARAMS CHECKS\n"
+    "  labon_model inloop PARAMS CHARGES --code C\n"
     "PARAMS is the parameter file the model bench writes from its block benches; filter\n"
     "prints that file's filter lines from the measured admittances. NOISE is the noise file\n"
     "of the ring and loop noise decks; --spectrum writes the worst point's output phase\n"
-    "noise by source in dBc/Hz.\n"
+    "noise by source in dBc/Hz. CHECKS holds the detector deck's cycles outside its table,\n"
+    "one 'kind code vcp_v skew_s charge_c' line each (kind heldout, code or identical).\n"
+    "CHARGES holds the transistor loop's cycles, one 'error_s charge_c vcp_v' line each.\n"
     "Figures go to stdout as 'name = value' lines. Exit status 1 means a figure could\n"
     "not be found, 2 a command line error, 3 a lock run that did not lock.\n";
 
@@ -89,6 +94,10 @@ int run_analyse(const Options& options)
     print_header();
     for (const OperatingPoint& point : points)
         print_point(point);
+    for (const OperatingPoint& point : points)
+        std::printf("static_phase %d %d %d %.3f\n", point.candidate.ratio, point.candidate.band, point.code,
+                    point.static_phase * 1e12);
+    print("static_phase_max_ps", worst.static_phase_max * 1e12);
     print("bw_min_mhz", worst.bandwidth_min * 1e-6);
     print("bw_max_mhz", worst.bandwidth_max * 1e-6);
     print("pm_min_deg", worst.phase_margin_min);
@@ -148,6 +157,7 @@ int run_point(const Options& options)
         print("point_vctrl_v", candidate.vctrl);
         print("point_kvco_mhz_per_v", candidate.kvco * 1e-6);
         print("point_icp_ua", point.icp * 1e6);
+        print("point_static_phase_ps", point.static_phase * 1e12);
         print("point_fc_mhz", point.figures.crossover * 1e-6);
         print("point_pm_deg", point.figures.phase_margin);
         print("point_bw_mhz", point.figures.bandwidth * 1e-6);
@@ -360,6 +370,75 @@ int run_jitter(int argc, char** argv)
     return 0;
 }
 
+// Two positional files and no options
+std::pair<std::string, std::string> two_files(int argc, char** argv, const char* command, const char* second)
+{
+    std::vector<std::string> files;
+    for (int i = 2; i < argc; ++i) {
+        std::string word = argv[i];
+        if (word.rfind("--", 0) == 0)
+            throw UsageError(std::string(command) + " takes no options, got " + word);
+        files.push_back(word);
+    }
+    if (files.size() != 2)
+        throw UsageError(std::string(command) + " needs a parameter file and " + second);
+    return {files[0], files[1]};
+}
+
+int run_detector(int argc, char** argv)
+{
+    auto [params, checks] = two_files(argc, argv, "detector", "a checks file");
+    Parameters p = read_parameters(params);
+    DetectorFigures f = check_detector(p, read_detector_cycles(checks));
+    print("detector_dc_ua", f.dc * 1e6);
+    print("detector_slope_ua", f.slope * 1e6);
+    print("detector_ratio", f.slope / f.dc);
+    print("detector_root_ps", f.root * 1e12);
+    print("detector_zero_fc", f.zero * 1e15);
+    for (const auto& [vcp, offset] : f.offsets)
+        std::printf("detector_offset_fc_%ldmv = %.6g\n", std::lround(vcp * 1e3), offset * 1e15);
+    print("detector_heldout_err_pct", f.heldout_error * 100);
+    print("detector_code0_err_pct", f.code0_error * 100);
+    print("detector_code7_err_pct", f.code7_error * 100);
+    print("edge_charge_fc", f.edge_charge * 1e15);
+    return 0;
+}
+
+int run_inloop(int argc, char** argv)
+{
+    std::vector<std::string> files;
+    std::string code_text;
+    for (int i = 2; i < argc; ++i) {
+        std::string word = argv[i];
+        if (word == "--code") {
+            if (!code_text.empty())
+                throw UsageError("option --code given twice");
+            if (i + 1 >= argc)
+                throw UsageError("option --code needs a value");
+            code_text = argv[++i];
+        } else if (word.rfind("--", 0) == 0) {
+            throw UsageError("unknown option " + word);
+        } else {
+            files.push_back(word);
+        }
+    }
+    if (files.size() != 2)
+        throw UsageError("inloop needs a parameter file and a charges file");
+    if (code_text.empty())
+        throw UsageError("missing option --code");
+    char* end = nullptr;
+    double code = std::strtod(code_text.c_str(), &end);
+    if (end == code_text.c_str() || *end != '\0' || !(code >= 0 && code <= 7) || code != std::floor(code))
+        throw UsageError("--code needs a whole number from 0 to 7, got '" + code_text + "'");
+
+    Parameters p = read_parameters(files[0]);
+    InloopFigures f = check_inloop(p, read_inloop_cycles(files[1]), static_cast<int>(code));
+    print("inloop_slope_ua", f.slope * 1e6);
+    print("table_slope_ua", f.table_slope * 1e6);
+    print("inloop_table_ratio", f.slope / f.table_slope);
+    return 0;
+}
+
 int dispatch(int argc, char** argv)
 {
     std::string command = argv[1];
@@ -379,6 +458,10 @@ int dispatch(int argc, char** argv)
         return run_curve(Options(argc, argv, {"band", "from", "to", "points"}));
     if (command == "jitter")
         return run_jitter(argc, argv);
+    if (command == "detector")
+        return run_detector(argc, argv);
+    if (command == "inloop")
+        return run_inloop(argc, argv);
     throw UsageError("unknown command '" + command + "'");
 }
 

@@ -18,7 +18,8 @@ constexpr double fb_width_cycles = 4.0;
 
 }  // namespace
 
-Loop::Loop(const Parameters& parameters, Controller& controller) : p_(parameters), controller_(controller)
+Loop::Loop(const Parameters& parameters, Controller& controller)
+    : p_(parameters), controller_(controller), detector_(parameters)
 {
     for (const auto& [band, points] : p_.tuning)
         bands_.emplace_back(points);
@@ -57,6 +58,39 @@ double Loop::pump_current() const
     if (down_)
         current -= pump.down(state_.vcp);
     return current;
+}
+
+void Loop::track_pump(double dt)
+{
+    delivered_ += pump_current() * dt;
+    if (controls_.hold && (up_ || down_))
+        held_in_cycle_ = true;
+}
+
+// What the pulses alone would give at this skew with vcp held where it is now
+double Loop::pulse_charge(double skew) const
+{
+    const PumpCurve& pump = codes_.at(controls_.icp);
+    double up_on = p_.pfd_ref_delay;
+    double down_on = skew + p_.pfd_fb_delay;
+    double reset = std::max(up_on, down_on) + p_.pfd_reset;
+    return pump.up(state_.vcp) * (reset - up_on) - pump.down(state_.vcp) * (reset - down_on);
+}
+
+// At the reset, C1 takes the measured charge for this cycle's skew less what the pulses gave.
+// Past the table's ends the step is held at its value there and the pulses carry the rest at
+// the pump's own currents, so a skew of many nanoseconds still sees UP and DN as they are.
+void Loop::detector_step()
+{
+    if (!held_in_cycle_ && !controls_.hold) {
+        double skew = down_edge_ - up_edge_;
+        double inside = std::clamp(skew, detector_.first_skew(), detector_.last_skew());
+        double pulses = inside == skew ? delivered_ : pulse_charge(inside);
+        double step = detector_.charge(controls_.icp, inside, state_.vcp) - pulses;
+        state_.vcp += step / p_.filter.c1;
+    }
+    delivered_ = 0.0;
+    held_in_cycle_ = false;
 }
 
 // State z = [vcp, c2top, vctrl, phase, 1]; between events dz/dt = M z with
@@ -107,6 +141,7 @@ void Loop::advance(double dt)
     if (dt <= 0.0)
         return;
     Vector z = (dynamics() * dt).exp() * augmented();
+    track_pump(dt);
     state_ = {z(0), z(1), z(2), z(3)};
     time_ += dt;
 }
@@ -122,6 +157,7 @@ void Loop::step_to(double t)
     Vector z0 = augmented();
     Vector z = (m * dt).exp() * z0;
     if (!divider_running_ || z(3) < next_count_) {
+        track_pump(dt);
         state_ = {z(0), z(1), z(2), z(3)};
         time_ += dt;
         return;
@@ -145,6 +181,7 @@ void Loop::step_to(double t)
         tau = next > low && next < high ? next : 0.5 * (low + high);
     }
     z = (m * tau).exp() * z0;
+    track_pump(tau);
     state_ = {z(0), z(1), z(2), z(3)};
     time_ += tau;
 
@@ -211,7 +248,10 @@ void Loop::handle_events()
         next_ref_rise_ = next_given_ < given_edges_.size() ? given_edges_[next_given_++] : edge + period_;
         if (!stopped(edge)) {
             reference_edges_.push_back(edge);
-            up_on_ = std::min(up_on_, edge + p_.pfd_ref_delay);
+            if (edge + p_.pfd_ref_delay < up_on_) {
+                up_on_ = edge + p_.pfd_ref_delay;
+                up_input_ = edge;
+            }
             inputs_.clk_ref = true;
             drive_controller();
         }
@@ -229,7 +269,10 @@ void Loop::handle_events()
         double edge = pending_fb_.front();
         pending_fb_.erase(pending_fb_.begin());
         feedback_edges_.push_back(edge);
-        down_on_ = std::min(down_on_, edge + p_.pfd_fb_delay);
+        if (edge + p_.pfd_fb_delay < down_on_) {
+            down_on_ = edge + p_.pfd_fb_delay;
+            down_input_ = edge;
+        }
         fb_fall_ = edge + fb_width_cycles / frequency();
         inputs_.fb = true;
         drive_controller();
@@ -245,6 +288,7 @@ void Loop::handle_events()
         up_on_ = inf;
         if (!up_) {
             up_ = true;
+            up_edge_ = up_input_;
             up_sample_ = time_ + p_.pfd_window;
             if (down_)
                 reset_at_ = time_ + p_.pfd_reset;
@@ -254,6 +298,7 @@ void Loop::handle_events()
         down_on_ = inf;
         if (!down_) {
             down_ = true;
+            down_edge_ = down_input_;
             down_sample_ = time_ + p_.pfd_window;
             if (up_)
                 reset_at_ = time_ + p_.pfd_reset;
@@ -261,6 +306,7 @@ void Loop::handle_events()
     }
     if (reset_at_ <= now) {
         reset_at_ = inf;
+        detector_step();
         up_ = down_ = false;
     }
 

@@ -78,11 +78,15 @@ private:
     void drive_controller();
     void apply_controls();
     double pump_current() const;
+    void track_pump(double dt);
+    double pulse_charge(double skew) const;
+    void detector_step();
 
     const Parameters& p_;
     Controller& controller_;
     std::vector<TuningCurve> bands_;
     std::vector<PumpCurve> codes_;
+    DetectorCurve detector_;
 
     LoopState state_;
     double time_ = 0.0;
@@ -105,6 +109,14 @@ private:
     double reset_at_ = inf;
     double up_sample_ = inf;
     double down_sample_ = inf;
+
+    // the input edges behind the flops, and the pump's charge since the last reset
+    double up_input_ = 0.0;
+    double down_input_ = 0.0;
+    double up_edge_ = 0.0;
+    double down_edge_ = 0.0;
+    double delivered_ = 0.0;
+    bool held_in_cycle_ = false;
 
     // divider
     bool divider_running_ = false;

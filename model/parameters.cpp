@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <functional>
@@ -17,6 +18,17 @@ constexpr int bands = 8;
 constexpr int codes = 8;
 constexpr int lowest_ratio = 12;
 constexpr int highest_ratio = 16;
+
+// The detector table's spacing: fine near zero skew, where the charge bends, coarse beyond.
+// A step counts as near zero when more than 5 ps of it lies inside +-60 ps, because the deck's
+// measured skews land a little off their nominal grid.
+constexpr double detector_reach = 250e-12;
+constexpr double detector_near = 60e-12;
+constexpr double detector_near_step = 15e-12;
+constexpr double detector_far_step = 110e-12;
+constexpr double detector_overlap_allowance = 5e-12;
+constexpr double offset_skew_limit = 30e-12;
+constexpr int offset_vcp_least = 3;
 
 using Reader = TextLines;
 
@@ -39,12 +51,66 @@ void check_positive(const Reader& reader, const std::string& what, double value)
         reader.fail(what + " must be positive");
 }
 
+std::string picoseconds(double seconds)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.1f ps", seconds * 1e12);
+    return text;
+}
+
+void check_detector(const Reader& reader, const Parameters& p)
+{
+    const auto& rows = p.detector;
+    if (rows.size() < 2)
+        reader.fail("table detector needs rows on both sides of zero skew");
+    for (std::size_t k = 1; k < rows.size(); ++k)
+        if (!(rows[k].skew > rows[k - 1].skew))
+            reader.fail("detector rows must rise strictly in skew (" + picoseconds(rows[k].skew) + " follows " +
+                        picoseconds(rows[k - 1].skew) + ")");
+    if (!(rows.front().skew <= -detector_reach && rows.back().skew >= detector_reach))
+        reader.fail("table detector must reach -250 ps and +250 ps, it spans " + picoseconds(rows.front().skew) +
+                    " to " + picoseconds(rows.back().skew));
+
+    for (std::size_t k = 1; k < rows.size(); ++k) {
+        double low = rows[k - 1].skew;
+        double high = rows[k].skew;
+        double inside = std::min(high, detector_near) - std::max(low, -detector_near);
+        double limit = inside > detector_overlap_allowance ? detector_near_step : detector_far_step;
+        if (high - low > limit)
+            reader.fail("table detector steps " + picoseconds(high - low) + " from " + picoseconds(low) + " to " +
+                        picoseconds(high) + ", over its " + picoseconds(limit) + " limit there");
+    }
+
+    for (std::size_t k = 1; k < rows.size(); ++k)
+        if (!(rows[k].charge > rows[k - 1].charge))
+            reader.fail("detector charge must rise with skew, it falls from " + picoseconds(rows[k - 1].skew) +
+                        " to " + picoseconds(rows[k].skew));
+    if (!(rows.front().charge < 0.0 && rows.back().charge > 0.0))
+        reader.fail("detector charge must be negative at the most negative skew and positive at the most positive");
+
+    const auto& offsets = p.detector_offset;
+    std::set<double> levels;
+    for (std::size_t k = 0; k < offsets.size(); ++k) {
+        if (!(offsets[k].vcp > 0.0))
+            reader.fail("detector_offset vcp must be positive");
+        if (k > 0 && offsets[k].vcp < offsets[k - 1].vcp)
+            reader.fail("detector_offset rows must rise in vcp");
+        if (!(std::fabs(offsets[k].skew) < offset_skew_limit))
+            reader.fail("detector_offset row at " + std::to_string(offsets[k].vcp) + " V has a skew of " +
+                        picoseconds(offsets[k].skew) + ", outside +-30 ps");
+        levels.insert(offsets[k].vcp);
+    }
+    if (static_cast<int>(levels.size()) < offset_vcp_least)
+        reader.fail("detector_offset needs rows at three or more vcp, it has " + std::to_string(levels.size()));
+}
+
 }  // namespace
 
 Parameters parse_parameters(const std::string& text, const std::string& name)
 {
     Reader reader(text, name);
     Parameters p;
+    double detector_code = 0.0;
 
     std::map<std::string, double*> scalars = {
         {"fref_hz", &p.fref},
@@ -61,6 +127,9 @@ Parameters parse_parameters(const std::string& text, const std::string& name)
         {"pfd_window_s", &p.pfd_window},
         {"divider_delay_s", &p.divider_delay},
         {"hold_ohm", &p.hold_resistance},
+        {"detector_code", &detector_code},
+        {"detector_vcp_v", &p.detector_vcp},
+        {"detector_icp_a", &p.detector_icp},
     };
     std::set<std::string> given;
 
@@ -86,6 +155,12 @@ Parameters parse_parameters(const std::string& text, const std::string& name)
                                        reader.fail(line, "n " + std::to_string(ratio) + " given twice");
                                    p.divider_first[ratio] = v[1];
                                }};
+    tables["detector"] = {{"skew_s", "charge_c"}, [&](std::size_t, const std::vector<double>& v) {
+                              p.detector.push_back({v[0], v[1]});
+                          }};
+    tables["detector_offset"] = {{"vcp_v", "skew_s", "charge_c"}, [&](std::size_t, const std::vector<double>& v) {
+                                     p.detector_offset.push_back({v[0], v[1], v[2]});
+                                 }};
 
     const auto& lines = reader.lines();
     for (std::size_t i = 0; i < lines.size(); ++i) {
@@ -148,7 +223,7 @@ Parameters parse_parameters(const std::string& text, const std::string& name)
 
     // physical sense
     for (const char* key : {"fref_hz", "c1_f", "r2_ohm", "c2_f", "r3_ohm", "c3_f", "pfd_reset_s", "pfd_window_s",
-                            "hold_ohm"})
+                            "hold_ohm", "detector_vcp_v", "detector_icp_a"})
         check_positive(reader, key, *scalars[key]);
     for (const char* key : {"pfd_ref_delay_s", "pfd_fb_delay_s", "divider_delay_s"})
         if (*scalars[key] < 0.0)
@@ -191,6 +266,11 @@ Parameters parse_parameters(const std::string& text, const std::string& name)
     for (int ratio = lowest_ratio; ratio <= highest_ratio; ++ratio)
         if (!p.divider_first.count(ratio))
             reader.fail("divider_first has no row for n " + std::to_string(ratio));
+
+    if (!(detector_code >= 0 && detector_code <= codes - 1) || detector_code != std::floor(detector_code))
+        reader.fail("detector_code must be a whole number from 0 to " + std::to_string(codes - 1));
+    p.detector_code = static_cast<int>(detector_code);
+    check_detector(reader, p);
     return p;
 }
 

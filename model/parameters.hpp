@@ -31,6 +31,18 @@ struct PumpPoint {
     double down;  // A, sunk from vcp
 };
 
+// Net charge into vcp over one detector cycle at a skew (fb edge minus ref edge at the inputs)
+struct DetectorPoint {
+    double skew;    // s
+    double charge;  // C
+};
+
+struct OffsetPoint {
+    double vcp;     // V
+    double skew;    // s
+    double charge;  // C
+};
+
 constexpr int hold_codes = 9;     // hsel 0 to 8
 constexpr int hold_mid_code = 4;
 
@@ -58,6 +70,12 @@ struct Parameters {
 
     std::map<int, std::vector<TuningPoint>> tuning;  // band to f(vctrl), vctrl increasing
     std::map<int, std::vector<PumpPoint>> pump;      // code to currents against vcp, vcp increasing
+
+    int detector_code = 0;                    // pump code the detector table was taken at
+    double detector_vcp = 0.0;                // V, vcp held for the table
+    double detector_icp = 0.0;                // A, that code's mean DC current at detector_vcp
+    std::vector<DetectorPoint> detector;      // skew rising
+    std::vector<OffsetPoint> detector_offset; // cycles near zero skew at other vcp, vcp rising
 };
 
 // Reads a parameter file. Any unknown, repeated, missing or unreadable entry throws ModelError.
