@@ -58,6 +58,13 @@ std::string picoseconds(double seconds)
     return text;
 }
 
+std::string volts(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.3g V", value);
+    return text;
+}
+
 void check_detector(const Reader& reader, const Parameters& p)
 {
     const auto& rows = p.detector;
@@ -96,7 +103,7 @@ void check_detector(const Reader& reader, const Parameters& p)
         if (k > 0 && offsets[k].vcp < offsets[k - 1].vcp)
             reader.fail("detector_offset rows must rise in vcp");
         if (!(std::fabs(offsets[k].skew) < offset_skew_limit))
-            reader.fail("detector_offset row at " + std::to_string(offsets[k].vcp) + " V has a skew of " +
+            reader.fail("detector_offset row at " + volts(offsets[k].vcp) + " has a skew of " +
                         picoseconds(offsets[k].skew) + ", outside +-30 ps");
         levels.insert(offsets[k].vcp);
     }

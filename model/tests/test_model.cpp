@@ -1,6 +1,7 @@
 // Known-answer tests for the loop model: usage is test_model BIN CASES_DIR WORK_DIR
 #include "analysis.hpp"
 #include "curves.hpp"
+#include "detector.hpp"
 #include "extract.hpp"
 #include "linear.hpp"
 #include "loop.hpp"
@@ -720,6 +721,483 @@ void test_merged_table()
     check(table.status != 0, "table with a garbled corner fails");
 }
 
+// Detector and pump
+
+// A made-up detector: the DC current plus a bend of 1.4 fC over 30 ps, on the bench's grid
+constexpr double bend_current = 30e-6;
+constexpr double bend_charge = 1.4e-15;
+constexpr double bend_skew = 30e-12;
+
+double bend(double skew)
+{
+    return bend_current * skew + bend_charge * std::tanh(skew / bend_skew);
+}
+
+std::vector<double> bench_grid()
+{
+    std::vector<double> skews = {0.0};
+    for (double ps : {10, 20, 30, 40, 50, 60, 80, 110, 150, 220, 300}) {
+        skews.push_back(ps * 1e-12);
+        skews.push_back(-ps * 1e-12);
+    }
+    std::sort(skews.begin(), skews.end());
+    return skews;
+}
+
+struct OffsetRow {
+    double vcp, skew, extra;
+};
+
+// The nominal file with its detector entries replaced: charge(skew) at the grid's skews, code 3
+// pumping current, and offset rows of charge(skew) plus extra
+std::string with_detector(const std::function<double(double)>& charge, double current,
+                          const std::vector<OffsetRow>& offsets, const std::vector<double>& skews = bench_grid())
+{
+    std::string text = slurp(cases + "/nominal.txt");
+    text = text.substr(0, text.find("detector_code"));
+    std::ostringstream rows;
+    rows.precision(12);
+    for (const char* vcp : {"0.3", "1.5"}) {
+        std::string old = std::string("3 ") + vcp + " 7e-05 7e-05\n";
+        std::ostringstream now;
+        now << "3 " << vcp << " " << current << " " << current << "\n";
+        text = replaced(text, old, now.str());
+    }
+    rows << "detector_code 3\ndetector_vcp_v 0.9\ndetector_icp_a " << current << "\n";
+    rows << "table detector skew_s charge_c\n";
+    for (double skew : skews)
+        rows << skew << " " << charge(skew) << "\n";
+    rows << "end\ntable detector_offset vcp_v skew_s charge_c\n";
+    for (const OffsetRow& row : offsets)
+        rows << row.vcp << " " << row.skew << " " << charge(row.skew) + row.extra << "\n";
+    rows << "end\n";
+    return text + rows.str();
+}
+
+const std::vector<OffsetRow> flat_offsets = {{0.6, 2e-12, 0.0}, {0.9, -3e-12, 0.0}, {1.2, 4e-12, 0.0}};
+
+std::string bend_text() { return with_detector(bend, bend_current, flat_offsets); }
+
+void test_detector_curve()
+{
+    Parameters p = parse_parameters(bend_text(), "bend");
+    DetectorCurve detector(p);
+
+    double analytic = bend_current + bend_charge / bend_skew;
+    check_near(detector.root(0.9) * 1e12, 0.0, 0.01, "bent table: root at zero skew");
+    check_near(detector.gain(3, 0.9) / analytic, 1.0, 0.02, "bent table: slope at the root within 2 %");
+    check(detector.gain(3, 0.9) > 2.0 * bend_current, "bent table: slope at the root over twice the DC current");
+
+    for (double ps : {13.0, 45.0, 200.0})
+        for (double sign : {1.0, -1.0}) {
+            double skew = sign * ps * 1e-12;
+            check_near(detector.charge(3, skew, 0.9) / bend(skew), 1.0, 0.03,
+                       "bent table at " + std::to_string(static_cast<int>(sign * ps)) + " ps within 3 %");
+        }
+
+    // past the ends the DC current carries the charge on
+    double end = 300e-12;
+    check_near(detector.charge(3, 2e-9, 0.9), bend(end) + bend_current * (2e-9 - end), 1e-20,
+               "2 ns: the table's end plus the DC current");
+    check_near(detector.charge(3, -2e-9, 0.9), bend(-end) - bend_current * (2e-9 - end), 1e-20,
+               "-2 ns: the table's end plus the DC current");
+
+    bool rising = true;
+    for (double skew = -400e-12; skew < 400e-12; skew += 0.5e-12)
+        rising = rising && detector.table_charge(skew + 0.5e-12) > detector.table_charge(skew) &&
+                 detector.table_slope(skew) > 0.0;
+    check(rising, "bent table: charge rises and slope stays positive from -400 to +400 ps");
+
+    // a code at half the table's current gives half the charge
+    Parameters half = p;
+    for (auto& point : half.pump[1])
+        point.up = point.down = 0.5 * bend_current;
+    DetectorCurve halved(half);
+    check_near(halved.charge(1, 20e-12, 0.9) / halved.charge(3, 20e-12, 0.9), 0.5, 1e-9,
+               "half the DC current, half the charge");
+    check_near(halved.gain(1, 0.9) / halved.gain(3, 0.9), 0.5, 1e-9, "half the DC current, half the slope");
+}
+
+void test_detector_offset()
+{
+    // +0.5 fC at 1.2 V; the rows sit off zero skew, which the offset takes out
+    std::vector<OffsetRow> raised = {{0.6, 2e-12, 0.0}, {0.9, -3e-12, 0.0}, {1.2, 4e-12, 0.5e-15}};
+    Parameters p = parse_parameters(with_detector(bend, bend_current, raised), "raised");
+    DetectorCurve detector(p);
+    check_near(detector.offset(1.2) - detector.offset(0.9), 0.5e-15, 0.01e-15, "offset at 1.2 V: +0.5 fC");
+    check_near(detector.offset(1.05) - detector.offset(0.9), 0.25e-15, 0.01e-15, "offset halfway at 1.05 V");
+    check_near(detector.offset(1.4), detector.offset(1.2), 1e-24, "offset held past 1.2 V");
+
+    double slope = detector.gain(3, 1.2);
+    double root = detector.root(1.2);
+    check_near(root / (-0.5e-15 / slope), 1.0, 0.05, "offset +0.5 fC moves the root by -0.5 fC over the slope");
+    check_near(detector.charge(3, root, 1.2), 0.0, 1e-21, "no charge at the root at 1.2 V");
+    check_near(detector.root(0.9), 0.0, 0.01e-12, "root at the table's vcp stays at zero");
+    check_near(detector.charge(3, 0.0, 1.2) - detector.charge(3, 0.0, 0.9), 0.5e-15, 0.01e-15,
+               "charge at zero skew 0.5 fC higher at 1.2 V");
+}
+
+void test_detector_table_failures()
+{
+    std::vector<double> grid = bench_grid();
+    auto without = [&](std::vector<double> drop) {
+        std::vector<double> kept;
+        for (double skew : grid)
+            if (std::none_of(drop.begin(), drop.end(), [&](double d) { return std::fabs(d - skew) < 1e-15; }))
+                kept.push_back(skew);
+        return kept;
+    };
+    auto fails = [&](const std::string& text, const std::string& name) {
+        check_throws([&] { parse_parameters(text, name); }, name);
+    };
+
+    fails(with_detector([](double s) { return -bend(s); }, bend_current, flat_offsets),
+          "detector charge falling with skew fails");
+    fails(with_detector([](double s) { return bend(s) + 12e-15; }, bend_current, flat_offsets),
+          "detector charge positive at its most negative skew fails");
+    fails(with_detector([](double s) { return bend(s) - 12e-15; }, bend_current, flat_offsets),
+          "detector charge negative at its most positive skew fails");
+    fails(with_detector(bend, bend_current, flat_offsets, without({30e-12})), "detector table without 30 ps fails");
+    fails(with_detector(bend, bend_current, flat_offsets, without({-20e-12, -30e-12})),
+          "detector table with a 30 ps step at -40 to -10 ps fails");
+    fails(with_detector(bend, bend_current, flat_offsets, without({60e-12})),
+          "detector table without 60 ps (50 to 80 ps) fails");
+    fails(with_detector(bend, bend_current, flat_offsets, without({220e-12, 300e-12})),
+          "detector table stopping at 150 ps fails");
+    std::vector<double> short_grid = without({220e-12, 300e-12});
+    short_grid.push_back(200e-12);
+    fails(with_detector(bend, bend_current, flat_offsets, short_grid), "detector table stopping at 200 ps fails");
+    fails(with_detector(bend, bend_current, flat_offsets, without({-220e-12})),
+          "detector table with a 150 ps step beyond 60 ps fails");
+
+    std::string good = bend_text();
+    fails(replaced(good, "\n0 0\n", "\n0 0fC\n"), "detector table with a garbled row fails");
+    fails(replaced(good, "\n0 0\n", "\n0 0 1\n"), "detector row with three numbers fails");
+    fails(replaced(good, "detector_icp_a", "# detector_icp_a"), "missing detector_icp_a fails");
+    fails(replaced(good, "detector_code 3\n", ""), "missing detector_code fails");
+    fails(replaced(good, "detector_vcp_v 0.9\n", ""), "missing detector_vcp_v fails");
+    fails(replaced(good, "detector_code 3", "detector_code 8"), "detector_code 8 fails");
+    fails(replaced(good, "detector_code 3", "detector_code 2.5"), "detector_code 2.5 fails");
+    fails(replaced(good, "detector_icp_a 3e-05", "detector_icp_a -3e-05"), "a negative detector_icp_a fails");
+
+    std::string without_table = good.substr(0, good.find("table detector skew_s")) +
+                                good.substr(good.find("table detector_offset"));
+    fails(without_table, "missing detector table fails");
+    fails(good.substr(0, good.find("table detector_offset")), "missing detector_offset table fails");
+    fails(with_detector(bend, bend_current, {{0.6, 0.0, 0.0}, {1.2, 0.0, 0.0}}), "two offset rows fail");
+    fails(with_detector(bend, bend_current, {{0.6, 0.0, 0.0}, {0.6, 5e-12, 0.0}, {1.2, 0.0, 0.0}}),
+          "offset rows at two vcp fail");
+    fails(with_detector(bend, bend_current, {{0.9, 0.0, 0.0}, {0.6, 0.0, 0.0}, {1.2, 0.0, 0.0}}),
+          "offset rows out of order fail");
+    fails(with_detector(bend, bend_current, {{0.6, 0.0, 0.0}, {0.9, 35e-12, 0.0}, {1.2, 0.0, 0.0}}),
+          "an offset row at 35 ps fails");
+
+    // skews out of order
+    std::vector<double> swapped = grid;
+    std::swap(swapped[3], swapped[4]);
+    fails(with_detector(bend, bend_current, flat_offsets, swapped), "detector rows out of skew order fail");
+
+    // the same grid a few ps off its nominal skews still reads
+    std::vector<double> measured;
+    for (double skew : grid)
+        measured.push_back(skew - 0.8e-12);
+    bool read = true;
+    try {
+        parse_parameters(with_detector(bend, bend_current, flat_offsets, measured), "measured");
+    } catch (const ModelError& error) {
+        read = false;
+        std::printf("     (%s)\n", error.what());
+    }
+    check(read, "detector grid 0.8 ps off its nominal skews reads");
+}
+
+Result run_detector(const std::string& params, const std::string& checks)
+{
+    write(work + "/checks.txt", checks);
+    return run("detector " + params + " " + work + "/checks.txt");
+}
+
+std::string check_line(const char* kind, int code, double vcp, double skew, double charge)
+{
+    char line[160];
+    std::snprintf(line, sizeof line, "%s %d %.3f %.6e %.6e\n", kind, code, vcp, skew, charge);
+    return line;
+}
+
+// The detector command against the made-up detector's own cycles
+std::string bend_checks(double heldout_factor, double code7_factor, double identical_shift)
+{
+    std::string text = "# kind code vcp_v skew_s charge_c\n";
+    for (double ps : {-200, -45, -13, 13, 45, 200})
+        text += check_line("heldout", 3, 0.9, ps * 1e-12, heldout_factor * bend(ps * 1e-12));
+    for (double ps : {-10, -3, 4, 10}) {
+        text += check_line("code", 0, 0.9, ps * 1e-12, 38.5e-6 / bend_current * bend(ps * 1e-12));
+        text += check_line("code", 7, 0.9, ps * 1e-12, code7_factor * 112e-6 / bend_current * bend(ps * 1e-12));
+    }
+    for (double ps : {-7, 6})
+        text += check_line("identical", 3, 0.9, ps * 1e-12, bend(ps * 1e-12) - identical_shift);
+    return text;
+}
+
+void test_detector_command()
+{
+    std::vector<OffsetRow> raised = {{0.6, 2e-12, -0.3e-15}, {0.9, -3e-12, 0.0}, {1.2, 4e-12, 0.5e-15}};
+    std::string params = work + "/bend.txt";
+    write(params, with_detector(bend, bend_current, raised));
+
+    Result own = run_detector(params, bend_checks(1.0, 1.0, 0.8e-15));
+    double analytic = bend_current + bend_charge / bend_skew;
+    check(own.status == 0, "detector command on the made-up detector", own.out);
+    check_near(figure(own, "detector_dc_ua"), 30.0, 1e-6, "detector_dc_ua is the DC current");
+    check_near(figure(own, "detector_slope_ua") / (analytic * 1e6), 1.0, 0.02, "detector_slope_ua within 2 %");
+    check_near(figure(own, "detector_ratio"), analytic / bend_current, 0.05, "detector_ratio 2.56");
+    check_near(figure(own, "detector_root_ps"), 0.0, 0.01, "detector_root_ps 0");
+    check_near(figure(own, "detector_zero_fc"), 0.0, 1e-6, "detector_zero_fc 0");
+    check_near(figure(own, "detector_offset_fc_600mv"), -0.3, 0.01, "detector_offset_fc_600mv -0.3");
+    check_near(figure(own, "detector_offset_fc_900mv"), 0.0, 0.01, "detector_offset_fc_900mv 0");
+    check_near(figure(own, "detector_offset_fc_1200mv"), 0.5, 0.01, "detector_offset_fc_1200mv +0.5");
+    check(figure(own, "detector_heldout_err_pct") < 3.0, "heldout cycles within 3 % of the table");
+    check_near(figure(own, "detector_code0_err_pct"), 0.0, 1.0, "code 0 slope as the table's");
+    check_near(figure(own, "detector_code7_err_pct"), 0.0, 1.0, "code 7 slope as the table's");
+    check_near(figure(own, "edge_charge_fc"), 0.8, 0.02, "edge_charge_fc: identical edges 0.8 fC lower");
+
+    Result doubled = run_detector(params, bend_checks(2.0, 2.0, -0.8e-15));
+    check(figure(doubled, "detector_heldout_err_pct") > 45.0, "heldout cycles at twice the charge: 50 %");
+    check_near(figure(doubled, "detector_code7_err_pct"), 100.0, 1.0, "code 7 at twice the charge: +100 %");
+    check_near(figure(doubled, "detector_code0_err_pct"), 0.0, 1.0, "code 0 unchanged beside it");
+    check_near(figure(doubled, "edge_charge_fc"), -0.8, 0.02, "identical edges 0.8 fC higher: -0.8 fC");
+
+    // the worst heldout cycle, first and last
+    auto two_heldout = [&](double first, double second) {
+        std::string text = bend_checks(1.0, 1.0, 0.0);
+        std::string rest;
+        std::istringstream lines(text);
+        std::string line;
+        while (std::getline(lines, line))
+            if (line.rfind("heldout", 0) != 0)
+                rest += line + "\n";
+        rest += check_line("heldout", 3, 0.9, -45e-12, first * bend(-45e-12));
+        rest += check_line("heldout", 3, 0.9, 45e-12, second * bend(45e-12));
+        return figure(run_detector(params, rest), "detector_heldout_err_pct");
+    };
+    // the deck 10 % over the model is 0.1 / 1.1 of the deck's charge
+    check_near(two_heldout(1.10, 1.02), 100.0 / 11.0, 0.3, "worst heldout cycle is the first");
+    check_near(two_heldout(1.02, 1.10), 100.0 / 11.0, 0.3, "worst heldout cycle is the last");
+
+    // failures: a kind missing, too few rows, garbled lines
+    auto drop = [](const std::string& text, const std::string& kind, int keep) {
+        std::string out;
+        std::istringstream lines(text);
+        std::string line;
+        int kept = 0;
+        while (std::getline(lines, line))
+            if (line.rfind(kind, 0) != 0 || kept++ < keep)
+                out += line + "\n";
+        return out;
+    };
+    std::string checks = bend_checks(1.0, 1.0, 0.0);
+    for (const char* kind : {"heldout", "code", "identical"}) {
+        Result missing = run_detector(params, drop(checks, kind, 0));
+        check(missing.status == 1 && std::isnan(figure(missing, "detector_slope_ua")),
+              std::string("detector command without ") + kind + " cycles fails");
+    }
+    Result one_identical = run_detector(params, drop(checks, "identical", 1));
+    check(one_identical.status == 1, "detector command with one identical cycle fails");
+    Result one_side = run_detector(params, drop(checks, "heldout", 3));
+    check(one_side.status == 1, "detector command with heldout cycles on one side of zero fails");
+    Result garbled = run_detector(params, checks + "heldout 3 0.9 1.3e-11\n");
+    check(garbled.status == 1 && std::isnan(figure(garbled, "detector_slope_ua")),
+          "detector command with a four-field line fails");
+    Result word = run_detector(params, checks + "heldout 3 0.9 1.3e-11 1fC\n");
+    check(word.status == 1, "detector command with a unit on a charge fails");
+    Result kind = run_detector(params, checks + "spare 3 0.9 1.3e-11 1e-15\n");
+    check(kind.status == 1, "detector command with an unknown kind fails");
+    Result other = run_detector(params, checks + "heldout 5 0.9 1.3e-11 1e-15\n");
+    check(other.status == 1, "detector command with a heldout cycle off the table's code fails");
+    Result narrow = run(std::string("detector ") + params);
+    check(narrow.status == 2, "detector command without a checks file is a usage error");
+}
+
+Result run_inloop(const std::string& params, const std::string& charges, const std::string& options)
+{
+    write(work + "/charges.txt", charges);
+    return run("inloop " + params + " " + work + "/charges.txt " + options);
+}
+
+void test_inloop_command()
+{
+    std::string params = work + "/bend_flat.txt";
+    write(params, bend_text());
+    auto charges = [](double factor, int rows) {
+        std::string text;
+        for (int k = 0; k < rows; ++k) {
+            double error = (-30.0 + 20.0 * k) * 1e-12;
+            char line[120];
+            std::snprintf(line, sizeof line, "%.6e %.6e 0.9\n", error, factor * bend(error));
+            text += line;
+        }
+        return text;
+    };
+    Result same = run_inloop(params, charges(1.0, 5), "--code 3");
+    check(same.status == 0, "inloop on the table's own charges", same.out);
+    check_near(figure(same, "inloop_table_ratio"), 1.0, 0.01, "inloop on the table's own charges: ratio 1");
+    check_near(figure(same, "inloop_slope_ua"), figure(same, "table_slope_ua"), 0.01 * figure(same, "table_slope_ua"),
+               "inloop and table slopes agree");
+    Result doubled = run_inloop(params, charges(2.0, 5), "--code 3");
+    check_near(figure(doubled, "inloop_table_ratio"), 2.0, 0.02, "inloop at twice the charge: ratio 2");
+    Result negative = run_inloop(params, charges(-1.0, 5), "--code 3");
+    check_near(figure(negative, "inloop_table_ratio"), -1.0, 0.01, "inloop of the wrong sign: ratio -1");
+
+    Result three = run_inloop(params, charges(1.0, 3), "--code 3");
+    check(three.status == 1 && std::isnan(figure(three, "inloop_table_ratio")), "inloop with three cycles fails");
+    Result narrow = run_inloop(params, "0 0 0.9\n1e-11 1e-15 0.9\n2e-11 2e-15 0.9\n3e-11 3e-15 0.9\n", "--code 3");
+    check(narrow.status == 1, "inloop over 30 ps of error fails");
+    Result garbled = run_inloop(params, charges(1.0, 5) + "1e-11 oops 0.9\n", "--code 3");
+    check(garbled.status == 1, "inloop with a garbled line fails");
+    Result no_code = run_inloop(params, charges(1.0, 5), "");
+    check(no_code.status == 2, "inloop without --code is a usage error");
+}
+
+// Bounded start: the filter at 0.85 V, hold off, ref at 10 ns and fb placed at the skew
+struct OneCycle {
+    double skew = 0.0;          // s, as the loop's edges fell
+    double filter_charge = 0.0; // C gained over the cycle
+    double expected = 0.0;      // C, Q_c at the skew and vcp at the reset
+};
+
+OneCycle one_cycle(const Parameters& p, double skew, bool hold = false)
+{
+    Quiet quiet;
+    quiet.out.band = 3;
+    quiet.out.icp = 3;
+    quiet.out.hold = hold;
+    quiet.out.hsel = 4;
+    Loop loop(p, quiet);
+    loop.preset({0.85, 0.85, 0.85, 0.0});
+    loop.place_first_feedback(10e-9 + skew);
+    loop.start(10e-9, 0.0);
+    const Filter& f = p.filter;
+    auto charge = [&] { return f.c1 * loop.state().vcp + f.c2 * loop.state().c2top + f.c3 * loop.state().vctrl; };
+    double before = charge();
+    loop.run(10e-9 + std::fabs(skew) + 2e-9);
+
+    OneCycle cycle;
+    cycle.skew = loop.feedback_edges().at(0) - loop.reference_edges().at(0);
+    cycle.filter_charge = charge() - before;
+    cycle.expected = DetectorCurve(p).charge(3, cycle.skew, loop.state().vcp);
+    return cycle;
+}
+
+void test_event_detector()
+{
+    Parameters p = parse_parameters(bend_text(), "bend");
+    for (double skew : {20e-12, -20e-12, 2e-9, -2e-9}) {
+        OneCycle cycle = one_cycle(p, skew);
+        std::string tag = std::to_string(static_cast<int>(std::lround(skew * 1e12))) + " ps";
+        check_near(cycle.filter_charge / cycle.expected, 1.0, 0.01, "one cycle at " + tag + " delivers Q(s) within 1 %");
+        check(std::fabs(cycle.skew - skew) < 2e-12, "the cycle at " + tag + " fell within 2 ps of its placing");
+    }
+    OneCycle small = one_cycle(p, 20e-12);
+    check(small.filter_charge > 2.0 * bend_current * small.skew,
+          "at 20 ps the cycle gives over twice the DC current's charge");
+
+    // a pump with UP 20 % above DN: the table holds the charge within its span, and far past it
+    // the pulses carry on at their own currents
+    Parameters strong_up = p;
+    for (auto& point : strong_up.pump[3]) {
+        point.up = 1.1 * bend_current;
+        point.down = 0.9 * bend_current;
+    }
+    OneCycle skewed = one_cycle(strong_up, 20e-12);
+    check_near(skewed.filter_charge / skewed.expected, 1.0, 0.01, "UP 20 % over DN: 20 ps still delivers Q(s)");
+    OneCycle far = one_cycle(strong_up, 5e-9);
+    double beyond = 1.1 * bend_current * (far.skew - 300e-12);
+    check_near(far.filter_charge, bend(300e-12) + beyond, 0.002 * beyond,
+               "UP 20 % over DN at 5 ns: the table's end, then UP's own current");
+
+    // with hold on the pump is steered away and no step is added
+    OneCycle held = one_cycle(p, 20e-12, true);
+    Quiet quiet;
+    quiet.out.band = 3;
+    quiet.out.icp = 3;
+    quiet.out.hold = true;
+    Loop idle(p, quiet);
+    idle.preset({0.85, 0.85, 0.85, 0.0});
+    idle.stop_reference(0.0, 1.0);
+    idle.start(10e-9, 0.0);
+    idle.run(10e-9 + 20e-12 + 2e-9);
+    const Filter& f = p.filter;
+    double idle_charge = f.c1 * (idle.state().vcp - 0.85) + f.c2 * (idle.state().c2top - 0.85) +
+                         f.c3 * (idle.state().vctrl - 0.85);
+    check_near(held.filter_charge, idle_charge, 1e-21, "hold on: the cycle adds no charge");
+
+    // the pump's current gone: no charge at any skew
+    Parameters open = p;
+    for (auto& [code, points] : open.pump)
+        for (auto& point : points)
+            point.up = point.down = 0.0;
+    check_near(one_cycle(open, 20e-12).filter_charge, 0.0, 1e-22, "no pump current: no charge");
+}
+
+void test_detector_analysis()
+{
+    std::string text = bend_text();
+    Parameters p = parse_parameters(text, "bend");
+    Parameters doubled = parse_parameters(with_detector([](double s) { return 2.0 * bend(s); }, bend_current,
+                                                        flat_offsets), "doubled");
+    Candidate at;
+    for (const Candidate& c : candidates(p))
+        if (c.ratio == 14 && c.band == 3)
+            at = c;
+    OperatingPoint single = operate(p, at, 3);
+    OperatingPoint twice = operate(doubled, at, 3);
+    double analytic = bend_current + bend_charge / bend_skew;
+    check_near(single.icp / analytic, 1.0, 0.02, "the analysis takes the slope at the root as its Icp");
+    check_near(twice.icp / single.icp, 2.0, 1e-6, "twice the table's slope, twice the analysis' Icp");
+    check(twice.figures.crossover > 1.5 * single.figures.crossover, "twice the slope gives the higher crossover");
+    check_near(gain_ratio(doubled, at, 3) / gain_ratio(p, at, 3), 2.0, 1e-6, "twice the slope, twice the gain ratio");
+
+    Result point = run("point " + work + "/bend_flat.txt --n 14 --band 3 --icp-code 3");
+    check_near(figure(point, "point_icp_ua") / (analytic * 1e6), 1.0, 0.02, "point_icp_ua is the slope at the root");
+    check_near(figure(point, "point_static_phase_ps"), 0.0, 0.01, "point_static_phase_ps 0 on a symmetric table");
+
+    // the nominal file's table is its DC current, 0.007 fC high at zero skew
+    Result nominal = run("analyse " + cases + "/nominal.txt");
+    int rows = 0, phases = 0;
+    std::istringstream lines(nominal.out);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::istringstream split(line);
+        std::vector<std::string> words;
+        std::string word;
+        while (split >> word)
+            words.push_back(word);
+        if (words.size() == 12 && words[0] != "n")
+            ++rows;
+        if (words.size() == 5 && words[0] == "static_phase") {
+            ++phases;
+            check_near(std::stod(words[4]), -0.1, 0.001, "static phase of n " + words[1] + " band " + words[2]);
+        }
+    }
+    check(rows > 0 && rows == phases, "analyse prints a static phase line for each row of its table");
+    check_near(figure(nominal, "static_phase_max_ps"), 0.1, 0.001, "static_phase_max_ps on the nominal file");
+
+    std::vector<OperatingPoint> first(2), last(2);
+    first[0].static_phase = -3e-12;
+    first[1].static_phase = 1e-12;
+    last[0].static_phase = 1e-12;
+    last[1].static_phase = -3e-12;
+    first[0].figures.bandwidth = first[1].figures.bandwidth = last[0].figures.bandwidth = last[1].figures.bandwidth = 1e6;
+    check_near(worst_of(first).static_phase_max, 3e-12, 1e-18, "largest static phase, first of two");
+    check_near(worst_of(last).static_phase_max, 3e-12, 1e-18, "largest static phase, last of two");
+    check(worst_of(last).at_static_phase_max == 1, "largest static phase found at the second point");
+}
+
+void test_fitted_slope()
+{
+    check_near(fitted_slope({0.0, 1.0, 2.0, 3.0}, {1.0, 3.0, 5.0, 7.0}), 2.0, 1e-12, "least-squares slope of a line");
+    check_throws([] { fitted_slope({1.0, 1.0}, {0.0, 2.0}); }, "least-squares slope at one skew fails");
+}
 
 }  // namespace
 
@@ -768,6 +1246,14 @@ int main(int argc, char** argv)
     test_lock();
     test_merged_table();
     test_curve_command();
+    test_detector_curve();
+    test_detector_offset();
+    test_detector_table_failures();
+    test_detector_command();
+    test_inloop_command();
+    test_event_detector();
+    test_detector_analysis();
+    test_fitted_slope();
 
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;
