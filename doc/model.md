@@ -13,6 +13,7 @@ run each, and writes `params.txt` in the bench folder:
 | deck | what it gives the model |
 |---|---|
 | pump | UP and DN current against vcp (0.3 to 1.5 V) for every code, each pump fed from its own labon_bias |
+| detector | the net charge into vcp per reference cycle against skew at one code and vcp, with the loop's own edges at the inputs; cycles near zero skew at other vcp; the cycles the detector command checks the table against |
 | filter | the tie's nine hold levels (hsel 0 to 8, vlo to vhi) and its resistance at vmid; labon_lpf's admittances at 1 kHz and 10 MHz with vctrl at AC ground, and its transfer to vctrl at 20 MHz with the ring's input on vctrl |
 | pfd | ref to UP and fb to DN delays and the UP and DN overlap in lock, the detector into its pump |
 | window | the fb lag behind ref that sets win_up |
@@ -27,7 +28,8 @@ the transfer. C3 therefore includes the ring's vctrl input and the wire loads on
 
 For every N from 12 to 16 and every band that reaches N x 50 MHz inside 0.45 to 1.25 V, the
 model finds the lock point on the measured curve (monotone cubic through the points) and takes
-Kvco as the curve's slope there. The pump current is the mean of UP and DN at that vcp, at the
+Kvco as the curve's slope there. The detector's gain Icp is the slope of its charge against skew
+where that charge is zero, at vcp equal to the lock point's vctrl (see the next section), at the
 code `labon_icp_table` gives for that band and the count the search would make at the vmid tie.
 The open-loop gain is
 
@@ -38,6 +40,52 @@ phase margin is taken where |G| = 1, and the bandwidth where |G / (1 + G)| first
 its value at DC. With the plan's nominal parts (Kvco 210 MHz/V, Icp 70 uA, R2 8 kohm, C2 60 pF,
 C1 2 pF, R3 15 kohm, C3 0.4 pF, N = 14) this gives 1.31 MHz crossover, 59.6 degrees, 2.17 MHz
 and 1.7 dB of peaking.
+
+## Detector and pump
+
+The detector and pump do not deliver their DC current times the difference of the pulse widths.
+Near zero skew they give well over that per ps of skew, and the excess fades over a few hundred
+ps. The model therefore takes the charge per reference cycle from a deck that drives the
+detector with the loop's own edges, at one pump code and one vcp, and carries it to the other
+codes and vcp. Skew s is the fb edge minus the ref edge at the detector's inputs, each at vdd/2,
+so a late fb gives positive charge into vcp.
+
+For code c at vcp v the charge per cycle is
+
+    Q_c(s, v) = scale_c(v) (Q_tab(s) + O(v) - O(v_tab))
+    scale_c(v) = Icp_c(v) / Icp_tab
+
+where Icp_c(v) is the mean of UP and DN of code c from the pump table, Icp_tab the table code's
+DC current at v_tab, and O(v) the charge at zero skew at v. Each offset row gives
+O = Q - (Q_tab(s) - Q_tab(0)) at its own vcp, rows at one vcp are averaged, and O is linear
+between them and held past the ends. Q_tab is a monotone cubic Hermite through the rows. Its
+slope at each row is the derivative of the quartic through the five nearest rows (the mean of
+the two chords reads the slope at zero skew about 2 % low on 10 ps rows), limited to three times
+either neighbouring chord as Fritsch and Carlson do, so the curve stays monotone. Past the
+table's ends Q_tab goes on at Icp_tab per second of skew.
+
+In lock the net charge is zero, so the loop settles at the static phase s0 where
+Q_c(s0, vctrl) = 0, the same for every code. The linear analysis, the gain ratio behind the code
+table and the jitter estimate take Icp = dQ_c/ds at s0. For example, a table of
+30 uA x s + 1.4 fC tanh(s / 30 ps) at the table's own code and vcp has s0 = 0 and
+Icp = 30 uA + 1.4 fC / 30 ps = 76.7 uA, which the model's tests read back within 2 %.
+
+The parameter file carries the table as follows.
+
+| entry | meaning |
+|---|---|
+| detector_code | the pump code of the table (0 to 7) |
+| detector_vcp_v | vcp held while the table was taken |
+| detector_icp_a | that code's mean DC current at detector_vcp_v, from the pump deck |
+| table detector skew_s charge_c | charge per cycle against skew, as the deck measured the skews |
+| table detector_offset vcp_v skew_s charge_c | cycles near zero skew at three or more vcp |
+
+The reader refuses a detector table whose skews do not rise strictly, or do not reach -250 ps
+and +250 ps, and one whose charge does not rise strictly with skew from negative at its first
+row to positive at its last. Rows are at most 15 ps apart where a step lies more than 5 ps
+inside -60 to +60 ps, and at most 110 ps apart elsewhere. The 5 ps allows for measured skews a
+little off the deck's grid of 10 ps steps to 60 ps, then 80, 110, 150, 220 and 300 ps. Offset
+rows rise in vcp, cover three or more vcp and lie within 30 ps of zero skew.
 
 ## Event model
 
@@ -53,24 +101,65 @@ Between events the pump current is constant, and the filter voltages and the VCO
     dphase/dt    = f0 + Kvco (vctrl - v0)
 
 solved exactly with the matrix exponential, where gt and Vt are the hold tie while hold is
-asserted. Vt is the filter deck's level for the logic's hsel (the `hold` table of the parameter
-file, one row a level), and hsel above 8 gives vhi, as labon_cp does. The VCO is linearised about vctrl at the start of each step and steps are at most
+asserted. I is the code's UP and DN current at vcp while the PFD's pulses are high. Vt is the
+filter deck's level for the logic's hsel (the `hold` table of the parameter file, one row a level), and hsel above 8 gives vhi, as labon_cp does. The VCO is linearised about vctrl at the start of each step and steps are at most
 2 ns. Events are the reference edges, the divider's counted VCO edges (found by Newton on the
 exact solution), fb edges after the divider delay, the PFD's UP and DN edges after their
 delays, its reset, and the window flags' samples. The Verilated labon_ctrl sees every clk_ref
 and fb edge and every flag change, and its band, code, hold, div_rst and N act at once.
 
+The pulses alone would give the DC charge, so at each reset C1 takes a step of charge
+
+    dQ = Q_c(s, vcp) - (charge of the cycle's pulses)
+
+where s is the skew between the ref and fb edges that set the two flops and the pulses' charge
+is summed from the currents of the steps themselves. A cycle then delivers Q_c(s, vcp). While
+hold is asserted during a cycle the pump is steered to its dummy and no step is added. Past the
+table's ends the step stays at its value at the end (the table's charge there less the pulses'
+charge at that skew and the present vcp), and the pulses carry the rest at UP's and DN's own
+currents. A skew of many nanoseconds in frequency acquisition therefore sees the DC currents
+plus the table's bounded excess.
+
 ## Commands
 
 | command | prints |
 |---|---|
-| `labon_model analyse PARAMS` | a row for each N and band, then bw_min_mhz, bw_max_mhz, pm_min_deg |
+| `labon_model analyse PARAMS` | a row for each N and band (12 columns, icp_ua the detector's gain), a "static_phase n band code ps" line for each, then static_phase_max_ps (the largest \|s0\|), bw_min_mhz, bw_max_mhz, pm_min_deg |
 | `labon_model lock PARAMS [--phases 8]` | lock_time_us, the worst over every N and reference phase from cold start, and close_error_max_ns, fb minus ref at the first edge after hold is released; a run that never locks is listed with its reason, no lock_time_us is printed and the exit status is 3 |
 | `labon_model step PARAMS --n 14 --band B --icp-code C --vctrl V --phase FILE` | step_mismatch_pct against a transistor run |
-| `labon_model point PARAMS --n N --band B --icp-code C` | the linear figures at one point and code |
+| `labon_model point PARAMS --n N --band B --icp-code C` | the linear figures at one point and code, with point_icp_ua (the detector's gain) and point_static_phase_ps |
 | `labon_model table PARAMS [PARAMS ...]` | for each band and count, the code whose gain is nearest nominal; over several files, the code whose worst gain over them lies nearest the middle of 0.6 to 1.45 (the logic's table, `make icp-table`) |
 | `labon_model curve PARAMS --band B --from V0 --to V1 [--points 41]` | the band's f(vctrl) as the model interpolates it, one "vctrl_v freq_hz" line a point; the loop bench's behavioural ring runs on it |
 | `labon_model jitter PARAMS NOISE [--spectrum FILE]` | the jitter estimate below, worst over every N and band |
+| `labon_model detector PARAMS CHECKS` | the detector table's figures and its agreement with the deck's other cycles (below) |
+| `labon_model inloop PARAMS CHARGES --code C` | inloop_slope_ua, table_slope_ua and inloop_table_ratio (below) |
+
+The detector command reads cycles of the detector deck that are not in the table, one
+"kind code vcp_v skew_s charge_c" line each, and fails if a kind is missing, has too few
+cycles, or a line does not read.
+
+| kind | cycles |
+|---|---|
+| heldout | the table's code at skews the table does not hold (about +-13, +-45 and +-200 ps), on both sides of zero |
+| code | codes 0 and 7 near zero skew, two or more skews a code spanning 15 ps or more |
+| identical | the table's code at detector_vcp_v with both inputs driven by identical edges, around zero skew |
+
+| figure | meaning |
+|---|---|
+| detector_dc_ua | detector_icp_a |
+| detector_slope_ua, detector_ratio | dQ/ds at s0 at detector_vcp_v, and that over the DC current |
+| detector_root_ps | s0 at detector_vcp_v |
+| detector_zero_fc | Q_tab(0) |
+| detector_offset_fc_600mv (one a vcp) | O(v) |
+| detector_heldout_err_pct | the worst \|Q_model - Q_deck\| / \|Q_deck\| over the heldout cycles |
+| detector_code0_err_pct, detector_code7_err_pct | 100 (r_c / r_tab - 1), r_c the code's least-squares slope over its DC current, r_tab the same fit of Q_tab at those skews over detector_icp_a |
+| edge_charge_fc | Q_tab(0) less the identical cycles' charge, interpolated to zero skew |
+
+The inloop command takes the ten-cycle transistor run's cycles, one "error_s charge_c vcp_v"
+line each (fb minus ref at the reference edge, and the filter's charge gained over that cycle).
+It fits the charge against the error by least squares, fits Q_C at the same errors and vcp the
+same way, and prints both slopes and their ratio. It needs four or more cycles spanning 40 ps or
+more of error.
 
 `benches/model/run.sh params` stops once `params.txt` is written, so a bench with its own
 transistor run can take the model's parameters from the same corner.
