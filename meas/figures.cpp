@@ -253,6 +253,33 @@ KickResult measure_kick(const Signal& control, const std::vector<PhasePoint>& ph
     return result;
 }
 
+std::vector<ChargePoint> measure_charge(const Signal& vcp, const Signal& c2top, const Signal& vctrl,
+                                        const FilterCapacitors& filter, const std::vector<PhasePoint>& phase)
+{
+    if (!(filter.c1 > 0.0) || !(filter.c2 > 0.0) || !(filter.c3 > 0.0))
+        throw MeasureError("charge needs three positive filter capacitors");
+    if (phase.size() < 2)
+        throw MeasureError("charge needs at least two reference edges to place the middle of each cycle");
+
+    auto charge_at = [&](double t) {
+        return filter.c1 * value_at(vcp, t) + filter.c2 * value_at(c2top, t) + filter.c3 * value_at(vctrl, t);
+    };
+
+    std::vector<ChargePoint> points;
+    std::size_t last = phase.size() - 1;
+    for (std::size_t k = 0; k <= last; ++k) {
+        double edge = phase[k].reference;
+        double before = k > 0 ? edge - phase[k - 1].reference : phase[1].reference - phase[0].reference;
+        double after = k < last ? phase[k + 1].reference - edge : edge - phase[k - 1].reference;
+        double from = edge - before / 2;
+        double to = edge + after / 2;
+        for (const Signal* signal : {&vcp, &c2top, &vctrl})
+            require_span(*signal, from, to);
+        points.push_back({phase[k].error, charge_at(to) - charge_at(from), value_at(vcp, edge)});
+    }
+    return points;
+}
+
 std::vector<PhasePoint> read_phase(const std::string& path)
 {
     std::ifstream in(path);

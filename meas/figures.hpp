@@ -74,6 +74,24 @@ struct KickResult {
 KickResult measure_kick(const Signal& control, const std::vector<PhasePoint>& phase, double least_error,
                         double lead, double lag);
 
+// Loop filter charge C1 vcp + C2 c2top + C3 vctrl gained across each reference edge, from the
+// middle of the cycle before it to the middle of the cycle after it, where no pump pulse flows;
+// the cycle is taken from the neighbouring edges, and vcp is read at the edge
+struct FilterCapacitors {
+    double c1 = 0.0;
+    double c2 = 0.0;
+    double c3 = 0.0;
+};
+
+struct ChargePoint {
+    double error;
+    double charge;
+    double vcp;
+};
+
+std::vector<ChargePoint> measure_charge(const Signal& vcp, const Signal& c2top, const Signal& vctrl,
+                                        const FilterCapacitors& filter, const std::vector<PhasePoint>& phase);
+
 // "reference_time error" lines, as lock --phase-out writes them
 std::vector<PhasePoint> read_phase(const std::string& path);
 

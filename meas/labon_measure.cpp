@@ -25,6 +25,7 @@ const char* usage_text =
     "                [--hyst V] [--edge rising|falling]\n"
     "  labon_measure spur FILE --sig COL --fref F --kvco HZ_PER_V --from T0 --to T1\n"
     "  labon_measure kick FILE --sig COL --phase PHASE_FILE [--least 20e-12] [--lead 0.5e-9] [--lag 1e-9]\n"
+    "  labon_measure charge FILE --vcp COL --c2top COL --vctrl COL --c1 F --c2 F --c3 F --phase PHASE_FILE\n"
     "  labon_measure preset TABLE --target MHZ [--vmid V]\n"
     "FILE is ngspice wrdata output written with wr_singlescale and wr_vecnames.\n"
     "Figures go to stdout as 'name = value' lines. Exit status 1 means a figure could\n"
@@ -217,6 +218,23 @@ int run_kick(const Options& options)
     return 0;
 }
 
+// one "error_s charge_c vcp_v" line a reference edge
+int run_charge(const Options& options)
+{
+    std::vector<std::string> columns = {options.text("vcp"), options.text("c2top"), options.text("vctrl")};
+    FilterCapacitors filter;
+    filter.c1 = options.number("c1");
+    filter.c2 = options.number("c2");
+    filter.c3 = options.number("c3");
+    std::vector<PhasePoint> phase = read_phase(options.text("phase"));
+    std::vector<Signal> signals = read_wrdata(options.file(), columns);
+
+    std::vector<ChargePoint> points = measure_charge(signals[0], signals[1], signals[2], filter, phase);
+    for (const ChargePoint& point : points)
+        std::printf("%.9e %.9e %.9g\n", point.error, point.charge, point.vcp);
+    return 0;
+}
+
 int run_preset(const Options& options)
 {
     double target = options.number("target");
@@ -245,6 +263,8 @@ int dispatch(int argc, char** argv)
         return run_spur(Options(argc, argv, {"sig", "fref", "kvco", "from", "to"}));
     if (command == "kick")
         return run_kick(Options(argc, argv, {"sig", "phase", "least", "lead", "lag"}));
+    if (command == "charge")
+        return run_charge(Options(argc, argv, {"vcp", "c2top", "vctrl", "c1", "c2", "c3", "phase"}));
     if (command == "preset")
         return run_preset(Options(argc, argv, {"target", "vmid"}));
     throw UsageError("unknown command '" + command + "'");

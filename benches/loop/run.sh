@@ -1,6 +1,6 @@
 #!/bin/bash
 # Closed loop at one corner, in two runs: the settling run at N = 14 from a preset with a phase
-# step, with the ring and divider behavioural and fitted to this corner's ring sweep, then ten
+# step, with the ring and prescaler behavioural and fitted to this corner's ring sweep, then ten
 # reference cycles of the whole transistor loop at N = 16, started in lock, for count, correction
 # and power. The same deck held open gives the ring's offset at the preset, with which the model
 # replays the ten cycles
@@ -110,7 +110,8 @@ Vdivrst div_rst 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 SOURCES
 }
 
-# transistor loop deck: N, band, pump code, vctrl, first ref edge, length
+# transistor loop deck: N, band, pump code, vctrl, first ref edge, length, and control lines
+# to run after the transient
 loop_deck() {
   local name=$1 m4=$2 a1=$3 a0=$4 band=$5 code=$6 vctrl=$7 ref_delay=$8 length=$9
   local b0=$(( band & 1 )) b1=$(( (band >> 1) & 1 )) b2=$(( (band >> 2) & 1 ))
@@ -133,13 +134,14 @@ Cli clk_i 0 100f
 Clq clk_q 0 100f
 .ic v(xpll.vcp)=$vctrl v(xpll.vctrl)=$vctrl v(xpll.xlpf.c2top)=$vctrl
 + v(xpll.op0)={vdd-0.35} v(xpll.on0)={vdd-0.6}
-.save v(ref) v(fb) v(xpll.ck) v(xpll.vctrl) v(xpll.vcp) i(vdd)
+.save v(ref) v(fb) v(xpll.ck) v(xpll.vctrl) v(xpll.vcp) v(xpll.xlpf.c2top) i(vdd)
 .control
 set num_threads=1
 tran 25p $length
+${10:-}
 set wr_singlescale
 set wr_vecnames
-wrdata $name.txt v(ref) v(fb) v(xpll.ck) v(xpll.vctrl) v(xpll.vcp) i(vdd)
+wrdata $name.txt v(ref) v(fb) v(xpll.ck) v(xpll.vctrl) v(xpll.vcp) v(xpll.xlpf.c2top) i(vdd)
 .endc
 .end
 DECK
@@ -156,16 +158,47 @@ first_rise() {
     END { if (!found) exit 1 }' "$file"
 }
 
+# Mean 20 to 80 % rising edge of ref and fb at the detector over CYCLES reference cycles, the
+# last of them at the reference source's edge END (ns), as control lines that print
+# PREFIX_ref_edge_ps and PREFIX_fb_edge_ps. Each edge is searched from 5 ns before its source edge.
+edge_control() {
+  local prefix=$1 end=$2 cycles=$3 k signal
+  local low high
+  low=$(awk -v v=$vdd 'BEGIN {print 0.2 * v}'); high=$(awk -v v=$vdd 'BEGIN {print 0.8 * v}')
+  for signal in ref fb; do
+    echo "let ${prefix}_${signal}_sum = 0"
+    for (( k = 1; k <= cycles; k++ )); do
+      local from=$(awk -v e="$end" -v k=$k -v f="$fref" 'BEGIN {printf "%.6g", e * 1e-9 - (k - 1) / f - 5e-9}')
+      echo "meas tran ${signal}_low_$k when v($signal)=$low rise=1 td=$from"
+      echo "meas tran ${signal}_high_$k when v($signal)=$high rise=1 td=$from"
+      echo "let ${prefix}_${signal}_sum = ${prefix}_${signal}_sum + ${signal}_high_$k - ${signal}_low_$k"
+    done
+    echo "let ${prefix}_${signal}_edge_ps = ${prefix}_${signal}_sum / $cycles * 1e12"
+    echo "echo \"${prefix}_${signal}_edge_ps = \$&${prefix}_${signal}_edge_ps\""
+  done
+}
+
+# the edges a deck printed, as figures; a missing or unparsed one fails the bench
+print_edges() {
+  local prefix=$1 log=$2 signal figure
+  for signal in ref fb; do
+    figure=$(awk -v k="${prefix}_${signal}_edge_ps" '$1 == k && $2 == "=" && $3 ~ /^[0-9.eE+-]+$/ && $3 > 0 {print $3}' "$log")
+    [ -n "$figure" ] || fail "no ${prefix} $signal edge in $log"
+    echo "${prefix}_${signal}_edge_ps = $figure"
+  done
+}
+
 # Settling run, N = 14. The transistor loop from preset to a settled tail takes past 30 CPU-minutes
-# a corner, so the ring and divider run here as a phase integrator on this corner's measured
-# f(vctrl), the model's own curve through the sweep points, while the reference buffer, detector,
-# pump, filter and bias stay transistors. The run is sized in reference cycles from the
+# a corner, so the ring and prescaler run here as a phase integrator on this corner's measured
+# f(vctrl), the model's own curve through the sweep points, while the counters, reference buffer,
+# detector, pump, filter and bias stay transistors. The run is sized in reference cycles from the
 # crossover wc = Icp R2 Kvco / N at the preset: the step falls inside the lock window within about
 # 3 ln(step / window) / wc, and 40 locked cycles follow. The spur is read over the last 24 of
 # them. The pump pulses there are still as long as the tail's phase error, so the ripple falls as
 # the run goes on, and with 30 cycles the spur read 4 to 7 dB higher; the run keeps all 40.
 step_ns=3.3
 window_cycles=40
+edge_cycles=4
 r2_kohm=8.56
 settle_cycles=$(awk -v s="$step_ns" -v n=14 -v kvco="$kvco14" -v icp="$icp14_ua" -v r2="$r2_kohm" -v f="$fref" -v w="$window_cycles" \
   'BEGIN { wc = icp * 1e-6 * r2 * 1e3 * kvco * 1e6 / n; c = 3 * log(s / 0.5) / wc * f; printf "%d\n", int(c) + 1 + w }')
@@ -177,13 +210,64 @@ curve=$(awk '{printf "%s%s, %s", (NR > 1 ? ", " : ""), $1, $2}' curve14.txt)
 f14_hz=$("$model" curve model/params.txt --band "$band14" --from "$vctrl14" --to "$(awk -v v=$vctrl14 'BEGIN {print v + 1e-3}')" \
   --points 2 | awk 'NR == 1 {print $2}')
 
-# div_rst is released at its mid-rail crossing, 20.05 ns, and the first fb edge follows 14 cycles on
-fb14_ns=$(awk -v f="$f14_hz" 'BEGIN {printf "%.6g", 20.05 + 14 / f * 1e9}')
+# Prescaler output and the transistor counters at N = 14 (M = 3, A = 2), counting from div_rst's
+# release. As labon_presc45 does, pout rises once in reset, at 10 ns, and stays high until the
+# release, so the counters clear. After it pout falls halfway to 14 / 3 cycles and rises as the
+# phase passes 14 k / 3 for k >= 1, so labon_pcount's third pout edge raises fb at 14 cycles and
+# every 14 after. The pout edges are evenly spaced, where the prescaler spaces them by 4 and 5 ck
+# periods, which moves no fb edge.
+behavioural_divider() {
+  cat <<DIVIDER
+Vpre pre 0 pwl(0 0 10n 0 10.1n {vdd})
+Bpout pouts 0 V = v(pre) * (1 - 0.5 * (1 - tanh(100 * sin(6.2831853 * 3 * v(ph) / 14))) * 0.5 * (1 + tanh(20 * (v(ph) - 1))))
+Rpout pouts pout 200
+Vm4 m4 0 0
+Va0 a0 0 0
+Va1 a1 0 {vdd}
+xpcount pout m4 div_rst fb vdd 0 labon_pcount
+xscount pout a0 a1 fb div_rst mc vdd 0 labon_scount
+DIVIDER
+}
+
+# First edges at the detector, with the ring held at the preset's frequency: fb's after release
+# carries the counters' delay, and ref's first through labon_refbuf, which starts from its
+# operating point as in the settling run, carries the buffer's. The settling run's reference is
+# moved by the difference, so that fb leads by the step at the detector's inputs.
+fb14_estimate_ns=$(awk -v f="$f14_hz" 'BEGIN {printf "%.6g", 20.05 + 14 / f * 1e9}')
+trial_delay_ns=$(awk -v t="$fb14_estimate_ns" -v s="$step_ns" 'BEGIN {printf "%.6g", t + s}')
+cat > first14.sp <<DECK
+$(deck_head "labon loop settling run's first edges")
+$(loop_sources "$code14" "${trial_delay_ns}n")
+xrefbuf ref_in ref vdd 0 labon_refbuf
+xpfd ref fb up upb dn dnb win_up win_dn vdd 0 labon_pfd
+xdeti ref 0 dhi_i vdd 0 labon_dutydet
+xdetq ref 0 dhi_q vdd 0 labon_dutydet
+Bring 0 ph I = v(div_rst) < {vdd/2} ? $f14_hz : 0
+Cph ph 0 1
+$(behavioural_divider)
+.ic v(ph)=0
+.control
+set num_threads=1
+tran 10p $(awk -v t="$trial_delay_ns" 'BEGIN {printf "%.4gn", t + 2}') 0 20p
+meas tran tfb when v(fb)=$vth rise=1
+meas tran tref when v(ref)=$vth rise=1
+let first_fb_ns = tfb * 1e9
+let first_ref_ns = tref * 1e9
+echo "first_fb_ns = \$&first_fb_ns"
+echo "first_ref_ns = \$&first_ref_ns"
+.endc
+.end
+DECK
+simulate first14.sp
+first_value() { awk -v k="$1" '$1 == k && $3 ~ /^[0-9.eE+-]+$/ {print $3}' first14.log; }
+fb14_ns=$(first_value first_fb_ns); first_ref_ns=$(first_value first_ref_ns)
+[ -n "$fb14_ns" ] && [ -n "$first_ref_ns" ] || fail "no first fb or ref edge in first14"
 echo "first_fb_n14_ns = $fb14_ns"
-ref_delay=$(awk -v t="$fb14_ns" -v s="$step_ns" 'BEGIN {printf "%.5gn", t + s}')
+echo "counter_delay_n14_ns = $(awk -v t="$fb14_ns" -v e="$fb14_estimate_ns" 'BEGIN {printf "%.4g", t - e}')"
+ref_delay=$(awk -v d="$trial_delay_ns" -v f="$fb14_ns" -v r="$first_ref_ns" -v s="$step_ns" 'BEGIN {printf "%.6gn", d + f + s - r}')
 settle_end=$(awk -v d="${ref_delay%n}" -v c="$settle_cycles" -v f="$fref" 'BEGIN {printf "%.4gn", d + c / f * 1e9 + 1}')
 cat > settle14.sp <<DECK
-$(deck_head "labon loop settling run, behavioural ring and divider")
+$(deck_head "labon loop settling run, behavioural ring and prescaler")
 $(loop_sources "$code14" "$ref_delay")
 
 * transistor blocks, wired as in labon_pll
@@ -207,15 +291,15 @@ Bring 0 ph I = v(div_rst) < {vdd/2} ? pwl(v(vctrl), $curve) : 0
 Cph ph 0 1
 Bosc osc 0 V = v(ph) + 0.5
 
-* divider: fb rises as the phase passes each multiple of 14, through a gate's output resistance
-Bfb fbs 0 V = {vdd} * 0.5 * (1 + tanh(100 * sin(6.2831853 * v(ph) / 14))) * 0.5 * (1 + tanh(20 * (v(ph) - 10.5)))
-Rfb fbs fb 200
+* divider
+$(behavioural_divider)
 
 .ic v(vcp)=$vctrl14 v(vctrl)=$vctrl14 v(xlpf.c2top)=$vctrl14 v(ph)=0
 .save v(ref) v(fb) v(osc) v(vctrl) v(vcp)
 .control
 set num_threads=1
 tran 50p $settle_end 0 50p
+$(edge_control settle "$(awk -v t="${settle_end%n}" -v f="$fref" 'BEGIN {print t - 1 - 1e9 / f}')" "$edge_cycles")
 set wr_singlescale
 set wr_vecnames
 wrdata settle14.txt v(ref) v(fb) v(osc) v(vctrl)
@@ -225,7 +309,8 @@ DECK
 simulate settle14.sp
 "$measure" lock settle14.txt --ref 'v(ref)' --fb 'v(fb)' --vco-phase 'v(osc)' --n 14 --vth "$vth" \
   --phase-out settle14.phase > lock14.txt || fail "lock measurement failed"
-echo "# settling run (behavioural ring and divider): locked_cycles, static_phase_ps, spur_dbc, step_mismatch_pct"
+echo "# settling run (behavioural ring and prescaler): locked_cycles, static_phase_ps, spur_dbc, step_mismatch_pct"
+print_edges settle settle14.log
 echo "step_ps = $(head -1 settle14.phase | awk '{printf "%.1f", $2 * 1e12}')"
 
 # the row bounds the static phase error's size; its sign is printed beside it
@@ -273,8 +358,10 @@ echo "first_fb_n16_ns = $fb16_ns"
 late_ns=0.1
 tran_cycles=10
 ref_delay=$(awk -v t="$fb16_ns" -v d="$refbuf_ns" -v l="$late_ns" 'BEGIN {printf "%.5gn", t - d - l}')
-tran_end=$(awk -v d="${ref_delay%n}" -v c="$tran_cycles" -v f="$fref" 'BEGIN {printf "%.4gn", d + c / f * 1e9 + 2}')
-loop_deck tran16 1 0 0 "$band16" "$code16" "$vctrl16" "$ref_delay" "$tran_end"
+# the run goes on half a cycle past its last reference edge, for the filter's charge after it
+last_source_ns=$(awk -v d="${ref_delay%n}" -v c="$tran_cycles" -v f="$fref" 'BEGIN {printf "%.6g", d + c / f * 1e9}')
+tran_end=$(awk -v t="$last_source_ns" -v f="$fref" 'BEGIN {printf "%.4gn", t + 0.5 / f * 1e9 + 2}')
+loop_deck tran16 1 0 0 "$band16" "$code16" "$vctrl16" "$ref_delay" "$tran_end" "$(edge_control tran "$last_source_ns" "$edge_cycles")"
 simulate tran16.sp
 "$measure" lock tran16.txt --ref 'v(ref)' --fb 'v(fb)' --vco 'v(xpll.ck)' --n 16 --vth "$vth" \
   --phase-out tran16.phase > tran16.lock || fail "lock measurement of the transistor run failed"
@@ -282,8 +369,22 @@ echo "# transistor run (every block transistors, started in lock): tran_*, power
 echo "tran_judged_cycles = $(wc -l < tran16.phase)"
 awk '$1 == "locked_cycles" {print "tran_locked_cycles = " $3}' tran16.lock
 awk '{printf "# tran edge %d error_ps %.1f\n", NR - 1, $2 * 1e12}' tran16.phase
+print_edges tran tran16.log
 "$measure" kick tran16.txt --sig 'v(xpll.vcp)' --phase tran16.phase --least 60e-12 | sed 's/^/tran_/' \
   || fail "the transistor run's detector kicks could not be measured"
+
+# In-loop slope: the filter's charge C1 vcp + C2 c2top + C3 vctrl gained over each reference
+# cycle against that edge's phase error, fitted beside the same fit of the model's detector table
+filter_value() {
+  awk -v k="$1" '$1 == k && $2 + 0 > 0 {print $2; found = 1} END {exit !found}' model/params.txt \
+    || fail "model/params.txt has no $1"
+}
+c1_f=$(filter_value c1_f); c2_f=$(filter_value c2_f); c3_f=$(filter_value c3_f)
+"$measure" charge tran16.txt --vcp 'v(xpll.vcp)' --c2top 'v(xpll.xlpf.c2top)' --vctrl 'v(xpll.vctrl)' \
+  --c1 "$c1_f" --c2 "$c2_f" --c3 "$c3_f" --phase tran16.phase > charges.txt \
+  || fail "the transistor run's filter charge could not be measured"
+awk '{printf "# tran edge %d charge_fc %.3f\n", NR - 1, $2 * 1e15}' charges.txt
+"$model" inloop model/params.txt charges.txt --code "$code16" || fail "the model's in-loop comparison failed (see charges.txt)"
 
 # Open run, N = 16: the same deck with the loop held open over the first five of the judged
 # cycles, for the ring's frequency at the preset. The reference stays off and div_rst stays high,

@@ -763,6 +763,69 @@ void test_library()
     check_near(value_at(ramp, 0.25), 0.25, 1e-12, "value_at interpolates");
 }
 
+// Filter charge: cycle-middle charge steps of +2.2, -3.0 and +0.5 fC across edges at 20, 40 and
+// 60 ns, with C1, C2 and C3 each carrying a different share so that a swapped capacitor shows
+
+std::vector<std::vector<double>> charge_rows(const std::string& out)
+{
+    std::vector<std::vector<double>> rows;
+    std::istringstream lines(out);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::vector<double> row;
+        double value;
+        while (words >> value)
+            row.push_back(value);
+        rows.push_back(row);
+    }
+    return rows;
+}
+
+void test_charge()
+{
+    std::vector<std::string> filter = {"--vcp", "v(vcp)", "--c2top", "v(xlpf.c2top)", "--vctrl", "v(vctrl)",
+                                       "--c1", "2e-12", "--c2", "60e-12", "--c3", "0.4e-12"};
+    auto charge_on = [&](const std::string& file, const std::string& phase, std::vector<std::string> change = {}) {
+        std::vector<std::string> arguments = {"charge", cases + "/" + file};
+        arguments.insert(arguments.end(), filter.begin(), filter.end());
+        for (std::size_t k = 0; k + 1 < change.size(); k += 2)
+            for (std::size_t j = 2; j + 1 < arguments.size(); ++j)
+                if (arguments[j] == change[k])
+                    arguments[j + 1] = change[k + 1];
+        arguments.push_back("--phase");
+        arguments.push_back(cases + "/" + phase);
+        return arguments;
+    };
+
+    Run result = run(charge_on("charge.txt", "charge.phase"));
+    check(result.status == 0, "charge runs", result.err);
+    std::vector<std::vector<double>> rows = charge_rows(result.out);
+    check(rows.size() == 3 && rows[0].size() == 3 && rows[1].size() == 3 && rows[2].size() == 3,
+          "charge prints three columns for each of three edges", result.out);
+    if (rows.size() == 3 && rows[0].size() == 3 && rows[1].size() == 3 && rows[2].size() == 3) {
+        const double expected[3][3] = {{50e-12, 2.2e-15, 0.9}, {-30e-12, -3.0e-15, 0.9003}, {10e-12, 0.5e-15, 0.8997}};
+        for (int k = 0; k < 3; ++k) {
+            std::string edge = "charge edge " + std::to_string(k + 1);
+            check_near(rows[k][0], expected[k][0], 1e-20, edge + " error");
+            check_near(rows[k][1], expected[k][1], 1e-19, edge + " charge");
+            check_near(rows[k][2], expected[k][2], 1e-9, edge + " vcp at the edge");
+        }
+    }
+
+    Run swapped = run(charge_on("charge.txt", "charge.phase", {"--c1", "0.4e-12", "--c3", "2e-12"}));
+    rows = charge_rows(swapped.out);
+    check(swapped.status == 0 && !rows.empty() && rows[0].size() == 3 && std::fabs(rows[0][1] - 2.36e-15) < 1e-19,
+          "charge with C1 and C3 swapped gives 2.36 fC, not 2.2", swapped.out);
+
+    check_refused(charge_on("charge.txt", "charge.phase", {"--c2top", "v(nope)"}), "charge missing column");
+    check_refused(charge_on("charge_garbled.txt", "charge.phase"), "charge garbled waveform");
+    check_refused(charge_on("charge.txt", "charge_one_edge.phase"), "charge with one edge");
+    check_refused(charge_on("charge.txt", "charge_past_end.phase"), "charge with a cycle past the data");
+    check_refused(charge_on("charge.txt", "no_such.phase"), "charge missing phase file");
+    check_refused(charge_on("charge.txt", "charge.phase", {"--c2", "-60e-12"}), "charge with a negative capacitor");
+}
+
 // Preset from a tuning table
 
 void write_text(const std::string& path, const std::string& text)
@@ -860,6 +923,7 @@ int main(int argc, char** argv)
     test_freq();
     test_spur();
     test_kick();
+    test_charge();
     test_preset();
     test_refusals();
 
