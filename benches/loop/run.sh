@@ -216,10 +216,12 @@ f14_hz=$("$model" curve model/params.txt --band "$band14" --from "$vctrl14" --to
 # phase passes 14 k / 3 for k >= 1, so labon_pcount's third pout edge raises fb at 14 cycles and
 # every 14 after. The pout edges are evenly spaced, where the prescaler spaces them by 4 and 5 ck
 # periods, which moves no fb edge.
+# The tanh gain is 25, so pout's edge spans several 50 ps steps. At 100, as the old fb source
+# had it, the step grid moved fb's delay behind the counters in a sawtooth of about 23 ps.
 behavioural_divider() {
   cat <<DIVIDER
 Vpre pre 0 pwl(0 0 10n 0 10.1n {vdd})
-Bpout pouts 0 V = v(pre) * (1 - 0.5 * (1 - tanh(100 * sin(6.2831853 * 3 * v(ph) / 14))) * 0.5 * (1 + tanh(20 * (v(ph) - 1))))
+Bpout pouts 0 V = v(pre) * (1 - 0.5 * (1 - tanh(25 * sin(6.2831853 * 3 * v(ph) / 14))) * 0.5 * (1 + tanh(20 * (v(ph) - 1))))
 Rpout pouts pout 200
 Vm4 m4 0 0
 Va0 a0 0 0
