@@ -19,3 +19,5 @@ The edges were measured on the schematic in a scratch deck that is not part of a
 fb's rise now lies within 3.0 ps of ref's and its fall within 2.0 ps at every point. ref did not change. The counter's supply current at 50 MHz fb fell by 0.01 to 0.05 uA at every point (13.44 to 13.43 uA at tt), as the new stage has less total width than the NOR had (6.2 um against 7.9 um).
 
 The div bench still meets all of its rows at tt, ss and ff on the schematic. The ratios moved by at most 2e-4 and the first-edge figures by at most 0.001 ck periods. The steady clock-to-fb delay at N = 16 fell from 666 to 617 ps at tt, from 865 to 804 ps at ss and from 528 to 487 ps at ff, which moves the model's divider delay by the same amount.
+
+The PFD testbench, once it drove both inputs from the loop's own blocks, showed the same gap on the old stage before the fix: fb rose in 164.1 and 156.3 ps at tt and -40 and 125 C against 99.6 and 100.6 ps for ref, and the pump took +1.80 and +1.21 fC a locked cycle.
