@@ -62,6 +62,6 @@ At lock, the charge at zero skew is balanced only through the source-node recove
 
 The capacitors remove most of the pump's part, but they also change how the charge at zero skew spreads over the corners. As drawn, ss sits 0.8 fC above ff. With the source nodes held, ss sits 0.8 to 1.4 fC below ff. The drive sizes move all three corners nearly together, so every variant was worse than the design as drawn at one corner at least. The temperature ends were not run for any variant, and neither were the cp and pfd benches.
 
-The detector's part could be reduced with a stronger evaluate stack, so that the y node settles before the reset arrives. However, that also makes the reset come sooner. At ff the pfd bench gives an overlap of 156.5 ps at -40 C and 159.3 ps at 125 C on the schematic (run `pfd_ff`), against its 150 ps floor. The change would therefore need the reset pull-ups re-centred at both temperature ends, and this was not tried.
+We tried reducing the detector's part with both evaluate stacks doubled to 3.36 um, so that the y node settles before the reset arrives. At tt this halves the end spread to about +-5 ps and brings the width slope within +-27 ps from 1.20 to 1.12. At 0.92 V the charge slope within +-27 ps falls to 1.42, 1.56 and 1.34 times the DC current at tt, ss and ff (runs `skewd` and `fix_d2_*`). The overlap grows, though, because at tt up and dn now rise 40 ps sooner but fall only 20 ps sooner. The pfd bench gives 308.6 ps at ss and -40 C, which is over the 300 ps limit (the design as drawn gives 286.6 ps), and 170.4 ps at ff and -40 C (runs `pfd_d2_*` against `pfd_ss` and `pfd_ff`). The charge at zero skew also moves, to +0.04, +0.23 and -0.50 fC, so ff is worse than the -0.26 fC of the design as drawn. The overlap could be re-centred with the reset pull-ups, since the ss-to-ff spread (138 ps) still fits the 150 ps window, but that would not remove the shift at ff. The detector's part is also the smaller one, so the detector was left as drawn.
 
 Removing the extra charge in the circuit needs three changes made together. The pump needs either a gate drive that crosses each switch's own threshold with make-before-break timing on both edges, or a held source node with a DN drive whose corner spread matches UP's. The detector needs y nodes that settle before the reset. Finally, the charge at zero skew has to be balanced again over the corners and both temperature ends. Until then, the charge against skew above is the design's figure, and the model reads it as measured.
