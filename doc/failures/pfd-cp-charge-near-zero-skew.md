@@ -22,7 +22,7 @@ Charge against skew as drawn, code 3, vcp 0.9 V (runs `skew` at ss and ff, and `
 
 ## The pump's part
 
-Each steering pair switches the bank current from its dummy to vcp. Neither switch turns at vdd/2. The UP switch has its source at 1.04 V and its body at vdd, so it conducts only once gup has fallen below about 0.3 V. The lvt DN switch conducts only once gdn has risen past about 1.3 V (nsrc at 0.85 V plus its threshold). The dummy's gate passes those levels first, so both pairs have a short break. During the break the bank current charges the source node, and the dummy's channel charge is also released into it. At zero skew and tt, psrc rises from 1.042 to 1.068 V and nsrc falls from 0.853 to 0.757 V. Both nodes then recover through the switch that has just turned on, with a time constant of a few hundred ps. When the 200 ps pulse ends they are still about 10 mV and 30 to 40 mV from rest. At that moment the UP switch carries 55 to 60 uA and the DN switch 60 to 80 uA, where the DC current is 35.8 uA. Making a pulse 1 ps longer adds the current that flows at its end, so near zero skew the charge grows with the turn-off current. Pulses of 300 to 500 ps end within about 10 % of it.
+Each steering pair switches the bank current from its dummy to vcp. Neither switch turns at vdd/2. The UP switch has its source at 1.04 V and its body at vdd, so it conducts only once gup has fallen below about 0.3 V. The lvt DN switch conducts only once gdn has risen past about 1.4 V (nsrc at 0.85 V plus its threshold, raised by body effect). Both levels are read off the switch currents. The dummy's gate passes those levels first, so both pairs have a short break. During the break the bank current charges the source node, and the dummy's channel charge is also released into it. At zero skew and tt, psrc rises from 1.042 to 1.068 V and nsrc falls from 0.853 to 0.757 V. Both nodes then recover through the switch that has just turned on, with a time constant of a few hundred ps. When the 200 ps pulse ends they are still about 10 mV and 30 to 40 mV from rest. At that moment the UP switch carries 55 to 60 uA and the DN switch 60 to 80 uA, where the DC current is 35.8 uA. Making a pulse 1 ps longer adds the current that flows at its end, so near zero skew the charge grows with the turn-off current. Pulses of 300 to 500 ps end within about 10 % of it.
 
 To separate the pump from the detector, we drove the pump alone from PWL copies of the detector's own zero-skew edges on up, upb, dn and dnb. The pulse ends were kept fixed, and only the earlier pulse was lengthened by the skew (runs `pump`, `pumpf`, `pumpc`, tt, vcp 0.9 V):
 
