@@ -23,3 +23,5 @@ The re-centred pump (code 3, 36 uA) first kept the old switch drive (2 um NAND p
 | DN switches 2 um, UP NAND pull-down 1.2 um (kept) | +0.04 fC | +0.43 fC | -0.41 fC |
 
 The kept sizing gives +1.37 fC at ss and -40 C and +1.70 fC at ff and 125 C, against +2.74 fC and +2.17 fC before. At the code 3 currents that is a static phase of about -1 ps at tt, -15 ps at ss, +9 ps at ff, -45 ps at ss and -40 C and -41 ps at ff and 125 C, where the first pump gave -49 ps at tt. The spread over temperature is not explained yet. A faster DN turn-off made the charge more positive, not less, so the switch channel charge and the edge rates, not the gate timing alone, set it, and removing it needs a study of the switch edges at both temperature ends. These runs are not part of the cp bench.
+
+A later study of the charge against skew (the note on the detector and pump's extra charge near zero skew) found the source nodes themselves move far more than dum: psrc by 26 mV and nsrc by 96 mV at each switch-over at tt, and they are still recovering when a locked pulse ends. The charge sharing judged above from dum alone is therefore not below 0.1 fC, and the recovery is what balances the zero-skew charge of the drawn pump.
