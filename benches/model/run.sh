@@ -237,9 +237,7 @@ $control
 DECK
 }
 
-# PFD: delays and reset overlap in lock, into its pump with vcp held at vmid; the circuit sits at
-# its operating point until the first edges, so they come at 1 ns, and the run ends once UP and DN
-# have fallen after the second edges
+# kit inverters behind 200 ohm, for the window deck's ref and fb
 pfd_clock_driver() {
   cat <<SUBCKT
 .subckt clkdrv in out vdd
@@ -251,48 +249,241 @@ Cw out 0 10f
 SUBCKT
 }
 
-pfd_deck() {
-  cat > pfd.sp <<DECK
-$(deck_head "labon model phase detector in lock")
+# Detector and pump with the loop's own edges: the net charge into vcp per reference cycle against
+# skew (fb edge less ref edge at the detector), one code, vcp held. ref comes through labon_refbuf
+# from the loop's source, loaded by the detector and the two duty detectors, and fb from
+# labon_pcount (M = 4) beside labon_scount on a 200 MHz pout, so the skew is set on ref's edges.
+# Each skew holds for two cycles and the second is read.
+detector_code=3
+detector_vcp=0.9
+detector_table_ps="-300 -220 -150 -110 -80 -60 -50 -40 -30 -20 -10 0 10 20 30 40 50 60 80 110 150 220 300"
+detector_heldout_ps="-200 -45 -13 13 45 200"
+detector_offset_v="0.6 1.2"
+
+# one line a cycle: skew in ps, vcp, and what the cycle is read for
+# The code runs stop after the first four cycles, so those carry the two skews near zero. The
+# buffer's delay still drifts by a few ps over the run, so the held-out cycles at +-13 ps come
+# next, to keep them between the table's rows.
+detector_schedule() {
+  local skew kind v
+  for skew in -10 10; do
+    echo "$skew $detector_vcp settle"
+    echo "$skew $detector_vcp table"
+  done
+  for skew in -13 13; do
+    echo "$skew $detector_vcp settle"
+    echo "$skew $detector_vcp heldout"
+  done
+  { for skew in $detector_table_ps; do echo "$skew table"; done
+    for skew in $detector_heldout_ps; do echo "$skew heldout"; done; } \
+    | awk '$1 != -10 && $1 != 10 && $1 != -13 && $1 != 13' | sort -k1,1n | while read -r skew kind; do
+      echo "$skew $detector_vcp settle"
+      echo "$skew $detector_vcp $kind"
+    done
+  for v in $detector_offset_v; do
+    echo "0 $v settle"
+    echo "0 $v settle"
+    echo "0 $v offset"
+  done
+}
+
+# the loop's reference source, a 200 ps edge every 20 ns, each moved early by its cycle's skew
+# (none with "fixed"); the edges count from the parameter shift
+# labon_refbuf's input coupling settles over about a microsecond (its delay moves by 200 ps from
+# a cold start at tt), so the source starts at the parameter start, which the deck sets so that
+# the coupling capacitor begins near its steady charge, and falls half a cycle before the first edge.
+edge_source() {
+  local name=$1 node=$2 schedule=$3 fixed=${4:-}
+  awk -v name="$name" -v node="$node" -v vdd="$vdd" -v fixed="$fixed" '
+    BEGIN { printf "%s %s 0 pwl(0 {start} {shift-10n} {start} {shift-9.8n} 0", name, node }
+    { t = (NR - 1) * 20e-9 - (fixed ? 0 : $1 * 1e-12)
+      printf "\n+ {shift+%.6e} 0 {shift+%.6e} %s {shift+%.6e} %s {shift+%.6e} 0", t, t + 200e-12, vdd, t + 10e-9, vdd, t + 10.2e-9 }
+    END { print ")" }' "$schedule"
+}
+
+# vcp steps to each offset level 5 ns before the first cycle there
+detector_vcp_source() {
+  awk -v v="$detector_vcp" 'BEGIN { printf "Vcp vcp 0 pwl(0 %s", v }
+    $2 != v { t = (NR - 1) * 20e-9 - 5e-9; printf " {shift+%.6e} %s {shift+%.6e} %s", t, v, t + 1e-9, $2; v = $2 }
+    END { print ")" }' "$1"
+}
+
+# Reads of a run, one cycle a window from 6.25 ns before its fb edge, where neither input moves.
+# Times are taken from the window's start, because a measure holds about seven digits.
+detector_reads() {
+  local schedule=$1 run=$2 cycles=${3:-0} cycle=0 skew v kind
+  while read -r skew v kind; do
+    if [ "$kind" != settle ] && { [ "$cycles" = 0 ] || [ $cycle -lt "$cycles" ]; }; then
+      echo "let w = f0 + $cycle * 20n - 6.25n
+let wend = w + 20n
+meas tran tr trig at=\$&w targ v(ref) val=$half rise=1 td=\$&w
+meas tran tf trig at=\$&w targ v(fb) val=$half rise=1 td=\$&w
+meas tran q integ i(vcp) from=\$&w to=\$&wend
+let skew = tf - tr
+echo \"detector_cycle $run $cycle $kind $v $skew \$&skew \$&q\""
+      if [ "$run" = "$detector_code" ] && [ "$kind" = table ] && [ "$skew" = 0 ]; then
+        echo "meas tran tup trig at=\$&w targ v(up) val=$half rise=1 td=\$&w
+meas tran tdn trig at=\$&w targ v(dn) val=$half rise=1 td=\$&w
+meas tran tupfall trig at=\$&w targ v(up) val=$half fall=1 td=\$&w
+meas tran tdnfall trig at=\$&w targ v(dn) val=$half fall=1 td=\$&w
+let refdelay = tup - tr
+let fbdelay = tdn - tf
+let later = (tup + tdn + abs(tup - tdn)) / 2
+let earlier = (tupfall + tdnfall - abs(tupfall - tdnfall)) / 2
+let overlap = earlier - later
+echo \"pfd_ref_delay_s \$&refdelay\"
+echo \"pfd_fb_delay_s \$&fbdelay\"
+echo \"pfd_reset_s \$&overlap\""
+      fi
+    fi
+    cycle=$((cycle + 1))
+  done < "$schedule"
+}
+
+code_sources() {
+  local code=$1
+  echo "Vc0 c0 0 {$(( code & 1 ))*vdd}"
+  echo "Vc1 c1 0 {$(( (code >> 1) & 1 ))*vdd}"
+  echo "Vc2 c2 0 {$(( (code >> 2) & 1 ))*vdd}"
+}
+
+code_alters() {
+  local code=$1 bit
+  for bit in 0 1 2; do
+    if (( (code >> bit) & 1 )); then echo "alter vc$bit = $vdd"; else echo "alter vc$bit = 0"; fi
+  done
+}
+
+# One run at the table's code, then codes 0 and 7 over its first four cycles. The trap steps are
+# held to trtol=1 and reltol=1e-4 with a 200 ps ceiling: the charges, small differences of UP and
+# DN, came within 0.015 fC of a run at reltol=1e-5 and a 10 ps ceiling at tt, where trtol=2 left
+# 0.026 fC and device bypass 0.055.
+detector_deck() {
+  local schedule=$1 cycles end code_end
+  cycles=$(wc -l < "$schedule")
+  end=$(( (cycles - 1) * 20 + 36 ))n
+  code_end=$(( 3 * 20 + 36 ))n
+  cat > detector.sp <<DECK
+$(deck_head "labon model detector and pump with the loop's edges")
+.options klu trtol=1 reltol=1e-4
 Vdd vdd 0 {vdd}
+.param shift=20.5n start={vdd/2}
+
+* reference, as in the loop
+$(edge_source Vref ref_src "$schedule")
+Rref ref_src ref_in 50
+Cref ref_in 0 2p
+xrefbuf ref_in ref vdd 0 labon_refbuf
+xdeti ref 0 dhi_i vdd 0 labon_dutydet
+xdetq ref 0 dhi_q vdd 0 labon_dutydet
+
+* pout through two kit inverters, as the divider deck buffers ck; M = 4, A = 0
+Vpout poutraw 0 pulse(0 {vdd} 0.5n 60p 60p 2.44n 5n)
+Rpout poutraw pouts 200
+Xb1p poutn pouts vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xb1n poutn pouts 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xb2p pout poutn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xb2n pout poutn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw_pout pout 0 5f
+Vm4 m4 0 {vdd}
+Vrst rst 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
+xpcount pout m4 rst fb vdd 0 labon_pcount
+xscount pout 0 0 fb rst mc vdd 0 labon_scount
+
+* detector into its pump on its own bias
+$(code_sources $detector_code)
+xpfd ref fb up upb dn dnb wu wd vdd 0 labon_pfd
 $(biased_pump)
-$(pfd_clock_driver)
-Vr sr 0 pulse({vdd} 0 1n 60p 60p 10n 20n)
-Vf sf 0 pulse({vdd} 0 1n 60p 60p 6n 20n)
-Xr sr ref vdd clkdrv
-Xf sf fb vdd clkdrv
-Xdut ref fb up upb dn dnb wu wd vdd 0 labon_pfd
-Xcp up upb dn dnb vdd vdd 0 0 0 0 vdd 0 vcp vdd biased_pump
-Vcp vcp 0 0.85
+xcp up upb dn dnb c0 c1 c2 0 0 0 vdd 0 vcp vdd biased_pump
+$(detector_vcp_source "$schedule")
+
 .control
 set num_threads=1
-* a 20 ps ceiling moves the delays by about 1 ps from a 10 ps one
-stop when time > 18n
-tran 5p 26n 0 20p
-delete all
-stop when up > $half
-resume
-delete all
-stop when up < $half
-resume
-delete all
-stop when dn < $half
-resume
-delete all
-let vh = v(vdd)[0] / 2
-meas tran tref when v(ref)=\$&vh rise=2
-meas tran tfb when v(fb)=\$&vh rise=2
-meas tran tup when v(up)=\$&vh rise=2
-meas tran tdn when v(dn)=\$&vh rise=2
-meas tran tupfall when v(up)=\$&vh fall=2
-meas tran tdnfall when v(dn)=\$&vh fall=2
-let refdelay = tup - tref
-let fbdelay = tdn - tfb
-let later = (tup + tdn + abs(tup - tdn)) / 2
-let reset = (tupfall + tdnfall) / 2 - later
-echo "pfd_ref_delay_s \$&refdelay"
-echo "pfd_fb_delay_s \$&fbdelay"
-echo "pfd_reset_s \$&reset"
+
+* the source's start level from the input stage's mean offset over the first cycle
+tran 10p 44n 0 200p
+meas tran tr0 when v(ref)=$half rise=1 td=3n
+let tr1 = tr0 + 20n
+meas tran inverted avg v(xrefbuf.b) from=\$&tr0 to=\$&tr1
+meas tran input avg v(xrefbuf.a) from=\$&tr0 to=\$&tr1
+let level = $half - inverted + input
+echo "detector_start \$&level"
+alterparam start = \$&level
+reset
+
+* the first ref edge moved to its skew from the first fb edge
+tran 10p 24n 0 200p
+meas tran tf0 trig at=3n targ v(fb) val=$half rise=1 td=3n
+meas tran tr0 trig at=3n targ v(ref) val=$half rise=1 td=3n
+let shifted = 20.5n + tf0 - tr0 - ($(awk 'NR == 1 { print $1 * 1e-12 }' "$schedule"))
+echo "detector_shift \$&shifted"
+alterparam shift = \$&shifted
+reset
+
+tran 10p $end 0 200p
+meas tran f0 when v(fb)=$half rise=1 td=3n
+$(detector_reads "$schedule" $detector_code)
+
+$(code_alters 0)
+tran 10p $code_end 0 200p
+meas tran f0 when v(fb)=$half rise=1 td=3n
+$(detector_reads "$schedule" 0 4)
+
+$(code_alters 7)
+tran 10p $code_end 0 200p
+meas tran f0 when v(fb)=$half rise=1 td=3n
+$(detector_reads "$schedule" 7 4)
+.endc
+.end
+DECK
+}
+
+# Both inputs from identical reference buffers and loads, three skews around zero at the table's
+# code and vcp, for the share of the zero-skew charge that the loop's unequal edges add. The source
+# starts at the level the loop-edge deck found for the same buffer and load.
+identical_schedule() {
+  local skew
+  for skew in -10 0 10; do
+    echo "$skew $detector_vcp settle"
+    echo "$skew $detector_vcp identical"
+  done
+}
+
+identical_deck() {
+  local schedule=$1 level=$2 cycles end
+  cycles=$(wc -l < "$schedule")
+  end=$(( (cycles - 1) * 20 + 36 ))n
+  cat > identical.sp <<DECK
+$(deck_head "labon model detector and pump with identical edges")
+.options klu trtol=1 reltol=1e-4
+Vdd vdd 0 {vdd}
+.param shift=20.5n start=$level
+
+$(edge_source Vref ref_src "$schedule")
+Rref ref_src ref_in 50
+Cref ref_in 0 2p
+xrefbuf ref_in ref vdd 0 labon_refbuf
+xdeti ref 0 dhi_i vdd 0 labon_dutydet
+xdetq ref 0 dhi_q vdd 0 labon_dutydet
+
+$(edge_source Vfb fb_src "$schedule" fixed)
+Rfb fb_src fb_in 50
+Cfb fb_in 0 2p
+xfbbuf fb_in fb vdd 0 labon_refbuf
+xdetfi fb 0 dhf_i vdd 0 labon_dutydet
+xdetfq fb 0 dhf_q vdd 0 labon_dutydet
+
+$(code_sources $detector_code)
+xpfd ref fb up upb dn dnb wu wd vdd 0 labon_pfd
+$(biased_pump)
+xcp up upb dn dnb c0 c1 c2 0 0 0 vdd 0 vcp vdd biased_pump
+Vcp vcp 0 $detector_vcp
+
+.control
+set num_threads=1
+tran 10p $end 0 200p
+meas tran f0 when v(fb)=$half rise=1 td=3n
+$(detector_reads "$schedule" identical)
 .endc
 .end
 DECK
@@ -420,22 +611,43 @@ DECK
 }
 
 # block decks
+value_of() { awk -v k="$1" '$1 == k { print $2; found = 1 } END { if (!found) exit 1 }' "$2" || fail "no $1 in $2"; }
 pump_deck; simulate pump.sp; pump_tables
 hold_deck; simulate hold.sp
 filter_deck; simulate filter.sp
-pfd_deck; simulate pfd.sp
+detector_schedule > detector_schedule.txt
+detector_deck detector_schedule.txt; simulate detector.sp
+identical_schedule > identical_schedule.txt
+identical_deck identical_schedule.txt "$(value_of detector_start detector.log)"; simulate identical.sp
 window_deck; simulate window.sp
 divider_deck; simulate divider.sp
 
 # parameter file, with the ring's curve from the tuning files given
-value_of() { awk -v k="$1" '$1 == k { print $2; found = 1 } END { if (!found) exit 1 }' "$2" || fail "no $1 in $2"; }
 grep '^filter ' filter.log | sed 's/^filter //' > filter.txt
 window_lag=$(awk '$1 == "window" { if ($3 == 1 && !set) { set = 1; hi = $2 } else if ($3 == 0 && set) bad = 1; else if ($3 == 0) lo = $2 }
   END { if (!set || lo == "" || bad) exit 1; printf "%.4g\n", (lo + hi) / 2 }' window.log) \
   || fail "win_up does not switch once from clear to set over the lags $window_lags ns"
-ref_delay=$(value_of pfd_ref_delay_s pfd.log)
-fb_delay=$(value_of pfd_fb_delay_s pfd.log)
-reset=$(value_of pfd_reset_s pfd.log)
+ref_delay=$(value_of pfd_ref_delay_s detector.log)
+fb_delay=$(value_of pfd_fb_delay_s detector.log)
+reset=$(value_of pfd_reset_s detector.log)
+
+# detector rows as "run cycle kind vcp nominal_ps skew_s charge_c"
+awk '$1 == "detector_cycle" { $1 = ""; sub(/^ /, ""); print }' detector.log identical.log > detector_cycles.txt
+awk -v c=$detector_code '$1 == c && $3 == "table" { print $6, $7 }' detector_cycles.txt | sort -g > detector_table.txt
+awk 'NR > 1 && ($1 <= skew || $2 <= charge) { bad = 1 } { skew = $1; charge = $2; rows++ }
+  END { exit bad || rows != '"$(echo $detector_table_ps | wc -w)"' }' detector_table.txt \
+  || fail "the detector's charge does not rise with skew over its $(echo $detector_table_ps | wc -w) table cycles (see detector_table.txt)"
+awk -v c=$detector_code -v v=$detector_vcp '$1 == c && ($3 == "offset" || ($3 == "table" && $5 == 0)) { print $4, $6, $7 }' \
+  detector_cycles.txt | sort -g > detector_offset.txt
+[ "$(wc -l < detector_offset.txt)" = $(( $(echo $detector_offset_v | wc -w) + 1 )) ] || fail "the detector deck gave no cycle near zero skew at some vcp"
+detector_icp=$(awk -v v=$detector_vcp 'NR > 1 && ($1 - v) ^ 2 < 1e-12 { printf "%.6e\n", ($2 + $3) / 2; found = 1 } END { exit !found }' \
+  pump$detector_code.txt) || fail "the pump deck has no point at vcp $detector_vcp for code $detector_code"
+{
+  awk -v c=$detector_code '$1 == c && $3 == "heldout" { print "heldout", c, $4, $6, $7 }' detector_cycles.txt
+  awk '($1 == 0 || $1 == 7) && $3 == "table" { print "code", $1, $4, $6, $7 }' detector_cycles.txt
+  awk -v c=$detector_code '$1 == "identical" { print "identical", c, $4, $6, $7 }' detector_cycles.txt
+} > detector_checks.txt
+awk '{ printf "# detector %s %s %.2f ps %.4f fC\n", $1, $3, $6 * 1e12, $7 * 1e15 }' detector_cycles.txt
 write_params() {
   local output=$1; shift
   {
@@ -462,6 +674,15 @@ write_params() {
     echo "end"
     echo "table pump code vcp_v up_a down_a"
     for code in 0 1 2 3 4 5 6 7; do awk -v c=$code 'NR > 1 { print c, $1, $2, $3 }' pump$code.txt; done
+    echo "end"
+    echo "detector_code $detector_code"
+    echo "detector_vcp_v $detector_vcp"
+    echo "detector_icp_a $detector_icp"
+    echo "table detector skew_s charge_c"
+    cat detector_table.txt
+    echo "end"
+    echo "table detector_offset vcp_v skew_s charge_c"
+    cat detector_offset.txt
     echo "end"
   } > "$output"
 }
@@ -497,6 +718,10 @@ write_params params.txt coarse.txt fine.txt
 
 record_cpu; echo "model_blocks_cpu_s = $(recorded_cpu)"
 [ "$mode" = params ] && exit 0
+
+# the model's detector table against the deck's cycles at other skews, codes and edges
+"$model" detector params.txt detector_checks.txt > detector_model.txt || { cat detector_model.txt; fail "the model's detector check failed"; }
+cat detector_model.txt
 
 # loop figures over every N and band at the code the logic would choose
 "$model" analyse params.txt > analyse.txt || fail "the linear analysis failed"
