@@ -261,11 +261,17 @@ detector_heldout_ps="-200 -45 -13 13 45 200"
 detector_offset_v="0.6 1.2"
 
 # one line a cycle: skew in ps, vcp, and what the cycle is read for
-# The code runs stop after the first four cycles, so those carry the two skews near zero. The
-# buffer's delay still drifts by a few ps over the run, so the held-out cycles at +-13 ps come
-# next, to keep them between the table's rows.
+# The code runs stop after the first six cycles, so those carry the two skews near zero. The
+# pump still settles from its operating point over the first cycles (the first read moved by
+# 0.1 fC at ff with one cycle before it), so three come first. The buffer's delay still drifts by
+# a few ps over the run, so the held-out cycles at +-13 ps come next, to keep them between the
+# table's rows. After each vcp step the charge still moved by 0.06 fC from the second cycle to
+# the third at ff, so three cycles settle there.
+detector_code_cycles=6
 detector_schedule() {
   local skew kind v
+  echo "-10 $detector_vcp settle"
+  echo "-10 $detector_vcp settle"
   for skew in -10 10; do
     echo "$skew $detector_vcp settle"
     echo "$skew $detector_vcp table"
@@ -281,6 +287,7 @@ detector_schedule() {
       echo "$skew $detector_vcp $kind"
     done
   for v in $detector_offset_v; do
+    echo "0 $v settle"
     echo "0 $v settle"
     echo "0 $v settle"
     echo "0 $v offset"
@@ -354,7 +361,7 @@ code_alters() {
   done
 }
 
-# One run at the table's code, then codes 0 and 7 over its first four cycles. The trap steps are
+# One run at the table's code, then codes 0 and 7 over its first six cycles. The trap steps are
 # held to trtol=1 and reltol=1e-4 with a 200 ps ceiling: the charges, small differences of UP and
 # DN, came within 0.015 fC of a run at reltol=1e-5 and a 10 ps ceiling at tt, where trtol=2 left
 # 0.026 fC and device bypass 0.055.
@@ -362,7 +369,7 @@ detector_deck() {
   local schedule=$1 cycles end code_end
   cycles=$(wc -l < "$schedule")
   end=$(( (cycles - 1) * 20 + 36 ))n
-  code_end=$(( 3 * 20 + 36 ))n
+  code_end=$(( (detector_code_cycles - 1) * 20 + 36 ))n
   cat > detector.sp <<DECK
 $(deck_head "labon model detector and pump with the loop's edges")
 .options klu trtol=1 reltol=1e-4
@@ -427,12 +434,12 @@ $(detector_reads "$schedule" $detector_code)
 $(code_alters 0)
 tran 10p $code_end 0 200p
 meas tran f0 when v(fb)=$half rise=1 td=3n
-$(detector_reads "$schedule" 0 4)
+$(detector_reads "$schedule" 0 $detector_code_cycles)
 
 $(code_alters 7)
 tran 10p $code_end 0 200p
 meas tran f0 when v(fb)=$half rise=1 td=3n
-$(detector_reads "$schedule" 7 4)
+$(detector_reads "$schedule" 7 $detector_code_cycles)
 .endc
 .end
 DECK
