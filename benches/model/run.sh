@@ -251,39 +251,36 @@ SUBCKT
 
 # Detector and pump with the loop's own edges: the net charge into vcp per reference cycle against
 # skew (fb edge less ref edge at the detector), one code, vcp held. ref comes through labon_refbuf
-# from the loop's source, loaded by the detector and the two duty detectors, and fb from
-# labon_pcount (M = 4) beside labon_scount on a 200 MHz pout, so the skew is set on ref's edges.
-# Each skew holds for two cycles and the second is read.
+# from the loop's source, loaded by the detector and the two duty detectors, and fb through
+# labon_pcount's own last stages with labon_scount's fb input on it, so the skew is set on ref's
+# edges. Within 60 ps each skew holds for two cycles and the second is read; the pump's charge
+# still moved by up to 0.055 fC from the first to the second at ff. Farther out, where that is
+# under 1 % of the charge, one cycle is read.
 detector_code=3
 detector_vcp=0.9
-detector_table_ps="-300 -220 -150 -110 -80 -60 -50 -40 -30 -20 -10 0 10 20 30 40 50 60 80 110 150 220 300"
+detector_table_ps="-300 -240 -160 -80 -60 -50 -40 -30 -20 -10 0 10 20 30 40 50 60 80 160 240 300"
 detector_heldout_ps="-200 -45 -13 13 45 200"
 detector_offset_v="0.6 1.2"
 
 # one line a cycle: skew in ps, vcp, and what the cycle is read for
-# The code runs stop after the first six cycles, so those carry the two skews near zero. The
-# pump still settles from its operating point over the first cycles (the first read moved by
-# 0.1 fC at ff with one cycle before it), so three come first. The buffer's delay still drifts by
-# a few ps over the run, so the held-out cycles at +-13 ps come next, to keep them between the
-# table's rows. After each vcp step the charge still moved by 0.06 fC from the second cycle to
-# the third at ff, so three cycles settle there.
+# The code runs stop after the first six cycles, whose two probes near zero skew they read. The
+# pump still settles from its operating point over those cycles (at ff a read there sat 0.1 fC off
+# the later table), so the table's own run reads nothing in them and sweeps every skew after.
+# After each vcp step the charge still moved by 0.06 fC from the second cycle to the third at ff,
+# so three cycles settle there.
 detector_code_cycles=6
 detector_schedule() {
   local skew kind v
   echo "-10 $detector_vcp settle"
   echo "-10 $detector_vcp settle"
-  for skew in -10 10; do
-    echo "$skew $detector_vcp settle"
-    echo "$skew $detector_vcp table"
-  done
-  for skew in -13 13; do
-    echo "$skew $detector_vcp settle"
-    echo "$skew $detector_vcp heldout"
-  done
+  echo "-10 $detector_vcp settle"
+  echo "-10 $detector_vcp probe"
+  echo "10 $detector_vcp settle"
+  echo "10 $detector_vcp probe"
   { for skew in $detector_table_ps; do echo "$skew table"; done
     for skew in $detector_heldout_ps; do echo "$skew heldout"; done; } \
-    | awk '$1 != -10 && $1 != 10 && $1 != -13 && $1 != 13' | sort -k1,1n | while read -r skew kind; do
-      echo "$skew $detector_vcp settle"
+    | sort -k1,1n | while read -r skew kind; do
+      if [ "${skew#-}" -le 60 ]; then echo "$skew $detector_vcp settle"; fi
       echo "$skew $detector_vcp $kind"
     done
   for v in $detector_offset_v; do
@@ -318,9 +315,14 @@ detector_vcp_source() {
 # Reads of a run, one cycle a window from 6.25 ns before its fb edge, where neither input moves.
 # Times are taken from the window's start, because a measure holds about seven digits.
 detector_reads() {
+  local low high
+  low=$(awk -v v="$vdd" 'BEGIN { print 0.2 * v }')
+  high=$(awk -v v="$vdd" 'BEGIN { print 0.8 * v }')
   local schedule=$1 run=$2 cycles=${3:-0} cycle=0 skew v kind
   while read -r skew v kind; do
-    if [ "$kind" != settle ] && { [ "$cycles" = 0 ] || [ $cycle -lt "$cycles" ]; }; then
+    if { [ "$run" = "$detector_code" ] && [ "$kind" != settle ] && [ "$kind" != probe ]; } \
+      || { [ "$kind" = probe ] && [ "$run" != "$detector_code" ] && [ $cycle -lt "$cycles" ]; } \
+      || { [ "$run" = identical ] && [ "$kind" = identical ]; }; then
       echo "let w = f0 + $cycle * 20n - 6.25n
 let wend = w + 20n
 meas tran tr trig at=\$&w targ v(ref) val=$half rise=1 td=\$&w
@@ -340,11 +342,32 @@ let earlier = (tupfall + tdnfall - abs(tupfall - tdnfall)) / 2
 let overlap = earlier - later
 echo \"pfd_ref_delay_s \$&refdelay\"
 echo \"pfd_fb_delay_s \$&fbdelay\"
-echo \"pfd_reset_s \$&overlap\""
+echo \"pfd_reset_s \$&overlap\"
+meas tran r20 trig at=\$&w targ v(ref) val=$low rise=1 td=\$&w
+meas tran r80 trig at=\$&w targ v(ref) val=$high rise=1 td=\$&w
+meas tran f20 trig at=\$&w targ v(fb) val=$low rise=1 td=\$&w
+meas tran f80 trig at=\$&w targ v(fb) val=$high rise=1 td=\$&w
+let refedge = (r80 - r20) * 1e12
+let fbedge = (f80 - f20) * 1e12
+echo \"detector_ref_edge_ps = \$&refedge\"
+echo \"detector_fb_edge_ps = \$&fbedge\""
       fi
     fi
     cycle=$((cycle + 1))
   done < "$schedule"
+}
+
+# labon_pcount's fb stages as simulated: its last TSPC stage (yc to fbr) and its output stage (fbr
+# to fb), read from the netlist, so the deck drives the detector from the divider's own devices
+# without clocking the counter through every pout edge
+fb_stage() {
+  local lines
+  lines=$(awk '/^\.subckt labon_pcount /{ on = 1; next } /^\.ends/{ on = 0 }
+    on && /^(Xc3|Xo[12]|Cw_(nc5|fbr|fbrb|no1|fb) )/' "$netlist")
+  [ "$(echo "$lines" | grep -c '^X')" = 9 ] || fail "labon_pcount's fb stages are not the nine devices this deck expects"
+  echo ".subckt fb_stage yc pout rstb fb vdd vss"
+  echo "$lines"
+  echo ".ends fb_stage"
 }
 
 code_sources() {
@@ -384,18 +407,17 @@ xrefbuf ref_in ref vdd 0 labon_refbuf
 xdeti ref 0 dhi_i vdd 0 labon_dutydet
 xdetq ref 0 dhi_q vdd 0 labon_dutydet
 
-* pout through two kit inverters, as the divider deck buffers ck; M = 4, A = 0
-Vpout poutraw 0 pulse(0 {vdd} 0.5n 60p 60p 2.44n 5n)
-Rpout poutraw pouts 200
-Xb1p poutn pouts vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xb1n poutn pouts 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xb2p pout poutn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xb2n pout poutn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cw_pout pout 0 5f
-Vm4 m4 0 {vdd}
-Vrst rst 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
-xpcount pout m4 rst fb vdd 0 labon_pcount
-xscount pout 0 0 fb rst mc vdd 0 labon_scount
+* fb from labon_pcount's own last stages, its clock held high so the TSPC stage acts as an
+* inverter of yc, and labon_scount's fb input as in the loop. The counter itself is not clocked,
+* because its eight pout edges a cycle took most of the deck's time points. fb stays high for half
+* a cycle, where the loop's stays high for one prescaler period, so that its fall shares ref's
+* time steps; both flops have long been reset by then.
+$(fb_stage)
+Vyc ycsrc 0 pulse({vdd} 0 20.3n 100p 100p 9.9n 20n)
+Ryc ycsrc yc 2k
+Cyc yc 0 2.5f
+xfbstage yc vdd vdd fb vdd 0 fb_stage
+xscount 0 0 0 fb 0 mc vdd 0 labon_scount
 
 * detector into its pump on its own bias
 $(code_sources $detector_code)
@@ -431,15 +453,12 @@ tran 10p $end 0 200p
 meas tran f0 when v(fb)=$half rise=1 td=3n
 $(detector_reads "$schedule" $detector_code)
 
-$(code_alters 0)
-tran 10p $code_end 0 200p
-meas tran f0 when v(fb)=$half rise=1 td=3n
-$(detector_reads "$schedule" 0 $detector_code_cycles)
-
-$(code_alters 7)
-tran 10p $code_end 0 200p
-meas tran f0 when v(fb)=$half rise=1 td=3n
-$(detector_reads "$schedule" 7 $detector_code_cycles)
+$(if [ "$mode" = all ]; then for code in 0 7; do
+  code_alters $code
+  echo "tran 10p $code_end 0 200p"
+  echo "meas tran f0 when v(fb)=$half rise=1 td=3n"
+  detector_reads "$schedule" $code $detector_code_cycles
+done; fi)
 .endc
 .end
 DECK
@@ -450,6 +469,8 @@ DECK
 # starts at the level the loop-edge deck found for the same buffer and load.
 identical_schedule() {
   local skew
+  echo "-10 $detector_vcp settle"
+  echo "-10 $detector_vcp settle"
   for skew in -10 0 10; do
     echo "$skew $detector_vcp settle"
     echo "$skew $detector_vcp identical"
@@ -624,8 +645,14 @@ hold_deck; simulate hold.sp
 filter_deck; simulate filter.sp
 detector_schedule > detector_schedule.txt
 detector_deck detector_schedule.txt; simulate detector.sp
-identical_schedule > identical_schedule.txt
-identical_deck identical_schedule.txt "$(value_of detector_start detector.log)"; simulate identical.sp
+grep -E '^detector_(ref|fb)_edge_ps = ' detector.log || fail "the detector deck printed no edges (see detector.log)"
+# the checks on codes 0 and 7 and on identical edges serve the model bench's own rows only
+if [ "$mode" = all ]; then
+  identical_schedule > identical_schedule.txt
+  identical_deck identical_schedule.txt "$(value_of detector_start detector.log)"; simulate identical.sp
+else
+  : > identical.log
+fi
 window_deck; simulate window.sp
 divider_deck; simulate divider.sp
 
@@ -651,7 +678,7 @@ detector_icp=$(awk -v v=$detector_vcp 'NR > 1 && ($1 - v) ^ 2 < 1e-12 { printf "
   pump$detector_code.txt) || fail "the pump deck has no point at vcp $detector_vcp for code $detector_code"
 {
   awk -v c=$detector_code '$1 == c && $3 == "heldout" { print "heldout", c, $4, $6, $7 }' detector_cycles.txt
-  awk '($1 == 0 || $1 == 7) && $3 == "table" { print "code", $1, $4, $6, $7 }' detector_cycles.txt
+  awk '($1 == 0 || $1 == 7) && $3 == "probe" { print "code", $1, $4, $6, $7 }' detector_cycles.txt
   awk -v c=$detector_code '$1 == "identical" { print "identical", c, $4, $6, $7 }' detector_cycles.txt
 } > detector_checks.txt
 awk '{ printf "# detector %s %s %.2f ps %.4f fC\n", $1, $3, $6 * 1e12, $7 * 1e15 }' detector_cycles.txt
