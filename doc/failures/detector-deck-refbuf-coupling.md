@@ -4,6 +4,6 @@ The first detector deck drove ref_in as the loop does, low from time zero and th
 
 The deck now starts ref_in at a level that leaves the coupling capacitor near its steady charge. A first short run reads the mean of the inverter's input and output over one cycle, and the level is moved by their difference, because in steady state no mean current flows in the bias resistor. The source falls half a cycle before the first edge, as it would in a running loop. A second short run then places the first reference edge from the first fb edge. With the same buffer alone, one correction left 2.1 ps of drift over the next microsecond, against 32 ps when the source simply started at vdd/2.
 
-The measured skews are what the model reads, so the drift left does not bias the table. The held-out cycles at about +-13 ps come right after the table's +-10 ps cycles, so that the drift cannot move them onto a table row.
+The measured skews are what the model reads, so the drift left does not bias the table, and the few ps of drift cannot move a held-out row onto a table row.
 
 A measure also keeps only about seven digits, so crossing times near 1 us came out in 0.1 ps steps. Every time is now taken from the start of its cycle's window (trig at the window's start).
