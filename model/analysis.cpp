@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <set>
 #include <string>
 
 namespace labon {
@@ -89,22 +90,62 @@ std::optional<Candidate> counted_candidate(const Parameters& p, int band, int co
     return candidate;
 }
 
-int merged_gain_code(const std::vector<Parameters>& corners, int band, int low, int high)
+std::set<int> reachable_counts(const Parameters& p, int band, int reach)
+{
+    std::set<int> counts;
+    for (const Candidate& candidate : candidates(p))
+        if (candidate.band == band)
+            for (int step = -reach; step <= reach; ++step)
+                counts.insert(candidate.count + step);
+    return counts;
+}
+
+namespace {
+
+// The worst gain error of a code over the corners and the counts low to high, in ratio from the
+// centre of the gain window; negative where no corner holds any of those counts
+double worst_gain_error(const std::vector<Parameters>& corners, const std::vector<std::set<int>>& allowed, int band,
+                        int low, int high, int code)
 {
     const double gain_centre = std::sqrt(gain_low * gain_high);
+    double worst = -1.0;
+    for (std::size_t k = 0; k < corners.size(); ++k) {
+        const Parameters& p = corners[k];
+        for (int count = low; count <= high; ++count) {
+            if (!allowed.empty() && !allowed[k].count(count))
+                continue;
+            auto candidate = counted_candidate(p, band, count);
+            if (!candidate)
+                continue;
+            if (!p.pump.count(code))
+                throw ModelError("a corner's parameters have no pump code " + std::to_string(code));
+            worst = std::max(worst, std::fabs(std::log(gain_ratio(p, *candidate, code) / gain_centre)));
+        }
+    }
+    return worst;
+}
+
+}  // namespace
+
+int merged_gain_code(const std::vector<Parameters>& corners, int band, int low, int high)
+{
+    // Only the counts the search can end on at each corner judge the entry: those of the N the band
+    // holds there, and count_reach either side for the drift since the search. Where none of the
+    // entry's counts is reachable at any corner, every count the band can hold judges it.
+    std::vector<std::set<int>> allowed;
+    for (const Parameters& p : corners)
+        allowed.push_back(reachable_counts(p, band, count_reach));
+    bool reachable = false;
+    for (const Parameters& p : corners)
+        for (int count = low; count <= high; ++count)
+            reachable = reachable || (allowed[&p - &corners[0]].count(count) && counted_candidate(p, band, count));
+    if (!reachable)
+        allowed.clear();
+
     int best = -1;
     double best_worst = 0.0;
     for (int code = 0; code <= 7; ++code) {
-        double worst = -1.0;
-        for (const Parameters& p : corners)
-            for (int count = low; count <= high; ++count) {
-                auto candidate = counted_candidate(p, band, count);
-                if (!candidate)
-                    continue;
-                if (!p.pump.count(code))
-                    throw ModelError("a corner's parameters have no pump code " + std::to_string(code));
-                worst = std::max(worst, std::fabs(std::log(gain_ratio(p, *candidate, code) / gain_centre)));
-            }
+        double worst = worst_gain_error(corners, allowed, band, low, high, code);
         if (worst < 0.0)
             return -1;
         if (best < 0 || worst < best_worst) {

@@ -6,6 +6,7 @@
 
 #include <functional>
 #include <optional>
+#include <set>
 #include <vector>
 
 namespace labon {
@@ -58,6 +59,14 @@ std::optional<Candidate> counted_candidate(const Parameters& p, int band, int co
 // gain, where it lies farthest (in ratio) from the middle of gain_low to gain_high, lies
 // nearest; -1 where no corner holds any of the entry's targets
 int merged_gain_code(const std::vector<Parameters>& corners, int band, int low, int high);
+
+// Counts the band search ends on at a corner: those of every N the band holds inside the window,
+// and reach either side of each
+std::set<int> reachable_counts(const Parameters& p, int band, int reach);
+
+// A count moves by about 3 % of the target; the band chosen at one end of the temperature and
+// supply ranges drifts by up to about 6 % at the other, so two counts either side
+constexpr int count_reach = 2;
 
 OperatingPoint operate(const Parameters& p, const Candidate& candidate, int code);
 

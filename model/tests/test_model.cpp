@@ -16,6 +16,7 @@
 #include <fstream>
 #include <functional>
 #include <optional>
+#include <set>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -716,6 +717,24 @@ void test_merged_table()
     std::string cut = replaced(replaced(text, "7 0.3 0.000112 0.000112\n", ""), "7 1.5 0.000112 0.000112\n", "");
     check_throws([&] { merged_gain_code({parse_parameters(cut, "gap")}, 3, 32, 32); },
                  "a corner without one of the codes fails");
+
+    // Band 3 holds N = 13, 14 and 15 at counts 34, 32 and 30 on the nominal file
+    check(reachable_counts(nominal, 3, 0) == std::set<int>{30, 32, 34}, "band 3 ends its search on counts 30, 32, 34");
+    check(reachable_counts(nominal, 3, 2) == std::set<int>{28, 29, 30, 31, 32, 33, 34, 35, 36},
+          "two counts of reach either side: 28 to 36");
+
+    // A fast corner (every band 1.25 times faster, R2 doubled) holds only N = 16 in band 3, at count
+    // 35, so count 30 there is a target no N gives and must not choose the entry's code
+    Parameters fast = doubled;
+    for (auto& [band, points] : fast.tuning)
+        for (auto& point : points)
+            point.frequency *= 1.25;
+    check(reachable_counts(fast, 3, 0) == std::set<int>{35}, "fast corner: band 3 ends only on count 35");
+    int alone = merged_gain_code({nominal}, 3, 30, 30);
+    int fast_alone = merged_gain_code({fast}, 3, 30, 30);
+    check(alone == 3 && fast_alone != alone, "count 30: nominal alone code 3, the fast corner alone another");
+    check(merged_gain_code({nominal, fast}, 3, 30, 30) == alone, "count 30 unreachable at the fast corner: nominal's code (nominal first)");
+    check(merged_gain_code({fast, nominal}, 3, 30, 30) == alone, "count 30 unreachable at the fast corner: nominal's code (fast first)");
 
     Result table = run("table " + cases + "/nominal.txt " + cases + "/garbled.txt");
     check(table.status != 0, "table with a garbled corner fails");
