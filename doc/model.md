@@ -128,7 +128,7 @@ plus the table's bounded excess.
 | `labon_model lock PARAMS [--phases 8]` | lock_time_us, the worst over every N and reference phase from cold start, and close_error_max_ns, fb minus ref at the first edge after hold is released; a run that never locks is listed with its reason, no lock_time_us is printed and the exit status is 3 |
 | `labon_model step PARAMS --n 14 --band B --icp-code C --vctrl V --phase FILE` | step_mismatch_pct against a transistor run |
 | `labon_model point PARAMS --n N --band B --icp-code C` | the linear figures at one point and code, with point_icp_ua (the detector's gain) and point_static_phase_ps |
-| `labon_model table PARAMS [PARAMS ...]` | for each band and count, the code whose gain is nearest nominal; over several files, the code whose worst gain over them lies nearest the middle of 0.6 to 1.45 (the logic's table, `make icp-table`) |
+| `labon_model table PARAMS [PARAMS ...]` | for each band and count, the code whose gain is nearest nominal; over several files, the code whose worst gain over them lies nearest the middle of 0.6 to 1.45, judged only on the counts the search can end on at each file's corner (those of N = 12 to 16 in that band, two either side) where any of the entry's counts is one (the logic's table, `make icp-table`) |
 | `labon_model curve PARAMS --band B --from V0 --to V1 [--points 41]` | the band's f(vctrl) as the model interpolates it, one "vctrl_v freq_hz" line a point; the loop bench's behavioural ring runs on it |
 | `labon_model jitter PARAMS NOISE [--spectrum FILE]` | the jitter estimate below, worst over every N and band |
 | `labon_model detector PARAMS CHECKS` | the detector table's figures and its agreement with the deck's other cycles (below) |
