@@ -503,3 +503,103 @@ The plan revised after it was read once more against the measured design (findin
        transient, and four benches at a time in place of eight took the CI run of fb4e69d to
        149.1 CPU-minutes and 46.6 minutes of wall time, with the ripple run, the flow and the
        extraction still to come.
+
+The loop gain as the detector and pump deliver it
+-------------------------------------------------
+
+The gap behind ``tran_agreement`` was traced by reading the ten-cycle transistor run's waveforms
+and by scratch decks of labon_pfd into labon_cp with its bias. The plan was then read again with
+more copies of those decks, and every block bench's drive and load were compared with the whole
+transistor loop's waveforms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 47
+     - The model took the pump's charge per cycle as its DC current times the UP-minus-DN
+       width, where the detector and pump deliver 1.35 to 1.7 times that per ps near zero
+       skew. With the gain scaled so on the CI run's files, bw_max became 4.56 to 6.94 MHz and
+       pm_min 47.9 degrees. ``model_agreement`` divides its gap by a step of several ns, over
+       which the pump runs at full current, so it could not see it.
+     - bandwidth_high and phase_margin met in the model and missed by the transistors;
+       ``tran_agreement`` misses.
+     - The model bench measures the charge against skew at each corner and the model takes it
+       as a table: the event model delivers the table's charge at each cycle's skew, and the
+       linear analysis, the code table and the jitter estimate use its slope where the charge
+       is zero. The cause is in both blocks (the pump's source nodes still recovering when a
+       locked pulse ends, and the later flop's y node not yet settled at reset); removing it
+       moved the zero-skew charge the wrong way at one corner or more, so the circuits stay as
+       drawn (failure note on the extra charge near zero skew).
+     - ``tran_agreement`` at every corner; the model rows at tt, ss and ff; the model's
+       known-answer tests of the table (a tanh-shaped table's slope within 2 %, skews off the
+       table within 3 %, one event-model cycle within 1 %).
+   * - 48
+     - ref reaches the detector from labon_refbuf with 100 ps edges and fb from labon_pcount
+       with 160 ps, which alone adds about +1.06 fC a cycle, some 20 ps of static phase, and no
+       bench drove the detector that way.
+     - 20 to 30 ps of static phase against the 50 ps stretch row, hidden from every bench.
+     - labon_pcount's output is one inverter with its reset gated a stage earlier: fb's rise
+       at the detector now lies within 3 ps of ref's at tt, ss and ff and both temperature ends.
+       The detector-and-pump deck drives ref through labon_refbuf and fb through labon_pcount's
+       own last stages.
+     - ``edge_charge`` (the charge at zero skew with the loop's edges less that with identical
+       edges, within 0.2 fC) at tt, ss and ff; ``pfd_edge_match`` at both temperature ends; the
+       loop bench prints both edges in both runs.
+   * - 49
+     - The charge against skew is curved, not two slopes, so two slopes fitted over +-300 ps
+       would show bw_max near 3.9 MHz where the transistors run near 5.5.
+     - The repair itself would keep bandwidth_high falsely met.
+     - A table with 10 ps steps within +-60 ps, continuous into the DC slope past its ends;
+       the linear analysis takes the slope where the charge is zero.
+     - ``detector_heldout`` (the model against the deck within 3 % at +-13, +-45 and
+       +-200 ps) at tt, ss and ff; the model's tanh-table tests.
+   * - 50
+     - The pump's own charge at zero skew with identical edges (+0.44 fC at ss, -0.28 fC at
+       ff, up to +0.85 fC at 1.2 V) would make a 0.2 fC row on the total charge unmeetable.
+     - A row the design could not close.
+     - The edge term alone is judged within 0.2 fC; the pump's own offset goes into the table
+       through the zero-skew cycles at 0.6, 0.9 and 1.2 V and is printed as static phase at
+       each lock point.
+     - ``edge_charge``; ``static_phase`` lines of ``labon_model analyse`` in the model bench.
+   * - 51
+     - Eight codes, five vcp points, thirteen skews and three corners would cost about 150
+       CPU-minutes, and taking the edges from the loop bench is circular.
+     - CI past its budget.
+     - One code a corner in one transient, codes 0 and 7 as an 8 % check, the zero-skew charge
+       at three vcp; fb through the counter's own last stages without clocking the counter;
+       one cycle a skew past 60 ps; the checks in the model bench only.
+     - ``detector_code0`` and ``detector_code7``; ``inloop_slope`` (the ten-cycle run's
+       in-loop slope within 10 % of the table's); CI's CPU time bench by bench.
+   * - 52
+     - The pump code table and the logic bench read files holding only the DC pump table, and
+       the detector's ratio differs by corner (1.78 at ss, 1.72 at tt, 1.55 at ff).
+     - The table stays centred on the DC gain; bandwidth_high at ff.
+     - The four files regenerated by their recorded command and the table regenerated from
+       them. Its end bins had been judged on counts that no N gives at a corner (band 1 at
+       ss wanted code 5 for counts of 35 and more, which no N produces there), which held tt
+       at 4.11 MHz; the generator now judges each entry on the counts the search can end on.
+       The codes were not re-centred, because the table holds bandwidth and margin at every
+       corner, but most entries now take code 0.
+     - The logic bench on the new files; the model rows at tt, ss and ff; a model test in
+       which a count no N gives at one corner does not choose the entry's code.
+   * - 53
+     - The loop bench's settling run made fb from a tanh source with a 58 ps edge, which moves
+       the skew of zero net charge by 42 ps at tt and 73 ps at ss.
+     - The static phase and the model's agreement carried an offset that the loop has not.
+     - fb comes from labon_pcount and labon_scount clocked by a pout made from the
+       behavioural ring's phase.
+     - The loop bench prints fb's and ref's edges at the detector in both runs.
+   * - 54
+     - The PFD bench drove both inputs from 60 ps pulses into a stand-in pump and read the UP
+       width as the overlap (316.7 ps where the overlap is 274.5 ps at ss and -40 C).
+     - The reset-overlap row measured on the wrong inputs as the wrong quantity.
+     - ref through labon_refbuf, fb through labon_pcount and labon_scount, labon_cp on its own
+       bias as the load; the overlap read as the time both UP and DN are above vdd/2.
+     - ``pfd_reset``, ``pfd_window_lead``, ``pfd_window_quiet`` and ``pfd_edge_match`` at both
+       temperature ends at tt, ss and ff.

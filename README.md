@@ -34,11 +34,12 @@ on the schematic blocks at the same corner.
 
 The loop bench (`benches/loop/run.sh`) runs the specification's two-run form, because the whole
 transistor loop from preset to a settled tail took 32 to 36 CPU-minutes a corner. The settling
-run closes the loop at N = 14 from a preset band and vctrl with fb about 3.7 ns ahead of the
-reference. Its reference buffer, detector, pump, filter and bias are transistors, at the pump
-code the logic's table gives for the preset's band and count, and its ring and divider are a
-phase integrator on the corner's f(vctrl), the model's curve through the bench's own ring
-sweep. lock_typical, lock_corners, model_agreement and ref_spur come from it. The transistor
+run closes the loop at N = 14 from a preset band and vctrl with fb about 3.3 ns ahead of the
+reference at the detector. Its reference buffer, detector, pump, filter, bias and counters
+(labon_pcount and labon_scount, so fb reaches the detector through its own output stage) are
+transistors, at the pump code the logic's table gives for the preset's band and count, and its
+ring and prescaler are a phase integrator on the corner's f(vctrl), the model's curve through
+the bench's own ring sweep. lock_typical, lock_corners, model_agreement and ref_spur come from it. The transistor
 run then closes the whole transistor loop at N = 16, 800 MHz, started in lock with fb 100 ps
 late, for ten counted reference cycles. It gives tran_lock (cycles within 0.5 ns that hold 16
 ck periods), tran_correction (edges with 60 ps or more of error at which the pump moves vcp the
@@ -57,6 +58,19 @@ transistor run's own reference edges, with its ring moved to that frequency, and
 loop.tran_mismatch_pct is the largest edge-by-edge gap in phase error as a share of the first
 edge's error. This figure sees the ring and divider as transistors, but over ten reference
 cycles only, well short of the loop's settling.
+
+model_agreement could not see how much charge the detector and pump deliver per ps of skew. It
+divides its largest gap by the settling run's step of about 3.3 ns, and over such a step the pump
+runs at full current for nanoseconds, where charge and pulse width agree. Near zero skew the
+detector and pump deliver 1.55 to 1.78 times the pump's DC current per ps (failure note on the
+extra charge near zero skew), an extra charge of about 1.4 fC a cycle against the roughly 110 fC
+of the step, so a 30 % error in the loop's small-signal gain moved the settling tail by under
+1 % of the step. The model bench now measures the charge against skew at each corner with the
+loop's own edges at the detector, and the model takes it as a table: each cycle of the event
+model delivers the table's charge at that cycle's skew, and the linear analysis, the pump code
+table and the jitter estimate take the table's slope where the charge is zero. The loop bench
+checks that slope against the ten-cycle transistor run's own filter charge and phase error
+(loop.inloop_table_ratio). Neither agreement row is eased.
 
 | row | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
