@@ -822,7 +822,7 @@ module labon_ctrl_unit_tb;
     reg_read(BAND, value);
     check(value == 8'd4, $sformatf("BAND %0d", value));
     reg_read(ICP, value);
-    check(value == 8'd3, $sformatf("ICP %0d", value));
+    check(value == {5'b0, table_icp}, $sformatf("ICP %0d, the table gives %0d", value, table_icp));
     reg_read(TRIM_I, value);
     check(value == {2'b00, trim_i}, $sformatf("TRIM_I %0d", value));
     reg_read(STATUS, value);
