@@ -83,7 +83,20 @@ grep '_cpu_s = ' model/params.out
 table_row() { awk -v n="$1" -v b="$2" '$1 == n && $2 == b && NF == 12 {print; found = 1} END {exit !found}' model/analyse.txt; }
 row14=$(table_row 14 "$band14") || fail "the model's table has no row for N = 14 in band $band14"
 row16=$(table_row 16 "$band16") || fail "the model's table has no row for N = 16 in band $band16"
-code14=$(echo "$row14" | awk '{print $4}'); icp14_ua=$(echo "$row14" | awk '{print $7}')
+code14=$(echo "$row14" | awk '{print $4}')
+
+# The analysis' current is the detector's slope at zero charge, which only small errors see; a
+# step of nanoseconds is taken up at the pump's DC current, the mean of UP and DN at the preset
+icp14_ua=$(awk -v c="$code14" -v v="$vctrl14" '
+  $1 == "table" { inside = ($2 == "pump") ; next }
+  $1 == "end" { inside = 0; next }
+  inside && $1 == c { n++; x[n] = $2; y[n] = ($3 + $4) / 2 }
+  END {
+    if (n < 2) exit 1
+    for (i = 1; i < n; i++) if (v <= x[i + 1] || i == n - 1) break
+    t = (v - x[i]) / (x[i + 1] - x[i]); if (t < 0) t = 0; if (t > 1) t = 1
+    printf "%.4g\n", (y[i] + t * (y[i + 1] - y[i])) * 1e6
+  }' model/params.txt) || fail "no pump current for code $code14 in model/params.txt"
 code16=$(echo "$row16" | awk '{print $4}')
 
 # supply, reference, pump code and the logic's static controls, shared by both loop decks
