@@ -23,7 +23,7 @@ ref_in --[refbuf]-- ref --+---------------------------+
 ## Results
 
 Every figure below comes from `signoff run signoff/labon.toml` as CI ran it on a clean clone of
-commit fb4e69d (the run times below), on the schematics with estimated wire loads. No figure is
+commit 1316b2c (the run times below), on the schematics with estimated wire loads. No figure is
 from an extracted layout. The ring has a first drawing (`layout/labon_ring.py`, judged by
 `signoff/labon_ring.toml`): DRC is clean in the kit's KLayout deck and in Magic's full rules,
 and LVS waits for the schematic's wire loads to come out (a scratch copy without them matched).
@@ -81,21 +81,21 @@ checks that slope against the ten-cycle transistor run's own filter charge and p
 | duty_after_trim | duty.duty_pct, 10 samples | 48 to 52 % | 50.2 to 50.8 | 50.0 to 50.9 | 50.4 to 50.7 | the worse of I and Q, both trimmed in one deck by their own detectors, schematic |
 | (I and Q) | duty.duty_i_pct, duty.duty_q_pct | | 50.2 to 50.8, 50.0 to 50.8 | 49.8 to 50.5, 50.0 to 50.9 | 50.1 to 50.7, 50.2 to 50.7 | the same runs |
 | (before trim) | duty.duty_untrimmed_pct, 10 samples | | 46.7 to 53.7 | 47.2 to 54.7 | 46.1 to 52.7 | the same runs at mid code, I output (Q: 46.2 to 53.5, 46.5 to 54.2, 45.8 to 52.6) |
-| ref_spur | loop.spur_dbc | at most -35 dBc at ss | (-59.9) | -65.2 | (-56.8) | settling run, last 24 locked cycles, schematic; judged at ss |
-| bandwidth_low | model.bw_min_mhz | at least 1 MHz | 1.43 | 1.06 | 1.73 | model, every N and band, at the code the logic's table gives |
-| bandwidth_high | model.bw_max_mhz | at most 4 MHz | 3.26 | 1.94 | 3.91 | model, every N and band |
-| phase_margin | model.pm_min_deg | at least 50 deg | 57.7 | 60.7 | 57.0 | model, every N and band |
-| lock_time | model.lock_time_us | at most 15 us | 7.84 | 10.12 | 8.06 | model, cold start, every N and 8 phases |
-| jitter | model.jitter_ps | at most 12 ps at tt | **14.2** | (14.9) | (12.9) | model estimate, worst over every N and band (N = 12, band 2 at tt); ss and ff from `make jitter-corners` |
-| ring_bias_noise | model.ring_bias_margin_db | at least 10 dB | 15.4 | (19.2) | (13.5) | model, the free ring's device noise over its bias line's at 1 MHz |
-| power | loop.power_mw | at most 14 mW at tt | 6.90 | | | transistor run at 800 MHz (799.85 MHz over its last 8 locked cycles), schematic |
-| lock_typical, lock_corners | loop.locked_cycles | at least 20 | 44 | 57 | 37 | settling run (74, 88 and 65 cycles), schematic blocks around the behavioural ring and divider |
+| ref_spur | loop.spur_dbc | at most -35 dBc at ss | (-69.6) | -75.4 | (-71.0) | settling run, last 24 locked cycles, schematic; judged at ss |
+| bandwidth_low | model.bw_min_mhz | at least 1 MHz | 1.40 | 1.15 | 1.77 | model, every N and band, at the code the logic's table gives, with the detector's measured gain |
+| bandwidth_high | model.bw_max_mhz | at most 4 MHz | 3.48 | 2.54 | 3.20 | model, every N and band |
+| phase_margin | model.pm_min_deg | at least 50 deg | 57.0 | 58.7 | 58.1 | model, every N and band |
+| lock_time | model.lock_time_us | at most 15 us | 8.10 | 10.56 | 8.06 | model, cold start, every N and 8 phases |
+| jitter | model.jitter_ps | at most 12 ps at tt | **14.4** | | | model estimate, worst over every N and band (N = 14, band 4 at tt); `make jitter-corners` was not run on this change |
+| ring_bias_noise | model.ring_bias_margin_db | at least 10 dB | 15.4 | | | model, the free ring's device noise over its bias line's at 1 MHz |
+| power | loop.power_mw | at most 14 mW at tt | 6.87 | | | transistor run at 800 MHz over its last 8 locked cycles, schematic |
+| lock_typical, lock_corners | loop.locked_cycles | at least 20 | 50 | 67 | 39 | settling run (92, 113 and 79 cycles), schematic blocks around the behavioural ring and prescaler |
 | tran_lock | loop.tran_locked_cycles | at least 10 | 10 | 10 | 10 | transistor run, N = 16, schematic |
-| tran_correction | loop.tran_kick_agree_share | 1 | 1 (1 edge) | 1 (7) | 1 (1) | transistor run, edges with 60 ps or more of phase error |
-| model_agreement | loop.step_mismatch_pct | at most 20 % | 0.99 | 2.19 | 1.44 | model against the settling run's step, same preset and reference edges |
-| tran_agreement | loop.tran_mismatch_pct | at most 20 % | **29.5** | **36.8** | **30.0** | model's replay of the transistor run from its preset, with the measured offset |
-| (preset offset) | loop.preset_offset_ppm | | -481 | -103 | -1489 | the transistor deck with the loop held open, over the first five judged cycles |
-| logic_bench | logic.failures | 0 | **4** of 47 cases | | | logic bench around the model, tables of tt, ss and ff |
+| tran_correction | loop.tran_kick_agree_share | 1 | 1 (1 edge) | 1 (2) | 1 (10) | transistor run, edges with 60 ps or more of phase error |
+| model_agreement | loop.step_mismatch_pct | at most 20 % | 1.81 | 1.74 | 1.99 | model against the settling run's step, same preset and reference edges |
+| tran_agreement | loop.tran_mismatch_pct | at most 20 % | 8.30 | 12.34 | 4.25 | model's replay of the transistor run from its preset, with the measured offset |
+| (preset offset) | loop.preset_offset_ppm | | -481 | -103 | -1506 | the transistor deck with the loop held open, over the first five judged cycles |
+| logic_bench | logic.failures | 0 | **5** of 48 cases | | | logic bench around the model, tables of tt, ss and ff |
 | impossible_search | logic.impossible_search_flagged | at least 1 | 6 | | | logic bench around the model |
 | reset_known | logic.reset_x_outputs | 0 | 0 | | | Icarus reset test, RTL (and 0 on the synthesised netlist) |
 | flow_drc, flow_antenna, flow_setup, flow_hold | flow.* | | | | | pending: the OpenROAD flow is not built |
@@ -103,22 +103,60 @@ checks that slope against the ten-cycle transistor run's own filter charge and p
 | ripple_jitter (stretch) | ripple.tie_pp_ps | at most 5 ps | | | | pending: the bench is not built |
 
 Figures in bold miss their limit and stand in `signoff/pending`; a figure in parentheses is
-printed at a corner where the specification does not judge it. Three of the logic bench's four
+printed at a corner where the specification does not judge it. Three of the logic bench's five
 misses are its close_step cases. The loop closes from a tie that the search's final count
 chooses, counted again over 64 cycles, but 9 of the 15 closes (five N at three corners) still
 put an edge more than 1 ns from its reference within the first three cycles after hold release,
-the worst 4.4 ns at ss for N = 16, where band 0 at the top tie level reaches only about 760 MHz.
-The fourth, end_code_7_ss, came with the parameter files of the ring whose band plates are held:
-its close in band 7 takes about 2.8 us longer than with the files before, and it locks after
-15.6 to 16.6 us against 15 us. The jitter estimate misses by 2.2 ps, and the ring's own devices
-give most of it (see below). tran_agreement misses at every corner. With the band plates held,
-the open run's ring moves by under 60 ppm across the judged span (about 700 ppm before), and
-what is left of the gap is the transistor run's faster fall over its first five edges: at tt
-its phase error is -5.0 ps at the third edge after the first where the replay has +12.3 ps, and
-both are flat by the sixth edge, about 29 ps apart (failure note on the transistor agreement). The
-loop's static phase error is not given: after the step the slow R2 C2 mode still moves the
-settling run's tail by more than 2 ps across the averaging window, and no single exponential
-fits it stably, so the bench prints no figure rather than a biased one.
+the worst 4.5 ns at ss for N = 16, where band 0 at the top tie level reaches only about 760 MHz.
+end_code_7_ss came with the parameter files of the ring whose band plates are held: its close in
+band 7 takes about 2.8 us longer than with the files before, and it locks after 16.2 to 18.8 us
+against 15 us. band_gap_ss_5_6 locks after 15.07 us; it came with the code table regenerated on
+the detector's measured gain, which puts most entries at code 0. The jitter estimate misses by
+2.4 ps, and the ring's own devices give most of it (see below). The loop's static phase error is
+not given: after the step the slow R2 C2 mode still moves the settling run's tail by more than
+2 ps across the averaging window, and no single exponential fits it stably, so the bench prints
+no figure rather than a biased one.
+
+### Detector and pump
+
+The model does not take the pump's charge per cycle as its DC current times the pulse width.
+Near zero skew labon_pfd into labon_cp delivers 1.55 to 1.78 times the DC current per ps, and
+the DC current only past about 300 ps, for two reasons in the circuits as drawn: the pump's
+source nodes are still recovering from the switch-over when a locked pulse ends, so the pulse
+ends on 1.5 to 2 times the DC current, and the later flop's y node has not finished falling when
+the reset arrives, so the later pulse ends early. Removing either moved the zero-skew charge the
+wrong way at one corner or more, so both blocks stay as drawn (failure note on the extra charge
+near zero skew). The model bench measures the charge against skew at each corner in one
+transient (benches/model/run.sh, the detector deck): ref through labon_refbuf loaded by the
+detector and both duty detectors, fb through labon_pcount's own last two stages with
+labon_scount's input on it, labon_cp at code 3 on its own labon_bias, vcp held at 0.9 V, skews
+in 10 ps steps within 60 ps and out to 300 ps, and cycles near zero skew at 0.6 and 1.2 V. The
+model interpolates that table for every code, scaled by the code's DC current, and continues it
+with the DC slope past its ends. fb's output stage in labon_pcount is now one inverter with its
+reset gated a stage earlier, so fb reaches the detector with ref's edge.
+
+| figure (schematic, CI run of 1316b2c) | row | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| slope at zero charge over the DC current | | | 1.72 | 1.78 | 1.55 |
+| DC current of code 3 at 0.9 V (uA) | | | 35.8 | 28.8 | 44.7 |
+| skew of zero charge at 0.9 V (ps) | | | -1.2 | -7.0 | +6.2 |
+| charge at zero skew at 0.6, 0.9 and 1.2 V (fC) | | | -0.22, 0.07, 0.75 | -0.45, 0.36, 0.60 | -0.35, -0.43, 0.82 |
+| largest static phase over the lock points (ps, model) | | | 12.1 | 11.7 | 11.6 |
+| the loop's edges less identical edges, at zero skew (fC) | edge_charge | -0.2 to 0.2 | -0.086 | -0.100 | -0.068 |
+| the table against held-out skews of +-13, 45 and 200 ps (%) | detector_heldout | at most 3 | 0.52 | 0.54 | 1.78 |
+| codes 0 and 7 near zero skew against the table's ratio (%) | detector_code0, detector_code7 | -8 to 8 | 1.5, -2.9 | -0.3, -1.7 | 2.4, -3.2 |
+| the transistor run's in-loop slope over the table's | inloop_slope | 0.9 to 1.1 | 1.02 | 0.97 | 1.07 |
+| fb's rising edge less ref's at the detector, -40 and 125 C (ps) | pfd_edge_match | -11 to 11 | 0.68, -0.61 | 1.66, -0.64 | 0.58, -1.41 |
+| UP and DN both above vdd/2 in lock, -40 and 125 C (ps) | pfd_reset | 150 to 300 | 205.3, 194.6 | 284.4, 246.2 | 156.3, 158.7 |
+| ref and fb edges at the detector, transistor run (ps) | | | 99.7, 100.3 | 118.7, 118.7 | 88.9, 89.2 |
+| ref and fb edges at the detector, settling run (ps) | | | 110, 101.8 | 124, 124.8 | 99, 95.8 |
+
+model_agreement could not see any of this: over its step of several ns the pump runs at full
+current, where charge and pulse width agree (see above). tran_agreement, which missed at every
+corner (29.5, 36.8 and 30.0 % in the CI run before this change), now holds at 8.3, 12.3 and 4.3 %. The
+pump code table, regenerated on the measured slope with `make logic-tables` and
+`make icp-table`, keeps bandwidth and margin at every corner, but 55 of its 64 entries take code
+0, so the codes sit at the bottom of their range (own pending row `icp_table`).
 
 Every off band capacitor's lower plate is held at its tap's mean through a minimum PMOS gated by
 its bit, so a band no longer depends on how long the ring has run: four periods timed just after
@@ -149,15 +187,21 @@ switching points (found on slow input ramps) over their edges' slew. `doc/jitter
 ring's figures and a cross-check against a transient with seeded noise sources, and
 `doc/model.md` the equations.
 
-| source (model estimate, tt, N = 12, band 2) | rms jitter (ps) |
+| source (model estimate, tt, N = 14, band 4) | rms jitter (ps) |
 |---|---|
-| ring devices | 13.43 |
-| ring bias line | 4.29 |
-| filter and ring input on vctrl | 1.31 |
-| pump | 0.88 |
+| ring devices | 13.56 |
+| ring bias line | 4.39 |
+| filter and ring input on vctrl | 1.78 |
+| pump | 0.79 |
 | reference buffer, detector and divider buffer | 0.83 |
-| output buffer | 0.19 |
-| total (rss) | 14.21 |
+| output buffer | 0.18 |
+| total (rss) | 14.41 |
+
+The loop's gain now comes from the detector's measured slope, and the code table regenerated on
+it runs the loop at a lower pump current than before. Under the old table the same decks gave
+11.2 ps, because the loop then ran at 1.55 to 1.78 times the gain the table was centred for and
+tracked out more of the ring's noise, but bandwidth_high and phase_margin failed (5.69 MHz and
+47.95 degrees at tt).
 
 The ring's devices give about -90 dBc/Hz at 1 MHz from the free-running 800 MHz point, against
 about -95 dBc/Hz that the ring's share of the budget needs, and the tails weigh as much as the
@@ -168,9 +212,9 @@ sizes 1.5 times) gave 13.5, 10.3 and 13.4 ps, the 10.3 ps only with the tail kic
 check failing, so no attempt is taken (failure note on the ring noise attempts). The divider's
 term is its buffer's edge alone, because the prescaler's and counters' dynamic stages have no DC
 switching point for `.noise` (own pending row `divider_noise_stages`). `make jitter-corners`
-runs the same estimate at ss and ff outside CI: on commit bc2d1e3, whose model bench is the
-same, it gave 14.93 ps at ss (N = 12, band 3) and
-12.93 ps at ff (N = 16, band 2), recorded in the table above. The bias line carried 59.5 nV/rtHz at 1 MHz before
+runs the same estimate at ss and ff outside CI; it was last run on commit bc2d1e3, before the
+detector's measured gain, and gave 14.93 ps at ss and 12.93 ps at ff, which no longer stand for
+this design. The bias line carried 59.5 nV/rtHz at 1 MHz before
 its filter and 3.03 after it, 147 and 7.5 Hz/rtHz of frequency noise.
 
 ![Phase noise by source](doc/plots/phase_noise_tt.png)
