@@ -305,37 +305,42 @@ estimate), `make jitter-plot`, `make loop-behav` and `make plots`.
 
 ### Run times
 
-On this project's 8-core machine, `.ci/run` on a clean clone of fb4e69d with an empty HOME took
-2796 s of wall time (46.6 minutes) and 149.1 CPU-minutes, as it prints at its end, within the 200
-CPU-minutes CI must stay within. A clean clone of 2a01160, the same benches with the ring's own
-configuration added (about 20 CPU-seconds), took 3772 s and 199.5 CPU-minutes, every bench about
-a third slower (duty 47.2 against 29.2 minutes), so the margin under 200 rests on how fast the
-machine runs that day (`ci_budget` in `signoff/pending`). It runs at most four benches at a time. Eight single-threaded
-ngspice runs at once each took about 1.35 times the CPU time of four at once on this machine,
-so the clone of d46683a, run eight at a time before the latest cuts, took 223.4 CPU-minutes and
-2584 s (failure note on the CI budget). On a 2-core machine of the same speed the run would take
-about 75 minutes. `make test` ends with the table below (`benches/run_times.sh`), which adds up
-each run folder's wall time; every run is one single-threaded process, four at a time, so a
-run's wall time is close to its CPU time. Most deck benches also print their own `cpu_s` or
-`elapsed_s`, and the loop and model benches print the CPU seconds of each deck. `make test` on
-its own uses every core unless it is given `JOBS=N`.
+On this project's 8-core machine, `.ci/run` on a clean clone of 1316b2c with an empty HOME took
+1942 s of wall time (32.4 minutes) and 90.1 CPU-minutes, as it prints at its end. It runs at
+most four benches at a time, because eight single-threaded ngspice runs at once each took about
+1.35 times the CPU time of four at once on this machine. The same machine's speed moves a great
+deal from day to day: the duty bench, which this change did not touch, took 13.1 run-minutes
+here against 29.2 and 47.2 in the CI runs of fb4e69d (149.1 CPU-minutes) and 2a01160 (199.5
+CPU-minutes, the slowest run seen). Scaled by the duty bench to that slowest day, this run would
+take about 325 CPU-minutes, and scaled by the ratio of 2a01160's whole run on the slowest and
+fastest machines seen (199.5 against 62.5) about 290, against the 200 that CI must stay within,
+so `ci_budget` stands in `signoff/pending` (failure note on the CI budget). `make test` ends
+with the table below (`benches/run_times.sh`): each run folder's wall time, and the CPU time
+that each run printed of itself (a deck's `cpu_s`, the model and loop scripts' `model_cpu_s` and
+`loop_cpu_s`, the logic tools' time). `make test` on its own uses every core unless it is given
+`JOBS=N`.
 
-| bench | runs | minutes |
-|---|---|---|
-| loop (sweeps, model blocks, settling run, transistor run, open run) | 3 | 40.9 |
-| duty (I and Q trim walks, 10 samples a corner) | 30 | 29.2 |
-| model (the jitter estimate's decks at tt), and the R2 fault | 6 | 34.4 |
-| quad (10 samples a corner) | 30 | 8.9 |
-| osc, and the two band-bit faults | 9 | 14.0 |
-| drift | 3 | 9.0 |
-| div, cp, bias, pfd, det, buf, refbuf | 49 | 22.8 |
-| logic, and the search-direction fault | 2 | 2.1 |
+| bench | runs | wall minutes | CPU minutes |
+|---|---|---|---|
+| loop (sweeps, model blocks with the detector deck, settling run, transistor run, open run) | 3 | 25.2 | 25.2 |
+| duty (I and Q trim walks, 10 samples a corner) | 30 | 13.1 | 13.1 |
+| model (the detector deck and its checks, the jitter estimate's decks at tt) | 3 | 12.5 | 12.5 |
+| the R2 fault (the model bench again) | 3 | 21.0 | 12.4 |
+| quad (10 samples a corner) | 30 | 4.5 | 4.5 |
+| drift | 3 | 4.4 | 4.3 |
+| pfd (labon_cp on its own bias, labon_refbuf and labon_pcount) | 6 | 2.8 | 2.8 |
+| osc, and the two band-bit faults | 9 | 5.9 | 4.0 |
+| div, cp, bias, det, buf, refbuf | 43 | 8.6 | 8.1 |
+| logic, and the search-direction fault | 2 | 0.9 | 0.9 |
 
-Against the CI run of d46683a, the quad bench starts from a nodeset table written by
-`benches/nodeset_table.sh` and runs with device bypass, the model bench measures its pump on one
-biased pump and its hold levels away from the filter's ring, the divider bench runs at a 40 ps
-ceiling, the pump bench reads its code sweeps off the levels of one transient instead of DC
-sweeps, and the duty bench holds a finished output's drive while the other walks on.
+What this change added is the detector deck, about 100 CPU-seconds a run here in nine runs (the
+model and loop benches and the R2 fault at three corners), the PFD bench's real drive and load
+(2.8 CPU-minutes for its six runs, about 0.7 before) and the settling runs sized on the pump's DC
+current (92, 113 and 79 cycles at tt, ss and ff, 71, 81 and 65 when sized on the detector's
+slope). The detector deck first took five to seven CPU-minutes a run; it now drives fb through
+the counter's own last stages without clocking the counter, reads one cycle a skew past 60 ps,
+and leaves its code and identical-edge checks to the model bench, and the old detector deck of
+the model bench is gone (failure note on the detector deck's run time).
 
 ## Repository
 

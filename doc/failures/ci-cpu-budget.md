@@ -13,3 +13,5 @@ The next pass cut inside five groups of benches, each compared with the CI run o
 The benches also took far less CPU time when run one bench at a time with `signoff sim` than in CI: the same duty sample took 43 to 67 CPU-seconds there against 82 in CI. The cause is how many runs share the machine. One settling deck of the loop bench (400 ns), run as 1, 2, 4, 6 and 8 copies at once on the idle machine, took 36 to 40, 37 to 39, 38 to 42, 47 to 55 and 51 to 55 CPU-seconds a copy. Past four at once, each run gets about three quarters of the speed, so eight runs at a time give half again the throughput of four for a third more CPU time. `.ci/run` now passes at most four jobs to `make test`. The CI run of fb4e69d took 149.1 CPU-minutes and 2796 s of wall time with four jobs on 8 cores, against 223.4 and 2584 s for d46683a with eight, and every figure came out as before to within small moves (the largest were 0.017 degrees of quadrature, 0.0035 ck of the divider's first offset and 0.004 points of pump mismatch at ss, 125 C). On a 2-core machine of the same speed that is about 75 minutes, and on one twice as slow about 150.
 
 A clean clone of 2a01160, which adds only the ring's own configuration (its DRC, extraction and checks, about 20 CPU-seconds), took 199.5 CPU-minutes and 3772 s with the same four jobs. Every bench ran about a third slower than in the run of fb4e69d (duty 47.2 against 29.2 run-minutes, loop 54.8 against 40.9) with the machine otherwise idle, so the budget is met in both runs but with no margin on a slow day, and `ci_budget` is back in `signoff/pending` with the ripple run and the extraction still to come.
+
+The detector and pump's charge against skew came next, measured at each corner in the model bench with the loop's own edges, with the PFD bench driven and loaded as the loop drives it and the settling run's fb through the counters. A clean clone of 1316b2c took 90.1 CPU-minutes and 1942 s, but on a fast day: the duty bench, which did not change, took 13.1 run-minutes against 29.2 and 47.2 in the runs of fb4e69d and 2a01160. Scaled to the slowest run seen, by the duty bench or by the ratio of 2a01160's whole run on the slowest and fastest machines (199.5 against 62.5 CPU-minutes), the run would take about 290 to 325 CPU-minutes, so the budget is missed. The detector deck took five to seven CPU-minutes a run at first and about 100 CPU-seconds after three cuts (fb through the counter's own last stages without clocking the counter, one cycle a skew past 60 ps, the code and identical-edge checks in the model bench only); it runs nine times, in the model and loop benches and under the R2 fault. The PFD bench's real drive and load took its six runs from about 0.7 to 2.8 CPU-minutes, and the settling runs, sized on the pump's DC current now that the analysis' current is the detector's slope, from 71, 81 and 65 to 92, 113 and 79 cycles.
