@@ -86,6 +86,12 @@ the plates were held, the decks of commit 4e315be gave 14.31, 14.84 and 13.08 ps
 | kick deck CPU (s) | 325 | 305 | 316 |
 | edge decks CPU (s) | 8 | 8 | 9 |
 
+These figures predate the model's measured detector gain. With the detector and pump's charge
+against skew in the model and the code table regenerated on it, the CI run of 1316b2c gave
+14.41 ps at tt, worst at N = 14 in band 4 (ring 13.56, bias line 4.39, vctrl 1.78, pump 0.79,
+reference and divider 0.83, buffers 0.18, from the same ring decks). ss and ff were not run
+again.
+
 ## Cross-check by seeded noise
 
 `make jitter-check` (benches/jitter_check.sh) runs the free ring with a white current source on
