@@ -38,7 +38,7 @@ using CodeRule = std::function<int(const Candidate&)>;
 // Loop gain Icp R2 Kvco / N against the plan's nominal parts: 70 uA, 8 kohm, 210 MHz/V, N = 14
 constexpr double nominal_gain = 70e-6 * 8e3 * 210e6 / 14;
 
-// The gain range over which the plan keeps 50 degrees and 1 to 4 MHz (finding 1's sweep)
+// The gain range over which the plan keeps 50 degrees and 1 to 4 MHz (the first plan review's gain sweep)
 constexpr double gain_low = 0.6;
 constexpr double gain_high = 1.45;
 

@@ -31,6 +31,15 @@ double hermite_slope(double x, double x0, double x1, double y0, double y1, doubl
     return (d00 * y0 + d01 * y1) / h + d10 * m0 + d11 * m1;
 }
 
+// Slope of each segment between neighbouring points
+std::vector<double> chords(const std::vector<double>& x, const std::vector<double>& y)
+{
+    std::vector<double> chord(x.size() - 1);
+    for (std::size_t k = 0; k + 1 < x.size(); ++k)
+        chord[k] = (y[k + 1] - y[k]) / (x[k + 1] - x[k]);
+    return chord;
+}
+
 std::size_t segment_of(const std::vector<double>& x, double at)
 {
     auto upper = std::upper_bound(x.begin(), x.end(), at);
@@ -50,9 +59,7 @@ TuningCurve::TuningCurve(const std::vector<TuningPoint>& points)
     }
 
     std::size_t n = v_.size();
-    std::vector<double> chord(n - 1);
-    for (std::size_t k = 0; k + 1 < n; ++k)
-        chord[k] = (f_[k + 1] - f_[k]) / (v_[k + 1] - v_[k]);
+    std::vector<double> chord = chords(v_, f_);
 
     m_.assign(n, 0.0);
     m_[0] = chord[0];
@@ -160,9 +167,7 @@ DetectorCurve::DetectorCurve(const Parameters& p) : dc_(p.detector_icp), table_v
     }
 
     std::size_t n = skew_.size();
-    std::vector<double> chord(n - 1);
-    for (std::size_t k = 0; k + 1 < n; ++k)
-        chord[k] = (charge_[k + 1] - charge_[k]) / (skew_[k + 1] - skew_[k]);
+    std::vector<double> chord = chords(skew_, charge_);
 
     m_.assign(n, 0.0);
     std::size_t width = std::min<std::size_t>(5, n);

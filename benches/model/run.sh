@@ -305,6 +305,18 @@ edge_source() {
     END { print ")" }' "$schedule"
 }
 
+# An input as the loop drives ref: the source behind 50 ohm and 2 pF into labon_refbuf, whose
+# output also clocks both duty detectors
+buffered_edge() {
+  local node=$1 schedule=$2 fixed=${3:-}
+  edge_source "V$node" "${node}_src" "$schedule" "$fixed"
+  echo "R$node ${node}_src ${node}_in 50"
+  echo "C$node ${node}_in 0 2p"
+  echo "x${node}buf ${node}_in $node vdd 0 labon_refbuf"
+  echo "x${node}deti $node 0 ${node}_dhi vdd 0 labon_dutydet"
+  echo "x${node}detq $node 0 ${node}_dhq vdd 0 labon_dutydet"
+}
+
 # vcp steps to each offset level 5 ns before the first cycle there
 detector_vcp_source() {
   awk -v v="$detector_vcp" 'BEGIN { printf "Vcp vcp 0 pwl(0 %s", v }
@@ -400,12 +412,7 @@ Vdd vdd 0 {vdd}
 .param shift=20.5n start={vdd/2}
 
 * reference, as in the loop
-$(edge_source Vref ref_src "$schedule")
-Rref ref_src ref_in 50
-Cref ref_in 0 2p
-xrefbuf ref_in ref vdd 0 labon_refbuf
-xdeti ref 0 dhi_i vdd 0 labon_dutydet
-xdetq ref 0 dhi_q vdd 0 labon_dutydet
+$(buffered_edge ref "$schedule")
 
 * fb from labon_pcount's own last stages, its clock held high so the TSPC stage acts as an
 * inverter of yc, and labon_scount's fb input as in the loop. The counter itself is not clocked,
@@ -487,19 +494,9 @@ $(deck_head "labon model detector and pump with identical edges")
 Vdd vdd 0 {vdd}
 .param shift=20.5n start=$level
 
-$(edge_source Vref ref_src "$schedule")
-Rref ref_src ref_in 50
-Cref ref_in 0 2p
-xrefbuf ref_in ref vdd 0 labon_refbuf
-xdeti ref 0 dhi_i vdd 0 labon_dutydet
-xdetq ref 0 dhi_q vdd 0 labon_dutydet
+$(buffered_edge ref "$schedule")
 
-$(edge_source Vfb fb_src "$schedule" fixed)
-Rfb fb_src fb_in 50
-Cfb fb_in 0 2p
-xfbbuf fb_in fb vdd 0 labon_refbuf
-xdetfi fb 0 dhf_i vdd 0 labon_dutydet
-xdetfq fb 0 dhf_q vdd 0 labon_dutydet
+$(buffered_edge fb "$schedule" fixed)
 
 $(code_sources $detector_code)
 xpfd ref fb up upb dn dnb wu wd vdd 0 labon_pfd

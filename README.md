@@ -149,7 +149,7 @@ reset gated a stage earlier, so fb reaches the detector with ref's edge.
 | fb's rising edge less ref's at the detector, -40 and 125 C (ps) | pfd_edge_match | -11 to 11 | 0.68, -0.61 | 1.66, -0.64 | 0.58, -1.41 |
 | UP and DN both above vdd/2 in lock, -40 and 125 C (ps) | pfd_reset | 150 to 300 | 205.3, 194.6 | 284.4, 246.2 | 156.3, 158.7 |
 | ref and fb edges at the detector, transistor run (ps) | | | 99.7, 100.3 | 118.7, 118.7 | 88.9, 89.2 |
-| ref and fb edges at the detector, settling run (ps) | | | 110, 101.8 | 124, 124.8 | 99, 95.8 |
+| ref and fb edges at the detector, settling run on its 50 ps step ceiling (ps) | | | 110, 101.8 | 124, 124.8 | 99, 95.8 |
 
 model_agreement could not see any of this: over its step of several ns the pump runs at full
 current, where charge and pulse width agree (see above). tran_agreement, which missed at every
